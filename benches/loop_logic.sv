@@ -1,0 +1,71 @@
+// Loop logic for the transistor loop
+
+`timescale 1ns / 1ps
+
+module loop_logic #(
+    parameter int          BAND       = 8,
+    parameter int          DAC_PRESET = 512,
+    parameter int          NF_INT     = 15,
+    parameter int          NF_FRAC    = 'h2000,
+    parameter int          ACC_START  = 0,
+    parameter int          KP         = 1280,
+    parameter int          KI         = 20,
+    parameter int          GEAR_CYCLE = 160
+) (
+    input  logic [3:0]  pins_in,
+    output logic [23:0] pins_out
+);
+
+    logic ref_d, early, fdiv, rst_n;
+    logic gear;
+    logic [15:0] cycles;
+    logic [9:0]  dac;
+    logic [3:0]  band;
+    logic [15:0] acc;
+    logic [4:0]  target;
+    logic signed [6:0] delta;
+    logic        plus1;
+    logic [2:0]  n;
+
+    assign {ref_d, early, fdiv, rst_n} = pins_in;
+
+    // Count reference cycles for the gear shift
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n)
+            cycles <= '0;
+        else if (cycles != 16'hffff)
+            cycles <= cycles + 16'd1;
+    end
+
+    assign gear = (cycles >= 16'(GEAR_CYCLE));
+
+    pll_loop_filter filter (
+        .ref_d       (ref_d),
+        .rst_n       (rst_n),
+        .early       (early),
+        .gear        (gear),
+        .kp          (16'(KP)),
+        .ki          (16'(KI)),
+        .dac_preset  (10'(DAC_PRESET)),
+        .band_preset (4'(BAND)),
+        .dac         (dac),
+        .band        (band)
+    );
+
+    pll_frac_accum #(
+        .ACC_START (16'(ACC_START))
+    ) accum (
+        .fdiv    (fdiv),
+        .rst_n   (rst_n),
+        .nf_int  (5'(NF_INT)),
+        .nf_frac (16'(NF_FRAC)),
+        .acc     (acc),
+        .target  (target),
+        .delta   (delta),
+        .plus1   (plus1),
+        .n       (n)
+    );
+
+    assign pins_out = {dac, band, target, n, plus1, gear};
+
+endmodule

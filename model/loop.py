@@ -1,0 +1,264 @@
+"""Reference-rate loop model"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import accumulator
+
+FREF = 50e6
+TREF = 1 / FREF
+DETECTOR_GAIN = np.sqrt(2 / np.pi)
+
+
+def gear_gains(kp, ki, gear):
+    """Filter gains in one gear, with the shift-add of the RTL."""
+    if gear:
+        return kp, ki
+    return (kp << 1) + (kp >> 1), (ki << 2) + (ki << 1) + (ki >> 2)
+
+
+class LoopFilter:
+    """Proportional-integral filter and delta-sigma, bit for bit with pll_loop_filter."""
+
+    def __init__(self, kp, ki, dac_preset, frac=12):
+        if not (0 <= kp < 1 << 16 and 0 <= ki < 1 << 16):
+            raise ValueError("kp and ki are 16-bit words")
+        if not 0 <= dac_preset <= 1023:
+            raise ValueError(f"DAC preset {dac_preset} outside 0..1023")
+        self.kp, self.ki, self.frac = kp, ki, frac
+        self.dac_preset = dac_preset
+        self.integ_max = (1 << (10 + frac)) - 1
+        self.reset()
+
+    def reset(self):
+        self.started = False
+        self.integ = 0
+        self.residue = 0
+        self.dac_reg = 0
+
+    @property
+    def dac(self):
+        return self.dac_reg if self.started else self.dac_preset
+
+    def step(self, early, gear):
+        kp, ki = gear_gains(self.kp, self.ki, gear)
+        integ = self.integ if self.started else self.dac_preset << self.frac
+
+        # Step and clamp the integral
+        integ = integ - ki if early else integ + ki
+        integ = min(max(integ, 0), self.integ_max)
+
+        # Add the proportional step and the residue
+        total = integ + (-kp if early else kp) + self.residue
+        code = total >> self.frac
+
+        self.started = True
+        self.integ = integ
+        self.residue = total & ((1 << self.frac) - 1)
+        self.dac_reg = min(max(code, 0), 1023)
+        return self.dac_reg
+
+
+@dataclass
+class Dco:
+    """Linear DCO around the code that locks at f_lock."""
+
+    f_lock: float
+    lock_code: float = 512.0
+    kdco_ppm: float = 160.0
+
+    def freq(self, code):
+        return self.f_lock * (1 + self.kdco_ppm * 1e-6 * (code - self.lock_code))
+
+
+@dataclass
+class LoopSetup:
+    """Everything the bench fixes before the first reference edge."""
+
+    nf_int: int = 15
+    nf_frac: int = 0x2000
+    acc_start: int = 0
+    kp: int = 1152
+    ki: int = 18
+    dac_preset: int = 514
+    gear_cycle: int = 64
+    kdco_ppm: float = 160.0
+    lock_code: float | None = None
+    phase0: float = 100e-12
+    sigma: float = 0.0
+    offset: float = 0.0
+    seed: int = 1
+    dac_lag: float = 5e-9
+    extra_delay: int = 0
+    frac: int = 12
+
+    @property
+    def ratio(self):
+        return self.nf_int + self.nf_frac / 65536
+
+    @property
+    def f_lock(self):
+        return self.ratio * FREF
+
+    def dco(self):
+        lock_code = self.dac_preset - 2 if self.lock_code is None else self.lock_code
+        return Dco(self.f_lock, lock_code, self.kdco_ppm)
+
+
+@dataclass
+class LoopRun:
+    phase: np.ndarray
+    early: np.ndarray
+    dac: np.ndarray
+    gear: np.ndarray
+    fdiv: np.ndarray
+    entries: list = field(repr=False, default_factory=list)
+
+
+def wrap(x):
+    """Phase error as the detector sees it, fdiv near 50% duty."""
+    return (x + TREF / 2) % TREF - TREF / 2
+
+
+def run(setup, cycles, ref_phase=None, dco=None):
+    """Step the loop once per reference edge.
+
+    ref_phase (s) moves each reference edge, dco replaces the linear DCO.
+    """
+    if cycles < 1:
+        raise ValueError("cycles must be positive")
+    dco = dco or setup.dco()
+    rng = np.random.default_rng(setup.seed)
+    noise = setup.sigma * rng.standard_normal(cycles) if setup.sigma > 0 else np.zeros(cycles)
+    ref = np.arange(cycles + 1) * TREF
+    if ref_phase is not None:
+        ref = ref + np.asarray(ref_phase, dtype=float)[: cycles + 1]
+
+    entries = accumulator.sequence(setup.nf_int, setup.nf_frac, cycles, setup.acc_start)
+    counts = [accumulator.period(entry) for entry in entries]
+    filt = LoopFilter(setup.kp, setup.ki, setup.dac_preset, setup.frac)
+
+    # Pending DAC changes as (time, frequency)
+    freq_now = dco.freq(filt.dac)
+    pending = []
+
+    phase = np.empty(cycles)
+    early = np.empty(cycles, dtype=bool)
+    dac = np.empty(cycles, dtype=int)
+    gear = np.empty(cycles, dtype=bool)
+    fdiv = np.empty(cycles + 1)
+    fdiv[0] = ref[0] + setup.phase0
+
+    for k in range(cycles):
+        # Decide at the reference edge
+        phase[k] = fdiv[k] - ref[k]
+        early[k] = wrap(phase[k] + setup.offset + noise[k]) < 0
+        gear[k] = k >= setup.gear_cycle
+        dac[k] = filt.step(bool(early[k]), bool(gear[k]))
+        apply_at = ref[min(k + setup.extra_delay, cycles)] + setup.dac_lag
+        pending.append((apply_at, dco.freq(dac[k])))
+
+        # Count M DCO periods across any DAC change
+        time = fdiv[k]
+        remaining = counts[k]
+        while True:
+            if pending and pending[0][0] <= time:
+                freq_now = pending.pop(0)[1]
+                continue
+            span = remaining / freq_now
+            if not pending or time + span <= pending[0][0]:
+                time += span
+                break
+            remaining -= (pending[0][0] - time) * freq_now
+            time = pending[0][0]
+        fdiv[k + 1] = time
+
+    return LoopRun(phase, early, dac, gear, fdiv, entries)
+
+
+def window_worst(phase, width=16):
+    """Worst |phase error| over each window of `width` cycles, indexed by its last cycle."""
+    magnitude = np.abs(np.asarray(phase, dtype=float))
+    if magnitude.size < width:
+        raise ValueError(f"run of {magnitude.size} cycles is shorter than the {width}-cycle window")
+    windows = np.lib.stride_tricks.sliding_window_view(magnitude, width)
+    return np.concatenate([np.full(width - 1, np.inf), windows.max(axis=1)])
+
+
+def settling_cycle(phase, limit=100e-12, width=16):
+    """Last cycle of the first window within `limit` after which every window stays within it."""
+    worst = window_worst(phase, width)
+    bad = np.nonzero(worst > limit)[0]
+    if bad.size == 0:
+        return width - 1
+    if bad[-1] == worst.size - 1:
+        return None
+    return int(bad[-1] + 1)
+
+
+def loop_gain(kp, kdco_ppm, sigma):
+    """Proportional loop gain a cycle, g = 0.8 delta / sigma."""
+    delta = TREF * kdco_ppm * 1e-6 * kp
+    return DETECTOR_GAIN * delta / sigma
+
+
+def closed_form(freqs, g, ki_ratio, extra_delay=0, lag_fraction=0.0):
+    """Linear jitter transfer of the discrete loop at each frequency (Hz)."""
+    zinv = np.exp(-2j * np.pi * np.asarray(freqs, dtype=float) * TREF)
+    shape = (1 - lag_fraction) + lag_fraction * zinv
+    open_loop = g * (1 + ki_ratio / (1 - zinv)) * shape * zinv ** (extra_delay + 1) / (1 - zinv)
+    return open_loop / (1 + open_loop)
+
+
+def bandwidth(freqs, gain):
+    """-3 dB frequency and peaking (dB) from a transfer magnitude on a rising frequency grid."""
+    freqs = np.asarray(freqs, dtype=float)
+    db = 20 * np.log10(np.abs(gain))
+    below = np.nonzero(db < -3.0103)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("transfer does not cross -3 dB inside the grid")
+    i = below[0]
+    logf = np.interp(-3.0103, [db[i], db[i - 1]], np.log10([freqs[i], freqs[i - 1]]))
+    return 10**logf, max(db.max(), 0.0)
+
+
+def closed_form_bandwidth(g, ki_ratio, extra_delay=0, lag_fraction=0.0):
+    """Bandwidth (Hz) and peaking (dB) of the linear loop."""
+    freqs = np.logspace(3, np.log10(FREF / 2) - 1e-6, 4000)
+    return bandwidth(freqs, closed_form(freqs, g, ki_ratio, extra_delay, lag_fraction))
+
+
+def modulation_amplitude(freq, sigma):
+    """Reference modulation for one tone, a quarter of sigma near and above the bandwidth."""
+    # Below the bandwidth the loop follows the tone, so a larger tone keeps the
+    # detector error small while it lifts the response above the loop's own wander.
+    return sigma / 4 * float(np.clip(1e6 / freq, 1, 4))
+
+
+def measured_transfer(setup, freqs, cycles=32768, settle=2048):
+    """Jitter transfer from a small sinusoidal reference phase modulation."""
+    if setup.sigma <= 0:
+        raise ValueError("a bang-bang loop needs detector noise for a linear transfer")
+    transfer = []
+    for freq in freqs:
+        # Put a whole number of periods in the measured span
+        periods = max(1, round(freq * cycles * TREF))
+        tone = periods / (cycles * TREF)
+        k = np.arange(settle + cycles + 1)
+        amplitude = modulation_amplitude(tone, setup.sigma)
+        ref_phase = amplitude * np.sin(2 * np.pi * tone * k * TREF)
+        result = run(setup, settle + cycles, ref_phase=ref_phase)
+        out = result.fdiv[settle:-1] - k[settle:-1] * TREF
+        ref = ref_phase[settle:-1]
+        basis = np.exp(-2j * np.pi * tone * k[settle:-1] * TREF)
+        transfer.append(np.sum((out - out.mean()) * basis) / np.sum(ref * basis))
+    return np.array(transfer)
+
+
+def measured_bandwidth(setup, freqs=None, **options):
+    """Bandwidth (Hz) and peaking (dB) of the model with its sign detector."""
+    if freqs is None:
+        freqs = np.logspace(np.log10(1e5), np.log10(8e6), 24)
+    gain = measured_transfer(setup, freqs, **options)
+    return bandwidth(freqs, gain)

@@ -1,0 +1,89 @@
+// Loop filter with delta-sigma DAC
+
+module pll_loop_filter #(
+    parameter int FRAC = 12
+) (
+    input  logic        ref_d,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        gear,
+    input  logic [15:0] kp,
+    input  logic [15:0] ki,
+    input  logic [9:0]  dac_preset,
+    input  logic [3:0]  band_preset,
+    output logic [9:0]  dac,
+    output logic [3:0]  band
+);
+
+    localparam int W = 12 + FRAC;
+    localparam logic signed [W-1:0] INTEG_MAX = (W'(1) <<< (10 + FRAC)) - 1;
+
+    logic                started;
+    logic signed [W-1:0] integ;
+    logic [FRAC-1:0]     residue;
+    logic [9:0]          dac_reg;
+
+    logic [19:0]         kp_gear;
+    logic [19:0]         ki_gear;
+    logic signed [W-1:0] integ_now;
+    logic signed [W-1:0] integ_sum;
+    logic signed [W-1:0] integ_next;
+    logic signed [W-1:0] prop;
+    logic signed [W-1:0] total;
+    logic signed [W-1:0] code;
+    logic [9:0]          dac_next;
+
+    // Scale gains in acquisition by 2.5 and 6.25
+    // Shift-add keeps the ratio exact when kp is even and ki a multiple of 4.
+    always_comb begin
+        if (gear) begin
+            kp_gear = 20'(kp);
+            ki_gear = 20'(ki);
+        end else begin
+            kp_gear = (20'(kp) << 1) + (20'(kp) >> 1);
+            ki_gear = (20'(ki) << 2) + (20'(ki) << 1) + (20'(ki) >> 2);
+        end
+    end
+
+    // Take the preset until the first decision
+    assign integ_now = started ? integ : W'({dac_preset, {FRAC{1'b0}}});
+
+    // Step the integral against the decision and clamp it to the DAC range
+    assign integ_sum = early ? integ_now - W'(ki_gear) : integ_now + W'(ki_gear);
+
+    always_comb begin
+        if (integ_sum < 0)
+            integ_next = '0;
+        else if (integ_sum > INTEG_MAX)
+            integ_next = INTEG_MAX;
+        else
+            integ_next = integ_sum;
+    end
+
+    // Add the proportional step and the delta-sigma residue
+    assign prop  = early ? -W'(kp_gear) : W'(kp_gear);
+    assign total = integ_next + prop + W'({1'b0, residue});
+    assign code  = total >>> FRAC;
+
+    // Clamp the code to the DAC
+    assign dac_next = (code < 0) ? 10'd0 : (code > 1023) ? 10'd1023 : code[9:0];
+
+    // Move the DAC on the edge that carries the decision
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            started <= 1'b0;
+            integ   <= '0;
+            residue <= '0;
+            dac_reg <= '0;
+        end else begin
+            started <= 1'b1;
+            integ   <= integ_next;
+            residue <= total[FRAC-1:0];
+            dac_reg <= dac_next;
+        end
+    end
+
+    assign dac  = started ? dac_reg : dac_preset;
+    assign band = band_preset;
+
+endmodule

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Loop bench plan"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import accumulator  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model.loop import (  # noqa: E402
+    FREF, TREF, LoopSetup, closed_form_bandwidth, loop_gain, measured_bandwidth, run, settling_cycle,
+)
+
+LOCK_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+LIMIT = 100e-12
+WINDOW = 16
+GEAR_MARGIN = 24
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="Settling of the transistor loop bench from the model")
+    parser.add_argument("--kdco-ppm", type=float, default=160.0, help="DCO gain, ppm a DAC LSB")
+    parser.add_argument("--f0-mhz", type=float, default=756.25, help="channel")
+    parser.add_argument("--preset-offset", type=int, default=2, help="DAC preset minus locked code, LSB")
+    parser.add_argument("--phase-ps", type=float, default=100.0, help="initial phase error; sign picks fdiv late (+) or early (-)")
+    parser.add_argument("--both-signs", action="store_true", help="take the worse of +phase and -phase")
+    parser.add_argument("--sigma-ps", type=float, default=8.0, help="detector timing noise for the noisy run")
+    parser.add_argument("--kp", type=int, default=1280)
+    parser.add_argument("--ki", type=int, default=20)
+    parser.add_argument("--lock-code", type=float, default=512.0, help="locked DAC code before the fractional offsets")
+    parser.add_argument("--gear-cycle", type=int, help="fix the gear shift instead of choosing it")
+    parser.add_argument("--max-cycles", type=int, default=2000)
+    parser.add_argument("--dac-lag-ns", type=float, default=5.0, help="reference edge to DAC change")
+    parser.add_argument("--no-bandwidth", action="store_true", help="skip the bandwidth runs")
+    return parser.parse_args(argv)
+
+
+def worst_settling(args, sigma, gear_cycle, phases):
+    """Worst settling cycle over the lock fractions and phase signs, None if one never settles."""
+    nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
+    worst = -1
+    for phase in phases:
+        for fraction in LOCK_FRACTIONS:
+            lock_code = args.lock_code + fraction
+            setup = LoopSetup(
+                nf_int=nf_int, nf_frac=nf_frac, kp=args.kp, ki=args.ki,
+                dac_preset=math.floor(lock_code + 0.5) + args.preset_offset, lock_code=lock_code,
+                gear_cycle=gear_cycle, kdco_ppm=args.kdco_ppm, phase0=phase,
+                sigma=sigma, dac_lag=args.dac_lag_ns * 1e-9,
+            )
+            cycle = settling_cycle(run(setup, args.max_cycles).phase, LIMIT, WINDOW)
+            if cycle is None:
+                return None
+            worst = max(worst, cycle)
+    return worst
+
+
+def choose_gear(args, phases):
+    """Earliest gear shift with the soonest noiseless settling."""
+    if args.gear_cycle is not None:
+        return args.gear_cycle
+    no_shift = worst_settling(args, 0.0, args.max_cycles, phases)
+    if no_shift is None:
+        raise SystemExit("the acquisition gear alone never settles; raise --max-cycles or the gains")
+
+    # Sweep past the acquisition settling, because a shift before the integral
+    # has converged leaves the slower tracking gear to pull it in.
+    sweep = {}
+    for gear_cycle in range(16, no_shift + 161, 8):
+        sweep[gear_cycle] = worst_settling(args, 0.0, gear_cycle, phases)
+        print(f"  gear {gear_cycle:4d}: settles at {sweep[gear_cycle]}", flush=True)
+    settled = [cycle for cycle in sweep.values() if cycle is not None]
+    if not settled:
+        raise SystemExit("no gear shift settles; raise --max-cycles or the gains")
+
+    # Shift GEAR_MARGIN cycles after the earliest shift with the best settling
+    # A transistor loop that converges a little later than the model then still
+    # shifts after its integral has settled.
+    best = min(settled)
+    for gear_cycle in sweep:
+        span = [sweep.get(gear_cycle + step) for step in range(0, GEAR_MARGIN + 1, 8)]
+        if all(cycle == best for cycle in span):
+            return gear_cycle + GEAR_MARGIN
+    return min(gear for gear, cycle in sweep.items() if cycle == best)
+
+
+def main(argv=None):
+    args = parse(argv)
+    phases = (args.phase_ps * 1e-12, -args.phase_ps * 1e-12) if args.both_signs else (args.phase_ps * 1e-12,)
+    nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
+    kp_acq = (args.kp << 1) + (args.kp >> 1)
+    ki_acq = (args.ki << 2) + (args.ki << 1) + (args.ki >> 2)
+    print(f"channel {args.f0_mhz} MHz: nf_int {nf_int} nf_frac 0x{nf_frac:04x}, K_DCO {args.kdco_ppm} ppm/LSB")
+    print(f"preset {args.preset_offset:+d} LSB, phase {', '.join(f'{p * 1e12:+.0f}' for p in phases)} ps, "
+          f"lock fractions {LOCK_FRACTIONS}")
+
+    # Choose the gear shift on the noiseless run
+    print("choosing the gear shift on the noiseless run ...", flush=True)
+    gear_cycle = choose_gear(args, phases)
+
+    # Settle with and without detector noise
+    results = {}
+    for label, sigma in (("sigma 0 (transistor bench)", 0.0), (f"sigma {args.sigma_ps:g} ps", args.sigma_ps * 1e-12)):
+        print(f"running {label} ...", flush=True)
+        results[label] = worst_settling(args, sigma, gear_cycle, phases)
+
+    bench = results["sigma 0 (transistor bench)"]
+    if bench is None:
+        print("FAIL: the noiseless bench never settles within", args.max_cycles, "cycles")
+        return 1
+    run_length = 8 * math.ceil((bench + WINDOW + max(WINDOW, math.ceil(0.2 * bench))) / 8)
+    run_length = max(run_length, gear_cycle + 2 * WINDOW)
+
+    # Measure both gears with a small reference modulation
+    if not args.no_bandwidth:
+        nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
+        sigma = args.sigma_ps * 1e-12
+        for name, shift, kp, ki in (("tracking", 0, args.kp, args.ki), ("acquisition", 1 << 30, kp_acq, ki_acq)):
+            print(f"measuring the {name} transfer at sigma {args.sigma_ps:g} ps ...", flush=True)
+            setup = LoopSetup(nf_int=nf_int, nf_frac=nf_frac, kp=args.kp, ki=args.ki, dac_preset=512,
+                              lock_code=512.0, gear_cycle=shift, kdco_ppm=args.kdco_ppm, phase0=0.0,
+                              sigma=sigma, dac_lag=args.dac_lag_ns * 1e-9)
+            bw, peak = measured_bandwidth(setup, np.logspace(5, np.log10(12e6), 20), cycles=16384)
+            wander = run(setup, 16384).phase[2048:].std()
+            gain = loop_gain(kp / 4096, args.kdco_ppm, float(np.hypot(sigma, wander)))
+            bw_linear, peak_linear = closed_form_bandwidth(gain, ki / kp, 0, args.dac_lag_ns * 1e-9 / TREF)
+            print(f"bw_mhz [{name}] = {bw / 1e6:.3f}")
+            print(f"peaking_db [{name}] = {peak:.2f}")
+            print(f"  linear loop at the same gain: {bw_linear / 1e6:.3f} MHz, {peak_linear:.2f} dB")
+
+    # Report
+    print(f"gains: kp {args.kp} ki {args.ki} (tracking), kp {kp_acq} ki {ki_acq} (acquisition), "
+          f"12 fraction bits below the DAC LSB")
+    print(f"g tracking {loop_gain(args.kp / 4096, args.kdco_ppm, args.sigma_ps * 1e-12):.3f}, "
+          f"acquisition {loop_gain(kp_acq / 4096, args.kdco_ppm, args.sigma_ps * 1e-12):.3f} at sigma {args.sigma_ps:g} ps")
+    print(f"gear_cycle = {gear_cycle}")
+    for label, cycle in results.items():
+        shown = "never" if cycle is None else cycle
+        print(f"settle_cycle [{label}] = {shown}")
+    print(f"run_cycles = {run_length}")
+    print(f"run_us = {run_length / FREF * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""Loop model tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import accumulator
+from model.loop import (
+    TREF, LoopFilter, LoopSetup, closed_form_bandwidth, gear_gains, loop_gain,
+    measured_bandwidth, run, settling_cycle, window_worst,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# Accumulator
+
+def test_grid_channel_steps_four_codes():
+    entries = accumulator.sequence(15, 0x2000, 9)
+    assert [entry["target"] for entry in entries] == [4, 8, 12, 16, 20, 24, 28, 0, 4]
+    assert {entry["delta"] for entry in entries} == {4}
+    assert all(entry["plus1"] == 1 and entry["n"] == 3 for entry in entries)
+    assert accumulator.period(entries[0]) == 15.125
+    assert accumulator.interp_move(entries[0]) == 28
+
+
+def test_half_channel_alternates():
+    entries = accumulator.sequence(15, 0x8000, 4)
+    assert [(entry["target"], entry["delta"], entry["acc"]) for entry in entries] == [
+        (16, 16, 0x8000), (0, 16, 0x0000), (16, 16, 0x8000), (0, 16, 0x0000)]
+
+
+def test_integer_channels():
+    low = accumulator.sequence(12, 0, 3, start=0x1234)
+    assert all((entry["n"], entry["plus1"], entry["delta"]) == (0, 0, 0) for entry in low)
+    assert low[0]["target"] == 0x1234 >> 11
+    high = accumulator.sequence(16, 0, 2)
+    assert high[0]["n"] == 4 and accumulator.period(high[0]) == 16.0
+
+
+def test_full_carry_gives_delta_32():
+    entry = accumulator.sequence(12, 0xFFFF, 1, start=0x07FF)[0]
+    assert (entry["delta"], entry["plus1"], entry["target"]) == (32, 1, 0)
+    assert accumulator.interp_move(entry) == 0 and accumulator.period(entry) == 13.0
+
+
+@pytest.mark.parametrize("nf_frac", [0x0800, 0x2000, 0x7800, 0x8000, 0x8800, 0xF800, 0x2345])
+def test_average_divide(nf_frac):
+    entries = accumulator.sequence(14, nf_frac, 65536)
+    average = sum(accumulator.period(entry) for entry in entries) / len(entries)
+    assert average == pytest.approx(14 + nf_frac / 65536, abs=1e-12)
+
+
+def test_word_and_limits():
+    assert accumulator.word(15.125) == (15, 0x2000)
+    assert accumulator.word(16.0) == (16, 0)
+    for bad in (11.99, 16.01):
+        with pytest.raises(ValueError):
+            accumulator.word(bad)
+    with pytest.raises(ValueError):
+        accumulator.sequence(17, 0, 1)
+    with pytest.raises(ValueError):
+        accumulator.sequence(15, 0x10000, 1)
+
+
+# Filter
+
+def test_gear_gains():
+    assert gear_gains(1280, 20, False) == (3200, 125)
+    assert gear_gains(1152, 18, False) == (2880, 112)
+    assert gear_gains(1280, 20, True) == (1280, 20)
+
+
+def test_filter_known_answer():
+    filt = LoopFilter(1280, 20, 512)
+    assert filt.dac == 512
+    assert filt.step(True, False) == 511
+    assert (filt.integ, filt.residue) == (512 * 4096 - 125, 771)
+    assert filt.step(False, False) == 512
+    assert (filt.integ, filt.residue) == (512 * 4096, 3971)
+    assert filt.step(False, True) == 513
+    assert (filt.integ, filt.residue) == (512 * 4096 + 20, (3971 + 20 + 1280) % 4096)
+
+
+def test_filter_average_follows_integral():
+    filt = LoopFilter(0, 1024, 100)
+    codes = [filt.step(False, True) for _ in range(16)]
+    assert codes[-1] == 104 and codes[3] == 101
+
+
+def test_filter_clamps():
+    top = LoopFilter(4096, 4096, 1023)
+    assert [top.step(False, True) for _ in range(3)] == [1023] * 3
+    assert top.integ == (1 << 22) - 1
+    bottom = LoopFilter(4096, 4096, 0)
+    assert [bottom.step(True, True) for _ in range(3)] == [0] * 3
+    assert bottom.integ == 0
+
+
+# Loop recursion
+
+def test_open_loop_drift_sign_and_size():
+    setup = LoopSetup(kp=0, ki=0, dac_preset=514, lock_code=512.0, phase0=100e-12, dac_lag=0.0)
+    result = run(setup, 11)
+    drift = (result.phase[10] - result.phase[0]) / 10
+    assert drift == pytest.approx(-TREF * 160e-6 * 2 / (1 + 160e-6 * 2), rel=1e-6)
+
+
+def test_decision_shows_at_next_edge():
+    setup = LoopSetup(kp=4096, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, gear_cycle=0)
+    result = run(setup, 3)
+    assert result.early[0] and result.dac[0] == 511
+    step = result.phase[1] - result.phase[0]
+    assert step == pytest.approx(TREF * 160e-6 / (1 - 160e-6), rel=1e-6)
+
+
+def test_extra_delay_holds_the_code():
+    setup = LoopSetup(kp=4096, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, extra_delay=1,
+                      gear_cycle=0)
+    result = run(setup, 3)
+    assert result.phase[1] == pytest.approx(result.phase[0], abs=1e-18)
+    assert result.phase[2] > result.phase[1]
+
+
+def test_noiseless_loop_settles():
+    setup = LoopSetup(kp=1280, ki=20, dac_preset=514, lock_code=512.3, phase0=100e-12, gear_cycle=160)
+    result = run(setup, 400)
+    cycle = settling_cycle(result.phase)
+    assert cycle is not None and cycle < 300
+    assert np.abs(result.phase[-16:]).max() < 10e-12
+
+
+def test_window_worst_either_order():
+    rising = np.array([0, 0, 0, 50e-12, 120e-12, 0, 0, 0])
+    for phase in (rising, rising[::-1], -rising):
+        worst = window_worst(phase, width=4)
+        assert worst[:3].tolist() == [np.inf] * 3
+        assert worst[3:].max() == pytest.approx(120e-12)
+    assert window_worst(np.array([10e-12, -130e-12, 20e-12]), width=2)[2] == pytest.approx(130e-12)
+
+
+def test_settling_cycle_cases():
+    phase = np.concatenate([np.full(10, 200e-12), np.full(30, 10e-12)])
+    assert settling_cycle(phase, width=16) == 25
+    assert settling_cycle(np.full(40, 150e-12)) is None
+    late = np.concatenate([np.full(30, 10e-12), [150e-12], np.full(20, 10e-12)])
+    assert settling_cycle(late, width=16) == 46
+    with pytest.raises(ValueError):
+        settling_cycle(np.zeros(10), width=16)
+
+
+# Bandwidth against the linear loop
+
+@pytest.mark.parametrize("extra_delay", [0, 1, 2])
+def test_bandwidth_matches_closed_form(extra_delay):
+    setup = LoopSetup(kp=1280, ki=20, dac_preset=512, lock_code=512.0, phase0=0.0, gear_cycle=0,
+                      sigma=8e-12, dac_lag=5e-9, extra_delay=extra_delay)
+    freqs = np.logspace(5, np.log10(6e6), 16)
+    bw, peak = measured_bandwidth(setup, freqs, cycles=16384)
+
+    # Linearise the detector on its own noise plus the loop's wander
+    wander = run(setup, 16384).phase[2048:].std()
+    gain = loop_gain(1280 / 4096, 160, float(np.hypot(8e-12, wander)))
+    bw_linear, peak_linear = closed_form_bandwidth(gain, 1 / 64, extra_delay, 0.25)
+    print(f"loop latency {extra_delay + 1}: model {bw / 1e6:.3f} MHz {peak:.2f} dB, "
+          f"linear {bw_linear / 1e6:.3f} MHz {peak_linear:.2f} dB", flush=True)
+    assert bw == pytest.approx(bw_linear, rel=0.12)
+    assert peak == pytest.approx(peak_linear, abs=0.4)
+
+
+def test_closed_form_reference_points():
+    assert closed_form_bandwidth(0.126, 1 / 64, 0)[0] == pytest.approx(1.21e6, rel=0.01)
+    assert closed_form_bandwidth(0.126, 1 / 64, 1)[0] == pytest.approx(1.43e6, rel=0.01)
+    bw, peak = closed_form_bandwidth(0.5, 4 / 64, 1)
+    assert bw == pytest.approx(10.1e6, rel=0.02) and peak == pytest.approx(4.5, abs=0.1)
+
+
+def test_bandwidth_needs_noise():
+    with pytest.raises(ValueError):
+        measured_bandwidth(LoopSetup(sigma=0.0), [1e6, 2e6])
+
+
+# Plan script
+
+def test_plan_prints_its_figures():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--gear-cycle", "160", "--max-cycles", "600"],
+        capture_output=True, text=True, check=True,
+    )
+    print(result.stdout, flush=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["gear_cycle"] == "160"
+    assert 50 < int(figures["settle_cycle [sigma 0 (transistor bench)]"]) < 300
+    assert int(figures["run_cycles"]) >= int(figures["settle_cycle [sigma 0 (transistor bench)]"]) + 16
+
+
+def test_plan_fails_without_gain():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kp", "0", "--ki", "0",
+         "--gear-cycle", "16", "--max-cycles", "300"],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
