@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock signoff pending clean
+.PHONY: all setup netlists rtl unit test lock signoff pending clean rtl-check model-test loop-plan cosim-demo
 
 all: netlists rtl
 
@@ -26,6 +26,51 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Check and build the loop logic
+rtl: rtl-check build/cosim/loop_logic.vvp
+
+LOOP_RTL := rtl/pll_loop_filter.sv rtl/pll_frac_accum.sv
+LOOP_PARAMS ?=
+LOOP_PLAN_ARGS ?= --both-signs
+
+# Check and compile the logic as part of the build
+rtl: rtl-check build/cosim/loop_logic.vvp
+
+# Compile the loop logic for d_cosim (LOOP_PARAMS takes -Ploop_logic.NAME=VALUE)
+build/cosim/loop_logic.vvp: benches/loop_logic.sv $(LOOP_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s loop_logic $(LOOP_PARAMS) -o $@ $^
+
+build/cosim/loop_logic_demo.vvp: benches/loop_logic.sv $(LOOP_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s loop_logic -Ploop_logic.GEAR_CYCLE=4 -o $@ $^
+
+# Synthesise both loop modules
+rtl-check: $(LOOP_RTL)
+	yosys -q -p 'read_slang $(LOOP_RTL); synth -top pll_loop_filter; check -assert'
+	yosys -q -p 'read_slang $(LOOP_RTL); synth -top pll_frac_accum; check -assert'
+
+# Run the model and RTL tests
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_rtl_model.py
+
+# Print the loop bench plan
+loop-plan:
+	$(PYTHON) scripts/loop_plan.py $(LOOP_PLAN_ARGS)
+
+# Run the cosimulation demo at tt
+build/cosim/cosim_demo.sp: benches/cosim_demo.sp
+	@mkdir -p $(@D)
+	{ head -n 1 $<; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	  echo '.param vdd=1.8'; echo '.temp 27'; tail -n +2 $<; } > $@
+
+cosim-demo: build/cosim/cosim_demo.sp build/cosim/loop_logic_demo.vvp
+	ngspice -b $< > build/cosim/cosim_demo.log 2>&1
+	grep -E '^(dac|count|gear)_delay_ns|^demo_ok|analysis time' build/cosim/cosim_demo.log
+	grep -Eq '^demo_ok = 1' build/cosim/cosim_demo.log
 
 # Run the project's own tests
 unit: setup netlists rtl

@@ -54,6 +54,7 @@ meas tran dac0_rise when v(dac0_o)=0.9 rise=1
 meas tran target2_rise when v(target2_o)=0.9 rise=1
 meas tran plus1_rise when v(plus1_o)=0.9 rise=1
 meas tran gear_rise when v(gear_o)=0.9 rise=1
+meas tran dac9_level find v(dac9_o) at=10n
 meas tran band3_level find v(band3_o) at=10n
 meas tran band0_level find v(band0_o) at=10n
 meas tran n0_level find v(n0_o) at=50n
@@ -65,7 +66,7 @@ let gear_delay_ns = (gear_rise - 84n) * 1e9
 let demo_ok = (dac_delay_ns gt 0.3) * (dac_delay_ns lt 1) * (abs(dac0_rise - dac9_fall) lt 50p)
 let demo_ok = demo_ok * (count_delay_ns gt 0.3) * (count_delay_ns lt 1) * (abs(plus1_rise - target2_rise) lt 50p)
 let demo_ok = demo_ok * (gear_delay_ns gt 0.3) * (gear_delay_ns lt 1)
-let demo_ok = demo_ok * (band3_level gt 1.7) * (band0_level lt 0.1) * (n0_level gt 1.7)
+let demo_ok = demo_ok * (dac9_level gt 1.7) * (band3_level gt 1.7) * (band0_level lt 0.1) * (n0_level gt 1.7)
 echo "dac_delay_ns = $&dac_delay_ns"
 echo "count_delay_ns = $&count_delay_ns"
 echo "gear_delay_ns = $&gear_delay_ns"

@@ -1,12 +1,12 @@
 TSPC divide-by-8: highest input frequency at which the output is the input over 8
 
-* supply, DCO-like phase with slow edges through a source resistance
+* drive a DCO-like phase with slow edges through a source resistance
 .param per=1n tedge=100p
 vdd vdd 0 {vdd}
 vin in_src 0 pulse(0 {vdd} {per} {tedge} {tedge} {per/2-tedge} {per})
 rin in_src in 300
 
-* divider under test, loaded by the monitor's kit buffer
+* place the divider and load it with the monitor's kit buffer
 xdut vdd 0 in out div8
 xmon out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
 cout out 0 5f

@@ -10,7 +10,7 @@ module loop_logic #(
     parameter int          ACC_START  = 0,
     parameter int          KP         = 1280,
     parameter int          KI         = 20,
-    parameter int          GEAR_CYCLE = 160
+    parameter int          GEAR_CYCLE = 184
 ) (
     input  logic [3:0]  pins_in,
     output logic [23:0] pins_out

@@ -15,7 +15,7 @@ def gear_gains(kp, ki, gear):
     """Filter gains in one gear, with the shift-add of the RTL."""
     if gear:
         return kp, ki
-    return (kp << 1) + (kp >> 1), (ki << 2) + (ki << 1) + (ki >> 2)
+    return kp << 2, ki << 4
 
 
 class LoopFilter:

@@ -33,15 +33,14 @@ module pll_loop_filter #(
     logic signed [W-1:0] code;
     logic [9:0]          dac_next;
 
-    // Scale gains in acquisition by 2.5 and 6.25
-    // Shift-add keeps the ratio exact when kp is even and ki a multiple of 4.
+    // Scale gains in acquisition by 4 and 16
     always_comb begin
         if (gear) begin
             kp_gear = 20'(kp);
             ki_gear = 20'(ki);
         end else begin
-            kp_gear = (20'(kp) << 1) + (20'(kp) >> 1);
-            ki_gear = (20'(ki) << 2) + (20'(ki) << 1) + (20'(ki) >> 2);
+            kp_gear = 20'(kp) << 2;
+            ki_gear = 20'(ki) << 4;
         end
     end
 

@@ -12,7 +12,7 @@ from model import accumulator  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model.loop import (  # noqa: E402
-    FREF, TREF, LoopSetup, closed_form_bandwidth, loop_gain, measured_bandwidth, run, settling_cycle,
+    FREF, TREF, LoopSetup, gear_gains, closed_form_bandwidth, loop_gain, measured_bandwidth, run, settling_cycle,
 )
 
 LOCK_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
@@ -36,6 +36,7 @@ def parse(argv):
     parser.add_argument("--max-cycles", type=int, default=2000)
     parser.add_argument("--dac-lag-ns", type=float, default=5.0, help="reference edge to DAC change")
     parser.add_argument("--no-bandwidth", action="store_true", help="skip the bandwidth runs")
+    parser.add_argument("--trace", type=Path, help="write the noiseless run at --lock-code and --phase-ps as CSV")
     return parser.parse_args(argv)
 
 
@@ -92,8 +93,7 @@ def main(argv=None):
     args = parse(argv)
     phases = (args.phase_ps * 1e-12, -args.phase_ps * 1e-12) if args.both_signs else (args.phase_ps * 1e-12,)
     nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
-    kp_acq = (args.kp << 1) + (args.kp >> 1)
-    ki_acq = (args.ki << 2) + (args.ki << 1) + (args.ki >> 2)
+    kp_acq, ki_acq = gear_gains(args.kp, args.ki, 0)
     print(f"channel {args.f0_mhz} MHz: nf_int {nf_int} nf_frac 0x{nf_frac:04x}, K_DCO {args.kdco_ppm} ppm/LSB")
     print(f"preset {args.preset_offset:+d} LSB, phase {', '.join(f'{p * 1e12:+.0f}' for p in phases)} ps, "
           f"lock fractions {LOCK_FRACTIONS}")
@@ -131,6 +131,19 @@ def main(argv=None):
             print(f"bw_mhz [{name}] = {bw / 1e6:.3f}")
             print(f"peaking_db [{name}] = {peak:.2f}")
             print(f"  linear loop at the same gain: {bw_linear / 1e6:.3f} MHz, {peak_linear:.2f} dB")
+
+    # Write the cycle-by-cycle noiseless run for comparison with transistors
+    if args.trace:
+        setup = LoopSetup(nf_int=nf_int, nf_frac=nf_frac, kp=args.kp, ki=args.ki,
+                          dac_preset=math.floor(args.lock_code + 0.5) + args.preset_offset,
+                          lock_code=args.lock_code, gear_cycle=gear_cycle, kdco_ppm=args.kdco_ppm,
+                          phase0=args.phase_ps * 1e-12, dac_lag=args.dac_lag_ns * 1e-9)
+        result = run(setup, run_length)
+        with open(args.trace, "w") as out:
+            out.write("cycle,phase_ps,early,dac,gear\n")
+            for k in range(run_length):
+                out.write(f"{k},{result.phase[k] * 1e12:.3f},{int(result.early[k])},{result.dac[k]},{int(result.gear[k])}\n")
+        print(f"wrote {args.trace}")
 
     # Report
     print(f"gains: kp {args.kp} ki {args.ki} (tracking), kp {kp_acq} ki {ki_acq} (acquisition), "

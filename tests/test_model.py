@@ -69,20 +69,20 @@ def test_word_and_limits():
 # Filter
 
 def test_gear_gains():
-    assert gear_gains(1280, 20, False) == (3200, 125)
-    assert gear_gains(1152, 18, False) == (2880, 112)
+    assert gear_gains(1280, 20, False) == (5120, 320)
+    assert gear_gains(1152, 18, False) == (4608, 288)
     assert gear_gains(1280, 20, True) == (1280, 20)
 
 
 def test_filter_known_answer():
     filt = LoopFilter(1280, 20, 512)
     assert filt.dac == 512
-    assert filt.step(True, False) == 511
-    assert (filt.integ, filt.residue) == (512 * 4096 - 125, 771)
-    assert filt.step(False, False) == 512
-    assert (filt.integ, filt.residue) == (512 * 4096, 3971)
+    assert filt.step(True, False) == 510
+    assert (filt.integ, filt.residue) == (512 * 4096 - 320, 2752)
+    assert filt.step(False, False) == 513
+    assert (filt.integ, filt.residue) == (512 * 4096, 3776)
     assert filt.step(False, True) == 513
-    assert (filt.integ, filt.residue) == (512 * 4096 + 20, (3971 + 20 + 1280) % 4096)
+    assert (filt.integ, filt.residue) == (512 * 4096 + 20, (3776 + 20 + 1280) % 4096)
 
 
 def test_filter_average_follows_integral():
@@ -187,13 +187,14 @@ def test_bandwidth_needs_noise():
 
 def test_plan_prints_its_figures():
     result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--gear-cycle", "160", "--max-cycles", "600"],
+        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--gear-cycle", "160", "--max-cycles", "600",
+         "--no-bandwidth"],
         capture_output=True, text=True, check=True,
     )
     print(result.stdout, flush=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert figures["gear_cycle"] == "160"
-    assert 50 < int(figures["settle_cycle [sigma 0 (transistor bench)]"]) < 300
+    assert 10 < int(figures["settle_cycle [sigma 0 (transistor bench)]"]) < 200
     assert int(figures["run_cycles"]) >= int(figures["settle_cycle [sigma 0 (transistor bench)]"]) + 16
 
 

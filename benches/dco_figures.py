@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""DCO bench figures"""
+
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+CHANNEL_MHZ = 756.25
+MID_BAND, MID_CODE = 7, 512
+MIN_SEGMENT = 2e-9
+SETTLE_SHARE = 0.25
+
+
+def read_waves(path):
+    # read the wrdata table with its header of vector names
+    with open(path) as table:
+        names = table.readline().split()
+        rows = [line.split() for line in table if line.strip()]
+    if len(names) < 2 or names[0] != "time" or not rows:
+        raise ValueError(f"{path}: no waveform table")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled row") from error
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: table shape does not match its header")
+    return data[:, 0], {name: data[:, i] for i, name in enumerate(names) if i}
+
+
+def rising_crossings(time, signal):
+    # interpolate every upward zero crossing
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency_mhz(time, signal, start, stop, min_periods=3):
+    # average over whole periods between start and stop
+    edges = rising_crossings(time, signal)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < min_periods + 1:
+        raise ValueError(f"only {len(edges)} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def settings(waves, run):
+    # decode band, code and supply (mV) at every sample from the applied levels
+    supply = waves[f"vdd_{run}"]
+    half = supply / 2
+    band = sum((waves[f"band{bit}_{run}"] > half).astype(int) << bit for bit in range(4))
+    code = sum((waves[f"dac{bit}_{run}"] > half).astype(int) << bit for bit in range(10))
+    return band, code, np.round(supply * 1e3).astype(int)
+
+
+def segments(time, band, code, supply):
+    # find stretches of constant setting, keeping the last stretch of each
+    change = np.nonzero((np.diff(band) != 0) | (np.diff(code) != 0) | (np.diff(supply) != 0))[0] + 1
+    bounds = np.concatenate(([0], change, [len(time) - 1]))
+    found = {}
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if time[last] - time[first] >= MIN_SEGMENT:
+            found[int(band[first]), int(code[first]), int(supply[first])] = (time[first], time[last])
+    return found
+
+
+def measure(time, waves):
+    # measure every setting of every run, keeping the nominal supply apart
+    runs = sorted(name[2:] for name in waves if name.startswith("d_"))
+    if not runs:
+        raise ValueError("no oscillator waveform")
+    table, pushed = {}, {}
+    for run in runs:
+        band, code, supply = settings(waves, run)
+        nominal = int(np.median(supply))
+        for (b, c, mv), (start, stop) in segments(time, band, code, supply).items():
+            f = frequency_mhz(time, waves[f"d_{run}"], start + SETTLE_SHARE * (stop - start), stop)
+            if abs(mv - nominal) <= 1:
+                if (b, c) in table:
+                    raise ValueError(f"band {b} code {c} measured twice")
+                table[b, c] = f
+            if (b, c) == (MID_BAND, MID_CODE):
+                pushed[mv] = (f, run, start, stop)
+    return table, pushed
+
+
+def least_overlap_pct(table):
+    # find the worst overlap of adjacent bands, over the narrower DAC span
+    bands = sorted({band for band, _ in table})
+    worst = math.inf
+    for band in bands[:-1]:
+        spans = [tuple(sorted((table[b, 0], table[b, 1023]))) for b in (band, band + 1)]
+        overlap = min(spans[0][1], spans[1][1]) - max(spans[0][0], spans[1][0])
+        narrower = min(high - low for low, high in spans)
+        if narrower <= 0:
+            raise ValueError(f"band {band} or {band + 1} has no DAC span")
+        worst = min(worst, 100 * overlap / narrower)
+    if worst is math.inf:
+        raise ValueError("fewer than two bands")
+    return worst
+
+
+def pushing_pct_per_pct(levels):
+    # relative frequency change over relative supply change, from the lowest to the highest supply
+    if len(levels) != 3:
+        raise ValueError(f"pushing needs three supply levels, found {len(levels)}")
+    low, middle, high = sorted(levels)
+    return abs(levels[high] - levels[low]) / levels[middle] / ((high - low) / middle)
+
+
+def channel_setting(table, target=CHANNEL_MHZ):
+    # find the band that holds the target nearest mid code, then its code and local gain
+    best = None
+    for band in sorted({band for band, _ in table}):
+        codes = sorted(code for b, code in table if b == band)
+        for low, high in zip(codes, codes[1:]):
+            f_low, f_high = table[band, low], table[band, high]
+            if min(f_low, f_high) <= target <= max(f_low, f_high) and f_high != f_low:
+                code = low + (target - f_low) / (f_high - f_low) * (high - low)
+                gain_ppm = (f_high - f_low) / (high - low) / target * 1e6
+                if best is None or abs(code - MID_CODE) < abs(best[1] - MID_CODE):
+                    best = (band, code, gain_ppm)
+    if best is None:
+        raise ValueError(f"no band reaches {target} MHz")
+    return best
+
+
+def figures(time, waves):
+    # derive the bench figures from the measured settings
+    table, pushed = measure(time, waves)
+    for key in ((15, 0), (0, 1023)):
+        if key not in table:
+            raise ValueError(f"no run at band {key[0]} code {key[1]}")
+    pushing = pushing_pct_per_pct({mv: f for mv, (f, _, _, _) in pushed.items()})
+    ends = {key: f for key, f in table.items() if key[1] in (0, 1023)}
+    band, code, gain = channel_setting(table)
+    result = {
+        "f_min_mhz": table[15, 0],
+        "f_max_mhz": table[0, 1023],
+        "overlap_pct": least_overlap_pct(ends),
+        "pushing_pct_per_pct": pushing,
+        "channel_band": band,
+        "channel_code": code,
+        "k_dco_ppm": gain,
+    }
+
+    # average the supply current at mid band and code, nominal supply
+    f_mid, run, start, stop = pushed[sorted(pushed)[1]]
+    window = (time >= start + SETTLE_SHARE * (stop - start)) & (time <= stop)
+    if f"i_{run}" in waves:
+        result["f_mid_mhz"] = f_mid
+        result["i_mid_ma"] = float(np.mean(waves[f"i_{run}"][window])) * 1e3
+    return result, table
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"reading {folder}/dco_wave.txt", file=sys.stderr)
+    time, waves = read_waves(os.path.join(folder, "dco_wave.txt"))
+    result, table = figures(time, waves)
+
+    # keep the band table beside the run for the datasheet
+    with open(os.path.join(folder, "dco_table.csv"), "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "code", "f_mhz"])
+        for (band, code), f in sorted(table.items()):
+            writer.writerow([band, code, f"{f:.2f}"])
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"dco_figures: {error}", file=sys.stderr)
+        sys.exit(1)

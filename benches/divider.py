@@ -1,0 +1,160 @@
+# Fractional divider bench
+
+import os
+import random
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches import spicerun, waves  # noqa: E402
+from model import accumulator  # noqa: E402
+
+# Fixed oscillator setting, near the middle of the range at every corner
+BAND = 7
+CODE = 512
+
+# Channels of the row, and off-grid channels whose step changes from count to count
+CHANNELS = [12.0, 15.125, 15.5, 15.875, 16.0]
+OFF_GRID = [12 + 1 / 64, 15 + 63 / 64]
+
+SETTLE = 20e-9          # oscillator start-up before the counter leaves reset
+WARMUP_COUNTS = 2       # counts at reset codes while the interpolator reaches its first target
+JUDGED_COUNTS = 10      # counts judged per channel
+CHANGE_DELAY = 1.5      # code change after the predicted fdiv edge, in DCO periods
+STEP = 20e-12
+SEED = 2026
+
+PROBES = ["v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.fdiv_a)", "v(xcore.fdivb_a)"]
+
+
+def deck_lines(settings, title, schedule, stop):
+    """Open-loop core: fixed band and code, ref held low, codes from a schedule of (time, entry)."""
+    lines = spicerun.preamble(title, settings)
+
+    # Hold the oscillator setting and the reference
+    for index, bit in enumerate(spicerun.bits(BAND, spicerun.BAND_BITS)):
+        lines += spicerun.static_bit(f"band{index}", bit, f"band{index}")
+    for index, bit in enumerate(spicerun.bits(CODE, spicerun.DAC_BITS)):
+        lines += spicerun.static_bit(f"dac{index}", bit, f"dac{index}")
+    lines += spicerun.static_bit("en", 1, "en")
+    lines += spicerun.static_bit("ref", 0, "ref")
+    lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
+
+    # Drive the accumulator outputs count by count
+    initial = schedule[0][1]
+    for name, width in (("target", 5), ("n", 3)):
+        for index in range(width):
+            changes = [(when, (entry[name] >> index) & 1) for when, entry in schedule[1:]]
+            lines += spicerun.pwl_bit(f"{name}{index}", changes, f"{name}{index}",
+                                      initial=(initial[name] >> index) & 1)
+    changes = [(when, entry["plus1"]) for when, entry in schedule[1:]]
+    lines += spicerun.pwl_bit("plus1", changes, "plus1", initial=initial["plus1"])
+
+    # Core, with the output clock loaded as rated
+    dac = " ".join(f"dac{i}" for i in range(10))
+    band = " ".join(f"band{i}" for i in range(4))
+    target = " ".join(f"target{i}" for i in range(5))
+    lines += [
+        f"xcore vdd 0 en rst_n ref {dac} {band} {target} n0 n1 n2 plus1 early ref_d fdiv clk_mon clk_out pll_core",
+        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
+        "xearly early 0 0 vdd vdd early_l sky130_fd_sc_hd__inv_2",
+        "xrefd ref_d 0 0 vdd vdd ref_d_l sky130_fd_sc_hd__inv_2",
+        "xfdiv fdiv 0 0 vdd vdd fdiv_l sky130_fd_sc_hd__inv_2",
+        "xmon clk_mon 0 0 vdd vdd clk_mon_l sky130_fd_sc_hd__inv_2",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(PROBES)}",
+        f"tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata waves.txt {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def edges(data):
+    """DCO and fdiv rising edges from the differential signals."""
+    ph = data["v(xcore.ph0)"] - data["v(xcore.ph4)"]
+    fd = data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"]
+    return waves.crossings(data["time"], ph, 0.0), waves.crossings(data["time"], fd, 0.0)
+
+
+def simulate(settings, folder, title, schedule, stop):
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(deck_lines(settings, title, schedule, stop)) + "\n")
+    spicerun.run(deck, os.path.join(folder, "run.log"))
+    return waves.read_wrdata(os.path.join(folder, "waves.txt"))
+
+
+def channel(settings, ratio, start):
+    """Worst period error of one channel, and its per-count errors."""
+    nf_int, nf_frac = accumulator.word(ratio)
+    label = f"{ratio:.6f}".rstrip("0").rstrip(".")
+    folder = os.path.join(settings["dir"], f"nf_{label}")
+    reset_entry = {"target": start >> accumulator.TARGET_SHIFT, "n": nf_int - 12, "plus1": 0}
+
+    # Find the first fdiv edges and the DCO period at reset codes
+    first = simulate(settings, folder + "_start", f"divider start {label}", [(0.0, reset_entry)],
+                     SETTLE + (WARMUP_COUNTS + 0.5) * 17 * 1.7e-9)
+    dco, fdiv = edges(first)
+    if len(fdiv) < WARMUP_COUNTS + 1 or len(dco) < 10:
+        raise spicerun.BenchError(f"channel {label}: the divider gave {len(fdiv)} fdiv edges at start")
+    period = (dco[-1] - dco[-10]) / 9
+
+    # Apply each count's codes just after its predicted fdiv edge
+    entries = accumulator.sequence(nf_int, nf_frac, JUDGED_COUNTS + 1, start=start)
+    schedule = [(0.0, reset_entry)]
+    edge = fdiv[WARMUP_COUNTS]
+    for entry in entries:
+        schedule.append((edge + CHANGE_DELAY * period, entry))
+        edge += accumulator.period(entry) * period
+    data = simulate(settings, folder, f"divider {label}", schedule, edge + 2e-9)
+
+    # Judge every count from the first scheduled one
+    dco, fdiv = edges(data)
+    judged = fdiv[WARMUP_COUNTS:]
+    nf = [accumulator.period(entry) for entry in entries[:JUDGED_COUNTS]]
+    worst, errors = waves.period_error_ps(dco, judged, nf)
+    return worst, errors
+
+
+def main():
+    began = time.time()
+    settings = spicerun.corner()
+    rng = random.Random(SEED)
+    jobs = [(ratio, rng.randrange(1 << accumulator.FRACTION_BITS)) for ratio in CHANNELS + OFF_GRID]
+    print(f"divider: {len(jobs)} channels at {settings['name']}, band {BAND}, code {CODE}", flush=True)
+
+    # Run the channels side by side, one thread each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(lambda job: channel(settings, *job), jobs))
+
+    worst_locked = 0.0
+    worst_off_grid = 0.0
+    for (ratio, start), (worst, errors) in zip(jobs, results):
+        text = " ".join(f"{error:+.1f}" for error in errors)
+        print(f"divider: N.f {ratio:.6f} start {start:#06x}: worst {worst:.2f} ps, per count {text}", flush=True)
+        if ratio in CHANNELS:
+            worst_locked = max(worst_locked, worst)
+        else:
+            worst_off_grid = max(worst_off_grid, worst)
+
+    print(f"period_error_ps = {worst_locked:.3f}")
+    print(f"offgrid_period_error_ps = {worst_off_grid:.3f}")
+    print(f"divider: run time {time.time() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.BenchError, waves.WaveformError, FileNotFoundError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

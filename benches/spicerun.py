@@ -1,0 +1,99 @@
+# Bench deck helpers
+
+import os
+import subprocess
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CORE = os.path.join(ROOT, "spice/pll_core.spice")
+
+RAMP = 2e-9
+DAC_BITS = 10
+BAND_BITS = 4
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no usable result."""
+
+
+def corner():
+    """Settings that signoff passes to a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+    }
+
+
+def preamble(title, settings):
+    """Title, models, cells and supply of a deck."""
+    return [
+        f"* {title}",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {STDCELLS}",
+        f".include {CORE}",
+        "* Ramp the supply from zero, because the operating point of a full core with rings and latches does not converge",
+        f"vsupply vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "",
+    ]
+
+
+def driver(name, source_line, node):
+    """An input driven through a kit buffer, so that it has a real source impedance and real edges."""
+    return [
+        source_line,
+        f"xd_{name} {name}_src 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def static_bit(name, value, node):
+    """A constant logic level through a kit buffer."""
+    level = f"pwl(0 0 {RAMP:.3e} {{vdd}})" if value else "0"
+    return driver(name, f"v_{name} {name}_src 0 {level}", node)
+
+
+def pwl_bit(name, changes, node, edge=50e-12, initial=0):
+    """A logic level that changes at the given (time, value) pairs, through a kit buffer."""
+    points = [(0.0, 0), (RAMP, initial)] if initial else [(0.0, 0)]
+    for when, value in changes:
+        if value == points[-1][1]:
+            continue
+        points.append((when, points[-1][1]))
+        points.append((when + edge, value))
+    text = " ".join(f"{when:.6e} {'{vdd}' if value else 0}" for when, value in points)
+    return driver(name, f"v_{name} {name}_src 0 pwl({text})", node)
+
+
+def bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise BenchError(f"{value} does not fit {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def run(deck_path, log_path):
+    """Run ngspice in batch mode on one thread and fail on any error it reports."""
+    start = time.time()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck_path))
+    with open(log_path) as log:
+        text = log.read()
+    lowered = text.lower()
+    errors = [line for line in lowered.splitlines() if line.lstrip().startswith(("error", "fatal"))
+              or "error:" in line]
+    if result.returncode != 0 or errors:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}):\n{tail}")
+    if "simulation interrupted" in lowered or "timestep too small" in lowered:
+        raise BenchError(f"ngspice did not finish {deck_path}")
+    return time.time() - start

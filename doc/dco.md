@@ -1,0 +1,86 @@
+# DCO
+
+The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary MIM band bank on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by about 17% to 19%. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| en | input | Active high. When low, the ring and DAC carry no current and ph0 is held low. |
+| ibias | input | 20 uA sourced by the bias cell into the block's own NMOS diode |
+| band0 ... band3 | input | Band code, binary. A larger code adds capacitance and lowers the frequency. |
+| dac0 ... dac9 | input | DAC code, binary. A larger code adds current and raises the frequency. |
+| ph0 ... ph7 | output | Phases, ph(k+1) lagging ph(k) by T/8, ph(k+4) the complement of ph(k) |
+
+Every input is a CMOS level. Note that the band and DAC inputs drive static switches only, so you can change them at any time, and the frequency follows within a period or two.
+
+## Circuit
+
+Each stage has two inverters (PMOS 8 um, NMOS 4 um, minimum length) and a cross-coupled latch of half their width between its outputs. The latch holds the two outputs in opposition, so the eight inverters run as a differential ring of four stages. The stage taking ph(k) and ph(k+4) drives ph(k+5) and ph(k+1). The inverters and latch of a stage share one head PMOS to vdd and one tail NMOS to vss, both at twice the minimum length (0.3 um) to lower flicker noise. Heads and tails are six times their diodes, which is weak enough that they, not the inverters, set the stage current.
+
+The band bank hangs four MIM capacitors (1.35 um square units, 1, 2, 4 and 8 units, about 4.5 fF a unit at tt) on every phase, each through an NMOS switch to vss. Every phase carries the same bank, so the phases stay 45 degrees apart in every band.
+
+The ibias diode is made of 70 units (0.42/0.5 um), so one unit carries 286 nA and one DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. DAC bits 0 to 3 are single units of 8, 4, 2 and 1 um length, bits 4 to 7 are 1, 2, 4 and 8 units, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). The DAC and the fixed device sum into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
+
+The block has 107 transistors and 32 MIM capacitors. With en low it draws only the 20 uA of ibias.
+
+## How the range was set
+
+The range was set first, on a first-cut ring (benches/dco_crossings.sp) with the same stages and bank but with a reference current in place of the DAC that was not yet sized. The crossings are the fast corner (ff, -40 C, 1.89 V, cap low) at band 15 and the code 0 current, and the slow corner (ss, 125 C, 1.71 V, cap high) at band 0 and the code 1023 current. Each phase was loaded by one sky130_fd_sc_hd__inv_2 in place of the interpolator input.
+
+| Unit capacitor | Reference at code 0 / 1023 | fast, band 15, code 0 | slow, band 0, code 1023 | Result |
+|---|---|---|---|---|
+| 1.4 um | 85 / 119 uA | 619 MHz | 1260 MHz | bottom above 600 MHz |
+| 1.5 um | 85 / 119 uA | 564 MHz | 1257 MHz | met, margin all at the top |
+| 1.5 um | 65 / 91 uA | 460 MHz | 1154 MHz | kept for the block |
+
+The last row is what benches/dco_crossings.sp prints at the two corners. The block then differed from this first cut in two ways. The head devices were halved to speed the start-up, which lowered the frequency by about 12%. The unit capacitor was cut to 1.35 um after the slow corner showed only 3.5% overlap between bands 0 and 1, because the first band step (13.6%) was nearly as large as the DAC span of band 1 (14.1%). The DAC span was set to 16% to 19% so that K_DCO comes out near 160 ppm an LSB at tt.
+
+## Measured figures
+
+The figures below come from benches/dco.sp with its post script benches/dco_figures.py, one run a corner (`signoff sim` of bench dco), on the schematic. Each DCO in the bench takes its ibias from its own bias cell (xschem/bias.sch), which runs from the operating point on. Every phase is loaded by a sky130_fd_sc_hd__inv_2, which is heavier than the input inverter (0.42/0.84 um) of the interpolator's phase buffer.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| f_min_mhz (band 15, code 0) | 399.0 | 332.7 | 504.4 | at most 600 |
+| f_max_mhz (band 0, code 1023) | 1112 | 1002 | 1270 | at least 800 |
+| overlap_pct (least, of the narrower band's DAC span) | 43.4 | 18.5 | 59.8 | at least 10 |
+| pushing_pct_per_pct (band 7, code 512) | 0.60 | 0.75 | 0.57 | at most 0.3 (stretch) |
+| Band and code for 756.25 MHz | 4, 525 | 2, 295 | 7, 417 | |
+| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 159 | 147 | 184 | |
+
+The supply current of the DCO at tt, band 4, code 525 (758 MHz), is 1.02 mA (1.8 mW). It changes little with band, because the starving current is set by the DAC code.
+
+## Band table at tt
+
+| Band | Code 0 (MHz) | Code 512 (MHz) | Code 1023 (MHz) |
+|---|---|---|---|
+| 0 | 954 | 1034 | 1112 |
+| 1 | 869 | 945 | 1019 |
+| 2 | 800 | 872 | 941 |
+| 3 | 742 | 810 | 875 |
+| 4 | 691 | 755 | 816 |
+| 5 | 648 | 708 | 766 |
+| 6 | 610 | 666 | 722 |
+| 7 | 576 | 630 | 682 |
+| 8 | 544 | 596 | 646 |
+| 9 | 518 | 567 | 615 |
+| 10 | 493 | 541 | 586 |
+| 11 | 471 | 516 | 560 |
+| 12 | 450 | 494 | 536 |
+| 13 | 432 | 474 | 514 |
+| 14 | 415 | 455 | 494 |
+| 15 | 399 | 438 | 475 |
+
+![DCO tuning curves](img/dco_tuning.png)
+
+The plot is generated by scripts/plot_dco.py from the dco_table.csv files that the post script leaves in the run folders of the tt, slow and fast runs above, for example:
+
+    .venv/bin/python scripts/plot_dco.py TT/dco_table.csv --corner slow SLOW/dco_table.csv --corner fast FAST/dco_table.csv
+
+## Limits
+
+Supply pushing is 0.57% to 0.75% per 1% of supply, so the stretch row (0.3) is missed. About a third of it comes from the DAC reference current, which rises by 0.35% for 1% of supply, and the rest from the head and tail currents rising with their drain voltages. Longer DAC units and cascoded heads, or a regulated ring supply, would be the next step.
+
+The range has been checked against the stand-in bias only. A bias cell whose current moves with the corner moves both ends of the range with it, and the margins at the crossings (1.19 at the fast bottom and 1.25 at the slow top on the figures above) must cover that.
