@@ -1,11 +1,11 @@
 bbpd static offset, sign and timing
 .param skew=0 pre=0 edge=60p
 
-* supplies, one for the detector alone
+* power the detector apart from the bench cells
 vsup vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-* stimulus through kit buffers
+* drive the inputs through kit buffers
 vrefsrc refsrc 0 pwl(0 0 1n 0 '1n+edge' {vdd} 4n {vdd} '4n+edge' 0 14n 0 '14n+edge' {vdd} 24n {vdd} '24n+edge' 0)
 vfdivsrc fdivsrc 0 pwl(0 '{pre}*{vdd}' 5n '{pre}*{vdd}' '5n+edge' 0 '14n-skew' 0 '14n-skew+edge' {vdd})
 vfdivbsrc fdivbsrc 0 pwl(0 '(1-{pre})*{vdd}' 5n '(1-{pre})*{vdd}' '5n+edge' {vdd} '14n-skew' {vdd} '14n-skew+edge' 0)
@@ -13,10 +13,10 @@ xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 xbfdiv fdivsrc 0 0 vdd vdd fdiv sky130_fd_sc_hd__buf_4
 xbfdivb fdivbsrc 0 0 vdd vdd fdivb sky130_fd_sc_hd__buf_4
 
-* detector
+* place the detector
 xdut vdd_dut 0 ref fdiv fdivb early ref_d bbpd
 
-* filter input flop as load
+* load early and ref_d with the filter's input flop
 xload ref_d early 0 0 vdd vdd sampled sky130_fd_sc_hd__dfxtp_1
 
 .options reltol=1e-4 trtol=1

@@ -1,20 +1,20 @@
 cml2cmos output duty at 800 MHz into 100 fF
 .param period=1.25n edge=100p low='vdd/2-0.2' high='vdd/2+0.2'
 
-* supplies, one for the converter alone, and bias
+* power the converter apart and bias it from the bias cell
 vsup vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 xbias vdd 0 vdd ibias_dco ibias_pi ibias_cml bias
 xdco ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpi ibias_pi ibias_pi 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* differential drive through 200 ohm
+* drive differentially through 200 ohm
 vinp srcp 0 pulse({low} {high} 0 {edge} {edge} '(period-2*edge)/2' {period})
 vinn srcn 0 pulse({high} {low} 0 {edge} {edge} '(period-2*edge)/2' {period})
 rsrcp srcp inp 200
 rsrcn srcn inn 200
 
-* converter with 100 fF and a kit inverter as load
+* load the converter with 100 fF and a kit inverter
 xdut vdd_dut 0 ibias_cml inp inn out cml2cmos
 xload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_2
 xcap out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
@@ -23,7 +23,7 @@ xcap out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 set num_threads=1
 set worst = 50
 
-* low swing, then rail to rail
+* measure at low swing, then rail to rail
 foreach swing 0.2 0.9
   alterparam low = 'vdd/2-$swing'
   alterparam high = 'vdd/2+$swing'

@@ -12,18 +12,17 @@ from benches import spicerun, waves  # noqa: E402
 from model import accumulator  # noqa: E402
 
 # Fixed oscillator setting, near the middle of the range at every corner
-BAND = 7
+BAND = 4
 CODE = 512
 
 # Channels of the row, and off-grid channels whose step changes from count to count
 CHANNELS = [12.0, 15.125, 15.5, 15.875, 16.0]
 OFF_GRID = [12 + 1 / 64, 15 + 63 / 64]
 
-SETTLE = 20e-9          # oscillator start-up before the counter leaves reset
+SETTLE = 50e-9          # bias and oscillator start-up before the counter leaves reset
 WARMUP_COUNTS = 2       # counts at reset codes while the interpolator reaches its first target
 JUDGED_COUNTS = 10      # counts judged per channel
 CHANGE_DELAY = 1.5      # code change after the predicted fdiv edge, in DCO periods
-STEP = 20e-12
 SEED = 2026
 
 PROBES = ["v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.fdiv_a)", "v(xcore.fdivb_a)"]
@@ -38,7 +37,7 @@ def deck_lines(settings, title, schedule, stop):
         lines += spicerun.static_bit(f"band{index}", bit, f"band{index}")
     for index, bit in enumerate(spicerun.bits(CODE, spicerun.DAC_BITS)):
         lines += spicerun.static_bit(f"dac{index}", bit, f"dac{index}")
-    lines += spicerun.static_bit("en", 1, "en")
+    lines += spicerun.enable()
     lines += spicerun.static_bit("ref", 0, "ref")
     lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
 
@@ -53,28 +52,9 @@ def deck_lines(settings, title, schedule, stop):
     lines += spicerun.pwl_bit("plus1", changes, "plus1", initial=initial["plus1"])
 
     # Core, with the output clock loaded as rated
-    dac = " ".join(f"dac{i}" for i in range(10))
-    band = " ".join(f"band{i}" for i in range(4))
-    target = " ".join(f"target{i}" for i in range(5))
-    lines += [
-        f"xcore vdd 0 en rst_n ref {dac} {band} {target} n0 n1 n2 plus1 early ref_d fdiv clk_mon clk_out pll_core",
-        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
-        "xearly early 0 0 vdd vdd early_l sky130_fd_sc_hd__inv_2",
-        "xrefd ref_d 0 0 vdd vdd ref_d_l sky130_fd_sc_hd__inv_2",
-        "xfdiv fdiv 0 0 vdd vdd fdiv_l sky130_fd_sc_hd__inv_2",
-        "xmon clk_mon 0 0 vdd vdd clk_mon_l sky130_fd_sc_hd__inv_2",
-        "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"save {' '.join(PROBES)}",
-        f"tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata waves.txt {' '.join(PROBES)}",
-        ".endc",
-        ".end",
-    ]
+    lines.append(spicerun.core_line())
+    lines += spicerun.core_loads()
+    lines += spicerun.transient(stop, PROBES)
     return lines
 
 

@@ -23,45 +23,16 @@ WINDOW = 16
 KP = 1280                   # tracking gains, 12 fraction bits below the DAC LSB
 KI = 20
 
-SETTLE = 20e-9              # oscillator start-up before reset is released
+SETTLE = 50e-9              # bias and oscillator start-up before reset is released
 CALIBRATION_EDGE = 5e-9     # one reference pulse during reset, to time the reference path
 ALIGN_COUNT = 2             # fdiv edge that the first reference edge is placed against
-STEP = 20e-12
 BAND_CODE = 512
+SAMPLED_BANDS = [0, 5, 10, 15]
+SEGMENT = 40e-9            # time at each DAC code in the core
+SEGMENT_SKIP = 15e-9
 FINE_SPAN = 16
 
 RTL = ["benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
-
-
-def core_line(name="xcore"):
-    dac = " ".join(f"dac{i}" for i in range(10))
-    band = " ".join(f"band{i}" for i in range(4))
-    target = " ".join(f"target{i}" for i in range(5))
-    return f"{name} vdd 0 en rst_n ref {dac} {band} {target} n0 n1 n2 plus1 early ref_d fdiv clk_mon clk_out pll_core"
-
-
-def loads():
-    """Rated load on the output clock and a kit gate on every line back to the logic."""
-    return [
-        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
-        "xmon clk_mon 0 0 vdd vdd clk_mon_l sky130_fd_sc_hd__inv_2",
-    ]
-
-
-def transient(stop, probes, output="waves.txt"):
-    return [
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"save {' '.join(probes)}",
-        f"tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {output} {' '.join(probes)}",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
 
 
 def write_and_run(folder, lines):
@@ -83,30 +54,35 @@ def frequency(t, positive, negative, skip=10e-9):
 
 
 def measure_bands(settings):
-    """Frequency of every band at mid code, DCO alone with a kit gate on each phase."""
+    """Frequency of four bands at mid code, DCO alone with a kit gate on each phase, and a fit over all bands."""
     lines = spicerun.preamble("loop bench: bands at mid code", settings)
-    lines += spicerun.static_bit("en", 1, "en")
+    lines += spicerun.enable()
     lines += spicerun.static_bit("hi", 1, "hi")
     probes = []
     dac = " ".join("hi" if bit else "0" for bit in spicerun.bits(BAND_CODE, spicerun.DAC_BITS))
-    for band in range(16):
+    for band in SAMPLED_BANDS:
         band_nodes = " ".join("hi" if bit else "0" for bit in spicerun.bits(band, spicerun.BAND_BITS))
         phases = " ".join(f"p{band}_{k}" for k in range(8))
         lines.append(f"xbias{band} vdd 0 en ib{band} ipi{band} icml{band} bias")
+        lines.append(f"xpi{band} ipi{band} ipi{band} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
+        lines.append(f"xcml{band} icml{band} icml{band} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
         lines.append(f"xdco{band} vdd 0 en ib{band} {band_nodes} {dac} {phases} dco")
         for k in range(8):
             lines.append(f"xl{band}_{k} p{band}_{k} 0 0 vdd vdd l{band}_{k} sky130_fd_sc_hd__inv_2")
         probes += [f"v(p{band}_0)", f"v(p{band}_4)"]
-    lines += transient(40e-9, probes)
+    lines += spicerun.transient(40e-9, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], "bands"), lines)
-    result = [frequency(data["time"], data[f"v(p{b}_0)"], data[f"v(p{b}_4)"]) for b in range(16)]
-    return result, seconds
+    measured = [frequency(data["time"], data[f"v(p{b}_0)"], data[f"v(p{b}_4)"], skip=15e-9) for b in SAMPLED_BANDS]
+
+    # Fit the period against the band, since the bank adds capacitance linearly
+    fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
+    return [1 / np.polyval(fit, band) for band in range(16)], measured, seconds
 
 
 def measure_codes(settings, band, codes, label):
-    """DCO frequency inside the open-loop core at one band and several codes."""
+    """DCO frequency inside the open-loop core at one band, stepping the DAC code every segment."""
     lines = spicerun.preamble(f"loop bench: core at band {band}", settings)
-    lines += spicerun.static_bit("en", 1, "en")
+    lines += spicerun.enable()
     lines += spicerun.static_bit("ref", 0, "ref")
     lines += spicerun.static_bit("rst_n", 1, "rst_n")
     for index, bit in enumerate(spicerun.bits(band, spicerun.BAND_BITS)):
@@ -115,19 +91,19 @@ def measure_codes(settings, band, codes, label):
         for index, bit in enumerate(spicerun.bits(value, width)):
             node = name if width == 1 else f"{name}{index}"
             lines += spicerun.static_bit(node, bit, node)
-    probes = []
-    for position, code in enumerate(codes):
-        for index, bit in enumerate(spicerun.bits(code, spicerun.DAC_BITS)):
-            lines += spicerun.static_bit(f"c{position}_dac{index}", bit, f"c{position}_dac{index}")
-        line = core_line(f"xcore{position}").replace(" dac", f" c{position}_dac")
-        line = re.sub(r" (early|ref_d|fdiv|clk_mon|clk_out) ", lambda m: f" c{position}_{m.group(1)} ", line)
-        lines.append(line)
-        lines.append(f"xload{position} c{position}_clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1")
-        probes += [f"v(xcore{position}.ph0)", f"v(xcore{position}.ph4)"]
-    lines += transient(float(os.environ.get("CORE_STOP", "60e-9")), probes)
+    for index in range(spicerun.DAC_BITS):
+        levels = [(code >> index) & 1 for code in codes]
+        changes = [(position * SEGMENT, level) for position, level in enumerate(levels) if position]
+        lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=levels[0])
+    lines.append(spicerun.core_line())
+    lines += spicerun.core_loads()
+    lines += spicerun.transient(len(codes) * SEGMENT, ["v(xcore.ph0)", "v(xcore.ph4)"])
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
-    result = [frequency(data["time"], data[f"v(xcore{p}.ph0)"], data[f"v(xcore{p}.ph4)"], skip=20e-9)
-              for p in range(len(codes))]
+    t = data["time"]
+    result = []
+    for position in range(len(codes)):
+        window = (t >= position * SEGMENT + SEGMENT_SKIP) & (t <= (position + 1) * SEGMENT - 1e-9)
+        result.append(frequency(t[window], data["v(xcore.ph0)"][window], data["v(xcore.ph4)"][window], skip=0))
     return result, seconds
 
 
@@ -189,7 +165,7 @@ def reference_wave(first_edge, cycles, edge=80e-12):
 
 def closed_loop_deck(settings, vvp, first_edge, cycles, stop, probes):
     lines = spicerun.preamble("loop bench: closed loop", settings)
-    lines += spicerun.static_bit("en", 1, "en")
+    lines += spicerun.enable()
     lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
     lines += spicerun.driver("ref", reference_wave(first_edge, cycles), "ref")
 
@@ -203,10 +179,10 @@ def closed_loop_deck(settings, vvp, first_edge, cycles, stop, probes):
         f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=300p",
         f"aout [{' '.join('d_' + name for name in outputs)}] [{' '.join(name for name in outputs)}] to_volts",
         ".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=80p t_fall=80p",
-        core_line(),
+        spicerun.core_line(),
     ]
-    lines += loads()
-    lines += transient(stop, probes)
+    lines += spicerun.core_loads()
+    lines += spicerun.transient(stop, probes)
     return lines
 
 
@@ -218,10 +194,11 @@ def main():
           flush=True)
 
     # Pick the band whose mid code lies nearest the channel
-    bands, seconds = measure_bands(settings)
+    bands, measured, seconds = measure_bands(settings)
     band = int(np.argmin([abs(f - F_CHANNEL) for f in bands]))
-    print(f"loop: band frequencies at code {BAND_CODE}: "
-          + " ".join(f"{f / 1e6:.0f}" for f in bands) + f" MHz; band {band} ({seconds:.0f} s)", flush=True)
+    print(f"loop: bands {SAMPLED_BANDS} at code {BAND_CODE}: "
+          + " ".join(f"{f / 1e6:.0f}" for f in measured) + f" MHz; fit puts the channel in band {band} "
+          f"({seconds:.0f} s)", flush=True)
 
     # Find the locked code in the core itself, coarse then fine
     codes = [256, 768]

@@ -10,6 +10,8 @@ STDCELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130
 CORE = os.path.join(ROOT, "spice/pll_core.spice")
 
 RAMP = 2e-9
+ENABLE = 6e-9
+STEP = 26e-12              # 50 steps a period at 756 MHz
 DAC_BITS = 10
 BAND_BITS = 4
 
@@ -48,6 +50,22 @@ def preamble(title, settings):
     ]
 
 
+def core_line(name="xcore"):
+    """The core with its logic-side pins on nets of the same names."""
+    dac = " ".join(f"dac{i}" for i in range(DAC_BITS))
+    band = " ".join(f"band{i}" for i in range(BAND_BITS))
+    target = " ".join(f"target{i}" for i in range(5))
+    return f"{name} vdd 0 en rst_n ref {dac} {band} {target} n0 n1 n2 plus1 early ref_d fdiv clk_mon clk_out pll_core"
+
+
+def core_loads():
+    """Rated load on the output clock, and a kit gate on every line back to the logic."""
+    lines = ["xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1"]
+    for net in ("early", "ref_d", "fdiv", "clk_mon"):
+        lines.append(f"xload_{net} {net} 0 0 vdd vdd {net}_load sky130_fd_sc_hd__inv_2")
+    return lines
+
+
 def driver(name, source_line, node):
     """An input driven through a kit buffer, so that it has a real source impedance and real edges."""
     return [
@@ -74,10 +92,32 @@ def pwl_bit(name, changes, node, edge=50e-12, initial=0):
     return driver(name, f"v_{name} {name}_src 0 pwl({text})", node)
 
 
+def enable():
+    """Enable after the supply ramp, so that the oscillator leaves its reset state instead of a balanced one."""
+    return pwl_bit("en", [(ENABLE, 1)], "en")
+
+
 def bits(value, width):
     if not 0 <= value < (1 << width):
         raise BenchError(f"{value} does not fit {width} bits")
     return [(value >> index) & 1 for index in range(width)]
+
+
+def transient(stop, probes, step=STEP, output="waves.txt"):
+    """Transient from a zero state, with KLU and trap at about 50 steps a DCO period."""
+    return [
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(probes)}",
+        f"tran {step / 4:.3e} {stop:.4e} 0 {step:.3e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {output} {' '.join(probes)}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
 
 
 def run(deck_path, log_path):

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Bias current reference} -800 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -800 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -800 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -800 -540 0 0 {name=p3 lab=en}
@@ -132,7 +133,7 @@ C {devices/lab_pin.sym} 420 430 2 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l55 lab=en_b}
 T {holds start low when off} 490 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MSENSE L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MSENSE L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,13 +141,13 @@ C {devices/lab_pin.sym} 820 370 2 0 {name=l56 lab=start}
 C {devices/lab_pin.sym} 820 430 2 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l59 lab=nbias}
-T {W 2u: overpowers MSUP} 890 380 0 0 0.2 0.2 {}
+T {lvt: releases the kick at ss cold} 890 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MKICK L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 370 2 0 {name=l60 lab=pbias}
-C {devices/lab_pin.sym} 1220 430 2 0 {name=l61 lab=nbias}
+C {devices/lab_pin.sym} 1220 430 2 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1220 400 2 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l63 lab=start}
-T {kick: off once nbias is up} 1290 380 0 0 0.2 0.2 {}
+T {kick: pulls the mirror gate down} 1290 380 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Differential to CMOS converter} -800 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -800 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -800 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -800 -540 0 0 {name=p3 lab=ibias}
@@ -49,7 +50,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RLP L=2.5 model=res_high_
 C {devices/lab_pin.sym} 1600 -30 2 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1600 30 2 0 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=vss}
-T {about 3 kohm: 0.4 V swing} 1690 -20 0 0 0.2 0.2 {}
+T {about 3 kohm: 0.5 V swing} 1690 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RLN L=2.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 2 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 2000 30 2 0 {name=l21 lab=outp}
@@ -103,87 +104,54 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 400 0 0 {name=RFN L=40 model=res_xhig
 C {devices/lab_pin.sym} 400 370 2 0 {name=l46 lab=sn}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l47 lab=acn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPXP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPB1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 370 2 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 820 430 2 0 {name=l50 lab=sn}
+C {devices/lab_pin.sym} 820 430 2 0 {name=l50 lab=ob}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l52 lab=sp}
-T {weak: locks the phases complementary} 890 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNXP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fan-out 4} 890 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNB1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 2 0 {name=l53 lab=sn}
+C {devices/lab_pin.sym} 1220 370 2 0 {name=l53 lab=ob}
 C {devices/lab_pin.sym} 1220 430 2 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1220 400 2 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l56 lab=sp}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPXN L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPBD L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 370 2 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1620 430 2 0 {name=l58 lab=sp}
+C {devices/lab_pin.sym} 1620 430 2 0 {name=l58 lab=obd}
 C {devices/lab_pin.sym} 1620 400 2 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l60 lab=sn}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNXN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {dummy: equal load on sn} 1690 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNBD L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 370 2 0 {name=l61 lab=sp}
+C {devices/lab_pin.sym} 2020 370 2 0 {name=l61 lab=obd}
 C {devices/lab_pin.sym} 2020 430 2 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2020 400 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l64 lab=sn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPB1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPB2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l66 lab=ob}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l66 lab=out}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l68 lab=sp}
-T {fan-out 4} 90 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNB1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} -20 600 0 0 {name=l68 lab=ob}
+T {W 12u: 100 fF at 800 MHz} 90 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNB2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 2 0 {name=l69 lab=ob}
+C {devices/lab_pin.sym} 420 570 2 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 420 630 2 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l72 lab=sp}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPBD L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 570 2 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 820 630 2 0 {name=l74 lab=obd}
-C {devices/lab_pin.sym} 820 600 2 0 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l76 lab=sn}
-T {dummy: equal load on sn} 890 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNBD L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 570 2 0 {name=l77 lab=obd}
-C {devices/lab_pin.sym} 1220 630 2 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 1220 600 2 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l80 lab=sn}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPB2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 570 2 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 1620 630 2 0 {name=l82 lab=out}
-C {devices/lab_pin.sym} 1620 600 2 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l84 lab=ob}
-T {W 12u: 100 fF at 800 MHz} 1690 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNB2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 570 2 0 {name=l85 lab=out}
-C {devices/lab_pin.sym} 2020 630 2 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 2020 600 2 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l88 lab=ob}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l72 lab=ob}

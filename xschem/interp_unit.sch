@@ -26,7 +26,7 @@ C {devices/ipin.sym} -300 540 0 0 {name=p19 lab=g6}
 C {devices/ipin.sym} -300 570 0 0 {name=p20 lab=g7}
 C {devices/iopin.sym} -300 600 0 0 {name=p21 lab=outp}
 C {devices/iopin.sym} -300 630 0 0 {name=p22 lab=outn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0 L=1 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0 L=1 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 20 370 2 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l3 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {5x diode: 50 uA unit, L 1u for matching} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {10x diode: 100 uA unit, L 1u for matching} -60 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 340 370 2 0 {name=l5 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 340 430 2 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 300 400 0 0 {name=l7 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 340 400 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {W 2u: 25 mV at 50 uA} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 3u: 30 mV at 100 uA} 260 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 660 370 2 0 {name=l9 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 660 430 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l11 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 660 400 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {W 2u: 25 mV at 50 uA} 580 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MA0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 3u: 30 mV at 100 uA} 580 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MA0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 20 630 2 0 {name=l13 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 20 690 2 0 {name=l14 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l15 sig_type=std_logic lab=d7}
 C {devices/lab_pin.sym} 20 660 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} -60 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=MB0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} -60 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=MB0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 340 630 2 0 {name=l17 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 340 690 2 0 {name=l18 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l19 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 340 660 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 260 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MA1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 260 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MA1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,8 +79,8 @@ C {devices/lab_pin.sym} 660 630 2 0 {name=l21 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 660 690 2 0 {name=l22 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l23 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 660 660 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 580 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MB1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 580 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=MB1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 980 630 2 0 {name=l25 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 980 690 2 0 {name=l26 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 940 660 0 0 {name=l27 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 980 660 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 900 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=MA2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 900 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=MA2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1300 630 2 0 {name=l29 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1300 690 2 0 {name=l30 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l31 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1300 660 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1220 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MB2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1220 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 1620 630 2 0 {name=l33 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1620 690 2 0 {name=l34 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l35 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1620 660 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1540 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 660 0 0 {name=MA3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1540 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 660 0 0 {name=MA3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 1940 630 2 0 {name=l37 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 1940 690 2 0 {name=l38 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 1900 660 0 0 {name=l39 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1940 660 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1860 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 660 0 0 {name=MB3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1860 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 660 0 0 {name=MB3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 2260 630 2 0 {name=l41 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 2260 690 2 0 {name=l42 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 2220 660 0 0 {name=l43 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 2260 660 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 2180 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=MA4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 2180 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=MA4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 20 890 2 0 {name=l45 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 20 950 2 0 {name=l46 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l47 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 20 920 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} -60 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 920 0 0 {name=MB4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} -60 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 920 0 0 {name=MB4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 340 890 2 0 {name=l49 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 340 950 2 0 {name=l50 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 300 920 0 0 {name=l51 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 340 920 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 260 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 920 0 0 {name=MA5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 260 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 920 0 0 {name=MA5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 660 890 2 0 {name=l53 sig_type=std_logic lab=s5}
 C {devices/lab_pin.sym} 660 950 2 0 {name=l54 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 620 920 0 0 {name=l55 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 660 920 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 580 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 920 0 0 {name=MB5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 580 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 920 0 0 {name=MB5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,8 +160,8 @@ C {devices/lab_pin.sym} 980 890 2 0 {name=l57 sig_type=std_logic lab=s5}
 C {devices/lab_pin.sym} 980 950 2 0 {name=l58 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 940 920 0 0 {name=l59 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 980 920 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 900 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 920 0 0 {name=MA6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 900 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 920 0 0 {name=MA6 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} 1300 890 2 0 {name=l61 sig_type=std_logic lab=s6}
 C {devices/lab_pin.sym} 1300 950 2 0 {name=l62 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 1260 920 0 0 {name=l63 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 1300 920 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1220 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 920 0 0 {name=MB6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1220 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 920 0 0 {name=MB6 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 1620 890 2 0 {name=l65 sig_type=std_logic lab=s6}
 C {devices/lab_pin.sym} 1620 950 2 0 {name=l66 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1580 920 0 0 {name=l67 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 1620 920 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1540 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 920 0 0 {name=MA7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1540 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 920 0 0 {name=MA7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -187,8 +187,8 @@ C {devices/lab_pin.sym} 1940 890 2 0 {name=l69 sig_type=std_logic lab=s7}
 C {devices/lab_pin.sym} 1940 950 2 0 {name=l70 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 1900 920 0 0 {name=l71 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 1940 920 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 1860 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 920 0 0 {name=MB7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u: 50 mV at 100 uA} 1860 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 920 0 0 {name=MB7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2260 890 2 0 {name=l73 sig_type=std_logic lab=s7}
 C {devices/lab_pin.sym} 2260 950 2 0 {name=l74 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 2220 920 0 0 {name=l75 sig_type=std_logic lab=d7}
 C {devices/lab_pin.sym} 2260 920 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {W 1u: 50 mV, small gate load} 2180 965 0 0 0.2 0.2 {}
+T {W 2u: 50 mV at 100 uA} 2180 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1180 0 0 {name=MP0 L=0.6 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

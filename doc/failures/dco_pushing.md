@@ -1,3 +1,3 @@
 # DCO supply pushing above the stretch limit
 
-benches/dco.sp gives a supply pushing of 0.60%/% at tt and 0.75%/% at the slow corner at band 7, code 512, against the stretch limit of 0.3%/%. The frequency rises with the supply. An operating point at 1.8 V and 1.818 V shows the DAC reference current rising by 0.35% for 1% of supply, through drain-induced barrier lowering in the short DAC units, and the rest comes from the head and tail currents rising with their drain voltages. Longer DAC units and cascoded heads, or a regulated ring supply, are the candidate fixes. The row is a stretch row and gates nothing, so the first cut keeps the simpler circuit.
+benches/dco.sp gives a supply pushing of 1.2%/% at tt and 1.4%/% at the slow corner at band 7, code 512, against the stretch limit of 0.3%/%. With a fixed 20 uA source in place of the bias cell it was 0.6%/% at tt, so about half comes from the bias cell, whose output into the DCO's diode rises by 0.87% for 1% of supply at tt. Of the other half, the DAC reference rises by 0.35% for 1% of supply through drain-induced barrier lowering in its short units, and the head and tail currents rise with their drain voltages. A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply, are the candidate fixes. The row is a stretch row and gates nothing, so the first cut keeps the simpler circuit.
