@@ -23,14 +23,16 @@ WINDOW = 16
 KP = 1280                   # tracking gains, 12 fraction bits below the DAC LSB
 KI = 20
 
-SETTLE = 50e-9              # bias and oscillator start-up before reset is released
+SETTLE = 250e-9             # bias settling before reset is released, about 0.1% of DCO frequency
 CALIBRATION_EDGE = 5e-9     # one reference pulse during reset, to time the reference path
 ALIGN_COUNT = 2             # fdiv edge that the first reference edge is placed against
 BAND_CODE = 512
 SAMPLED_BANDS = [0, 5, 10, 15]
-SEGMENT = 40e-9            # time at each DAC code in the core
-SEGMENT_SKIP = 15e-9
-FINE_SPAN = 16
+SEGMENT = 30e-9            # time at each later DAC code
+SEGMENT_SKIP = 10e-9
+FINE_SPAN = 32
+
+WHOLE_DECK_CORNERS = ["tt"]
 
 RTL = ["benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
 
@@ -53,30 +55,28 @@ def frequency(t, positive, negative, skip=10e-9):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def measure_bands(settings):
-    """Frequency of four bands at mid code, DCO alone with a kit gate on each phase, and a fit over all bands."""
-    lines = spicerun.preamble("loop bench: bands at mid code", settings)
+def measure_dco(settings, points, label):
+    """Frequency of the DCO alone at each (band, code), one instance each, with a kit gate on each phase."""
+    lines = spicerun.preamble(f"loop bench: DCO {label}", settings)
     lines += spicerun.enable()
     lines += spicerun.static_bit("hi", 1, "hi")
     probes = []
-    dac = " ".join("hi" if bit else "0" for bit in spicerun.bits(BAND_CODE, spicerun.DAC_BITS))
-    for band in SAMPLED_BANDS:
+    for index, (band, code) in enumerate(points):
         band_nodes = " ".join("hi" if bit else "0" for bit in spicerun.bits(band, spicerun.BAND_BITS))
-        phases = " ".join(f"p{band}_{k}" for k in range(8))
-        lines.append(f"xbias{band} vdd 0 en ib{band} ipi{band} icml{band} bias")
-        lines.append(f"xpi{band} ipi{band} ipi{band} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
-        lines.append(f"xcml{band} icml{band} icml{band} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
-        lines.append(f"xdco{band} vdd 0 en ib{band} {band_nodes} {dac} {phases} dco")
+        dac = " ".join("hi" if bit else "0" for bit in spicerun.bits(code, spicerun.DAC_BITS))
+        phases = " ".join(f"p{index}_{k}" for k in range(8))
+        lines.append(f"xbias{index} vdd 0 en ib{index} ipi{index} icml{index} bias")
+        lines.append(f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
+        lines.append(f"xcml{index} icml{index} icml{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
+        lines.append(f"xdco{index} vdd 0 en ib{index} {band_nodes} {dac} {phases} dco")
         for k in range(8):
-            lines.append(f"xl{band}_{k} p{band}_{k} 0 0 vdd vdd l{band}_{k} sky130_fd_sc_hd__inv_2")
-        probes += [f"v(p{band}_0)", f"v(p{band}_4)"]
-    lines += spicerun.transient(40e-9, probes)
-    data, seconds = write_and_run(os.path.join(settings["dir"], "bands"), lines)
-    measured = [frequency(data["time"], data[f"v(p{b}_0)"], data[f"v(p{b}_4)"], skip=15e-9) for b in SAMPLED_BANDS]
-
-    # Fit the period against the band, since the bank adds capacitance linearly
-    fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
-    return [1 / np.polyval(fit, band) for band in range(16)], measured, seconds
+            lines.append(f"xl{index}_{k} p{index}_{k} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_2")
+        probes += [f"v(p{index}_0)", f"v(p{index}_4)"]
+    lines += spicerun.transient(SETTLE + SEGMENT, probes)
+    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
+    result = [frequency(data["time"], data[f"v(p{i}_0)"], data[f"v(p{i}_4)"], skip=SETTLE)
+              for i in range(len(points))]
+    return result, seconds
 
 
 def measure_codes(settings, band, codes, label):
@@ -93,16 +93,16 @@ def measure_codes(settings, band, codes, label):
             lines += spicerun.static_bit(node, bit, node)
     for index in range(spicerun.DAC_BITS):
         levels = [(code >> index) & 1 for code in codes]
-        changes = [(position * SEGMENT, level) for position, level in enumerate(levels) if position]
+        changes = [(SETTLE + (position - 1) * SEGMENT, level) for position, level in enumerate(levels) if position]
         lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=levels[0])
     lines.append(spicerun.core_line())
     lines += spicerun.core_loads()
-    lines += spicerun.transient(len(codes) * SEGMENT, ["v(xcore.ph0)", "v(xcore.ph4)"])
+    lines += spicerun.transient(SETTLE + (len(codes) - 1) * SEGMENT, ["v(xcore.ph0)", "v(xcore.ph4)"])
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
     t = data["time"]
     result = []
     for position in range(len(codes)):
-        window = (t >= position * SEGMENT + SEGMENT_SKIP) & (t <= (position + 1) * SEGMENT - 1e-9)
+        window = (t >= SETTLE + (position - 1) * SEGMENT + SEGMENT_SKIP) & (t <= SETTLE + position * SEGMENT)
         result.append(frequency(t[window], data["v(xcore.ph0)"][window], data["v(xcore.ph4)"][window], skip=0))
     return result, seconds
 
@@ -194,30 +194,49 @@ def main():
           flush=True)
 
     # Pick the band whose mid code lies nearest the channel
-    bands, measured, seconds = measure_bands(settings)
-    band = int(np.argmin([abs(f - F_CHANNEL) for f in bands]))
-    print(f"loop: bands {SAMPLED_BANDS} at code {BAND_CODE}: "
-          + " ".join(f"{f / 1e6:.0f}" for f in measured) + f" MHz; fit puts the channel in band {band} "
-          f"({seconds:.0f} s)", flush=True)
+    measured, seconds = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands")
+    fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
+    band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
+    print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
+          + f" MHz; the fit puts the channel in band {band} ({seconds:.0f} s)", flush=True)
 
-    # Find the locked code in the core itself, coarse then fine
+    # Find the code coarsely on the DCO alone, moving one band if the preset window misses it
     codes = [256, 768]
-    freqs, seconds = measure_codes(settings, band, codes, "coarse")
-    coarse, _ = locked_code(codes, freqs)
-    if not 64 <= coarse <= 959:
-        raise spicerun.BenchError(f"band {band} needs code {coarse:.1f}, outside 64 to 959")
-    codes = [int(round(coarse)) - FINE_SPAN // 2, int(round(coarse)) + FINE_SPAN // 2]
+    for attempt in range(3):
+        freqs, seconds = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}")
+        coarse, _ = locked_code(codes, freqs)
+        print(f"loop: DCO at band {band}: {freqs[0] / 1e6:.2f} MHz at code {codes[0]}, {freqs[1] / 1e6:.2f} MHz "
+              f"at code {codes[1]}, channel near code {coarse:.1f} ({seconds:.0f} s)", flush=True)
+        if 64 <= coarse <= 959:
+            break
+        band += 1 if coarse < 64 else -1
+        if not 0 <= band <= 15:
+            raise spicerun.BenchError("no band reaches the channel")
+    else:
+        raise spicerun.BenchError("no preset within 64 to 959 after three bands")
+
+    # Find the locked code in the core itself, whose phases carry their real loads
+    center = min(max(int(round(coarse)), 64 + FINE_SPAN // 2), 959 - FINE_SPAN // 2)
+    codes = [center - FINE_SPAN // 2, center + FINE_SPAN // 2]
     freqs, seconds = measure_codes(settings, band, codes, "fine")
     lock_code, kdco = locked_code(codes, freqs)
+    if not 64 <= lock_code <= 959:
+        raise spicerun.BenchError(f"the core locks at code {lock_code:.1f}, outside 64 to 959")
     preset = int(math.floor(lock_code + 0.5)) + PRESET_OFFSET
-    print(f"loop: locked code {lock_code:.2f} at band {band}, K_DCO {kdco:.1f} ppm/LSB, "
-          f"preset {preset} ({seconds:.0f} s)", flush=True)
+    print(f"loop: core at band {band}: {freqs[0] / 1e6:.3f} MHz at code {codes[0]}, {freqs[1] / 1e6:.3f} MHz at "
+          f"code {codes[1]}; locked code {lock_code:.2f}, K_DCO {kdco:.1f} ppm/LSB, preset {preset} "
+          f"({seconds:.0f} s)", flush=True)
 
     # Take the gear shift and the run length from the model
     figures = plan(kdco, lock_code)
     cycles = figures["run_cycles"]
     print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
           f"run {cycles} cycles", flush=True)
+    if settings["name"] not in WHOLE_DECK_CORNERS:
+        raise spicerun.BenchError(
+            f"the whole transistor deck takes about an hour at a corner, over the 30-minute line, so corner "
+            f"{settings['name']} needs the two-run form (behavioural settling run and ten cycles on transistors), "
+            f"which is not built yet")
     vvp = compile_logic(os.path.join(settings["dir"], "logic"), band, preset, nf_int, nf_frac,
                         figures["gear_cycle"])
 

@@ -18,7 +18,7 @@ from model.loop import (  # noqa: E402
 LOCK_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 LIMIT = 100e-12
 WINDOW = 16
-GEAR_MARGIN = 24
+GEAR_MARGIN = 8
 
 
 def parse(argv):
