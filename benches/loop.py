@@ -70,7 +70,7 @@ def measure_dco(settings, points, label):
         lines.append(f"xcml{index} icml{index} icml{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
         lines.append(f"xdco{index} vdd 0 en ib{index} {band_nodes} {dac} {phases} dco")
         for k in range(8):
-            lines.append(f"xl{index}_{k} p{index}_{k} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_2")
+            lines.append(f"xl{index}_{k} p{index}_{k} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_1")
         probes += [f"v(p{index}_0)", f"v(p{index}_4)"]
     lines += spicerun.transient(SETTLE + SEGMENT, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
@@ -216,16 +216,22 @@ def main():
         raise spicerun.BenchError("no preset within 64 to 959 after three bands")
 
     # Find the locked code in the core itself, whose phases carry their real loads
-    center = min(max(int(round(coarse)), 64 + FINE_SPAN // 2), 959 - FINE_SPAN // 2)
-    codes = [center - FINE_SPAN // 2, center + FINE_SPAN // 2]
-    freqs, seconds = measure_codes(settings, band, codes, "fine")
-    lock_code, kdco = locked_code(codes, freqs)
+    # A second pass brackets the code when the first one had to extrapolate.
+    estimate = coarse
+    for attempt in range(2):
+        center = min(max(int(round(estimate)), 64 + FINE_SPAN // 2), 959 - FINE_SPAN // 2)
+        codes = [center - FINE_SPAN // 2, center + FINE_SPAN // 2]
+        freqs, seconds = measure_codes(settings, band, codes, f"fine{attempt}")
+        estimate, kdco = locked_code(codes, freqs)
+        print(f"loop: core at band {band}: {freqs[0] / 1e6:.3f} MHz at code {codes[0]}, {freqs[1] / 1e6:.3f} MHz at "
+              f"code {codes[1]}; channel at code {estimate:.2f}, K_DCO {kdco:.1f} ppm/LSB ({seconds:.0f} s)", flush=True)
+        if codes[0] <= estimate <= codes[1]:
+            break
+    lock_code = estimate
     if not 64 <= lock_code <= 959:
         raise spicerun.BenchError(f"the core locks at code {lock_code:.1f}, outside 64 to 959")
     preset = int(math.floor(lock_code + 0.5)) + PRESET_OFFSET
-    print(f"loop: core at band {band}: {freqs[0] / 1e6:.3f} MHz at code {codes[0]}, {freqs[1] / 1e6:.3f} MHz at "
-          f"code {codes[1]}; locked code {lock_code:.2f}, K_DCO {kdco:.1f} ppm/LSB, preset {preset} "
-          f"({seconds:.0f} s)", flush=True)
+    print(f"loop: locked code {lock_code:.2f}, preset {preset}", flush=True)
 
     # Take the gear shift and the run length from the model
     figures = plan(kdco, lock_code)
