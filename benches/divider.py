@@ -19,7 +19,7 @@ CODE = 512
 CHANNELS = [12.0, 15.125, 15.5, 15.875, 16.0]
 OFF_GRID = [12 + 1 / 64, 15 + 63 / 64]
 
-SETTLE = 50e-9          # bias and oscillator start-up before the counter leaves reset
+SETTLE = 80e-9          # bias and oscillator start-up before the counter leaves reset
 WARMUP_COUNTS = 2       # counts at reset codes while the interpolator reaches its first target
 JUDGED_COUNTS = 10      # counts judged per channel
 CHANGE_DELAY = 1.5      # code change after the predicted fdiv edge, in DCO periods

@@ -23,7 +23,7 @@ WINDOW = 16
 KP = 1280                   # tracking gains, 12 fraction bits below the DAC LSB
 KI = 20
 
-SETTLE = 250e-9             # bias settling before reset is released, about 0.1% of DCO frequency
+SETTLE = 100e-9             # bias settling before reset is released
 CALIBRATION_EDGE = 5e-9     # one reference pulse during reset, to time the reference path
 ALIGN_COUNT = 2             # fdiv edge that the first reference edge is placed against
 BAND_CODE = 512

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -800 -540 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -800 -510 0 0 {name=p4 lab=ibias_dco}
 C {devices/opin.sym} -800 -480 0 0 {name=p5 lab=ibias_pi}
 C {devices/opin.sym} -800 -450 0 0 {name=p6 lab=ibias_cml}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,8 +19,8 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=nbias}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=nbias}
-T {L 4u: low beta sets 10 uA} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2 L=4 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {W/L 0.5: low beta sets 10 uA, L 1u for a fast core} 90 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2 L=1 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 800 -30 2 0 {name=l9 lab=nres}
 C {devices/lab_pin.sym} 800 30 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=vss}
 T {L sets 10 uA in the core} 890 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 1220 -30 2 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=pbias}
-T {L 2u: mirror accuracy} 1290 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {L 0.5u: small gate load, settles in 50 ns} 1290 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1620 30 2 0 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} 1620 0 2 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=pbias}
 T {matches MP1} 1690 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPD L=2 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPD L=0.5 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 2020 30 2 0 {name=l21 lab=ibias_dco}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l23 lab=pbias}
 T {2x core: 20 uA} 2090 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPP L=2 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPP L=0.5 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 230 2 0 {name=l25 lab=ibias_pi}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l27 lab=pbias}
 T {2x core: 20 uA} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPC L=2 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPC L=0.5 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

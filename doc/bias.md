@@ -1,8 +1,8 @@
 # Bias cell
 
-The bias cell is a self-biased beta multiplier. Two NMOS devices (MN1 and MN2, 2/4 um, MN2 four times in parallel) and
-a PMOS mirror (MP1, MP2) force equal currents in two branches, and the extra-high poly resistor R1 (0.69 by 5.4 um) in
-the source of MN2 sets that current to 10 uA. Three PMOS outputs at twice the core size (4/2 um, two in parallel)
+The bias cell is a self-biased beta multiplier. Two NMOS devices (MN1 and MN2, 0.5/1 um, MN2 four times in parallel) and
+a PMOS mirror (MP1, MP2, 1/0.5 um) force equal currents in two branches, and the extra-high poly resistor R1 (0.69 by 5.4 um) in
+the source of MN2 sets that current to 10 uA. Three PMOS outputs at twice the core size (1/0.5 um, two in parallel)
 source 20 uA each from vdd into the `ibias` pin of the DCO, the interpolator and the output converter. Every receiving
 block ends its `ibias` net in its own diode-connected NMOS to vss and mirrors from there.
 
@@ -24,7 +24,16 @@ off. In normal operation `start` stays below 3 mV at every corner, so the kick d
 
 When `en` is low, `pbias` is pulled to vdd, `nbias` and `start` are pulled to vss, and the outputs carry leakage only.
 
+The core devices are short so that their gate capacitance is small. With the first sizes (NMOS 2/4 um, PMOS 4/2 um)
+the output overshot by 13% after `en` and took about 250 ns to settle within 0.05%, which every transistor bench of the
+core had to wait out. With the short devices it is within 0.5% at 50 ns.
+
 ## Measured figures
+
+The first table was measured on the first sizes and is kept for the start-up times, which the short devices only
+shorten. The second table gives the output current of the present sizes, from scratch transient decks in which the
+output drives an NMOS diode of W/L = 29.4/0.5 um (the DCO's own), the supply ramps in 2 ns and `en` rises at 6 ns.
+
 
 The figures below come from a transient testbench (schematic, no mismatch) in which each output drives an NMOS diode
 of W/L = 2/1 um. The supply ramps from 0 to vdd in 1 us, and `en` either rises at 1.2 us or follows the supply ramp.
@@ -37,11 +46,19 @@ after `en` falls.
 | slow (ss, 125 C, 1.71 V, res high) | 20.36 uA | 82.3 uA | 22 ns | 0.93 us | 144 pA |
 | fast (ff, -40 C, 1.89 V, res low) | 19.13 uA | 78.1 uA | 13 ns | 0.88 us | 47 pA |
 
-The three outputs are identical copies, so the table lists one. The diode voltage at the output is 0.87 V at tt, which
+| Condition | Output at 50 ns | Output at 100 ns | Output at 300 ns |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 20.54 uA | 20.57 uA | 20.59 uA |
+| slow (ss, 125 C, 1.71 V, res high) | 22.02 uA | 22.02 uA | 22.02 uA |
+| fast (ff, -40 C, 1.89 V, res low) | 19.64 uA | 19.64 uA | 19.73 uA |
+| ss, -40 C, 1.71 V, res high | 11.70 uA | 11.66 uA | 11.61 uA |
+| ff, 125 C, 1.71 V, res low | 31.02 uA | 31.02 uA | 31.01 uA |
+
+The three outputs are identical copies, so the tables list one. The diode voltage at the output is 0.87 V at tt, which
 leaves about 0.9 V across the output PMOS.
 
 The current is nearly flat over the three corners because the beta multiplier's current falls with mobility and with
 the square of the resistance, and between the slow and fast corners these partly cancel. At the crossings they add
-instead. With ss devices at -40 C, 1.71 V and high resistors the outputs carry 10.9 uA, and with ff devices at 125 C,
-1.71 V and low resistors they carry 26.6 uA. Both crossings start up. Each receiving block must work over this range
+instead. With ss devices at -40 C, 1.71 V and high resistors the outputs carry 11.6 uA, and with ff devices at 125 C,
+1.71 V and low resistors they carry 31.0 uA. Both crossings start up. Each receiving block must work over this range
 of bias current. No mismatch run has been made on this cell.
