@@ -3,10 +3,8 @@ Interpolator INL over 32 static codes at 756.25 MHz
 vvdd vdd 0 {vdd}
 vvdb vdb 0 {vdd}
 
-* bias cell, enabled from the start
-ven en_s 0 pwl 0 0 0.2n 0 0.26n {vdd}
-xen en_s 0 0 vdb vdb en sky130_fd_sc_hd__buf_2
-xbias vdd 0 en ibias_dco ibias ibias_cml bias
+* 20 uA source stands in for the bias cell
+ibs vdd ibias 20u
 
 * eight ideal phases, 120 ps edges through 300 ohm
 vph0 s0 0 pulse(0 {vdd} 0.000000n 120p 120p 0.541157n 1.322314n)

@@ -117,4 +117,5 @@ one cycle ahead, so that only the next-state multiplexer remains between the fli
 the strobe retimed on `out` by a kit flip-flop as the counter does it. It writes the output waveform, and
 `benches/interp_figures.py` prints `inl_ps`, the worst |INL| over the 32 codes after removing the mean
 delay, from the last edge of each window. Eight ideal phases with 120 ps edges through 300 ohm drive it, and
-the bias cell feeds `ibias`.
+a 20 uA source stands in for the bias cell, whose start-up in this deck has not yet been checked. One run
+takes about 25 minutes at the slow corner.

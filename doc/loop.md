@@ -123,6 +123,37 @@ The bench reruns the plan with the DCO gain and locked code that it measures at 
 
 Add `--trace FILE` to write the noiseless run at `--lock-code` and `--phase-ps` cycle by cycle (phase error, decision, DAC code and gear) for comparison with the transistor run.
 
+## Closed-loop transistor bench
+
+`benches/loop.py` is the command bench `loop`. It runs the whole loop with every analog block on transistors, the core
+of `spice/pll_core.spice` with its kit buffers at the logic boundary, and the loop filter and accumulator as RTL in
+d_cosim on Icarus. The reference enters through a kit buffer from a PWL source with 80 ps edges, and the output clock
+drives its rated 100 fF.
+
+1. Two decks of DCOs alone (each with its bias cell and a kit inverter on every phase) find the band. Four bands are
+   measured at code 512 and the period is fitted over the band code, then the chosen band is measured at codes 256 and
+   768. If the channel falls outside codes 64 to 959 the bench moves one band and measures again.
+2. The open-loop core is run at two codes 32 apart around that estimate, with the counter running and the phases
+   carrying their real loads. The locked code and K_DCO come from a straight line through the two points, and a second
+   pair is run if the first had to extrapolate.
+3. `scripts/loop_plan.py` runs the model of the exact sequence and gives the gear-shift cycle, the settling cycle and
+   the run length.
+4. A start run of the closed loop, with the reference held low, times the first fdiv edges and the reference path. The
+   main run then places the first reference edge so that fdiv is 100 ps late at the detector, with the DAC preset 2 LSB
+   below the locked code.
+5. The main run goes on until the model's run length. The bench prints `lock_error_ps`, the worst of |t(fdiv) −
+   t(ref)| at the detector inputs over the last 16 reference cycles, and `power_mw`, the supply power of the core over
+   the same window. It fails if that window starts before the model's settling cycle.
+
+Every deck holds the counter in reset for 100 ns while the bias cell and the DCO start. The decks use trap integration
+with a 26 ps step limit (50 steps a period at 756 MHz) and KLU, and skip the operating point, because the rings and
+latches of the core have none that ngspice finds. The DCO measurement and the loop use the same step limit, because the
+integration error moves the DCO frequency by about 0.1%.
+
+The whole deck runs only at tt. At slow and fast the bench measures the DCO and runs the model, then fails with its
+reason: a corner's whole deck is longer than the 30-minute line, and the specification's two-run form (a behavioural
+settling run and ten cycles on transistors) is not built yet.
+
 ## Tests
 
 `tests/test_model.py` holds known answers for the accumulator, the filter and the recursion, and the comparison with the linear loop. `tests/test_rtl_model.py` runs `loop_logic` in Icarus on the early/late sequences in `tests/cases/loop_*.txt` and compares every `ref_d` and `fdiv` cycle with the model, including the reset state. It also synthesises both modules with Yosys. `make model-test` runs both files, and `make rtl-check` runs the synthesis alone.
