@@ -21,6 +21,7 @@ OFF_GRID = [12 + 1 / 64, 15 + 63 / 64]
 
 SETTLE = 80e-9          # bias and oscillator start-up before the counter leaves reset
 WARMUP_COUNTS = 2       # counts at reset codes while the interpolator reaches its first target
+RESET_ENTRY = {"target": 0, "n": 3, "plus1": 0}
 JUDGED_COUNTS = 10      # counts judged per channel
 CHANGE_DELAY = 1.5      # code change after the predicted fdiv edge, in DCO periods
 SEED = 2026
@@ -74,36 +75,46 @@ def simulate(settings, folder, title, schedule, stop):
     return waves.read_wrdata(os.path.join(folder, "waves.txt"))
 
 
-def channel(settings, ratio, start):
-    """Worst period error of one channel, and its per-count errors."""
-    nf_int, nf_frac = accumulator.word(ratio)
-    label = f"{ratio:.6f}".rstrip("0").rstrip(".")
-    folder = os.path.join(settings["dir"], f"nf_{label}")
-    reset_entry = {"target": start >> accumulator.TARGET_SHIFT, "n": nf_int - 12, "plus1": 0}
-
-    # Find the first fdiv edges and the DCO period at reset codes
-    first = simulate(settings, folder + "_start", f"divider start {label}", [(0.0, reset_entry)],
+def start_run(settings):
+    """First fdiv edges and the DCO period with the reset codes that every channel shares."""
+    first = simulate(settings, os.path.join(settings["dir"], "start"), "divider start", [(0.0, RESET_ENTRY)],
                      SETTLE + (WARMUP_COUNTS + 0.5) * 17 * 1.7e-9)
     dco, fdiv = edges(first)
     if len(fdiv) < WARMUP_COUNTS + 1 or len(dco) < 10:
-        raise spicerun.BenchError(f"channel {label}: the divider gave {len(fdiv)} fdiv edges at start")
-    period = (dco[-1] - dco[-10]) / 9
+        raise spicerun.BenchError(f"the divider gave {len(fdiv)} fdiv edges at start")
+    return fdiv[WARMUP_COUNTS], (dco[-1] - dco[-10]) / 9
+
+
+def expected_periods(entries):
+    """Count lengths in DCO periods, from each count's modulus and the interpolator's backward move."""
+    periods = []
+    previous = RESET_ENTRY["target"]
+    for entry in entries:
+        move = (previous - entry["target"]) % 32
+        periods.append(12 + entry["n"] + entry["plus1"] - move / 32)
+        previous = entry["target"]
+    return periods
+
+
+def channel(settings, ratio, start, first_edge, period):
+    """Worst period error of one channel, and its per-count errors."""
+    nf_int, nf_frac = accumulator.word(ratio)
+    label = f"{ratio:.6f}".rstrip("0").rstrip(".")
+    entries = accumulator.sequence(nf_int, nf_frac, JUDGED_COUNTS + 1, start=start)
+    nf = expected_periods(entries)
 
     # Apply each count's codes just after its predicted fdiv edge
-    entries = accumulator.sequence(nf_int, nf_frac, JUDGED_COUNTS + 1, start=start)
-    schedule = [(0.0, reset_entry)]
-    edge = fdiv[WARMUP_COUNTS]
-    for entry in entries:
+    schedule = [(0.0, RESET_ENTRY)]
+    edge = first_edge
+    for entry, length in zip(entries, nf):
         schedule.append((edge + CHANGE_DELAY * period, entry))
-        edge += accumulator.period(entry) * period
-    data = simulate(settings, folder, f"divider {label}", schedule, edge + 2e-9)
+        edge += length * period
+    data = simulate(settings, os.path.join(settings["dir"], f"nf_{label}"), f"divider {label}", schedule,
+                    edge + 2e-9)
 
     # Judge every count from the first scheduled one
     dco, fdiv = edges(data)
-    judged = fdiv[WARMUP_COUNTS:]
-    nf = [accumulator.period(entry) for entry in entries[:JUDGED_COUNTS]]
-    worst, errors = waves.period_error_ps(dco, judged, nf)
-    return worst, errors
+    return waves.period_error_ps(dco, fdiv[WARMUP_COUNTS:], nf[:JUDGED_COUNTS])
 
 
 def main():
@@ -112,10 +123,13 @@ def main():
     rng = random.Random(SEED)
     jobs = [(ratio, rng.randrange(1 << accumulator.FRACTION_BITS)) for ratio in CHANNELS + OFF_GRID]
     print(f"divider: {len(jobs)} channels at {settings['name']}, band {BAND}, code {CODE}", flush=True)
+    first_edge, period = start_run(settings)
+    print(f"divider: fdiv edge {WARMUP_COUNTS} at {first_edge * 1e9:.3f} ns, DCO period {period * 1e12:.2f} ps",
+          flush=True)
 
     # Run the channels side by side, one thread each
     with ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(lambda job: channel(settings, *job), jobs))
+        results = list(pool.map(lambda job: channel(settings, *job, first_edge, period), jobs))
 
     worst_locked = 0.0
     worst_off_grid = 0.0
