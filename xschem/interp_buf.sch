@@ -48,7 +48,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 660 0 0 {name=R1 L=5 model=res_high_po_0
 C {devices/lab_pin.sym} 0 630 2 0 {name=l17 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 0 690 2 0 {name=l18 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {6.1k: with R2 and C1 about 0.6 ns shaping} -60 705 0 0 0.2 0.2 {}
+T {6.1k: with R2 and C1 about 0.8 ns shaping} -60 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 660 0 0 {name=R2 L=7.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 630 2 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 690 2 0 {name=l21 sig_type=std_logic lab=g}

@@ -48,14 +48,14 @@ The thermometer bit selects the path, so every unit sees exactly one pair at a t
 Once every DCO cycle the engine applies the rule: if (C − T) mod 32 ≥ 4 then C := C − 4, else C := T. It
 tests C[4:2] against T[4:2] when C[1:0] ≥ T[1:0], and against T[4:2] + 1 otherwise. Both Gray codes
 are formed from the target pins before the latches, so only XNOR gates, a NAND3 and one OAI22 lie in the
-decision path. C − 4 decrements the Gray count and keeps the thermometer. A move of m codes therefore takes ceil(m/4) DCO cycles, and no move is made when
-C = T.
+decision path. C − 4 decrements the Gray count and keeps the thermometer. A move of m codes therefore
+takes ceil(m/4) DCO cycles, and no move is made when C = T.
 
 Every sub-step moves each unit by at most one phase toward an earlier phase, and a Gray step changes one
 bit, so the one-hot lines hand over between neighbours only. The select drivers rise faster than they fall,
 so the new pair turns on before the old one turns off and no unit current is ever left without a pair.
-The engine clock is tapped from the output comparator, so the steering currents switch about a quarter
-period after the rising edge of out, near the peak of the differential sum and away from both crossings.
+The engine clock is tapped from the output comparator, so the steering currents switch 0.3 to 0.5 ns
+after the rising edge of out, in the high half of the differential sum and away from the counted edge.
 
 The engine holds the code while `load` is high. A latch that is open while the engine clock is low
 samples `load` and gates the clock of the six state flip-flops, so no edge samples a target that is still
@@ -100,8 +100,12 @@ against c·T/32, after removing the mean delay. No mismatch was applied in these
 | Supply current, moving code, 756.25 MHz | tt | 1.55 mA (2.79 mW) |
 | N.f = 15.125, 756.25 MHz (28 codes a count) | tt | 28.0 codes a count in 7 sub-steps, no edge gained or lost, largest period shortening 4.6 codes |
 | N.f = 15.125, 756.25 MHz | slow | 28.0 codes a count, no edge gained or lost, largest shortening 4.9 codes |
+| N.f = 15.125, 1 GHz | tt | 28.0 codes a count, no edge gained or lost, largest shortening 4.7 codes, 2.94 mW |
 | N.f = 15.125, 1 GHz | slow | two of three counts right, the third overshoots by one sub-step (timing) |
-DYNROWS
+| N.f = 15.5, 756.25 MHz (16 codes a count) | tt | 16.0 codes a count in 4 sub-steps, no edge gained or lost, largest shortening 4.5 codes |
+| N.f = 15.5, 756.25 MHz | slow | 16.0 codes a count, no edge gained or lost, largest shortening 4.9 codes |
+| N.f = 15.875, 756.25 MHz (4 codes a count) | tt | 4.0 codes a count in one sub-step, no edge gained or lost, largest shortening 4.3 codes |
+
 The systematic INL has a period of four codes (k = 3 codes late by up to 2 ps), as expected from linear
 weights on near-triangular phases.
 
