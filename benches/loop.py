@@ -215,6 +215,13 @@ def main():
     else:
         raise spicerun.BenchError("no preset within 64 to 959 after three bands")
 
+    if settings["name"] not in WHOLE_DECK_CORNERS:
+        raise spicerun.BenchError(
+            f"the whole transistor deck takes over the 30-minute line at a corner (doc/loop.md gives its time "
+            f"at tt), so corner {settings['name']} needs the two-run form (behavioural settling run and ten "
+            f"cycles on transistors), "
+            f"which is not built yet")
+
     # Find the locked code in the core itself, whose phases carry their real loads
     # A second pass brackets the code when the first one had to extrapolate.
     estimate = coarse
@@ -238,11 +245,6 @@ def main():
     cycles = figures["run_cycles"]
     print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
           f"run {cycles} cycles", flush=True)
-    if settings["name"] not in WHOLE_DECK_CORNERS:
-        raise spicerun.BenchError(
-            f"the whole transistor deck takes about an hour at a corner, over the 30-minute line, so corner "
-            f"{settings['name']} needs the two-run form (behavioural settling run and ten cycles on transistors), "
-            f"which is not built yet")
     vvp = compile_logic(os.path.join(settings["dir"], "logic"), band, preset, nf_int, nf_frac,
                         figures["gear_cycle"])
 
