@@ -121,7 +121,9 @@ def main():
     began = time.time()
     settings = spicerun.corner()
     rng = random.Random(SEED)
-    jobs = [(ratio, rng.randrange(1 << accumulator.FRACTION_BITS)) for ratio in CHANNELS + OFF_GRID]
+    # Seed the accumulator's low bits only, so that its first target is the reset target and the first judged count
+    # makes an ordinary move.
+    jobs = [(ratio, rng.randrange(1 << accumulator.TARGET_SHIFT)) for ratio in CHANNELS + OFF_GRID]
     print(f"divider: {len(jobs)} channels at {settings['name']}, band {BAND}, code {CODE}", flush=True)
     first_edge, period = start_run(settings)
     print(f"divider: fdiv edge {WARMUP_COUNTS} at {first_edge * 1e9:.3f} ns, DCO period {period * 1e12:.2f} ps",

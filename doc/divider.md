@@ -15,7 +15,9 @@ the core, so every block carries its real load.
 3. Each channel then runs its own deck, in which the codes of each count change 1.5 DCO periods after the count's
    predicted fdiv edge, well before the counter's load strobe at about 3.3 periods. The codes come from the
    accumulator model (`model/accumulator.py`, bit for bit with `rtl/pll_frac_accum.sv`), started from a seeded random
-   accumulator value.
+   accumulator value below 2048, whose target is the reset target 0. With a random target the first judged count could
+   ask for a 30-code move in a count of 12, which the loop never does, and that move spilled into the next count
+   (13.6 ps at tt on 12.0 in the first run).
 4. Ten counts are judged per channel. The expected length of a count is 12 + n + plus1 DCO periods, less the
    interpolator's backward move (previous target − target) mod 32 in thirty-seconds of a period, which is N.f for
    every count after the first.
