@@ -39,21 +39,23 @@ The last row is what benches/dco_crossings.sp prints at the two corners. Three c
 
 ## Measured figures
 
-The figures below come from benches/dco.sp with its post script benches/dco_figures.py, one run a corner (`signoff sim` of bench dco), on the schematic. Each DCO in the bench takes its ibias from its own bias cell (xschem/bias.sch), which runs from the operating point on. Every phase is loaded by a sky130_fd_sc_hd__inv_2, which is heavier than the input inverter (0.42/0.84 um) of the interpolator's phase buffer.
+The figures below come from benches/dco.sp with its post script benches/dco_figures.py, in the clean-clone run of `signoff run signoff/pll.toml` of 2026-12-20 (schematic, bias cell on its short devices). Each DCO in the bench takes its ibias from its own bias cell (xschem/bias.sch), which runs from the operating point on. Every phase is loaded by a sky130_fd_sc_hd__inv_2, which is heavier than the input inverter (0.42/0.84 um) of the interpolator's phase buffer.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| f_min_mhz (band 15, code 0) | 401.6 | 338.0 | 488.9 | at most 600 |
-| f_max_mhz (band 0, code 1023) | 1118 | 1013 | 1238 | at least 800 |
-| overlap_pct (least, of the narrower band's DAC span) | 43.0 | 17.3 | 59.6 | at least 10 |
-| pushing_pct_per_pct (band 7, code 512) | 1.20 | 1.38 | 0.89 | at most 0.3 (stretch) |
-| Band and code for 756.25 MHz | 4, 481 | 2, 192 | 7, 579 | |
-| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167 | 153 | 177 | |
-| Run time on a shared machine | 258 s | 226 s | 236 s | |
+| f_min_mhz (band 15, code 0) | 407 | 354.4 | 499.9 | at most 600 |
+| f_max_mhz (band 0, code 1023) | 1130 | 1045 | 1261 | at least 800 |
+| overlap_pct (least, of the narrower band's DAC span) | 42.9 | 14.1 | 59.7 | at least 10 |
+| pushing_pct_per_pct (band 7, code 512) | 1.18 | 1.51 | 1.11 | at most 0.3 (stretch) |
+| Band and code for 756.25 MHz | 4, 406 | 3, 510 | 7, 460 | |
+| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167 | 140 | 184 | |
+| DCO supply current at band 7, code 512 | 1.01 mA | 0.98 mA | 1.10 mA | |
+
+The band table, the band steps and the tuning plot below were measured before the bias cell was changed to short devices (its current at tt moved from 20.1 uA to 20.6 uA), in the first `signoff sim` runs of bench dco, and show the shape of the curves.
 
 The largest band step is 9.8% at tt, 11.3% at slow and 8.1% at fast, each between bands 0 and 1, and the narrowest DAC span is 12.8% (band 0 at slow).
 
-The bench also reports the DCO's own supply current at band 7, code 512, which is 1.00 mA (1.8 mW) at tt (634 MHz). The same deck cut down to one DCO at band 4, code 481 runs at 757 MHz and draws 1.02 mA. The current changes little with band, because the starving current is set by the DAC code.
+In the first runs a deck cut down to one DCO at band 4, code 481 ran at 757 MHz and drew 1.02 mA. The current changes little with band, because the starving current is set by the DAC code.
 
 ## Band table at tt
 
