@@ -150,6 +150,11 @@ with a 26 ps step limit (50 steps a period at 756 MHz) and KLU, and skip the ope
 latches of the core have none that ngspice finds. The DCO measurement and the loop use the same step limit, because the
 integration error moves the DCO frequency by about 0.1%.
 
+In the clean-clone run of 2026-12-20 (commit 39a6e57) at tt, the two DCO decks took 20 to 50 s each, the two core
+decks 207 s and 317 s, the start run 673 s and the main run of 2.07 µs more than 50 minutes, on a machine that was
+running the other benches beside it for the first 40 minutes. The main run is slow because ngspice drops trtol to 1
+once XSPICE devices are in the deck. A corner therefore takes well over the 30-minute line.
+
 The whole deck runs only at tt. At slow and fast the bench measures the DCO and runs the model, then fails with its
 reason: a corner's whole deck is longer than the 30-minute line, and the specification's two-run form (a behavioural
 settling run and ten cycles on transistors) is not built yet.
