@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock signoff pending clean rtl-check model-test loop-plan cosim-demo
+.PHONY: all setup netlists rtl unit test lock signoff pending clean rtl-check model-test loop-plan cosim-demo loop-dev
 
 all: netlists rtl
 
@@ -26,9 +26,6 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
-
-# Check and build the loop logic
-rtl: rtl-check build/cosim/loop_logic.vvp
 
 LOOP_RTL := rtl/pll_loop_filter.sv rtl/pll_frac_accum.sv
 LOOP_PARAMS ?=
@@ -58,6 +55,13 @@ model-test:
 # Print the loop bench plan
 loop-plan:
 	$(PYTHON) scripts/loop_plan.py $(LOOP_PLAN_ARGS)
+
+# Run one stage of the closed-loop development deck at tt (STAGE is behavioural, bbpd or divider)
+STAGE ?= behavioural
+LOOP_DEV_ARGS ?=
+
+loop-dev: setup netlists rtl
+	$(PYTHON) benches/loop_dev.py --stage $(STAGE) --corner tt --dir build/loop_dev/$(STAGE) $(LOOP_DEV_ARGS)
 
 # Run the cosimulation demo at tt
 build/cosim/cosim_demo.sp: benches/cosim_demo.sp

@@ -129,8 +129,8 @@ def main():
     print(f"divider: fdiv edge {WARMUP_COUNTS} at {first_edge * 1e9:.3f} ns, DCO period {period * 1e12:.2f} ps",
           flush=True)
 
-    # Run the channels side by side, one thread each
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # Run the channels two at a time, one thread each, to leave cores for the loop bench
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: channel(settings, *job, first_edge, period), jobs))
 
     worst_locked = 0.0

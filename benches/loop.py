@@ -183,7 +183,36 @@ def closed_loop_deck(settings, vvp, first_edge, cycles, stop, probes):
     ]
     lines += spicerun.core_loads()
     lines += spicerun.transient(stop, probes)
+
+    # ngspice lowers trtol from 7 to 1 once XSPICE devices are in the deck, which doubles the time points
+    # and rejects a quarter of them. The DCO and core runs that calibrate this deck have no XSPICE device
+    # and run at 7, so the closed loop keeps 7 and its DCO runs at the frequency that was measured.
+    control = lines.index(".control")
+    lines.insert(control + 1, "set xtrtol=7")
     return lines
+
+
+def start_timing(data, vdd):
+    """fdiv edges of a start run, and the reference path from the start of the calibration ramp."""
+    t = data["time"]
+    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
+    ref_path = waves.crossings(t, data["v(xcore.ref_a)"], vdd / 2)
+    source = waves.crossings(t, data["v(ref_src)"], vdd / 2)
+    if len(fdiv) <= ALIGN_COUNT or len(ref_path) != 1 or len(source) != 1:
+        raise spicerun.BenchError(f"start run gave {len(fdiv)} fdiv and {len(ref_path)} reference edges")
+
+    # Time the path from the start of the source's ramp, because the main run places ramp starts
+    return fdiv, ref_path[0] - CALIBRATION_EDGE
+
+
+def main_edges(data, vdd, cycles):
+    """Reference edges of the main run after the calibration pulse (cycles + 1 of them), and the fdiv edges."""
+    t = data["time"]
+    ref_all = waves.crossings(t, data["v(xcore.ref_a)"], vdd / 2)[1:]
+    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
+    if len(ref_all) < cycles + 1:
+        raise spicerun.BenchError(f"main run gave {len(ref_all)} reference edges, {cycles + 1} expected")
+    return ref_all, fdiv
 
 
 def main():
@@ -253,13 +282,7 @@ def main():
     stop = SETTLE + (ALIGN_COUNT + 1.5) * T_REF
     lines = closed_loop_deck(settings, vvp, None, 0, stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], "start"), lines)
-    t = data["time"]
-    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
-    ref_path = waves.crossings(t, data["v(xcore.ref_a)"], settings["vdd"] / 2)
-    source = waves.crossings(t, data["v(ref_src)"], settings["vdd"] / 2)
-    if len(fdiv) <= ALIGN_COUNT or len(ref_path) != 1 or len(source) != 1:
-        raise spicerun.BenchError(f"start run gave {len(fdiv)} fdiv and {len(ref_path)} reference edges")
-    path_delay = ref_path[0] - source[0]
+    fdiv, path_delay = start_timing(data, settings["vdd"])
     first_edge = fdiv[ALIGN_COUNT] - PHASE_ERROR - path_delay
     print(f"loop: reference path {path_delay * 1e12:.0f} ps, first fdiv edges "
           + " ".join(f"{e * 1e9:.3f}" for e in fdiv) + f" ns ({seconds:.0f} s)", flush=True)
@@ -268,17 +291,16 @@ def main():
     stop = first_edge + (cycles + 0.5) * T_REF
     lines = closed_loop_deck(settings, vvp, first_edge, cycles + 1, stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], "loop"), lines)
-    t = data["time"]
-    ref = waves.crossings(t, data["v(xcore.ref_a)"], settings["vdd"] / 2)[1:]
-    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
-    ref = ref[:cycles]
+    ref_all, fdiv = main_edges(data, settings["vdd"], cycles)
+    ref = ref_all[:cycles]
     errors = waves.phase_errors_ps(ref, fdiv)
     print("loop: phase error by cycle (ps): " + " ".join(f"{e:.0f}" for e in errors), flush=True)
     worst, first = waves.lock_error_ps(ref, fdiv, WINDOW)
     if first < figures["settle_cycle"]:
         raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                   f"{figures['settle_cycle']}")
-    power = waves.power_mw(t, settings["vdd"], data["i(vsupply)"], ref[first], ref[-1])
+    # Power over the 16 reference periods that the window's edges start
+    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], ref_all[first], ref_all[first + WINDOW])
     settled = waves.settle_cycle(errors, LIMIT * 1e12, WINDOW)
     print(f"loop: transistor loop settles at cycle {settled}, window from cycle {first} ({seconds:.0f} s)")
     print(f"lock_error_ps = {worst:.2f}")

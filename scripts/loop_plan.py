@@ -113,7 +113,8 @@ def main(argv=None):
         print("FAIL: the noiseless bench never settles within", args.max_cycles, "cycles")
         return 1
     run_length = 8 * math.ceil((bench + WINDOW + max(WINDOW, math.ceil(0.2 * bench))) / 8)
-    run_length = max(run_length, gear_cycle + 2 * WINDOW)
+    # The last window lies wholly in the tracking gear.
+    run_length = max(run_length, gear_cycle + WINDOW)
 
     # Measure both gears with a small reference modulation
     if not args.no_bandwidth:

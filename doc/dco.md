@@ -21,7 +21,7 @@ Each stage has two inverters (PMOS 8 um, NMOS 4 um, minimum length) and a cross-
 
 The band bank hangs four MIM capacitors (1.35 um square units, 1, 2, 4 and 8 units, about 4.5 fF a unit at tt) on every phase, each through an NMOS switch to vss. Every phase carries the same bank, so the phases stay 45 degrees apart in every band.
 
-The ibias diode is made of 70 units (0.42/0.5 um), so one unit carries 286 nA and one DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. DAC bits 0 to 3 are single units of 8, 4, 2 and 1 um length, bits 4 to 7 are 1, 2, 4 and 8 units, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). The DAC and the fixed device sum into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
+The ibias diode is made of 70 units (0.42/0.5 um), so one unit carries 286 nA and one DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. DAC bits 0 to 3 are stacks of 16, 8, 4 and 2 units in series, bits 4 to 7 are 1, 2, 4 and 8 units, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). The DAC and the fixed device sum into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. A stack of k units in series carries close to 1/k of a unit, because its devices have the diode's own length. Single devices of 8, 4, 2 and 1 um length, which the first cut used, carried 3.7, 6.5, 11.3 and 15.8 LSB in place of 1, 2, 4 and 8, so the frequency fell by about 20 LSB at every 16-code boundary (doc/failures/loop_dev_dac_lsb_weight.md). With the stacks the DAC is monotonic. In a DC run of the DAC alone at tt (20 uA into the diode, its output held at 1.1 V) bits 0 to 3 together give 14.2 LSB, and each 16-code boundary steps by 1.7 to 2.2 LSB. DCOs alone at band 5 (tt, kit inverter loads) give 137 ppm an LSB inside a 16-code segment and 368 ppm across its boundary, and 152 ppm an LSB on average over 32 codes. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
 
 The block has 107 transistors and 32 MIM capacitors. With en low it draws only the 20 uA of ibias.
 
@@ -50,6 +50,8 @@ The figures below come from benches/dco.sp with its post script benches/dco_figu
 | Band and code for 756.25 MHz | 4, 406 | 3, 510 | 7, 460 | |
 | K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167 | 140 | 184 | |
 | DCO supply current at band 7, code 512 | 1.01 mA | 0.98 mA | 1.10 mA | |
+
+These figures predate the series stacks of DAC bits 0 to 3. With the stacks, `signoff sim signoff/pll.toml dco --corner tt` of 2026-12-20 gave f_min 407 MHz, f_max 1127 MHz, overlap 41.8%, pushing 1.18 %/%, band 4 and code 406 for 756.25 MHz and K_DCO 167 ppm an LSB.
 
 The band table, the band steps and the tuning plot below were measured before the bias cell was changed to short devices (its current at tt moved from 20.1 uA to 20.6 uA), in the first `signoff sim` runs of bench dco, and show the shape of the curves.
 

@@ -108,13 +108,13 @@ Bandwidth and peaking come from a small sinusoidal modulation of the reference e
 
 ## Loop bench plan
 
-`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 2 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The gear shift is placed 8 cycles after the earliest shift that keeps the best settling, because a shift before the integral has converged leaves the slow tracking gear to pull it in. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and takes at least 32 cycles after the gear shift.
+`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 2 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The gear shift is placed 8 cycles after the earliest shift that keeps the best settling, because a shift before the integral has converged leaves the slow tracking gear to pull it in. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking.
 
 The transistor bench starts with the DAC 2 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off.
 
 | Case (K_DCO 160 ppm/LSB, 756.25 MHz, preset −2 LSB, fdiv 100 ps late) | Gear shift | Settling cycle | Run |
 |---|---|---|---|
-| σ = 0 (transistor bench) | 64 | 42 | 96 cycles, 1.92 µs |
+| σ = 0 (transistor bench) | 64 | 42 | 80 cycles, 1.60 µs |
 | σ = 8 ps | 64 | 42 | |
 
 The bench reruns the plan with the DCO gain and locked code that it measures at its corner:
