@@ -23,8 +23,8 @@ CORNERS = {                 # fet, res and cap, temperature, vdd, as signoff's c
     "fast": ("ff", "low", "low", -40, 1.89),
 }
 
-LOCK_CODE = 593.81          # tt figures of the transistor loop bench
-K_PPM = 158.7
+LOCK_CODE = 610.46          # tt figures of the transistor loop bench
+K_PPM = 156.5
 F_LOCK = 756.25e6
 BAND = 5
 

@@ -55,7 +55,8 @@ is on the pending list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make setup` | Creates the Python environment in `.venv` with the project's own dependencies |
-| `make lock` | Runs the whole loop on transistors at the typical corner |
+| `make lock` | Runs the whole loop on transistors at the typical corner (about an hour) |
+| `make loop-dev STAGE=behavioural` | Runs one stage of the closed-loop development deck (`behavioural`, `bbpd` or `divider`), doc/loop_dev.md |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.

@@ -150,10 +150,27 @@ with a 26 ps step limit (50 steps a period at 756 MHz) and KLU, and skip the ope
 latches of the core have none that ngspice finds. The DCO measurement and the loop use the same step limit, because the
 integration error moves the DCO frequency by about 0.1%.
 
-In the clean-clone run of 2026-12-20 (commit 39a6e57) at tt, the two DCO decks took 20 to 50 s each, the two core
-decks 207 s and 317 s, the start run 673 s and the main run of 2.07 µs more than 50 minutes, on a machine that was
-running the other benches beside it for the first 40 minutes. The main run is slow because ngspice drops trtol to 1
-once XSPICE devices are in the deck. A corner therefore takes well over the 30-minute line.
+The closed-loop decks keep trtol at 7 with `set xtrtol=7`. ngspice otherwise lowers it to 1 as soon as XSPICE
+devices are in the deck, which doubled the time points of the start run and rejected a quarter of them (13,749 points,
+3,468 rejected, for 170 ns in the clean-clone run of commit 39a6e57). The DCO and core runs that set the preset have no
+XSPICE device and run at 7, so the loop keeps the integration that its DCO was measured with.
+
+### Results at tt
+
+| Run (tt, 2026-12-20) | Locked code, preset | Phase error at cycle 0 | lock_error_ps | power_mw | Main run | Whole bench |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/pll.toml loop --corner tt`, commit 2d7cf22 with trtol 7 and 80 cycles | 593.81, 592 | 60 ps | 477.6, missed | 6.10 | 2847 s | 3521 s |
+| the same command, commit abb0894 | 610.46, 608 | 99 ps | 41.0 | 6.09 | 3141 s | 3988 s |
+
+The first run did not settle because the DAC was not monotonic (doc/failures/loop_first_transistor_run.md). In the
+second run the phase error at the detector, in ps, went from 99 to −75 by cycle 17, crossed zero at cycle 34 and
+stayed within ±45 ps from then on. The gear shift at cycle 64 gave one step of −41 ps, and the last 16 cycles lay
+between −41 and −6 ps. The model of the same sequence settles at cycle 47.
+
+The main run of 80 cycles (1.62 µs) took 71,392 time points (1,686 of them rejected) and 359,941 iterations, about
+8.7 ms an iteration, with a CI run sharing the machine for its last 50 minutes. The DCO decks took 20 to 70 s, the two
+core decks about 225 s each and the start run 305 s. A corner therefore takes about an hour, twice the 30-minute
+line, and the bench is allowed 110 minutes in `signoff/pll.toml`.
 
 The whole deck runs only at tt. At slow and fast the bench measures the DCO and runs the model, then fails with its
 reason: a corner's whole deck is longer than the 30-minute line, and the specification's two-run form (a behavioural

@@ -73,8 +73,8 @@ the leaf netlists in `build/xschem` (run `make netlists rtl` first).
 | `--corner` | tt | tt, slow or fast |
 | `--dir` | | run folder |
 | `--header`, `--netlist` | see above | models and cells |
-| `--lock-code` | 593.81 | locked code of the behavioural oscillator |
-| `--kdco-ppm` | 158.7 | K_DCO in ppm an LSB |
+| `--lock-code` | 610.46 | locked code of the behavioural oscillator |
+| `--kdco-ppm` | 156.5 | K_DCO in ppm an LSB |
 | `--f-lock-mhz` | 756.25 | oscillator frequency at the locked code |
 | `--band` | 5 | band preset of the logic |
 | `--cycles` | the plan's run | reference cycles of the main run |
@@ -95,7 +95,8 @@ phase and gear shift.
 ## Results
 
 The stages below were run at tt on 2026-12-20 on the working tree after 2d7cf22, one ngspice thread each, with the
-defaults above (gear shift at cycle 64, run of 80 cycles). The divider stage was cut to 64 cycles with `--cycles 64`,
+loop bench's figures of that tree (locked code 593.81, K_DCO 158.7 ppm an LSB, gear shift at cycle 64, run of 80
+cycles). The defaults above are those of the later DAC with series stacks. The divider stage was cut to 64 cycles with `--cycles 64`,
 so its window (cycles 48 to 63) lies in the acquisition gear. The model row is the noiseless trace that every stage is
 compared with.
 
