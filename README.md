@@ -15,33 +15,32 @@ channels.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pll.toml` in a clean clone (the CI run of
-2026-12-20, commit 39a6e57), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted
+The figures below come from one run of `bash .ci/run` in a clean clone (empty HOME, CI set, 2026-12-20, commit
+abb0894), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted
 layout. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | range_low: lowest band at code 0 | at most 600 MHz | 407 | 354.4 | 499.9 | dco bench, transistors |
-| range_high: highest band at code 1023 | at least 800 MHz | 1130 | 1045 | 1261 | dco bench, transistors |
-| band_overlap | at least 10% | 42.9 | 14.1 | 59.7 | dco bench, transistors |
+| range_high: highest band at code 1023 | at least 800 MHz | 1127 | 1043 | 1259 | dco bench, transistors |
+| band_overlap | at least 10% | 41.8 | 12.7 | 59.0 | dco bench, transistors |
 | pushing (stretch) | at most 0.3 %/% | 1.18, missed | 1.51, missed | 1.11, missed | dco bench, transistors |
 | counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter bench (top of its sweep) |
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 bench (top of its sweep) |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos bench |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.6 | 6.8 | 6.7 | bbpd bench |
-| fractional_division | at most 5 ps | 6.9, missed | 10.0, missed | 11.4, missed | divider bench, waveforms of its finished channels |
-| fractional_division_offgrid (project row) | at most 5 ps | 22.5, missed | 45.0, missed | not reached | divider bench, waveforms of its finished channels |
-| lock_typical: worst phase error, last 16 cycles | at most 100 ps | not yet read | | | loop bench, whole loop on transistors |
-| power at 756.25 MHz | at most 24 mW | not yet read | | | loop bench, whole loop on transistors |
+| fractional_division | at most 5 ps | 6.9, missed | 11.4, missed | not reached | divider bench |
+| fractional_division_offgrid (project row) | at most 5 ps | 22.9, missed | 46.4, missed | not reached | divider bench |
+| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 41.0 | | | loop bench, whole loop on transistors |
+| power at 756.25 MHz | at most 24 mW | 6.09 | | | loop bench, whole loop on transistors |
 
-The divider bench ran past its 30-minute limit in that run, so the divider figures were measured with
-`benches/waves.py` on the waveforms of the channels that had finished (tt: all but 15 + 63/64, slow: all but 15 + 63/64,
-fast: 12.0, 15.125 and 15.5). The loop bench runs the whole loop on transistors (every analog block, with the loop filter and accumulator as RTL in
-d_cosim) at tt only. In that run it found the channel at band 5, code 593.8 (K_DCO 158.7 ppm an LSB), and the model
-placed the gear shift at cycle 64 with settling at cycle 43 of a 96-cycle run. Its main run was still going when this
-table was written, so lock_typical and power are read from the next CI run's report. Its run at the slow and fast corners needs the specification's two-run form, which is not built
-yet. The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock, agreement), the interpolator's INL
-with mismatch, and the logic's bench and flow rows are not measured yet.
+The loop bench runs the whole loop on transistors (every analog block, with the loop filter and accumulator as RTL in
+d_cosim) at tt only. In that run it found the channel at band 5, code 610.5 (K_DCO 156.5 ppm an LSB), preset the DAC
+to 608 with fdiv 99 ps late, shifted gear at cycle 64 as the model planned, and held the last 16 of 80 cycles within
+41 ps. The bench took 65 minutes, so its runs at the slow and fast corners need the specification's two-run form,
+which is not built yet. The divider bench at fast had not finished its seven channels after 60 minutes in that run, and now has 100.
+The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock, agreement), the interpolator's INL with
+mismatch, and the logic's bench and flow rows are not measured yet. The whole CI run took 75 minutes.
 
 
 ## Running it

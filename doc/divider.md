@@ -32,3 +32,21 @@ the core, so every block carries its real load.
 A missing or extra edge shows as an error of about one DCO period (1300 ps), so it can't pass. The DCO period is
 measured over the DCO edges that span each fdiv period. `period_error_ps` is held to the specification's row
 fractional_division, and `offgrid_period_error_ps` to a goal of the same bound in signoff/pll.toml.
+
+## Run time
+
+The bench runs its channels two at a time, one ngspice thread each, to leave cores for the loop bench. In the
+clean-clone run of commit abb0894 it took 2667 s at tt and 2493 s at slow. At fast, where each channel takes about
+20 minutes, it had not finished after its 60-minute limit, so the limit is now 100 minutes.
+
+| Channel | tt (ps) | slow (ps) |
+|---|---|---|
+| 12.0 | 2.45 | 4.49 |
+| 15.125 | 6.86 | 10.73 |
+| 15.5 | 2.93 | 3.29 |
+| 15.875 | 6.19 | 11.42 |
+| 16.0 | 0.17 | 2.49 |
+| 12 + 1/64 | 22.94 | 46.37 |
+| 15 + 63/64 | 3.25 | 4.24 |
+
+The table gives the worst period error of each channel in that run.
