@@ -21,6 +21,8 @@ def gear_gains(kp, ki, gear):
 class LoopFilter:
     """Proportional-integral filter and delta-sigma, bit for bit with pll_loop_filter."""
 
+    SPAN = 16
+
     def __init__(self, kp, ki, dac_preset, frac=12):
         if not (0 <= kp < 1 << 16 and 0 <= ki < 1 << 16):
             raise ValueError("kp and ki are 16-bit words")
@@ -36,22 +38,46 @@ class LoopFilter:
         self.integ = 0
         self.residue = 0
         self.dac_reg = 0
+        self.history = []
+        self.mean = 0
+        self.slope = 0
 
     @property
     def dac(self):
         return self.dac_reg if self.started else self.dac_preset
 
+    @property
+    def window_mean(self):
+        """Mean of the last 16 acquisition integrals, earlier cycles counted at the value the window started from."""
+        return self.mean if self.started else self.dac_preset << self.frac
+
     def step(self, early, gear):
         kp, ki = gear_gains(self.kp, self.ki, gear)
         integ = self.integ if self.started else self.dac_preset << self.frac
+        mean = self.window_mean
+
+        # Start tracking from the window mean
+        if gear:
+            integ = mean
 
         # Step and clamp the integral
-        integ = integ - ki if early else integ + ki
-        integ = min(max(integ, 0), self.integ_max)
+        stepped = integ - ki if early else integ + ki
+        integ = min(max(stepped, 0), self.integ_max)
+        clamped = integ != stepped
 
         # Add the proportional step and the residue
         total = integ + (-kp if early else kp) + self.residue
         code = total >> self.frac
+
+        # Slide the window, or restart it in tracking and after a clamp
+        if gear or clamped:
+            self.history, self.mean, self.slope = [], integ, 0
+        else:
+            self.slope += -self.ki if early else self.ki
+            if len(self.history) == self.SPAN:
+                self.slope -= -self.ki if self.history.pop() else self.ki
+            self.history.insert(0, early)
+            self.mean = mean + self.slope
 
         self.started = True
         self.integ = integ
@@ -121,13 +147,18 @@ def wrap(x):
     return (x + TREF / 2) % TREF - TREF / 2
 
 
-def run(setup, cycles, ref_phase=None, dco=None):
+def run(setup, cycles, ref_phase=None, dco=None, inl=None):
     """Step the loop once per reference edge.
 
-    ref_phase (s) moves each reference edge, dco replaces the linear DCO.
+    ref_phase (s) moves each reference edge, dco replaces the linear DCO, and inl (32 values, s) moves each fdiv
+    edge by the interpolator error of the code that times it.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
+    if inl is not None:
+        inl = np.asarray(inl, dtype=float)
+        if inl.shape != (32,) or not np.all(np.isfinite(inl)):
+            raise ValueError("inl must hold 32 finite values")
     dco = dco or setup.dco()
     rng = np.random.default_rng(setup.seed)
     noise = setup.sigma * rng.standard_normal(cycles) if setup.sigma > 0 else np.zeros(cycles)
@@ -137,6 +168,7 @@ def run(setup, cycles, ref_phase=None, dco=None):
 
     entries = accumulator.sequence(setup.nf_int, setup.nf_frac, cycles, setup.acc_start)
     counts = [accumulator.period(entry) for entry in entries]
+    codes = [setup.acc_start >> accumulator.TARGET_SHIFT] + [entry["target"] for entry in entries]
     filt = LoopFilter(setup.kp, setup.ki, setup.dac_preset, setup.frac)
 
     # Pending DAC changes as (time, frequency)
@@ -172,6 +204,8 @@ def run(setup, cycles, ref_phase=None, dco=None):
                 break
             remaining -= (pending[0][0] - time) * freq_now
             time = pending[0][0]
+        if inl is not None:
+            time += inl[codes[k + 1]] - inl[codes[k]]
         fdiv[k + 1] = time
 
     return LoopRun(phase, early, dac, gear, fdiv, entries)

@@ -16,18 +16,30 @@ module pll_loop_filter #(
 );
 
     localparam int W = 12 + FRAC;
+    localparam int SPAN = 16;
     localparam logic signed [W-1:0] INTEG_MAX = (W'(1) <<< (10 + FRAC)) - 1;
 
     logic                started;
     logic signed [W-1:0] integ;
     logic [FRAC-1:0]     residue;
     logic [9:0]          dac_reg;
+    logic [SPAN-1:0]     history;
+    logic [4:0]          depth;
+    logic [9+FRAC:0]     mean;
+    logic signed [20:0]  slope;
 
     logic [19:0]         kp_gear;
     logic [19:0]         ki_gear;
+    logic signed [W-1:0] integ_start;
     logic signed [W-1:0] integ_now;
+    logic signed [W-1:0] mean_now;
+    logic signed [W-1:0] integ_base;
     logic signed [W-1:0] integ_sum;
     logic signed [W-1:0] integ_next;
+    logic                clamped;
+    logic                oldest;
+    logic signed [20:0]  slope_next;
+    logic signed [W-1:0] mean_next;
     logic signed [W-1:0] prop;
     logic signed [W-1:0] total;
     logic signed [W-1:0] code;
@@ -45,19 +57,40 @@ module pll_loop_filter #(
     end
 
     // Take the preset until the first decision
-    assign integ_now = started ? integ : W'({dac_preset, {FRAC{1'b0}}});
+    assign integ_start = W'({dac_preset, {FRAC{1'b0}}});
+    assign integ_now   = started ? integ : integ_start;
+    assign mean_now    = started ? W'(mean) : integ_start;
+
+    // Start tracking from the mean of the last 16 acquisition integrals
+    // After the first tracking cycle the mean equals the integral, so the load changes nothing from then on.
+    assign integ_base = gear ? mean_now : integ_now;
 
     // Step the integral against the decision and clamp it to the DAC range
-    assign integ_sum = early ? integ_now - W'(ki_gear) : integ_now + W'(ki_gear);
+    assign integ_sum = early ? integ_base - W'(ki_gear) : integ_base + W'(ki_gear);
 
     always_comb begin
+        clamped = 1'b1;
         if (integ_sum < 0)
             integ_next = '0;
         else if (integ_sum > INTEG_MAX)
             integ_next = INTEG_MAX;
-        else
+        else begin
             integ_next = integ_sum;
+            clamped    = 1'b0;
+        end
     end
+
+    // Slide the 16-cycle window of acquisition integrals
+    // Every step in the window is 16 KI, so the window's mean moves by KI times the sum of its signs, exactly.
+    assign oldest = history[SPAN-1];
+
+    always_comb begin
+        slope_next = early ? slope - 21'(ki) : slope + 21'(ki);
+        if (depth == 5'(SPAN))
+            slope_next = oldest ? slope_next + 21'(ki) : slope_next - 21'(ki);
+    end
+
+    assign mean_next = mean_now + W'(slope_next);
 
     // Add the proportional step and the delta-sigma residue
     assign prop  = early ? -W'(kp_gear) : W'(kp_gear);
@@ -79,6 +112,26 @@ module pll_loop_filter #(
             integ   <= integ_next;
             residue <= total[FRAC-1:0];
             dac_reg <= dac_next;
+        end
+    end
+
+    // Restart the window in tracking and after a clamp
+    // A clamped step is not 16 KI, so the cycles before a clamp count at the clamped value.
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            history <= '0;
+            depth   <= '0;
+            mean    <= '0;
+            slope   <= '0;
+        end else if (gear || clamped) begin
+            depth   <= '0;
+            mean    <= integ_next[9+FRAC:0];
+            slope   <= '0;
+        end else begin
+            history <= {history[SPAN-2:0], early};
+            depth   <= (depth == 5'(SPAN)) ? depth : depth + 5'd1;
+            mean    <= mean_next[9+FRAC:0];
+            slope   <= slope_next;
         end
     end
 

@@ -19,6 +19,7 @@ LOCK_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 LIMIT = 100e-12
 WINDOW = 16
 GEAR_MARGIN = 8
+GEAR_WINDOW_MEAN = 10e-12
 
 
 def parse(argv):
@@ -40,10 +41,10 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def worst_settling(args, sigma, gear_cycle, phases):
-    """Worst settling cycle over the lock fractions and phase signs, None if one never settles."""
+def bench_runs(args, sigma, gear_cycle, phases):
+    """Phase error of the bench sequence at each phase sign and lock fraction, as (phase, fraction, error)."""
     nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
-    worst = -1
+    runs = []
     for phase in phases:
         for fraction in LOCK_FRACTIONS:
             lock_code = args.lock_code + fraction
@@ -53,18 +54,32 @@ def worst_settling(args, sigma, gear_cycle, phases):
                 gear_cycle=gear_cycle, kdco_ppm=args.kdco_ppm, phase0=phase,
                 sigma=sigma, dac_lag=args.dac_lag_ns * 1e-9,
             )
-            cycle = settling_cycle(run(setup, args.max_cycles).phase, LIMIT, WINDOW)
-            if cycle is None:
-                return None
-            worst = max(worst, cycle)
+            runs.append((phase, fraction, run(setup, args.max_cycles).phase))
+    return runs
+
+
+def worst_settling(runs):
+    """Worst settling cycle over the runs, None if one never settles."""
+    worst = -1
+    for _, _, error in runs:
+        cycle = settling_cycle(error, LIMIT, WINDOW)
+        if cycle is None:
+            return None
+        worst = max(worst, cycle)
     return worst
 
 
+def run_cycles(settle_cycle, gear_cycle):
+    """Bench run length: settling, the judged window and a fifth more, ending at least a window into tracking."""
+    length = 8 * math.ceil((settle_cycle + WINDOW + max(WINDOW, math.ceil(0.2 * settle_cycle))) / 8)
+    return max(length, gear_cycle + WINDOW)
+
+
 def choose_gear(args, phases):
-    """Earliest gear shift with the soonest noiseless settling."""
+    """Gear shift whose judged window, and that of the next shift, the model holds within GEAR_WINDOW_MEAN."""
     if args.gear_cycle is not None:
         return args.gear_cycle
-    no_shift = worst_settling(args, 0.0, args.max_cycles, phases)
+    no_shift = worst_settling(bench_runs(args, 0.0, args.max_cycles, phases))
     if no_shift is None:
         raise SystemExit("the acquisition gear alone never settles; raise --max-cycles or the gains")
 
@@ -72,21 +87,68 @@ def choose_gear(args, phases):
     # has converged leaves the slower tracking gear to pull it in.
     sweep = {}
     for gear_cycle in range(16, no_shift + 161, 8):
-        sweep[gear_cycle] = worst_settling(args, 0.0, gear_cycle, phases)
-        print(f"  gear {gear_cycle:4d}: settles at {sweep[gear_cycle]}", flush=True)
-    settled = [cycle for cycle in sweep.values() if cycle is not None]
-    if not settled:
-        raise SystemExit("no gear shift settles; raise --max-cycles or the gains")
+        runs = bench_runs(args, 0.0, gear_cycle, phases)
+        settle = worst_settling(runs)
+        if settle is None:
+            sweep[gear_cycle] = None
+            print(f"  gear {gear_cycle:4d}: never settles", flush=True)
+            continue
+        mean = largest_mean(window_figures(runs, run_cycles(settle, gear_cycle)))
+        sweep[gear_cycle] = (settle, mean * 1e-12)
+        print(f"  gear {gear_cycle:4d}: settles at {settle}, window mean {mean:+.1f} ps", flush=True)
 
-    # Shift GEAR_MARGIN cycles after the earliest shift with the best settling
-    # A transistor loop that converges a little later than the model then still
-    # shifts after its integral has settled.
+    gear_cycle, spread = pick_gear(sweep)
+    if gear_cycle is None:
+        raise SystemExit("no gear shift settles; raise --max-cycles or the gains")
+    if spread > GEAR_WINDOW_MEAN:
+        print(f"  no shift holds the window mean within {GEAR_WINDOW_MEAN * 1e12:.0f} ps; "
+              f"taking the pair with the least, {spread * 1e12:.1f} ps", flush=True)
+    return gear_cycle
+
+
+def pick_gear(sweep):
+    """Gear shift from a sweep of {shift: (settling cycle, window mean) or None}, and the pair's larger |mean|.
+
+    Returns (None, inf) when no shift settles.
+    """
+    settled = [entry[0] for entry in sweep.values() if entry is not None]
+    if not settled:
+        return None, math.inf
     best = min(settled)
-    for gear_cycle in sweep:
+
+    # Judge each shift together with the one GEAR_MARGIN later and shift at the later one
+    # A transistor loop that converges a little later or sooner than the model
+    # then still shifts inside the good span. The settling cycle alone cannot
+    # choose, because with the mean load an early shift settles within 100 ps and
+    # still leaves 30 to 40 ps of mean error in the window.
+    pairs = []
+    for gear_cycle in sorted(sweep):
         span = [sweep.get(gear_cycle + step) for step in range(0, GEAR_MARGIN + 1, 8)]
-        if all(cycle == best for cycle in span):
-            return gear_cycle + GEAR_MARGIN
-    return min(gear for gear, cycle in sweep.items() if cycle == best)
+        if all(entry is not None and entry[0] == best for entry in span):
+            pairs.append((max(abs(entry[1]) for entry in span), gear_cycle + GEAR_MARGIN))
+    if not pairs:
+        return min(gear for gear, entry in sweep.items() if entry is not None and entry[0] == best), math.inf
+    within = [gear for spread, gear in pairs if spread <= GEAR_WINDOW_MEAN]
+    if within:
+        return within[0], max(spread for spread, gear in pairs if gear == within[0])
+    spread, gear_cycle = min(pairs)
+    return gear_cycle, spread
+
+
+def window_figures(runs, run_length):
+    """Worst |error| and mean error over the judged window of each run, in ps."""
+    figures = []
+    for phase, fraction, error in runs:
+        if len(error) < run_length or run_length < WINDOW:
+            raise ValueError(f"run of {len(error)} cycles has no {WINDOW}-cycle window ending at cycle {run_length}")
+        window = error[run_length - WINDOW:run_length] * 1e12
+        figures.append((phase, fraction, float(np.abs(window).max()), float(window.mean())))
+    return figures
+
+
+def largest_mean(figures):
+    """Mean of the window whose mean is largest in magnitude."""
+    return max((mean for *_, mean in figures), key=abs)
 
 
 def main(argv=None):
@@ -106,15 +168,22 @@ def main(argv=None):
     results = {}
     for label, sigma in (("sigma 0 (transistor bench)", 0.0), (f"sigma {args.sigma_ps:g} ps", args.sigma_ps * 1e-12)):
         print(f"running {label} ...", flush=True)
-        results[label] = worst_settling(args, sigma, gear_cycle, phases)
+        runs = bench_runs(args, sigma, gear_cycle, phases)
+        results[label] = worst_settling(runs)
+        if sigma == 0:
+            noiseless = runs
 
     bench = results["sigma 0 (transistor bench)"]
     if bench is None:
         print("FAIL: the noiseless bench never settles within", args.max_cycles, "cycles")
         return 1
-    run_length = 8 * math.ceil((bench + WINDOW + max(WINDOW, math.ceil(0.2 * bench))) / 8)
-    # The last window lies wholly in the tracking gear.
-    run_length = max(run_length, gear_cycle + WINDOW)
+    run_length = run_cycles(bench, gear_cycle)
+
+    # Judge the last 16 cycles of the noiseless bench
+    window = window_figures(noiseless, run_length)
+    for phase, fraction, worst, mean in window:
+        print(f"  {phase * 1e12:+.0f} ps, lock fraction {fraction:.2f}: last {WINDOW} cycles worst {worst:.1f} ps, "
+              f"mean {mean:+.1f} ps")
 
     # Measure both gears with a small reference modulation
     if not args.no_bandwidth:
@@ -155,6 +224,8 @@ def main(argv=None):
     for label, cycle in results.items():
         shown = "never" if cycle is None else cycle
         print(f"settle_cycle [{label}] = {shown}")
+    print(f"window_worst_ps = {max(worst for _, _, worst, _ in window):.1f}")
+    print(f"window_mean_ps = {largest_mean(window):+.1f}")
     print(f"run_cycles = {run_length}")
     print(f"run_us = {run_length / FREF * 1e6:.2f}")
     return 0

@@ -1,5 +1,6 @@
 """Loop model tests"""
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,9 @@ from model.loop import (
 )
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import loop_plan  # noqa: E402
 
 
 # Accumulator
@@ -82,7 +86,7 @@ def test_filter_known_answer():
     assert filt.step(False, False) == 513
     assert (filt.integ, filt.residue) == (512 * 4096, 3776)
     assert filt.step(False, True) == 513
-    assert (filt.integ, filt.residue) == (512 * 4096 + 20, (3776 + 20 + 1280) % 4096)
+    assert (filt.integ, filt.residue) == (512 * 4096, (3776 + 1280) % 4096)
 
 
 def test_filter_average_follows_integral():
@@ -98,6 +102,86 @@ def test_filter_clamps():
     bottom = LoopFilter(4096, 4096, 0)
     assert [bottom.step(True, True) for _ in range(3)] == [0] * 3
     assert bottom.integ == 0
+
+
+# Mean load at the gear shift
+
+def shift_after(decisions, kp=1280, ki=20, preset=512, early=False):
+    """Integral after the first tracking decision that follows the acquisition decisions."""
+    filt = LoopFilter(kp, ki, preset)
+    for decision in decisions:
+        filt.step(bool(decision), False)
+    before = filt.integ
+    filt.step(early, True)
+    return before, filt.integ
+
+
+def test_mean_load_after_one_sign():
+    # A run of 16 or more equal steps leaves the mean 7.5 steps of 16 KI behind, 120 KI
+    before, after = shift_after([0] * 20)
+    assert before == 512 * 4096 + 20 * 320
+    assert after == before - 120 * 20 + 20
+    before, after = shift_after([1] * 20, early=True)
+    assert after == before + 120 * 20 - 20
+
+
+def test_mean_load_alternating_gives_midpoint():
+    for first in (0, 1):
+        before, after = shift_after([first, 1 - first] * 16)
+        assert before == 512 * 4096
+        assert after == 512 * 4096 + (160 if first == 0 else -160) + 20
+
+
+def test_mean_load_short_history_counts_the_preset():
+    # Four steps up, twelve cycles at the preset: (1 + 2 + 3 + 4) * 320 / 16
+    before, after = shift_after([0, 0, 0, 0])
+    assert before == 512 * 4096 + 1280
+    assert after == 512 * 4096 + 200 + 20
+    assert shift_after([], early=True) == (0, 512 * 4096 - 20)
+
+
+def test_mean_load_after_clamp_counts_the_clamped_value():
+    top = (1 << 22) - 1
+    before, after = shift_after([0] * 40 + [1, 1, 1], preset=1021)
+    assert before == top - 960
+    assert after == top - (320 + 640 + 960) // 16 + 20
+    before, after = shift_after([1] * 40 + [0, 0], preset=2, early=True)
+    assert (before, after) == (640, (320 + 640) // 16 - 20)
+
+
+def test_mean_load_matches_the_mean_of_recorded_integrals():
+    rng = np.random.default_rng(7)
+    top = (1 << 22) - 1
+    for trial in range(300):
+        ki = int(rng.integers(0, 1 << (16 if trial % 2 else 8)))
+        preset = int(rng.integers(0, 1024))
+        decisions = rng.random(int(rng.integers(0, 60))) < rng.uniform(0.1, 0.9)
+        filt = LoopFilter(int(rng.integers(0, 1 << 16)), ki, preset)
+        window = [preset << 12] * 16
+        for decision in decisions:
+            stepped = filt.integ - 16 * ki if decision else filt.integ + 16 * ki
+            if not filt.started:
+                stepped = (preset << 12) + (-16 * ki if decision else 16 * ki)
+            filt.step(bool(decision), False)
+            window = [filt.integ] * 16 if filt.integ != stepped else window[1:] + [filt.integ]
+        assert sum(window) % 16 == 0
+        early = bool(rng.integers(0, 2))
+        filt.step(early, True)
+        want = sum(window) // 16 + (-ki if early else ki)
+        assert filt.integ == min(max(want, 0), top), f"trial {trial}"
+
+
+def test_mean_load_only_at_the_shift():
+    filt = LoopFilter(1280, 20, 512)
+    for _ in range(20):
+        filt.step(False, False)
+    filt.step(False, True)
+    loaded = filt.integ
+    for count in range(1, 4):
+        filt.step(False, True)
+        assert filt.integ == loaded + 20 * count
+    filt.step(True, False)
+    assert filt.integ == loaded + 60 - 320
 
 
 # Loop recursion
@@ -196,6 +280,20 @@ def test_plan_prints_its_figures():
     assert figures["gear_cycle"] == "160"
     assert 10 < int(figures["settle_cycle [sigma 0 (transistor bench)]"]) < 200
     assert int(figures["run_cycles"]) >= int(figures["settle_cycle [sigma 0 (transistor bench)]"]) + 16
+    assert 0 < abs(float(figures["window_mean_ps"])) <= float(figures["window_worst_ps"]) < 100
+
+
+def test_plan_shift_leaves_a_quiet_window():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kdco-ppm", "156.5", "--lock-code", "610.46",
+         "--preset-offset", "-2", "--phase-ps", "100", "--no-bandwidth"],
+        capture_output=True, text=True, check=True,
+    )
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    print(f"gear {figures['gear_cycle']}, run {figures['run_cycles']}, window mean {figures['window_mean_ps']} ps",
+          flush=True)
+    assert abs(float(figures["window_mean_ps"])) <= 10
+    assert int(figures["run_cycles"]) >= int(figures["gear_cycle"]) + 16
 
 
 def test_plan_fails_without_gain():
@@ -205,3 +303,66 @@ def test_plan_fails_without_gain():
         capture_output=True, text=True,
     )
     assert result.returncode != 0
+
+
+def test_plan_gear_judges_the_window():
+    ps = 1e-12
+    sweep = {40: (47, -37 * ps), 48: (47, -39 * ps), 56: (328, 5 * ps), 64: (47, -16 * ps), 72: (47, -4 * ps),
+             80: (47, -1 * ps), 88: (47, -1 * ps)}
+    assert loop_plan.pick_gear(sweep) == (80, 4 * ps)
+    for sign in (1, -1):
+        sweep = {64: (47, sign * 12 * ps), 72: (47, -sign * 3 * ps), 80: (47, sign * 9 * ps)}
+        assert loop_plan.pick_gear(sweep) == (80, 9 * ps)
+    assert loop_plan.pick_gear({64: (47, 9 * ps), 72: (47, 5 * ps)}) == (72, 9 * ps)
+    assert loop_plan.pick_gear({64: (47, 20 * ps), 72: (47, 5 * ps), 80: (47, 5 * ps)}) == (80, 5 * ps)
+    assert loop_plan.pick_gear({64: (50, ps), 72: (47, ps), 80: (47, 2 * ps)}) == (80, 2 * ps)
+    assert loop_plan.pick_gear({64: None, 72: (47, ps), 80: (47, ps)}) == (80, ps)
+
+
+def test_plan_gear_fallbacks():
+    ps = 1e-12
+    assert loop_plan.pick_gear({64: (47, 30 * ps), 72: (47, 20 * ps), 80: (47, 25 * ps)}) == (80, 25 * ps)
+    assert loop_plan.pick_gear({64: (47, 25 * ps), 72: (47, 20 * ps), 80: (47, 30 * ps)}) == (72, 25 * ps)
+    assert loop_plan.pick_gear({64: (47, ps), 72: (60, ps)}) == (64, math.inf)
+    assert loop_plan.pick_gear({64: None, 72: None}) == (None, math.inf)
+
+
+def test_plan_window_figures():
+    ramp = np.linspace(-10e-12, 20e-12, 16)
+    for sign in (1, -1):
+        error = np.concatenate([np.full(20, 300e-12), sign * ramp, np.full(8, 300e-12)])
+        (_, _, worst, mean), = loop_plan.window_figures([(100e-12, 0.25, error)], 36)
+        assert worst == pytest.approx(20.0) and mean == pytest.approx(5.0 * sign)
+    with pytest.raises(ValueError):
+        loop_plan.window_figures([(100e-12, 0.0, np.zeros(30))], 36)
+
+
+def test_plan_largest_mean_either_order():
+    for figures in ([(0, 0, 9, -5.0), (0, 0, 9, 3.0)], [(0, 0, 9, 7.0), (0, 0, 9, -2.0)]):
+        want = figures[0][3]
+        assert loop_plan.largest_mean(figures) == want
+        assert loop_plan.largest_mean(figures[::-1]) == want
+
+
+def test_inl_moves_each_edge_by_its_code():
+    print("INL of 3 ps on code 8 only, at 15.125 from accumulator 0x2000")
+    setup = LoopSetup(nf_int=15, nf_frac=0x2000, acc_start=0x2000, kp=0, ki=0, dac_preset=512, lock_code=512.0,
+                      gear_cycle=10_000, phase0=0.0)
+    inl = np.zeros(32)
+    inl[8] = 3e-12
+    plain = run(setup, 12)
+    moved = run(setup, 12, inl=inl)
+    shift = (moved.fdiv - plain.fdiv) * 1e12
+
+    # The code steps 4, 8, 12 ... from edge 0, so edge 1 and every eighth after it carry the error
+    expected = np.zeros(13)
+    expected[[1, 9]] = 3.0
+    assert shift == pytest.approx(expected, abs=1e-6)
+
+
+def test_inl_of_the_wrong_shape_fails():
+    setup = LoopSetup()
+    with pytest.raises(ValueError, match="32 finite"):
+        run(setup, 4, inl=np.zeros(31))
+    with pytest.raises(ValueError, match="32 finite"):
+        run(setup, 4, inl=np.full(32, np.nan))

@@ -11,7 +11,10 @@ from model.loop import LoopFilter
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CASE_NAMES = ["loop_mid", "loop_top", "loop_bottom", "loop_offgrid", "loop_wrap"]
+CASE_NAMES = [
+    "loop_mid", "loop_top", "loop_bottom", "loop_offgrid", "loop_wrap",
+    "loop_shift_mixed", "loop_shift_run", "loop_shift_short", "loop_shift_clamp",
+]
 RTL = [ROOT / "rtl" / "pll_loop_filter.sv", ROOT / "rtl" / "pll_frac_accum.sv"]
 TOP = ROOT / "benches" / "loop_logic.sv"
 KEYS = ("kp", "ki", "dac_preset", "band", "gear_cycle", "nf_int", "nf_frac", "acc_start", "cycles")
@@ -39,7 +42,7 @@ module tb;
         for (int k = 0; k < CYCLES; k++) begin
             #6 early = bits[k];
             #4 ref_d = 1;
-            #1 $display("R %0d %b", k, pins_out);
+            #1 $display("R %0d %b %b", k, pins_out, dut.filter.integ);
             #1 fdiv = 1;
             #1 $display("F %0d %b %b %b", k, pins_out, dut.accum.acc, dut.accum.delta);
             #2 ref_d = 0;
@@ -137,6 +140,7 @@ def compare(params, bits, lines):
         want = filt.step(bool(bits[k]), gear)
         assert int(line[1]) == k
         assert got["dac"] == want, f"cycle {k}: DAC {got['dac']}, model {want}"
+        assert int(line[3], 2) == filt.integ, f"cycle {k}: integral {int(line[3], 2)}, model {filt.integ}"
         assert got["band"] == params["band"]
         assert got["gear"] == int(k + 1 >= params["gear_cycle"]), f"cycle {k}: gear"
 
@@ -191,6 +195,16 @@ def test_wrong_dac_is_caught(tmp_path):
     flipped = ["1" if bit == "0" else "0" for bit in lines[5][2][:1]]
     lines[5][2] = "".join(flipped) + lines[5][2][1:]
     with pytest.raises(AssertionError):
+        compare(params, bits, lines)
+
+
+def test_wrong_integral_is_caught(tmp_path):
+    params, bits = read_case(CASES / "loop_shift_run.txt")
+    lines = simulate_rtl(params, bits, tmp_path)
+    shift = params["gear_cycle"]
+    line = next(line for line in lines if line[:2] == ["R", str(shift)])
+    line[3] = format(int(line[3], 2) + params["ki"], "024b")
+    with pytest.raises(AssertionError, match=f"cycle {shift}: integral"):
         compare(params, bits, lines)
 
 
