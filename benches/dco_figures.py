@@ -4,6 +4,7 @@
 import csv
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,9 @@ CHANNEL_MHZ = 756.25
 MID_BAND, MID_CODE = 7, 512
 MIN_SEGMENT = 2e-9
 SETTLE_SHARE = 0.25
+MIN_PERIODS = 2
+SETTLED = 0.01
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
 def read_waves(path):
@@ -37,52 +41,64 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency_mhz(time, signal, start, stop, min_periods=3):
-    # average over whole periods between start and stop
+def frequency_mhz(time, signal, start, stop, min_periods=MIN_PERIODS):
+    # average over whole periods between start and stop, and insist that the halves agree
     edges = rising_crossings(time, signal)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < min_periods + 1:
         raise ValueError(f"only {len(edges)} rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    middle = len(edges) // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (len(edges) - 1 - middle) / (edges[-1] - edges[middle])
+    if abs(second / first - 1) > SETTLED:
+        raise ValueError(f"not settled from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+                         f"{first / 1e6:.1f} then {second / 1e6:.1f} MHz")
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
 
 
-def settings(waves, run):
+def settings(waves):
     # decode band, code and supply (mV) at every sample from the applied levels
-    supply = waves[f"vdd_{run}"]
+    supply = waves["supply"]
     half = supply / 2
-    band = sum((waves[f"band{bit}_{run}"] > half).astype(int) << bit for bit in range(4))
-    code = sum((waves[f"dac{bit}_{run}"] > half).astype(int) << bit for bit in range(10))
+    band = sum((waves[f"band{bit}"] > half).astype(int) << bit for bit in range(4))
+    code = sum((waves[f"dac{bit}"] > half).astype(int) << bit for bit in range(10))
     return band, code, np.round(supply * 1e3).astype(int)
 
 
 def segments(time, band, code, supply):
-    # find stretches of constant setting, keeping the last stretch of each
+    # find stretches of constant setting, every stretch of each in time order
     change = np.nonzero((np.diff(band) != 0) | (np.diff(code) != 0) | (np.diff(supply) != 0))[0] + 1
     bounds = np.concatenate(([0], change, [len(time) - 1]))
     found = {}
     for first, last in zip(bounds[:-1], bounds[1:]):
         if time[last] - time[first] >= MIN_SEGMENT:
-            found[int(band[first]), int(code[first]), int(supply[first])] = (time[first], time[last])
+            key = int(band[first]), int(code[first]), int(supply[first])
+            found.setdefault(key, []).append((time[first], time[last]))
     return found
 
 
 def measure(time, waves):
-    # measure every setting of every run, keeping the nominal supply apart
-    runs = sorted(name[2:] for name in waves if name.startswith("d_"))
-    if not runs:
+    # measure the last stretch of every setting at the nominal supply, and every stretch of the pushed one
+    if "d" not in waves:
         raise ValueError("no oscillator waveform")
+    band, code, supply = settings(waves)
+    nominal = int(np.median(supply))
     table, pushed = {}, {}
-    for run in runs:
-        band, code, supply = settings(waves, run)
-        nominal = int(np.median(supply))
-        for (b, c, mv), (start, stop) in segments(time, band, code, supply).items():
-            f = frequency_mhz(time, waves[f"d_{run}"], start + SETTLE_SHARE * (stop - start), stop)
-            if abs(mv - nominal) <= 1:
-                if (b, c) in table:
-                    raise ValueError(f"band {b} code {c} measured twice")
-                table[b, c] = f
-            if (b, c) == (MID_BAND, MID_CODE):
-                pushed[mv] = (f, run, start, stop)
+    for (b, c, mv), stretches in segments(time, band, code, supply).items():
+        pushing = (b, c) == (MID_BAND, MID_CODE)
+        if not pushing and abs(mv - nominal) > 1:
+            continue
+        freqs = []
+        for start, stop in stretches if pushing else stretches[-1:]:
+            try:
+                freqs.append(frequency_mhz(time, waves["d"], start + SETTLE_SHARE * (stop - start), stop))
+            except ValueError as error:
+                raise ValueError(f"band {b} code {c} at {mv} mV: {error}") from error
+        if abs(mv - nominal) <= 1:
+            table[b, c] = freqs[-1]
+        if pushing:
+            print(f"band {b} code {c} at {mv} mV: " + ", ".join(f"{f:.3f}" for f in freqs) + " MHz", file=sys.stderr)
+            pushed[mv] = (float(np.mean(freqs)), *stretches[-1])
     return table, pushed
 
 
@@ -122,37 +138,45 @@ def channel_setting(table, target=CHANNEL_MHZ):
                 gain_ppm = (f_high - f_low) / (high - low) / target * 1e6
                 if best is None or abs(code - MID_CODE) < abs(best[1] - MID_CODE):
                     best = (band, code, gain_ppm)
-    if best is None:
-        raise ValueError(f"no band reaches {target} MHz")
     return best
 
 
 def figures(time, waves):
     # derive the bench figures from the measured settings
     table, pushed = measure(time, waves)
-    for key in ((15, 0), (0, 1023)):
-        if key not in table:
-            raise ValueError(f"no run at band {key[0]} code {key[1]}")
-    pushing = pushing_pct_per_pct({mv: f for mv, (f, _, _, _) in pushed.items()})
-    ends = {key: f for key, f in table.items() if key[1] in (0, 1023)}
-    band, code, gain = channel_setting(table)
+    for band in range(16):
+        for code in (0, MID_CODE, 1023):
+            if (band, code) not in table:
+                raise ValueError(f"no slot at band {band} code {code}")
+    levels = {mv: f for mv, (f, _, _) in pushed.items()}
     result = {
         "f_min_mhz": table[15, 0],
         "f_max_mhz": table[0, 1023],
-        "overlap_pct": least_overlap_pct(ends),
-        "pushing_pct_per_pct": pushing,
-        "channel_band": band,
-        "channel_code": code,
-        "k_dco_ppm": gain,
+        "overlap_pct": least_overlap_pct({key: f for key, f in table.items() if key[1] in (0, 1023)}),
+        "pushing_pct_per_pct": pushing_pct_per_pct(levels),
     }
 
+    # place the channel, when some band reaches it
+    channel = channel_setting(table)
+    if channel:
+        result["channel_band"], result["channel_code"], result["k_dco_ppm"] = channel
+
     # average the supply current at mid band and code, nominal supply
-    f_mid, run, start, stop = pushed[sorted(pushed)[1]]
+    middle = sorted(pushed)[1]
+    f_mid, start, stop = pushed[middle]
     window = (time >= start + SETTLE_SHARE * (stop - start)) & (time <= stop)
-    if f"i_{run}" in waves:
-        result["f_mid_mhz"] = f_mid
-        result["i_mid_ma"] = float(np.mean(waves[f"i_{run}"][window])) * 1e3
+    result["f_mid_mhz"] = f_mid
+    result["i_mid_ma"] = float(np.mean(waves["idd"][window])) * 1e3
     return result, table
+
+
+def run_seconds(path):
+    # read the elapsed time that ngspice's rusage wrote into the log
+    with open(path) as log:
+        found = ELAPSED.findall(log.read())
+    if not found:
+        raise ValueError(f"{path}: no elapsed time from rusage")
+    return float(found[-1])
 
 
 def main():
@@ -160,6 +184,8 @@ def main():
     print(f"reading {folder}/dco_wave.txt", file=sys.stderr)
     time, waves = read_waves(os.path.join(folder, "dco_wave.txt"))
     result, table = figures(time, waves)
+    print(f"measured {len(table)} settings", file=sys.stderr)
+    result["run_seconds"] = run_seconds(os.path.join(folder, "run.log"))
 
     # keep the band table beside the run for the datasheet
     with open(os.path.join(folder, "dco_table.csv"), "w", newline="") as out:
@@ -167,6 +193,8 @@ def main():
         writer.writerow(["band", "code", "f_mhz"])
         for (band, code), f in sorted(table.items()):
             writer.writerow([band, code, f"{f:.2f}"])
+    if "channel_band" not in result:
+        print(f"channel: no band reaches {CHANNEL_MHZ} MHz")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 

@@ -14,24 +14,25 @@ import dco_figures  # noqa: E402
 
 STEP = 5e-12
 VDD = 1.8
+LOG = "No. of Data Rows : 1000\nTotal elapsed time (seconds) = 97.312 \nTotal analysis time (seconds) = 96.1\n"
 
 
 def band_table(bottom, step, span):
-    # frequencies of every band at codes 0 and 1023
+    # frequencies of every band at codes 0, 512 and 1023
     table = {}
     for band in range(16):
         low = bottom * step ** (15 - band)
-        table[band, 0], table[band, 1023] = low, low * (1 + span)
+        table[band, 0], table[band, 512], table[band, 1023] = low, low * (1 + span / 2), low * (1 + span)
     return table
 
 
-def run_waves(steps, slot=12e-9):
-    # one run stepping through (band, code, supply, MHz) settings
-    time = np.arange(0, slot * len(steps), STEP)
+def run_waves(steps, slot=12e-9, step=STEP):
+    # one DCO stepping through (band, code, supply, MHz) settings
+    time = np.arange(0, slot * len(steps), step)
     index = np.minimum((time // slot).astype(int), len(steps) - 1)
     band, code, supply, f = (np.array(column, dtype=float)[index] for column in zip(*steps))
-    phase = 2 * np.pi * np.cumsum(f * 1e6 * STEP)
-    waves = {"d": np.sin(phase), "vdd": VDD * supply, "i": np.full_like(time, 1.2e-3)}
+    phase = 2 * np.pi * np.cumsum(f * 1e6 * step)
+    waves = {"d": np.sin(phase), "idd": np.full_like(time, 1.2e-3), "supply": VDD * supply}
     for bit in range(4):
         waves[f"band{bit}"] = np.where((band.astype(int) >> bit) & 1, VDD * supply, 0.0)
     for bit in range(10):
@@ -39,52 +40,80 @@ def run_waves(steps, slot=12e-9):
     return time, waves
 
 
-def bench_waves(table, pushed):
-    # the three runs of the deck, padded to one time axis
-    runs = {
-        "a": [(15, 0, 1.0, table[15, 0])] + [(b, 0, 1.0, table[b, 0]) for b in range(16)],
-        "b": [(15, 1023, 1.0, table[15, 1023])] + [(b, 1023, 1.0, table[b, 1023]) for b in range(16)],
-        "c": [(b, 512, 1.0, pushed[1] if b == 7 else table[b, 0] * 1.09) for b in range(16)]
-        + [(7, 512, 0.99, pushed[0]), (7, 512, 1.01, pushed[2])],
-    }
-    longest = max(len(steps) for steps in runs.values())
-    waves = {}
-    for run, steps in runs.items():
-        time, single = run_waves(steps + [steps[-1]] * (longest - len(steps)))
-        waves.update({f"{name}_{run}": value for name, value in single.items()})
-    return time, waves
+def bench_steps(table, pushed):
+    # the deck's order: three passes from band 15 down, then the supply low, high and low again
+    steps = []
+    for code in (0, 1023, 512):
+        steps.append((14, code, 1.0, table[14, code]))
+        steps += [(band, code, 1.0, table[band, code]) for band in range(15, -1, -1)]
+    for level, f in zip((0.99, 1.01, 0.99), pushed):
+        steps += [(6, 512, level, table[6, 512]), (7, 512, level, f)]
+    return steps
 
 
-def write_waves(folder, time, waves):
-    # write a wrdata table as the deck would
+def write_run(folder, time, waves, log=LOG):
+    # write the wrdata table and the log as the deck would
     names = ["time"] + list(waves)
     data = np.column_stack([time] + list(waves.values()))
     np.savetxt(os.path.join(folder, "dco_wave.txt"), data, header=" ".join(names), comments="")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
 
 
 def test_frequency_of_known_sine():
-    print("measuring a 700 MHz sine")
+    print("measuring a 700 MHz sine and an inverted 350 MHz one")
     time = np.arange(0, 20e-9, STEP)
-    assert dco_figures.frequency_mhz(time, np.sin(2 * np.pi * 700e6 * time), 5e-9, 20e-9) == pytest.approx(700, rel=1e-3)
-    assert dco_figures.frequency_mhz(time, -np.sin(2 * np.pi * 350e6 * time), 0, 20e-9) == pytest.approx(350, rel=1e-3)
+    assert dco_figures.frequency_mhz(time, np.sin(2 * np.pi * 700e6 * time), 5e-9, 20e-9) == pytest.approx(700, rel=1e-4)
+    assert dco_figures.frequency_mhz(time, -np.sin(2 * np.pi * 350e6 * time), 0, 20e-9) == pytest.approx(350, rel=1e-4)
 
 
 def test_frequency_needs_edges():
     print("rejecting a stopped or too slow oscillator")
     time = np.arange(0, 20e-9, STEP)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="rising edges"):
         dco_figures.frequency_mhz(time, np.full_like(time, -0.5), 0, 20e-9)
-    with pytest.raises(ValueError):
-        dco_figures.frequency_mhz(time, np.sin(2 * np.pi * 100e6 * time), 0, 20e-9)
+    with pytest.raises(ValueError, match="rising edges"):
+        dco_figures.frequency_mhz(time, np.sin(2 * np.pi * 80e6 * time), 0, 20e-9)
 
 
-def test_segments_keep_the_last_stretch():
+def test_frequency_rejects_a_drifting_window():
+    print("rejecting a window whose halves differ by 3%, rising or falling")
+    time = np.arange(0, 40e-9, STEP)
+    for sign in (1, -1):
+        f = 500e6 * (1 + sign * 0.03 * (time > 20e-9))
+        with pytest.raises(ValueError, match="not settled"):
+            dco_figures.frequency_mhz(time, np.sin(2 * np.pi * np.cumsum(f * STEP)), 0, 40e-9)
+    steady = 500e6 * (1 + 0.002 * (time > 20e-9))
+    assert dco_figures.frequency_mhz(time, np.sin(2 * np.pi * np.cumsum(steady * STEP)), 0, 40e-9) == pytest.approx(
+        501, rel=1e-3)
+
+
+def test_segments_keep_every_stretch_in_order():
     print("splitting a run by setting")
     time, waves = run_waves([(3, 0, 1.0, 500), (4, 1023, 1.0, 600), (3, 0, 1.0, 700)])
-    band, code, supply = dco_figures.settings({f"{k}_x": v for k, v in waves.items()}, "x")
+    band, code, supply = dco_figures.settings(waves)
     found = dco_figures.segments(time, band, code, supply)
     assert sorted(found) == [(3, 0, 1800), (4, 1023, 1800)]
-    assert found[3, 0, 1800][0] == pytest.approx(24e-9, abs=2 * STEP)
+    assert len(found[3, 0, 1800]) == 2
+    assert found[3, 0, 1800][0][0] == 0
+    assert found[3, 0, 1800][1][0] == pytest.approx(24e-9, abs=2 * STEP)
+
+
+def test_measure_keeps_the_last_stretch_and_averages_pushing():
+    print("keeping the last visit of a setting and the mean of the pushed ones")
+    time, waves = run_waves([(14, 0, 1.0, 400), (15, 0, 1.0, 380), (14, 0, 1.0, 410), (7, 512, 1.0, 600),
+                             (7, 512, 0.99, 594), (7, 512, 1.01, 606), (7, 512, 0.99, 596)])
+    table, pushed = dco_figures.measure(time, waves)
+    assert table[14, 0] == pytest.approx(410, rel=1e-4)
+    assert table[15, 0] == pytest.approx(380, rel=1e-4)
+    assert pushed[1782][0] == pytest.approx(595, rel=1e-4)
+    assert pushed[1818][0] == pytest.approx(606, rel=1e-4)
+    assert (7, 512) in table and len(table) == 3
 
 
 def test_overlap_worst_in_both_orders():
@@ -98,7 +127,7 @@ def test_overlap_worst_in_both_orders():
         narrower = case[band, 1023] - case[band, 0]
         expected = 100 * (case[band, 1023] - case[band - 1, 0]) / narrower
         assert dco_figures.least_overlap_pct(case) == pytest.approx(expected, rel=1e-9)
-    assert dco_figures.least_overlap_pct(table) > dco_figures.least_overlap_pct(first)
+    assert dco_figures.least_overlap_pct(table) == pytest.approx(100 * (1.18 - 1.10) / 0.18)
 
 
 def test_overlap_of_a_gap_is_negative():
@@ -110,6 +139,7 @@ def test_pushing_known_answer_and_sign():
     print("scaling pushing to one percent of supply")
     assert dco_figures.pushing_pct_per_pct({1782: 747.0, 1800: 750.0, 1818: 753.0}) == pytest.approx(0.4)
     assert dco_figures.pushing_pct_per_pct({1782: 753.0, 1800: 750.0, 1818: 747.0}) == pytest.approx(0.4)
+    assert dco_figures.pushing_pct_per_pct({1782: 744.0, 1800: 750.0, 1818: 756.0}) == pytest.approx(0.8)
     with pytest.raises(ValueError):
         dco_figures.pushing_pct_per_pct({1800: 750.0, 1818: 753.0})
 
@@ -119,40 +149,90 @@ def test_channel_setting():
     table = band_table(500.0, 1.10, 0.18)
     target = table[6, 0] * 1.09
     band, code, gain = dco_figures.channel_setting(table, target=target)
-    assert (band, code) == (6, pytest.approx(511.5))
-    assert gain == pytest.approx(table[6, 0] * 0.18 / 1023 / target * 1e6, rel=1e-9)
+    assert (band, code) == (6, pytest.approx(512))
+    assert gain == pytest.approx(table[6, 0] * 0.09 / 512 / target * 1e6, rel=1e-9)
+    assert dco_figures.channel_setting(table, target=5000.0) is None
+
+
+def test_channel_nearest_mid_code_in_both_orders():
+    print("choosing the band whose code lies nearer mid code")
+    table = band_table(500.0, 1.10, 0.18)
+    high = table[5, 0] * 1.02
+    assert table[6, 0] < high < table[6, 1023]
+    assert dco_figures.channel_setting(table, target=high)[0] == 6
+    low = table[5, 0] * 1.07
+    assert table[5, 0] < low < table[6, 1023]
+    assert dco_figures.channel_setting(table, target=low)[0] == 5
+
+
+def test_run_seconds(tmp_path):
+    print("reading the run time from the log")
+    (tmp_path / "run.log").write_text(LOG)
+    assert dco_figures.run_seconds(str(tmp_path / "run.log")) == pytest.approx(97.312)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 96.1\n")
     with pytest.raises(ValueError):
-        dco_figures.channel_setting(table, target=5000.0)
+        dco_figures.run_seconds(str(tmp_path / "run.log"))
 
 
 def test_whole_bench(tmp_path):
     print("running the post script on a made-up run")
     table = band_table(450.0, 1.09, 0.18)
-    time, waves = bench_waves(table, (748.5, 750.0, 751.5))
-    write_waves(tmp_path, time, waves)
-    out = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                         capture_output=True, text=True)
+    middle = table[7, 512]
+    pushed = (middle * 0.9955, middle * 1.004, middle * 0.9965)
+    time, waves = run_waves(bench_steps(table, pushed))
+    write_run(tmp_path, time, waves)
+    out = run_script(tmp_path)
     assert out.returncode == 0, out.stderr
     values = {name: float(value) for name, value in (line.split(" = ") for line in out.stdout.splitlines())}
-    assert values["f_min_mhz"] == pytest.approx(450.0, rel=2e-3)
-    assert values["f_max_mhz"] == pytest.approx(table[0, 1023], rel=2e-3)
-    assert values["pushing_pct_per_pct"] == pytest.approx(0.2, rel=0.05)
+    assert values["f_min_mhz"] == pytest.approx(450.0, rel=1e-3)
+    assert values["f_max_mhz"] == pytest.approx(table[0, 1023], rel=1e-3)
+    assert values["overlap_pct"] == pytest.approx(50.0, abs=0.2)
+    assert values["pushing_pct_per_pct"] == pytest.approx(0.4, rel=0.01)
+    assert values["channel_band"] == dco_figures.channel_setting(table)[0]
+    assert values["f_mid_mhz"] == pytest.approx(middle, rel=1e-3)
     assert values["i_mid_ma"] == pytest.approx(1.2)
-    assert (tmp_path / "dco_table.csv").exists()
+    assert values["run_seconds"] == pytest.approx(97.31)
+    assert len((tmp_path / "dco_table.csv").read_text().splitlines()) == 1 + 48
+
+
+def test_channel_out_of_reach_still_prints(tmp_path):
+    print("printing the range figures when no band reaches the channel")
+    table = band_table(170.0, 1.09, 0.18)
+    middle = table[7, 512]
+    time, waves = run_waves(bench_steps(table, (middle * 0.996, middle * 1.004, middle * 0.996)), slot=36e-9, step=20e-12)
+    write_run(tmp_path, time, waves)
+    out = run_script(tmp_path)
+    assert out.returncode == 0, out.stderr
+    assert "channel: no band reaches" in out.stdout
+    assert "channel_band" not in out.stdout
+    assert "f_max_mhz = " in out.stdout
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
-    print("failing on a missing, garbled or incomplete table")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    assert subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True).returncode != 0
+    print("failing on a missing, garbled or incomplete run")
+    assert run_script(tmp_path).returncode != 0
 
-    (tmp_path / "dco_wave.txt").write_text("time d_a\n0 0.1\n1e-12 garbage\n")
-    assert subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True).returncode != 0
+    (tmp_path / "dco_wave.txt").write_text("time d\n0 0.1\n1e-12 garbage\n")
+    assert run_script(tmp_path).returncode != 0
     with pytest.raises(ValueError):
         dco_figures.read_waves(str(tmp_path / "dco_wave.txt"))
 
     table = band_table(450.0, 1.09, 0.18)
-    time, waves = bench_waves(table, (748.5, 750.0, 751.5))
-    waves["d_c"][time > 200e-9] = -1.0
-    write_waves(tmp_path, time, waves)
-    assert subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True).returncode != 0
+    middle = table[7, 512]
+    steps = bench_steps(table, (middle * 0.996, middle * 1.004, middle * 0.996))
+    time, waves = run_waves(steps)
+    write_run(tmp_path, time, waves, log=None)
+    (tmp_path / "run.log").unlink(missing_ok=True)
+    assert run_script(tmp_path).returncode != 0
+
+    stopped = dict(waves)
+    stopped["d"] = np.where(time > 12e-9 * (len(steps) - 1), -1.0, waves["d"])
+    write_run(tmp_path, time, stopped)
+    out = run_script(tmp_path)
+    assert out.returncode != 0 and "rising edges" in out.stderr
+
+    short = [step for step in steps if step[:2] != (3, 1023)]
+    time, waves = run_waves(short)
+    write_run(tmp_path, time, waves)
+    out = run_script(tmp_path)
+    assert out.returncode != 0 and "band 3 code 1023" in out.stderr

@@ -37,57 +37,102 @@ The range was set first, on a first-cut ring (benches/dco_crossings.sp) with the
 
 The last row is what benches/dco_crossings.sp prints at the two corners. Three changes followed on the block. The head devices were halved to speed the start-up, which lowered the frequency by about 12%. The unit capacitor was cut to 1.35 um after the slow corner showed only 3.5% overlap between bands 0 and 1, because the first band step (13.6%) was nearly as large as the DAC span of band 1 (14.1%). The DAC span was set to 16% to 19% so that K_DCO comes out near 160 ppm an LSB at tt.
 
+## Testbench
+
+benches/dco.sp measures one DCO with its own bias cell (xschem/bias.sch), which runs from the operating point on. Every band and DAC input is driven through a sky130_fd_sc_hd__buf_2, and every phase is loaded by a sky130_fd_sc_hd__inv_2, which is heavier than the input inverter (0.42/0.84 um) of the interpolator's phase buffer. The DCO steps through its settings in slots. After the warm-up it makes three passes, at DAC codes 0, 1023 and 512, each from band 15 down to band 0, and then steps the supply 1% low, 1% high and low again at band 7, code 512. The post script benches/dco_figures.py decodes each setting from the buffered inputs and measures the frequency of ph0 - ph4 over the last 75% of the setting's slot.
+
+| Item | Value |
+|---|---|
+| Warm-up after `en`, at band 14, code 0 | 40 ns |
+| Slot of a band and code | 4.6 periods of that setting at ss, 1.71 V, -40 C with high RC (7 to 25 ns) |
+| Settling before each later pass, at band 14 and the new code | 30 ns |
+| Supply step | taken at band 6, 16 ns before the band 7 slot |
+| Measured part of a slot | the last 75%, at least 2 whole periods |
+| Settled slot | the two halves of the measured part agree within 1% |
+| Time step | 20 ps |
+| Simulated time | 933 ns |
+
+A slot with fewer than 2 whole periods, a slot whose halves differ, a missing setting, a missing table or an unreadable log makes the post script exit with an error, so a run never passes on a partial slot. The slowest crossing sets the slot lengths. At ss, 1.71 V, -40 C with high RC the ring takes about 23 ns after `en` to reach a steady period, and band 15 at code 0 runs at 188 MHz. The bench prints its own run time as run_seconds, read from ngspice's `rusage` report in the log. The low supply level is measured twice, and pushing takes the mean of its two slots, which cancels a steady drift between them.
+
+Every pass meets the bands in the same order, so that both code ends of a band are measured in the same state of the band bank, which creeps after every change (see Limits). Each setting is therefore measured between about 2 and 25 ns after it is applied.
+
+When no band reaches 756.25 MHz, the post script says so and prints the other figures without the channel.
+
 ## Measured figures
 
-The figures below come from benches/dco.sp with its post script benches/dco_figures.py, in the clean-clone run of `signoff run signoff/pll.toml` of 2026-12-20 (schematic, bias cell on its short devices). Each DCO in the bench takes its ibias from its own bias cell (xschem/bias.sch), which runs from the operating point on. Every phase is loaded by a sky130_fd_sc_hd__inv_2, which is heavier than the input inverter (0.42/0.84 um) of the interpolator's phase buffer.
+The figures below were printed by `signoff sim signoff/pll.toml dco --corner CORNER` on 2026-12-20 on the working tree after 32b5e77 (schematic netlists), one run a corner.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| f_min_mhz (band 15, code 0) | 407 | 354.4 | 499.9 | at most 600 |
-| f_max_mhz (band 0, code 1023) | 1130 | 1045 | 1261 | at least 800 |
-| overlap_pct (least, of the narrower band's DAC span) | 42.9 | 14.1 | 59.7 | at least 10 |
-| pushing_pct_per_pct (band 7, code 512) | 1.18 | 1.51 | 1.11 | at most 0.3 (stretch) |
-| Band and code for 756.25 MHz | 4, 406 | 3, 510 | 7, 460 | |
-| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167 | 140 | 184 | |
-| DCO supply current at band 7, code 512 | 1.01 mA | 0.98 mA | 1.10 mA | |
+| f_min_mhz (band 15, code 0) | 407.1 | 354.4 | 499.9 | at most 600 |
+| f_max_mhz (band 0, code 1023) | 1130 | 1048 | 1259 | at least 800 |
+| overlap_pct (least, of the narrower band's DAC span) | 42.94 | 10.83 | 60.56 | at least 10 |
+| pushing_pct_per_pct (band 7, code 512) | 1.123 | 1.690 | 1.000 | at most 0.3 (stretch) |
+| Band and code for 756.25 MHz | 4, 399.3 | 3, 542.4 | 7, 464.2 | |
+| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167.8 | 112.3 | 183.7 | |
+| Frequency at band 7, code 512 | 641.5 MHz | 568.9 MHz | 762.9 MHz | |
+| DCO supply current at band 7, code 512 | 1.01 mA | 0.97 mA | 1.10 mA | |
+| run_seconds | 152 | 145 | 141 | |
 
-These figures predate the series stacks of DAC bits 0 to 3. With the stacks, `signoff sim signoff/pll.toml dco --corner tt` of 2026-12-20 gave f_min 407 MHz, f_max 1127 MHz, overlap 41.8%, pushing 1.18 %/%, band 4 and code 406 for 756.25 MHz and K_DCO 167 ppm an LSB.
+The run times were taken with six to eight other simulations on the eight cores. At the six supply and temperature crossings in Corner crossings the bench took 109 to 174 s, the longest at ff, 1.89 V, 125 C, where the ring runs up to 1.72 GHz.
 
-The band table, the band steps and the tuning plot below were measured before the bias cell was changed to short devices (its current at tt moved from 20.1 uA to 20.6 uA), in the first `signoff sim` runs of bench dco, and show the shape of the curves.
+The largest band step is 9.5% at tt, 11.1% at slow and 7.6% at fast, each between bands 0 and 1, and the narrowest DAC span is 11.8% (band 0 at slow), which is why the overlap at slow is small.
 
-The largest band step is 9.8% at tt, 11.3% at slow and 8.1% at fast, each between bands 0 and 1, and the narrowest DAC span is 12.8% (band 0 at slow).
+The earlier bench ran three DCOs side by side for 221 ns. In the clean-clone run of abb0894 (README, Results) it read f_max 1127 MHz, overlap 41.8% and pushing 1.18 %/% at tt, and overlap 12.7% and pushing 1.51 %/% at slow. It measured bands 0 and 1 within 30 ns of `en`, while the ring was still starting, and read each supply level 3 to 12 ns after the step, while the frequency still settled. At tt the first period after a 1% step lies 0.5% to 1% beyond the settled value and settles in about 8 ns, while at slow the first period after the step up lies 1.3% short and still rises after 16 ns, so the earlier bench read pushing high at tt and low at slow. In a scratch run that stepped the supply at band 7 itself (ngspice, tt, 2026-12-20, working tree after 32b5e77), the window 3 to 12 ns after each step gives 1.19 %/% and the window 12 to 25 ns gives 1.13 %/%.
 
-In the first runs a deck cut down to one DCO at band 4, code 481 ran at 757 MHz and drew 1.02 mA. The current changes little with band, because the starving current is set by the DAC code.
+To check that the slots are long enough, a copy of the deck with every slot and settling time doubled (1866 ns of simulated time) was run by `signoff sim` at tt and slow on the same day and working tree. The range figures and pushing moved by less than 0.2%. The overlap and the channel code moved by more, because the band bank creeps while the slots grow.
+
+| Figure | tt | tt, slots doubled | slow | slow, slots doubled |
+|---|---|---|---|---|
+| f_min_mhz | 407.1 | 407.1 | 354.4 | 354.4 |
+| f_max_mhz | 1130 | 1131 | 1048 | 1050 |
+| overlap_pct | 42.94 | 42.68 | 10.83 | 10.47 |
+| pushing_pct_per_pct | 1.123 | 1.123 | 1.690 | 1.690 |
+| Channel code | 399.3 | 396.3 | 542.4 | 531.5 |
+| K_DCO (ppm an LSB) | 167.8 | 167.7 | 112.3 | 111.9 |
+| run_seconds | 152 | 313 | 145 | 249 |
 
 ## Band table at tt
 
+From the tt run above (dco_table.csv beside the run):
+
 | Band | Code 0 (MHz) | Code 512 (MHz) | Code 1023 (MHz) |
 |---|---|---|---|
-| 0 | 960 | 1042 | 1118 |
-| 1 | 874 | 952 | 1025 |
-| 2 | 805 | 878 | 947 |
-| 3 | 747 | 815 | 880 |
-| 4 | 696 | 760 | 821 |
-| 5 | 652 | 713 | 771 |
-| 6 | 613 | 671 | 726 |
-| 7 | 579 | 634 | 686 |
-| 8 | 548 | 600 | 650 |
-| 9 | 521 | 571 | 618 |
-| 10 | 496 | 544 | 589 |
-| 11 | 474 | 520 | 563 |
-| 12 | 453 | 497 | 539 |
-| 13 | 435 | 477 | 517 |
-| 14 | 417 | 458 | 497 |
-| 15 | 402 | 441 | 478 |
+| 0 | 972 | 1056 | 1130 |
+| 1 | 888 | 966 | 1036 |
+| 2 | 817 | 890 | 956 |
+| 3 | 757 | 826 | 888 |
+| 4 | 706 | 771 | 829 |
+| 5 | 661 | 722 | 778 |
+| 6 | 621 | 679 | 732 |
+| 7 | 586 | 641 | 692 |
+| 8 | 556 | 608 | 656 |
+| 9 | 528 | 578 | 624 |
+| 10 | 503 | 551 | 595 |
+| 11 | 480 | 526 | 568 |
+| 12 | 460 | 504 | 544 |
+| 13 | 441 | 483 | 522 |
+| 14 | 423 | 464 | 501 |
+| 15 | 407 | 446 | 483 |
 
 ![DCO tuning curves](img/dco_tuning.png)
 
-The plot is generated by scripts/plot_dco.py from the dco_table.csv files that the post script leaves in the run folders of the tt, slow and fast runs above, for example:
+The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the first `signoff sim` runs of bench dco, before the bias cell moved to short devices and DAC bits 0 to 3 to series stacks, and shows the shape of the curves. You can draw it again from the run folders of the tt, slow and fast runs, for example:
 
     .venv/bin/python scripts/plot_dco.py TT/dco_table.csv --corner slow SLOW/dco_table.csv --corner fast FAST/dco_table.csv
 
 ## Limits
 
-Supply pushing is 0.9% to 1.4% per 1% of supply, so the stretch row (0.3) is missed. About half of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply, and the rest from the DCO itself (0.6%/% at tt with a fixed 20 uA source in place of the bias cell). A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply would be the next step.
+After a band change the frequency creeps up for more than a microsecond, because the bottom plates of the switched-off bank capacitors float and are charged only slowly through their switches. In scratch runs of one DCO built as in the bench (ngspice, 2026-12-20, working tree after 32b5e77), band 0 at code 0 at tt, switched from band 15 after 50 ns, rose by 0.80% from its first 50 ns to the span from 950 to 1000 ns, and was still rising by 80 ppm in 50 ns. At slow the overlap of bands 0 and 1, each held after such a switch, fell as the table below shows. A band with more plates off creeps more (band 0 more than band 1), so the overlap of adjacent bands shrinks as they creep.
 
-No mismatch run has been made on this block. The margins of the range at the crossings are 1.23 at the fast bottom (600 over 488.9 MHz) and 1.27 at the slow top (1013 over 800 MHz) on the figures above.
+| Time after the band change | 5 to 25 ns | 20 to 40 ns | 100 to 150 ns | 450 to 500 ns | 950 to 1000 ns |
+|---|---|---|---|---|---|
+| Overlap of bands 0 and 1 at slow | 12.13% | 11.75% | 11.04% | 10.41% | 10.09% |
+
+The bench reads every setting within 25 ns of its change, so its figures are those of a freshly switched band. Note that band_overlap at slow reads 10.83% in the bench, 0.83 points above its limit, and that the settled overlap is lower. Band 15 has no floating plate, so f_min does not creep. The failure note on the creep gives its cause and the fixes that remain open.
+
+The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (same date and working tree) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
+
+Supply pushing is 1.0% to 1.7% per 1% of supply, so the stretch row (0.3) is missed. About half of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply, and the rest from the DCO itself (0.6%/% at tt with a fixed 20 uA source in place of the bias cell). A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply would be the next step.
+
+No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Corner crossings.
