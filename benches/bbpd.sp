@@ -157,5 +157,6 @@ if $measured = 0
 end
 echo "offset_signed_ps = $&offset"
 echo "offset_ps = $&offset_ps"
+rusage totalcputime
 .endc
 .end

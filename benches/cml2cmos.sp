@@ -59,5 +59,6 @@ foreach swing 0.2 0.9
   end
 end
 echo "duty_pct = $worst"
+rusage totalcputime
 .endc
 .end

@@ -94,5 +94,6 @@ while f_mhz le 2000
   end
 end
 echo "fmax_mhz = $&fmax"
+rusage totalcputime
 .endc
 .end

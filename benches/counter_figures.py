@@ -6,6 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import run_time  # noqa: E402
+
 NAMES = ("clk_period", "count_length", "fdiv_delay", "fdiv_fall", "load_rise", "load_fall", "supply")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -44,8 +48,10 @@ def figures(values):
 def main(argv):
     log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     print(f"reading {log}", file=sys.stderr)
-    for name, value in figures(read_measures(log.read_text())).items():
+    text = log.read_text()
+    for name, value in figures(read_measures(text)).items():
         print(f"{name} = {value:.4g}")
+    print(f"run_seconds = {run_time.run_seconds(text):.1f}")
     return 0
 
 

@@ -44,5 +44,6 @@ while f_mhz le 4000
   let f_mhz = f_mhz + 100
 end
 echo "fmax_mhz = $&fmax"
+rusage totalcputime
 .endc
 .end

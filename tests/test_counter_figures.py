@@ -25,6 +25,7 @@ def run_log(**changes):
         if value is not None:
             lines.append(f"{name:<20}=  {value:e} targ=  1.000000e-08 trig=  5.000000e-09")
     lines.append("count_period        =  1.199900e-08 targ=  3.363742e-08 trig=  2.163963e-08")
+    lines.append("Total elapsed time (seconds) = 117.6 ")
     return "\n".join(lines) + "\n"
 
 
@@ -82,5 +83,6 @@ def test_script_exit_codes(tmp_path):
     passed = subprocess.run([sys.executable, str(SCRIPT), str(good)], capture_output=True, text=True)
     assert passed.returncode == 0
     assert "fdiv_delay_ps = 400" in passed.stdout
+    assert "run_seconds = 117.6" in passed.stdout
     for path in (empty, tmp_path / "absent.log"):
         assert subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True).returncode != 0
