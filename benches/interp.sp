@@ -1,74 +1,152 @@
-Interpolator INL over 32 static codes at 756.25 MHz
+Interpolator INL on the DCO phase path
 
-vvdd vdd 0 {vdd}
-vvdb vdb 0 {vdd}
+* oscillator setting near 756.25 MHz at the slow corner
+.param inl_band = 3
+.param inl_code = 316
 
-* 20 uA source stands in for the bias cell
-ibs vdd ibias 20u
+* sweep timing, one code every four periods
+.param inl_period = {1/756.25e6}
+.param inl_slot = {4*inl_period}
+.param inl_start = 28n
+.param inl_edge = 50p
 
-* eight ideal phases, 120 ps edges through 300 ohm
-vph0 s0 0 pulse(0 {vdd} 0.000000n 120p 120p 0.541157n 1.322314n)
-rph0 s0 ph0 300
-vph1 s1 0 pulse(0 {vdd} 0.165289n 120p 120p 0.541157n 1.322314n)
-rph1 s1 ph1 300
-vph2 s2 0 pulse(0 {vdd} 0.330579n 120p 120p 0.541157n 1.322314n)
-rph2 s2 ph2 300
-vph3 s3 0 pulse(0 {vdd} 0.495868n 120p 120p 0.541157n 1.322314n)
-rph3 s3 ph3 300
-vph4 s4 0 pulse(0 {vdd} 0.661157n 120p 120p 0.541157n 1.322314n)
-rph4 s4 ph4 300
-vph5 s5 0 pulse(0 {vdd} 0.826446n 120p 120p 0.541157n 1.322314n)
-rph5 s5 ph5 300
-vph6 s6 0 pulse(0 {vdd} 0.991736n 120p 120p 0.541157n 1.322314n)
-rph6 s6 ph6 300
-vph7 s7 0 pulse(0 {vdd} 1.157025n 120p 120p 0.541157n 1.322314n)
-rph7 s7 ph7 300
+* band and DAC bit levels
+.param inl_b0 = {inl_band - 2*floor(inl_band/2)}
+.param inl_b1 = {floor(inl_band/2) - 2*floor(inl_band/4)}
+.param inl_b2 = {floor(inl_band/4) - 2*floor(inl_band/8)}
+.param inl_b3 = {floor(inl_band/8) - 2*floor(inl_band/16)}
+.param inl_d0 = {inl_code - 2*floor(inl_code/2)}
+.param inl_d1 = {floor(inl_code/2) - 2*floor(inl_code/4)}
+.param inl_d2 = {floor(inl_code/4) - 2*floor(inl_code/8)}
+.param inl_d3 = {floor(inl_code/8) - 2*floor(inl_code/16)}
+.param inl_d4 = {floor(inl_code/16) - 2*floor(inl_code/32)}
+.param inl_d5 = {floor(inl_code/32) - 2*floor(inl_code/64)}
+.param inl_d6 = {floor(inl_code/64) - 2*floor(inl_code/128)}
+.param inl_d7 = {floor(inl_code/128) - 2*floor(inl_code/256)}
+.param inl_d8 = {floor(inl_code/256) - 2*floor(inl_code/512)}
+.param inl_d9 = {floor(inl_code/512) - 2*floor(inl_code/1024)}
 
-* target steps down one code a window, held by kit buffers
-vt0 ts0 0 pwl(0 0 21.1570n 0 21.2370n {vdd} 31.7355n {vdd} 31.8155n 0 42.3140n 0 42.3940n {vdd} 52.8926n {vdd} 52.9726n 0 63.4711n 0 63.5511n {vdd} 74.0496n {vdd} 74.1296n 0 84.6281n 0 84.7081n {vdd} 95.2066n {vdd} 95.2866n 0 105.7851n 0 105.8651n {vdd} 116.3636n {vdd} 116.4436n 0 126.9421n 0 127.0221n {vdd} 137.5207n {vdd} 137.6007n 0 148.0992n 0 148.1792n {vdd} 158.6777n {vdd} 158.7577n 0 169.2562n 0 169.3362n {vdd} 179.8347n {vdd} 179.9147n 0 190.4132n 0 190.4932n {vdd} 200.9917n {vdd} 201.0717n 0 211.5702n 0 211.6502n {vdd} 222.1488n {vdd} 222.2288n 0 232.7273n 0 232.8073n {vdd} 243.3058n {vdd} 243.3858n 0 253.8843n 0 253.9643n {vdd} 264.4628n {vdd} 264.5428n 0 275.0413n 0 275.1213n {vdd} 285.6198n {vdd} 285.6998n 0 296.1983n 0 296.2783n {vdd} 306.7769n {vdd} 306.8569n 0 317.3554n 0 317.4354n {vdd} 327.9339n {vdd} 328.0139n 0 338.5124n 0 338.5924n {vdd} 349.0909n {vdd} 349.1709n 0)
-xt0 ts0 0 0 vdb vdb target0 sky130_fd_sc_hd__buf_2
-vt1 ts1 0 pwl(0 0 21.1570n 0 21.2370n {vdd} 42.3140n {vdd} 42.3940n 0 63.4711n 0 63.5511n {vdd} 84.6281n {vdd} 84.7081n 0 105.7851n 0 105.8651n {vdd} 126.9421n {vdd} 127.0221n 0 148.0992n 0 148.1792n {vdd} 169.2562n {vdd} 169.3362n 0 190.4132n 0 190.4932n {vdd} 211.5702n {vdd} 211.6502n 0 232.7273n 0 232.8073n {vdd} 253.8843n {vdd} 253.9643n 0 275.0413n 0 275.1213n {vdd} 296.1983n {vdd} 296.2783n 0 317.3554n 0 317.4354n {vdd} 338.5124n {vdd} 338.5924n 0)
-xt1 ts1 0 0 vdb vdb target1 sky130_fd_sc_hd__buf_2
-vt2 ts2 0 pwl(0 0 21.1570n 0 21.2370n {vdd} 63.4711n {vdd} 63.5511n 0 105.7851n 0 105.8651n {vdd} 148.0992n {vdd} 148.1792n 0 190.4132n 0 190.4932n {vdd} 232.7273n {vdd} 232.8073n 0 275.0413n 0 275.1213n {vdd} 317.3554n {vdd} 317.4354n 0)
-xt2 ts2 0 0 vdb vdb target2 sky130_fd_sc_hd__buf_2
-vt3 ts3 0 pwl(0 0 21.1570n 0 21.2370n {vdd} 105.7851n {vdd} 105.8651n 0 190.4132n 0 190.4932n {vdd} 275.0413n {vdd} 275.1213n 0)
-xt3 ts3 0 0 vdb vdb target3 sky130_fd_sc_hd__buf_2
-vt4 ts4 0 pwl(0 0 21.1570n 0 21.2370n {vdd} 190.4132n {vdd} 190.4932n 0)
-xt4 ts4 0 0 vdb vdb target4 sky130_fd_sc_hd__buf_2
+vsupply vdd 0 {vdd}
 
-* strobe request, retimed on out as the counter does
-vrq rq 0 pwl(0 0 12.2975n 0 12.3775n {vdd} 14.2810n {vdd} 14.3610n 0 22.8760n 0 22.9560n {vdd} 24.8595n {vdd}
-+ 24.9395n 0 33.4545n 0 33.5345n {vdd} 35.4380n {vdd} 35.5180n 0 44.0331n 0 44.1131n {vdd} 46.0165n {vdd}
-+ 46.0965n 0 54.6116n 0 54.6916n {vdd} 56.5950n {vdd} 56.6750n 0 65.1901n 0 65.2701n {vdd} 67.1736n {vdd}
-+ 67.2536n 0 75.7686n 0 75.8486n {vdd} 77.7521n {vdd} 77.8321n 0 86.3471n 0 86.4271n {vdd} 88.3306n {vdd}
-+ 88.4106n 0 96.9256n 0 97.0056n {vdd} 98.9091n {vdd} 98.9891n 0 107.5041n 0 107.5841n {vdd} 109.4876n {vdd}
-+ 109.5676n 0 118.0826n 0 118.1626n {vdd} 120.0661n {vdd} 120.1461n 0 128.6612n 0 128.7412n {vdd} 130.6446n
-+ {vdd} 130.7246n 0 139.2397n 0 139.3197n {vdd} 141.2231n {vdd} 141.3031n 0 149.8182n 0 149.8982n {vdd}
-+ 151.8017n {vdd} 151.8817n 0 160.3967n 0 160.4767n {vdd} 162.3802n {vdd} 162.4602n 0 170.9752n 0 171.0552n
-+ {vdd} 172.9587n {vdd} 173.0387n 0 181.5537n 0 181.6337n {vdd} 183.5372n {vdd} 183.6172n 0 192.1322n 0
-+ 192.2122n {vdd} 194.1157n {vdd} 194.1957n 0 202.7107n 0 202.7907n {vdd} 204.6942n {vdd} 204.7742n 0 213.2893n
-+ 0 213.3693n {vdd} 215.2727n {vdd} 215.3527n 0 223.8678n 0 223.9478n {vdd} 225.8512n {vdd} 225.9312n 0
-+ 234.4463n 0 234.5263n {vdd} 236.4298n {vdd} 236.5098n 0 245.0248n 0 245.1048n {vdd} 247.0083n {vdd} 247.0883n
-+ 0 255.6033n 0 255.6833n {vdd} 257.5868n {vdd} 257.6668n 0 266.1818n 0 266.2618n {vdd} 268.1653n {vdd}
-+ 268.2453n 0 276.7603n 0 276.8403n {vdd} 278.7438n {vdd} 278.8238n 0 287.3388n 0 287.4188n {vdd} 289.3223n
-+ {vdd} 289.4023n 0 297.9174n 0 297.9974n {vdd} 299.9008n {vdd} 299.9808n 0 308.4959n 0 308.5759n {vdd}
-+ 310.4793n {vdd} 310.5593n 0 319.0744n 0 319.1544n {vdd} 321.0579n {vdd} 321.1379n 0 329.6529n 0 329.7329n
-+ {vdd} 331.6364n {vdd} 331.7164n 0 340.2314n 0 340.3114n {vdd} 342.2149n {vdd} 342.2949n 0 350.8099n 0
-+ 350.8899n {vdd} 352.7934n {vdd} 352.8734n 0)
-xrq out rq 0 0 vdb vdb lq sky130_fd_sc_hd__dfxtp_1
-xld lq 0 0 vdb vdb load sky130_fd_sc_hd__buf_2
+* Enable the bias cell from the operating point on and the DCO after it, so that the ring starts from its
+* reset state while every bias node is settled. On one enable line the interpolator's bias node (830 fF)
+* took about 100 ns at the slow corner, and the DCO's frequency crept by 0.2% over the next 150 ns.
+vbias_en bias_en_src 0 {vdd}
+xb_bias_en bias_en_src 0 0 vdd vdd bias_en_a sky130_fd_sc_hd__buf_2
+xw_bias_en bias_en_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xb_en en_src 0 0 vdd vdd en_a sky130_fd_sc_hd__buf_2
+xw_en en_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
-xdut vdd 0 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0 target1 target2 target3 target4 load out outb interp
+* band and DAC lines
+vband0 band0_src 0 {vdd*inl_b0}
+xb_band0 band0_src 0 0 vdd vdd band0_a sky130_fd_sc_hd__buf_2
+xw_band0 band0_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vband1 band1_src 0 {vdd*inl_b1}
+xb_band1 band1_src 0 0 vdd vdd band1_a sky130_fd_sc_hd__buf_2
+xw_band1 band1_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vband2 band2_src 0 {vdd*inl_b2}
+xb_band2 band2_src 0 0 vdd vdd band2_a sky130_fd_sc_hd__buf_2
+xw_band2 band2_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vband3 band3_src 0 {vdd*inl_b3}
+xb_band3 band3_src 0 0 vdd vdd band3_a sky130_fd_sc_hd__buf_2
+xw_band3 band3_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac0 dac0_src 0 {vdd*inl_d0}
+xb_dac0 dac0_src 0 0 vdd vdd dac0_a sky130_fd_sc_hd__buf_2
+xw_dac0 dac0_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac1 dac1_src 0 {vdd*inl_d1}
+xb_dac1 dac1_src 0 0 vdd vdd dac1_a sky130_fd_sc_hd__buf_2
+xw_dac1 dac1_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac2 dac2_src 0 {vdd*inl_d2}
+xb_dac2 dac2_src 0 0 vdd vdd dac2_a sky130_fd_sc_hd__buf_2
+xw_dac2 dac2_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac3 dac3_src 0 {vdd*inl_d3}
+xb_dac3 dac3_src 0 0 vdd vdd dac3_a sky130_fd_sc_hd__buf_2
+xw_dac3 dac3_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac4 dac4_src 0 {vdd*inl_d4}
+xb_dac4 dac4_src 0 0 vdd vdd dac4_a sky130_fd_sc_hd__buf_2
+xw_dac4 dac4_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac5 dac5_src 0 {vdd*inl_d5}
+xb_dac5 dac5_src 0 0 vdd vdd dac5_a sky130_fd_sc_hd__buf_2
+xw_dac5 dac5_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac6 dac6_src 0 {vdd*inl_d6}
+xb_dac6 dac6_src 0 0 vdd vdd dac6_a sky130_fd_sc_hd__buf_2
+xw_dac6 dac6_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac7 dac7_src 0 {vdd*inl_d7}
+xb_dac7 dac7_src 0 0 vdd vdd dac7_a sky130_fd_sc_hd__buf_2
+xw_dac7 dac7_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac8 dac8_src 0 {vdd*inl_d8}
+xb_dac8 dac8_src 0 0 vdd vdd dac8_a sky130_fd_sc_hd__buf_2
+xw_dac8 dac8_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vdac9 dac9_src 0 {vdd*inl_d9}
+xb_dac9 dac9_src 0 0 vdd vdd dac9_a sky130_fd_sc_hd__buf_2
+xw_dac9 dac9_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
-* next-stage loads
-xlo out 0 0 vdb vdb lo sky130_fd_sc_hd__inv_2
-xlb outb 0 0 vdb vdb lb sky130_fd_sc_hd__inv_2
+* bias, oscillator and the blocks on its phases
+xbias vdd 0 bias_en_a ibias_dco ibias_pi ibias_cml bias
+xdco vdd 0 en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
+xinterp vdd 0 ibias_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0_a target1_a target2_a target3_a target4_a load out outb interp
+xdiv8 vdd 0 ph0 clk_mon_a div8
+xout vdd 0 ibias_cml ph0 ph4 clk_out cml2cmos
+
+* rated output load, monitor line buffer
+xw_clk_out clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xb_clk_mon clk_mon_a 0 0 vdd vdd clk_mon sky130_fd_sc_hd__buf_2
+xw_clk_mon clk_mon 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+
+* target 0, then 31 down to 0, one code a slot
+vtarget0 target0_src 0 pulse(0 {vdd} {inl_start} {inl_edge} {inl_edge} {inl_slot-inl_edge} {2*inl_slot})
+xb_target0 target0_src 0 0 vdd vdd target0_a sky130_fd_sc_hd__buf_2
+xw_target0 target0_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vtarget1 target1_src 0 pulse(0 {vdd} {inl_start} {inl_edge} {inl_edge} {2*inl_slot-inl_edge} {4*inl_slot})
+xb_target1 target1_src 0 0 vdd vdd target1_a sky130_fd_sc_hd__buf_2
+xw_target1 target1_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vtarget2 target2_src 0 pulse(0 {vdd} {inl_start} {inl_edge} {inl_edge} {4*inl_slot-inl_edge} {8*inl_slot})
+xb_target2 target2_src 0 0 vdd vdd target2_a sky130_fd_sc_hd__buf_2
+xw_target2 target2_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vtarget3 target3_src 0 pulse(0 {vdd} {inl_start} {inl_edge} {inl_edge} {8*inl_slot-inl_edge} {16*inl_slot})
+xb_target3 target3_src 0 0 vdd vdd target3_a sky130_fd_sc_hd__buf_2
+xw_target3 target3_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+vtarget4 target4_src 0 pulse(0 {vdd} {inl_start} {inl_edge} {inl_edge} {16*inl_slot-inl_edge} {32*inl_slot})
+xb_target4 target4_src 0 0 vdd vdd target4_a sky130_fd_sc_hd__buf_2
+xw_target4 target4_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+
+* Load out and outb with a kit inverter each, of about the counter's clock input (2/1.3 um against its
+* 2/1 um). The strobe flops hang off the inverter's output, as the counter's logic does, so that out
+* sees that one gate only.
+xclk out 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
+xclkb outb 0 0 vdd vdd nc_outb sky130_fd_sc_hd__inv_2
+
+* Request a strobe in every slot, four of them at code 0 before the sweep. The train runs on after
+* the sweep, so one more strobe (code 31) falls near its end, and the figure script finds the sweep
+* by the first rise of target bit 4.
+vrequest request 0 pulse(0 {vdd} {inl_start-4*inl_slot+0.6*inl_period} {inl_edge} {inl_edge} {1.5*inl_period} {inl_slot})
+
+* Retime the request into a strobe of exactly one period, because a request of fixed length drifts
+* against out and could span one or two of its edges.
+xck clkb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1
+xq1 ck request 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xq2 ck q1 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xpulse q2 q1 0 0 vdd vdd strobe sky130_fd_sc_hd__and2b_1
+xb_load strobe 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
+
+* Limit the step to 13 ps (100 a period), because at 26 ps the settled edges scattered by 1.5 ps rms
+* against a 6.6 ps run.
+.options method=trap klu
+.save v(out) v(ph0) v(ph4) v(load) v(target4_a)
+.tran 1p {inl_start+31*inl_slot+11*inl_period} 0 13p
 
 .control
 set num_threads=1
+* Find the operating point by a 500 ns transient in 1 ns steps. The standard stepping fails on this deck,
+* and ngspice's own fallback (100 ns steps) stalled for over ten minutes on one slow mismatch sample.
+optran 0 0 0 1n 500n 0
+run
 set wr_singlescale
-option method=gear
-tran 1p 359.669n 0 5p
-wrdata interp_out.txt v(out)
+set wr_vecnames
+option numdgt=7
+wrdata interp_wave.txt v(out) v(ph0) v(ph4) v(load) v(target4_a)
+rusage all
 .endc
+
 .end

@@ -1,72 +1,183 @@
 #!/usr/bin/env python3
-"""Interpolator INL from the static code sweep"""
+# Interpolator INL on the DCO phase path
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-FREQ = 756.25e6
-PERIOD = 1 / FREQ
-PH0_CROSSING = 60e-12
-START = 8 * PERIOD
-WINDOW = 8 * PERIOD
-CODES = [0] + list(range(31, -1, -1))
-DATA = "interp_out.txt"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import run_time  # noqa: E402
+
+DATA = "interp_wave.txt"
+SIGNALS = ("out", "ph0", "ph4", "load", "target4_a")
+CODES = 32
+SWEEP = list(range(CODES - 1, -1, -1))
+SETTLED_EDGE = 4
+STROBE_EARLIEST = 50e-12
+STROBE_MARGIN = 200e-12
 
 
-def rising_edges(time, volts):
-    if len(time) < 3 or len(time) != len(volts):
-        raise ValueError("waveform too short or garbled")
-    threshold = (np.max(volts) + np.min(volts)) / 2
-    if np.max(volts) - np.min(volts) < 0.5:
-        raise ValueError("output never switches")
-    below = volts[:-1] < threshold
-    above = volts[1:] >= threshold
-    index = np.where(below & above)[0]
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    with open(path) as handle:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in handle.readline().split()]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path} has {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, volts, level, rising=True):
+    if rising:
+        index = np.where((volts[:-1] < level) & (volts[1:] >= level))[0]
+    else:
+        index = np.where((volts[:-1] > level) & (volts[1:] <= level))[0]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def code_delays(edges, codes=CODES, start=START, window=WINDOW, period=PERIOD, reference=PH0_CROSSING):
-    delays = {}
-    # take the last edge of each window, after the move has settled
-    for n, code in enumerate(codes):
-        if n == 0:
-            continue
-        end = start + (n + 1) * window
-        inside = edges[(edges > end - 1.6 * period) & (edges < end)]
-        if len(inside) == 0:
-            raise ValueError(f"no output edge in the window of code {code}")
-        delays[code] = (inside[-1] - reference) % period
-    if sorted(delays) != list(range(32)):
-        raise ValueError("the sweep does not cover codes 0 to 31")
-    return delays
+def midpoint(volts, name):
+    low, high = np.min(volts), np.max(volts)
+    if high - low < 0.5:
+        raise ValueError(f"{name} never switches ({high - low:.3f} V swing)")
+    return (low + high) / 2
 
 
-def inl(delays, period=PERIOD):
-    codes = np.arange(32)
-    measured = np.array([delays[c] for c in codes])
-    error = (measured - measured[0] - codes * period / 32 + period / 2) % period - period / 2
-    return error - error.mean()
+def check_waves(waves):
+    missing = [name for name in ("time",) + SIGNALS if name not in waves]
+    if missing:
+        raise ValueError(f"no waveform of {', '.join(missing)}")
+    time = waves["time"]
+    if len(time) < 100 or any(len(waves[name]) != len(time) for name in SIGNALS):
+        raise ValueError("waveforms too short or of unequal length")
+    if not all(np.all(np.isfinite(waves[name])) for name in ("time",) + SIGNALS):
+        raise ValueError("waveforms hold non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+
+
+def strobes(waves, out_edges, period):
+    """Falls of the strobe before the sweep and of the sweep's own, each checked against the timing rule."""
+    time = waves["time"]
+    level = midpoint(waves["load"], "load")
+    rises = crossings(time, waves["load"], level)
+    falls = crossings(time, waves["load"], level, rising=False)
+
+    # Find the sweep by the first rise of target bit 4 (code 31)
+    start = crossings(time, waves["target4_a"], midpoint(waves["target4_a"], "target4_a"))
+    if len(start) == 0:
+        raise ValueError("target bit 4 never rises, so the sweep never starts")
+    before = np.count_nonzero(falls < start[0])
+    if before < 1 or len(falls) - before < len(SWEEP):
+        raise ValueError(f"{before} strobes before the sweep and {len(falls) - before} in it, "
+                         f"it needs 1 and {len(SWEEP)}")
+    falls = falls[before - 1:before + len(SWEEP)]
+
+    # Check that each strobe lasts one period and that none is missing
+    index = np.searchsorted(rises, falls) - 1
+    if np.any(index < 0):
+        raise ValueError("a strobe falls without rising")
+    width = falls - rises[index]
+    if np.any(np.abs(width - period) > 0.3 * period):
+        raise ValueError(f"strobes last {width.min() * 1e12:.0f} to {width.max() * 1e12:.0f} ps, not one period")
+    spacing = np.diff(falls)
+    if np.any(np.abs(spacing - np.median(spacing)) > 1.5 * period):
+        raise ValueError("strobes are unevenly spaced, one is missing or extra")
+
+    # Check that load changes between 50 ps and T - 200 ps after the rising edge of out
+    changes = np.concatenate([rises[index], falls])
+    after = np.searchsorted(out_edges, changes) - 1
+    if np.any(after < 0):
+        raise ValueError("load changes before the first edge of out")
+    delay = changes - out_edges[after]
+    if delay.min() < STROBE_EARLIEST or delay.max() > period - STROBE_MARGIN:
+        raise ValueError(f"load changes {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps after out, "
+                         f"outside {STROBE_EARLIEST * 1e12:.0f} to {(period - STROBE_MARGIN) * 1e12:.0f} ps")
+    return falls, (delay.min(), delay.max())
+
+
+def edge_phase(edge, ph0_edges):
+    """Delay after the ph0 edge before it, in local DCO periods, and that period."""
+    index = np.searchsorted(ph0_edges, edge) - 1
+    first = min(index - 1, len(ph0_edges) - 4)
+    if index < 0 or first < 0:
+        raise ValueError(f"too few ph0 edges around {edge * 1e9:.3f} ns")
+    local = (ph0_edges[first + 3] - ph0_edges[first]) / 3
+    return ((edge - ph0_edges[index]) / local) % 1.0, local
+
+
+def sweep(waves):
+    """Settled phase of every code, INL in seconds in code order, the DCO period and the bench's checks."""
+    check_waves(waves)
+    time = waves["time"]
+    out_edges = crossings(time, waves["out"], midpoint(waves["out"], "out"))
+    differential = waves["ph0"] - waves["ph4"]
+    midpoint(differential, "ph0 - ph4")
+    ph0_edges = crossings(time, differential, 0.0)
+    if len(ph0_edges) < 10 or len(out_edges) < 10:
+        raise ValueError(f"{len(ph0_edges)} ph0 edges and {len(out_edges)} out edges are too few")
+    falls, timing = strobes(waves, out_edges, np.median(np.diff(ph0_edges[-20:])))
+
+    # Take the settled edge after each strobe, before the next strobe's sub-step
+    phases = []
+    periods = []
+    for number, fall in enumerate(falls):
+        later = out_edges[out_edges > fall]
+        if len(later) < SETTLED_EDGE:
+            raise ValueError(f"strobe {number} is followed by only {len(later)} edges of out")
+        edge = later[SETTLED_EDGE - 1]
+        if number + 1 < len(falls) and edge > np.min(out_edges[out_edges > falls[number + 1]], initial=np.inf):
+            raise ValueError(f"strobe {number + 1} comes before the settled edge of strobe {number}")
+        phase, local = edge_phase(edge, ph0_edges)
+        phases.append(phase)
+        periods.append(local)
+    phases = np.array(phases)
+    period = float(np.mean(periods[1:]))
+
+    # Compare each phase with c/32 about their circular mean, in code order
+    codes = np.array(SWEEP)
+    error = phases[1:] - codes / CODES
+    center = np.angle(np.mean(np.exp(2j * np.pi * error))) / (2 * np.pi)
+    error = (error - center + 0.5) % 1.0 - 0.5
+    inl = np.empty(CODES)
+    inl[codes] = (error - error.mean()) * period
+    drift = ((phases[-1] - phases[0] + 0.5) % 1.0 - 0.5) * period
+    return {"inl": inl, "period": period, "drift": drift, "strobe": timing}
+
+
+def measure(waves):
+    """INL of codes 0 to 31 in seconds and the measured DCO period."""
+    result = sweep(waves)
+    return result["inl"], result["period"]
+
+
+def measure_file(path):
+    return measure(read_waves(path))
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / DATA
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    print(f"reading {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2:
-        raise ValueError(f"{path} holds no waveform")
-    edges = rising_edges(data[:, 0], data[:, 1])
-    print(f"{len(edges)} output edges")
-    values = inl(code_delays(edges))
-    for code, value in enumerate(values):
-        print(f"code {code:2d}: {value * 1e12:+.2f} ps")
-    print(f"inl_ps = {np.max(np.abs(values)) * 1e12:.3f}")
+    print(f"interp: reading {path}", flush=True)
+    result = sweep(read_waves(path))
+    period = result["period"]
+    earliest, latest = result["strobe"]
+    print(f"interp: DCO period {period * 1e12:.2f} ps ({1e-6 / period:.2f} MHz)")
+    print(f"interp: load changes {earliest * 1e12:.0f} to {latest * 1e12:.0f} ps after the rising edge of out")
+    print(f"interp: code 0 moved by {result['drift'] * 1e12:+.2f} ps from before the sweep to its end")
+    for code, value in enumerate(result["inl"]):
+        print(f"interp: code {code:2d} INL {value * 1e12:+.2f} ps")
+    print(f"run_seconds = {run_time.run_seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
+    print(f"inl_ps = {np.max(np.abs(result['inl'])) * 1e12:.3f}")
     return 0
 
 

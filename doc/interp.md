@@ -87,10 +87,88 @@ engine reaches the target within eight cycles of the restart.
 
 ## Results
 
+### INL on the DCO phase path
+
+The `inl` row is measured by the phase-path bench described under Benches, with the DCO at band 3 and DAC
+code 316. The runs below were made on 2026-12-20 on the schematic netlists, working tree after 32b5e77.
+
+| Run | Command |
+|---|---|
+| slow, ten mismatch samples | `signoff sim signoff/pll.toml interp --corner slow -j 2 --out RUN` |
+| slow, no mismatch | `signoff sim signoff/pll.toml interp --corner slow --samples 0 --out RUN` |
+| tt, no mismatch | `signoff sim signoff/pll.toml interp --corner tt --samples 0 --out RUN` |
+
+| Slow sample | DCO (MHz) | inl_ps | Worst code | Code 0 move (ps) | ngspice (s) |
+|---|---|---|---|---|---|
+| 1 | 752.08 | 31.13 | 28 | +0.83 | 334 |
+| 2 | 803.00 | 78.81 | 3 | -3.06 | 347 |
+| 3 | 785.25 | 45.17 | 28 | +3.51 | 295 |
+| 4 | 804.05 | 39.73 | 11 | +1.20 | 285 |
+| 5 | 816.93 | 45.33 | 8 | +0.58 | 290 |
+| 6 | 761.22 | 52.02 | 20 | +0.65 | 292 |
+| 7 | 716.18 | 54.79 | 20 | +3.40 | 284 |
+| 8 | 811.51 | 52.49 | 8 | -0.01 | 255 |
+| 9 | 764.49 | 52.78 | 0 | -1.49 | 274 |
+| 10 | 666.87 | 19.64 | 4 | +0.60 | 283 |
+| no mismatch | 761.98 | 9.23 | 28 | +1.28 | 348 |
+| tt, no mismatch | 833.99 | 9.62 | 28 | +1.70 | 361 |
+
+The row allows at most 8 ps in every sample, so it is missed in all ten, by 2.5 to 10 times. The ten
+runs took 24.8 minutes on two cores, with the machine shared with other runs. Note that mismatch moves the
+DCO from 667 to 817 MHz at the same band and code, and the loop bench finds its own code.
+
+Without mismatch the INL at slow has two maxima and two minima over the period:
+
+| Codes | INL (ps) |
+|---|---|
+| 0 to 7 | +3.47, +4.23, +5.49, +6.88, +6.47, +4.38, +2.83, +2.51 |
+| 8 to 15 | -0.50, -1.57, -2.27, -2.87, -3.63, -1.93, +0.36, +3.64 |
+| 16 to 23 | +4.59, +3.34, +2.43, +1.85, -0.15, -0.42, -0.98, -1.91 |
+| 24 to 31 | -2.51, -4.19, -5.30, -6.79, -9.23, -6.42, -2.96, +1.15 |
+
+This pattern comes from the DCO. `div8` loads ph0 and `cml2cmos` loads ph0 and ph4, and no other phase
+carries those loads, so the stage that drives ph0 and ph4 is slower and its slower edges also delay the
+next stage. The table gives the rising zero crossing of each differential phase (ph(k) - ph(k+4)) against
+k·T/8, in ps, from a copy of the deck that saves every phase (slow, no mismatch, in a state of the deck
+that found its operating point by ngspice's standard stepping and ran the DCO at 757.8 MHz). With `div8`
+and `cml2cmos` removed from the copy, every phase lies within 0.12 ps of its place and inl_ps falls from
+8.17 to 2.05.
+
+| Phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| With the core's loads | 0.05 | 5.06 | 0.13 | -4.06 | 0.35 | 3.31 | -0.36 | -4.46 |
+| Without div8 and cml2cmos | 0.00 | 0.12 | 0.07 | 0.04 | 0.06 | -0.02 | 0.04 | -0.01 |
+
+Mismatch adds far more, and it comes from the phase buffers. A copy of the deck that saves the phases and
+the pair gates (g0 to g7) was run with the mismatch of slow sample 2. The DCO phases stay within 6.5 ps of
+their places, but the zero crossings of g(k) - g(k+4) lie 68, 61, -13, 7, -55, -53, 6 and -21 ps from
+theirs (k = 0 to 7, mean removed). The gate nodes swing only 0.21 V, around mean levels that differ by up
+to 63 mV from phase to phase, and the difference of a pair crosses zero at 0.73 mV/ps, so every mV of
+offset between g(k) and g(k+4) moves that phase by 1.4 ps. Interpolating these gate crossings linearly
+between codes predicts a worst INL of 67.6 ps against the 78.8 ps measured, with 8.4 ps rms left for the
+pairs, unit currents and comparators. The DC level of each gate is set by the buffer's duty cycle and
+the R1 to R2 ratio, so mismatch in the minimum-size first inverter and in the two narrow poly resistors
+lands directly on the phase. The pair gates of a phase and its complement need a common DC
+level (or a far steeper crossing) before the row can be met, and the phase loads must be balanced, for
+example by a dummy of the `div8` input and of the `cml2cmos` pair on every other phase.
+
+Code 0 is measured once before the sweep and once at its end, and moved by -3.1 to +3.5 ps in the runs
+above. The DCO frequency still creeps after its start at 8 ns (0.08% over 180 ns at slow without
+mismatch), and the move is not removed from the figure, so up to half of it can appear in `inl_ps`. The
+fourth edge after a sub-step lies within about 1 ps of its final place (the third, fourth and fifth edges
+moved by 0.7 ps and 0.4 ps in a 6.6 ps run), so the settling of the sub-step adds less than that.
+
+The step limit was checked on slow sample 1 by the same deck with a 6.6 ps limit, run by ngspice on the
+deck that signoff writes. It read inl_ps = 31.128 against 31.134 at 13 ps, and the codes agreed within
+0.15 ps rms and 0.30 ps at worst.
+
+### Earlier runs with ideal phases
+
 The figures below come from transient runs of the netlisted block with eight ideal phases (120 ps edges
 through 300 ohm), a 20 uA source on `ibias`, the targets from kit buffers, the strobe retimed on `out` by
-a kit flip-flop, and a kit inverter on each output. INL is the error of the last settled edge of each code
-against c·T/32, after removing the mean delay. No mismatch was applied in these runs.
+a kit flip-flop, and a kit inverter on each output, in an earlier form of the bench. INL is the error of
+the last settled edge of each code against c·T/32, after removing the mean delay. No mismatch was
+applied in these runs.
 
 | Run | Corner | Result |
 |---|---|---|
@@ -117,9 +195,66 @@ one cycle ahead, so that only the next-state multiplexer remains between the fli
 
 ## Benches
 
-`benches/interp.sp` sweeps the target down from 31 to 0, one code every eight periods of 756.25 MHz, with
-the strobe retimed on `out` by a kit flip-flop as the counter does it. It writes the output waveform, and
-`benches/interp_figures.py` prints `inl_ps`, the worst |INL| over the 32 codes after removing the mean
-delay, from the last edge of each window. Eight ideal phases with 120 ps edges through 300 ohm drive it, and
-a 20 uA source stands in for the bias cell, whose start-up in this deck has not yet been checked. One run
-takes about 25 minutes at the slow corner.
+`benches/interp.sp` measures the INL on the real phase path, and `benches/interp_figures.py` turns its
+waveforms into `inl_ps`. Signoff runs the pair as bench `interp`, and the locked row `inl` runs it at
+the slow corner with ten mismatch samples.
+
+The deck holds a DCO (`dco`) at a fixed band and DAC code, fed by its own bias cell (`bias`), which also
+feeds the interpolator and an output converter as in `spice/pll_core.spice`. The DCO phases carry the
+loads they carry in the core: the interpolator on all eight, `div8` on ph0 (its output into a kit buffer
+and a 20 fF wire), and `cml2cmos` on ph0 and ph4 with its rated 100 fF on `clk_out`. `out` and `outb` each
+drive a sky130_fd_sc_hd__inv_2, whose 2/1.3 um input stands in for the counter's clock inverter (2/1 um),
+because the counter itself would add 260 transistors to every run. Every digital line into a block
+(both enables, band, DAC bits, target bits and `load`) passes a sky130_fd_sc_hd__buf_2, and every one but
+`load` carries the core's 20 fF wire MIM.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `inl_band`, `inl_code` | 3, 316 | 762.0 MHz at the slow corner without mismatch (834.0 MHz at tt), with the loads above |
+| Bias cell enable | high from the operating point | the interpolator's bias node otherwise takes about 100 ns at slow |
+| DCO enable | rises at 0.5 ns | the ring starts from its reset state and runs from about 8 ns |
+| Sweep | target 0, then 31 down to 0 | every move is one code toward an earlier phase, so each takes one sub-step |
+| Slot | 4 periods of 756.25 MHz a code | the fourth edge of `out` after `load` falls precedes the next sub-step |
+| Strobe | request retimed by two sky130_fd_sc_hd__dfxtp_1 and an and2b | `load` high for exactly one period, 530 to 600 ps after `out` at slow |
+| Integration | trap, 13 ps step limit, operating point by a 500 ns transient | see Results for the step comparison |
+
+The band and DAC levels are derived in the deck from the two lines `.param inl_band = B` and
+`.param inl_code = C`. The deck holds no path and includes no models or cells, so another bench can run
+it at its own corner and setting by rewriting those two lines and adding the corner's header, the cell
+netlists and the kit's standard cells.
+
+The target changes at the start of each slot, and a strobe request follows 0.6 period later. A kit
+flip-flop samples the request on the inverted `out` (the counter's clock inverter, inverted once more), a
+second flop delays it by one period, and an and2b makes a strobe of exactly one period from the two, so
+that `load` cannot span one or two edges as the DCO drifts against the request. Four strobes at code 0
+precede the sweep and bring the engine from its start-up code to 0. The request train runs on after the
+sweep, so one more strobe (code 31) falls near the end of the run.
+
+The deck writes `interp_wave.txt` (`out`, `ph0`, `ph4`, `load` and target bit 4). The script finds the
+sweep by the first rise of target bit 4, takes the strobe before it (code 0) and the 32 after it, and for
+each takes the fourth rising edge of `out` after `load` falls. Its delay after the rising zero crossing of
+`ph0 - ph4` before it, divided by the local DCO period (the mean of the three periods around that
+crossing), is the code's phase. INL is the phase minus c/32, wrapped about its circular mean, with the
+mean removed, converted to seconds by the mean local period. The script prints every code, the DCO period,
+the strobe timing, the move of code 0 from before the sweep to its end and the ngspice run time, and then
+`inl_ps`, the worst |INL|.
+
+The script fails, and prints no figure, when the waveform file is missing, garbled or lacks a signal,
+when a signal never switches, when the sweep never starts or has fewer than 33 strobes, when the strobes
+are unevenly spaced or not one period long, when `load` changes outside 50 ps to T - 200 ps after the
+rising edge of `out`, or when a code has fewer than four edges before the next sub-step. Its tests are in
+`tests/test_interp_figures.py`.
+
+You can use the measurement from another script:
+
+```python
+from benches.interp_figures import measure_file
+
+inl, period = measure_file("RUN/interp_wave.txt")   # 32 values in seconds, codes 0 to 31, and the DCO period
+```
+
+`measure(waves)` takes the same signals as a dictionary of arrays (`time`, `out`, `ph0`, `ph4`, `load`,
+`target4_a`).
+
+A slow sample takes 255 to 350 s of ngspice on one thread on this machine while other runs share it, and
+a sample at tt about 360 s, because the DCO runs faster there at the same setting.
