@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock signoff pending clean rtl-check model-test loop-plan cosim-demo loop-dev
+.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check model-test loop-plan cosim-demo
 
 all: netlists rtl
 
@@ -32,12 +32,17 @@ LOOP_PARAMS ?=
 LOOP_PLAN_ARGS ?= --both-signs
 
 # Check and compile the logic as part of the build
-rtl: rtl-check build/cosim/loop_logic.vvp
+rtl: rtl-check build/cosim/loop_logic.vvp build/cosim/loop_cosim.vvp
 
 # Compile the loop logic for d_cosim (LOOP_PARAMS takes -Ploop_logic.NAME=VALUE)
 build/cosim/loop_logic.vvp: benches/loop_logic.sv $(LOOP_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic $(LOOP_PARAMS) -o $@ $^
+
+# Compile the loop bench's logic with its reference source
+build/cosim/loop_cosim.vvp: benches/loop_cosim.sv benches/loop_logic.sv $(LOOP_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s loop_cosim -o $@ $^
 
 build/cosim/loop_logic_demo.vvp: benches/loop_logic.sv $(LOOP_RTL)
 	@mkdir -p $(@D)
@@ -55,13 +60,6 @@ model-test:
 # Print the loop bench plan
 loop-plan:
 	$(PYTHON) scripts/loop_plan.py $(LOOP_PLAN_ARGS)
-
-# Run one stage of the closed-loop development deck at tt (STAGE is behavioural, bbpd or divider)
-STAGE ?= behavioural
-LOOP_DEV_ARGS ?=
-
-loop-dev: setup netlists rtl
-	$(PYTHON) benches/loop_dev.py --stage $(STAGE) --corner tt --dir build/loop_dev/$(STAGE) $(LOOP_DEV_ARGS)
 
 # Run the cosimulation demo at tt
 build/cosim/cosim_demo.sp: benches/cosim_demo.sp
@@ -83,6 +81,11 @@ unit: setup netlists rtl
 # Run the closed loop at the typical corner
 lock: setup netlists rtl
 	signoff sim signoff/pll.toml loop --corner tt
+
+# Run the loop bench at one corner (CORNER is tt, slow or fast)
+CORNER ?= slow
+loop: setup netlists rtl
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 # Run the whole sign-off
 signoff: setup netlists rtl

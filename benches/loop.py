@@ -1,11 +1,15 @@
-# Closed-loop transistor bench
+# Closed-loop bench
 
+import argparse
+import json
 import math
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
@@ -13,107 +17,378 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import spicerun, waves  # noqa: E402
 from model import accumulator  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 F_CHANNEL = 756.25e6
 T_REF = 20e-9
-PRESET_OFFSET = -2          # DAC preset against the locked code, LSB
-PHASE_ERROR = 100e-12       # fdiv late at the first reference edge
 LIMIT = 100e-12
 WINDOW = 16
 KP = 1280                   # tracking gains, 12 fraction bits below the DAC LSB
 KI = 20
 
-SETTLE = 100e-9             # bias settling before reset is released
-CALIBRATION_EDGE = 5e-9     # one reference pulse during reset, to time the reference path
-ALIGN_COUNT = 2             # fdiv edge that the first reference edge is placed against
+PRESET_OFFSET = -2          # whole deck: DAC preset against the locked code, LSB
+PHASE_ERROR = 100e-12       # whole deck and settling run: fdiv late at cycle 0
+SHORT_PHASE_ERROR = 150e-12 # ten-cycle run: fdiv late at cycle 0, acquisition gear, preset at the locked code
+SHORT_CYCLES = 10
+SIGN_THRESHOLD = 20e-12     # cycles whose error is smaller are not judged for the sign of the correction
+ACQUISITION_ONLY = 1 << 15
+
+SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
+REF_EDGE = 1                # fdiv edge after the release that times the first reference edge
+CALIBRATION_EDGE = 5e-9
 BAND_CODE = 512
 SAMPLED_BANDS = [0, 5, 10, 15]
-SEGMENT = 30e-9            # time at each later DAC code
-SEGMENT_SKIP = 10e-9
-FINE_SPAN = 32
+BAND_WARM = 60e-9           # enough to tell bands apart
+CURVE_SPAN = 5              # codes on either side of the locked code
+CURVE_SEGMENT = 20e-9       # time at each code, one reference period as in the loop
+CURVE_SKIP = 5e-9
+COSIM_DELAY = 300e-12       # d_cosim output delay
+BRIDGE_EDGE = 80e-12
+DAC_LOGIC_DELAY = 0.5e-9    # ref_d edge to the DAC switches: d_cosim delay, bridge and kit buffer
 
 WHOLE_DECK_CORNERS = ["tt"]
+PARALLEL_RUNS = 4
 
-RTL = ["benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
+RTL = ["benches/loop_cosim.sv", "benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
+LOGIC_OUTPUTS = ([f"dac{i}" for i in range(9, -1, -1)] + [f"band{i}" for i in range(3, -1, -1)]
+                 + [f"target{i}" for i in range(4, -1, -1)] + ["n2", "n1", "n0", "plus1", "gear", "ref_src"])
 
 
-def write_and_run(folder, lines):
+@dataclass
+class Curve:
+    """DCO frequency at each code near the channel, with the delays that place the reference."""
+
+    band: int
+    codes: list
+    freqs: list
+    times: list
+    path_delay: float
+    fdiv_buffer_delay: float
+
+    def __post_init__(self):
+        if len(self.codes) < 4 or list(self.codes) != list(range(self.codes[0], self.codes[0] + len(self.codes))):
+            raise ValueError("the curve needs four or more consecutive codes")
+        if len(self.freqs) != len(self.codes) or not np.all(np.isfinite(self.freqs)):
+            raise ValueError("the curve needs one finite frequency at every code")
+        if len(self.times) != len(self.codes):
+            raise ValueError("the curve needs the time at which each code was measured")
+        slope, intercept = np.polyfit(self.codes, self.freqs, 1)
+        if slope <= 0:
+            raise ValueError("the frequency does not rise with the code")
+        self.slope, self.intercept = float(slope), float(intercept)
+
+    def freq(self, code):
+        """Frequency at any code, between the measured codes and on the mean slope beyond them."""
+        first, last = self.codes[0], self.codes[-1]
+        if code < first:
+            return self.freqs[0] - self.slope * (first - code)
+        if code > last:
+            return self.freqs[-1] + self.slope * (code - last)
+        return float(np.interp(code, self.codes, self.freqs))
+
+    @property
+    def kdco_ppm(self):
+        return self.slope / F_CHANNEL * 1e6
+
+    @property
+    def lock_code(self):
+        """Code at which the straight line through the measured codes crosses the channel."""
+        return (F_CHANNEL - self.intercept) / self.slope
+
+    def dnl_lsb(self):
+        """Step of each measured code over the one below it, less one mean LSB."""
+        return np.diff(self.freqs) / self.slope - 1
+
+    def time(self, code):
+        """Mean time at which a code was measured, the nearest measured code's beyond the table."""
+        return float(np.interp(code, self.codes, self.times))
+
+
+@dataclass
+class Creep:
+    """Frequency of the DCO held at one code, window by window, as its band bank settles."""
+
+    code: int
+    times: list
+    freqs: list
+
+    def __post_init__(self):
+        if len(self.times) < 2 or len(self.freqs) != len(self.times) or np.any(np.diff(self.times) <= 0):
+            raise ValueError("the creep needs two or more windows in time order")
+        if not np.all(np.isfinite(self.freqs)):
+            raise ValueError("NaN or infinite creep frequency")
+
+    def between(self, start, stop):
+        """Frequency change from one time to another, held flat outside the measured span."""
+        return float(np.interp(stop, self.times, self.freqs) - np.interp(start, self.times, self.freqs))
+
+
+class TableDco:
+    """The model's DCO: the measured curve, moved by the creep since each code was measured, and shifted in LSB.
+
+    time counts from the first reference edge, which the transistor run placed at start.
+    """
+
+    def __init__(self, curve, creep, start, shift_lsb=0.0):
+        self.curve = curve
+        self.creep = creep
+        self.start = start
+        self.shift = shift_lsb
+
+    def freq(self, code, time=0.0):
+        code = code - self.shift
+        return self.curve.freq(code) + self.creep.between(self.curve.time(code), self.start + time)
+
+
+def write_and_run(folder, lines, output="waves.txt"):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
-    return waves.read_wrdata(os.path.join(folder, "waves.txt")), seconds
+    return waves.read_wrdata(os.path.join(folder, output)), seconds
 
 
-def frequency(t, positive, negative, skip=10e-9):
-    """Mean frequency of a differential pair after start-up."""
+def frequency(t, positive, negative, start, stop, least=6):
+    """Mean frequency of a differential pair over whole periods between start and stop."""
     edges = waves.crossings(t, positive - negative, 0.0)
-    edges = edges[edges > skip]
-    if len(edges) < 8:
-        raise spicerun.BenchError(f"oscillator gave {len(edges)} edges after {skip * 1e9:.0f} ns")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least:
+        raise spicerun.BenchError(f"oscillator gave {len(edges)} edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def measure_dco(settings, points, label):
-    """Frequency of the DCO alone at each (band, code), one instance each, with a kit gate on each phase."""
+def surroundings(index, band_nodes, dac_nodes):
+    """A DCO with its bias cell and every load that it has in the core."""
+    phases = [f"p{index}_{k}" for k in range(8)]
+    lines = [
+        f"xbias{index} vdd 0 en ibd{index} ipi{index} icml{index} bias",
+        f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} dco",
+        f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
+        f"xpic{index} ipi{index} 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
+        f"xdiv{index} vdd 0 {phases[0]} mon{index} div8",
+        f"xmon{index} mon{index} 0 0 vdd vdd monl{index} sky130_fd_sc_hd__buf_2",
+        f"xout{index} vdd 0 icml{index} {phases[0]} {phases[4]} clk{index} cml2cmos",
+        f"xclk{index} clk{index} 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
+    ]
+    lines += [f"xpb{index}_{k} vdd 0 {phases[k]} g{index}_{k} interp_buf" for k in range(8)]
+    return lines, (f"v({phases[0]})", f"v({phases[4]})")
+
+
+def static_nodes(value, width):
+    return " ".join("hi" if bit else "0" for bit in spicerun.bits(value, width))
+
+
+def measure_dco(settings, settings_list, label, light=False, warm=SETTLE):
+    """Frequency of one DCO stepped through (band, code) settings, each held one segment after a warm-up.
+
+    The DCO carries its surroundings from the core, or kit inverters where the band alone is sought.
+    """
     lines = spicerun.preamble(f"loop bench: DCO {label}", settings)
     lines += spicerun.enable()
-    lines += spicerun.static_bit("hi", 1, "hi")
-    probes = []
-    for index, (band, code) in enumerate(points):
-        band_nodes = " ".join("hi" if bit else "0" for bit in spicerun.bits(band, spicerun.BAND_BITS))
-        dac = " ".join("hi" if bit else "0" for bit in spicerun.bits(code, spicerun.DAC_BITS))
-        phases = " ".join(f"p{index}_{k}" for k in range(8))
-        lines.append(f"xbias{index} vdd 0 en ib{index} ipi{index} icml{index} bias")
-        lines.append(f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
-        lines.append(f"xcml{index} icml{index} icml{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2")
-        lines.append(f"xdco{index} vdd 0 en ib{index} {band_nodes} {dac} {phases} dco")
-        for k in range(8):
-            lines.append(f"xl{index}_{k} p{index}_{k} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_1")
-        probes += [f"v(p{index}_0)", f"v(p{index}_4)"]
-    lines += spicerun.transient(SETTLE + SEGMENT, probes)
+    for name, width, values in (("band", spicerun.BAND_BITS, [band for band, _ in settings_list]),
+                                ("dac", spicerun.DAC_BITS, [code for _, code in settings_list])):
+        for index in range(width):
+            changes = [(warm + (position - 1) * CURVE_SEGMENT, (value >> index) & 1)
+                       for position, value in enumerate(values) if position]
+            lines += spicerun.pwl_bit(f"{name}{index}", changes, f"{name}{index}", initial=(values[0] >> index) & 1)
+    band_nodes = " ".join(f"band{i}" for i in range(spicerun.BAND_BITS))
+    dac_nodes = " ".join(f"dac{i}" for i in range(spicerun.DAC_BITS))
+    block, pair = (light_loads if light else surroundings)(0, band_nodes, dac_nodes)
+    lines += block
+    stop = warm + (len(settings_list) - 1) * CURVE_SEGMENT
+    lines += spicerun.transient(stop, list(pair))
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
-    result = [frequency(data["time"], data[f"v(p{i}_0)"], data[f"v(p{i}_4)"], skip=SETTLE)
-              for i in range(len(points))]
-    return result, seconds
-
-
-def measure_codes(settings, band, codes, label):
-    """DCO frequency inside the open-loop core at one band, stepping the DAC code every segment."""
-    lines = spicerun.preamble(f"loop bench: core at band {band}", settings)
-    lines += spicerun.enable()
-    lines += spicerun.static_bit("ref", 0, "ref")
-    lines += spicerun.static_bit("rst_n", 1, "rst_n")
-    for index, bit in enumerate(spicerun.bits(band, spicerun.BAND_BITS)):
-        lines += spicerun.static_bit(f"band{index}", bit, f"band{index}")
-    for name, value, width in (("target", 0, 5), ("n", 3, 3), ("plus1", 0, 1)):
-        for index, bit in enumerate(spicerun.bits(value, width)):
-            node = name if width == 1 else f"{name}{index}"
-            lines += spicerun.static_bit(node, bit, node)
-    for index in range(spicerun.DAC_BITS):
-        levels = [(code >> index) & 1 for code in codes]
-        changes = [(SETTLE + (position - 1) * SEGMENT, level) for position, level in enumerate(levels) if position]
-        lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=levels[0])
-    lines.append(spicerun.core_line())
-    lines += spicerun.core_loads()
-    lines += spicerun.transient(SETTLE + (len(codes) - 1) * SEGMENT, ["v(xcore.ph0)", "v(xcore.ph4)"])
-    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
-    t = data["time"]
     result = []
-    for position in range(len(codes)):
-        window = (t >= SETTLE + (position - 1) * SEGMENT + SEGMENT_SKIP) & (t <= SETTLE + position * SEGMENT)
-        result.append(frequency(t[window], data["v(xcore.ph0)"][window], data["v(xcore.ph4)"][window], skip=0))
+    for position in range(len(settings_list)):
+        begin = warm + (position - 1) * CURVE_SEGMENT if position else warm - CURVE_SEGMENT
+        result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP,
+                                begin + CURVE_SEGMENT))
     return result, seconds
 
 
-def locked_code(codes, freqs):
-    """Code at the channel by a straight line through two measured points, and the gain in ppm an LSB."""
-    (c0, c1), (f0, f1) = codes, freqs
-    if f1 <= f0:
-        raise spicerun.BenchError(f"DCO frequency does not rise with the code: {f0:.4e} at {c0}, {f1:.4e} at {c1}")
-    slope = (f1 - f0) / (c1 - c0)
-    return c0 + (F_CHANNEL - f0) / slope, slope / F_CHANNEL * 1e6
+def light_loads(index, band_nodes, dac_nodes):
+    """A DCO with its bias cell and a kit inverter on each phase, enough to choose the band."""
+    phases = [f"p{index}_{k}" for k in range(8)]
+    lines = [
+        f"xbias{index} vdd 0 en ibd{index} ipi{index} icml{index} bias",
+        f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} dco",
+        f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
+        f"xcml{index} icml{index} icml{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2",
+    ]
+    lines += [f"xl{index}_{k} {phases[k]} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_1" for k in range(8)]
+    return lines, (f"v({phases[0]})", f"v({phases[4]})")
+
+
+def curve_codes(center):
+    """Codes of the curve run: up through the span and back down, so that each code is entered from both sides."""
+    low, high = center - CURVE_SPAN, center + CURVE_SPAN
+    if low < 0 or high > 1023:
+        raise spicerun.BenchError(f"curve around code {center} leaves the DAC")
+    up = list(range(low, high + 1))
+    return up + up[-2::-1]
+
+
+def reference_replica(settings):
+    """Reference path of the core (kit buf_2 and buf_4 into the detector) and the fdiv line buffer, as replicas."""
+    edge = BRIDGE_EDGE
+    start = CALIBRATION_EDGE
+    return [
+        f"v_rep_ref rep_src 0 pwl(0 0 {start:.4e} 0 {start + edge:.4e} {{vdd}} {start + 10e-9:.4e} {{vdd}} "
+        f"{start + 10e-9 + edge:.4e} 0)",
+        "xrep_drive rep_src 0 0 vdd vdd rep_ref sky130_fd_sc_hd__buf_2",
+        "xrep_ref rep_ref 0 0 vdd vdd rep_ref_a sky130_fd_sc_hd__buf_4",
+        "xrep_pd vdd 0 rep_ref_a 0 vdd rep_early rep_ref_d bbpd",
+        f"v_rep_fdiv rep_fdiv_a 0 pwl(0 0 {start:.4e} 0 {start + 2 * edge:.4e} {{vdd}})",
+        "xrep_fdiv rep_fdiv_a 0 0 vdd vdd rep_fdiv sky130_fd_sc_hd__buf_2",
+        "xrep_wire rep_fdiv 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1",
+        "xrep_load rep_fdiv 0 0 vdd vdd rep_fdiv_load sky130_fd_sc_hd__inv_2",
+    ]
+
+
+def measure_curve(settings, band, center):
+    """Frequency of the DCO in its surroundings at each code near the channel, and the reference path delays."""
+    codes = curve_codes(center)
+    lines = spicerun.preamble(f"loop bench: DCO curve at band {band}", settings)
+    lines += spicerun.enable()
+    lines += spicerun.static_bit("hi", 1, "hi")
+    for index in range(spicerun.DAC_BITS):
+        changes = [(SETTLE + (position - 1) * CURVE_SEGMENT, (code >> index) & 1)
+                   for position, code in enumerate(codes) if position]
+        lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=(codes[0] >> index) & 1)
+    block, pair = surroundings(0, static_nodes(band, spicerun.BAND_BITS), " ".join(f"dac{i}" for i in range(10)))
+    lines += block
+    lines += reference_replica(settings)
+    probes = list(pair) + ["v(rep_src)", "v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
+    stop = SETTLE + (len(codes) - 1) * CURVE_SEGMENT
+    lines += spicerun.transient(stop, probes)
+    data, seconds = write_and_run(os.path.join(settings["dir"], "curve"), lines)
+    t = data["time"]
+
+    # Average each code over its two visits
+    measured = {}
+    for position, code in enumerate(codes):
+        start = (SETTLE - CURVE_SEGMENT if position == 0 else SETTLE + (position - 1) * CURVE_SEGMENT) + CURVE_SKIP
+        stop_segment = SETTLE + position * CURVE_SEGMENT
+        freq = frequency(t, data[pair[0]], data[pair[1]], start, stop_segment)
+        measured.setdefault(code, []).append((freq, (start + stop_segment) / 2))
+    table = sorted((code, float(np.mean([f for f, _ in visits])), float(np.mean([w for _, w in visits])))
+                   for code, visits in measured.items())
+    table_codes = [code for code, _, _ in table]
+    table_freqs = [freq for _, freq, _ in table]
+    table_times = [when for _, _, when in table]
+
+    # Time the replicas from the start of each source ramp
+    vdd = settings["vdd"]
+    ref_a = waves.crossings(t, data["v(rep_ref_a)"], vdd / 2)
+    fdiv_a = waves.crossings(t, data["v(rep_fdiv_a)"], vdd / 2)
+    fdiv = waves.crossings(t, data["v(rep_fdiv)"], vdd / 2)
+    if len(ref_a) != 1 or len(fdiv_a) != 1 or len(fdiv) != 1:
+        raise spicerun.BenchError("reference path replicas gave no single edge")
+    try:
+        curve = Curve(band=band, codes=table_codes, freqs=table_freqs, times=table_times,
+                      path_delay=float(ref_a[0] - CALIBRATION_EDGE), fdiv_buffer_delay=float(fdiv[0] - fdiv_a[0]))
+    except ValueError as error:
+        raise spicerun.BenchError(f"DCO curve near code {center}: {error}") from None
+    return curve, seconds
+
+
+def measure_creep(settings, band, code, stop):
+    """Frequency of the DCO in its surroundings held at one code, in windows of one reference period."""
+    lines = spicerun.preamble(f"loop bench: DCO creep at band {band}, code {code}", settings)
+    lines += spicerun.enable()
+    lines += spicerun.static_bit("hi", 1, "hi")
+    block, pair = surroundings(0, static_nodes(band, spicerun.BAND_BITS), static_nodes(code, spicerun.DAC_BITS))
+    lines += block
+    windows = int(math.ceil((stop - SETTLE) / CURVE_SEGMENT)) + 1
+    lines += spicerun.transient(SETTLE + windows * CURVE_SEGMENT, list(pair))
+    data, seconds = write_and_run(os.path.join(settings["dir"], "creep"), lines)
+    starts = SETTLE + CURVE_SEGMENT * np.arange(windows)
+    freqs = [frequency(data["time"], data[pair[0]], data[pair[1]], begin, begin + CURVE_SEGMENT) for begin in starts]
+    return Creep(code=code, times=(starts + CURVE_SEGMENT / 2).tolist(), freqs=freqs), seconds
+
+
+def find_channel(settings):
+    """Band and coarse code of the channel, from DCOs with kit inverters and then in their surroundings."""
+    measured, seconds = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands", light=True,
+                                    warm=BAND_WARM)
+    fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
+    band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
+    print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
+          + f" MHz; the fit puts the channel in band {band} ({seconds:.0f} s)", flush=True)
+
+    # Move one band when the code falls outside the preset window
+    codes = [256, 512, 768]
+    for attempt in range(3):
+        freqs, seconds = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}")
+        if not freqs[0] < freqs[1] < freqs[2]:
+            raise spicerun.BenchError(f"DCO frequency does not rise with the code at band {band}")
+        fit = np.polyfit(codes, freqs, 2)
+        roots = [root.real for root in np.roots(fit - np.array([0, 0, F_CHANNEL])) if abs(root.imag) < 1e-9]
+        coarse = min(roots, key=lambda root: abs(root - 512)) if roots else -1.0
+        print(f"loop: DCO at band {band}, codes {codes}: " + " ".join(f"{f / 1e6:.2f}" for f in freqs)
+              + f" MHz, channel near code {coarse:.1f} ({seconds:.0f} s)", flush=True)
+        if 64 <= coarse <= 959:
+            return band, coarse
+        band += 1 if coarse < 64 else -1
+        if not 0 <= band <= 15:
+            raise spicerun.BenchError("no band reaches the channel")
+    raise spicerun.BenchError("no preset within 64 to 959 after three bands")
+
+
+def corner_deck(settings, path, title):
+    """A bench deck of the project run with this corner's models and cells."""
+    with open(os.path.join(spicerun.ROOT, path)) as handle:
+        body = handle.read().splitlines()
+    return [f"* {title}", f".include {settings['header']}", f".include {settings['netlist']}",
+            f".include {spicerun.STDCELLS}"] + body[1:]
+
+
+def printed(text, name):
+    match = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise spicerun.BenchError(f"run printed no {name}")
+    try:
+        return float(match[-1])
+    except ValueError:
+        raise spicerun.BenchError(f"{name} is not a number: {match[-1]}") from None
+
+
+def measure_detector(settings):
+    """Static offset and ref_d delay of the detector, from its own bench deck at this corner."""
+    folder = os.path.join(settings["dir"], "detector")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(corner_deck(settings, "benches/bbpd.sp", "loop bench: detector offset")) + "\n")
+    seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    return printed(text, "offset_signed_ps") * 1e-12, printed(text, "ref_d_delay_ns") * 1e-9, seconds
+
+
+def measure_inl(settings, band, code):
+    """INL of the interpolator on the real phase path, code by code, from its own bench deck."""
+    from benches import interp_figures
+    folder = os.path.join(settings["dir"], "inl")
+    os.makedirs(folder, exist_ok=True)
+    lines = corner_deck(settings, "benches/interp.sp", "loop bench: interpolator INL")
+    replaced = 0
+    for position, line in enumerate(lines):
+        if re.match(r"^\.param\s+inl_band\s*=", line):
+            lines[position] = f".param inl_band = {band}"
+            replaced += 1
+        elif re.match(r"^\.param\s+inl_code\s*=", line):
+            lines[position] = f".param inl_code = {code}"
+            replaced += 1
+    if replaced != 2:
+        raise spicerun.BenchError("benches/interp.sp has no single inl_band and inl_code lines")
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
+    inl, period = interp_figures.measure_file(os.path.join(folder, interp_figures.DATA))
+    return np.asarray(inl, dtype=float), float(period), seconds
 
 
 def plan(kdco_ppm, lock_code):
@@ -138,13 +413,14 @@ def plan(kdco_ppm, lock_code):
     return figures
 
 
-def compile_logic(folder, band, preset, nf_int, nf_frac, gear_cycle):
+def compile_logic(folder, band, preset, nf_int, nf_frac, gear_cycle, ref_delay, ref_cycles):
     os.makedirs(folder, exist_ok=True)
-    target = os.path.join(folder, "loop_logic.vvp")
-    params = {"BAND": band, "DAC_PRESET": preset, "NF_INT": nf_int, "NF_FRAC": nf_frac,
-              "ACC_START": 0, "KP": KP, "KI": KI, "GEAR_CYCLE": gear_cycle}
-    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", target]
-    command += [f"-Ploop_logic.{name}={value}" for name, value in params.items()]
+    target = os.path.join(folder, "loop_cosim.vvp")
+    params = {"BAND": band, "DAC_PRESET": preset, "NF_INT": nf_int, "NF_FRAC": nf_frac, "ACC_START": 0,
+              "KP": KP, "KI": KI, "GEAR_CYCLE": gear_cycle, "REF_EDGE": REF_EDGE,
+              "REF_DELAY": f"{ref_delay * 1e9:.4f}", "REF_PERIOD": f"{T_REF * 1e9:.4f}", "REF_CYCLES": ref_cycles}
+    command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", target]
+    command += [f"-Ploop_cosim.{name}={value}" for name, value in params.items()]
     command += [os.path.join(spicerun.ROOT, path) for path in RTL]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -152,165 +428,448 @@ def compile_logic(folder, band, preset, nf_int, nf_frac, gear_cycle):
     return target
 
 
-def reference_wave(first_edge, cycles, edge=80e-12):
-    """Calibration pulse during reset, then the reference from first_edge on."""
-    points = [(0.0, 0), (CALIBRATION_EDGE, 0), (CALIBRATION_EDGE + edge, 1),
-              (CALIBRATION_EDGE + 10e-9, 1), (CALIBRATION_EDGE + 10e-9 + edge, 0)]
-    if first_edge is not None:
-        for cycle in range(cycles):
-            start = first_edge + cycle * T_REF
-            points += [(start, 0), (start + edge, 1), (start + T_REF / 2, 1), (start + T_REF / 2 + edge, 0)]
-    return "v_ref ref_src 0 pwl(" + " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in points) + ")"
+def reference_delay(curve, period_count, phase_error):
+    """Time from the aligning fdiv edge, as the logic sees it, to the reference event.
+
+    The bridge sees the buffered fdiv up to one time step late, so the cycle-0 error lies up to 26 ps below the
+    target. Each run measures its own.
+    """
+    return period_count - phase_error - curve.path_delay - curve.fdiv_buffer_delay - COSIM_DELAY
 
 
-def closed_loop_deck(settings, vvp, first_edge, cycles, stop, probes):
-    lines = spicerun.preamble("loop bench: closed loop", settings)
-    lines += spicerun.enable()
-    lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
-    lines += spicerun.driver("ref", reference_wave(first_edge, cycles), "ref")
-
-    # Logic in Icarus, behind the core's kit buffers
-    outputs = ([f"dac{i}" for i in range(9, -1, -1)] + [f"band{i}" for i in range(3, -1, -1)]
-               + [f"target{i}" for i in range(4, -1, -1)] + ["n2", "n1", "n0", "plus1", "gear"])
-    lines += [
+def logic_lines(vvp, blocks):
+    """Logic in Icarus behind kit buffers, with the reference source, around the analog blocks."""
+    outputs = " ".join("d_" + name for name in LOGIC_OUTPUTS)
+    return [
         "aref [ref_d early fdiv rst_n] [d_ref_d d_early d_fdiv d_rst_n] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f"alogic [d_ref_d d_early d_fdiv d_rst_n] [{' '.join('d_' + name for name in outputs)}] loop_logic",
-        f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=300p",
-        f"aout [{' '.join('d_' + name for name in outputs)}] [{' '.join(name for name in outputs)}] to_volts",
-        ".model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=80p t_fall=80p",
-        spicerun.core_line(),
-    ]
-    lines += spicerun.core_loads()
+        f"alogic [d_ref_d d_early d_fdiv d_rst_n] [{outputs}] loop_cosim",
+        f".model loop_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={COSIM_DELAY * 1e12:.0f}p",
+        f"aout [{outputs}] [{' '.join(LOGIC_OUTPUTS)}] to_volts",
+        f".model to_volts dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f "
+        f"t_rise={BRIDGE_EDGE * 1e12:.0f}p t_fall={BRIDGE_EDGE * 1e12:.0f}p",
+        "xd_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+    ] + blocks
+
+
+def closed_loop_deck(settings, vvp, stop, probes, title, blocks=None):
+    lines = spicerun.preamble(title, settings)
+    lines += spicerun.enable()
+    lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
+    if blocks is None:
+        blocks = [spicerun.core_line()] + spicerun.core_loads()
+    lines += logic_lines(vvp, blocks)
     lines += spicerun.transient(stop, probes)
 
     # ngspice lowers trtol from 7 to 1 once XSPICE devices are in the deck, which doubles the time points
-    # and rejects a quarter of them. The DCO and core runs that calibrate this deck have no XSPICE device
-    # and run at 7, so the closed loop keeps 7 and its DCO runs at the frequency that was measured.
-    control = lines.index(".control")
-    lines.insert(control + 1, "set xtrtol=7")
+    # and rejects a quarter of them. The DCO runs that calibrate this deck have no XSPICE device and run at 7.
+    lines.insert(lines.index(".control") + 1, "set xtrtol=7")
     return lines
 
 
-def start_timing(data, vdd):
-    """fdiv edges of a start run, and the reference path from the start of the calibration ramp."""
+def cycle_record(data, vdd, names, cycles):
+    """Reference and fdiv edges at the detector, the decision taken at each edge, and the DAC code it left."""
     t = data["time"]
-    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
-    ref_path = waves.crossings(t, data["v(xcore.ref_a)"], vdd / 2)
-    source = waves.crossings(t, data["v(ref_src)"], vdd / 2)
-    if len(fdiv) <= ALIGN_COUNT or len(ref_path) != 1 or len(source) != 1:
-        raise spicerun.BenchError(f"start run gave {len(fdiv)} fdiv and {len(ref_path)} reference edges")
+    ref = waves.crossings(t, data[names["ref"]], vdd / 2)
+    fdiv = waves.crossings(t, data[names["fdiv"]] - data[names["fdivb"]], 0.0)
+    ref_d = waves.crossings(t, data["v(ref_d)"], vdd / 2)
+    if len(ref) < cycles:
+        raise spicerun.BenchError(f"run gave {len(ref)} reference edges, {cycles} expected")
+    ref = ref[:cycles]
+    errors = waves.phase_errors_ps(ref, fdiv)
 
-    # Time the path from the start of the source's ramp, because the main run places ramp starts
-    return fdiv, ref_path[0] - CALIBRATION_EDGE
+    # Read the decision as the logic samples it and the code a little after it moves
+    if len(ref_d) < cycles:
+        raise spicerun.BenchError(f"run gave {len(ref_d)} ref_d edges, {cycles} expected")
+    ref_d = ref_d[:cycles]
+    early = np.interp(ref_d - 50e-12, t, data["v(early)"]) > vdd / 2
+    settled = ref_d + DAC_LOGIC_DELAY + 1e-9
+    code = sum((np.interp(settled, t, data[f"v(dac{i})"]) > vdd / 2).astype(int) << i
+               for i in range(spicerun.DAC_BITS))
+    return {"ref": ref, "fdiv": fdiv, "errors": errors, "early": early, "code": code}
 
 
-def main_edges(data, vdd, cycles):
-    """Reference edges of the main run after the calibration pulse (cycles + 1 of them), and the fdiv edges."""
-    t = data["time"]
-    ref_all = waves.crossings(t, data["v(xcore.ref_a)"], vdd / 2)[1:]
-    fdiv = waves.crossings(t, data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"], 0.0)
-    if len(ref_all) < cycles + 1:
-        raise spicerun.BenchError(f"main run gave {len(ref_all)} reference edges, {cycles + 1} expected")
-    return ref_all, fdiv
+def window_figures(errors, window=WINDOW):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < window:
+        raise waves.WaveformError(f"{errors.size} cycles, fewer than the window of {window}")
+    last = errors[-window:]
+    return float(np.max(np.abs(last))), float(np.mean(last)), errors.size - window
+
+
+def wrong_signs(errors_ps, early, threshold_ps=SIGN_THRESHOLD * 1e12):
+    """Decisions whose sign would not reduce the error, among the cycles beyond the threshold.
+
+    early = 1 lowers the DAC code, which is right when fdiv is early (negative error).
+    """
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if errors_ps.shape != early.shape or errors_ps.size == 0:
+        raise waves.WaveformError("errors and decisions differ in length or are empty")
+    judged = np.abs(errors_ps) > threshold_ps
+    wrong = judged & (early != (errors_ps < 0))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def agreement_pct(transistor_ps, model_ps):
+    """Worst cycle-by-cycle difference of two phase error records, as a share of the first cycle's error."""
+    transistor_ps = np.asarray(transistor_ps, dtype=float)
+    model_ps = np.asarray(model_ps, dtype=float)
+    if transistor_ps.shape != model_ps.shape or transistor_ps.size < 2:
+        raise waves.WaveformError("records to compare differ in length or hold fewer than two cycles")
+    if not np.all(np.isfinite(transistor_ps)) or not np.all(np.isfinite(model_ps)):
+        raise waves.WaveformError("NaN or infinite phase error")
+    if abs(transistor_ps[0]) < 1.0:
+        raise waves.WaveformError(f"first error {transistor_ps[0]:.2f} ps is too small to scale the comparison")
+    difference = np.abs(transistor_ps - model_ps)
+    return float(100 * difference.max() / abs(transistor_ps[0])), int(np.argmax(difference))
+
+
+def model_record(curve, creep, start, cycles, inl, offset, lag, gear_cycle, shift_lsb=0.0):
+    """The model from the state of a transistor run, carrying the measured curve, creep, INL, offset and delays."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    setup = loop_model.LoopSetup(
+        nf_int=nf_int, nf_frac=nf_frac, acc_start=start["acc"], kp=KP, ki=KI, dac_preset=start["preset"],
+        gear_cycle=gear_cycle, phase0=start["phase"], offset=offset, dac_lag=lag)
+    dco = TableDco(curve, creep, start["time"], shift_lsb)
+    result = loop_model.run(setup, cycles, dco=dco, inl=inl)
+    return result.phase * 1e12
+
+
+def save_record(folder, name, record):
+    with open(os.path.join(folder, f"{name}.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def load_record(folder, name):
+    path = os.path.join(folder, f"{name}.json")
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"record not found: {path}")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def measure_counter_delay(settings):
+    """Clock-to-fdiv delay of the counter, from its own bench deck at this corner."""
+    folder = os.path.join(settings["dir"], "counter")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(corner_deck(settings, "benches/counter.sp", "loop bench: counter delay")) + "\n")
+    seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    return printed(text, "fdiv_delay"), seconds
+
+
+def count_sequence(cycles):
+    """Count lengths in DCO periods and the interpolator code at the end of each count, from the release on.
+
+    Count 0 is the first count after reset (n = 0, no move). Count j + 1 starts at fdiv edge j with the
+    accumulator's entry j.
+    """
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    entries = accumulator.sequence(nf_int, nf_frac, cycles)
+    lengths = [12.0] + [accumulator.period(entry) for entry in entries]
+    codes = [0] + [entry["target"] for entry in entries]
+    return lengths, codes
+
+
+def first_reference(curve, preset, phase_error):
+    """Delay programmed into the reference source, and the expected time of the first reference edge."""
+    lengths, _ = count_sequence(REF_EDGE + 2)
+    period = 1 / curve.freq(preset)
+    count = lengths[REF_EDGE + 1] * period
+    delay = reference_delay(curve, count, phase_error)
+    expected = SETTLE + sum(lengths[:REF_EDGE + 2]) * period - phase_error + 1e-9
+    return delay, expected
+
+
+def behavioural_blocks(curve, creep, inl, latency, cycles):
+    """Oscillator, interpolator and counter as behavioural sources, between the core's kit buffers.
+
+    The detector, the bias cell, div8 and cml2cmos stay on transistors. The oscillator follows the measured code
+    curve and the measured creep. The divider counts oscillator cycles from the release of reset and rises at the end of each count, the
+    count lengths coming from the accumulator and each edge moved by the INL of the code that times it.
+    """
+    lengths, codes = count_sequence(cycles)
+    period = 1 / F_CHANNEL
+    offset = latency / period
+    ends = np.cumsum(lengths) + offset + np.array([inl[code] for code in codes]) / period
+    points = [(0.0, -0.25)] + [(float(end), float(index)) for index, end in enumerate(ends)]
+    points.append((float(ends[-1] + 1000.0), len(ends) - 1 + 1000.0 / lengths[-1]))
+    divider = ", ".join(f"{x:.6f}, {y:.6f}" for x, y in points)
+
+    # Refer every measured code to the first creep window, and let the creep move them all together
+    first = creep.times[0]
+    table = [(code, curve.freq(code) + creep.between(curve.time(code), first))
+             for code in [0] + list(curve.codes) + [1023]]
+    oscillator = ", ".join(f"{code}, {freq / 1e9:.9f}" for code, freq in table)
+    drift = ", ".join(f"{when:.4e}, {creep.between(first, when) / 1e9:.9f}" for when in creep.times)
+    weights = " + ".join(f"{1 << index}*v(dac{index}_a)" for index in range(spicerun.DAC_BITS))
+    sharpness = 2.2 / (2 * math.pi * F_CHANNEL / lengths[-1] * BRIDGE_EDGE)
+
+    lines = ["* kit buffers at the logic boundary, as in the core"]
+    for name in ["en", "rst_n"] + [f"dac{i}" for i in range(10)] + [f"band{i}" for i in range(4)] \
+            + [f"target{i}" for i in range(5)] + ["n0", "n1", "n2", "plus1"]:
+        node = "rst_a" if name == "rst_n" else f"{name}_a"
+        lines.append(f"xb_{name} {name} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xw_{name} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1")
+    lines.append("xb_ref ref 0 0 vdd vdd ref_a sky130_fd_sc_hd__buf_4")
+    lines += [
+        "* bias cell and the loads it has in the core",
+        "xbias vdd 0 en_a ibias_dco ibias_pi ibias_cml bias",
+        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=70",
+        "xpi_in ibias_pi ibias_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
+        "xpi_cap ibias_pi 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
+        "* behavioural oscillator: code from the buffered DAC lines, frequency in GHz from the measured curve",
+        f"bcode code 0 v=({weights})/{{vdd}}",
+        f"bfreq freq 0 v=(v(en_a) > {{vdd/2}} ? 1 : 0)*(pwl(v(code), {oscillator}) + pwl(time, {drift}))",
+        "bphase 0 phase i=v(freq)",
+        "cphase phase 0 1n",
+    ]
+    for k in range(8):
+        lines.append(f"bph{k} ph{k} 0 v={{vdd/2}}*(1 + tanh(1.2*sin(6.283185307179586*(v(phase) - {k / 8:.3f}))))"
+                     f"/tanh(1.2)")
+    lines += [
+        "* behavioural interpolator and counter: oscillator cycles since the release, warped so that count k ends at k",
+        "bdivphase 0 divphase i=v(freq)*(v(rst_a) > {vdd/2} ? 1 : 0)",
+        "cdivphase divphase 0 1n",
+        f"bcount count 0 v=pwl(v(divphase), {divider})",
+        f"bfdiv fdiv_a 0 v={{vdd/2}}*(1 + tanh({sharpness:.2f}*sin(6.283185307179586*v(count))))",
+        f"bfdivb fdivb_a 0 v={{vdd/2}}*(1 - tanh({sharpness:.2f}*sin(6.283185307179586*v(count))))",
+        "* transistor detector, monitor prescaler and output converter",
+        "xbbpd vdd 0 ref_a fdiv_a fdivb_a early_a ref_d_a bbpd",
+        "xdiv8 vdd 0 ph0 clk_mon_a div8",
+        "xout vdd 0 ibias_cml ph0 ph4 clk_out cml2cmos",
+    ]
+    for name in ("early", "ref_d", "fdiv", "clk_mon"):
+        lines.append(f"xb_{name}_out {name}_a 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xw_{name}_out {name} 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1")
+    lines.append("xb_fdivb_out fdivb_a 0 0 vdd vdd fdivb_load sky130_fd_sc_hd__buf_2")
+    lines += spicerun.core_loads()
+    return lines
+
+
+def detector_probes(prefix):
+    names = {"ref": f"v({prefix}ref_a)", "fdiv": f"v({prefix}fdiv_a)", "fdivb": f"v({prefix}fdivb_a)"}
+    probes = list(names.values()) + ["v(ref_d)", "v(early)", "i(vsupply)"] + [f"v(dac{i})" for i in range(10)]
+    return names, probes
+
+
+def run_whole_deck(settings, curve, figures):
+    """The whole loop on transistors from a preset 2 LSB off, through acquisition and the gear shift."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    preset = int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET
+    cycles = figures["run_cycles"]
+    delay, expected = first_reference(curve, preset, PHASE_ERROR)
+    folder = os.path.join(settings["dir"], "whole")
+    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
+    names, probes = detector_probes("xcore.")
+    stop = expected + (cycles + 0.5) * T_REF
+    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck")
+    data, seconds = write_and_run(folder, lines)
+    record = cycle_record(data, settings["vdd"], names, cycles + 1)
+
+    # Power over the 16 reference periods that the window's edges start
+    first = cycles - WINDOW
+    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], record["ref"][first],
+                           record["ref"][first + WINDOW])
+    errors = record["errors"][:cycles]
+    return {"errors": errors.tolist(), "early": record["early"][:cycles].tolist(),
+            "code": record["code"][:cycles].tolist(), "preset": preset, "start": float(record["ref"][0]),
+            "power_mw": power, "seconds": seconds}
+
+
+def run_short_deck(settings, curve):
+    """Ten reference cycles of the whole loop on transistors, from the locked code in acquisition gear."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    preset = int(math.floor(curve.lock_code + 0.5))
+    delay, expected = first_reference(curve, preset, SHORT_PHASE_ERROR)
+    folder = os.path.join(settings["dir"], "short")
+    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, ACQUISITION_ONLY, delay, SHORT_CYCLES + 1)
+    names, probes = detector_probes("xcore.")
+    probes += ["v(xcore.ph0)", "v(xcore.ph4)"]
+    stop = expected + (SHORT_CYCLES + 0.5) * T_REF
+    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: ten cycles on transistors")
+    data, seconds = write_and_run(folder, lines)
+    record = cycle_record(data, settings["vdd"], names, SHORT_CYCLES + 1)
+
+    # Count every fdiv period against its N.f, in DCO periods measured across it
+    dco = waves.crossings(data["time"], data["v(xcore.ph0)"] - data["v(xcore.ph4)"], 0.0)
+    paired = record["fdiv"][np.searchsorted(record["fdiv"], record["ref"] - T_REF / 2)]
+    lengths, _ = count_sequence(REF_EDGE + SHORT_CYCLES + 3)
+    expected_counts = lengths[REF_EDGE + 2:REF_EDGE + 2 + SHORT_CYCLES]
+    worst, count_errors = waves.period_error_ps(dco, paired, expected_counts)
+    errors = record["errors"][:SHORT_CYCLES]
+    wrong, judged = wrong_signs(errors, record["early"][:SHORT_CYCLES])
+    return {"errors": errors.tolist(), "early": record["early"][:SHORT_CYCLES].tolist(),
+            "code": record["code"][:SHORT_CYCLES].tolist(), "preset": preset, "start": float(record["ref"][0]),
+            "count_error_ps": worst,
+            "count_errors": count_errors.tolist(), "wrong_sign": wrong, "judged": judged, "seconds": seconds}
+
+
+def run_settling(settings, curve, creep, figures, inl, latency):
+    """The preset sequence of the whole deck with behavioural oscillator, interpolator and counter."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    preset = int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET
+    cycles = figures["run_cycles"]
+    delay, expected = first_reference(curve, preset, PHASE_ERROR)
+    folder = os.path.join(settings["dir"], "settling")
+    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
+    names, probes = detector_probes("")
+    blocks = behavioural_blocks(curve, creep, inl, latency, cycles + REF_EDGE + 8)
+    stop = expected + (cycles + 0.5) * T_REF
+    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: settling run", blocks)
+    data, seconds = write_and_run(folder, lines)
+    record = cycle_record(data, settings["vdd"], names, cycles)
+    return {"errors": record["errors"].tolist(), "early": record["early"].tolist(),
+            "code": record["code"].tolist(), "preset": preset, "start": float(record["ref"][0]), "seconds": seconds}
+
+
+def compare(curve, creep, run, inl, offset, lag, gear_cycle, cycles, shift_lsb=0.0):
+    """The model against a transistor run, cycle by cycle, from the run's own first state."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    start = {"acc": (REF_EDGE + 1) * nf_frac % (1 << accumulator.FRACTION_BITS), "preset": run["preset"],
+             "phase": run["errors"][0] * 1e-12, "time": run["start"]}
+    model = model_record(curve, creep, start, cycles, inl, offset, lag, gear_cycle, shift_lsb)
+    pct, at = agreement_pct(run["errors"][:cycles], model)
+    return pct, at, model
+
+
+def report(label, errors):
+    print(f"loop: {label} phase error by cycle (ps): " + " ".join(f"{e:.0f}" for e in errors), flush=True)
 
 
 def main():
     began = time.time()
     settings = spicerun.corner()
+    whole = settings["name"] in WHOLE_DECK_CORNERS
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
-    print(f"loop: corner {settings['name']}, channel {F_CHANNEL / 1e6:.2f} MHz (N.f {nf_int} + {nf_frac:#06x})",
-          flush=True)
+    print(f"loop: corner {settings['name']}, channel {F_CHANNEL / 1e6:.2f} MHz (N.f {nf_int} + {nf_frac:#06x}), "
+          f"{'whole transistor deck' if whole else 'settling run and ten cycles on transistors'}", flush=True)
 
-    # Pick the band whose mid code lies nearest the channel
-    measured, seconds = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands")
-    fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
-    band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
-    print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
-          + f" MHz; the fit puts the channel in band {band} ({seconds:.0f} s)", flush=True)
-
-    # Find the code coarsely on the DCO alone, moving one band if the preset window misses it
-    codes = [256, 768]
-    for attempt in range(3):
-        freqs, seconds = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}")
-        coarse, _ = locked_code(codes, freqs)
-        print(f"loop: DCO at band {band}: {freqs[0] / 1e6:.2f} MHz at code {codes[0]}, {freqs[1] / 1e6:.2f} MHz "
-              f"at code {codes[1]}, channel near code {coarse:.1f} ({seconds:.0f} s)", flush=True)
-        if 64 <= coarse <= 959:
-            break
-        band += 1 if coarse < 64 else -1
-        if not 0 <= band <= 15:
-            raise spicerun.BenchError("no band reaches the channel")
-    else:
-        raise spicerun.BenchError("no preset within 64 to 959 after three bands")
-
-    if settings["name"] not in WHOLE_DECK_CORNERS:
-        raise spicerun.BenchError(
-            f"the whole transistor deck takes over the 30-minute line at a corner (doc/loop.md gives its time "
-            f"at tt), so corner {settings['name']} needs the two-run form (behavioural settling run and ten "
-            f"cycles on transistors), "
-            f"which is not built yet")
-
-    # Find the locked code in the core itself, whose phases carry their real loads
-    # A second pass brackets the code when the first one had to extrapolate.
-    estimate = coarse
-    for attempt in range(2):
-        center = min(max(int(round(estimate)), 64 + FINE_SPAN // 2), 959 - FINE_SPAN // 2)
-        codes = [center - FINE_SPAN // 2, center + FINE_SPAN // 2]
-        freqs, seconds = measure_codes(settings, band, codes, f"fine{attempt}")
-        estimate, kdco = locked_code(codes, freqs)
-        print(f"loop: core at band {band}: {freqs[0] / 1e6:.3f} MHz at code {codes[0]}, {freqs[1] / 1e6:.3f} MHz at "
-              f"code {codes[1]}; channel at code {estimate:.2f}, K_DCO {kdco:.1f} ppm/LSB ({seconds:.0f} s)", flush=True)
-        if codes[0] <= estimate <= codes[1]:
-            break
-    lock_code = estimate
-    if not 64 <= lock_code <= 959:
-        raise spicerun.BenchError(f"the core locks at code {lock_code:.1f}, outside 64 to 959")
-    preset = int(math.floor(lock_code + 0.5)) + PRESET_OFFSET
-    print(f"loop: locked code {lock_code:.2f}, preset {preset}", flush=True)
+    # Find the channel, then measure the blocks beside the curve run
+    band, coarse = find_channel(settings)
+    center = int(round(coarse))
+    pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+    detector_job = pool.submit(measure_detector, settings)
+    counter_job = pool.submit(measure_counter_delay, settings)
+    inl_job = pool.submit(measure_inl, settings, band, center)
+    curve, seconds = measure_curve(settings, band, center)
+    dnl = curve.dnl_lsb()
+    print(f"loop: curve at band {band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
+          + " ".join(f"{f / 1e6:.3f}" for f in curve.freqs) + " MHz, each the mean of a step up and a step down "
+          f"({seconds:.0f} s)", flush=True)
+    print(f"loop: K_DCO {curve.kdco_ppm:.1f} ppm/LSB, steps from {dnl.min():+.2f} to {dnl.max():+.2f} LSB off the "
+          f"mean, locked code {curve.lock_code:.2f}; reference path {curve.path_delay * 1e12:.0f} ps, fdiv buffer "
+          f"{curve.fdiv_buffer_delay * 1e12:.0f} ps", flush=True)
+    if not curve.codes[0] <= curve.lock_code <= curve.codes[-1]:
+        raise spicerun.BenchError(f"locked code {curve.lock_code:.2f} lies outside the measured codes")
+    save_record(settings["dir"], "curve", asdict(curve))
 
     # Take the gear shift and the run length from the model
-    figures = plan(kdco, lock_code)
-    cycles = figures["run_cycles"]
+    figures = plan(curve.kdco_ppm, curve.lock_code)
     print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
-          f"run {cycles} cycles", flush=True)
-    vvp = compile_logic(os.path.join(settings["dir"], "logic"), band, preset, nf_int, nf_frac,
-                        figures["gear_cycle"])
+          f"run {figures['run_cycles']} cycles", flush=True)
+    _, expected = first_reference(curve, int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
+    creep_stop = expected + (figures["run_cycles"] + 1) * T_REF
 
-    # Time the first fdiv edges and the reference path with the reference held
-    probes = ["v(xcore.ref_a)", "v(xcore.fdiv_a)", "v(xcore.fdivb_a)", "v(ref_src)", "i(vsupply)"]
-    stop = SETTLE + (ALIGN_COUNT + 1.5) * T_REF
-    lines = closed_loop_deck(settings, vvp, None, 0, stop, probes)
-    data, seconds = write_and_run(os.path.join(settings["dir"], "start"), lines)
-    fdiv, path_delay = start_timing(data, settings["vdd"])
-    first_edge = fdiv[ALIGN_COUNT] - PHASE_ERROR - path_delay
-    print(f"loop: reference path {path_delay * 1e12:.0f} ps, first fdiv edges "
-          + " ".join(f"{e * 1e9:.3f}" for e in fdiv) + f" ns ({seconds:.0f} s)", flush=True)
+    # Start the transistor run, then the creep run that the model and the settling run need
+    if whole:
+        deck_job = pool.submit(run_whole_deck, settings, curve, figures)
+    else:
+        deck_job = pool.submit(run_short_deck, settings, curve)
+    creep_job = pool.submit(measure_creep, settings, band, center, creep_stop)
 
-    # Run the closed loop
-    stop = first_edge + (cycles + 0.5) * T_REF
-    lines = closed_loop_deck(settings, vvp, first_edge, cycles + 1, stop, probes)
-    data, seconds = write_and_run(os.path.join(settings["dir"], "loop"), lines)
-    ref_all, fdiv = main_edges(data, settings["vdd"], cycles)
-    ref = ref_all[:cycles]
-    errors = waves.phase_errors_ps(ref, fdiv)
-    print("loop: phase error by cycle (ps): " + " ".join(f"{e:.0f}" for e in errors), flush=True)
-    worst, first = waves.lock_error_ps(ref, fdiv, WINDOW)
-    if first < figures["settle_cycle"]:
-        raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
-                                  f"{figures['settle_cycle']}")
-    # Power over the 16 reference periods that the window's edges start
-    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], ref_all[first], ref_all[first + WINDOW])
-    settled = waves.settle_cycle(errors, LIMIT * 1e12, WINDOW)
-    print(f"loop: transistor loop settles at cycle {settled}, window from cycle {first} ({seconds:.0f} s)")
-    print(f"lock_error_ps = {worst:.2f}")
-    print(f"power_mw = {power:.3f}")
+    offset, ref_d_delay, seconds = detector_job.result()
+    counter_delay, counter_seconds = counter_job.result()
+    lag = ref_d_delay + DAC_LOGIC_DELAY
+    print(f"loop: detector offset {offset * 1e12:+.2f} ps, ref_d {ref_d_delay * 1e9:.2f} ns ({seconds:.0f} s); "
+          f"counter delay {counter_delay * 1e12:.0f} ps ({counter_seconds:.0f} s)", flush=True)
+    inl, inl_period, seconds = inl_job.result()
+    print(f"loop: interpolator INL at code {center} of band {band}: " + " ".join(f"{e * 1e12:+.1f}" for e in inl)
+          + f" ps, worst {np.max(np.abs(inl)) * 1e12:.2f} ps ({seconds:.0f} s)", flush=True)
+    creep, seconds = creep_job.result()
+    print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
+          f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
+    measured = {"inl": inl.tolist(), "offset": offset, "lag": lag, "counter_delay": counter_delay,
+                "creep": asdict(creep), "gear_cycle": figures["gear_cycle"], "settle_cycle": figures["settle_cycle"],
+                "run_cycles": figures["run_cycles"]}
+    save_record(settings["dir"], "measured", measured)
+
+    if whole:
+        run = deck_job.result()
+        save_record(settings["dir"], "whole", run)
+        report("whole deck", run["errors"])
+        worst, mean, first = window_figures(run["errors"])
+        if first < figures["settle_cycle"]:
+            raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
+                                      f"{figures['settle_cycle']}")
+        pct, at, model = compare(curve, creep, run, inl, offset, lag + counter_delay, figures["gear_cycle"],
+                                 figures["gear_cycle"])
+        report("model of the whole deck's acquisition", model)
+        print(f"loop: lock_error_ps, lock_window_mean_ps and power_mw come from the whole transistor deck "
+              f"(window from cycle {first}, {run['seconds']:.0f} s); agreement_pct compares it with the model over "
+              f"its {figures['gear_cycle']} acquisition cycles (worst at cycle {at})")
+        print(f"lock_error_ps = {worst:.2f}")
+        print(f"lock_window_mean_ps = {mean:.2f}")
+        print(f"power_mw = {run['power_mw']:.3f}")
+        print(f"agreement_pct = {pct:.2f}")
+    else:
+        settling_job = pool.submit(run_settling, settings, curve, creep, figures, inl, counter_delay)
+        short = deck_job.result()
+        save_record(settings["dir"], "short", short)
+        report("ten-cycle run", short["errors"])
+        print("loop: count errors of the ten-cycle run (ps): " + " ".join(f"{e:+.1f}" for e in short["count_errors"]))
+        pct, at, model = compare(curve, creep, short, inl, offset, lag + counter_delay, ACQUISITION_ONLY,
+                                 SHORT_CYCLES)
+        report("model of the ten-cycle run", model)
+        settling = settling_job.result()
+        save_record(settings["dir"], "settling", settling)
+        report("settling run", settling["errors"])
+        worst, mean, first = window_figures(settling["errors"])
+        if first < figures["settle_cycle"]:
+            raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
+                                      f"{figures['settle_cycle']}")
+        print(f"loop: lock_error_ps and lock_window_mean_ps come from the settling run (behavioural oscillator, "
+              f"interpolator and counter, window from cycle {first}, {settling['seconds']:.0f} s); count_error_ps, "
+              f"wrong_sign_count and agreement_pct from the ten-cycle run on transistors ({short['seconds']:.0f} s, "
+              f"{short['judged']} cycles judged for sign, worst model difference at cycle {at})")
+        print(f"lock_error_ps = {worst:.2f}")
+        print(f"lock_window_mean_ps = {mean:.2f}")
+        print(f"count_error_ps = {short['count_error_ps']:.2f}")
+        print(f"wrong_sign_count = {short['wrong_sign']}")
+        print(f"agreement_pct = {pct:.2f}")
+    pool.shutdown()
     print(f"loop: run time {time.time() - began:.0f} s")
 
 
+def recompare(folder, shift_lsb):
+    """The comparison of a finished run again, with the model's DCO curve shifted."""
+    curve = Curve(**load_record(folder, "curve"))
+    measured = load_record(folder, "measured")
+    creep = Creep(**measured["creep"])
+    name = "whole" if os.path.isfile(os.path.join(folder, "whole.json")) else "short"
+    run = load_record(folder, name)
+    cycles = measured["gear_cycle"] if name == "whole" else SHORT_CYCLES
+    gear = measured["gear_cycle"] if name == "whole" else ACQUISITION_ONLY
+    for shift in (0.0, shift_lsb):
+        pct, at, _ = compare(curve, creep, run, np.array(measured["inl"]), measured["offset"],
+                             measured["lag"] + measured["counter_delay"], gear, cycles, shift)
+        print(f"agreement_pct with the curve shifted by {shift:+.2f} LSB = {pct:.2f} (worst at cycle {at})")
+
+
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Closed-loop bench, run by signoff at each corner")
+    parser.add_argument("--recompare", help="run folder of a finished run: repeat its model comparison")
+    parser.add_argument("--shift-lsb", type=float, default=0.5, help="shift of the model's DCO curve")
+    arguments = parser.parse_args()
     try:
-        main()
+        if arguments.recompare:
+            recompare(arguments.recompare, arguments.shift_lsb)
+        else:
+            main()
     except (spicerun.BenchError, waves.WaveformError, FileNotFoundError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

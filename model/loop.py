@@ -94,7 +94,7 @@ class Dco:
     lock_code: float = 512.0
     kdco_ppm: float = 160.0
 
-    def freq(self, code):
+    def freq(self, code, time=0.0):
         return self.f_lock * (1 + self.kdco_ppm * 1e-6 * (code - self.lock_code))
 
 
@@ -150,8 +150,9 @@ def wrap(x):
 def run(setup, cycles, ref_phase=None, dco=None, inl=None):
     """Step the loop once per reference edge.
 
-    ref_phase (s) moves each reference edge, dco replaces the linear DCO, and inl (32 values, s) moves each fdiv
-    edge by the interpolator error of the code that times it.
+    ref_phase (s) moves each reference edge, dco replaces the linear DCO (its freq takes the code and the time
+    from the first reference edge), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
+    code that times it.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
@@ -172,7 +173,7 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None):
     filt = LoopFilter(setup.kp, setup.ki, setup.dac_preset, setup.frac)
 
     # Pending DAC changes as (time, frequency)
-    freq_now = dco.freq(filt.dac)
+    freq_now = dco.freq(filt.dac, 0.0)
     pending = []
 
     phase = np.empty(cycles)
@@ -189,7 +190,7 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None):
         gear[k] = k >= setup.gear_cycle
         dac[k] = filt.step(bool(early[k]), bool(gear[k]))
         apply_at = ref[min(k + setup.extra_delay, cycles)] + setup.dac_lag
-        pending.append((apply_at, dco.freq(dac[k])))
+        pending.append((apply_at, dco.freq(dac[k], apply_at)))
 
         # Count M DCO periods across any DAC change
         time = fdiv[k]

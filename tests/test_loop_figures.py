@@ -1,0 +1,192 @@
+"""Loop bench figures"""
+
+import numpy as np
+import pytest
+
+from benches import loop, waves
+
+F = loop.F_CHANNEL
+LSB = 156e-6 * F
+
+
+def curve_from(freqs, first=605, times=None):
+    codes = list(range(first, first + len(freqs)))
+    times = [200e-9] * len(codes) if times is None else times
+    return loop.Curve(band=3, codes=codes, freqs=list(freqs), times=list(times), path_delay=0.0,
+                      fdiv_buffer_delay=0.0)
+
+
+# DCO curve
+
+def test_locked_code_gain_and_steps():
+    print("uniform 156 ppm an LSB crossing the channel at code 610.25, then one step of 3 LSB")
+    codes = range(605, 616)
+    freqs = [F + (code - 610.25) * LSB for code in codes]
+    curve = curve_from(freqs)
+    assert curve.lock_code == pytest.approx(610.25, abs=1e-9)
+    assert curve.kdco_ppm == pytest.approx(156.0, rel=1e-9)
+    assert curve.freq(610.5) == pytest.approx(F + 0.25 * LSB)
+    assert curve.dnl_lsb() == pytest.approx(np.zeros(10), abs=1e-9)
+
+    # A step of 3 LSB at code 608 shows as +2 LSB there
+    stepped = [freq + (2 * LSB if code >= 608 else 0) for code, freq in zip(codes, freqs)]
+    dnl = curve_from(stepped).dnl_lsb()
+    assert dnl[2] == pytest.approx(3 * LSB / curve_from(stepped).slope - 1, rel=1e-9)
+    assert dnl[2] > 1.4 and abs(dnl[3]) < 0.3
+
+
+def test_curve_runs_on_the_mean_slope_beyond_its_codes():
+    freqs = [F + (code - 610) * LSB for code in range(605, 616)]
+    curve = curve_from(freqs)
+    assert curve.freq(600) == pytest.approx(F - 10 * LSB)
+    assert curve.freq(620) == pytest.approx(F + 10 * LSB)
+
+
+def test_curve_refuses_bad_tables():
+    with pytest.raises(ValueError, match="does not rise"):
+        curve_from([5e8, 4e8, 3e8, 2e8, 1e8])
+    with pytest.raises(ValueError, match="four or more"):
+        curve_from([1e8, 2e8, 3e8])
+    with pytest.raises(ValueError, match="finite"):
+        curve_from([1e8, np.nan, 3e8, 4e8])
+    with pytest.raises(ValueError, match="consecutive"):
+        loop.Curve(band=3, codes=[600, 601, 603, 604], freqs=[1e8, 2e8, 3e8, 4e8], times=[0.0] * 4,
+                   path_delay=0.0, fdiv_buffer_delay=0.0)
+    with pytest.raises(ValueError, match="time"):
+        loop.Curve(band=3, codes=[600, 601, 602, 603], freqs=[1e8, 2e8, 3e8, 4e8], times=[0.0] * 3,
+                   path_delay=0.0, fdiv_buffer_delay=0.0)
+
+
+# Window figures
+
+def test_window_worst_and_mean():
+    print("sixteen cycles of +10 and -30 ps after a first cycle of 500 ps")
+    errors = [500.0] + [10.0, -30.0] * 8
+    worst, mean, first = loop.window_figures(errors)
+    assert (worst, mean, first) == (30.0, -10.0, 1)
+    worst, mean, _ = loop.window_figures([500.0] + [-30.0, 10.0] * 8)
+    assert (worst, mean) == (30.0, -10.0)
+
+
+def test_window_needs_sixteen_cycles():
+    with pytest.raises(waves.WaveformError, match="fewer than the window"):
+        loop.window_figures([1.0] * 15)
+
+
+# Sign of the corrections
+
+def test_right_and_wrong_signs():
+    print("fdiv late needs early = 0, fdiv early needs early = 1, small errors are not judged")
+    errors = [150.0, -80.0, 10.0, -15.0, 60.0, -45.0]
+    right = [False, True, True, False, False, True]
+    assert loop.wrong_signs(errors, right) == (0, 4)
+    swapped = [not bit for bit in right]
+    assert loop.wrong_signs(errors, swapped) == (4, 4)
+    assert loop.wrong_signs(errors, [False, False, True, False, False, True]) == (1, 4)
+
+
+def test_signs_need_matching_records():
+    with pytest.raises(waves.WaveformError):
+        loop.wrong_signs([1.0, 2.0], [True])
+    with pytest.raises(waves.WaveformError):
+        loop.wrong_signs([], [])
+
+
+# Agreement with the model
+
+def test_agreement_is_worst_difference_over_first_error():
+    print("records 100, 80, 60 and 100, 90, 50 ps: worst difference 10 ps of 100")
+    pct, at = loop.agreement_pct([100.0, 80.0, 60.0], [100.0, 90.0, 50.0])
+    assert (pct, at) == (pytest.approx(10.0), 1)
+    pct, at = loop.agreement_pct([100.0, 80.0, 60.0], [100.0, 80.0, 40.0])
+    assert (pct, at) == (pytest.approx(20.0), 2)
+    pct, _ = loop.agreement_pct([-50.0, -40.0], [-50.0, -30.0])
+    assert pct == pytest.approx(20.0)
+
+
+def test_agreement_refuses_bad_records():
+    with pytest.raises(waves.WaveformError):
+        loop.agreement_pct([100.0, 80.0], [100.0])
+    with pytest.raises(waves.WaveformError):
+        loop.agreement_pct([100.0, np.nan], [100.0, 90.0])
+    with pytest.raises(waves.WaveformError, match="too small"):
+        loop.agreement_pct([0.2, 5.0], [0.2, 4.0])
+
+
+# Count plan
+
+def test_counts_from_the_release():
+    print("15.125: a reset count of 12, then 15.125 with the target stepping by 4")
+    lengths, codes = loop.count_sequence(4)
+    assert lengths == [12.0, 15.125, 15.125, 15.125, 15.125]
+    assert codes == [0, 4, 8, 12, 16]
+
+
+def test_shifted_curve_runs_slower_by_the_shift():
+    curve = curve_from([F + (code - 610) * LSB for code in range(605, 616)])
+    still = loop.Creep(code=610, times=[100e-9, 300e-9], freqs=[F, F])
+    assert loop.TableDco(curve, still, 0.0, 0.5).freq(610) == pytest.approx(F - 0.5 * LSB)
+    assert loop.TableDco(curve, still, 0.0, -0.5).freq(610) == pytest.approx(F + 0.5 * LSB)
+
+
+def test_creep_moves_the_curve_from_when_it_was_measured():
+    print("codes measured at 200 ns, the DCO creeping 2 LSB from 100 to 300 ns")
+    curve = curve_from([F + (code - 610) * LSB for code in range(605, 616)])
+    creep = loop.Creep(code=610, times=[100e-9, 300e-9], freqs=[F - LSB, F + LSB])
+    dco = loop.TableDco(curve, creep, 150e-9)
+    assert dco.freq(610, 0.0) == pytest.approx(F - 0.5 * LSB)
+    assert dco.freq(610, 150e-9) == pytest.approx(F + LSB)
+    assert dco.freq(610, 1e-6) == pytest.approx(F + LSB)
+    assert creep.between(300e-9, 100e-9) == pytest.approx(-2 * LSB)
+
+
+def test_creep_refuses_bad_windows():
+    with pytest.raises(ValueError, match="time order"):
+        loop.Creep(code=610, times=[200e-9, 100e-9], freqs=[F, F])
+    with pytest.raises(ValueError, match="two or more"):
+        loop.Creep(code=610, times=[100e-9], freqs=[F])
+    with pytest.raises(ValueError, match="NaN"):
+        loop.Creep(code=610, times=[100e-9, 200e-9], freqs=[F, np.nan])
+
+
+# Cycle record from waveforms
+
+def square(t, edges, width, vdd=1.8, rise=50e-12):
+    """Pulses of the given width from each rising edge, with linear edges."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / rise + 0.5, 0, 1) - np.clip((t - edge - width) / rise + 0.5, 0, 1)
+    return vdd * v
+
+
+def test_cycle_record_reads_errors_decisions_and_codes():
+    print("fdiv 120 ps late then 40 ps early, decisions 0 then 1, codes 609 then 608")
+    t = np.arange(0, 45e-9, 5e-12)
+    ref = [2e-9, 22e-9]
+    fdiv = [ref[0] + 120e-12, ref[1] - 40e-12]
+    ref_d = [edge + 4e-9 for edge in ref]
+    data = {"time": t, "v(ref_a)": square(t, ref, 10e-9), "v(fdiv_a)": square(t, fdiv, 9e-9),
+            "v(ref_d)": square(t, ref_d, 10e-9)}
+    data["v(fdivb_a)"] = 1.8 - data["v(fdiv_a)"]
+    data["v(early)"] = np.where(t > 20e-9, 1.8, 0.0)
+    codes = np.where(t < 15e-9, 609, 608)
+    codes = np.where(t < 6.3e-9, 610, codes)
+    for bit in range(10):
+        data[f"v(dac{bit})"] = 1.8 * ((codes >> bit) & 1)
+    names = {"ref": "v(ref_a)", "fdiv": "v(fdiv_a)", "fdivb": "v(fdivb_a)"}
+    record = loop.cycle_record(data, 1.8, names, 2)
+    assert record["errors"] == pytest.approx([120.0, -40.0], abs=0.5)
+    assert record["early"].tolist() == [False, True]
+    assert record["code"].tolist() == [609, 608]
+
+
+def test_cycle_record_needs_every_reference_edge():
+    t = np.arange(0, 25e-9, 5e-12)
+    data = {"time": t, "v(ref_a)": square(t, [2e-9], 10e-9), "v(fdiv_a)": square(t, [2.1e-9], 9e-9),
+            "v(ref_d)": square(t, [6e-9], 10e-9), "v(early)": np.zeros_like(t)}
+    data["v(fdivb_a)"] = 1.8 - data["v(fdiv_a)"]
+    for bit in range(10):
+        data[f"v(dac{bit})"] = np.zeros_like(t)
+    names = {"ref": "v(ref_a)", "fdiv": "v(fdiv_a)", "fdivb": "v(fdivb_a)"}
+    with pytest.raises(Exception, match="reference edges"):
+        loop.cycle_record(data, 1.8, names, 2)

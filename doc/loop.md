@@ -14,6 +14,9 @@ The new code is registered on the same `ref_d` edge that samples the decision. A
 | Proportional step | signed, 12 fraction bits | ±KP in the active gear |
 | Delta-sigma residue | 12 fraction bits | 0 .. 1 − 2⁻¹² LSB |
 | DAC code | 10 bits, integer part of integral + step + residue | clamped to 0 .. 1023 |
+| Window mean | unsigned, 10 integer and 12 fraction bits | same as the integral |
+| Window slope | signed, 21 bits, 12 fraction bits | ±16 KI |
+| Decision history and depth | 16 bits and 5 bits | the last 16 acquisition decisions, 0 to 16 of them valid |
 
 Until the first `ref_d` edge after reset the DAC shows `dac_preset` and the integral starts from it, so the preset can come from a port without an asynchronous load. The band code passes `band_preset` through.
 
@@ -28,6 +31,21 @@ Until the first `ref_d` edge after reset the DAC shows `dac_preset` and the inte
 
 The loop gain is g = 0.8·δ/σ, with δ the proportional step of the feedback edge in one cycle (20 ns × K_DCO × KP). The bandwidths and peaking come from `scripts/loop_plan.py --preset-offset -2 --phase-ps 100` (K_DCO = 160 ppm/LSB at 756.25 MHz, σ = 8 ps, 5 ns from edge to DAC). σ = 8 ps is a placeholder until the DCO jitter has been measured, and gain trim will rescale KP and KI from the measured K_DCO.
 
+### Mean load at the gear shift
+
+In acquisition the integral swings by a few acquisition steps (16 KI, 0.08 LSB at KI = 20) around the locked code. Whatever part of that swing is left in the integral at the shift is a frequency error that the tracking integral, at KI a cycle, needs 100 to 200 cycles to remove. Until then every decision has one sign, the proportional step just balances the error, and the phase error stays flat at 40 to 50 ps. The first tracking decision therefore starts from the mean of the integral over the last 16 acquisition cycles instead of its last value, and then adds the tracking step as usual.
+
+| Acquisition cycles since reset, the last clamp or the last tracking cycle | Values averaged |
+|---|---|
+| 16 or more | the integral after each of the last 16 decisions |
+| n, fewer than 16 | those n integrals, and the value the window started from (the preset, the clamped integral or the tracking integral) counted 16 − n times |
+
+A clamp at either DAC end restarts the window at the clamped value, because a clamped step is not 16 KI. Every step inside the window is exactly ±16 KI, so the sum of the 16 values is a multiple of 16 and the mean is exact, with no rounding. The filter keeps the mean in its own register. Each acquisition cycle adds KI times the sum of the decision signs in the window, which is held in `slope` and updated with the newest decision and the one that leaves the window. In tracking the window is restarted on every cycle, so the mean equals the integral and the load changes nothing after the first tracking cycle. A return to acquisition starts a new window.
+
+The mean lags the integral by 7.5 cycles. A shift taken while the acquisition integral is still moving toward the locked code loads a value from behind it, which can leave more error than no load at all. The bench plan therefore chooses the shift from the window that it judges (Loop bench plan).
+
+This form costs 64 flops and two adders. In Yosys (`synth`, `dfflibmap`, `abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80`, 2026-12-20, working tree after 32b5e77) the filter is 8,937 µm², against 4,304 µm² without the load. Subtracting KI times a weighted sum of the last 15 decisions at the shift is also exact, but its multiplier brought the filter to 13,225 µm². A plain history of 16 integrals needs 352 flops alone.
+
 ### Ports of pll_loop_filter
 
 | Port | Direction | Width | Function |
@@ -35,7 +53,7 @@ The loop gain is g = 0.8·δ/σ, with δ the proportional step of the feedback e
 | `ref_d` | in | 1 | clock, the reference delayed by the detector |
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `early` | in | 1 | detector decision, 1 when fdiv was high at the reference edge |
-| `gear` | in | 1 | 0 acquisition, 1 tracking |
+| `gear` | in | 1 | 0 acquisition, 1 tracking, the first cycle of 1 loads the window mean |
 | `kp`, `ki` | in | 16 | tracking gains, 12 fraction bits below the DAC LSB |
 | `dac_preset` | in | 10 | starting DAC code |
 | `band_preset` | in | 4 | band code |
@@ -61,6 +79,19 @@ Parameter `FRAC` (default 12) sets the number of fraction bits.
 | `n` | out | 3 | `nf_int` − 12 |
 
 Parameter `ACC_START` sets the accumulator after reset, and `target` resets to its top five bits. `n`, `delta` and `plus1` reset to 0. `delta` is signed so that a dither or self-test step can later move the code the other way. At present only 0 to 32 occurs.
+
+## Logic still to be written
+
+The sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and register block are not
+written yet. Two rules for them come from measured and worked cases, and the modules must carry them.
+
+- `pll_sequencer` holds the counter in reset at cold start and after a band change, and releases it from a
+  reference edge. An N.f change within the band loads the new modulus and target at the next strobe without a
+  reset, because a reset there is a phase step of up to one DCO period and relock would take 7 to 11 µs. Loss of
+  lock is masked while the sequencer restarts.
+- `pll_lock_detect` asserts lock when the early/late balance lies within ±16 of 64 for two windows and a 256-cycle
+  monitor count lies within ±2 of N.f × 32. A 1024-cycle window alone would keep the flag from returning within the
+  relock time. Loss of lock stays sticky beyond ±4 counts of N.f × 128 in a 1024-cycle window or ±48 of 64.
 
 ## Cosimulation
 
@@ -98,6 +129,16 @@ In the deck, the analog signals enter through an `adc_bridge` and leave through 
 
 The `sim_args` path is relative to the directory in which ngspice runs. `rst_n` must start low, so that the registers see their reset. `make cosim-demo` runs `benches/cosim_demo.sp` at tt (pulse sources through the bridges into the logic, eight outputs into `sky130_fd_sc_hd__buf_2` loaded by `sky130_fd_sc_hd__inv_2`). It prints the delay from a `ref_d` edge to the buffered DAC bit (0.49 ns), from an `fdiv` edge to the buffered target (0.47 ns) and the gear shift, and fails unless all of them are right.
 
+The loop bench compiles `benches/loop_cosim.sv` instead, which holds `loop_logic` and the bench's reference source in
+the same Icarus run and adds `ref_src` as a 25th output bit. The source waits for fdiv edge `REF_EDGE` (counted from 0
+after the counter leaves reset), waits `REF_DELAY` ns more, and then gives `REF_CYCLES` reference periods of
+`REF_PERIOD` ns. Its output passes the same `dac_bridge` (80 ps edges) and a `sky130_fd_sc_hd__buf_2`, so the
+reference reaches the core through a real source impedance, as a PWL source did before. The source is timed from an
+fdiv edge because the phase of the ring at the release of reset is only known once it has been simulated, and this
+removes the start run that the bench once needed. The bridge sees the buffered fdiv at the first time point after its
+crossing, so the first reference edge lands up to one time step (26 ps) late, and each run measures its own first
+error.
+
 The cosimulation costs little. With a 9-stage kit inverter ring added to the demo to set the time step, 1 µs took 151 s of analysis with the cosimulation and 158 s with the logic replaced by pulse sources (tt, 10 ps step limit).
 
 ## Phase-domain model
@@ -108,14 +149,24 @@ Bandwidth and peaking come from a small sinusoidal modulation of the reference e
 
 ## Loop bench plan
 
-`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 2 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The gear shift is placed 8 cycles after the earliest shift that keeps the best settling, because a shift before the integral has converged leaves the slow tracking gear to pull it in. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking.
+`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 2 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking. The last 16 cycles of the run are the judged window.
 
-The transistor bench starts with the DAC 2 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off.
+The gear shift is chosen from a noiseless sweep of shifts 8 cycles apart. For each shift the plan finds the settling cycle and the run length and takes the mean phase error over the judged window, at every lock fraction. A shift qualifies when it and the shift 8 cycles later both settle at the best settling cycle of the sweep and both hold the window mean within 10 ps. The plan then shifts at the later of the two, so that a transistor loop that converges a little sooner or later than the model still shifts inside the good span. If no pair holds 10 ps, the plan takes the pair with the smallest mean and says so. The settling cycle alone cannot choose the shift, because with the mean load a shift at cycle 40 or 48 settles within 100 ps and still leaves 30 to 40 ps of mean error in the window (design failure note “Gear shift chosen too early with the mean load”).
 
-| Case (K_DCO 160 ppm/LSB, 756.25 MHz, preset −2 LSB, fdiv 100 ps late) | Gear shift | Settling cycle | Run |
-|---|---|---|---|
-| σ = 0 (transistor bench) | 64 | 42 | 80 cycles, 1.60 µs |
-| σ = 8 ps | 64 | 42 | |
+The plan prints the worst |x| and the mean x over the judged window for each lock fraction, and the worst of them as `window_worst_ps` and `window_mean_ps` (the mean of largest magnitude, with its sign).
+
+The transistor bench starts with the DAC 2 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off. The table gives the plan for the locked code and DCO gain that the bench measured at tt (610.46, 156.5 ppm/LSB) at its own channel and at 680 MHz, before the mean load (filter and plan of commit 32b5e77) and with it. Every run is `.venv/bin/python scripts/loop_plan.py --kdco-ppm 156.5 --lock-code 610.46 --preset-offset -2 --phase-ps 100 --no-bandwidth`, with `--f0-mhz 680` for the second channel, noiseless, on 2026-12-20 in the working tree after 32b5e77. The middle rows are the mean load under the gear rule of 32b5e77, which took the earliest pair of shifts that settled best.
+
+| Channel, filter and gear rule | Gear shift | Settling cycle | Run, cycles | Worst \|x\|, last 16 cycles, at fractions 0, 0.25, 0.5, 0.75 (ps) | Mean x (ps) |
+|---|---|---|---|---|---|
+| 756.25 MHz, 32b5e77 | 64 | 47 | 80 | 12.4, 2.9, 2.9, 12.4 | −8.6, −1.1, −1.1, −9.6 |
+| 756.25 MHz, mean load, rule of 32b5e77 | 48 | 47 | 80 | 35.8, 39.0, 45.3, 49.2 | −28.9, −31.0, −35.2, −39.2 |
+| 756.25 MHz, mean load, window rule | 80 | 47 | 96 | 3.4, 2.3, 2.2, 1.7 | −1.3, 0.0, −0.5, −0.7 |
+| 680 MHz, 32b5e77 | 72 | 46 | 88 | 37.3, 20.3, 19.5, 24.9 | −17.4, +0.5, −0.3, −5.7 |
+| 680 MHz, mean load, rule of 32b5e77 | 48 | 46 | 80 | 56.2, 54.6, 64.0, 65.6 | −32.5, −32.7, −39.7, −40.8 |
+| 680 MHz, mean load, window rule | 88 | 46 | 104 | 21.5, 21.4, 19.9, 22.4 | 0.0, +0.4, −1.5, +1.0 |
+
+At 680 MHz the interpolator's 1/32-period steps leave a pattern of about ±20 ps in the noiseless run whatever the shift, so the worst |x| there stays near 20 ps while the mean goes to zero. In the noiseless model the acquisition integral is still moving toward the locked code until about cycle 80, so the later shift does most of the work. The mean load acts on the residue of a settled limit cycle, which the transistor loop showed from cycle 33 at 680 MHz (Design review of the architecture, Third review, gear shift) and the noiseless model does not reach before the shift. The whole tt deck with this plan (`signoff sim signoff/pll.toml loop --corner tt`, 2026-12-20, working tree after 32b5e77) shifted at cycle 80 and still ended with lock_error_ps = 46.3 and a window mean of +21.2 ps. The load left the integral within 0.1 LSB of its acquisition average, but tracking near code 608 appears to need about 1 LSB more code than that average (design failure note “Phase error still drifts after the gear shift with the mean load”). With the default gain (`scripts/loop_plan.py --preset-offset -2 --phase-ps 100`, K_DCO 160 ppm/LSB, locked code 512) the plan shifts at cycle 72, settles at cycle 42 with σ = 0 and with σ = 8 ps, and runs 88 cycles (1.76 µs) with a window of 3.2 ps worst and −2.2 ps mean.
 
 The bench reruns the plan with the DCO gain and locked code that it measures at its corner:
 
@@ -123,59 +174,87 @@ The bench reruns the plan with the DCO gain and locked code that it measures at 
 
 Add `--trace FILE` to write the noiseless run at `--lock-code` and `--phase-ps` cycle by cycle (phase error, decision, DAC code and gear) for comparison with the transistor run.
 
-## Closed-loop transistor bench
+## Closed-loop bench
 
-`benches/loop.py` is the command bench `loop`. It runs the whole loop with every analog block on transistors, the core
-of `spice/pll_core.spice` with its kit buffers at the logic boundary, and the loop filter and accumulator as RTL in
-d_cosim on Icarus. The reference enters through a kit buffer from a PWL source with 80 ps edges, and the output clock
-drives its rated 100 fF.
+`benches/loop.py` is the command bench `loop`. It proves lock on transistors at every corner in one script. At tt it
+runs the whole loop on transistors from a preset through acquisition and the gear shift. At slow and fast, where that
+deck would take over 30 minutes, it runs the two-run form instead: a settling run with a behavioural oscillator,
+interpolator and counter fitted to the bench's own measurements, and ten reference cycles of the whole transistor
+loop. Every figure names its run in the bench's output.
 
-1. Two decks of DCOs alone (each with its bias cell and a kit inverter on every phase) find the band. Four bands are
-   measured at code 512 and the period is fitted over the band code, then the chosen band is measured at codes 256 and
-   768. If the channel falls outside codes 64 to 959 the bench moves one band and measures again.
-2. The open-loop core is run at two codes 32 apart around that estimate, with the counter running and the phases
-   carrying their real loads. The locked code and K_DCO come from a straight line through the two points, and a second
-   pair is run if the first had to extrapolate.
-3. `scripts/loop_plan.py` runs the model of the exact sequence and gives the gear-shift cycle, the settling cycle and
-   the run length.
-4. A start run of the closed loop, with the reference held low, times the first fdiv edges and the reference path. The
-   main run then places the first reference edge so that fdiv is 100 ps late at the detector, with the DAC preset 2 LSB
-   below the locked code.
-5. The main run goes on until the model's run length. The bench prints `lock_error_ps`, the worst of |t(fdiv) −
-   t(ref)| at the detector inputs over the last 16 reference cycles, and `power_mw`, the supply power of the core over
-   the same window. It fails if that window starts before the model's settling cycle.
+### Measurements at the corner
 
-Every deck holds the counter in reset for 100 ns while the bias cell and the DCO start. The decks use trap integration
-with a 26 ps step limit (50 steps a period at 756 MHz) and KLU, and skip the operating point, because the rings and
-latches of the core have none that ngspice finds. The DCO measurement and the loop use the same step limit, because the
-integration error moves the DCO frequency by about 0.1%.
+1. A DCO with its bias cell and a kit inverter on every phase is stepped through bands 0, 5, 10 and 15 at code 512,
+   and the band nearest the channel is taken from a fit of the period over the band code.
+2. A DCO with its surroundings from the core (its bias cell feeding a replica of the interpolator's bias diode and
+   the output converter, the interpolator's phase buffers on every phase, div8 on ph0, cml2cmos on ph0 and ph4 with
+   its rated 100 fF) is stepped through codes 256, 512 and 768 of that band, and a quadratic through the three points
+   gives the channel's code. If it falls outside 64 to 959 the bench moves one band. In scratch runs at tt
+   (2026-12-20, working tree after 32b5e77) the DCO with these loads ran 0.6 LSB from the same DCO in the core,
+   where kit inverters had left it about 80 codes faster.
+3. The curve run steps the same DCO through the eleven codes around that code, up and back down, 20 ns at each code,
+   which is one reference period as in the loop, and takes the mean of the two visits. A straight line through the
+   eleven codes gives K_DCO and the locked code, and the table keeps each code's own frequency and the time at which
+   it was measured. The same run times two replicas of the reference path: a kit buf_2 into the core's buf_4 and the
+   detector, from the start of an 80 ps ramp to the detector pin, and the buffer that carries fdiv to the logic.
+4. Beside the curve run, three runs measure the blocks at the corner with the project's own bench decks: the detector's
+   static offset and ref_d delay (`benches/bbpd.sp`, nominal), the counter's clock-to-fdiv delay
+   (`benches/counter.sp`) and the interpolator's INL on the real phase path (`benches/interp.sp`, with its band and
+   code lines set to the channel's).
+5. Once the transistor run has started, a creep run holds the DCO in its surroundings at the channel's code for as
+   long as that run lasts and gives its frequency in 20 ns windows. After a band change the band bank's off plates
+   charge slowly, so the DCO creeps by 1.3 to 2.6 LSB in the first microsecond.
 
-The closed-loop decks keep trtol at 7 with `set xtrtol=7`. ngspice otherwise lowers it to 1 as soon as XSPICE
-devices are in the deck, which doubled the time points of the start run and rejected a quarter of them (13,749 points,
-3,468 rejected, for 170 ns in the clean-clone run of commit 39a6e57). The DCO and core runs that set the preset have no
-XSPICE device and run at 7, so the loop keeps the integration that its DCO was measured with.
+`scripts/loop_plan.py` then runs the model of the exact bench sequence with the measured K_DCO and locked code, and
+gives the gear-shift cycle, the settling cycle and the run length.
 
-### Results at tt
+### Whole transistor deck (tt)
 
-| Run (tt, 2026-12-20) | Locked code, preset | Phase error at cycle 0 | lock_error_ps | power_mw | Main run | Whole bench |
-|---|---|---|---|---|---|---|
-| `signoff sim signoff/pll.toml loop --corner tt`, commit 2d7cf22 with trtol 7 and 80 cycles | 593.81, 592 | 60 ps | 477.6, missed | 6.10 | 2847 s | 3521 s |
-| the same command, commit abb0894 | 610.46, 608 | 99 ps | 41.0 | 6.09 | 3141 s | 3988 s |
+The core of `spice/pll_core.spice` runs with every analog block on transistors and its kit buffers at the logic
+boundary, the loop filter and accumulator as RTL in d_cosim, and the output clock into its rated 100 fF. The counter
+is held in reset for 100 ns, and the DAC starts 2 LSB below the locked code. The reference source in the logic
+(Cosimulation) times the first reference edge from fdiv edge 1, from the replicas' delays and the DCO period at the
+preset, so that fdiv reaches the detector about 100 ps late at cycle 0. The loop acquires, shifts gear at the
+model's cycle, and runs to the model's run length. The bench prints:
 
-The first run did not settle because the DAC was not monotonic (doc/failures/loop_first_transistor_run.md). In the
-second run the phase error at the detector, in ps, went from 99 to −75 by cycle 17, crossed zero at cycle 34 and
-stayed within ±45 ps from then on. The gear shift at cycle 64 gave one step of −41 ps, and the last 16 cycles lay
-between −41 and −6 ps. The model of the same sequence settles at cycle 47.
+| Figure | Meaning |
+|---|---|
+| `lock_error_ps` | worst \|t(fdiv) − t(ref)\| at the detector pins over the last 16 reference cycles |
+| `lock_window_mean_ps` | mean of t(fdiv) − t(ref) over the same 16 cycles |
+| `power_mw` | supply power of the core over the 16 reference periods of the window |
+| `agreement_pct` | worst difference between the model and the transistor phase error over the acquisition cycles, as a share of the error at cycle 0 |
 
-The main run of 80 cycles (1.62 µs) took 71,392 time points (1,686 of them rejected) and 359,941 iterations, about
-8.7 ms an iteration, with a CI run sharing the machine for its last 50 minutes. The DCO decks took 20 to 70 s, the two
-core decks about 225 s each and the start run 305 s. A corner therefore takes about an hour, twice the 30-minute
-line, and the bench is allowed 110 minutes in `signoff/pll.toml`.
+The bench fails if its window starts before the model's settling cycle.
 
-The whole deck runs only at tt. At slow and fast the bench measures the DCO and runs the model, then fails with its
-reason: a corner's whole deck is longer than the 30-minute line, and the specification's two-run form (a behavioural
-settling run and ten cycles on transistors) is not built yet.
+### Settling run and ten-cycle run (slow and fast)
+
+The settling run keeps the core's kit buffers, the transistor detector, bias cell, div8 and cml2cmos and the RTL in
+d_cosim, and replaces the oscillator, interpolator and counter with behavioural sources. The oscillator reads its
+code from the buffered DAC lines and follows the measured table, each code referred to a common time through the
+creep run, plus the creep itself. A phase integrator drives eight phases into div8 and cml2cmos. The divider counts
+oscillator cycles from the release of reset and rises at the end of each count, the count lengths coming from the
+accumulator model and each edge moved by the measured INL of the code that times it and by the counter's delay. The
+run takes the same preset sequence as the whole deck and prints `lock_error_ps` and `lock_window_mean_ps`.
+
+The ten-cycle run is the whole transistor deck started at the locked code in acquisition gear, with fdiv about 150 ps
+late, so that the error stays near 100 ps, far above the detector's offset and the interpolator's INL. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `count_error_ps` | worst error of the ten fdiv periods against their N.f in DCO periods measured across each; an extra or missing edge shows as about one DCO period |
+| `wrong_sign_count` | decisions whose correction would not reduce the error, among the cycles whose error exceeds 20 ps |
+| `agreement_pct` | worst difference between the model and the transistor phase error over the ten cycles, as a share of the error at cycle 0 |
+
+### Comparison with the model
+
+The comparison model starts from the transistor run's own first state: its cycle-0 phase error, DAC preset,
+accumulator and gear. It carries the measured DCO table moved by the creep since each code was measured, the
+interpolator's INL at every code, the detector's offset, and a DAC delay of the ref_d delay, 0.5 ns of logic and
+buffers and the counter's delay. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
+a finished run with the model's curve shifted by 0.5 LSB, which shows how much the figure can see.
 
 ## Tests
 
-`tests/test_model.py` holds known answers for the accumulator, the filter and the recursion, and the comparison with the linear loop. `tests/test_rtl_model.py` runs `loop_logic` in Icarus on the early/late sequences in `tests/cases/loop_*.txt` and compares every `ref_d` and `fdiv` cycle with the model, including the reset state. It also synthesises both modules with Yosys. `make model-test` runs both files, and `make rtl-check` runs the synthesis alone.
+`tests/test_loop_figures.py` holds known answers for the loop bench's own measurements: the DCO table and its locked
+code, the creep, the window figures, the sign of the corrections, the agreement and the cycle record read from
+waveforms. `tests/test_model.py` holds known answers for the accumulator, the filter and the recursion, and the comparison with the linear loop. `tests/test_rtl_model.py` runs `loop_logic` in Icarus on the early/late sequences in `tests/cases/loop_*.txt` and compares every `ref_d` and `fdiv` cycle with the model, including the reset state. It also synthesises both modules with Yosys. `make model-test` runs both files, and `make rtl-check` runs the synthesis alone.
