@@ -2,55 +2,140 @@
 
 import os
 import random
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import spicerun, waves  # noqa: E402
 from model import accumulator  # noqa: E402
 
-# Fixed oscillator setting, near the middle of the range at every corner
-BAND = 4
-CODE = 512
+F_CHANNEL = 756.25e6
 
-# Channels of the row, and off-grid channels whose step changes from count to count
-CHANNELS = [12.0, 15.125, 15.5, 15.875, 16.0]
-OFF_GRID = [12 + 1 / 64, 15 + 63 / 64]
+# Band and DAC code that put the DCO of the open-loop core near the channel, from runs of the core at each corner
+SETTINGS = {
+    "tt": (5, 610),
+    "slow": (3, 275),
+    "fast": (8, 567),
+}
+FREQUENCY_TOLERANCE = 0.005
 
-SETTLE = 80e-9          # bias and oscillator start-up before the counter leaves reset
-WARMUP_COUNTS = 2       # counts at reset codes while the interpolator reaches its first target
-RESET_ENTRY = {"target": 0, "n": 3, "plus1": 0}
-JUDGED_COUNTS = 10      # counts judged per channel
-CHANGE_DELAY = 1.5      # code change after the predicted fdiv edge, in DCO periods
+# Judged counts of each channel, one period of its code pattern
+CHANNELS = {12.0: 1, 15.125: 8, 15.5: 2, 15.875: 8, 16.0: 1}
+OFF_GRID = {12 + 1 / 64: 4, 15 + 63 / 64: 4}
+
+# Channels run one after another in two transients of about equal length. Each starts with a channel without moves,
+# because the first counts after start-up read several ps off on a channel with large moves (15.125 at tt).
+LANES = [
+    [16.0, 15 + 63 / 64, 15.875],
+    [12.0, 12 + 1 / 64, 15.5, 15.125],
+]
+
+SETTLE = 80e-9          # bias, oscillator and interpolator start-up before the counter leaves reset
+FIRST_EDGE = 1.0        # first fdiv edge after the release, in DCO periods
+POWER_UP_MOVE = 16      # codes, guessed for the first count because the target latches start unknown
+CHANGE_DELAY = 0.5      # code change after the predicted fdiv edge, in DCO periods
+SETUP = 0.4e-9          # source edge, two kit buffers and the counter's register ahead of the load strobe
 SEED = 2026
 
-PROBES = ["v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.fdiv_a)", "v(xcore.fdivb_a)"]
+PROBES = ["v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.fdiv_a)", "v(xcore.fdivb_a)", "v(xcore.load)"]
 
 
-def deck_lines(settings, title, schedule, stop):
-    """Open-loop core: fixed band and code, ref held low, codes from a schedule of (time, entry)."""
+def label(ratio):
+    return f"{ratio:.6f}".rstrip("0").rstrip(".")
+
+
+def move(before, after):
+    return (before - after) % 32
+
+
+def exact_start(ratio, previous, rng):
+    """Accumulator start on the previous count's target, such that the loop's own count before it equals that count.
+
+    Only a count without a move qualifies, because its length alone then sets the interpolator's state. Returns
+    None when no start fits, and the channel then needs a lead-in count.
+    """
+    if previous["move"] != 0:
+        return None
+    nf_int, nf_frac = accumulator.word(ratio)
+    lows = list(range(1 << accumulator.TARGET_SHIFT))
+    rng.shuffle(lows)
+    for low in lows:
+        start = (previous["entry"]["target"] << accumulator.TARGET_SHIFT) | low
+        before, _ = accumulator.step((start - nf_frac) & accumulator.MASK, nf_int, nf_frac)
+        if before["delta"] % 32 == 0 and 12 + before["n"] + before["plus1"] == previous["modulus"]:
+            return start
+    return None
+
+
+def plan(channels, rng):
+    """Counts of one transient: a warm-up count, then each channel's lead-in and judged counts.
+
+    Each channel starts its accumulator on the target that the previous channel left, so that its first move is
+    one of its own. Every count but the first has a known length in DCO periods.
+    """
+    target = rng.randrange(1 << accumulator.TARGET_BITS)
+    counts = [{"entry": {"target": target, "n": 0, "plus1": 0}, "ratio": None, "judged": False, "length": None,
+               "move": None, "modulus": 12}]
+    for ratio in channels:
+        nf_int, nf_frac = accumulator.word(ratio)
+        judged = {**CHANNELS, **OFF_GRID}[ratio]
+        start = exact_start(ratio, counts[-1], rng)
+        lead_in = 0 if start is not None else 1
+        if start is None:
+            start = (target << accumulator.TARGET_SHIFT) | rng.randrange(1 << accumulator.TARGET_SHIFT)
+        for index, entry in enumerate(accumulator.sequence(nf_int, nf_frac, lead_in + judged, start=start)):
+            modulus = 12 + entry["n"] + entry["plus1"]
+            shift = move(target, entry["target"])
+            counts.append({"entry": {name: entry[name] for name in ("target", "n", "plus1")}, "ratio": ratio,
+                           "judged": index >= lead_in, "length": modulus - shift / 32, "move": shift,
+                           "modulus": modulus, "start": start})
+            target = entry["target"]
+    return counts
+
+
+def schedule(counts, period):
+    """Predicted fdiv edges and the (time, entry) list that sets each count's codes just after its edge."""
+    edge = SETTLE + FIRST_EDGE * period
+    edges = [edge]
+    changes = [(0.0, counts[0]["entry"])]
+    for index, count in enumerate(counts):
+        length = count["length"]
+        if length is None:
+            length = count["modulus"] - POWER_UP_MOVE / 32
+        edge += length * period
+        edges.append(edge)
+        if index + 1 < len(counts):
+            changes.append((edge + CHANGE_DELAY * period, counts[index + 1]["entry"]))
+    return np.array(edges), changes
+
+
+def deck_lines(settings, title, changes, stop, band, code):
+    """Open-loop core: fixed band and code, ref held low, codes changed at the scheduled times."""
     lines = spicerun.preamble(title, settings)
 
     # Hold the oscillator setting and the reference
-    for index, bit in enumerate(spicerun.bits(BAND, spicerun.BAND_BITS)):
+    for index, bit in enumerate(spicerun.bits(band, spicerun.BAND_BITS)):
         lines += spicerun.static_bit(f"band{index}", bit, f"band{index}")
-    for index, bit in enumerate(spicerun.bits(CODE, spicerun.DAC_BITS)):
+    for index, bit in enumerate(spicerun.bits(code, spicerun.DAC_BITS)):
         lines += spicerun.static_bit(f"dac{index}", bit, f"dac{index}")
     lines += spicerun.enable()
     lines += spicerun.static_bit("ref", 0, "ref")
     lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
 
     # Drive the accumulator outputs count by count
-    initial = schedule[0][1]
+    initial = changes[0][1]
     for name, width in (("target", 5), ("n", 3)):
         for index in range(width):
-            changes = [(when, (entry[name] >> index) & 1) for when, entry in schedule[1:]]
-            lines += spicerun.pwl_bit(f"{name}{index}", changes, f"{name}{index}",
+            levels = [(when, (entry[name] >> index) & 1) for when, entry in changes[1:]]
+            lines += spicerun.pwl_bit(f"{name}{index}", levels, f"{name}{index}",
                                       initial=(initial[name] >> index) & 1)
-    changes = [(when, entry["plus1"]) for when, entry in schedule[1:]]
-    lines += spicerun.pwl_bit("plus1", changes, "plus1", initial=initial["plus1"])
+    levels = [(when, entry["plus1"]) for when, entry in changes[1:]]
+    lines += spicerun.pwl_bit("plus1", levels, "plus1", initial=initial["plus1"])
 
     # Core, with the output clock loaded as rated
     lines.append(spicerun.core_line())
@@ -59,93 +144,152 @@ def deck_lines(settings, title, schedule, stop):
     return lines
 
 
-def edges(data):
-    """DCO and fdiv rising edges from the differential signals."""
+def edges(data, vdd):
+    """DCO and fdiv rising edges from the differential signals, and the load strobe's edges."""
+    missing = [name for name in ["time"] + PROBES if name not in data]
+    if missing:
+        raise spicerun.BenchError(f"the waveforms lack {', '.join(missing)}")
+    t = data["time"]
     ph = data["v(xcore.ph0)"] - data["v(xcore.ph4)"]
     fd = data["v(xcore.fdiv_a)"] - data["v(xcore.fdivb_a)"]
-    return waves.crossings(data["time"], ph, 0.0), waves.crossings(data["time"], fd, 0.0)
+    load = data["v(xcore.load)"]
+    return {
+        "dco": waves.crossings(t, ph, 0.0),
+        "fdiv": waves.crossings(t, fd, 0.0),
+        "load_rise": waves.crossings(t, load, vdd / 2),
+        "load_fall": waves.crossings(t, load, vdd / 2, edge="fall"),
+    }
 
 
-def simulate(settings, folder, title, schedule, stop):
+def check_schedule(found, changes, period):
+    """Fail unless every code change lands after the previous load strobe and ahead of its own.
+
+    Returns the earliest and latest change after its count's fdiv edge, in DCO periods.
+    """
+    fdiv = found["fdiv"]
+    rises, falls = found["load_rise"], found["load_fall"]
+    offsets = []
+    for index, (when, _) in enumerate(changes[1:], start=1):
+        previous = falls[falls > fdiv[index - 1]]
+        own = rises[rises > fdiv[index]]
+        if not previous.size or not own.size:
+            raise spicerun.BenchError(f"no load strobe found around the code change of count {index}")
+        if when <= previous[0]:
+            raise spicerun.BenchError(
+                f"the codes of count {index} changed at {when * 1e9:.3f} ns, before the strobe of count {index - 1} "
+                f"fell at {previous[0] * 1e9:.3f} ns")
+        if when + SETUP >= own[0]:
+            raise spicerun.BenchError(
+                f"the codes of count {index} changed at {when * 1e9:.3f} ns, too late for its strobe at "
+                f"{own[0] * 1e9:.3f} ns")
+        offsets.append((when - fdiv[index]) / period)
+    return min(offsets), max(offsets)
+
+
+def judge(found, counts):
+    """Period error of every count after the first, in ps, from the fdiv edges that bound it."""
+    dco, fdiv = found["dco"], found["fdiv"]
+    fdiv = fdiv[fdiv > SETTLE]
+    if fdiv.size != len(counts) + 1:
+        raise spicerun.BenchError(f"{fdiv.size} fdiv edges after the release, {len(counts) + 1} expected")
+    if found["fdiv"].size != fdiv.size:
+        raise spicerun.BenchError("fdiv rose while the counter was held in reset")
+    lengths = [count["length"] for count in counts[1:]]
+    _, errors = waves.period_error_ps(dco, fdiv[1:], lengths)
+    return np.concatenate(([np.nan], errors))
+
+
+def dco_frequency(found):
+    """Mean DCO frequency from the first to the last fdiv edge."""
+    dco = found["dco"]
+    dco = dco[(dco >= found["fdiv"][0]) & (dco <= found["fdiv"][-1])]
+    if dco.size < 100:
+        raise spicerun.BenchError(f"only {dco.size} DCO edges between the first and last fdiv edges")
+    return (dco.size - 1) / (dco[-1] - dco[0])
+
+
+def check_frequency(measured, band, code):
+    if abs(measured / F_CHANNEL - 1) > FREQUENCY_TOLERANCE:
+        raise spicerun.BenchError(
+            f"the DCO ran at {measured / 1e6:.2f} MHz at band {band}, code {code}, far from {F_CHANNEL / 1e6:.2f} MHz; "
+            f"set this corner's band and code anew")
+
+
+def channel_errors(plans, results):
+    """Judged errors of each channel, with its accumulator start, in the order of the lanes."""
+    found = {}
+    for counts, errors in zip(plans, results):
+        for count, error in zip(counts, errors):
+            if count["judged"]:
+                found.setdefault(count["ratio"], (count["start"], []))[1].append(float(error))
+    missing = [label(ratio) for ratio in list(CHANNELS) + list(OFF_GRID) if ratio not in found]
+    if missing:
+        raise spicerun.BenchError(f"no judged count for N.f {', '.join(missing)}")
+    return found
+
+
+def figures(found):
+    """Worst |error| over the on-grid channels and over the off-grid ones."""
+    worst = {ratio: max(abs(error) for error in errors) for ratio, (_, errors) in found.items()}
+    return max(worst[ratio] for ratio in CHANNELS), max(worst[ratio] for ratio in OFF_GRID)
+
+
+def run_lane(settings, index, channels, counts):
+    band, code = SETTINGS[settings["name"]]
+    period = 1 / F_CHANNEL
+    predicted, changes = schedule(counts, period)
+    folder = os.path.join(settings["dir"], f"lane{index}")
     os.makedirs(folder, exist_ok=True)
+    names = ", ".join(label(ratio) for ratio in channels)
+    print(f"divider: lane {index} runs {names} in {len(counts)} counts, {predicted[-1] * 1e9:.0f} ns", flush=True)
+
+    # Simulate the lane
     deck = os.path.join(folder, "run.sp")
+    lines = deck_lines(settings, f"divider lane {index}", changes, predicted[-1] + 4 * period, band, code)
     with open(deck, "w") as handle:
-        handle.write("\n".join(deck_lines(settings, title, schedule, stop)) + "\n")
-    spicerun.run(deck, os.path.join(folder, "run.log"))
-    return waves.read_wrdata(os.path.join(folder, "waves.txt"))
+        handle.write("\n".join(lines) + "\n")
+    seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
+    found = edges(waves.read_wrdata(os.path.join(folder, "waves.txt")), settings["vdd"])
 
-
-def start_run(settings):
-    """First fdiv edges and the DCO period with the reset codes that every channel shares."""
-    first = simulate(settings, os.path.join(settings["dir"], "start"), "divider start", [(0.0, RESET_ENTRY)],
-                     SETTLE + (WARMUP_COUNTS + 0.5) * 17 * 1.7e-9)
-    dco, fdiv = edges(first)
-    if len(fdiv) < WARMUP_COUNTS + 1 or len(dco) < 10:
-        raise spicerun.BenchError(f"the divider gave {len(fdiv)} fdiv edges at start")
-    return fdiv[WARMUP_COUNTS], (dco[-1] - dco[-10]) / 9
-
-
-def expected_periods(entries):
-    """Count lengths in DCO periods, from each count's modulus and the interpolator's backward move."""
-    periods = []
-    previous = RESET_ENTRY["target"]
-    for entry in entries:
-        move = (previous - entry["target"]) % 32
-        periods.append(12 + entry["n"] + entry["plus1"] - move / 32)
-        previous = entry["target"]
-    return periods
-
-
-def channel(settings, ratio, start, first_edge, period):
-    """Worst period error of one channel, and its per-count errors."""
-    nf_int, nf_frac = accumulator.word(ratio)
-    label = f"{ratio:.6f}".rstrip("0").rstrip(".")
-    entries = accumulator.sequence(nf_int, nf_frac, JUDGED_COUNTS + 1, start=start)
-    nf = expected_periods(entries)
-
-    # Apply each count's codes just after its predicted fdiv edge
-    schedule = [(0.0, RESET_ENTRY)]
-    edge = first_edge
-    for entry, length in zip(entries, nf):
-        schedule.append((edge + CHANGE_DELAY * period, entry))
-        edge += length * period
-    data = simulate(settings, os.path.join(settings["dir"], f"nf_{label}"), f"divider {label}", schedule,
-                    edge + 2e-9)
-
-    # Judge every count from the first scheduled one
-    dco, fdiv = edges(data)
-    return waves.period_error_ps(dco, fdiv[WARMUP_COUNTS:], nf[:JUDGED_COUNTS])
+    # Check the oscillator and the code schedule, then judge
+    errors = judge(found, counts)
+    measured = dco_frequency(found)
+    check_frequency(measured, band, code)
+    earliest, latest = check_schedule(found, changes, 1 / measured)
+    print(f"divider: lane {index} took {seconds:.0f} s; DCO {measured / 1e6:.2f} MHz, codes changed "
+          f"{earliest:+.2f} to {latest:+.2f} DCO periods after their fdiv edge", flush=True)
+    return errors
 
 
 def main():
     began = time.time()
     settings = spicerun.corner()
+    if settings["name"] not in SETTINGS:
+        raise spicerun.BenchError(f"no DCO setting for corner {settings['name']}")
+    band, code = SETTINGS[settings["name"]]
     rng = random.Random(SEED)
-    # Seed the accumulator's low bits only, so that its first target is the reset target and the first judged count
-    # makes an ordinary move.
-    jobs = [(ratio, rng.randrange(1 << accumulator.TARGET_SHIFT)) for ratio in CHANNELS + OFF_GRID]
-    print(f"divider: {len(jobs)} channels at {settings['name']}, band {BAND}, code {CODE}", flush=True)
-    first_edge, period = start_run(settings)
-    print(f"divider: fdiv edge {WARMUP_COUNTS} at {first_edge * 1e9:.3f} ns, DCO period {period * 1e12:.2f} ps",
+    plans = [plan(channels, rng) for channels in LANES]
+    print(f"divider: {len(CHANNELS) + len(OFF_GRID)} channels at {settings['name']}, band {band}, code {code}",
           flush=True)
 
-    # Run the channels two at a time, one thread each, to leave cores for the loop bench
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: channel(settings, *job, first_edge, period), jobs))
+    # Run both lanes at once, one thread each
+    jobs = [(index + 1, channels, counts) for index, (channels, counts) in enumerate(zip(LANES, plans))]
+    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+        results = list(pool.map(lambda job: run_lane(settings, *job), jobs))
 
-    worst_locked = 0.0
-    worst_off_grid = 0.0
-    for (ratio, start), (worst, errors) in zip(jobs, results):
+    # Report each channel's judged counts
+    found = channel_errors(plans, results)
+    for ratio, (start, errors) in found.items():
         text = " ".join(f"{error:+.1f}" for error in errors)
-        print(f"divider: N.f {ratio:.6f} start {start:#06x}: worst {worst:.2f} ps, per count {text}", flush=True)
-        if ratio in CHANNELS:
-            worst_locked = max(worst_locked, worst)
-        else:
-            worst_off_grid = max(worst_off_grid, worst)
-
-    print(f"period_error_ps = {worst_locked:.3f}")
-    print(f"offgrid_period_error_ps = {worst_off_grid:.3f}")
-    print(f"divider: run time {time.time() - began:.0f} s")
+        print(f"divider: N.f {label(ratio)} start {start:#06x}: worst {max(map(abs, errors)):.2f} ps, per count {text}",
+              flush=True)
+    on_grid, off_grid = figures(found)
+    print(f"period_error_ps = {on_grid:.3f}")
+    print(f"offgrid_period_error_ps = {off_grid:.3f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"divider: run time {time.time() - began:.0f} s wall, {cpu:.0f} s CPU", flush=True)
 
 
 if __name__ == "__main__":

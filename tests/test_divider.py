@@ -1,0 +1,399 @@
+# Divider bench tests
+
+import random
+
+import numpy as np
+import pytest
+
+from benches import divider, spicerun, waves
+
+PERIOD = 1 / 756.25e6
+RELEASE = divider.SETTLE + 0.7e-9
+
+
+def lane_plan(channels, seed=7):
+    return divider.plan(channels, random.Random(seed))
+
+
+def dco_train(stop, period=PERIOD, start=0.3e-9):
+    return start + period * np.arange(int((stop - start) / period) + 2)
+
+
+def fdiv_edges(counts, first=RELEASE, period=PERIOD, first_length=14.5, offsets=None):
+    """fdiv edges of a plan, each count lasting its expected length plus an optional offset in seconds."""
+    lengths = [first_length] + [count["length"] for count in counts[1:]]
+    edges = first + period * np.concatenate(([0.0], np.cumsum(lengths)))
+    if offsets:
+        for index, offset in offsets.items():
+            edges[index + 1:] += offset
+    return edges
+
+
+def found_for(counts, offsets=None):
+    fdiv = fdiv_edges(counts, offsets=offsets)
+    return {"dco": dco_train(fdiv[-1] + 5 * PERIOD), "fdiv": fdiv}
+
+
+def strobes(fdiv, rise=3.3, fall=4.4, period=PERIOD):
+    return {"load_rise": fdiv + rise * period, "load_fall": fdiv + fall * period}
+
+
+# Plan of a lane
+
+def test_plan_counts_and_order():
+    print("one warm-up count, then lead-in and judged counts in lane order")
+    counts = lane_plan([15.125, 12 + 1 / 64, 16.0])
+    assert counts[0]["length"] is None and not counts[0]["judged"]
+    assert len(counts) == 1 + (1 + 8) + (1 + 4) + (1 + 1)
+    ratios = [count["ratio"] for count in counts[1:]]
+    assert ratios == [15.125] * 9 + [12 + 1 / 64] * 5 + [16.0] * 2
+    judged = [count["judged"] for count in counts[1:]]
+    assert judged == [False] + [True] * 8 + [False] + [True] * 4 + [False, True]
+
+
+@pytest.mark.parametrize("ratio", [12.0, 15.125, 15.5, 15.875, 16.0, 12 + 1 / 64, 15 + 63 / 64])
+def test_plan_judged_counts_average_to_ratio(ratio):
+    print(f"judged counts of {ratio} span one period of its code pattern")
+    counts = lane_plan([ratio])
+    lengths = [count["length"] for count in counts if count["judged"]]
+    assert len(lengths) == {**divider.CHANNELS, **divider.OFF_GRID}[ratio]
+    assert np.mean(lengths) == pytest.approx(ratio, abs=1e-12)
+
+
+def test_plan_channel_starts_on_previous_target():
+    print("each channel's accumulator starts on the target that the previous channel left")
+    counts = lane_plan([15.875, 15 + 63 / 64, 16.0, 15.5])
+    for previous, count in zip(counts, counts[1:]):
+        if count["ratio"] != previous["ratio"] and previous["ratio"] is not None:
+            assert count["start"] >> 11 == previous["entry"]["target"]
+
+
+def test_plan_lengths_follow_moves():
+    print("a count's length is 12 + n + plus1 less the backward move in thirty-seconds")
+    counts = lane_plan([15.125])
+    for previous, count in zip(counts, counts[1:]):
+        move = (previous["entry"]["target"] - count["entry"]["target"]) % 32
+        assert move == 28
+        assert count["length"] == pytest.approx(12 + 3 + 1 - 28 / 32)
+    counts = lane_plan([12 + 1 / 64])
+    assert sorted({count["length"] for count in counts[1:]}) == [12.0, 12 + 1 / 32]
+
+
+def test_plan_lanes_cover_every_channel_once():
+    print("the lanes hold every channel exactly once")
+    ratios = [ratio for lane in divider.LANES for ratio in lane]
+    assert sorted(ratios) == sorted(list(divider.CHANNELS) + list(divider.OFF_GRID))
+
+
+def test_plan_warm_up_count():
+    print("the warm-up count runs n = 0 on the first channel's start target")
+    counts = lane_plan([15.5])
+    assert counts[0]["entry"]["n"] == 0 and counts[0]["entry"]["plus1"] == 0
+    assert counts[1]["start"] >> 11 == counts[0]["entry"]["target"]
+
+
+CHAINS = [(16.0, 15 + 63 / 64, [1, 0, 1, 0]), (12.0, 12 + 1 / 64, [31, 0, 31, 0])]
+
+
+@pytest.mark.parametrize("first, second, moves", CHAINS)
+def test_plan_chain_without_lead_in(first, second, moves):
+    print(f"{second} needs no lead-in after a count of {first}, whose length and lack of move match its own")
+    counts = lane_plan([15.125, first, second])
+    chained = [count for count in counts if count["ratio"] == second]
+    assert len(chained) == 4 and all(count["judged"] for count in chained)
+    assert [count["move"] for count in chained] == moves
+    assert chained[0]["modulus"] == (16 if first == 16.0 else 13)
+
+    # The loop's own count before the chained one has no move and the modulus of the count it follows
+    nf_int, nf_frac = divider.accumulator.word(second)
+    before, _ = divider.accumulator.step((chained[0]["start"] - nf_frac) & 0xFFFF, nf_int, nf_frac)
+    assert before["delta"] % 32 == 0
+    assert 12 + before["n"] + before["plus1"] == (16 if first == 16.0 else 12)
+
+
+@pytest.mark.parametrize("channels", [[15.875, 16.0], [16.0, 12.0], [15.125, 15.5], [12 + 1 / 64, 15 + 63 / 64]])
+def test_plan_lead_in_where_no_count_matches(channels):
+    print(f"{channels[1]} after {channels[0]} keeps its lead-in count")
+    counts = lane_plan(channels)
+    second = [count for count in counts if count["ratio"] == channels[1]]
+    assert not second[0]["judged"] and all(count["judged"] for count in second[1:])
+
+
+def test_exact_start_refuses_a_move():
+    print("a previous count with a move never stands for the loop's own count")
+    previous = {"entry": {"target": 5, "n": 3, "plus1": 1}, "move": 4, "modulus": 16}
+    assert divider.exact_start(16.0, previous, random.Random(1)) is None
+    previous = dict(previous, move=0)
+    assert divider.exact_start(16.0, previous, random.Random(1)) >> 11 == 5
+
+
+# Schedule
+
+def test_schedule_changes_after_predicted_edges():
+    print("codes change half a DCO period after each predicted fdiv edge")
+    counts = lane_plan([15.5, 12.0])
+    predicted, changes = divider.schedule(counts, PERIOD)
+    assert len(predicted) == len(counts) + 1
+    assert changes[0] == (0.0, counts[0]["entry"])
+    assert len(changes) == len(counts)
+    for index, (when, entry) in enumerate(changes[1:], start=1):
+        assert when == pytest.approx(predicted[index] + divider.CHANGE_DELAY * PERIOD)
+        assert entry == counts[index]["entry"]
+    assert np.diff(predicted)[1:] == pytest.approx([count["length"] * PERIOD for count in counts[1:]])
+
+
+# Judging
+
+def test_judge_exact_counts():
+    print("exact counts give zero error")
+    counts = lane_plan([15.125, 12.0])
+    errors = divider.judge(found_for(counts), counts)
+    assert np.isnan(errors[0])
+    assert np.max(np.abs(errors[1:])) < 1e-3
+
+
+def test_judge_error_sign_and_place():
+    print("a count 3 ps long shows +3 ps at its own index and -3 ps where it is 3 ps short")
+    counts = lane_plan([15.875])
+    errors = divider.judge(found_for(counts, {4: 3e-12, 6: -3e-12}), counts)
+    assert errors[4] == pytest.approx(3.0, abs=0.01)
+    assert errors[6] == pytest.approx(-3.0, abs=0.01)
+    assert np.max(np.abs(np.delete(errors[1:], [3, 5]))) < 0.01
+
+
+def test_judge_missing_and_extra_edges():
+    print("a missing or extra fdiv edge fails")
+    counts = lane_plan([15.5])
+    found = found_for(counts)
+    with pytest.raises(spicerun.BenchError, match="expected"):
+        divider.judge(dict(found, fdiv=found["fdiv"][:-1]), counts)
+    extra = np.sort(np.append(found["fdiv"], found["fdiv"][2] + 6 * PERIOD))
+    with pytest.raises(spicerun.BenchError, match="expected"):
+        divider.judge(dict(found, fdiv=extra), counts)
+
+
+def test_judge_edge_during_reset():
+    print("an fdiv edge while the counter is held in reset fails")
+    counts = lane_plan([15.5])
+    found = found_for(counts)
+    early = np.concatenate(([divider.SETTLE / 2], found["fdiv"]))
+    with pytest.raises(spicerun.BenchError):
+        divider.judge(dict(found, fdiv=early), counts)
+
+
+def test_judge_too_few_dco_edges():
+    print("DCO edges that stop before the last count fail")
+    counts = lane_plan([15.5])
+    found = found_for(counts)
+    with pytest.raises(waves.WaveformError):
+        divider.judge(dict(found, dco=found["dco"][:100]), counts)
+
+
+# Oscillator and schedule checks
+
+def test_dco_frequency_known():
+    print("the DCO frequency of a 756.25 MHz train")
+    counts = lane_plan([15.125])
+    assert divider.dco_frequency(found_for(counts)) == pytest.approx(756.25e6, rel=1e-9)
+
+
+def test_dco_frequency_checked():
+    print("a DCO 1% fast or slow fails, 0.2% passes")
+    divider.check_frequency(756.25e6 * 1.002, 5, 610)
+    divider.check_frequency(756.25e6 * 0.998, 5, 610)
+    for factor in (1.01, 0.99):
+        with pytest.raises(spicerun.BenchError, match="far from"):
+            divider.check_frequency(756.25e6 * factor, 5, 610)
+
+
+def test_dco_frequency_too_few_edges():
+    print("too few DCO edges fail")
+    counts = lane_plan([15.125])
+    found = found_for(counts)
+    with pytest.raises(spicerun.BenchError, match="DCO edges"):
+        divider.dco_frequency(dict(found, dco=found["dco"][:50]))
+
+
+def test_schedule_check_passes_and_reports_offsets():
+    print("changes half a period after their edges pass")
+    counts = lane_plan([15.125, 16.0])
+    found = found_for(counts)
+    _, changes = divider.schedule(counts, PERIOD)
+    fdiv = found["fdiv"]
+    placed = [changes[0]] + [(fdiv[index] + 0.5 * PERIOD, entry) for index, (_, entry) in enumerate(changes[1:], 1)]
+    earliest, latest = divider.check_schedule(dict(found, **strobes(fdiv)), placed, PERIOD)
+    assert earliest == pytest.approx(0.5) and latest == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("offset", [3.2, -11.5])
+def test_schedule_check_fails_outside_window(offset):
+    print(f"a change {offset} periods from its edge misses a strobe")
+    counts = lane_plan([15.125])
+    found = found_for(counts)
+    fdiv = found["fdiv"]
+    _, changes = divider.schedule(counts, PERIOD)
+    placed = [changes[0]] + [(fdiv[index] + 0.5 * PERIOD, entry) for index, (_, entry) in enumerate(changes[1:], 1)]
+    placed[5] = (fdiv[5] + offset * PERIOD, placed[5][1])
+    with pytest.raises(spicerun.BenchError, match="count 5"):
+        divider.check_schedule(dict(found, **strobes(fdiv)), placed, PERIOD)
+
+
+def test_schedule_check_missing_strobe():
+    print("a count without a strobe fails")
+    counts = lane_plan([15.5])
+    found = found_for(counts)
+    fdiv = found["fdiv"]
+    _, changes = divider.schedule(counts, PERIOD)
+    edges = strobes(fdiv[:-3])
+    with pytest.raises(spicerun.BenchError, match="no load strobe"):
+        divider.check_schedule(dict(found, **edges), changes, PERIOD)
+
+
+# Figures
+
+def results_for(values):
+    """Per-channel errors in the lane layout, with the given worst error on each channel."""
+    plans = [lane_plan(channels, seed=index) for index, channels in enumerate(divider.LANES)]
+    results = []
+    for counts in plans:
+        errors = np.full(len(counts), np.nan)
+        for index, count in enumerate(counts):
+            if count["ratio"] is not None:
+                errors[index] = 0.1
+        for ratio, value in values.items():
+            judged = [index for index, count in enumerate(counts) if count["ratio"] == ratio and count["judged"]]
+            if judged:
+                errors[judged[-1]] = value
+        results.append(errors)
+    return plans, results
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_figures_pick_worst_in_both_orders(order):
+    print(f"worst of unequal channel errors, {order}")
+    values = {15.125: -6.5, 15.875: 4.0, 12 + 1 / 64: 22.0, 15 + 63 / 64: -30.0}
+    if order == "reverse":
+        values = {15.125: 4.0, 15.875: -6.5, 12 + 1 / 64: -30.0, 15 + 63 / 64: 22.0}
+    found = divider.channel_errors(*results_for(values))
+    on_grid, off_grid = divider.figures(found)
+    assert on_grid == pytest.approx(6.5)
+    assert off_grid == pytest.approx(30.0)
+
+
+def test_figures_ignore_unjudged_counts():
+    print("a lead-in count's error never reaches the figures")
+    plans, results = results_for({})
+    lead_in = next(index for index, count in enumerate(plans[0]) if count["ratio"] and not count["judged"])
+    results[0][lead_in] = 900.0
+    assert divider.figures(divider.channel_errors(plans, results)) == pytest.approx((0.1, 0.1))
+
+
+def test_channel_missing_fails():
+    print("a channel without judged counts fails")
+    plans, results = results_for({})
+    with pytest.raises(spicerun.BenchError, match="no judged count"):
+        divider.channel_errors(plans[:1], results[:1])
+
+
+# Waveforms
+
+def test_edges_missing_probe():
+    print("waveforms without the strobe fail")
+    t = np.linspace(0, 10e-9, 101)
+    data = {"time": t, "v(xcore.ph0)": t, "v(xcore.ph4)": t, "v(xcore.fdiv_a)": t, "v(xcore.fdivb_a)": t}
+    with pytest.raises(spicerun.BenchError, match="load"):
+        divider.edges(data, 1.8)
+
+
+def test_edges_known_signals():
+    print("edges of clean square waves")
+    t = np.linspace(0, 39.5e-9, 39501)
+    ph = np.where((t % 1e-9) < 0.5e-9, 1.8, 0.0)
+    fd = np.where((t % 10e-9) < 5e-9, 1.8, 0.0)
+    load = np.where(((t - 3e-9) % 10e-9) < 1e-9, 1.8, 0.0)
+    data = {"time": t, "v(xcore.ph0)": ph, "v(xcore.ph4)": 1.8 - ph, "v(xcore.fdiv_a)": fd,
+            "v(xcore.fdivb_a)": 1.8 - fd, "v(xcore.load)": load}
+    found = divider.edges(data, 1.8)
+    assert found["dco"] == pytest.approx(np.arange(1, 40) * 1e-9, abs=2e-12)
+    assert found["fdiv"] == pytest.approx(np.array([10, 20, 30]) * 1e-9, abs=2e-12)
+    assert found["load_rise"] == pytest.approx(np.array([3, 13, 23, 33]) * 1e-9, abs=2e-12)
+    assert found["load_fall"] == pytest.approx(np.array([4, 14, 24, 34]) * 1e-9, abs=2e-12)
+
+
+def test_main_outside_signoff(monkeypatch):
+    print("the bench refuses to run without signoff's settings")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spicerun.BenchError, match="not run by signoff"):
+        divider.main()
+
+
+# Whole lane on written waveforms
+
+def ramps(t, rises, falls, width, vdd):
+    """Piecewise-linear logic signal with straight edges centred on the given times."""
+    level = np.zeros_like(t)
+    for when in rises:
+        level += np.clip((t - when) / width + 0.5, 0, 1)
+    for when in falls:
+        level -= np.clip((t - when) / width + 0.5, 0, 1)
+    return vdd * level
+
+
+def lane_waves(path, counts, vdd=1.8, drop_last=False):
+    """A wrdata file whose fdiv edges follow the plan exactly, with the strobe 3 periods into each count."""
+    fdiv = fdiv_edges(counts, first=divider.SETTLE + divider.FIRST_EDGE * PERIOD,
+                      first_length=12 - divider.POWER_UP_MOVE / 32)
+    if drop_last:
+        fdiv = fdiv[:-1]
+    t = np.arange(0.0, fdiv[-1] + 6 * PERIOD, PERIOD / 64)
+    triangle = 2 * np.abs(((t - 0.3e-9) / PERIOD - 0.25) % 1 - 0.5) - 0.5
+    ph0 = vdd / 2 + vdd * triangle
+    fd = ramps(t, fdiv, fdiv + 6 * PERIOD, 80e-12, vdd)
+    load = ramps(t, fdiv + 3 * PERIOD, fdiv + 4 * PERIOD, 80e-12, vdd)
+    columns = [t, ph0, vdd - ph0, fd, vdd - fd, load]
+    header = "time " + " ".join(divider.PROBES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def fake_run(counts, **options):
+    def run(deck, log):
+        lane_waves(deck.replace("run.sp", "waves.txt"), counts, **options)
+        return 1.0
+    return run
+
+
+def test_run_lane_on_exact_waves(tmp_path, monkeypatch):
+    print("a lane whose edges follow its plan gives zero error")
+    counts = lane_plan([15.125, 12.0])
+    monkeypatch.setattr(spicerun, "run", fake_run(counts))
+    settings = {"header": "h", "netlist": "n", "dir": str(tmp_path), "vdd": 1.8, "name": "tt", "seed": 1}
+    errors = divider.run_lane(settings, 1, [15.125, 12.0], counts)
+    assert np.max(np.abs(errors[1:])) < 0.01
+    deck = (tmp_path / "lane1" / "run.sp").read_text()
+    assert deck.startswith("* divider lane 1") and "xcore vdd 0 en rst_n" in deck
+
+
+def test_run_lane_missing_edge(tmp_path, monkeypatch):
+    print("a lane that ends one fdiv edge short fails")
+    counts = lane_plan([15.5])
+    monkeypatch.setattr(spicerun, "run", fake_run(counts, drop_last=True))
+    settings = {"header": "h", "netlist": "n", "dir": str(tmp_path), "vdd": 1.8, "name": "tt", "seed": 1}
+    with pytest.raises(spicerun.BenchError, match="fdiv edges"):
+        divider.run_lane(settings, 1, [15.5], counts)
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(xcore.ph0)\n0 1\n1e-12 x\n"])
+def test_run_lane_missing_or_garbled_waves(tmp_path, monkeypatch, text):
+    print(f"waveform file {'missing' if text is None else repr(text[:12])} fails")
+    counts = lane_plan([15.5])
+
+    def run(deck, log):
+        if text is not None:
+            with open(deck.replace("run.sp", "waves.txt"), "w") as handle:
+                handle.write(text)
+        return 1.0
+
+    monkeypatch.setattr(spicerun, "run", run)
+    settings = {"header": "h", "netlist": "n", "dir": str(tmp_path), "vdd": 1.8, "name": "tt", "seed": 1}
+    with pytest.raises((FileNotFoundError, waves.WaveformError)):
+        divider.run_lane(settings, 1, [15.5], counts)
