@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and once more afterwards by reading the plan and the
-specification. Each finding below is a failing case that the reviewers worked by hand. The table gives its severity,
+The plan was reviewed before any circuit was drawn, once more afterwards by reading the plan and the
+specification, and a third time against the first cut as built and its measured figures. Each finding below is a failing case that the reviewers worked by hand. The table gives its severity,
 the fix that the design carries, and the run or test that covers it. A key in the last column that has no colon is a
 row of ``signoff/pending``, which stands until that test exists.
 
@@ -112,3 +112,91 @@ Second review
      - medium
      - After one band move that is also rejected, keep the band whose preset lies nearer mid code.
      - ``logic_gain_trim`` (pending)
+
+Third review
+------------
+
+The first cut was read as built, with its measured figures, and the revised plan was read once more against them.
+T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - CI took 85 of its 120 minutes, and the plan's budget, counted run by run, came to 8.5 core-hours against
+       5. The whole tt deck alone took 65 to 71 minutes.
+     - high
+     - A budget from measured rates: 75 minutes of wall time and 9 core-hours, the whole tt deck the one long job
+       at no more than 65 minutes, every other run a third of that or less, and each bench's ``minutes`` its
+       measured time with a third more. The loop bench's preparation is three short DCO runs, the divider is
+       judged over each channel's code pattern, and the dco bench takes at most 4 minutes a run.
+     - ``.ci/run`` prints its wall time and every bench its own, recorded in ``doc/ci_times.md``
+   * - T2
+     - The bias cell's output moved from 10.7 to 26.6 uA across the supply and temperature crossings, and the
+       DCO reached only 604 MHz at ss, 1.71 V, −40 C and no lower than 639 MHz at ff, 125 C, 1.71 V.
+     - high
+     - A bias that tracks what the ring needs, or a regulated ring supply, so that the range holds at every
+       combination of 1.71/1.89 V and −40/125 C at each corner.
+     - ``range_pvt`` (pending), rows range_low_pvt and range_high_pvt to come
+   * - T3
+     - With 20% band overlap and the first cut's pushing, a channel calibrated at 1.89 V rails the DAC when the
+       supply falls to 1.71 V, and lock is lost.
+     - high
+     - Pushing near 0.3 %/%, band steps of at most 0.6 of the DAC span (overlap of at least 40%), the preset window
+       taken from the measured drift, and a headroom flag.
+     - ``band_overlap_pvt`` and ``model_drift_room`` (pending), ``logic_gain_trim``, ``stretch_pushing``
+   * - T4
+     - The stacked DAC steps 1.7 to 2.2 LSB at every 16-code boundary, so the local gain at a boundary is 2.7
+       times the average. The loop bench also found each step settling over tens of nanoseconds
+       (``doc/failures/dco_dac_settling.md``).
+     - medium
+     - DNL within ±0.5 LSB at every code, gain trim at two codes around the preset, gain adaptation in tracking.
+     - ``dco_dac_dnl`` (pending), row dnl_lsb to come
+   * - T5
+     - A 1024-cycle lock window is 20.5 us, so the lock flag returns 23 to 33 us after a channel change.
+     - medium
+     - Lock on a 256-cycle monitor count within ±2 of N.f × 32 with the balance windows, loss of lock on the
+       1024-cycle count, relock judged from the phase error.
+     - ``logic_lock_detect`` (pending)
+   * - T6
+     - A counter reset at every N.f write is a phase step of up to one DCO period, and relock takes 7 to 11 us.
+     - medium
+     - Reset the counter only at cold start and after a band change, load an in-band change at the next strobe,
+       and mask loss of lock while the sequencer restarts.
+     - ``logic_sequencer`` (pending)
+   * - T7
+     - Started at 50 ps, the ten-cycle transistor run falls inside the detector offset and INL, where a working
+       loop can log a wrong sign, and a model without the measured INL and offset differs by 22 to 27%.
+     - high
+     - The ten-cycle run starts at about 150 ps in acquisition gear, the sign is judged only where the error
+       exceeds 20 ps, and the comparison model carries the measured DCO curve, INL, detector offset and counter
+       delay.
+     - ``loop`` bench at slow and fast, rows lock_count_error, lock_wrong_sign and model_agreement; the curve
+       shifted by 0.5 LSB in ``doc/loop.md``
+   * - T8
+     - Fractional division missed at every corner (6.9, 11.4 and 13.3 ps), and 4 to 9 times off the grid,
+       because the last sub-step of a long move lands late at the slow corner.
+     - high
+     - Register the interpolator's decision one cycle ahead, so that only the next-state multiplexer lies between
+       the flip-flops, and mend what the per-count errors then show.
+     - rows fractional_division and fractional_division_offgrid, ``interp_substep_slow`` (pending)
+   * - T9
+     - The INL bench drove ideal phases through 300 ohm with a stand-in bias and took 25 minutes a sample, so the
+       inl row was never measured.
+     - medium
+     - The INL bench takes the phases of a DCO at the channel through the real phase buffers and bias cell, and
+       steps all 32 codes in one transient.
+     - ``interp`` bench, row inl with 10 mismatch samples at slow
+   * - T10
+     - After the gear shift at cycle 64 the tt deck at a second channel held +42 to +53 ps through the whole
+       judged window, a residue of the acquisition limit cycle in the integral.
+     - medium
+     - At the shift the integral is loaded with its mean over the last 16 acquisition cycles, in the RTL and the
+       model bit for bit, and the plan shifts only where the model's window mean stays within 10 ps.
+     - ``tests/test_rtl_model.py`` cases across a shift, row lock_window_mean at every corner

@@ -54,8 +54,8 @@ is on the pending list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make setup` | Creates the Python environment in `.venv` with the project's own dependencies |
-| `make lock` | Runs the whole loop on transistors at the typical corner (about an hour) |
-| `make loop-dev STAGE=behavioural` | Runs one stage of the closed-loop development deck (`behavioural`, `bbpd` or `divider`), doc/loop_dev.md |
+| `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (about 50 minutes) |
+| `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, about 15 to 25 minutes) |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.

@@ -62,3 +62,10 @@ the square of the resistance, and between the slow and fast corners these partly
 instead. With ss devices at -40 C, 1.71 V and high resistors the outputs carry 11.6 uA, and with ff devices at 125 C,
 1.71 V and low resistors they carry 31.0 uA. Both crossings start up. Each receiving block must work over this range
 of bias current. No mismatch run has been made on this cell.
+
+## Requirements for the next revision
+
+The output must keep the DCO's range at every combination of 1.71/1.89 V and −40/125 C at each corner. The first cut
+moves from 11.6 to 31.0 uA across those crossings, and the DCO's range follows it. A reference that tracks what the
+ring needs, or a regulated ring supply inside dco or bias, are both allowed. About half of the DCO's supply pushing
+comes from this cell's own supply sensitivity (0.87% of output for 1% of supply).

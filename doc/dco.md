@@ -136,3 +136,21 @@ The 20 ps time step reads high frequencies low. In a scratch run of one DCO at b
 Supply pushing is 1.0% to 1.7% per 1% of supply, so the stretch row (0.3) is missed. About half of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply, and the rest from the DCO itself (0.6%/% at tt with a fixed 20 uA source in place of the bias cell). A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply would be the next step.
 
 No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Corner crossings.
+
+## Requirements for the next revision
+
+The first cut meets its rows at the three sign-off corners, but the plan asks for more, and the next revision of the
+DCO and its DAC must meet the following.
+
+- The range holds at every combination of 1.71/1.89 V and −40/125 C at each corner, not only at the three sign-off
+  corners (rows range_low_pvt and range_high_pvt). The bias cell's output moves from 11.6 to 31.0 uA across those
+  crossings, so either the ring's current must come from a reference that tracks what the ring needs, or the ring
+  must run from a regulated supply.
+- Band steps are at most 0.6 of the DAC span, so that adjacent bands overlap by at least 40% at every corner and
+  crossing (row band_overlap_pvt). A calibrated loop must keep lock while the supply moves anywhere from 1.71 to
+  1.89 V, and the DAC must have room for that drift at both ends of the preset window.
+- Pushing comes down toward 0.3 %/% at every corner, because the drift room above is taken at that figure.
+- DNL stays within ±0.5 LSB at every code (row dnl_lsb), and a DAC step settles within a few nanoseconds, so that
+  the frequency of a code does not depend on the codes before it (failure note "DCO frequency settles for tens of
+  nanoseconds after a DAC step").
+- The band bank's off plates do not float, so that the frequency does not creep after a band change.

@@ -70,6 +70,11 @@ A cycle that carries a sub-step is T/8 shorter than T, and the decision path (fl
 multiplexer) must fit into it. At the slow corner it takes about 0.85 ns, which fits at 756.25 MHz but
 not yet at 1 GHz (see Results).
 
+The next revision must register the decision one cycle ahead, so that only the next-state multiplexer lies between
+the flip-flops, and the divider's period error must then come within 5 ps on the grid and off it at every corner
+(rows fractional_division and fractional_division_offgrid). The last sub-step of a 31-code move lands after its count
+of 13 ends today, which is what the off-grid channel 12 + 1/64 shows.
+
 ## Circuit
 
 | Part | Devices | Sizing |
