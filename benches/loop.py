@@ -47,7 +47,6 @@ BRIDGE_EDGE = 80e-12
 DAC_LOGIC_DELAY = 0.5e-9    # ref_d edge to the DAC switches: d_cosim delay, bridge and kit buffer
 
 WHOLE_DECK_CORNERS = ["tt"]
-PARALLEL_RUNS = 4
 
 RTL = ["benches/loop_cosim.sv", "benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
 LOGIC_OUTPUTS = ([f"dac{i}" for i in range(9, -1, -1)] + [f"band{i}" for i in range(3, -1, -1)]
@@ -123,6 +122,35 @@ class Creep:
         return float(np.interp(stop, self.times, self.freqs) - np.interp(start, self.times, self.freqs))
 
 
+@dataclass
+class Coarse:
+    """The channel's band and code from three codes across the band, with the reference path delays."""
+
+    band: int
+    codes: list
+    freqs: list
+    path_delay: float
+    fdiv_buffer_delay: float
+
+    def __post_init__(self):
+        if len(self.codes) != 3 or not self.freqs[0] < self.freqs[1] < self.freqs[2]:
+            raise ValueError(f"DCO frequency does not rise with the code at band {self.band}")
+        self.fit = np.polyfit(self.codes, self.freqs, 2)
+
+    def freq(self, code):
+        return float(np.polyval(self.fit, code))
+
+    @property
+    def lock_code(self):
+        """Code of the channel on the quadratic, the root nearest mid code, or -1 where there is none."""
+        roots = [root.real for root in np.roots(self.fit - np.array([0, 0, F_CHANNEL])) if abs(root.imag) < 1e-9]
+        return float(min(roots, key=lambda root: abs(root - 512))) if roots else -1.0
+
+    @property
+    def kdco_ppm(self):
+        return float(np.polyval(np.polyder(self.fit), self.lock_code) / F_CHANNEL * 1e6)
+
+
 class TableDco:
     """The model's DCO: the measured curve, moved by the creep since each code was measured, and shifted in LSB.
 
@@ -179,7 +207,7 @@ def static_nodes(value, width):
     return " ".join("hi" if bit else "0" for bit in spicerun.bits(value, width))
 
 
-def measure_dco(settings, settings_list, label, light=False, warm=SETTLE):
+def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False):
     """Frequency of one DCO stepped through (band, code) settings, each held one segment after a warm-up.
 
     The DCO carries its surroundings from the core, or kit inverters where the band alone is sought.
@@ -196,15 +224,29 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE):
     dac_nodes = " ".join(f"dac{i}" for i in range(spicerun.DAC_BITS))
     block, pair = (light_loads if light else surroundings)(0, band_nodes, dac_nodes)
     lines += block
+    probes = list(pair)
+    if replicas:
+        lines += reference_replica()
+        probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
     stop = warm + (len(settings_list) - 1) * CURVE_SEGMENT
-    lines += spicerun.transient(stop, list(pair))
+    lines += spicerun.transient(stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
     result = []
     for position in range(len(settings_list)):
         begin = warm + (position - 1) * CURVE_SEGMENT if position else warm - CURVE_SEGMENT
         result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP,
                                 begin + CURVE_SEGMENT))
-    return result, seconds
+    if not replicas:
+        return result, seconds, None
+
+    # Time the replicas from the start of each source ramp
+    vdd = settings["vdd"]
+    ref_a = waves.crossings(data["time"], data["v(rep_ref_a)"], vdd / 2)
+    fdiv_a = waves.crossings(data["time"], data["v(rep_fdiv_a)"], vdd / 2)
+    fdiv = waves.crossings(data["time"], data["v(rep_fdiv)"], vdd / 2)
+    if len(ref_a) != 1 or len(fdiv_a) != 1 or len(fdiv) != 1:
+        raise spicerun.BenchError("reference path replicas gave no single edge")
+    return result, seconds, (float(ref_a[0] - CALIBRATION_EDGE), float(fdiv[0] - fdiv_a[0]))
 
 
 def light_loads(index, band_nodes, dac_nodes):
@@ -229,7 +271,7 @@ def curve_codes(center):
     return up + up[-2::-1]
 
 
-def reference_replica(settings):
+def reference_replica():
     """Reference path of the core (kit buf_2 and buf_4 into the detector) and the fdiv line buffer, as replicas."""
     edge = BRIDGE_EDGE
     start = CALIBRATION_EDGE
@@ -246,8 +288,10 @@ def reference_replica(settings):
     ]
 
 
-def measure_curve(settings, band, center):
-    """Frequency of the DCO in its surroundings at each code near the channel, and the reference path delays."""
+def measure_curve(settings, coarse):
+    """Frequency of the DCO in its surroundings at each code near the channel."""
+    band = coarse.band
+    center = int(round(coarse.lock_code))
     codes = curve_codes(center)
     lines = spicerun.preamble(f"loop bench: DCO curve at band {band}", settings)
     lines += spicerun.enable()
@@ -258,8 +302,7 @@ def measure_curve(settings, band, center):
         lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=(codes[0] >> index) & 1)
     block, pair = surroundings(0, static_nodes(band, spicerun.BAND_BITS), " ".join(f"dac{i}" for i in range(10)))
     lines += block
-    lines += reference_replica(settings)
-    probes = list(pair) + ["v(rep_src)", "v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
+    probes = list(pair)
     stop = SETTLE + (len(codes) - 1) * CURVE_SEGMENT
     lines += spicerun.transient(stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], "curve"), lines)
@@ -278,16 +321,9 @@ def measure_curve(settings, band, center):
     table_freqs = [freq for _, freq, _ in table]
     table_times = [when for _, _, when in table]
 
-    # Time the replicas from the start of each source ramp
-    vdd = settings["vdd"]
-    ref_a = waves.crossings(t, data["v(rep_ref_a)"], vdd / 2)
-    fdiv_a = waves.crossings(t, data["v(rep_fdiv_a)"], vdd / 2)
-    fdiv = waves.crossings(t, data["v(rep_fdiv)"], vdd / 2)
-    if len(ref_a) != 1 or len(fdiv_a) != 1 or len(fdiv) != 1:
-        raise spicerun.BenchError("reference path replicas gave no single edge")
     try:
         curve = Curve(band=band, codes=table_codes, freqs=table_freqs, times=table_times,
-                      path_delay=float(ref_a[0] - CALIBRATION_EDGE), fdiv_buffer_delay=float(fdiv[0] - fdiv_a[0]))
+                      path_delay=coarse.path_delay, fdiv_buffer_delay=coarse.fdiv_buffer_delay)
     except ValueError as error:
         raise spicerun.BenchError(f"DCO curve near code {center}: {error}") from None
     return curve, seconds
@@ -310,8 +346,8 @@ def measure_creep(settings, band, code, stop):
 
 def find_channel(settings):
     """Band and coarse code of the channel, from DCOs with kit inverters and then in their surroundings."""
-    measured, seconds = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands", light=True,
-                                    warm=BAND_WARM)
+    measured, seconds, _ = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands", light=True,
+                                       warm=BAND_WARM)
     fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
     band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
     print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
@@ -320,17 +356,19 @@ def find_channel(settings):
     # Move one band when the code falls outside the preset window
     codes = [256, 512, 768]
     for attempt in range(3):
-        freqs, seconds = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}")
-        if not freqs[0] < freqs[1] < freqs[2]:
-            raise spicerun.BenchError(f"DCO frequency does not rise with the code at band {band}")
-        fit = np.polyfit(codes, freqs, 2)
-        roots = [root.real for root in np.roots(fit - np.array([0, 0, F_CHANNEL])) if abs(root.imag) < 1e-9]
-        coarse = min(roots, key=lambda root: abs(root - 512)) if roots else -1.0
+        freqs, seconds, delays = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}",
+                                             replicas=True)
+        try:
+            coarse = Coarse(band, codes, freqs, *delays)
+        except ValueError as error:
+            raise spicerun.BenchError(str(error)) from None
         print(f"loop: DCO at band {band}, codes {codes}: " + " ".join(f"{f / 1e6:.2f}" for f in freqs)
-              + f" MHz, channel near code {coarse:.1f} ({seconds:.0f} s)", flush=True)
-        if 64 <= coarse <= 959:
-            return band, coarse
-        band += 1 if coarse < 64 else -1
+              + f" MHz, channel near code {coarse.lock_code:.1f}, K_DCO {coarse.kdco_ppm:.1f} ppm/LSB there; "
+              f"reference path {coarse.path_delay * 1e12:.0f} ps, fdiv buffer {coarse.fdiv_buffer_delay * 1e12:.0f} ps "
+              f"({seconds:.0f} s)", flush=True)
+        if 64 <= coarse.lock_code <= 959:
+            return coarse
+        band += 1 if coarse.lock_code < 64 else -1
         if not 0 <= band <= 15:
             raise spicerun.BenchError("no band reaches the channel")
     raise spicerun.BenchError("no preset within 64 to 959 after three bands")
@@ -657,14 +695,17 @@ def detector_probes(prefix):
     return names, probes
 
 
-def run_whole_deck(settings, curve, figures):
-    """The whole loop on transistors from a preset 2 LSB off, through acquisition and the gear shift."""
+def run_whole_deck(settings, reference, figures):
+    """The whole loop on transistors from a preset 2 LSB off, through acquisition and the gear shift.
+
+    reference gives the band, the locked code, the DCO frequency at the preset and the reference path delays.
+    """
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
-    preset = int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET
+    preset = int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET
     cycles = figures["run_cycles"]
-    delay, expected = first_reference(curve, preset, PHASE_ERROR)
+    delay, expected = first_reference(reference, preset, PHASE_ERROR)
     folder = os.path.join(settings["dir"], "whole")
-    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
+    vvp = compile_logic(folder, reference.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
     names, probes = detector_probes("xcore.")
     stop = expected + (cycles + 0.5) * T_REF
     lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck")
@@ -749,38 +790,46 @@ def main():
     print(f"loop: corner {settings['name']}, channel {F_CHANNEL / 1e6:.2f} MHz (N.f {nf_int} + {nf_frac:#06x}), "
           f"{'whole transistor deck' if whole else 'settling run and ten cycles on transistors'}", flush=True)
 
-    # Find the channel, then measure the blocks beside the curve run
-    band, coarse = find_channel(settings)
-    center = int(round(coarse))
-    pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
-    detector_job = pool.submit(measure_detector, settings)
-    counter_job = pool.submit(measure_counter_delay, settings)
-    inl_job = pool.submit(measure_inl, settings, band, center)
-    curve, seconds = measure_curve(settings, band, center)
+    # Find the channel, then measure the blocks one after another beside the transistor run
+    # The block runs share one worker and the transistor run has its own, so that the bench keeps two ngspice
+    # processes busy and leaves the cores to the other benches that signoff runs beside it.
+    coarse = find_channel(settings)
+    center = int(round(coarse.lock_code))
+    prep = ThreadPoolExecutor(max_workers=1)
+    deck = ThreadPoolExecutor(max_workers=1)
+    detector_job = prep.submit(measure_detector, settings)
+    counter_job = prep.submit(measure_counter_delay, settings)
+    inl_job = prep.submit(measure_inl, settings, coarse.band, center)
+
+    # Start the whole deck at once from the coarse code, because it is the bench's long run
+    if whole:
+        figures = plan(coarse.kdco_ppm, coarse.lock_code)
+        print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
+              f"run {figures['run_cycles']} cycles, from the coarse code and gain", flush=True)
+        deck_job = deck.submit(run_whole_deck, settings, coarse, figures)
+        reference = coarse
+
+    # Measure the curve near the channel
+    curve, seconds = measure_curve(settings, coarse)
     dnl = curve.dnl_lsb()
-    print(f"loop: curve at band {band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
+    print(f"loop: curve at band {curve.band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
           + " ".join(f"{f / 1e6:.3f}" for f in curve.freqs) + " MHz, each the mean of a step up and a step down "
           f"({seconds:.0f} s)", flush=True)
     print(f"loop: K_DCO {curve.kdco_ppm:.1f} ppm/LSB, steps from {dnl.min():+.2f} to {dnl.max():+.2f} LSB off the "
-          f"mean, locked code {curve.lock_code:.2f}; reference path {curve.path_delay * 1e12:.0f} ps, fdiv buffer "
-          f"{curve.fdiv_buffer_delay * 1e12:.0f} ps", flush=True)
+          f"mean, locked code {curve.lock_code:.2f}", flush=True)
     if not curve.codes[0] <= curve.lock_code <= curve.codes[-1]:
         raise spicerun.BenchError(f"locked code {curve.lock_code:.2f} lies outside the measured codes")
     save_record(settings["dir"], "curve", asdict(curve))
 
-    # Take the gear shift and the run length from the model
-    figures = plan(curve.kdco_ppm, curve.lock_code)
-    print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
-          f"run {figures['run_cycles']} cycles", flush=True)
-    _, expected = first_reference(curve, int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
-    creep_stop = expected + (figures["run_cycles"] + 1) * T_REF
-
-    # Start the transistor run, then the creep run that the model and the settling run need
-    if whole:
-        deck_job = pool.submit(run_whole_deck, settings, curve, figures)
-    else:
-        deck_job = pool.submit(run_short_deck, settings, curve)
-    creep_job = pool.submit(measure_creep, settings, band, center, creep_stop)
+    # Start the ten-cycle run from the curve's locked code
+    if not whole:
+        figures = plan(curve.kdco_ppm, curve.lock_code)
+        print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
+              f"run {figures['run_cycles']} cycles", flush=True)
+        deck_job = deck.submit(run_short_deck, settings, curve)
+        reference = curve
+    _, expected = first_reference(reference, int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
+    creep_job = prep.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
     counter_delay, counter_seconds = counter_job.result()
@@ -788,8 +837,9 @@ def main():
     print(f"loop: detector offset {offset * 1e12:+.2f} ps, ref_d {ref_d_delay * 1e9:.2f} ns ({seconds:.0f} s); "
           f"counter delay {counter_delay * 1e12:.0f} ps ({counter_seconds:.0f} s)", flush=True)
     inl, inl_period, seconds = inl_job.result()
-    print(f"loop: interpolator INL at code {center} of band {band}: " + " ".join(f"{e * 1e12:+.1f}" for e in inl)
-          + f" ps, worst {np.max(np.abs(inl)) * 1e12:.2f} ps ({seconds:.0f} s)", flush=True)
+    print(f"loop: interpolator INL at code {center} of band {curve.band}: "
+          + " ".join(f"{e * 1e12:+.1f}" for e in inl) + f" ps, worst {np.max(np.abs(inl)) * 1e12:.2f} ps "
+          f"({seconds:.0f} s)", flush=True)
     creep, seconds = creep_job.result()
     print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
           f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
@@ -810,14 +860,14 @@ def main():
                                  figures["gear_cycle"])
         report("model of the whole deck's acquisition", model)
         print(f"loop: lock_error_ps, lock_window_mean_ps and power_mw come from the whole transistor deck "
-              f"(window from cycle {first}, {run['seconds']:.0f} s); agreement_pct compares it with the model over "
-              f"its {figures['gear_cycle']} acquisition cycles (worst at cycle {at})")
+              f"(preset {run['preset']}, window from cycle {first}, {run['seconds']:.0f} s); agreement_pct compares "
+              f"it with the model over its {figures['gear_cycle']} acquisition cycles (worst at cycle {at})")
         print(f"lock_error_ps = {worst:.2f}")
         print(f"lock_window_mean_ps = {mean:.2f}")
         print(f"power_mw = {run['power_mw']:.3f}")
         print(f"agreement_pct = {pct:.2f}")
     else:
-        settling_job = pool.submit(run_settling, settings, curve, creep, figures, inl, counter_delay)
+        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay)
         short = deck_job.result()
         save_record(settings["dir"], "short", short)
         report("ten-cycle run", short["errors"])
@@ -841,7 +891,8 @@ def main():
         print(f"count_error_ps = {short['count_error_ps']:.2f}")
         print(f"wrong_sign_count = {short['wrong_sign']}")
         print(f"agreement_pct = {pct:.2f}")
-    pool.shutdown()
+    prep.shutdown()
+    deck.shutdown()
     print(f"loop: run time {time.time() - began:.0f} s")
 
 

@@ -190,3 +190,21 @@ def test_cycle_record_needs_every_reference_edge():
     names = {"ref": "v(ref_a)", "fdiv": "v(fdiv_a)", "fdivb": "v(fdivb_a)"}
     with pytest.raises(Exception, match="reference edges"):
         loop.cycle_record(data, 1.8, names, 2)
+
+
+def test_coarse_code_from_three_codes():
+    print("a quadratic through 700, 740 and 772 MHz at codes 256, 512 and 768")
+    coarse = loop.Coarse(band=5, codes=[256, 512, 768], freqs=[700e6, 740e6, 772e6], path_delay=0.0,
+                         fdiv_buffer_delay=0.0)
+    assert coarse.freq(512) == pytest.approx(740e6)
+    assert coarse.freq(coarse.lock_code) == pytest.approx(F, rel=1e-12)
+    assert 512 < coarse.lock_code < 768
+    slope = np.polyval(np.polyder(coarse.fit), coarse.lock_code)
+    assert coarse.kdco_ppm == pytest.approx(slope / F * 1e6)
+    assert (772e6 - 740e6) / 256 < slope < (740e6 - 700e6) / 256
+
+
+def test_coarse_refuses_a_falling_band():
+    with pytest.raises(ValueError, match="does not rise"):
+        loop.Coarse(band=5, codes=[256, 512, 768], freqs=[700e6, 690e6, 772e6], path_delay=0.0,
+                    fdiv_buffer_delay=0.0)

@@ -186,27 +186,31 @@ loop. Every figure names its run in the bench's output.
 
 1. A DCO with its bias cell and a kit inverter on every phase is stepped through bands 0, 5, 10 and 15 at code 512,
    and the band nearest the channel is taken from a fit of the period over the band code.
-2. A DCO with its surroundings from the core (its bias cell feeding a replica of the interpolator's bias diode and
-   the output converter, the interpolator's phase buffers on every phase, div8 on ph0, cml2cmos on ph0 and ph4 with
-   its rated 100 fF) is stepped through codes 256, 512 and 768 of that band, and a quadratic through the three points
-   gives the channel's code. If it falls outside 64 to 959 the bench moves one band. In scratch runs at tt
-   (2026-12-20, working tree after 32b5e77) the DCO with these loads ran 0.6 LSB from the same DCO in the core,
-   where kit inverters had left it about 80 codes faster.
-3. The curve run steps the same DCO through the eleven codes around that code, up and back down, 20 ns at each code,
-   which is one reference period as in the loop, and takes the mean of the two visits. A straight line through the
-   eleven codes gives K_DCO and the locked code, and the table keeps each code's own frequency and the time at which
-   it was measured. The same run times two replicas of the reference path: a kit buf_2 into the core's buf_4 and the
-   detector, from the start of an 80 ps ramp to the detector pin, and the buffer that carries fdiv to the logic.
-4. Beside the curve run, three runs measure the blocks at the corner with the project's own bench decks: the detector's
-   static offset and ref_d delay (`benches/bbpd.sp`, nominal), the counter's clock-to-fdiv delay
-   (`benches/counter.sp`) and the interpolator's INL on the real phase path (`benches/interp.sp`, with its band and
-   code lines set to the channel's).
-5. Once the transistor run has started, a creep run holds the DCO in its surroundings at the channel's code for as
-   long as that run lasts and gives its frequency in 20 ns windows. After a band change the band bank's off plates
-   charge slowly, so the DCO creeps by 1.3 to 2.6 LSB in the first microsecond.
+2. The coarse run steps a DCO with its surroundings from the core (its bias cell feeding a replica of the
+   interpolator's bias diode and the output converter, the interpolator's phase buffers on every phase, div8 on ph0,
+   cml2cmos on ph0 and ph4 with its rated 100 fF) through codes 256, 512 and 768 of that band, and a quadratic
+   through the three points gives the channel's code and K_DCO there. If the code falls outside 64 to 959 the bench
+   moves one band. In scratch runs at tt (2026-12-20, working tree after 32b5e77) the DCO with these loads ran
+   0.6 LSB from the same DCO in the core, where kit inverters had left it about 80 codes faster. The same run times
+   two replicas of the reference path: a kit buf_2 into the core's buf_4 and the detector, from the start of an
+   80 ps ramp to the detector pin, and the buffer that carries fdiv to the logic.
+3. The curve run steps the same DCO through the eleven codes around the channel's code, up and back down, 20 ns at
+   each code, which is one reference period as in the loop, and takes the mean of the two visits. A straight line
+   through the eleven codes gives K_DCO and the locked code, and the table keeps each code's own frequency and the
+   time at which it was measured.
+4. One after another, and beside the transistor run, three runs measure the blocks at the corner with the project's
+   own bench decks: the detector's static offset and ref_d delay (`benches/bbpd.sp`, nominal), the counter's
+   clock-to-fdiv delay (`benches/counter.sp`) and the interpolator's INL on the real phase path
+   (`benches/interp.sp`, with its band and code lines set to the channel's). The block runs share one worker and the
+   transistor run has its own, so the bench keeps two ngspice processes busy beside the other benches.
+5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
+   and gives its frequency in 20 ns windows. After a band change the band bank's off plates charge slowly, so the DCO
+   creeps by 1.3 to 2.6 LSB in the first microsecond.
 
-`scripts/loop_plan.py` then runs the model of the exact bench sequence with the measured K_DCO and locked code, and
-gives the gear-shift cycle, the settling cycle and the run length.
+`scripts/loop_plan.py` runs the model of the exact bench sequence with the measured K_DCO and locked code, and gives
+the gear-shift cycle, the settling cycle and the run length. At tt the plan and the preset come from the coarse run,
+so that the whole deck, the bench's long run, starts at once while the curve run goes on beside it. At slow and fast
+they come from the curve run, because the ten-cycle run must start at the locked code.
 
 ### Whole transistor deck (tt)
 
