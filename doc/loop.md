@@ -257,6 +257,23 @@ interpolator's INL at every code, the detector's offset, and a DAC delay of the 
 buffers and the counter's delay. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
 a finished run with the model's curve shifted by 0.5 LSB, which shows how much the figure can see.
 
+This comparison was made once, outside CI, on 2026-12-21, with `python benches/loop.py --recompare FOLDER
+--shift-lsb S` for S = 0, +0.5 and −0.5 on the records of three runs of `signoff sim signoff/pll.toml loop --corner
+CORNER`: tt from a run of the working tree after d863ece with the curve run ahead of the whole deck (its figures were
+lock_error_ps 51.67 and lock_window_mean_ps +21.75), slow and fast from runs of the working tree that became d863ece.
+
+| Corner and run | Unshifted | Curve +0.5 LSB | Curve −0.5 LSB | Worst cycle |
+|---|---|---|---|---|
+| tt, whole deck, 72 acquisition cycles | 145.06% | 194.01% | 74.39% | 20 |
+| slow, ten-cycle run | 36.19% | 33.05% | 38.03% | 8 |
+| fast, ten-cycle run | 76.36% | 76.56% | 53.65% | 9 |
+
+Half an LSB moves the figure by about 50 points at tt, where 72 cycles let a frequency error build up, and by 2 to
+23 points in the ten-cycle runs. The tt figure falls when the model's DCO is made faster, which agrees with the
+transistor DCO running faster in the loop than its code-by-code curve (design failure note “DCO frequency settles
+for tens of nanoseconds after a DAC step”). No shift of half an LSB brings any corner within the 20% limit, so the misses are not a
+matter of the curve's offset alone.
+
 ## Tests
 
 `tests/test_loop_figures.py` holds known answers for the loop bench's own measurements: the DCO table and its locked
