@@ -587,13 +587,25 @@ def load_record(folder, name):
         return json.load(handle)
 
 
+COUNTER_SWEEP = "* sweep the clock"
+
+
+def counter_delay_deck(settings):
+    """The counter's bench deck up to the end of its run at the channel, without its speed sweep."""
+    lines = corner_deck(settings, "benches/counter.sp", "loop bench: counter delay")
+    marks = [index for index, line in enumerate(lines) if line.startswith(COUNTER_SWEEP)]
+    if len(marks) != 1:
+        raise spicerun.BenchError(f"benches/counter.sp has {len(marks)} lines starting '{COUNTER_SWEEP}', not one")
+    return lines[:marks[0]] + ["rusage totalcputime", ".endc", ".end"]
+
+
 def measure_counter_delay(settings):
     """Clock-to-fdiv delay of the counter, from its own bench deck at this corner."""
     folder = os.path.join(settings["dir"], "counter")
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write("\n".join(corner_deck(settings, "benches/counter.sp", "loop bench: counter delay")) + "\n")
+        handle.write("\n".join(counter_delay_deck(settings)) + "\n")
     seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
@@ -791,12 +803,14 @@ def main():
           f"{'whole transistor deck' if whole else 'settling run and ten cycles on transistors'}", flush=True)
 
     # Find the channel, then measure the blocks one after another beside the transistor run
-    # The block runs share one worker and the transistor run has its own, so that the bench keeps two ngspice
-    # processes busy and leaves the cores to the other benches that signoff runs beside it.
+    # The block runs share one worker, the transistor run has its own, and the creep run, which needs the plan's
+    # run length, a third, so that the bench keeps at most three ngspice processes busy and leaves the cores to the
+    # other benches that signoff runs beside it.
     coarse = find_channel(settings)
     center = int(round(coarse.lock_code))
     prep = ThreadPoolExecutor(max_workers=1)
     deck = ThreadPoolExecutor(max_workers=1)
+    hold = ThreadPoolExecutor(max_workers=1)
     detector_job = prep.submit(measure_detector, settings)
     counter_job = prep.submit(measure_counter_delay, settings)
     inl_job = prep.submit(measure_inl, settings, coarse.band, center)
@@ -829,7 +843,7 @@ def main():
         deck_job = deck.submit(run_short_deck, settings, curve)
         reference = curve
     _, expected = first_reference(reference, int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
-    creep_job = prep.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
+    creep_job = hold.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
     counter_delay, counter_seconds = counter_job.result()
@@ -891,8 +905,8 @@ def main():
         print(f"count_error_ps = {short['count_error_ps']:.2f}")
         print(f"wrong_sign_count = {short['wrong_sign']}")
         print(f"agreement_pct = {pct:.2f}")
-    prep.shutdown()
-    deck.shutdown()
+    for pool in (prep, deck, hold):
+        pool.shutdown()
     print(f"loop: run time {time.time() - began:.0f} s")
 
 

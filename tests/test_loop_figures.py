@@ -208,3 +208,23 @@ def test_coarse_refuses_a_falling_band():
     with pytest.raises(ValueError, match="does not rise"):
         loop.Coarse(band=5, codes=[256, 512, 768], freqs=[700e6, 690e6, 772e6], path_delay=0.0,
                     fdiv_buffer_delay=0.0)
+
+
+def test_counter_delay_deck_stops_before_the_sweep():
+    settings = {"header": "header.spice", "netlist": "cells.spice"}
+    lines = loop.counter_delay_deck(settings)
+    assert lines[-3:] == ["rusage totalcputime", ".endc", ".end"]
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert any(line.startswith("meas tran fdiv_delay ") for line in lines)
+    assert not any(line.startswith("while") for line in lines)
+
+
+def test_counter_delay_deck_needs_its_sweep_mark(monkeypatch):
+    settings = {"header": "header.spice", "netlist": "cells.spice"}
+    monkeypatch.setattr(loop, "corner_deck", lambda *args: [".control", "tran 1p 1n", ".endc", ".end"])
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.counter_delay_deck(settings)
+    twice = [".control", loop.COUNTER_SWEEP + " a", loop.COUNTER_SWEEP + " b", ".endc"]
+    monkeypatch.setattr(loop, "corner_deck", lambda *args: twice)
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.counter_delay_deck(settings)

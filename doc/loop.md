@@ -200,12 +200,15 @@ loop. Every figure names its run in the bench's output.
    time at which it was measured.
 4. One after another, and beside the transistor run, three runs measure the blocks at the corner with the project's
    own bench decks: the detector's static offset and ref_d delay (`benches/bbpd.sp`, nominal), the counter's
-   clock-to-fdiv delay (`benches/counter.sp`) and the interpolator's INL on the real phase path
-   (`benches/interp.sp`, with its band and code lines set to the channel's). The block runs share one worker and the
-   transistor run has its own, so the bench keeps two ngspice processes busy beside the other benches.
+   clock-to-fdiv delay (`benches/counter.sp` up to the end of its run at the channel, without its speed sweep) and
+   the interpolator's INL on the real phase path (`benches/interp.sp`, with its band and code lines set to the
+   channel's).
 5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
    and gives its frequency in 20 ns windows. After a band change the band bank's off plates charge slowly, so the DCO
    creeps by 1.3 to 2.6 LSB in the first microsecond.
+
+The block runs share one worker, the transistor run has its own, and the creep run a third, so the bench keeps at
+most three ngspice processes busy beside the other benches.
 
 `scripts/loop_plan.py` runs the model of the exact bench sequence with the measured K_DCO and locked code, and gives
 the gear-shift cycle, the settling cycle and the run length. At tt the plan and the preset come from the coarse run,
