@@ -15,33 +15,53 @@ channels.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone (empty HOME, CI set, 2026-12-20, commit
-abb0894), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted
-layout. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit c8844be (2026-12-21, empty HOME, CI
+set), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted
+layout. The run ended SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in
+`signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Source |
+| Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| range_low: lowest band at code 0 | at most 600 MHz | 407 | 354.4 | 499.9 | dco bench, transistors |
-| range_high: highest band at code 1023 | at least 800 MHz | 1127 | 1043 | 1259 | dco bench, transistors |
-| band_overlap | at least 10% | 41.8 | 12.7 | 59.0 | dco bench, transistors |
-| pushing (stretch) | at most 0.3 %/% | 1.18, missed | 1.51, missed | 1.11, missed | dco bench, transistors |
-| counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter bench (top of its sweep) |
-| monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 bench (top of its sweep) |
-| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos bench |
-| detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.6 | 6.8 | 6.7 | bbpd bench |
-| fractional_division | at most 5 ps | 6.9, missed | 11.4, missed | not reached | divider bench |
-| fractional_division_offgrid (project row) | at most 5 ps | 22.9, missed | 46.4, missed | not reached | divider bench |
-| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 41.0 | | | loop bench, whole loop on transistors |
-| power at 756.25 MHz | at most 24 mW | 6.09 | | | loop bench, whole loop on transistors |
+| range_low: lowest band at code 0 | at most 600 MHz | 407.1 | 354.4 | 499.9 | dco |
+| range_high: highest band at code 1023 | at least 800 MHz | 1130 | 1048 | 1259 | dco |
+| band_overlap | at least 10% | 42.94 | 10.83 | 60.56 | dco |
+| pushing (stretch) | at most 0.3 %/% | 1.12, missed | 1.69, missed | 1.00, missed | dco |
+| counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep) |
+| monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
+| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
+| detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
+| inl, worst of 10 mismatch samples | at most 8 ps | | 78.8, missed (19.6 to 78.8) | | interp, the real phase path |
+| fractional_division | at most 5 ps | 7.42, missed | 9.59, missed | 11.92, missed | divider |
+| fractional_division_offgrid (project row) | at most 5 ps | 26.97, missed | 66.16, missed | 14.59, missed | divider |
+| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 30.96 | | | loop: whole transistor deck |
+| lock_corners | at most 100 ps | 30.96 | 64.69 | 17.23 | loop: whole deck at tt, settling run at slow and fast |
+| lock_window_mean (project row) | within ±25 ps | +6.82 | −25.80, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast |
+| lock_count_error (project row) | at most 5 ps | | 12.39, missed | 10.59, missed | loop: ten-cycle run on transistors |
+| lock_wrong_sign (project row) | at most 0 | | 0 | 0 | loop: ten-cycle run on transistors |
+| model_agreement | at most 20% | 237, missed | 37.3, missed | 76.2, missed | loop: model against the whole deck's 72 acquisition cycles at tt, against the ten-cycle run at slow and fast |
+| power at 756.25 MHz | at most 24 mW | 6.095 | | | loop: whole transistor deck |
 
-The loop bench runs the whole loop on transistors (every analog block, with the loop filter and accumulator as RTL in
-d_cosim) at tt only. In that run it found the channel at band 5, code 610.5 (K_DCO 156.5 ppm an LSB), preset the DAC
-to 608 with fdiv 99 ps late, shifted gear at cycle 64 as the model planned, and held the last 16 of 80 cycles within
-41 ps. The bench took 65 minutes, so its runs at the slow and fast corners need the specification's two-run form,
-which is not built yet. The divider bench at fast had not finished its seven channels after 60 minutes in that run, and now has 100.
-The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock, agreement), the interpolator's INL with
-mismatch, and the logic's bench and flow rows are not measured yet. The whole CI run took 75 minutes.
+The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
+transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
+5 near code 606.8, started at code 605 with fdiv about 100 ps late, shifted gear at cycle 72 as the model planned and
+held the last 16 of 88 cycles within 31 ps. At slow and fast it runs the specification's two-run form. The settling
+run, with a behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner
+and the transistor detector, bias cell and RTL, gives lock_corners and lock_window_mean. Ten reference cycles of the
+whole transistor loop, started at the locked code with about 150 ps of error in acquisition gear, give the count
+error, the sign of every correction and the model comparison. The bench prints which run each figure comes from.
 
+The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock), the logic's bench and flow rows and
+the crossings rows are not measured yet.
+
+### Run time
+
+The clean-clone run took 3819 s (63.7 minutes) of wall time and 5.19 core-hours of CPU. That is inside the project's
+budget of 75 minutes and 9 core-hours, and doc/ci_times.md gives every bench at every corner. It misses the
+specification's aim of 30 minutes by 33.7 minutes. The whole transistor deck at tt is one ngspice process that runs
+88 reference cycles with every analog block on transistors, at time steps of tens of picoseconds, and it alone took
+46.8 minutes. signoff started the loop bench 13.2 minutes into its run, after the block benches and the divider, so
+the deck ended the run. The divider's lanes, the ten-cycle run at fast and a few block runs took longer than their
+budgets a run while the machine was loaded; they are listed in `signoff/pending` (divider_fast_time, run_budgets).
 
 ## Running it
 
@@ -55,7 +75,7 @@ is on the pending list in `signoff/pending`.
 |---|---|
 | `make setup` | Creates the Python environment in `.venv` with the project's own dependencies |
 | `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (about 50 minutes) |
-| `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, about 15 to 25 minutes) |
+| `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 15 to 20 minutes on a quiet machine) |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.

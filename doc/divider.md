@@ -114,7 +114,10 @@ pattern to the next (failure note "Same codes, different period error").
 
 ## Run time
 
-The bench prints its own run time. CPU time is that of the script and both ngspice processes.
+The bench prints its own run time. CPU time is that of the script and both ngspice processes. The table is from the
+same runs as the results above. In the clean-clone CI run of commit c8844be
+(2026-12-21), with a load average above 9 on the 8 cores, the bench took 1137, 1008 and 1637 s of wall time and 1366,
+1186 and 2387 s of CPU at tt, slow and fast (doc/ci_times.md), so its wall budget was missed at every corner there.
 
 | Corner | Wall | CPU | Lane 1 | Lane 2 | Budget |
 |---|---|---|---|---|---|

@@ -277,6 +277,28 @@ transistor DCO running faster in the loop than its code-by-code curve (design fa
 for tens of nanoseconds after a DAC step”). No shift of half an LSB brings any corner within the 20% limit, so the misses are not a
 matter of the curve's offset alone.
 
+### Results
+
+The clean-clone CI run of commit c8844be (2026-12-21) printed these figures. The run of fa1df2f printed the same
+figures to the last digit.
+
+| Figure | tt (whole deck) | slow | fast | Run at slow and fast |
+|---|---|---|---|---|
+| lock_error_ps | 30.96 | 64.69 | 17.23 | settling run |
+| lock_window_mean_ps | +6.82 | −25.80 | −2.19 | settling run |
+| power_mw | 6.095 | | | |
+| count_error_ps | | 12.39 | 10.59 | ten-cycle run |
+| wrong_sign_count | | 0 | 0 | ten-cycle run |
+| agreement_pct | 237.03 | 37.25 | 76.17 | ten-cycle run |
+| channel: band, locked code of the curve, K_DCO (ppm/LSB) | 5, 608.81, 167.6 | 3, 274.19, 152.0 | 8, 566.72, 201.3 | curve run |
+| bench run time (s) | 2887 | 1296 | 1633 | |
+
+At tt the coarse run put the channel near code 606.8, so the deck started at code 605, 3.8 LSB below the curve's
+locked code. The transistor loop fell below 40 ps by cycle 32, while the model of the same start, which carries the
+curve, climbed to 263 ps (design failure note “Model of the whole tt deck drifts away from a start that the
+transistors hold”). At slow the settling run's window mean of −25.8 ps misses its ±25 ps row: the DCO held at the
+channel's code crept by 1.35 LSB over the run.
+
 ## Tests
 
 `tests/test_loop_figures.py` holds known answers for the loop bench's own measurements: the DCO table and its locked
