@@ -186,13 +186,21 @@ def frequency(t, positive, negative, start, stop, least=6):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def surroundings(index, band_nodes, dac_nodes):
-    """A DCO with its bias cell and every load that it has in the core."""
+def dco_with_bias(index, band_nodes, dac_nodes):
+    """A DCO and its bias cell, with the interpolator's bias diode on the bias cell: the phase nodes and the lines."""
     phases = [f"p{index}_{k}" for k in range(8)]
     lines = [
         f"xbias{index} vdd 0 en ibd{index} ipi{index} icml{index} bias",
         f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} dco",
         f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
+    ]
+    return phases, lines
+
+
+def surroundings(index, band_nodes, dac_nodes):
+    """A DCO with its bias cell and every load that it has in the core."""
+    phases, lines = dco_with_bias(index, band_nodes, dac_nodes)
+    lines += [
         f"xpic{index} ipi{index} 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
         f"xdiv{index} vdd 0 {phases[0]} mon{index} div8",
         f"xmon{index} mon{index} 0 0 vdd vdd monl{index} sky130_fd_sc_hd__buf_2",
@@ -251,11 +259,8 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
 
 def light_loads(index, band_nodes, dac_nodes):
     """A DCO with its bias cell and a kit inverter on each phase, enough to choose the band."""
-    phases = [f"p{index}_{k}" for k in range(8)]
-    lines = [
-        f"xbias{index} vdd 0 en ibd{index} ipi{index} icml{index} bias",
-        f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} dco",
-        f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
+    phases, lines = dco_with_bias(index, band_nodes, dac_nodes)
+    lines += [
         f"xcml{index} icml{index} icml{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2",
     ]
     lines += [f"xl{index}_{k} {phases[k]} 0 0 vdd vdd l{index}_{k} sky130_fd_sc_hd__inv_1" for k in range(8)]

@@ -35,8 +35,8 @@ took 77 s after it. Had the deck started with the first bench and nothing else c
 ## Bench by bench
 
 Times are in seconds. The budget is the architecture's time a run on one core (Verification). `minutes` is the bench's
-time limit in signoff/pll.toml. It was set from the longest run of the previous clean-clone run (commit fa1df2f) with
-a third more.
+time limit in signoff/pll.toml, set from the longest run of this table with a third more, rounded up to a whole
+minute.
 
 | Bench | tt | slow | fast | Budget | `minutes` | Within budget |
 |---|---|---|---|---|---|---|
@@ -46,9 +46,9 @@ a third more.
 | counter | 211.5 | 201.6 | 223.6 | 3 min | 5 | no: 22 to 44 s over at every corner |
 | div8 | 74.7 | 71.2 | 83.7 | 3 min | 2 | yes |
 | cml2cmos | 19.9 | 19.2 | 19.1 | 3 min | 1 | yes |
-| divider, wall | 1137 | 1008 | 1637 | 15 min | 36 | no at every corner (divider_fast_time) |
+| divider, wall | 1137 | 1008 | 1637 | 15 min | 37 | no at every corner (divider_fast_time) |
 | divider, CPU | 1366 | 1186 | 2387 | 30 min | | no at fast |
-| loop | 2887 | 1296 | 1633 | tt 65 min, slow and fast 30 min | 70 | yes |
+| loop | 2887 | 1296 | 1633 | tt 65 min, slow and fast 30 min | 65 | yes |
 
 ## Runs of the loop bench
 

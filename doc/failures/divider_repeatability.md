@@ -6,7 +6,7 @@ up to 1.2 ps on 15.875 at slow and up to 4.6 ps on 15.125 at tt. Lane 1 of the b
 15.875 repeated the signoff run's first period to the last digit, and then read up to 2.8 ps differently at tt and up
 to 6.3 ps at fast (target 17: −3.54 and +2.74 ps). The count at target 29 was the worst of its period both times
 (−6.05 and −8.85 ps at tt, −11.92 and −10.02 ps at fast), so that count is set by its codes, not by its place after
-the lead-in. The DCO period varies by only 0.1 ps rms at slow and 0.3 ps rms at fast, and fitting a cubic through four
+the channel's first, unjudged count. The DCO period varies by only 0.1 ps rms at slow and 0.3 ps rms at fast, and fitting a cubic through four
 points at each edge in place of a straight line moved the errors by less than 1 ps. At fast the interpolator outputs
 and the counter edges cross in one or two time points of 26 ps and ring from point to point under the trapezoidal
 rule. The interpolator bench found the settled edges at this step 1.5 ps rms (3.3 ps at worst) from a run at 6.6 ps
