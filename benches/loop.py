@@ -31,6 +31,7 @@ PHASE_ERROR = 100e-12       # whole deck and settling run: fdiv late at cycle 0
 SHORT_PHASE_ERROR = 150e-12 # ten-cycle run: fdiv late at cycle 0, acquisition gear, preset at the locked code
 SHORT_CYCLES = 10
 SIGN_THRESHOLD = 20e-12     # cycles whose error is smaller are not judged for the sign of the correction
+POWER_BLOCKS = ["bias", "dco", "interp", "counter", "bbpd", "div8", "out"]
 ACQUISITION_ONLY = 1 << 15
 
 SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
@@ -724,6 +725,7 @@ def run_whole_deck(settings, reference, figures):
     folder = os.path.join(settings["dir"], "whole")
     vvp = compile_logic(folder, reference.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
     names, probes = detector_probes("xcore.")
+    probes += [block_probe(block) for block in POWER_BLOCKS]
     stop = expected + (cycles + 0.5) * T_REF
     lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck")
     data, seconds = write_and_run(folder, lines)
@@ -731,12 +733,27 @@ def run_whole_deck(settings, reference, figures):
 
     # Power over the 16 reference periods that the window's edges start
     first = cycles - WINDOW
-    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], record["ref"][first],
-                           record["ref"][first + WINDOW])
+    start, end = record["ref"][first], record["ref"][first + WINDOW]
+    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], start, end)
+    blocks = power_by_block(data, settings["vdd"], power, start, end)
     errors = record["errors"][:cycles]
     return {"errors": errors.tolist(), "early": record["early"][:cycles].tolist(),
             "code": record["code"][:cycles].tolist(), "preset": preset, "start": float(record["ref"][0]),
-            "power_mw": power, "seconds": seconds}
+            "power_mw": power, "power_blocks_mw": blocks, "seconds": seconds}
+
+
+def block_probe(block):
+    return f"i(v.xcore.vs_{block})"
+
+
+def power_by_block(data, vdd, total, start, end):
+    """Mean power of each block from its own supply sense source, the rest put down to the boundary cells."""
+    blocks = {block: waves.power_mw(data["time"], vdd, data[block_probe(block)], start, end, convention="load")
+              for block in POWER_BLOCKS}
+    blocks["boundary"] = total - sum(blocks.values())
+    if blocks["boundary"] < 0:
+        raise spicerun.BenchError(f"blocks draw {total - blocks['boundary']:.3f} mW of a total of {total:.3f} mW")
+    return blocks
 
 
 def run_short_deck(settings, curve):
@@ -884,6 +901,10 @@ def main():
         print(f"lock_error_ps = {worst:.2f}")
         print(f"lock_window_mean_ps = {mean:.2f}")
         print(f"power_mw = {run['power_mw']:.3f}")
+        print("loop: power by block (mW): " + ", ".join(f"{block} {value:.3f}"
+                                                        for block, value in run["power_blocks_mw"].items()))
+        for block, value in run["power_blocks_mw"].items():
+            print(f"power_{block}_mw = {value:.3f}")
         print(f"agreement_pct = {pct:.2f}")
     else:
         settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay)

@@ -228,3 +228,36 @@ def test_counter_delay_deck_needs_its_sweep_mark(monkeypatch):
     monkeypatch.setattr(loop, "corner_deck", lambda *args: twice)
     with pytest.raises(loop.spicerun.BenchError):
         loop.counter_delay_deck(settings)
+
+
+def power_data(total_ma, block_ma):
+    t = np.linspace(0, 20e-9, 201)
+    data = {"time": t, "i(vsupply)": np.full(t.size, -total_ma * 1e-3)}
+    for block in loop.POWER_BLOCKS:
+        data[loop.block_probe(block)] = np.full(t.size, block_ma.get(block, 0.0) * 1e-3)
+    return data
+
+
+def test_power_by_block_from_sense_currents():
+    data = power_data(3.0, {"dco": 1.0, "interp": 1.5})
+    total = waves.power_mw(data["time"], 1.8, data["i(vsupply)"], 0, 20e-9)
+    blocks = loop.power_by_block(data, 1.8, total, 0, 20e-9)
+    assert total == pytest.approx(5.4)
+    assert blocks["dco"] == pytest.approx(1.8)
+    assert blocks["interp"] == pytest.approx(2.7)
+    assert blocks["bias"] == pytest.approx(0.0)
+    assert blocks["boundary"] == pytest.approx(0.9)
+
+
+def test_power_by_block_refuses_more_than_the_total():
+    data = power_data(1.0, {"dco": 2.0})
+    total = waves.power_mw(data["time"], 1.8, data["i(vsupply)"], 0, 20e-9)
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.power_by_block(data, 1.8, total, 0, 20e-9)
+
+
+def test_power_by_block_needs_every_sense_source():
+    data = power_data(3.0, {"dco": 1.0})
+    del data[loop.block_probe("div8")]
+    with pytest.raises(KeyError):
+        loop.power_by_block(data, 1.8, 5.4, 0, 20e-9)
