@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check model-test loop-plan cosim-demo
+.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check model-test loop-plan cosim-demo crossings
 
 all: netlists rtl
 
@@ -86,6 +86,11 @@ lock: setup netlists rtl
 CORNER ?= slow
 loop: setup netlists rtl
 	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+
+# Run the crossings of passives against transistors outside CI (CROSSINGS_BENCHES adds --bench NAME)
+CROSSINGS_BENCHES ?=
+crossings: setup netlists
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_BENCHES)
 
 # Run the whole sign-off
 signoff: setup netlists rtl
