@@ -45,7 +45,9 @@ def write_config(benches):
     for name in benches:
         if name not in found:
             raise SystemExit(f"no bench {name} in signoff/pll.toml")
-        lines += ["", "[[bench]]"] + [f"{key} = {quoted(value)}" for key, value in found[name].items()]
+        # Allow twice the CI time, because these runs share the machine with other work.
+        bench = dict(found[name], minutes=2 * found[name].get("minutes", 3))
+        lines += ["", "[[bench]]"] + [f"{key} = {quoted(value)}" for key, value in bench.items()]
     for name, process, vdd, temp, rc in CORNERS:
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   f'res = "{rc}"', f'cap = "{rc}"']

@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary MIM band bank on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 16% to 19% at tt. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
+The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary band bank of NMOS capacitors on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 13% to 19%. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
 
 ## Ports
 
@@ -13,29 +13,47 @@ The DCO is a four-stage differential ring whose stages are current starved from 
 | dac0 ... dac9 | input | DAC code, binary. A larger code adds current and raises the frequency. |
 | ph0 ... ph7 | output | Phases, ph(k+1) lagging ph(k) by T/8, ph(k+4) the complement of ph(k) |
 
-Every input is a CMOS level. Note that the band and DAC inputs drive static switches only, so you can change them at any time, and the frequency follows within a period or two.
+Every input is a CMOS level. Note that the band and DAC inputs drive static gates and switches only, so you can change them at any time, and the frequency follows within a period or two.
 
 ## Circuit
 
-Each stage has two inverters (PMOS 8 um, NMOS 4 um, minimum length) and a cross-coupled latch of half their width between its outputs. The latch holds the two outputs in opposition, so the eight inverters run as a differential ring of four stages. The stage taking ph(k) and ph(k+4) drives ph(k+5) and ph(k+1). The inverters and latch of a stage share one head PMOS to vdd and one tail NMOS to vss, both at twice the minimum length (0.3 um) to lower flicker noise. Heads and tails are six times their diodes, which is weak enough that they, not the inverters, set the stage current.
+Each stage has two inverters (PMOS 8 um, NMOS 4 um, minimum length) and a cross-coupled latch of half their width between its outputs. The latch holds the two outputs in opposition, so the eight inverters run as a differential ring of four stages. The stage taking ph(k) and ph(k+4) drives ph(k+5) and ph(k+1). The inverters and latch of a stage share one head PMOS to vdd and one tail NMOS to vss, both at twice the minimum length (0.3 um) to lower flicker noise. Heads and tails are 40 fingers against the six of their diodes (6.7 times), which is still weak enough that they, not the inverters, set the stage current, and fast enough that band 0 reaches 800 MHz at ss, -40 C and 1.71 V.
 
-The band bank hangs four MIM capacitors (1.35 um square units, 1, 2, 4 and 8 units, about 4.5 fF a unit at tt) on every phase, each through an NMOS switch to vss. Every phase carries the same bank, so the phases stay 45 degrees apart in every band.
+The band bank hangs four low-threshold NMOS capacitors (0.42/1.6 um units, 1, 2, 4 and 8 units) on every phase. The gate of each capacitor is the phase, its body is vss, and its source and drain sit on the inverted band line of its bit, which a kit-sized inverter (2 um devices, one per bit) drives. With the band bit high the line is at vss and the channel forms whenever the phase rises above the threshold, so the capacitor loads the phase. With the bit low the line is at vdd, no channel can form, and only the depletion and overlap capacitance remain. No node of the bank floats, so the frequency settles as soon as the band lines have switched. Every phase carries the same bank, so the phases stay 45 degrees apart in every band.
+
+A MOS capacitor tracks the transistors where a MIM capacitor tracks the passives corner, and this is what holds the range at the crossings. At ff the oxide is thinner and the threshold lower, so the bank loads the ring more just where the devices are fast, and the band steps come out within 6.3% to 7.7% at every corner and crossing. The MIM bank moved with the cap corner instead (1.35 um units, +26% and -22% with the edge term), so its steps were 11.6% at slow and 7.5% at fast, and band 15 spread by a factor of 1.97 between the fast and slow corners.
 
 The ibias diode is made of 70 units (0.42/0.5 um), so one unit carries 286 nA and one DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. DAC bits 0 to 3 are stacks of 16, 8, 4 and 2 units in series, bits 4 to 7 are 1, 2, 4 and 8 units, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). The DAC and the fixed device sum into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. A stack of k units in series carries close to 1/k of a unit, because its devices have the diode's own length. Single devices of 8, 4, 2 and 1 um length, which the first cut used, carried 3.7, 6.5, 11.3 and 15.8 LSB in place of 1, 2, 4 and 8, so the frequency fell by about 20 LSB at every 16-code boundary (doc/failures/loop_dev_dac_lsb_weight.md). With the stacks the DAC is monotonic. In a DC run of the DAC alone at tt (20 uA into the diode, its output held at 1.1 V) bits 0 to 3 together give 14.2 LSB, and each 16-code boundary steps by 1.7 to 2.2 LSB. DCOs alone at band 5 (tt, kit inverter loads) give 137 ppm an LSB inside a 16-code segment and 368 ppm across its boundary, and 152 ppm an LSB on average over 32 codes. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
 
-The block has 107 transistors and 32 MIM capacitors. With en low it draws only the 20 uA of ibias.
+The block has 141 transistors and no passive device. With en low it draws only the 20 uA of ibias and the leakage of the band lines.
 
 ## How the range was set
 
-The range was set first, on a first-cut ring (benches/dco_crossings.sp) with the same stages and bank but with a reference current in place of the DAC that was not yet sized. The crossings are the fast corner (ff, -40 C, 1.89 V, cap low) at band 15 and the code 0 current, and the slow corner (ss, 125 C, 1.71 V, cap high) at band 0 and the code 1023 current. Each phase was loaded by one sky130_fd_sc_hd__inv_2 in place of the interpolator input.
+The range must hold at every combination of 1.71/1.89 V and -40/125 C at each corner, and adjacent bands must overlap by 40% of a DAC span everywhere. The ring's frequency goes as I/(C V), so the spread to be covered is that of the starving current times that of the load. The first cut's bias cell moved from 11.6 to 38 uA over the crossings, and its MIM bank moved with the cap corner.
 
-| Unit capacitor | Reference at code 0 / 1023 | fast, band 15, code 0 | slow, band 0, code 1023 | Result |
+A scratch copy of the dco bench with a fixed 20 uA source in place of the bias cell (scratch only, `signoff sim` on 2026-12-21, working tree at d58e4c0) showed what a flat current gives with the first-cut ring:
+
+| Crossing (fixed 20 uA) | f_min (MHz) | f_max (MHz) | overlap_pct | pushing_pct_per_pct |
 |---|---|---|---|---|
-| 1.4 um | 85 / 119 uA | 619 MHz | 1260 MHz | bottom above 600 MHz |
-| 1.5 um | 85 / 119 uA | 564 MHz | 1257 MHz | met, margin all at the top |
-| 1.5 um | 65 / 91 uA | 460 MHz | 1154 MHz | kept for the block |
+| slow, -40 C, 1.71 V | 284.0 | 893.5 | 29.29 | 0.965 |
+| slow, -40 C, 1.89 V | 303.9 | 985.8 | 34.89 | 0.622 |
+| slow, 125 C, 1.71 V | 332.8 | 1006 | 16.32 | 0.579 |
+| fast, -40 C, 1.71 V | 480.2 | 1190 | 58.2 | 0.646 |
+| fast, 125 C, 1.71 V | 532.5 | 1250 | 52.06 | 0.352 |
+| fast, 125 C, 1.89 V | 546.0 | 1299 | 55.28 | 0.235 |
 
-The last row is what benches/dco_crossings.sp prints at the two corners. Three changes followed on the block. The head devices were halved to speed the start-up, which lowered the frequency by about 12%. The unit capacitor was cut to 1.35 um after the slow corner showed only 3.5% overlap between bands 0 and 1, because the first band step (13.6%) was nearly as large as the DAC span of band 1 (14.1%). The DAC span was set to 16% to 19% so that K_DCO comes out near 160 ppm an LSB at tt.
+A flat current alone mends the range, but the bias cell's Vgs/R reference (doc/bias.md) still moves with the resistor corner (16.5 uA at slow, 23.9 uA at fast). With the MIM bank the fast corner then read f_min = 611.7 MHz and the slow corner overlap 21%, because the MIM steps grow at cap high while the DAC span shrinks there. Binary weights cannot make the steps equal (the first step sets the unit), and a thermometer bank would have added a decoder and 120 devices to every run. The bank was therefore moved to NMOS capacitors, whose steps follow the transistors:
+
+| Bank and heads (same date and tree, the Vgs/R bias cell with R1 at 19 um, 8% above its final current) | Corner | f_min (MHz) | f_max (MHz) | overlap_pct |
+|---|---|---|---|---|
+| MIM 1.35 um units, heads 36 | slow | 311.0 | 960.3 | 21.12 |
+| MIM 1.35 um units, heads 36 | fast | 611.7 | 1494 | 55.88 |
+| nfet 1/0.75 um units, heads 36 | slow | 337.6 | 776.7 | 56.78 |
+| lvt 1/0.75 um units, heads 40 | slow | 367.8 | 874.5 | 46.92 |
+| lvt 1/0.75 um units, heads 40 | fast | 518.9 | 1265 | 56.51 |
+| lvt 0.5/1.5 um units, heads 40 | slow | 385.7 | 938.7 | 42.52 |
+
+The off capacitance of a MOS unit (depletion under the gate and the overlap) adds to the fixed load and costs f_max, so the heads went from 36 to 40 fingers, and the units became long and narrow (0.42/1.6 um), which keeps the overlap share small. Heads and tails twice as long (0.6 um at the same W/L) made the inverters, not the heads, set the delay, so the DAC span fell to 9% and the overlap to 17%.
 
 ## Testbench
 
@@ -60,37 +78,27 @@ When no band reaches 756.25 MHz, the post script says so and prints the other fi
 
 ## Measured figures
 
-The figures below were printed by `signoff sim signoff/pll.toml dco --corner CORNER` on 2026-12-20 on the working tree after 32b5e77 (schematic netlists), one run a corner.
+The figures below were printed by the dco bench (benches/dco.sp with benches/dco_figures.py) on 2026-12-21 on the working tree at commit d5fee3e, one run a corner or crossing, with `signoff sim CONFIG dco --corner CORNER -j 1` and `--at temp=T --at vdd=V` for a crossing. CONFIG was a private copy of the bench entry that allows 6 minutes a run (doc/failures/dco_bench_time_limit.md). The crossing rows are those of range_low_pvt, range_high_pvt and band_overlap_pvt, and the last two crossings of slow and fast repeat their corners.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| f_min_mhz (band 15, code 0) | 407.1 | 354.4 | 499.9 | at most 600 |
-| f_max_mhz (band 0, code 1023) | 1130 | 1048 | 1259 | at least 800 |
-| overlap_pct (least, of the narrower band's DAC span) | 42.94 | 10.83 | 60.56 | at least 10 |
-| pushing_pct_per_pct (band 7, code 512) | 1.123 | 1.690 | 1.000 | at most 0.3 (stretch) |
-| Band and code for 756.25 MHz | 4, 399.3 | 3, 542.4 | 7, 464.2 | |
-| K_DCO at 756.25 MHz (ppm an LSB, slope between the measured codes around it) | 167.8 | 112.3 | 183.7 | |
-| Frequency at band 7, code 512 | 641.5 MHz | 568.9 MHz | 762.9 MHz | |
-| DCO supply current at band 7, code 512 | 1.01 mA | 0.97 mA | 1.10 mA | |
-| run_seconds | 152 | 145 | 141 | |
+| Corner | f_min_mhz (max 600) | f_max_mhz (min 800) | overlap_pct (min 40) | pushing_pct_per_pct (stretch, max 0.3) | Supply current at band 7, code 512 (mA) | Band and code for 756.25 MHz | K_DCO there (ppm an LSB) | run_seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt | 457 | 1097 | 55.04 | 0.5271 | 1.053 | 5, 488.4 | 161.4 | 207 |
+| tt, -40 C, 1.71 V | 438 | 1007 | 59.23 | 0.8536 | 0.9038 | 4, 575.8 | 138.5 | 205 |
+| tt, -40 C, 1.89 V | 458.8 | 1111 | 60.25 | 0.5494 | 1.091 | 5, 441.8 | 173.3 | 216.7 |
+| tt, 125 C, 1.71 V | 460.7 | 1083 | 48.54 | 0.4909 | 1.036 | 5, 498.4 | 147.1 | 213.9 |
+| tt, 125 C, 1.89 V | 471.7 | 1153 | 50.91 | 0.3236 | 1.207 | 6, 580.3 | 142 | 193.9 |
+| slow | 398.3 | 937.2 | 49.66 | 0.5566 | 0.8851 | 2, 331.8 | 145.8 | 207.2 |
+| slow, -40 C, 1.71 V | 373.9 | 846.8 | 61.3 | 0.9895 | 0.7625 | 1, 620 | 135.8 | 197.4 |
+| slow, -40 C, 1.89 V | 394.3 | 945.4 | 62.16 | 0.627 | 0.9283 | 2, 392.7 | 175 | 211.4 |
+| slow, 125 C, 1.71 V | 398.3 | 937.2 | 49.66 | 0.5566 | 0.8851 | 2, 331.8 | 145.8 | 188.5 |
+| slow, 125 C, 1.89 V | 408.9 | 1006 | 51.64 | 0.3716 | 1.037 | 3, 394.9 | 159.6 | 189 |
+| fast | 561.9 | 1365 | 57.68 | 0.506 | 1.336 | 10, 610.4 | 153.8 | 214.3 |
+| fast, -40 C, 1.71 V | 538.2 | 1249 | 56.69 | 0.7647 | 1.115 | 8, 430.4 | 160.3 | 223.6 |
+| fast, -40 C, 1.89 V | 561.9 | 1365 | 57.68 | 0.506 | 1.336 | 10, 610.4 | 153.8 | 218 |
+| fast, 125 C, 1.71 V | 543.5 | 1257 | 46.26 | 0.4527 | 1.237 | 8, 398.7 | 146 | 198.8 |
+| fast, 125 C, 1.89 V | 555.8 | 1331 | 49.41 | 0.2949 | 1.438 | 9, 477.7 | 155.1 | 198.4 |
 
-The run times were taken with six to eight other simulations on the eight cores. At the six supply and temperature crossings in Corner crossings the bench took 109 to 174 s, the longest at ff, 1.89 V, 125 C, where the ring runs up to 1.72 GHz.
-
-The largest band step is 9.5% at tt, 11.1% at slow and 7.6% at fast, each between bands 0 and 1, and the narrowest DAC span is 11.8% (band 0 at slow), which is why the overlap at slow is small.
-
-The earlier bench ran three DCOs side by side for 221 ns. In the clean-clone run of abb0894 (README, Results) it read f_max 1127 MHz, overlap 41.8% and pushing 1.18 %/% at tt, and overlap 12.7% and pushing 1.51 %/% at slow. It measured bands 0 and 1 within 30 ns of `en`, while the ring was still starting, and read each supply level 3 to 12 ns after the step, while the frequency still settled. At tt the first period after a 1% step lies 0.5% to 1% beyond the settled value and settles in about 8 ns, while at slow the first period after the step up lies 1.3% short and still rises after 16 ns, so the earlier bench read pushing high at tt and low at slow. In a scratch run that stepped the supply at band 7 itself (ngspice, tt, 2026-12-20, working tree after 32b5e77), the window 3 to 12 ns after each step gives 1.19 %/% and the window 12 to 25 ns gives 1.13 %/%.
-
-To check that the slots are long enough, a copy of the deck with every slot and settling time doubled (1866 ns of simulated time) was run by `signoff sim` at tt and slow on the same day and working tree. The range figures and pushing moved by less than 0.2%. The overlap and the channel code moved by more, because the band bank creeps while the slots grow.
-
-| Figure | tt | tt, slots doubled | slow | slow, slots doubled |
-|---|---|---|---|---|
-| f_min_mhz | 407.1 | 407.1 | 354.4 | 354.4 |
-| f_max_mhz | 1130 | 1131 | 1048 | 1050 |
-| overlap_pct | 42.94 | 42.68 | 10.83 | 10.47 |
-| pushing_pct_per_pct | 1.123 | 1.123 | 1.690 | 1.690 |
-| Channel code | 399.3 | 396.3 | 542.4 | 531.5 |
-| K_DCO (ppm an LSB) | 167.8 | 167.7 | 112.3 | 111.9 |
-| run_seconds | 152 | 313 | 145 | 249 |
+Every row holds the range and the overlap. The least margins are f_max at slow, -40 C, 1.71 V (846.8 MHz, 5.9% above 800 MHz), f_min at fast (561.9 MHz, 6.4% below 600 MHz) and the overlap at fast, 125 C, 1.71 V (46.26%). The largest band step lies between 6.3% and 7.7% at every corner and crossing, always between bands 0 and 1, and the narrowest DAC span of a run between 12.8% (band 0 at fast, 125 C, 1.71 V) and 18.0%. The run times were taken with eight to ten simulations on the eight cores. At tt the deck took 195,429 Newton iterations against 187,175 with the first-cut DCO and the same deck, 4% more, over the same 47,022 time points.
 
 ## Band table at tt
 
@@ -98,59 +106,42 @@ From the tt run above (dco_table.csv beside the run):
 
 | Band | Code 0 (MHz) | Code 512 (MHz) | Code 1023 (MHz) |
 |---|---|---|---|
-| 0 | 972 | 1056 | 1130 |
-| 1 | 888 | 966 | 1036 |
-| 2 | 817 | 890 | 956 |
-| 3 | 757 | 826 | 888 |
-| 4 | 706 | 771 | 829 |
-| 5 | 661 | 722 | 778 |
-| 6 | 621 | 679 | 732 |
-| 7 | 586 | 641 | 692 |
-| 8 | 556 | 608 | 656 |
-| 9 | 528 | 578 | 624 |
-| 10 | 503 | 551 | 595 |
-| 11 | 480 | 526 | 568 |
-| 12 | 460 | 504 | 544 |
-| 13 | 441 | 483 | 522 |
-| 14 | 423 | 464 | 501 |
-| 15 | 407 | 446 | 483 |
+| 0 | 948 | 1027 | 1097 |
+| 1 | 884 | 959 | 1026 |
+| 2 | 828 | 900 | 964 |
+| 3 | 779 | 848 | 908 |
+| 4 | 736 | 801 | 859 |
+| 5 | 697 | 759 | 815 |
+| 6 | 662 | 722 | 775 |
+| 7 | 630 | 688 | 739 |
+| 8 | 602 | 657 | 707 |
+| 9 | 576 | 629 | 677 |
+| 10 | 552 | 603 | 649 |
+| 11 | 530 | 579 | 624 |
+| 12 | 510 | 557 | 600 |
+| 13 | 491 | 537 | 579 |
+| 14 | 473 | 518 | 559 |
+| 15 | 457 | 500 | 540 |
 
 ![DCO tuning curves](img/dco_tuning.png)
 
-The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the first `signoff sim` runs of bench dco, before the bias cell moved to short devices and DAC bits 0 to 3 to series stacks, and shows the shape of the curves. You can draw it again from the run folders of the tt, slow and fast runs, for example:
+The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the tt, slow and fast runs in the table above. You can draw it again from the run folders of any three runs, for example:
 
     .venv/bin/python scripts/plot_dco.py TT/dco_table.csv --corner slow SLOW/dco_table.csv --corner fast FAST/dco_table.csv
 
 ## Limits
 
-After a band change the frequency creeps up for more than a microsecond, because the bottom plates of the switched-off bank capacitors float and are charged only slowly through their switches. In scratch runs of one DCO built as in the bench (ngspice, 2026-12-20, working tree after 32b5e77), band 0 at code 0 at tt, switched from band 15 after 50 ns, rose by 0.80% from its first 50 ns to the span from 950 to 1000 ns, and was still rising by 80 ppm in 50 ns. At slow the overlap of bands 0 and 1, each held after such a switch, fell as the table below shows. A band with more plates off creeps more (band 0 more than band 1), so the overlap of adjacent bands shrinks as they creep.
+The band bank has no floating node, so the frequency does not creep after a band change. In a scratch run of one DCO with its bias cell and kit inverter loads as in the bench (ngspice, tt, 2026-12-21, commit d5fee3e), band 0 at code 0, switched from band 15 at 50 ns, read 979.50 MHz from 60 to 100 ns and 979.40 MHz from 950 to 1000 ns, a change of -0.01% where the MIM bank rose by 0.80%. The bench still steps the bands in one order in every pass, which it adopted for the creep.
 
-| Time after the band change | 5 to 25 ns | 20 to 40 ns | 100 to 150 ns | 450 to 500 ns | 950 to 1000 ns |
-|---|---|---|---|---|---|
-| Overlap of bands 0 and 1 at slow | 12.13% | 11.75% | 11.04% | 10.41% | 10.09% |
+The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (2026-12-20, working tree after 32b5e77, MIM bank) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
 
-The bench reads every setting within 25 ns of its change, so its figures are those of a freshly switched band. Note that band_overlap at slow reads 10.83% in the bench, 0.83 points above its limit, and that the settled overlap is lower. Band 15 has no floating plate, so f_min does not creep. The failure note on the creep gives its cause and the fixes that remain open.
+Supply pushing is 0.51 to 0.56 %/% at the three corners and 0.29 to 0.99 %/% over the crossings, so the stretch row (0.3) is still missed. The bias cell now adds only about 0.1 %/%. The rest is the DCO's own: the DAC's output sits one diode below vdd, so its current rises by 0.3 to 0.5 %/%, and at ss, -40 C and 1.71 V the ring's PMOS are short of headroom. A DAC output held at a fixed voltage and a regulated ring supply are the next steps (doc/failures/dco_pushing.md).
 
-The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (same date and working tree) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
+The NMOS capacitors load the phases with a nonlinear capacitance, which the ring's waveforms already include. Their share of the load falls at low supply and at cold, where the threshold rises, so the band steps are 6.3% at ss, -40 C, 1.71 V against 7.7% at ss, 125 C, 1.89 V.
 
-Supply pushing is 1.0% to 1.7% per 1% of supply, so the stretch row (0.3) is missed. About half of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply, and the rest from the DCO itself (0.6%/% at tt with a fixed 20 uA source in place of the bias cell). A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply would be the next step.
-
-No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Corner crossings.
+No mismatch run has been made on this block.
 
 ## Requirements for the next revision
 
-The first cut meets its rows at the three sign-off corners, but the plan asks for more, and the next revision of the
-DCO and its DAC must meet the following.
-
-- The range holds at every combination of 1.71/1.89 V and −40/125 C at each corner, not only at the three sign-off
-  corners (rows range_low_pvt and range_high_pvt). The bias cell's output moves from 11.6 to 31.0 uA across those
-  crossings, so either the ring's current must come from a reference that tracks what the ring needs, or the ring
-  must run from a regulated supply.
-- Band steps are at most 0.6 of the DAC span, so that adjacent bands overlap by at least 40% at every corner and
-  crossing (row band_overlap_pvt). A calibrated loop must keep lock while the supply moves anywhere from 1.71 to
-  1.89 V, and the DAC must have room for that drift at both ends of the preset window.
-- Pushing comes down toward 0.3 %/% at every corner, because the drift room above is taken at that figure.
-- DNL stays within ±0.5 LSB at every code (row dnl_lsb), and a DAC step settles within a few nanoseconds, so that
-  the frequency of a code does not depend on the codes before it (failure note "DCO frequency settles for tens of
-  nanoseconds after a DAC step").
-- The band bank's off plates do not float, so that the frequency does not creep after a band change.
+- Pushing comes down toward 0.3 %/% at every corner, because the drift room of the loop is taken at that figure. The DAC output and the ring's headroom at ss and -40 C are what is left.
+- DNL stays within ±0.5 LSB at every code (row dnl_lsb), and a DAC step settles within a few nanoseconds, so that the frequency of a code does not depend on the codes before it (failure note "DCO frequency settles for tens of nanoseconds after a DAC step").
