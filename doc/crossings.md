@@ -24,7 +24,26 @@ It then runs the dco bench at each corner in its own folder, `build/signoff/dev_
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
 benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
 
-RESULTS_NEW
+The dco bench at these four corners, run by `make crossings` on 2026-12-21 on the working tree at commit d5fee3e (two
+runs at a time, with eight to ten simulations on the eight cores), printed:
+
+| Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|
+| f_min_mhz | max 600 MHz | 464.2, met | 515.7, met | 422.3, met | 436.0, met |
+| f_max_mhz | min 800 MHz | 998.4, met | 1186, met | 1026, met | 1094, met |
+| overlap_pct | min 40 % | 51.77, met | 41.58, met | 63.35, met | 55.53, met |
+| pushing_pct_per_pct, stretch | max 0.3 %/% | 1.293, missed | 0.523, missed | 0.599, missed | 0.250, met |
+| Band and code for 756.25 MHz | | 4, 427.9 | 7, 456.8 | 4, 611.0 | 4, 341.5 |
+| run_seconds | | 309.0 | 301.8 | 318.6 | 304.2 |
+
+The range and the overlap hold at all four. The overlap at ss_rc_low_hot (41.58%) is the least of any run: the low
+resistors raise the bias current, the DAC span of band 0 shrinks to 11.7% as the heads starve less, and the NMOS bank's
+first step stays at 7.1%. Pushing is highest at ss_rc_low_cold, where the ring's PMOS have the least headroom. The
+counter, div8, bbpd and cml2cmos benches were not run at these corners.
+
+The output converter's own bench, which takes its bias from the bias cell, read an output duty of 50.88% at tt,
+53.25% at slow and 48.13% at fast with the Vgs/R bias cell (`signoff sim` with a private copy of its bench entry that
+allows 4 minutes, same date and tree), against 50.8%, 52.9% and 48.1% with the first cut.
 
 ## Results of the first cut
 

@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary band bank of NMOS capacitors on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 13% to 19%. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
+The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary band bank of NMOS capacitors on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 12% to 19%. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
 
 ## Ports
 
