@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1220 -30 2 0 {name=lMN1t lab=gy}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=lMN1b lab=vss}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=lMN1w lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lMN1g lab=nx}
-T {lvt: Vgs falls with T as R1 does} 1290 -20 0 0 0.2 0.2 {}
+T {lvt, W/L 3: moderate inversion, 0.4 mV/K} 1290 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MPD L=2 W=16 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -150,4 +150,4 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 400 0 0 {name=R1 L=20.5 model=res_xh
 C {devices/lab_pin.sym} 1200 370 2 0 {name=lR1t lab=nx}
 C {devices/lab_pin.sym} 1200 430 2 0 {name=lR1b lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=lR1w lab=vss}
-T {I = Vgs(MN1) / R1: 10 uA, both fall with T} 1290 380 0 0 0.2 0.2 {}
+T {I = Vgs(MN1) / R1: 10 uA at tt} 1290 380 0 0 0.2 0.2 {}

@@ -7,13 +7,14 @@ R1 branch to MN1's drain, which closes the loop. Three PMOS outputs of twice the
 each from vdd into the `ibias` pin of the DCO, the interpolator and the output converter. Every receiving block ends its
 `ibias` net in its own diode-connected NMOS to vss and mirrors from there.
 
-Both terms of the current fall with temperature. MN1 works near weak inversion, where its gate-source voltage falls by
-about 1 mV/K, and R1 falls by 0.25%/K, so the output moves by only 8% from -40 to 125 C. The loop holds MN1's
+MN1 works in moderate inversion, where its gate-source voltage falls by only about 0.4 mV/K (0.65 V at -40 C, 0.59 V
+at 125 C at tt), and the kit's model of R1 has almost no temperature coefficient (a fixed 0.6 V drives the same
+current within 0.05% from -40 to 125 C), so the output moves by only 8% over the temperature range. The loop holds MN1's
 drain at a fixed voltage above vss, so the core current does not follow the supply. The outputs are 2 um long, which
 keeps their own channel-length modulation to about 0.1% of output for 1% of supply. What is left is the resistor
 corner: with resistors high the current is 16% below tt, with resistors low 21% above. Note that the regular kit PMOS
 needs about 1.4 V of source-gate voltage at this current density, so the mirror and the outputs are low-threshold
-devices, and the core keeps 0.3 V of headroom at 1.71 V.
+devices, and MP2 keeps at least 0.32 V across it at 1.71 V.
 
 The core also has a zero-current state, so a start-up branch is added. A long weak PMOS (0.42/10 um) pulls node
 `start` high while the core is off, and MKICK then pulls the mirror gate `pbias` toward vss, which makes MP2 drive
