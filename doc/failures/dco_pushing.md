@@ -10,6 +10,10 @@ current into the head diode rises by 0.35 %/% at tt, 0.31 at slow and 0.48 at ss
 sits one diode below vdd, and the tail mirror's copy rises by 0.59, 0.52 and 0.73 %/%. A tail mirror copy of 1 or 2 um
 length at the same W/L left its rise where it was, and heads and tails of 0.6 um let the inverters set the delay and
 raised the pushing to 0.69 %/% at slow (doc/failures/dco_long_heads.md). At ss and -40 C the inverters' PMOS run out
-of headroom at 1.71 V, which is why pushing is highest there, and the kit's low-threshold PMOS has no model at the
-ring's 0.15 um length. The next steps are a DAC output held at a fixed voltage (a cascode whose gate is a bias, not
-`en`) and a regulated ring supply. The row is a stretch row and gates nothing.
+of headroom at 1.71 V, which is why pushing is highest there. The kit's low-threshold PMOS has no model at the ring's
+0.15 um length, and at 0.35 um (scratch copies of the dco bench, 2026-12-21) it brought the pushing to 0.297 %/% at tt,
+0.387 at slow and 0.462 at ss, -40 C, 1.71 V, but f_max fell to 676 MHz at slow, because the longer PMOS carry more
+gate capacitance. With heads of 46 fingers and larger bank units the pushing rose again to 0.459 at slow while f_max
+reached only 702.5 MHz there, so range_high was still missed and the ring was not changed. The next steps are a DAC
+output held at a fixed voltage (a cascode whose gate is a bias, not `en`), low-threshold ring PMOS with narrower
+inverters to win back the speed, or a regulated ring supply. The row is a stretch row and gates nothing.
