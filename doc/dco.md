@@ -98,7 +98,7 @@ The figures below were printed by the dco bench (benches/dco.sp with benches/dco
 | fast, 125 C, 1.71 V | 543.5 | 1257 | 46.26 | 0.4527 | 1.237 | 8, 398.7 | 146 | 198.8 |
 | fast, 125 C, 1.89 V | 555.8 | 1331 | 49.41 | 0.2949 | 1.438 | 9, 477.7 | 155.1 | 198.4 |
 
-Every row holds the range and the overlap. The least margins are f_max at slow, -40 C, 1.71 V (846.8 MHz, 5.9% above 800 MHz), f_min at fast (561.9 MHz, 6.4% below 600 MHz) and the overlap at fast, 125 C, 1.71 V (46.26%). The largest band step lies between 6.3% and 7.7% at every corner and crossing, always between bands 0 and 1, and the narrowest DAC span of a run between 12.8% (band 0 at fast, 125 C, 1.71 V) and 18.0%. The run times were taken with eight to ten simulations on the eight cores. At tt the deck took 195,429 Newton iterations against 187,175 with the first-cut DCO and the same deck, 4% more, over the same 47,022 time points.
+Every row holds the range and the overlap. The least margins are f_max at slow, -40 C, 1.71 V (846.8 MHz, 5.9% above 800 MHz), f_min at fast (561.9 MHz, 6.4% below 600 MHz) and the overlap at fast, 125 C, 1.71 V (46.26%). The largest band step lies between 6.3% and 7.7% at every corner and crossing, always between bands 0 and 1, and the narrowest DAC span of a run between 12.8% (band 0 at fast, 125 C, 1.71 V) and 18.0%. The run times were taken with eight to ten simulations on the eight cores. At tt the deck took 195,429 Newton iterations against 187,175 with the first-cut DCO and bias cell, over the same 47,022 time points, and the two ran side by side in 206.1 and 209.1 s (scratch copies of the deck with each pair of cells, same date, load average 6 to 7), so the bench is no slower.
 
 ## Band table at tt
 
