@@ -14,6 +14,6 @@ of headroom at 1.71 V, which is why pushing is highest there. The kit's low-thre
 0.15 um length, and at 0.35 um (scratch copies of the dco bench, 2026-12-21) it brought the pushing to 0.297 %/% at tt,
 0.387 at slow and 0.462 at ss, -40 C, 1.71 V, but f_max fell to 676 MHz at slow, because the longer PMOS carry more
 gate capacitance. With heads of 46 fingers and larger bank units the pushing rose again to 0.459 at slow while f_max
-reached only 702.5 MHz there, so range_high was still missed and the ring was not changed. The next steps are a DAC
+reached only 702.5 MHz there, and narrower low-threshold inverters (6 and 3 um) raised it to 0.63 %/% at slow with the overlap down to 35.8%, so range_high was still missed and the ring was not changed. The next steps are a DAC
 output held at a fixed voltage (a cascode whose gate is a bias, not `en`), low-threshold ring PMOS with narrower
 inverters to win back the speed, or a regulated ring supply. The row is a stretch row and gates nothing.
