@@ -70,9 +70,9 @@ benches/dco.sp measures one DCO with its own bias cell (xschem/bias.sch), which 
 | Time step | 20 ps |
 | Simulated time | 933 ns |
 
-A slot with fewer than 2 whole periods, a slot whose halves differ, a missing setting, a missing table or an unreadable log makes the post script exit with an error, so a run never passes on a partial slot. The slowest crossing sets the slot lengths. At ss, 1.71 V, -40 C with high RC the ring takes about 23 ns after `en` to reach a steady period, and band 15 at code 0 runs at 188 MHz. The bench prints its own run time as run_seconds, read from ngspice's `rusage` report in the log. The low supply level is measured twice, and pushing takes the mean of its two slots, which cancels a steady drift between them.
+A slot with fewer than 2 whole periods, a slot whose halves differ, a missing setting, a missing table or an unreadable log makes the post script exit with an error, so a run never passes on a partial slot. The slowest crossing sets the slot lengths. The slots were sized for the first-cut DCO, whose band 15 ran at 188 MHz at ss, 1.71 V, -40 C with high RC. The present DCO runs at 373.9 MHz there, so every slot holds about twice as many periods as it needs. The bench prints its own run time as run_seconds, read from ngspice's `rusage` report in the log. The low supply level is measured twice, and pushing takes the mean of its two slots, which cancels a steady drift between them.
 
-Every pass meets the bands in the same order, so that both code ends of a band are measured in the same state of the band bank, which creeps after every change (see Limits). Each setting is therefore measured between about 2 and 25 ns after it is applied.
+Every pass meets the bands in the same order, so that both code ends of a band are measured in the same state of the band bank, which crept after every change with the MIM bank (see Limits). Each setting is therefore measured between about 2 and 25 ns after it is applied.
 
 When no band reaches 756.25 MHz, the post script says so and prints the other figures without the channel.
 
