@@ -135,7 +135,7 @@ The band bank has no floating node, so the frequency does not creep after a band
 
 The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (2026-12-20, working tree after 32b5e77, MIM bank) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
 
-Supply pushing is 0.51 to 0.56 %/% at the three corners and 0.29 to 0.99 %/% over the crossings, so the stretch row (0.3) is still missed. The bias cell now adds only about 0.1 %/%. The rest is the DCO's own: the DAC's output sits one diode below vdd, so its current rises by 0.3 to 0.5 %/%, and at ss, -40 C and 1.71 V the ring's PMOS are short of headroom. Low-threshold PMOS in the ring inverters (0.35 um, the kit's shortest) brought pushing to 0.30 %/% at tt and 0.39 at slow in scratch runs, but cost 20% to 28% of f_max, so the ring was not changed. A DAC output held at a fixed voltage, faster low-threshold inverters and a regulated ring supply are the next steps (doc/failures/dco_pushing.md).
+Supply pushing is 0.51 to 0.56 %/% at the three corners, 0.29 to 0.99 %/% over the twelve crossings and 1.29 %/% at ss, -40 C, 1.71 V with low RC (doc/crossings.md), so the stretch row (0.3) is still missed. The bias cell now adds only about 0.1 %/%. The rest is the DCO's own: the DAC's output sits one diode below vdd, so its current rises by 0.3 to 0.5 %/%, and at ss, -40 C and 1.71 V the ring's PMOS are short of headroom. Low-threshold PMOS in the ring inverters (0.35 um, the kit's shortest) brought pushing to 0.30 %/% at tt and 0.39 at slow in scratch runs, but cost 20% to 28% of f_max, so the ring was not changed. A DAC output held at a fixed voltage, faster low-threshold inverters and a regulated ring supply are the next steps (doc/failures/dco_pushing.md).
 
 The NMOS capacitors load the phases with a nonlinear capacitance, which the ring's waveforms already include. Their share of the load falls at low supply and at cold, where the threshold rises, so the band steps are 6.3% at ss, -40 C, 1.71 V against 7.7% at ss, 125 C, 1.89 V.
 
