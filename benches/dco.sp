@@ -1,7 +1,7 @@
-DCO range, overlap and supply pushing
+DCO range, overlap, supply pushing and DAC linearity
 
 * raise enable once, warming up at band 14
-ven go 0 pwl 0 0 0.5n 0 0.56n {vdd}
+ven go 0 dc {vdd} pwl 0 0 0.5n 0 0.56n {vdd}
 xen go 0 0 supply supply en sky130_fd_sc_hd__buf_2
 
 * step the supply 1% low, 1% high and low again at band 7, code 512, at the end
@@ -24,25 +24,25 @@ vband3 sb3 0 pwl 0 {vdd} 207.08n {vdd} 207.14n 0 307.44n 0 307.50n {vdd} 474.88n
 xband3 sb3 0 0 supply supply band3 sky130_fd_sc_hd__buf_2
 
 * hold each pass's DAC code
-vdac0 sd0 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac0 sd0 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac0 sd0 0 0 supply supply dac0 sky130_fd_sc_hd__buf_2
-vdac1 sd1 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac1 sd1 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac1 sd1 0 0 supply supply dac1 sky130_fd_sc_hd__buf_2
-vdac2 sd2 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac2 sd2 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac2 sd2 0 0 supply supply dac2 sky130_fd_sc_hd__buf_2
-vdac3 sd3 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac3 sd3 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac3 sd3 0 0 supply supply dac3 sky130_fd_sc_hd__buf_2
-vdac4 sd4 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac4 sd4 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac4 sd4 0 0 supply supply dac4 sky130_fd_sc_hd__buf_2
-vdac5 sd5 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac5 sd5 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac5 sd5 0 0 supply supply dac5 sky130_fd_sc_hd__buf_2
-vdac6 sd6 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac6 sd6 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac6 sd6 0 0 supply supply dac6 sky130_fd_sc_hd__buf_2
-vdac7 sd7 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac7 sd7 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac7 sd7 0 0 supply supply dac7 sky130_fd_sc_hd__buf_2
-vdac8 sd8 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
+vdac8 sd8 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd} 557.56n {vdd} 557.62n 0
 xdac8 sd8 0 0 supply supply dac8 sky130_fd_sc_hd__buf_2
-vdac9 sd9 0 pwl 0 0 307.44n 0 307.50n {vdd}
+vdac9 sd9 0 dc 0 pwl 0 0 307.44n 0 307.50n {vdd}
 xdac9 sd9 0 0 supply supply dac9 sky130_fd_sc_hd__buf_2
 
 * run the bias cell from the operating point on, its spare outputs into diodes
@@ -68,7 +68,11 @@ xload7 ph7 0 0 supply supply nc7 sky130_fd_sc_hd__inv_2
 .options klu
 .control
 set num_threads=1
-save ph0 ph4 vsense#branch supply band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
+* keep the DC results in vectors made before any analysis, which outlive every plot
+let high = 0
+let dnl_code = vector(31)
+let dnl_vp = vector(31)
+save xdco.vp ph0 ph4 vsense#branch supply band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 tran 20p 933.44n
 
 * keep differential phase 0, the supply current and the applied settings
@@ -78,6 +82,417 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata dco_wave.txt d idd supply band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
+
+* read the head diode at DC around every carry of the DAC code
+* Read vp, not the supply current, because at some codes the ring's DC point latches and the supply current jumps.
+* The DC values of ven and vdac0 to vdac9 serve these operating points only, and the transient starts from their
+* levels at time 0.
+let high = v(supply)[0]
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[0] = 0
+let dnl_vp[0] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[1] = 1
+let dnl_vp[1] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = $&high
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[2] = 2
+let dnl_vp[2] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[3] = 3
+let dnl_vp[3] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = $&high
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[4] = 4
+let dnl_vp[4] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[5] = 7
+let dnl_vp[5] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = $&high
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[6] = 8
+let dnl_vp[6] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[7] = 15
+let dnl_vp[7] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[8] = 16
+let dnl_vp[8] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[9] = 17
+let dnl_vp[9] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = $&high
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[10] = 18
+let dnl_vp[10] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = $&high
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[11] = 20
+let dnl_vp[11] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[12] = 24
+let dnl_vp[12] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[13] = 31
+let dnl_vp[13] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = $&high
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[14] = 32
+let dnl_vp[14] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[15] = 48
+let dnl_vp[15] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[16] = 63
+let dnl_vp[16] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = $&high
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[17] = 64
+let dnl_vp[17] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = $&high
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[18] = 80
+let dnl_vp[18] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = $&high
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[19] = 127
+let dnl_vp[19] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = $&high
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[20] = 128
+let dnl_vp[20] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = $&high
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[21] = 144
+let dnl_vp[21] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = $&high
+alter vdac7 dc = $&high
+alter vdac8 dc = 0
+alter vdac9 dc = 0
+op
+let dnl_code[22] = 255
+let dnl_vp[22] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = $&high
+alter vdac9 dc = 0
+op
+let dnl_code[23] = 256
+let dnl_vp[23] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = $&high
+alter vdac9 dc = 0
+op
+let dnl_code[24] = 272
+let dnl_vp[24] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = $&high
+alter vdac7 dc = $&high
+alter vdac8 dc = $&high
+alter vdac9 dc = 0
+op
+let dnl_code[25] = 511
+let dnl_vp[25] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = $&high
+op
+let dnl_code[26] = 512
+let dnl_vp[26] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = 0
+alter vdac9 dc = $&high
+op
+let dnl_code[27] = 528
+let dnl_vp[27] = v(xdco.vp)
+alter vdac0 dc = $&high
+alter vdac1 dc = $&high
+alter vdac2 dc = $&high
+alter vdac3 dc = $&high
+alter vdac4 dc = $&high
+alter vdac5 dc = $&high
+alter vdac6 dc = $&high
+alter vdac7 dc = $&high
+alter vdac8 dc = 0
+alter vdac9 dc = $&high
+op
+let dnl_code[28] = 767
+let dnl_vp[28] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = 0
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = $&high
+alter vdac9 dc = $&high
+op
+let dnl_code[29] = 768
+let dnl_vp[29] = v(xdco.vp)
+alter vdac0 dc = 0
+alter vdac1 dc = 0
+alter vdac2 dc = 0
+alter vdac3 dc = 0
+alter vdac4 dc = $&high
+alter vdac5 dc = 0
+alter vdac6 dc = 0
+alter vdac7 dc = 0
+alter vdac8 dc = $&high
+alter vdac9 dc = $&high
+op
+let dnl_code[30] = 784
+let dnl_vp[30] = v(xdco.vp)
+option numdgt=12
+print dnl_code dnl_vp > dco_dnl.txt
 
 * report the run time for the post script
 rusage all

@@ -15,6 +15,8 @@ MIN_SEGMENT = 2e-9
 SETTLE_SHARE = 0.25
 MIN_PERIODS = 2
 SETTLED = 0.01
+CARRIES = (0, 1, 3, 7, 15, 31, 63, 127, 255, 511, 767)
+UNIT_CODES = 16
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
@@ -170,6 +172,64 @@ def figures(time, waves):
     return result, table
 
 
+def slope_codes(carry):
+    # pair the code after the carry, bit 4 cleared, with the code 16 above, which differ by the bit-4 cell alone
+    base = (carry + 1) & ~UNIT_CODES
+    return base, base + UNIT_CODES
+
+
+def dnl_codes():
+    # list every code that the DC points must hold
+    codes = set()
+    for carry in CARRIES:
+        codes.update((carry, carry + 1, *slope_codes(carry)))
+    return sorted(codes)
+
+
+def read_dc_points(path):
+    # read the printed table of codes and head diode voltages
+    points = {}
+    with open(path) as table:
+        for line in table:
+            fields = line.split()
+            if not fields or not fields[0].isdigit():
+                continue
+            try:
+                if len(fields) != 3:
+                    raise ValueError
+                code, volts = float(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise ValueError(f"{path}: garbled row {line.strip()!r}") from error
+            if code != int(code) or int(code) in points:
+                raise ValueError(f"{path}: code {fields[1]} not a whole code or repeated")
+            points[int(code)] = volts
+    missing = [code for code in dnl_codes() if code not in points]
+    if missing:
+        raise ValueError(f"{path}: no DC point at codes {missing}")
+    for code, volts in points.items():
+        if not math.isfinite(volts) or volts <= 0:
+            raise ValueError(f"{path}: DC point at code {code} reads {volts}")
+    return points
+
+
+def carry_dnl(points):
+    # divide every carry's step by the local LSB, a sixteenth of the bit-4 unit cell beside it
+    dnl = {}
+    for carry in CARRIES:
+        low, high = slope_codes(carry)
+        step = points[carry + 1] - points[carry]
+        slope = (points[high] - points[low]) / UNIT_CODES
+        if slope == 0:
+            raise ValueError(f"no slope around code {carry}")
+        dnl[carry] = step / slope - 1
+    return dnl
+
+
+def worst_dnl(dnl):
+    # pick the DNL of largest size, keeping its sign
+    return max(dnl.values(), key=abs)
+
+
 def run_seconds(path):
     # read the elapsed time that ngspice's rusage wrote into the log
     with open(path) as log:
@@ -185,6 +245,11 @@ def main():
     time, waves = read_waves(os.path.join(folder, "dco_wave.txt"))
     result, table = figures(time, waves)
     print(f"measured {len(table)} settings", file=sys.stderr)
+    print(f"reading {folder}/dco_dnl.txt", file=sys.stderr)
+    dnl = carry_dnl(read_dc_points(os.path.join(folder, "dco_dnl.txt")))
+    for carry, value in dnl.items():
+        print(f"carry {carry} to {carry + 1}: DNL {value:+.3f} LSB", file=sys.stderr)
+    result["dnl_lsb"] = worst_dnl(dnl)
     result["run_seconds"] = run_seconds(os.path.join(folder, "run.log"))
 
     # keep the band table beside the run for the datasheet

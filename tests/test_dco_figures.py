@@ -51,11 +51,33 @@ def bench_steps(table, pushed):
     return steps
 
 
-def write_run(folder, time, waves, log=LOG):
-    # write the wrdata table and the log as the deck would
+def dac_volts(errors=None, falling=True):
+    # head diode voltage of a DAC through a curved mirror, with errors in LSB on bits 0 to 7 and cells 8 to 10
+    errors = errors or {}
+    weights = [2 ** bit + errors.get(bit, 0.0) for bit in range(8)]
+    cells = [256 + errors.get(cell, 0.0) for cell in (8, 9, 10)]
+    current = np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) + sum(cells[:code >> 8])
+                        for code in range(1024)]) / 1023
+    rise = 0.25 * current - 0.04 * current ** 2
+    return 0.7 - rise if falling else 0.4 + rise
+
+
+def dc_table(volts, codes=None):
+    # the codes and voltages as the deck's print writes them
+    codes = dco_figures.dnl_codes() if codes is None else codes
+    rule = "-" * 80
+    lines = ["                                Constant values", "                                constants", rule,
+             "Index   dnl_code        dnl_vp          ", rule]
+    lines += [f"{index}\t{code:.12e}\t{volts[code]:.12e}\t" for index, code in enumerate(codes)]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, time, waves, log=LOG, dnl=None):
+    # write the wrdata table, the DC table and the log as the deck would
     names = ["time"] + list(waves)
     data = np.column_stack([time] + list(waves.values()))
     np.savetxt(os.path.join(folder, "dco_wave.txt"), data, header=" ".join(names), comments="")
+    (folder / "dco_dnl.txt").write_text(dc_table(dac_volts(dnl)))
     if log is not None:
         (folder / "run.log").write_text(log)
 
@@ -165,6 +187,69 @@ def test_channel_nearest_mid_code_in_both_orders():
     assert dco_figures.channel_setting(table, target=low)[0] == 5
 
 
+def test_dnl_of_a_planted_carry():
+    print("reading a carry of 1.5 LSB as +0.5 and one of 0.4 LSB as -0.6, whichever way vp moves")
+    for falling in (True, False):
+        dnl = dco_figures.carry_dnl(dict(enumerate(dac_volts({8: 0.5, 9: -0.6}, falling))))
+        assert dnl[255] == pytest.approx(0.5, abs=0.01)
+        assert dnl[511] == pytest.approx(-0.6, abs=0.01)
+        for carry in set(dco_figures.CARRIES) - {255, 511}:
+            assert abs(dnl[carry]) < 0.01
+    straight = dco_figures.carry_dnl(dict(enumerate(dac_volts())))
+    assert max(abs(value) for value in straight.values()) < 0.01
+
+
+def test_dnl_of_a_weak_lsb_section():
+    print("reading bits 0 to 3 at 98% as +0.3 LSB at every carry above them, and a heavy bit 5 at its carries")
+    dnl = dco_figures.carry_dnl(dict(enumerate(dac_volts({bit: -0.02 * 2 ** bit for bit in range(4)}))))
+    for carry in (0, 1, 3, 7):
+        assert dnl[carry] == pytest.approx(-0.02, abs=0.005)
+    for carry in (15, 31, 255, 767):
+        assert dnl[carry] == pytest.approx(0.3, abs=0.01)
+    dnl = dco_figures.carry_dnl(dict(enumerate(dac_volts({5: 0.7}))))
+    assert dnl[31] == pytest.approx(0.7, abs=0.01)
+    assert dnl[63] == pytest.approx(-0.7, abs=0.01)
+    assert dnl[511] == pytest.approx(-0.7, abs=0.01)
+
+
+def test_dnl_worst_in_both_orders():
+    print("finding the worst carry wherever it sits")
+    for errors, carry, expected in (({8: -0.9, 10: 0.6}, 255, -0.9), ({8: 0.6, 10: -0.9}, 767, -0.9),
+                                    ({8: 0.7, 9: -0.4}, 255, 0.7)):
+        dnl = dco_figures.carry_dnl(dict(enumerate(dac_volts(errors))))
+        assert dco_figures.worst_dnl(dnl) == pytest.approx(dnl[carry])
+        assert dco_figures.worst_dnl(dnl) == pytest.approx(expected, abs=0.01)
+
+
+def test_dc_points_missing_or_garbled(tmp_path):
+    print("failing on a missing, garbled, repeated or unfilled DC point")
+    volts = dac_volts({7: 0.3})
+    path = tmp_path / "dco_dnl.txt"
+    path.write_text(dc_table(volts))
+    points = dco_figures.read_dc_points(str(path))
+    assert sorted(points) == dco_figures.dnl_codes()
+    assert dco_figures.carry_dnl(points)[127] == pytest.approx(0.3, abs=0.01)
+    assert dco_figures.carry_dnl(points)[255] == pytest.approx(-0.3, abs=0.01)
+
+    path.write_text(dc_table(volts, [code for code in dco_figures.dnl_codes() if code != 768]))
+    with pytest.raises(ValueError, match="768"):
+        dco_figures.read_dc_points(str(path))
+    path.write_text(dc_table(volts).replace(f"{volts[512]:.12e}", "garbage"))
+    with pytest.raises(ValueError, match="garbled"):
+        dco_figures.read_dc_points(str(path))
+    path.write_text(dc_table(volts, dco_figures.dnl_codes() + [16]))
+    with pytest.raises(ValueError, match="repeated"):
+        dco_figures.read_dc_points(str(path))
+    unfilled = dict(enumerate(volts))
+    unfilled[256] = 0.0
+    path.write_text(dc_table(unfilled))
+    with pytest.raises(ValueError, match="code 256"):
+        dco_figures.read_dc_points(str(path))
+    path.write_text(dc_table(volts).replace(f"{volts[0]:.12e}", "nan"))
+    with pytest.raises(ValueError, match="code 0"):
+        dco_figures.read_dc_points(str(path))
+
+
 def test_run_seconds(tmp_path):
     print("reading the run time from the log")
     (tmp_path / "run.log").write_text(LOG)
@@ -192,7 +277,13 @@ def test_whole_bench(tmp_path):
     assert values["f_mid_mhz"] == pytest.approx(middle, rel=1e-3)
     assert values["i_mid_ma"] == pytest.approx(1.2)
     assert values["run_seconds"] == pytest.approx(97.31)
+    assert values["dnl_lsb"] == pytest.approx(0.0, abs=0.01)
     assert len((tmp_path / "dco_table.csv").read_text().splitlines()) == 1 + 48
+
+    write_run(tmp_path, time, waves, dnl={8: -0.45, 10: 0.7})
+    out = run_script(tmp_path)
+    assert out.returncode == 0, out.stderr
+    assert "dnl_lsb = 0.7" in out.stdout
 
 
 def test_channel_out_of_reach_still_prints(tmp_path):
@@ -230,6 +321,14 @@ def test_missing_or_garbled_input_fails(tmp_path):
     write_run(tmp_path, time, stopped)
     out = run_script(tmp_path)
     assert out.returncode != 0 and "rising edges" in out.stderr
+
+    write_run(tmp_path, time, waves)
+    (tmp_path / "dco_dnl.txt").unlink()
+    out = run_script(tmp_path)
+    assert out.returncode != 0 and "dco_dnl.txt" in out.stderr
+    (tmp_path / "dco_dnl.txt").write_text(dc_table(dac_volts(), dco_figures.dnl_codes()[:-1]))
+    out = run_script(tmp_path)
+    assert out.returncode != 0 and "no DC point" in out.stderr
 
     short = [step for step in steps if step[:2] != (3, 1023)]
     time, waves = run_waves(short)
