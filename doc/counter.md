@@ -10,7 +10,7 @@ complement through a pass gate and one inverter, the pass gate standing in for t
 starts from stage 0, so the delay from clk to fdiv is the same at every modulus. In the tt run at 800 MHz the
 count periods match M clock periods within 3 ps.
 
-The strobe is load = q3 and not q4. A static master-slave register samples n0, n1, n2 and plus1 on the rising edge
+The strobe is load = q2 and not q3. A static master-slave register samples n0, n1, n2 and plus1 on the rising edge
 of load and decodes them into the tap enables. The taps first matter at edge 6 of the count, so the modulus
 sampled at the strobe sets the length of the same count. Values of n above 4 count as 4. Until the block is drawn, its
 schematic carries a kit MIM capacitor of about 10 fF as the estimated load of the clock wire along the nine
@@ -44,14 +44,17 @@ delay given in the last column, measured at tt and 756.25 MHz from the clk pin t
 | Event | Edge, M = 12 | Edge, M = 17 | Delay after the edge at tt |
 |---|---|---|---|
 | fdiv rises, fdivb falls | 0 | 0 | 394 ps |
-| load rises, n and plus1 sampled | 3 | 3 | 365 ps |
-| load falls | 4 | 4 | 428 ps |
+| load rises, n and plus1 sampled | 2 | 2 | 367 ps |
+| load falls | 3 | 3 | 429 ps |
 | fdiv falls, fdivb rises | 6 | 8 | 351 ps |
 | next count starts | 12 | 17 | 394 ps |
 
-At 756.25 MHz load rises 3.28 clk periods after the edge that starts the count and stays high for 1.05 periods at
-tt (3.35 and 1.06 at the slow corner, 3.22 and 1.04 at the fast corner). The accumulator updates n, plus1 and the target on the rising edge of fdiv,
-so its outputs must settle within about three clk periods less the fdiv delay. fdiv is high for 45.9% of a
+At 756.25 MHz load rises 2.28 clk periods after the edge that starts the count and stays high for 1.05 periods at
+tt (`signoff sim signoff/pll.toml counter --corner tt`, 2026-12-21, working tree after d58e4c0). The strobe sits at
+edge 2 so that the interpolator's longest move (8 sub-steps on edges 4 to 11) ends a period before the edge that ends
+the shortest count that moves (failure note "Last sub-step of a long move landing after its count"). The accumulator
+updates n, plus1 and the target on the rising edge of fdiv, so its outputs must settle within about two clk periods
+less the fdiv delay. fdiv is high for 45.9% of a
 13-period count. fdiv and fdivb cross within 10 ps of each other at both edges and every corner.
 
 ### Reset
@@ -92,6 +95,11 @@ its sweep means that the block counted right at every step.
 | Divide-by-8 fmax (MHz) | 4000 | 4000 | 4000 | at least 1500 |
 | clk to fdiv delay at 756.25 MHz (ps) | 394 | 503 | 311 | |
 | Counter supply current at 756.25 MHz (uA) | 200 | 199 | 204 | |
+
+With the strobe moved to edge 2 the counter bench was run again at tt only
+(`signoff sim signoff/pll.toml counter --corner tt -j 1`, 2026-12-21, working tree after d58e4c0), and read
+the same fmax (2000 MHz), clk to fdiv delay (394 ps), fdiv duty (45.9%) and supply current (200.7 uA). The slow
+and fast columns are from the strobe at edge 3.
 
 The divide-by-8 draws 65 uA at 756.25 MHz at tt (scratch transient of the bench circuit).
 

@@ -85,37 +85,58 @@ their fdiv edges, and its own run time (wall and CPU, the CPU time of both ngspi
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/pll.toml divider --corner CORNER -j 2 --out DIR` on 2026-12-20,
-in the working tree after 32b5e77, on the schematic netlists with estimated wire loads. Each value is the worst
-|error| of a channel's judged counts, in ps.
+The interpolator's move flag and the counter's strobe at edge 2 (Phase interpolator guide, Sub-step rule and its
+timing) were run on 2026-12-21 by `signoff sim signoff/pll.toml divider --corner CORNER --out DIR` in the working
+tree after d58e4c0, on the schematic netlists with estimated wire loads. The tt and slow runs (a2_tt, a2_slow) had the
+flag flip-flop clocked one inverter from the engine clock, and the fast run (a3_fast) five inverters from it. The
+final engine uses nine. The flag clock only moves the instant at which the flag is sampled, and at 756.25 MHz the
+flag settles more than 300 ps ahead of it in every form, so the three forms give the same counts at this channel.
+The earlier figures come from the same command on 2026-12-20 in the working tree after 32b5e77, with the strobe at
+edge 3 and the decision taken in the cycle itself, and the slow corner read the same on commit d58e4c0 on
+2026-12-21 (base_slow). Each value is the worst |error| of a channel's judged counts, in ps.
 
-| Channel | tt | slow | fast |
-|---|---|---|---|
-| 12.0 | 2.47 | 2.14 | 3.30 |
-| 15.125 | 7.42 | 6.58 | 7.25 |
-| 15.5 | 1.36 | 2.65 | 5.92 |
-| 15.875 | 6.05 | 9.59 | 11.92 |
-| 16.0 | 2.63 | 0.41 | 1.98 |
-| 12 + 1/64 | 26.97 | 66.16 | 14.59 |
-| 15 + 63/64 | 7.56 | 2.51 | 4.61 |
-| `period_error_ps` | 7.42 | 9.59 | 11.92 |
-| `offgrid_period_error_ps` | 26.97 | 66.16 | 14.59 |
-| DCO in the transients | 756.42 MHz | 756.38 MHz | 756.37 and 756.57 MHz |
+| Channel | tt before | tt | slow before | slow | fast before | fast |
+|---|---|---|---|---|---|---|
+| 12.0 | 2.47 | 1.60 | 2.14 | 3.33 | 3.30 | FAST12 |
+| 15.125 | 7.42 | 7.31 | 6.58 | 6.24 | 7.25 | FAST15125 |
+| 15.5 | 1.36 | 2.56 | 2.65 | 2.54 | 5.92 | FAST155 |
+| 15.875 | 6.05 | 8.37 | 9.59 | 9.61 | 11.92 | FAST15875 |
+| 16.0 | 2.63 | 3.35 | 0.41 | 0.38 | 1.98 | FAST16 |
+| 12 + 1/64 | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | FASTOFF1 |
+| 15 + 63/64 | 7.56 | 4.59 | 2.51 | 2.50 | 4.61 | FASTOFF2 |
+| `period_error_ps` | 7.42 | 8.37 | 9.59 | 9.61 | 11.92 | FASTON |
+| `offgrid_period_error_ps` | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | FASTOFF |
 
-Both rows are missed at every corner. On 12 + 1/64 the errors come in pairs: the count of 13 with a 31-code move is
-long by some amount and the count of 12 after it is short by the same amount (+25.6 and −27.0 ps at target 29 at tt,
-+65.4 and −66.2 ps at slow). The last of the eight sub-steps lands after its count has ended, and by how much depends
-on the target. A run of 12.0 and then 12 + 1/64 over 16 counts at tt (one transient built by the bench's own
-functions, 2026-12-20, working tree after 32b5e77) read from −2.2 to +31.0 ps on the count of 13 depending on the
-target, so four counts see only part of its spread. On the other channels single counts carry the interpolator's INL
-steps and sub-steps that settle just past their DCO period. Every judged count also carries a few ps of numerical
-scatter from the 26 ps step: the same codes read up to 4.6 ps apart at tt and 6.3 ps at fast from one period of the
-pattern to the next (failure note "Same codes, different period error").
+Both rows are still missed at every corner. On 12 + 1/64 the count of 13 with a 31-code move and the count of 12
+after it read, in turn:
+
+| Run | Errors of the four judged counts (ps) |
+|---|---|
+| slow before (base_slow) | +65.4, -66.2, +50.1, -47.1 |
+| slow (a2_slow) | +7.8, -10.3, +9.3, -5.3 |
+| tt (a2_tt) | +8.7, -5.7, +7.2, -5.0 |
+| fast (a3_fast) | FASTPAIRS |
+
+With the strobe at edge 3 the eighth sub-step shortened the very period that ends the count of 13, and at slow
+about half of that 3-code step fell into the next count. With the strobe at edge 2 the last sub-step shortens the
+period before, and what is left is the slow part of a sub-step's settling: after a run of 4-code steps the period
+that follows the last one is still 0.2 to 0.7 code short, and the one after that about 0.05 to 0.1 code (1.6 to
+4 ps). That 0.2 to 0.3 code of the whole move (8 to 10 ps) still reaches the next count, so the pairs keep their
+opposite signs at about a sixth of their former size.
+
+On the other channels single counts carry the interpolator's INL steps, and the worst count is the same one before and
+after (15.875 at target 29: -9.6 ps at slow in both runs). At slow without mismatch the INL runs from +6.9 to -9.2 ps
+over the period (Phase interpolator guide), so a 4-code step between the two ends of that pattern is off by up to
+16 ps, and the phase loads that cause it lie in the DCO and the core. Every judged count also carries a few ps of
+numerical scatter from the 26 ps step: the same codes read up to 4.6 ps apart at tt and 6.3 ps at fast from one period
+of the pattern to the next (failure note "Same codes, different period error").
 
 ## Run time
 
 The bench prints its own run time. CPU time is that of the script and both ngspice processes. The table is from the
-same runs as the results above. In the clean-clone CI run of commit c8844be
+runs of 2026-12-20 in the working tree after 32b5e77. The runs of 2026-12-21 with the move flag (Results), on a machine
+shared with other benches (load average 6 to 9 on its 8 cores), took 1133 s of wall time and 2049 s of CPU at tt (lanes
+1081 and 1133 s), 900 s and 1608 s at slow (lanes 838 and 900 s) and FASTTIME at fast. In the clean-clone CI run of commit c8844be
 (2026-12-21), with a load average above 9 on the 8 cores, the bench took 1137, 1008 and 1637 s of wall time and 1366,
 1186 and 2387 s of CPU at tt, slow and fast (doc/ci_times.md), so its wall budget was missed at every corner there.
 

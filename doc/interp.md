@@ -42,38 +42,56 @@ The thermometer bit selects the path, so every unit sees exactly one pair at a t
 | lg2 lg1 lg0 | 3 | Gray code of T[4:2] | transparent latch, open while load is high |
 | lh2 lh1 lh0 | 3 | Gray code of T[4:2] + 1 | transparent latch, open while load is high |
 | lk0 lk1 lk2 | 3 | Thermometer of T[1:0] | transparent latch, open while load is high |
+| lc2 lc1 lc0 | 3 | Gray code of T[4:2] + 2 | transparent latch, open while load is high |
+| mv | 1 | Move flag: the next engine clock edge takes a sub-step | rising edge of the delayed ungated engine clock |
 
 ## Sub-step rule and its timing
 
-Once every DCO cycle the engine applies the rule: if (C − T) mod 32 ≥ 4 then C := C − 4, else C := T. It
-tests C[4:2] against T[4:2] when C[1:0] ≥ T[1:0], and against T[4:2] + 1 otherwise. Both Gray codes
-are formed from the target pins before the latches, so only XNOR gates, a NAND3 and one OAI22 lie in the
-decision path. C − 4 decrements the Gray count and keeps the thermometer. A move of m codes therefore
-takes ceil(m/4) DCO cycles, and no move is made when C = T.
+Once every DCO cycle the engine applies the rule: if (C − T) mod 32 ≥ 4 then C := C − 4, else C := T.
+C − 4 decrements the Gray count and keeps the thermometer. A move of m codes therefore takes ceil(m/4) DCO
+cycles, and no move is made when C = T.
+
+The decision is registered one cycle ahead in the move flag mv, which holds (C − T) mod 32 ≥ 4 for the code
+that the state registers hold. mv alone selects the next-state multiplexers (the Gray decrement of C, or the
+latched T), so only a multiplexer lies between the state flip-flops and the flag. On a cycle that moves, the
+next code is C − 4 and the next flag is therefore (C − T) mod 32 ≥ 8. The engine finds it by testing C[4:2]
+against T[4:2] + 1 when C[1:0] ≥ T[1:0] and against T[4:2] + 2 otherwise, through XNOR gates, a NAND3 and an
+OAI22, and a complex gate combines the result with mv. On a cycle that does not move, the next code is T and
+the next flag is 0. The Gray codes of T[4:2] + 1 and T[4:2] + 2 are formed from the target pins before the
+latches.
+
+| Path | Between | Gates |
+|---|---|---|
+| State | mv or the state flip-flops and the state flip-flops | Gray decrement, AOI22 multiplexer |
+| Flag | the state flip-flops and the flag flip-flop | XNOR, NAND3, OAI22, flag gate |
+
+The flag flip-flop is clocked by its own copy of the engine clock, nine inverters from the buffered clock,
+so that it samples about 235 ps after the state flip-flops at the slow corner. The compare starts from the
+state flip-flops and gets that skew, and a change of mv reaches the multiplexers only after the state
+flip-flops have closed.
 
 Every sub-step moves each unit by at most one phase toward an earlier phase, and a Gray step changes one
 bit, so the one-hot lines hand over between neighbours only. The select drivers rise faster than they fall,
 so the new pair turns on before the old one turns off and no unit current is ever left without a pair.
 The engine clock is tapped from the output comparator, so the steering currents switch 0.3 to 0.5 ns
-after the rising edge of out, in the high half of the differential sum and away from the counted edge.
+after the rising edge of out, in the high half of the differential sum
+and away from the counted edge.
+
+### Strobe
 
 The engine holds the code while `load` is high. A latch that is open while the engine clock is low
 samples `load` and gates the clock of the six state flip-flops, so no edge samples a target that is still
-passing through the transparent target latches. The first sub-step is taken on the first engine clock
-edge after `load` falls. `load` must therefore change between 50 ps and T − 200 ps after the rising
-edge of `out`, on both of its edges, which the counter's strobe meets (353 ps after the clock edge at tt,
-3.34 periods at the slow corner). With the counter's strobe rising 3 periods into a count and lasting one
-period, the first sub-step shortens period 5 and an 8-step move (29 to 31 codes) ends with period 12,
-inside the shortest count that moves (M = 13).
+passing through the transparent target latches. The flag flip-flop is clocked on every edge. On the edge
+that the strobe holds, it samples (C − T) mod 32 ≥ 4 with T taken directly from the target pins, through a
+second compare of C against T[4:2] and T[4:2] + 1 formed from the pins. The pins have been stable for more
+than a period by then, so the first sub-step is taken on the first engine clock edge after `load` falls,
+with no cycle of latency added by the flag. `load` must change between 50 ps and T − 200 ps after the
+rising edge of `out`, on both of its edges, which the counter's strobe meets.
 
-A cycle that carries a sub-step is T/8 shorter than T, and the decision path (flip-flop, compare, next-state
-multiplexer) must fit into it. At the slow corner it takes about 0.85 ns, which fits at 756.25 MHz but
-not yet at 1 GHz (see Results).
-
-The next revision must register the decision one cycle ahead, so that only the next-state multiplexer lies between
-the flip-flops, and the divider's period error must then come within 5 ps on the grid and off it at every corner
-(rows fractional_division and fractional_division_offgrid). The last sub-step of a 31-code move lands after its count
-of 13 ends today, which is what the off-grid channel 12 + 1/64 shows.
+The counter's strobe rises 2 periods into a count and lasts one period, so the first sub-step is taken on
+edge 4 of the count and an 8-step move (29 to 31 codes) takes edges 4 to 11. Its last sub-step shortens the
+period that ends at edge 12, and the edge that ends the shortest count that moves (M = 13) follows one
+period later, so the tail of that sub-step falls inside the count.
 
 ## Circuit
 
@@ -84,11 +102,12 @@ of 13 ends today, which is what the off-grid channel 12 + 1/64 shows.
 | Load | two 2.0k poly resistors | 0.4 V for the full 0.4 mA, output pole near 0.2 ns |
 | Bias | NMOS diode (2 fingers) and an 830 fF MIM capacitor | 10 uA a finger, 10 fingers a unit, the capacitor holds the mirror gate when a unit switches |
 | Output | two 5-transistor comparators (100 uA tails) and inverters | out and outb from mirrored comparators, the engine clock from its own inverter |
-| Engine | 6 dynamic master-slave flip-flops, 10 static latches, gates | every transistor from the kit, no standard cells |
+| Engine | 7 dynamic master-slave flip-flops, 13 static latches, gates | every transistor from the kit, no standard cells |
 
-The block has 691 transistors: 32 in the phase buffers, 140 in the unit cells, 28 in the output stage,
-490 in the engine and one bias diode. The dynamic flip-flops need the DCO running, and after a stop the
-engine reaches the target within eight cycles of the restart.
+The block has 847 transistors: 32 in the phase buffers, 140 in the unit cells, 28 in the output stage,
+646 in the engine and one bias diode. The dynamic flip-flops need the DCO running. After a stop the flag
+can restart set with C within four codes of T, and the engine then goes once round the period before it
+settles, so it reaches the target within 16 cycles of the restart.
 
 ## Results
 
@@ -117,6 +136,15 @@ code 316. The runs below were made on 2026-12-20 on the schematic netlists, work
 | 10 | 666.87 | 19.64 | 4 | +0.60 | 283 |
 | no mismatch | 761.98 | 9.23 | 28 | +1.28 | 348 |
 | tt, no mismatch | 833.99 | 9.62 | 28 | +1.70 | 361 |
+
+With the move flag (clocked one inverter from the engine clock in this run) the tt deck without mismatch reads
+inl_ps = 7.25 (833.99 MHz),
+against 9.62 for the engine of commit d58e4c0 on the same deck, and no code moved by more than 2.5 ps. Code 0
+moved by +0.73 ps over the sweep against +1.70 ps, and up to half of that move can appear in `inl_ps`. Both
+figures come from the deck that `signoff sim signoff/pll.toml interp --corner tt --samples 0 -j 1` wrote on
+2026-12-21 (working tree after d58e4c0), run by ngspice directly (490 and 458 s) and read by
+`benches/interp_figures.py`, because signoff's own run stopped at its 9-minute limit on the loaded machine.
+The slow mismatch samples were not run again.
 
 The row allows at most 8 ps in every sample, so it is missed in all ten, by 2.5 to 10 times. The ten
 runs took 24.8 minutes on two cores, with the machine shared with other runs. Note that mismatch moves the
@@ -167,9 +195,32 @@ The step limit was checked on slow sample 1 by the same deck with a 6.6 ps limit
 deck that signoff writes. It read inl_ps = 31.128 against 31.134 at 13 ps, and the codes agreed within
 0.15 ps rms and 0.30 ps at worst.
 
+### Sub-step engine at 1 GHz
+
+The engine is checked at the slow corner and 1 GHz by a scratch deck outside the repository: the netlisted
+interpolator and counter on eight ideal sinusoidal phases through 300 ohm, a 20 uA source on `ibias`, and the
+accumulator's codes from PWL sources through kit buffers, in turn 15.125 (28 codes in counts of 16), 12 + 1/64
+(31 codes in a count of 13, then none in a count of 12), 31 codes in every count of 13, and 15.875. Each count is
+judged on the codes in effect at its strobe. The runs were made on 2026-12-21 in the working tree after d58e4c0.
+
+| Engine | Moves judged | Wrong moves | Flag or decision path at its longest | Cycle |
+|---|---|---|---|---|
+| decision in the cycle, strobe at edge 3 (d58e4c0) | 21 | 17, off by 96 ps to 1.1 ns (overshoots, then moves running into the next count) | state inputs settle 871 ps after the gated clock | 875 ps |
+| flag clocked one inverter from the clock | 20 | 3 overshoots by a sub-step | flag input 760 ps after the state clock, 1 ps of slack | 875 ps |
+| flag clocked five inverters from the clock | 20 | 1 (the flag missed its clear and the move went once round) | flag master 922 ps after the state clock, 27 ps before its clock | 877 ps |
+| flag clocked nine inverters from the clock | 20 | none | flag master 925 ps after the state clock, 193 ps before its clock; state inputs 684 ps, 191 ps of slack | 875 ps |
+
+With the flag clocked nine inverters from the engine clock it samples 209 to 235 ps after the state
+flip-flops, and the compare (state flip-flop, XNOR, NAND3, OAI22, flag gate) settles at most 584 ps after the
+flag clock, so the path between the flip-flops has 193 ps of slack at the slow corner and 1 GHz. Every move
+came out right. The counts of 13 with a 31-code move read -1.7 to +14.5 ps and the counts of 12 after them down
+to -9.3 ps, because at 1 GHz the last sub-step of such a move settles partly into the next count. The first
+three rows are the failures on the way (failure notes "Interpolator: sub-step engine misses the 1 GHz cycle
+at the slow corner" and "Interpolator: move flag clocked ahead of the state flip-flops").
+
 ### Earlier runs with ideal phases
 
-The figures below come from transient runs of the netlisted block with eight ideal phases (120 ps edges
+The figures below were taken on the first engine, which decided each sub-step in the cycle itself. They come from transient runs of the netlisted block with eight ideal phases (120 ps edges
 through 300 ohm), a 20 uA source on `ibias`, the targets from kit buffers, the strobe retimed on `out` by
 a kit flip-flop, and a kit inverter on each output, in an earlier form of the bench. INL is the error of
 the last settled edge of each code against c·T/32, after removing the mean delay. No mismatch was
@@ -192,11 +243,10 @@ applied in these runs.
 The systematic INL has a period of four codes (k = 3 codes late by up to 2 ps), as expected from linear
 weights on near-triangular phases.
 
-Two limits remain. A sub-step settles over a little more than one period, so the period after a step
-carries up to 0.9 code of the step before it, and a single period can be up to 4.9 codes short instead of 4.
-The total of every move is exact. At the slow corner and 1 GHz the decision path has almost no margin
-in a shortened cycle, and a move can overshoot by one sub-step. The next step is to register the decision
-one cycle ahead, so that only the next-state multiplexer remains between the flip-flops.
+A sub-step settles over a little more than one period, so the period after a step carries up to 0.9 code of
+the step before it, and a single period can be up to 4.9 codes short instead of 4. The total of every move is
+exact. The slow part of that settling is what the divider bench still reads on 12 + 1/64 (Fractional divider
+testbench, Results).
 
 ## Benches
 

@@ -8,6 +8,9 @@ compare starts from the state flip-flops, and its result settled 757 to 764 ps a
 the next flag clock at 764 to 781 ps, so the flag path had no slack left, and three of ten 31-code moves in a
 count of 13 overshot by a sub-step.
 
-The flag flip-flop now takes its clock from the buffered engine clock through five inverters, so that it
-samples after the state flip-flops and the compare gains the skew. The flag's own change reaches the
-next-state multiplexers only after the state flip-flops have closed, so no hold time is lost.
+With the clock taken through five inverters, the flag sampled 72 ps after the state flip-flops. Most
+cycles then had 132 ps of slack, but on one clear the flag's master settled 922 ps after the state clock
+against its own clock at 949 ps, the flag stayed set and a 28-code move went once more round the period
+(-483.4 and -516.3 ps on two counts of 16). The flag flip-flop now takes its clock through nine inverters.
+The flag's own change reaches the next-state multiplexers only after the state flip-flops have closed, so
+no hold time is lost.
