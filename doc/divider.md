@@ -88,7 +88,7 @@ their fdiv edges, and its own run time (wall and CPU, the CPU time of both ngspi
 The interpolator's move flag and the counter's strobe at edge 2 (Phase interpolator guide, Sub-step rule and its
 timing) were run on 2026-12-21 by `signoff sim signoff/pll.toml divider --corner CORNER --out DIR` in the working
 tree after d58e4c0, on the schematic netlists with estimated wire loads. The tt and slow runs (a2_tt, a2_slow) had the
-flag flip-flop clocked one inverter from the engine clock, and the fast run (a3_fast) five inverters from it. The
+flag flip-flop clocked one inverter from the engine clock, and the fast run (a3_fast, five inverters from it) had not finished when these figures were recorded, so the fast column after the change is empty. The
 final engine uses nine. The flag clock only moves the instant at which the flag is sampled, and at 756.25 MHz the
 flag settles more than 300 ps ahead of it in every form, so the three forms give the same counts at this channel.
 The earlier figures come from the same command on 2026-12-20 in the working tree after 32b5e77, with the strobe at
@@ -97,15 +97,15 @@ edge 3 and the decision taken in the cycle itself, and the slow corner read the 
 
 | Channel | tt before | tt | slow before | slow | fast before | fast |
 |---|---|---|---|---|---|---|
-| 12.0 | 2.47 | 1.60 | 2.14 | 3.33 | 3.30 | FAST12 |
-| 15.125 | 7.42 | 7.31 | 6.58 | 6.24 | 7.25 | FAST15125 |
-| 15.5 | 1.36 | 2.56 | 2.65 | 2.54 | 5.92 | FAST155 |
-| 15.875 | 6.05 | 8.37 | 9.59 | 9.61 | 11.92 | FAST15875 |
-| 16.0 | 2.63 | 3.35 | 0.41 | 0.38 | 1.98 | FAST16 |
-| 12 + 1/64 | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | FASTOFF1 |
-| 15 + 63/64 | 7.56 | 4.59 | 2.51 | 2.50 | 4.61 | FASTOFF2 |
-| `period_error_ps` | 7.42 | 8.37 | 9.59 | 9.61 | 11.92 | FASTON |
-| `offgrid_period_error_ps` | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | FASTOFF |
+| 12.0 | 2.47 | 1.60 | 2.14 | 3.33 | 3.30 | not finished |
+| 15.125 | 7.42 | 7.31 | 6.58 | 6.24 | 7.25 | not finished |
+| 15.5 | 1.36 | 2.56 | 2.65 | 2.54 | 5.92 | not finished |
+| 15.875 | 6.05 | 8.37 | 9.59 | 9.61 | 11.92 | not finished |
+| 16.0 | 2.63 | 3.35 | 0.41 | 0.38 | 1.98 | not finished |
+| 12 + 1/64 | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | not finished |
+| 15 + 63/64 | 7.56 | 4.59 | 2.51 | 2.50 | 4.61 | not finished |
+| `period_error_ps` | 7.42 | 8.37 | 9.59 | 9.61 | 11.92 | not finished |
+| `offgrid_period_error_ps` | 26.97 | 8.70 | 66.16 | 10.27 | 14.59 | not finished |
 
 Both rows are still missed at every corner. On 12 + 1/64 the count of 13 with a 31-code move and the count of 12
 after it read, in turn:
@@ -115,7 +115,7 @@ after it read, in turn:
 | slow before (base_slow) | +65.4, -66.2, +50.1, -47.1 |
 | slow (a2_slow) | +7.8, -10.3, +9.3, -5.3 |
 | tt (a2_tt) | +8.7, -5.7, +7.2, -5.0 |
-| fast (a3_fast) | FASTPAIRS |
+| fast (a3_fast) | not finished |
 
 With the strobe at edge 3 the eighth sub-step shortened the very period that ends the count of 13, and at slow
 about half of that 3-code step fell into the next count. With the strobe at edge 2 the last sub-step shortens the
@@ -136,7 +136,7 @@ of the pattern to the next (failure note "Same codes, different period error").
 The bench prints its own run time. CPU time is that of the script and both ngspice processes. The table is from the
 runs of 2026-12-20 in the working tree after 32b5e77. The runs of 2026-12-21 with the move flag (Results), on a machine
 shared with other benches (load average 6 to 9 on its 8 cores), took 1133 s of wall time and 2049 s of CPU at tt (lanes
-1081 and 1133 s), 900 s and 1608 s at slow (lanes 838 and 900 s) and FASTTIME at fast. In the clean-clone CI run of commit c8844be
+1081 and 1133 s), 900 s and 1608 s at slow (lanes 838 and 900 s). In the clean-clone CI run of commit c8844be
 (2026-12-21), with a load average above 9 on the 8 cores, the bench took 1137, 1008 and 1637 s of wall time and 1366,
 1186 and 2387 s of CPU at tt, slow and fast (doc/ci_times.md), so its wall budget was missed at every corner there.
 

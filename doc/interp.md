@@ -74,8 +74,7 @@ Every sub-step moves each unit by at most one phase toward an earlier phase, and
 bit, so the one-hot lines hand over between neighbours only. The select drivers rise faster than they fall,
 so the new pair turns on before the old one turns off and no unit current is ever left without a pair.
 The engine clock is tapped from the output comparator, so the steering currents switch 0.3 to 0.5 ns
-after the rising edge of out, in the high half of the differential sum
-and away from the counted edge.
+after the rising edge of out, in the high half of the differential sum and away from the counted edge.
 
 ### Strobe
 
@@ -91,7 +90,8 @@ rising edge of `out`, on both of its edges, which the counter's strobe meets.
 The counter's strobe rises 2 periods into a count and lasts one period, so the first sub-step is taken on
 edge 4 of the count and an 8-step move (29 to 31 codes) takes edges 4 to 11. Its last sub-step shortens the
 period that ends at edge 12, and the edge that ends the shortest count that moves (M = 13) follows one
-period later, so the tail of that sub-step falls inside the count.
+period later, so most of that sub-step's settling falls inside the count. The slow part of the settling,
+0.2 to 0.3 code of the whole move, still reaches the next count (Fractional divider testbench, Results).
 
 ## Circuit
 
