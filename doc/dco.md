@@ -23,9 +23,9 @@ The band bank hangs four low-threshold NMOS capacitors (0.42/1.6 um units, 1, 2,
 
 A MOS capacitor tracks the transistors where a MIM capacitor tracks the passives corner, and this is what holds the range at the crossings. At ff the oxide is thinner and the threshold lower, so the bank loads the ring more just where the devices are fast, and the band steps come out within 6.3% to 7.7% at every corner and crossing. The MIM bank moved with the cap corner instead (1.35 um units, +26% and -22% with the edge term), so its steps were 11.6% at slow and 7.5% at fast, and band 15 spread by a factor of 1.97 between the fast and slow corners.
 
-The DAC is built from one unit device, an NMOS of 0.42/0.5 um. The ibias diode is made of 64 units, and a unit cell carries about 283 nA at tt, a little less than the diode's 313 nA a unit because its drain sits lower. One DAC LSB is 1/16 of a unit cell. A fixed 227-unit device sinks 65 uA at code 0, so the DAC spans 28% of its code-0 current, as in the first cut. Bits 4 to 7 are 1, 2, 4 and 8 units on the ibias diode's gate, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). Bits 0 to 3 are 1, 2, 4 and 8 units on the gate of a 16-unit LSB diode (MLD) that carries one unit, so every bit is made of whole unit devices. That unit comes from a 2-unit feeder (MCB) through a PMOS mirror of 2/4 um devices (MPB, MPL). Each cell reaches the common node cs through an NMOS switch whose width grows with its cell (16 and 32 times the minimum for the 16-unit cells), so that every switch drops the same few hundred microvolts. One LVT cascode (MCAS, 64/0.15 um) passes the sum from cs to the enable switch MENS and the head diode. Its gate vcas is a long NMOS diode (MVT, 0.42/8 um) on two units from the same PMOS mirror (MPC), so it is referenced to vss, and it holds cs near 0.26 V at tt and 0.16 V at ss, -40 C, 1.71 V, where the bias cell gives about 12 uA. The feeder and the LSB diode each have a small LVT cascode of their own on vcas (MCBC, MLDC), because a unit at 0.5 V of drain carries about 7% more than one at cs, which showed as up to 0.7 LSB of either sign at every 16-code boundary (doc/failures/dco_dac_lsb_drain_voltage.md). The feeder's cascode is 0.2 um long, which centres that error across the corners. The cascode keeps the cells' drains still while vp follows vdd, so the DAC current moves by 0.04% for 1% of supply where the first cut's moved by 0.31% (scratch DC runs of the DAC alone, below). No cell has an inner node that a fraction of a unit current must charge, so a code step settles within about 8 ns (DAC linearity, below). The PMOS mirror's three branches draw about 1.4 uA from vdd and stay on while en is low. The DAC sums into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
+The DAC is built from one unit device, an NMOS of 0.42/0.5 um. The ibias diode is made of 64 units, and a unit cell carries about 283 nA at tt, a little less than the diode's 313 nA a unit because its drain sits lower. One DAC LSB is 1/16 of a unit cell. A fixed 227-unit device sinks 65 uA at code 0, so the DAC spans 28% of its code-0 current, as in the first cut. Bits 4 to 7 are 1, 2, 4 and 8 units on the ibias diode's gate, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). Bits 0 to 3 are 1, 2, 4 and 8 units on the gate of a 16-unit LSB diode (MLD) that carries one unit, so every bit is made of whole unit devices. That unit comes from a 2-unit feeder (MCB) through a PMOS mirror of 2/4 um devices (MPB, MPL). Each cell reaches the common node cs through an NMOS switch whose width grows with its cell (16 and 32 times the minimum for the 16-unit cells), so that every switch drops the same few hundred microvolts. One LVT cascode (MCAS, 64/0.15 um) passes the sum from cs to the enable switch MENS and the head diode. Its gate vcas is a long NMOS diode (MVT, 0.42/8 um) on two units from the same PMOS mirror (MPC), so it is referenced to vss, and it holds cs near 0.26 V at tt and 0.16 V at ss, -40 C, 1.71 V, where the bias cell gives about 12 uA. The feeder and the LSB diode each have a small LVT cascode of their own on vcas (MCBC, MLDC), because a unit at 0.5 V of drain carries about 7% more than one at cs, which showed as up to 0.7 LSB of either sign at every 16-code boundary (doc/failures/dco_dac_lsb_drain_voltage.md). The feeder's cascode is 0.2 um long, which centres that error across the corners. The cascode keeps the cells' drains still while vp follows vdd, so the DAC current moves by 0.04% for 1% of supply where the first cut's moved by 0.31% (scratch DC runs of the DAC alone, below). No cell has an inner node that a fraction of a unit current must charge, so a code step settles within about 8 ns (DAC linearity, below). The PMOS mirror's three branches draw about 1.4 uA from vdd and stay on while en is low. The mirror and the cascode gate form a loop that also rests at zero current, so a long NMOS (MSU, 0.42/8 um) from vdd to vcas, with its gate on the mirror's gate pb, lifts vcas while pb sits at vdd and passes little once the mirror runs (doc/failures/dco_dac_start_up.md). The DAC sums into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
 
-The block has 141 transistors and no passive device. With en low it draws only the 20 uA of ibias and the leakage of the band lines.
+The block has 125 transistors and no passive device. With en low it draws the 20 uA of ibias, the DAC mirror's 1.4 uA and the leakage of the band lines.
 
 ## How the range was set
 
