@@ -142,22 +142,30 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        DCO reached only 604 MHz at ss, 1.71 V, −40 C and no lower than 639 MHz at ff, 125 C, 1.71 V.
      - high
      - A bias that tracks what the ring needs, or a regulated ring supply, so that the range holds at every
-       combination of 1.71/1.89 V and −40/125 C at each corner.
-     - ``range_pvt`` (pending), rows range_low_pvt and range_high_pvt to come
+       combination of 1.71/1.89 V and −40/125 C at each corner. The band bank is now NMOS capacitors, whose steps
+       follow the transistors. A Vgs/R bias cell held the range at every crossing but settled too slowly for the
+       loop bench and was not adopted (``doc/bias.md``), so the bias cell is still the first cut's.
+     - rows range_low_pvt and range_high_pvt on the ``dco`` bench at every corner and crossing, missed where
+       ``signoff/pending`` says; ``make crossings`` for the passives against the transistors (``doc/crossings.md``)
    * - T3
      - With 20% band overlap and the first cut's pushing, a channel calibrated at 1.89 V rails the DAC when the
        supply falls to 1.71 V, and lock is lost.
      - high
      - Pushing near 0.3 %/%, band steps of at most 0.6 of the DAC span (overlap of at least 40%), the preset window
-       taken from the measured drift, and a headroom flag.
-     - ``band_overlap_pvt`` and ``model_drift_room`` (pending), ``logic_gain_trim``, ``stretch_pushing``
+       taken from the measured drift, and a headroom flag. The NMOS capacitor bank steps by 6% to 8% at every corner
+       and crossing. The drift each corner needs and the room the overlap leaves are in ``doc/dco.md``.
+     - rows band_overlap_pvt and band_overlap_corners on the ``dco`` bench, stretch row pushing at every corner;
+       ``model_drift_room``, ``logic_gain_trim`` and ``stretch_pushing`` (pending)
    * - T4
      - The stacked DAC steps 1.7 to 2.2 LSB at every 16-code boundary, so the local gain at a boundary is 2.7
        times the average. The loop bench also found each step settling over tens of nanoseconds
        (``doc/failures/dco_dac_settling.md``).
      - medium
      - DNL within ±0.5 LSB at every code, gain trim at two codes around the preset, gain adaptation in tracking.
-     - ``dco_dac_dnl`` (pending), row dnl_lsb to come
+       The dco bench measures the DNL at every carry from DC points. A DAC of whole unit devices with an LSB
+       sub-mirror and a cascode met it but started too slowly from a supply ramp and was not adopted
+       (``doc/failures/dco_dac_start_up.md``).
+     - row dnl on the ``dco`` bench at every corner and crossing, missed with the first cut's DAC (pending)
    * - T5
      - A 1024-cycle lock window is 20.5 us, so the lock flag returns 23 to 33 us after a channel change.
      - medium
@@ -184,8 +192,11 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        because the last sub-step of a long move lands late at the slow corner.
      - high
      - Register the interpolator's decision one cycle ahead, so that only the next-state multiplexer lies between
-       the flip-flops, and mend what the per-count errors then show.
-     - rows fractional_division and fractional_division_offgrid, ``interp_substep_slow`` (pending)
+       the flip-flops, and mend what the per-count errors then show. The engine now holds a registered move flag,
+       and the counter's load strobe comes one DCO period earlier, so the last sub-step of a 31-code move lands
+       inside its count of 13.
+     - rows fractional_division and fractional_division_offgrid on the ``divider`` bench at every corner, missed
+       where ``signoff/pending`` says; the 1 GHz check at slow in ``doc/interp.md``
    * - T9
      - The INL bench drove ideal phases through 300 ohm with a stand-in bias and took 25 minutes a sample, so the
        inl row was never measured.

@@ -1,25 +1,15 @@
 # Bias cell
 
-The bias cell is a Vgs/R reference. The low-threshold NMOS MN1 (3/1 um) senses the voltage across the extra-high poly
-resistor R1 (0.69 by 20.5 um), and the follower MN2 (8/1 um) holds that voltage at MN1's own gate-source voltage, so the
-core current is Vgs(MN1)/R1, about 10 uA. A low-threshold PMOS mirror (MP1 and MP2, 16/2 um) returns the current of the
-R1 branch to MN1's drain, which closes the loop. Three PMOS outputs of twice the core size (MPD, MPP and MPC) source 20 uA
-each from vdd into the `ibias` pin of the DCO, the interpolator and the output converter. Every receiving block ends its
-`ibias` net in its own diode-connected NMOS to vss and mirrors from there.
-
-MN1 works in moderate inversion, where its gate-source voltage falls by only about 0.4 mV/K (0.65 V at -40 C, 0.59 V
-at 125 C at tt), and the kit's model of R1 has almost no temperature coefficient (a fixed 0.6 V drives the same
-current within 0.05% from -40 to 125 C), so the output moves by only 8% over the temperature range. The loop holds MN1's
-drain at a fixed voltage above vss, so the core current does not follow the supply. The outputs are 2 um long, which
-keeps their own channel-length modulation to about 0.1% of output for 1% of supply. What is left is the resistor
-corner: with resistors high the current is 16% below tt, with resistors low 21% above. Note that the regular kit PMOS
-needs about 1.4 V of source-gate voltage at this current density, so the mirror and the outputs are low-threshold
-devices, and MP2 keeps at least 0.32 V across it at 1.71 V.
+The bias cell is a self-biased beta multiplier. Two NMOS devices (MN1 and MN2, 0.5/1 um, MN2 four times in parallel) and
+a PMOS mirror (MP1, MP2, 1/0.5 um) force equal currents in two branches, and the extra-high poly resistor R1 (0.69 by 5.4 um) in
+the source of MN2 sets that current to 10 uA. Three PMOS outputs at twice the core size (1/0.5 um, two in parallel)
+source 20 uA each from vdd into the `ibias` pin of the DCO, the interpolator and the output converter. Every receiving
+block ends its `ibias` net in its own diode-connected NMOS to vss and mirrors from there.
 
 The core also has a zero-current state, so a start-up branch is added. A long weak PMOS (0.42/10 um) pulls node
 `start` high while the core is off, and MKICK then pulls the mirror gate `pbias` toward vss, which makes MP2 drive
-current into `gy` and turns MN2 on. Once `gy` rises to about 1.1 V, MSENSE pulls `start` to vss and MKICK turns off.
-In normal operation `start` stays within a few millivolts of vss at every corner.
+current into `nbias`. Once `nbias` rises, the low-threshold sense device MSENSE pulls `start` to vss and MKICK turns
+off. In normal operation `start` stays below 3 mV at every corner, so the kick device carries no current.
 
 ## Ports
 
@@ -32,31 +22,65 @@ In normal operation `start` stays within a few millivolts of vss at every corner
 | ibias_pi | output | 20 uA sourced into the interpolator's diode |
 | ibias_cml | output | 20 uA sourced into the output converter's diode |
 
-When `en` is low, `pbias` is pulled to vdd, `gy` and `start` are pulled to vss, and the outputs carry leakage only.
+When `en` is low, `pbias` is pulled to vdd, `nbias` and `start` are pulled to vss, and the outputs carry leakage only.
+
+The core devices are short so that their gate capacitance is small. With the first sizes (NMOS 2/4 um, PMOS 4/2 um)
+the output overshot by 13% after `en` and took about 250 ns to settle within 0.05%, which every transistor bench of the
+core had to wait out. With the short devices it is within 0.5% at 50 ns.
 
 ## Measured figures
 
-The figures come from a scratch transient testbench on the netlist of xschem/bias.sch (ngspice, 2026-12-21, working
-tree after commit 8f2060c), with the kit's corner files as `signoff sim` loads them. `ibias_dco` drives an NMOS diode of
-70 x 0.42/0.5 um (the DCO's own) and the other outputs drive 2/1 um diodes. The supply is steady, `en` rises at 5 ns,
-and the output is read at 995 ns. Supply sensitivity compares the mean output over 800 to 995 ns with the mean over
-1800 to 1995 ns after a 1% supply step at 1000 ns. Start-up is the time from `en` to 90% of the final output. The
-output with `en` low comes from an operating point.
+The first table was measured on the first sizes and is kept for the start-up times, which the short devices only
+shorten. The second table gives the output current of the present sizes, from scratch transient decks in which the
+output drives an NMOS diode of W/L = 29.4/0.5 um (the DCO's own), the supply ramps in 2 ns and `en` rises at 6 ns.
 
-| Corner | Output | Start-up | Supply sensitivity | Supply current | Output with `en` low |
+
+The figures below come from a transient testbench (schematic, no mismatch) in which each output drives an NMOS diode
+of W/L = 2/1 um. The supply ramps from 0 to vdd in 1 us, and `en` either rises at 1.2 us or follows the supply ramp.
+Start-up time is the time at which `ibias_dco` passes 16 uA (80% of nominal). The output with `en` low is read 2 us
+after `en` falls.
+
+| Corner | Output current | Supply current | Start-up after `en` | 16 uA reached, `en` on the ramp | Output with `en` low |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 19.79 uA | 18.0 ns | 0.11 %/% | 79 uA | 34 pA |
-| slow (ss, 125 C, 1.71 V, RC high) | 16.54 uA | 24.7 ns | 0.11 %/% | 66 uA | 2.1 nA |
-| fast (ff, -40 C, 1.89 V, RC low) | 23.93 uA | 12.6 ns | 0.12 %/% | 98 uA | 4 pA |
+| tt, 27 C, 1.8 V | 20.09 uA | 81.5 uA | 17 ns | 0.91 us | 62 pA |
+| slow (ss, 125 C, 1.71 V, res high) | 20.36 uA | 82.3 uA | 22 ns | 0.93 us | 144 pA |
+| fast (ff, -40 C, 1.89 V, res low) | 19.13 uA | 78.1 uA | 13 ns | 0.88 us | 47 pA |
 
-| Process and passives | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
-|---|---|---|---|---|
-| tt | 20.40 uA | 20.66 uA | 18.73 uA | 18.92 uA |
-| ss, RC high | 18.00 uA | 18.28 uA | 16.54 uA | 16.73 uA |
-| ff, RC low | 23.66 uA | 23.93 uA | 21.79 uA | 22.02 uA |
+| Condition | Output at 50 ns | Output at 100 ns | Output at 300 ns |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 20.54 uA | 20.57 uA | 20.59 uA |
+| slow (ss, 125 C, 1.71 V, res high) | 22.02 uA | 22.02 uA | 22.02 uA |
+| fast (ff, -40 C, 1.89 V, res low) | 19.64 uA | 19.64 uA | 19.73 uA |
+| ss, -40 C, 1.71 V, res high | 11.70 uA | 11.66 uA | 11.61 uA |
+| ff, 125 C, 1.71 V, res low | 31.02 uA | 31.02 uA | 31.01 uA |
 
-The supply sensitivity lies between 0.10 and 0.15 %/% at all twelve crossings, and start-up between 12.6 and 24.7 ns.
-With `en` low the outputs leak up to 55 nA at ff and 125 C, through the low-threshold outputs. The first cut (a beta
-multiplier on the same resistor) moved from 11.6 to 38 uA over these crossings and by 0.7 to 2.2 %/% of supply.
+The three outputs are identical copies, so the tables list one. The diode voltage at the output is 0.87 V at tt, which
+leaves about 0.9 V across the output PMOS.
 
-The three outputs are identical copies, so the tables list one. No mismatch run has been made on this cell.
+The current is nearly flat over the three corners because the beta multiplier's current falls with mobility and with
+the square of the resistance, and between the slow and fast corners these partly cancel. At the crossings they add
+instead. With ss devices at -40 C, 1.71 V and high resistors the outputs carry 11.6 uA, and with ff devices at 125 C,
+1.71 V and low resistors they carry 31.0 uA. Both crossings start up. Each receiving block must work over this range
+of bias current. No mismatch run has been made on this cell.
+
+## Vgs/R reference tried
+
+A Vgs/R reference was drawn to hold the DCO's range at the crossings. A low-threshold NMOS (3/1 um) senses the voltage
+across an xhigh poly resistor (0.69 by 20.5 um), a low-threshold follower (8/1 um) holds that voltage at the sensing
+device's own gate-source voltage, and a low-threshold PMOS mirror with outputs of 16/2 um returns the current. In a
+scratch transient testbench on its netlist (ngspice, 2026-12-21, commit 8f2060c) it gave 19.79 uA at tt, 16.54 uA at
+slow and 23.93 uA at fast, 16.5 to 23.9 uA over every corner and crossing, 0.10 to 0.15% of output for 1% of supply,
+and reached 90% of its output 12.6 to 24.7 ns after `en`. With it the DCO's range and band overlap held at all twelve
+crossings (doc/dco.md, Range with the Vgs/R bias cell).
+
+It was not adopted, because its output takes about 100 ns to settle within 0.1%, and the loop bench's DCO curve,
+measured from 80 ns on, came out falling with the code at tt and slow (doc/failures/bias_vgs_settling.md,
+bias_vgs_headroom.md and bias_slow_start.md). The cell in xschem/bias.sch is the first cut's beta multiplier.
+
+## Requirements for the next revision
+
+The output must keep the DCO's range at every combination of 1.71/1.89 V and −40/125 C at each corner, and settle
+within 0.1% by about 50 ns after `en`, because the loop, divider and interpolator benches measure the DCO from then
+on. The first cut moves from 11.6 to 31.0 uA across those crossings, and the DCO's range follows it. A reference that
+tracks what the ring needs, or a regulated ring supply inside dco or bias, are both allowed. About half of the DCO's
+supply pushing comes from this cell's own supply sensitivity (0.87% of output for 1% of supply).

@@ -6,3 +6,5 @@ kick that only raised `gy` through a source follower let the 10 uA core charge t
 (8/1 um) started in time but moved 0.2 to 0.34% for 1% of supply. The kick now pulls `pbias` down directly, and the
 sense device watches `gy`, which rises to about 1.1 V once the core runs. The output reaches 90% of its final value
 12.6 to 24.7 ns after `en` at every corner and crossing, and keeps the 2 um outputs.
+
+The Vgs/R cell was not adopted in the end, because its output settles too slowly for the loop bench (doc/failures/bias_vgs_settling.md).

@@ -7,3 +7,5 @@ The regular kit PMOS needs about 1.4 V of source-gate voltage at 10 uA in a 4/2 
 pulling `pbias` down, held it there. The mirror and the outputs are now low-threshold PMOS (16/2 um), MN1 and MN2 are
 low-threshold NMOS, and the kick pulls `pbias` only until `gy` rises. The core then keeps about 0.3 V of headroom at
 1.71 V and the output is 16.5 to 23.9 uA over every corner and crossing.
+
+The Vgs/R cell was not adopted in the end, because its output settles too slowly for the loop bench (doc/failures/bias_vgs_settling.md).

@@ -23,5 +23,3 @@ step settling within a few nanoseconds. Until then the loop bench fits its code 
 bits and uniform upper units to the staircase, one reference period at each code and entered from both sides, so
 that the behavioural oscillator and the comparison model get a monotonic curve with the measured bit weights. What
 the dynamics add on top limits how closely the model can follow the transistor loop.
-
-With the LSB sub-mirror and the cascoded cells (no series stacks), the same kind of step was run again in scratch decks of one DCO with its bias cell and inverter loads, band 7, tt (2026-12-21, working tree after d58e4c0 with the new DAC, then 67 units in the diode and 239 in the fixed device), from code 607 to 608 at 100 ns and back at 200 ns, which switches bits 0 to 4 off and bit 5 on. The frequency overshoots by 2.5 MHz (about 24 LSB) for the first 4 ns, comes within 0.35 MHz in the next 4 ns and within the run's own drift (about 0.15 MHz over 40 ns) after 8 ns. The step back settles within 8 ns as well. The first cut, run in the same deck, stayed 1.0 MHz low for 12 ns and 0.28 MHz low after 40 ns on the way up, and 4.2, 2.5 and 0.9 MHz high in the first three 4 ns windows on the way back.

@@ -1,19 +1,26 @@
-# DAC cascode bias rests at zero current after a supply ramp
+# Cascoded DAC starts slowly from a supply ramp
 
-The first whole-loop runs with the cascoded DAC (loop bench at slow and fast, 2026-12-21, working tree after the
-merge of the DAC, bias and band bank) stopped at once: the oscillator gave no edge from 45 to 60 ns. The dco bench had
-passed at every corner and crossing, because it starts from an operating point, and one of its 31 DNL points at
-ss, -40 C, 1.71 V read vp at vdd for codes 0 and 64, a DNL of 44333 LSB.
+A DAC with an LSB sub-mirror and a cascode on every cell met the DNL row at every corner and crossing in the dco
+bench (dnl_lsb -0.126 to +0.131, `signoff sim signoff/pll.toml dco --corner CORNER -j 2`, 2026-12-21, commit 00633b0),
+and its current moved by only 0.04% for 1% of supply. It was not adopted, because it does not start cleanly.
 
-The cascode gate vcas is made by the PMOS mirror (MPB, MPC) from the feeder MCB, and the feeder's own cascode MCBC
-takes its gate from vcas. With vcas at zero MCBC is off, the mirror carries nothing and vcas stays at zero, so the
-loop has a second stable state in which MCAS is off and the DAC sinks no current. A transient that ramps the supply
-from zero (every core and loop deck) lands in it. A scratch deck of the bias cell and the DCO at band 0, code 512,
-with the supply ramped in 2 ns, showed vp at 1.57 V and no oscillation at tt.
+The cascode gate vcas is made by a PMOS mirror (MPB, MPC) from a 2-unit feeder, and the feeder's own cascode takes
+its gate from vcas. With vcas at zero the feeder's cascode is off, the mirror carries nothing and vcas stays at zero,
+so the loop has a second stable state in which the DAC sinks no current. The dco bench starts from an operating
+point and found the working state, except at two of its 31 DNL points at ss, -40 C, 1.71 V (vp at vdd, a DNL of
+44333 LSB). The loop bench ramps the supply from zero, and at slow and fast its first DCO run gave no edge from 45 to
+60 ns.
 
-The fix is a start-up device MSU, a long NMOS (0.42/8 um) from vdd to vcas with its gate on pb. While the mirror is
-off pb sits at vdd, MSU lifts vcas and the feeder turns on. Once pb falls to its working level, MSU's gate is only
-0.7 to 0.9 V above vcas and the long device passes little. The same scratch deck then oscillated at tt, at ss with
--40 and 125 C, and at ff with -40 and 125 C. An inverter that sensed vcas to drive a kick on pb did not work,
-because vcas sits only 0.44 V above vss at ss, -40 C, where the low-threshold sense device stayed off and the kick
-held pb down.
+A long NMOS from vdd to vcas with its gate on the mirror's gate pb (0.42/8 um) lifted vcas while pb sat at vdd, and
+the ring then started at every corner tried. It still took 450 to 500 ns to settle, because pb carries 0.4 pF of
+long mirror gates and moves only with the feeder's 0.57 uA. In a scratch deck of the bias cell and the DCO at band
+15, code 512, with the supply ramped in 2 ns (tt, 2026-12-21), the ring ran at 496 MHz from 50 to 100 ns, fell to
+287 MHz at 200 to 250 ns and settled at 526 MHz after 450 ns. At ss, 125 C, 1.71 V it moved from 428 MHz down to 288
+MHz and back to 509 MHz over the same time. The loop bench measures the DCO within 60 ns of enable and stopped on a
+curve that fell with the code at tt and fast. An inverter that sensed vcas to drive a kick on pb did not work either,
+because vcas sits only 0.44 V above vss at ss, -40 C, where the low-threshold sense device stayed off and held the
+kick on.
+
+The DCO keeps the first cut's DAC for now. A cascoded DAC needs a bias for its cascode and its LSB feeder that does
+not depend on its own output, and that settles within a few nanoseconds (for example a larger feeder current on
+shorter mirror devices with their own cascodes), before it can return.
