@@ -24,8 +24,32 @@ It then runs the dco bench at each corner in its own folder, `build/signoff/dev_
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
 benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
 
-The dco bench at these four corners, run by `make crossings` on 2026-12-21 on the working tree at commit d5fee3e (two
-runs at a time, with eight to ten simulations on the eight cores), printed:
+The dco bench at these four corners, run by `make crossings CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the
+working tree of commit aebeb46 (the first cut's bias cell and DAC with the NMOS capacitor bank, one run at a time,
+with six to ten other simulations on the eight cores), printed:
+
+| Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|
+| f_min_mhz | max 600 MHz | 383.7, met | 640.2, missed | 292.4, met | 567.7, met |
+| f_max_mhz | min 800 MHz | 864.2, met | 1349, met | 738.2, missed | 1352, met |
+| overlap_pct | min 40 % | 60.55, met | 15.86, missed | 68.86, met | 48.56, met |
+| pushing_pct_per_pct, stretch | max 0.3 %/% | 2.375, missed | 1.523, missed | 0.925, missed | 0.653, missed |
+| dnl_lsb | within 0.5 LSB | -1.246, missed | -2.094, missed | -0.680, missed | -0.829, missed |
+| Band and code for 756.25 MHz | | 1, 462.6 | 12, 653.8 | none | 10, 639.9 |
+| run_seconds | | 296.3 | 194.5 | 167.9 | 175.4 |
+
+The beta multiplier's current follows the resistor corner and the temperature, so the range misses at both
+ss_rc_low_hot (band 15 at code 0 stays at 640.2 MHz) and ff_rc_high_cold (band 0 at code 1023 reaches only
+738.2 MHz, and no band reaches the channel). At ss_rc_low_hot the high current also starves the heads less, so the DAC
+span of the fast bands shrinks and the overlap falls to 15.86%. The counter, div8, bbpd and cml2cmos benches were not
+run at these corners.
+
+## Results with the Vgs/R bias cell
+
+The Vgs/R bias cell (doc/bias.md, Vgs/R reference tried) with the same NMOS capacitor bank held the range and the
+overlap at all four corners. It was not adopted, because its output settles too slowly for the loop bench
+(doc/failures/bias_vgs_settling.md). The dco bench, run by `make crossings` on 2026-12-21 on the working tree at commit
+d5fee3e (two runs at a time, with eight to ten simulations on the eight cores), printed:
 
 | Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|
@@ -35,11 +59,6 @@ runs at a time, with eight to ten simulations on the eight cores), printed:
 | pushing_pct_per_pct, stretch | max 0.3 %/% | 1.293, missed | 0.523, missed | 0.599, missed | 0.250, met |
 | Band and code for 756.25 MHz | | 4, 427.9 | 7, 456.8 | 4, 611.0 | 4, 341.5 |
 | run_seconds | | 309.0 | 301.8 | 318.6 | 304.2 |
-
-The range and the overlap hold at all four. The overlap at ss_rc_low_hot (41.58%) is the least of any run: the low
-resistors raise the bias current, the DAC span of band 0 shrinks to 11.7% as the heads starve less, and the NMOS bank's
-first step stays at 7.1%. Pushing is highest at ss_rc_low_cold, where the ring's PMOS have the least headroom. The
-counter, div8, bbpd and cml2cmos benches were not run at these corners.
 
 The output converter's own bench, which takes its bias from the bias cell, read an output duty of 50.88% at tt,
 53.25% at slow and 48.13% at fast with the Vgs/R bias cell (`signoff sim` with a private copy of its bench entry that
@@ -85,12 +104,11 @@ The counter also kept `fdiv` high for 45.8 to 45.9% of the count and raised `loa
 `fdiv` at all four corners. The detector had no sign error at 2 and 5 ns of skew, `early` was valid 0.77 to 1.34 ns
 after the reference edge, and `ref_d` lagged by 2.83 to 5.11 ns.
 
-## First-cut misses and their fixes
+## First-cut misses
 
 The first cut's DCO range misses followed the bias cell, a beta multiplier whose output moved from 10.7 to 26.6 uA
 over these four crossings (11.6 to 38 uA over all twelve supply and temperature ends), and the DCO's MIM band bank,
 which moved with the cap corner. At slow_cold the range was 187.6 to 628.6 MHz, and at fast_hot_low band 15 stayed at
-693.1 MHz (803.8 MHz at 1.89 V). The bias cell is now a Vgs/R reference (doc/bias.md), which holds within 5% over
-supply and temperature at each corner, and the bank is made of NMOS capacitors (doc/dco.md). At the same crossings
-the DCO now reads 846.8 MHz for f_max at slow, -40 C, 1.71 V and 543.5 MHz for f_min at fast, 125 C, 1.71 V.
+693.1 MHz (803.8 MHz at 1.89 V). The bank is now made of NMOS capacitors (doc/dco.md), whose steps follow the
+transistors, but the bias cell is still the beta multiplier, so the range at the crossings still follows its current.
 The pushing row, a stretch row, is still missed at every corner and crossing.
