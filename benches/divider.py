@@ -16,11 +16,11 @@ from model import accumulator  # noqa: E402
 
 F_CHANNEL = 756.25e6
 
-# Band and DAC code that put the DCO of the open-loop core near the channel, from the loop bench's curve runs of 2026-12-21
+# Band and DAC code that put the DCO of the open-loop core near the channel, from runs of the core at each corner
 SETTINGS = {
-    "tt": (6, 524),
-    "slow": (6, 728),
-    "fast": (7, 469),
+    "tt": (5, 610),
+    "slow": (3, 275),
+    "fast": (8, 567),
 }
 FREQUENCY_TOLERANCE = 0.005
 

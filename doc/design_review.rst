@@ -142,9 +142,10 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        DCO reached only 604 MHz at ss, 1.71 V, −40 C and no lower than 639 MHz at ff, 125 C, 1.71 V.
      - high
      - A bias that tracks what the ring needs, or a regulated ring supply, so that the range holds at every
-       combination of 1.71/1.89 V and −40/125 C at each corner. The band bank is now NMOS capacitors, whose steps
-       follow the transistors. A Vgs/R bias cell held the range at every crossing but settled too slowly for the
-       loop bench and was not adopted (``doc/bias.md``), so the bias cell is still the first cut's.
+       combination of 1.71/1.89 V and −40/125 C at each corner. A Vgs/R bias cell with an NMOS capacitor bank held
+       the range at every crossing, but the cell settled too slowly for the loop bench and the bank made its
+       transistor decks too slow, so neither was adopted and the DCO and bias cell are still the first cut's
+       (``doc/dco.md``, Revision attempts).
      - rows range_low_pvt and range_high_pvt on the ``dco`` bench at every corner and crossing, missed where
        ``signoff/pending`` says; ``make crossings`` for the passives against the transistors (``doc/crossings.md``)
    * - T3
@@ -152,8 +153,9 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        supply falls to 1.71 V, and lock is lost.
      - high
      - Pushing near 0.3 %/%, band steps of at most 0.6 of the DAC span (overlap of at least 40%), the preset window
-       taken from the measured drift, and a headroom flag. The NMOS capacitor bank steps by 6% to 8% at every corner
-       and crossing. The drift each corner needs and the room the overlap leaves are in ``doc/dco.md``.
+       taken from the measured drift, and a headroom flag. The NMOS capacitor bank that was tried stepped by 6% to
+       8% at every corner and crossing but was not adopted. The drift each corner needs and the room the overlap
+       leaves are in ``doc/dco.md``.
      - rows band_overlap_pvt and band_overlap_corners on the ``dco`` bench, stretch row pushing at every corner;
        ``model_drift_room``, ``logic_gain_trim`` and ``stretch_pushing`` (pending)
    * - T4

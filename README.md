@@ -16,9 +16,12 @@ channels.
 ## Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone of commit c8844be (2026-12-21, empty HOME, CI
-set), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted
-layout. The run ended SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in
-`signoff/pending`.
+set), on the schematic netlists with estimated wire loads, except where the last column names a later run. No block is
+drawn yet, so no figure is from an extracted layout. That run ended SIGNOFF OPEN: every row that is not met, and every
+part not built yet, is listed in `signoff/pending`. Since then the interpolator's engine registers its sub-step
+decision a cycle ahead and the counter's load strobe comes a period earlier, and the dco bench measures the DAC's DNL
+and runs at every supply and temperature crossing. The rows of those changes come from `signoff sim` runs of
+2026-12-21 on the present design, named below. The whole tt deck has not been run again since c8844be.
 
 | Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
@@ -26,13 +29,18 @@ layout. The run ended SIGNOFF OPEN: every row that is not met, and every part no
 | range_high: highest band at code 1023 | at least 800 MHz | 1130 | 1048 | 1259 | dco |
 | band_overlap | at least 10% | 42.94 | 10.83 | 60.56 | dco |
 | pushing (stretch) | at most 0.3 %/% | 1.12, missed | 1.69, missed | 1.00, missed | dco |
+| range_low_pvt (project row), every supply and temperature end | at most 600 MHz | 572.7 | 406.8 | 803.8, missed | dco at each corner's four ends, `signoff sim signoff/pll.toml dco --corner CORNER -j 2` |
+| range_high_pvt (project row) | at least 800 MHz | 815 | 628.6, missed | 1116 | same runs |
+| band_overlap_pvt (project row) | at least 40% | 25.73, missed | 10.83, missed | 34.28, missed | same runs |
+| band_overlap_corners (project row) | at least 40% | 42.94 | 10.83, missed | 60.56 | same runs |
+| dnl (project row), every corner and end | within ±0.5 LSB | −1.246, missed | −2.233, missed | +0.940, missed | same runs |
 | counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep) |
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
 | inl, worst of 10 mismatch samples | at most 8 ps | | 78.8, missed (19.6 to 78.8) | | interp, the real phase path |
-| fractional_division | at most 5 ps | 7.42, missed | 9.59, missed | 11.92, missed | divider |
-| fractional_division_offgrid (project row) | at most 5 ps | 26.97, missed | 66.16, missed | 14.59, missed | divider |
+| fractional_division | at most 5 ps | 8.37, missed | 9.61, missed | not measured since the change | divider, `signoff sim signoff/pll.toml divider --corner CORNER` with the move flag clocked one inverter after the engine clock |
+| fractional_division_offgrid (project row) | at most 5 ps | 8.70, missed | 10.27, missed | not measured since the change | same runs |
 | lock_typical: worst phase error, last 16 cycles | at most 100 ps | 30.96 | | | loop: whole transistor deck |
 | lock_corners | at most 100 ps | 30.96 | 64.69 | 17.23 | loop: whole deck at tt, settling run at slow and fast |
 | lock_window_mean (project row) | within ±25 ps | +6.82 | −25.80, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast |
@@ -76,6 +84,7 @@ is on the pending list in `signoff/pending`.
 | `make setup` | Creates the Python environment in `.venv` with the project's own dependencies |
 | `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (about 50 minutes) |
 | `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 15 to 20 minutes on a quiet machine) |
+| `make crossings` | Runs the dco bench outside CI at the four corners in which the passives move against the transistors (doc/crossings.md) |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.

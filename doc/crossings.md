@@ -24,9 +24,11 @@ It then runs the dco bench at each corner in its own folder, `build/signoff/dev_
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
 benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
 
-The dco bench at these four corners, run by `make crossings CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the
-working tree of commit aebeb46 (the first cut's bias cell and DAC with the NMOS capacitor bank, one run at a time,
-with six to ten other simulations on the eight cores), printed:
+The DCO and bias cell are the first cut's again (doc/dco.md, Revision attempts), and `make crossings` has not been run
+on them. The first cut's runs at four hand-made crossings are in Results of the first cut below. The target was run on
+the NMOS capacitor bank that was tried, with the first cut's bias cell and DAC, by `make crossings
+CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the working tree of commit aebeb46 (one run at a time, with six to ten
+other simulations on the eight cores), and printed:
 
 | Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|
@@ -38,7 +40,7 @@ with six to ten other simulations on the eight cores), printed:
 | Band and code for 756.25 MHz | | 1, 462.6 | 12, 653.8 | none | 10, 639.9 |
 | run_seconds | | 296.3 | 194.5 | 167.9 | 175.4 |
 
-The beta multiplier's current follows the resistor corner and the temperature, so the range misses at both
+The beta multiplier's current follows the resistor corner and the temperature, so with that bank the range misses at both
 ss_rc_low_hot (band 15 at code 0 stays at 640.2 MHz) and ff_rc_high_cold (band 0 at code 1023 reaches only
 738.2 MHz, and no band reaches the channel). At ss_rc_low_hot the high current also starves the heads less, so the DAC
 span of the fast bands shrinks and the overlap falls to 15.86%. The counter, div8, bbpd and cml2cmos benches were not
@@ -109,6 +111,5 @@ after the reference edge, and `ref_d` lagged by 2.83 to 5.11 ns.
 The first cut's DCO range misses followed the bias cell, a beta multiplier whose output moved from 10.7 to 26.6 uA
 over these four crossings (11.6 to 38 uA over all twelve supply and temperature ends), and the DCO's MIM band bank,
 which moved with the cap corner. At slow_cold the range was 187.6 to 628.6 MHz, and at fast_hot_low band 15 stayed at
-693.1 MHz (803.8 MHz at 1.89 V). The bank is now made of NMOS capacitors (doc/dco.md), whose steps follow the
-transistors, but the bias cell is still the beta multiplier, so the range at the crossings still follows its current.
-The pushing row, a stretch row, is still missed at every corner and crossing.
+693.1 MHz (803.8 MHz at 1.89 V). Neither the NMOS capacitor bank nor the Vgs/R bias cell that mended them was adopted (doc/dco.md, Revision attempts),
+so these misses remain. The pushing row, a stretch row, is still missed at every corner and crossing.

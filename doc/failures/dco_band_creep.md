@@ -4,6 +4,4 @@ After a band change the DCO's frequency creeps up for more than a microsecond. A
 
 The dco bench now keeps one band order in every pass and reads each setting within 25 ns of its change, so its figures are those of a freshly switched band and both code ends of a band see the same history. The circuit is not changed. A defined DC level for an off plate, held by a device stronger than the pumping, would remove the creep. Until then the band search and gain trim measure a moving frequency, and band_overlap at slow, 10.83% in the bench, is lower once the band has settled.
 
-The band bank is now made of NMOS capacitors whose source and drain sit on inverted band lines driven by inverters, so
-no node of the bank floats. In the same kind of scratch run at tt (2026-12-21, commit d5fee3e), band 0 at code 0 after a
-switch from band 15 read 979.50 MHz from 60 to 100 ns and 979.40 MHz from 950 to 1000 ns, a change of -0.01%.
+The NMOS capacitor bank that was tried for the next revision has no floating node. In the same kind of scratch run at tt (2026-12-21, commit d5fee3e), band 0 at code 0 after a switch from band 15 read 979.50 MHz from 60 to 100 ns and 979.40 MHz from 950 to 1000 ns, a change of -0.01%. It was not adopted, because it made the transistor decks of the loop bench too slow (doc/failures/dco_mos_bank_run_time.md), so the creep remains.

@@ -1,13 +1,5 @@
 # DCO range at the corner crossings
 
-At the crossings of the supply and temperature ranges the first-cut DCO missed its range (doc/crossings.md, runs of
-`build/dev_crossings.toml dco` on 2026-12-20, working tree after 32b5e77). With ss devices at -40 C, 1.71 V and high
-resistors the top band reached only 628.6 MHz, and with ff devices at 125 C and low resistors the bottom band stayed at
-693.1 MHz at 1.71 V and 803.8 MHz at 1.89 V. The starving current was mirrored from a beta multiplier, whose current
-moved with the resistor corner and with temperature from 11.6 to 38 uA over the crossings, and the MIM band bank moved
-with the cap corner in the same direction as the current.
+At the crossings of the supply and temperature ranges the DCO misses its range (doc/crossings.md, runs of `build/dev_crossings.toml dco`). In the runs of the present DCO bench on 2026-12-20 (working tree after 32b5e77), with ss devices at -40 C, 1.71 V and high resistors the top band reaches only 628.6 MHz, and with ff devices at 125 C and low resistors the bottom band stays at 693.1 MHz at 1.71 V and 803.8 MHz at 1.89 V. With ff devices at -40 C, 1.89 V and high resistors the top band now reaches 829.5 MHz; the earlier bench had read 796 MHz there, on older netlists. The starving current is mirrored from the bias cell, whose beta-multiplier current moves with the resistor corner and with temperature, from 11 uA to 31 uA at these crossings against 20 uA at the sign-off corners. The fix is a bias current that holds over resistor corner and temperature (a reference that cancels the resistor's spread), or a wider band range. Neither is made yet, and the case is listed in signoff/pending.
 
-The bias cell is now a Vgs/R reference that holds within 5% over supply and temperature at each corner (doc/bias.md),
-and the band bank is made of NMOS capacitors whose steps follow the transistors (doc/dco.md). In the dco bench at all
-three corners and twelve crossings (2026-12-21, commit d5fee3e) f_min is at most 561.9 MHz and f_max at least
-846.8 MHz, and the rows range_low_pvt and range_high_pvt hold them.
+The NMOS capacitor bank with the Vgs/R bias cell held the range at every corner and crossing (doc/dco.md, Revision attempts), but neither was adopted (doc/failures/bias_vgs_settling.md and dco_mos_bank_run_time.md), so these misses remain.
