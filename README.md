@@ -42,12 +42,13 @@ and runs at every supply and temperature crossing. The rows of those changes com
 | fractional_division | at most 5 ps | 8.37, missed | 9.61, missed | not measured since the change | divider, `signoff sim signoff/pll.toml divider --corner CORNER` with the move flag clocked one inverter after the engine clock |
 | fractional_division_offgrid (project row) | at most 5 ps | 8.70, missed | 10.27, missed | not measured since the change | same runs |
 | lock_typical: worst phase error, last 16 cycles | at most 100 ps | 30.96 | | | loop: whole transistor deck |
-| lock_corners | at most 100 ps | 30.96 | 64.69 | 17.23 | loop: whole deck at tt, settling run at slow and fast |
-| lock_window_mean (project row) | within ±25 ps | +6.82 | −25.80, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast |
-| lock_count_error (project row) | at most 5 ps | | 12.39, missed | 10.59, missed | loop: ten-cycle run on transistors |
-| lock_wrong_sign (project row) | at most 0 | | 0 | 0 | loop: ten-cycle run on transistors |
-| model_agreement | at most 20% | 237, missed | 37.3, missed | 76.2, missed | loop: model against the whole deck's 72 acquisition cycles at tt, against the ten-cycle run at slow and fast |
+| lock_corners | at most 100 ps | 30.96 | 68.09 | 17.23 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
+| lock_window_mean (project row) | within ±25 ps | +6.82 | −35.56, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
+| lock_count_error (project row) | at most 5 ps | | 12.81, missed | 10.59, missed | loop: ten-cycle run on transistors. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
+| lock_wrong_sign (project row) | at most 0 | | 0 | 0 | loop: ten-cycle run on transistors. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
+| model_agreement | at most 20% | 237, missed | 42.5, missed | 76.2, missed | loop: model against the whole deck's 72 acquisition cycles at tt, against the ten-cycle run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
 | power at 756.25 MHz | at most 24 mW | 6.095 | | | loop: whole transistor deck |
+| power by block at 756.4 MHz (open loop) | | 6.12: dco 1.89, interp 2.84, output converter 0.71, counter 0.37, bias 0.15, div8 0.12, detector 0.03 (idle), rest 0.03 | | | scratch copy of the divider bench's second lane at tt with the present netlists and the core's sense sources, 150 to 259 ns (channels 12 and 12 + 1/64), `ngspice -b`, 2026-12-21 |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band

@@ -279,6 +279,11 @@ matter of the curve's offset alone.
 
 ### Results
 
+The whole deck also prints the power of each block as power_BLOCK_mw (bias, dco, interp, counter, bbpd, div8, out
+and boundary), from a 0 V sense source in each block's supply inside spice/pll_core.spice, averaged over the same 16
+reference periods as power_mw. What the blocks do not draw is put down to the kit's boundary cells and the core's
+loads. The deck has not been run since the sense sources were added, so the figures below have no such split.
+
 The clean-clone CI run of commit c8844be (2026-12-21) printed these figures. The run of fa1df2f printed the same
 figures to the last digit.
 
