@@ -71,7 +71,7 @@ device's own gate-source voltage, and a low-threshold PMOS mirror with outputs o
 scratch transient testbench on its netlist (ngspice, 2026-12-21, commit 8f2060c) it gave 19.79 uA at tt, 16.54 uA at
 slow and 23.93 uA at fast, 16.5 to 23.9 uA over every corner and crossing, 0.10 to 0.15% of output for 1% of supply,
 and reached 90% of its output 12.6 to 24.7 ns after `en`. With it the DCO's range and band overlap held at all twelve
-crossings (doc/dco.md, Range with the Vgs/R bias cell).
+crossings (doc/dco.md, Revision attempts).
 
 It was not adopted, because its output takes about 100 ns to settle within 0.1%, and the loop bench's DCO curve,
 measured from 80 ns on, came out falling with the code at tt and slow (doc/failures/bias_vgs_settling.md,
