@@ -12,7 +12,9 @@ the DCO changed) took 701.8 s, 39,425 Newton iterations and 5782 time points wit
 24,002 iterations and 5446 time points with the first cut's MIM bank, on the same loaded machine. Each time point
 needs more iterations, because the 32 capacitors switch between depletion and inversion on every phase edge, a
 strongly nonlinear charge that the MIM plates and their switches do not have. At 40% more time the whole tt deck
-would take about 70 minutes in CI against its budget of 65.
+would take about 70 minutes in CI against its budget of 65. The same cut deck with every block of the first cut,
+the interpolator's earlier engine included, took 52,120 iterations over 5575 time points (795.4 s on a more loaded
+machine), so the interpolator's move flag does not add to the time.
 
 The DCO keeps the MIM bank. A bank that follows the transistors and stays cheap to simulate (MIM plates switched by
 complementary switches that tie the off plate to a rail, with a unit whose size cancels the cap corner, or MOS
