@@ -70,8 +70,14 @@ xload7 ph7 0 0 supply supply nc7 sky130_fd_sc_hd__inv_2
 set num_threads=1
 * keep the DC results in vectors made before any analysis, which outlive every plot
 let high = 0
+let position = 0
+let bit = 0
+let level = 0
 let dnl_code = vector(31)
 let dnl_vp = vector(31)
+
+* codes on both sides of every carry, with bit 4 cleared after it and 16 above that, for the local LSB
+compose dnl_list values 0 1 2 3 4 7 8 15 16 17 18 20 24 31 32 48 63 64 80 127 128 144 255 256 272 511 512 528 767 768 784
 save xdco.vp ph0 ph4 vsense#branch supply band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 tran 20p 933.44n
 
@@ -88,409 +94,19 @@ wrdata dco_wave.txt d idd supply band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac
 * The DC values of ven and vdac0 to vdac9 serve these operating points only, and the transient starts from their
 * levels at time 0.
 let high = v(supply)[0]
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[0] = 0
-let dnl_vp[0] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[1] = 1
-let dnl_vp[1] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = $&high
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[2] = 2
-let dnl_vp[2] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[3] = 3
-let dnl_vp[3] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = $&high
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[4] = 4
-let dnl_vp[4] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[5] = 7
-let dnl_vp[5] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = $&high
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[6] = 8
-let dnl_vp[6] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[7] = 15
-let dnl_vp[7] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[8] = 16
-let dnl_vp[8] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[9] = 17
-let dnl_vp[9] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = $&high
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[10] = 18
-let dnl_vp[10] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = $&high
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[11] = 20
-let dnl_vp[11] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[12] = 24
-let dnl_vp[12] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[13] = 31
-let dnl_vp[13] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = $&high
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[14] = 32
-let dnl_vp[14] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[15] = 48
-let dnl_vp[15] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[16] = 63
-let dnl_vp[16] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = $&high
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[17] = 64
-let dnl_vp[17] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = $&high
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[18] = 80
-let dnl_vp[18] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = $&high
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[19] = 127
-let dnl_vp[19] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = $&high
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[20] = 128
-let dnl_vp[20] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = $&high
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[21] = 144
-let dnl_vp[21] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = $&high
-alter vdac7 dc = $&high
-alter vdac8 dc = 0
-alter vdac9 dc = 0
-op
-let dnl_code[22] = 255
-let dnl_vp[22] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = $&high
-alter vdac9 dc = 0
-op
-let dnl_code[23] = 256
-let dnl_vp[23] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = $&high
-alter vdac9 dc = 0
-op
-let dnl_code[24] = 272
-let dnl_vp[24] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = $&high
-alter vdac7 dc = $&high
-alter vdac8 dc = $&high
-alter vdac9 dc = 0
-op
-let dnl_code[25] = 511
-let dnl_vp[25] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = $&high
-op
-let dnl_code[26] = 512
-let dnl_vp[26] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = 0
-alter vdac9 dc = $&high
-op
-let dnl_code[27] = 528
-let dnl_vp[27] = v(xdco.vp)
-alter vdac0 dc = $&high
-alter vdac1 dc = $&high
-alter vdac2 dc = $&high
-alter vdac3 dc = $&high
-alter vdac4 dc = $&high
-alter vdac5 dc = $&high
-alter vdac6 dc = $&high
-alter vdac7 dc = $&high
-alter vdac8 dc = 0
-alter vdac9 dc = $&high
-op
-let dnl_code[28] = 767
-let dnl_vp[28] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = 0
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = $&high
-alter vdac9 dc = $&high
-op
-let dnl_code[29] = 768
-let dnl_vp[29] = v(xdco.vp)
-alter vdac0 dc = 0
-alter vdac1 dc = 0
-alter vdac2 dc = 0
-alter vdac3 dc = 0
-alter vdac4 dc = $&high
-alter vdac5 dc = 0
-alter vdac6 dc = 0
-alter vdac7 dc = 0
-alter vdac8 dc = $&high
-alter vdac9 dc = $&high
-op
-let dnl_code[30] = 784
-let dnl_vp[30] = v(xdco.vp)
+let position = 0
+while position < 31
+  let bit = 0
+  while bit < 10
+    let level = high * (floor(dnl_list[position] / 2^bit) - 2 * floor(dnl_list[position] / 2^(bit + 1)))
+    alter vdac$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let dnl_code[position] = dnl_list[position]
+  let dnl_vp[position] = v(xdco.vp)
+  let position = position + 1
+end
 option numdgt=12
 print dnl_code dnl_vp > dco_dnl.txt
 
