@@ -2,7 +2,6 @@
 """Crossing runs outside CI"""
 
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
@@ -19,7 +18,6 @@ CORNERS = [
     ("ff_rc_high_cold", "ff", 1.71, -40, "high"),
     ("ff_rc_high_hot", "ff", 1.89, 125, "high"),
 ]
-FIGURE = re.compile(r"^(\w+) .*?: (.*)$", re.MULTILINE)
 
 
 def quoted(value):
