@@ -727,14 +727,25 @@ def run_whole_deck(settings, reference, figures):
     names, probes = detector_probes("xcore.")
     probes += [block_probe(block) for block in POWER_BLOCKS]
     stop = expected + (cycles + 0.5) * T_REF
-    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck")
+
+    # Give each block its own supply source, through a copy of the core with a supply pin a block
+    os.makedirs(folder, exist_ok=True)
+    sensed = os.path.join(folder, "pll_core_sensed.spice")
+    with open(spicerun.CORE) as handle:
+        core_text = handle.read()
+    with open(sensed, "w") as handle:
+        handle.write(sensed_core(core_text))
+    blocks_lines = [f".include {sensed}", sensed_core_line()] + spicerun.core_loads()
+    blocks_lines += [f"{block_source(block)} vdd_{block} 0 pwl(0 0 {spicerun.RAMP:.3e} {{vdd}})"
+                     for block in POWER_BLOCKS]
+    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck", blocks=blocks_lines)
     data, seconds = write_and_run(folder, lines)
     record = cycle_record(data, settings["vdd"], names, cycles + 1)
 
     # Power over the 16 reference periods that the window's edges start
     first = cycles - WINDOW
     start, end = record["ref"][first], record["ref"][first + WINDOW]
-    power = waves.power_mw(data["time"], settings["vdd"], data["i(vsupply)"], start, end)
+    power = total_power(data, settings["vdd"], start, end)
     blocks = power_by_block(data, settings["vdd"], power, start, end)
     errors = record["errors"][:cycles]
     return {"errors": errors.tolist(), "early": record["early"][:cycles].tolist(),
@@ -742,13 +753,53 @@ def run_whole_deck(settings, reference, figures):
             "power_mw": power, "power_blocks_mw": blocks, "seconds": seconds}
 
 
+def block_source(block):
+    return f"vsupply_{block}"
+
+
 def block_probe(block):
-    return f"i(v.xcore.vs_{block})"
+    return f"i({block_source(block)})"
+
+
+def sensed_core(text):
+    """The core netlist as pll_core_sensed, with each block on a supply pin of its own after the core's pins.
+
+    A 0 V sense source in series with each block's supply made the closed-loop decks crawl from their start at
+    tt and fast, so the whole deck drives each block from a source of its own instead.
+    """
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt pll_core ")]
+    if len(heads) != 1:
+        raise spicerun.BenchError(f"the core netlist has {len(heads)} pll_core definitions, 1 expected")
+    lines[heads[0]] = (lines[heads[0]].replace(".subckt pll_core ", ".subckt pll_core_sensed ", 1) + " "
+                       + " ".join(f"vdd_{block}" for block in POWER_BLOCKS))
+    for block in POWER_BLOCKS:
+        found = [k for k, line in enumerate(lines) if line.split()[:1] == [f"x{block}"]]
+        if len(found) != 1:
+            raise spicerun.BenchError(f"the core netlist has {len(found)} instances x{block}, 1 expected")
+        words = lines[found[0]].split()
+        if words[1] != "vdd":
+            raise spicerun.BenchError(f"x{block} takes {words[1]} as its supply, not vdd")
+        words[1] = f"vdd_{block}"
+        lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def sensed_core_line():
+    words = spicerun.core_line().split()
+    words[-1] = " ".join(f"vdd_{block}" for block in POWER_BLOCKS) + " pll_core_sensed"
+    return " ".join(words)
+
+
+def total_power(data, vdd, start, end):
+    """Mean power of the bench's main supply and every block's own supply."""
+    sources = [data["i(vsupply)"]] + [data[block_probe(block)] for block in POWER_BLOCKS]
+    return sum(waves.power_mw(data["time"], vdd, current, start, end) for current in sources)
 
 
 def power_by_block(data, vdd, total, start, end):
-    """Mean power of each block from its own supply sense source, the rest put down to the boundary cells."""
-    blocks = {block: waves.power_mw(data["time"], vdd, data[block_probe(block)], start, end, convention="load")
+    """Mean power of each block from its own supply source, the rest put down to the boundary cells."""
+    blocks = {block: waves.power_mw(data["time"], vdd, data[block_probe(block)], start, end)
               for block in POWER_BLOCKS}
     blocks["boundary"] = total - sum(blocks.values())
     if blocks["boundary"] < 0:

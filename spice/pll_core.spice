@@ -3,29 +3,20 @@
 * long, so each carries an estimated wire load of about 20 fF (kit MIM, 3 um x 3 um).
 .subckt pll_core vdd vss en rst_n ref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 band0 band1 band2 band3 target0 target1 target2 target3 target4 n0 n1 n2 plus1 early ref_d fdiv clk_mon clk_out
 
-* sense each block's supply current for the power by block
-vs_bias vdd vdd_bias 0
-vs_dco vdd vdd_dco 0
-vs_interp vdd vdd_interp 0
-vs_counter vdd vdd_counter 0
-vs_bbpd vdd vdd_bbpd 0
-vs_div8 vdd vdd_div8 0
-vs_out vdd vdd_out 0
-
 * bias and oscillator
-xbias vdd_bias vss en_a ibias_dco ibias_pi ibias_cml bias
-xdco vdd_dco vss en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
+xbias vdd vss en_a ibias_dco ibias_pi ibias_cml bias
+xdco vdd vss en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
 
 * fractional divider
-xinterp vdd_interp vss ibias_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0_a target1_a target2_a target3_a target4_a load pi_out pi_outb interp
-xcounter vdd_counter vss rst_a pi_out n0_a n1_a n2_a plus1_a fdiv_a fdivb_a load counter
+xinterp vdd vss ibias_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0_a target1_a target2_a target3_a target4_a load pi_out pi_outb interp
+xcounter vdd vss rst_a pi_out n0_a n1_a n2_a plus1_a fdiv_a fdivb_a load counter
 
 * detector
-xbbpd vdd_bbpd vss ref_a fdiv_a fdivb_a early_a ref_d_a bbpd
+xbbpd vdd vss ref_a fdiv_a fdivb_a early_a ref_d_a bbpd
 
 * monitor prescaler and output
-xdiv8 vdd_div8 vss ph0 clk_mon_a div8
-xout vdd_out vss ibias_cml ph0 ph4 clk_out cml2cmos
+xdiv8 vdd vss ph0 clk_mon_a div8
+xout vdd vss ibias_cml ph0 ph4 clk_out cml2cmos
 
 * reference input and control lines into the analog blocks
 xb_ref ref vss vss vdd vdd ref_a sky130_fd_sc_hd__buf_4

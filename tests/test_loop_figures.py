@@ -230,17 +230,17 @@ def test_counter_delay_deck_needs_its_sweep_mark(monkeypatch):
         loop.counter_delay_deck(settings)
 
 
-def power_data(total_ma, block_ma):
+def power_data(main_ma, block_ma):
     t = np.linspace(0, 20e-9, 201)
-    data = {"time": t, "i(vsupply)": np.full(t.size, -total_ma * 1e-3)}
+    data = {"time": t, "i(vsupply)": np.full(t.size, -main_ma * 1e-3)}
     for block in loop.POWER_BLOCKS:
-        data[loop.block_probe(block)] = np.full(t.size, block_ma.get(block, 0.0) * 1e-3)
+        data[loop.block_probe(block)] = np.full(t.size, -block_ma.get(block, 0.0) * 1e-3)
     return data
 
 
-def test_power_by_block_from_sense_currents():
-    data = power_data(3.0, {"dco": 1.0, "interp": 1.5})
-    total = waves.power_mw(data["time"], 1.8, data["i(vsupply)"], 0, 20e-9)
+def test_power_by_block_from_block_supplies():
+    data = power_data(0.5, {"dco": 1.0, "interp": 1.5})
+    total = loop.total_power(data, 1.8, 0, 20e-9)
     blocks = loop.power_by_block(data, 1.8, total, 0, 20e-9)
     assert total == pytest.approx(5.4)
     assert blocks["dco"] == pytest.approx(1.8)
@@ -251,9 +251,8 @@ def test_power_by_block_from_sense_currents():
 
 def test_power_by_block_refuses_more_than_the_total():
     data = power_data(1.0, {"dco": 2.0})
-    total = waves.power_mw(data["time"], 1.8, data["i(vsupply)"], 0, 20e-9)
     with pytest.raises(loop.spicerun.BenchError):
-        loop.power_by_block(data, 1.8, total, 0, 20e-9)
+        loop.power_by_block(data, 1.8, 1.8, 0, 20e-9)
 
 
 def test_power_by_block_needs_every_sense_source():
@@ -261,3 +260,37 @@ def test_power_by_block_needs_every_sense_source():
     del data[loop.block_probe("div8")]
     with pytest.raises(KeyError):
         loop.power_by_block(data, 1.8, 5.4, 0, 20e-9)
+
+
+CORE_TEXT = """* core
+.subckt pll_core vdd vss en ref
+xbias vdd vss en ibd ipi icml bias
+xdco vdd vss en ibd ph0 ph4 dco
+xinterp vdd vss ipi ph0 ph4 out interp
+xcounter vdd vss out fdiv counter
+xbbpd vdd vss ref fdiv early bbpd
+xdiv8 vdd vss ph0 mon div8
+xout vdd vss icml ph0 ph4 clk cml2cmos
+xb_ref ref vss vss vdd vdd ref_a sky130_fd_sc_hd__buf_4
+.ends
+"""
+
+
+def test_sensed_core_gives_each_block_its_own_supply():
+    text = loop.sensed_core(CORE_TEXT)
+    lines = text.splitlines()
+    assert lines[1] == (".subckt pll_core_sensed vdd vss en ref vdd_bias vdd_dco vdd_interp vdd_counter vdd_bbpd "
+                        "vdd_div8 vdd_out")
+    assert "xdco vdd_dco vss en ibd ph0 ph4 dco" in lines
+    assert "xout vdd_out vss icml ph0 ph4 clk cml2cmos" in lines
+    assert "xb_ref ref vss vss vdd vdd ref_a sky130_fd_sc_hd__buf_4" in lines
+    assert loop.sensed_core_line().endswith("vdd_div8 vdd_out pll_core_sensed")
+
+
+def test_sensed_core_needs_every_block_on_vdd():
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.sensed_core(CORE_TEXT.replace("xdiv8 vdd vss ph0 mon div8\n", ""))
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.sensed_core(CORE_TEXT.replace("xdco vdd vss", "xdco vss vdd"))
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.sensed_core(CORE_TEXT.replace(".subckt pll_core ", ".subckt core "))
