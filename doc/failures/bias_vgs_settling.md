@@ -16,3 +16,5 @@ long low-threshold gates on `pbias`, which the 10 uA core moves with a time cons
 The design keeps the first cut's beta multiplier for now. A reference whose output settles within 0.1% by 50 ns (a
 smaller mirror gate, or a cascoded output on short devices) is needed before the Vgs/R core can return, or the loop,
 divider and interpolator benches must all wait longer after `en`.
+
+The Vgs/R core later returned with short cascoded mirrors at 20 uA, which settle within 0.021% by 50 ns (doc/bias.md).
