@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary MIM band bank on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 16% to 19% at tt. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
+The DCO is a four-stage differential ring whose stages are current starved from a 10-bit current DAC, with a 4-bit binary MIM band bank on every stage output. The band code sets the range coarsely, and the DAC code tunes within a band by 17% to 19% at tt. The ring gives eight phases 45 degrees apart to the interpolator. The schematic is xschem/dco.sch, netlisted by `make build/xschem/dco.spice`.
 
 ## Ports
 
@@ -21,9 +21,13 @@ Each stage has two inverters (PMOS 8 um, NMOS 4 um, minimum length) and a cross-
 
 The band bank hangs four MIM capacitors (1.35 um square units, 1, 2, 4 and 8 units, about 4.5 fF a unit at tt) on every phase, each through an NMOS switch to vss. Every phase carries the same bank, so the phases stay 45 degrees apart in every band.
 
-The ibias diode is made of 70 units (0.42/0.5 um), so one unit carries 286 nA and one DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. DAC bits 0 to 3 are stacks of 16, 8, 4 and 2 units in series, bits 4 to 7 are 1, 2, 4 and 8 units, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). The DAC and the fixed device sum into the head diode through a switch that opens when en is low. The head diode (PMOS 2/0.3 um, six fingers) is copied once into the tail diode. A stack of k units in series carries close to 1/k of a unit, because its devices have the diode's own length. Single devices of 8, 4, 2 and 1 um length, which the first cut used, carried 3.7, 6.5, 11.3 and 15.8 LSB in place of 1, 2, 4 and 8, so the frequency fell by about 20 LSB at every 16-code boundary (doc/failures/loop_dev_dac_lsb_weight.md). With the stacks the DAC is monotonic. In a DC run of the DAC alone at tt (20 uA into the diode, its output held at 1.1 V) bits 0 to 3 together give 14.2 LSB, and each 16-code boundary steps by 1.7 to 2.2 LSB. DCOs alone at band 5 (tt, kit inverter loads) give 137 ppm an LSB inside a 16-code segment and 368 ppm across its boundary, and 152 ppm an LSB on average over 32 codes. The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
+The ibias diode is made of 64 units (0.42/0.5 um), so one unit carries 313 nA in the diode and about 283 nA in a DAC cell, whose drain sits lower. One DAC LSB is 1/16 of a unit. A fixed 227-unit device sinks 65 uA at code 0. Every DAC device is a whole unit. Bits 4 to 7 are 1, 2, 4 and 8 units on the ibias gate, and bits 8 and 9 are decoded into three 16-unit cells by their switches (dac8 or dac9, dac9, dac8 and dac9). Bits 0 to 3 are 1, 2, 4 and 8 units on the gate vl of a 16-unit LSB diode (MLD), which a PMOS mirror (MPB and MPL, 0.42/1 um, 4 to 1) feeds with one unit from a 4-unit feeder (MCB). Each switch is the minimum device times its cell's unit count, so that every switch drops the same voltage.
 
-The block has 107 transistors and 32 MIM capacitors. With en low it draws only the 20 uA of ibias.
+Every cell and the fixed device drain into the node cs under one low-threshold cascode (MCAS, 64/0.15 um), whose drain sum goes through the enable switch into the head diode (PMOS 2/0.3 um, six fingers), which is copied once into the tail diode. The cascode holds cs between 0.17 and 0.43 V over the corners and crossings, so the cells' current does not follow the head diode's voltage. The feeder and the LSB diode have small low-threshold cascodes of their own (MCBC and MLDC) on the same gate, which hold their drains near cs, so the LSB weight does not depend on drain voltage either (doc/failures/dco_dac_lsb_drain_voltage.md). The cascode gate vcas is the gate of a diode of four 0.42/2 um fingers, fed with 32 units by a short PMOS mirror (MPV and MPVC) from a 16-unit feeder (MFV) on the ibias gate. This branch depends on ibias alone, so the DAC has no state without current (doc/failures/dco_dac_start_up.md), and it follows the bias cell within a few nanoseconds. MKV, a PMOS from vdd to vl that conducts while en is low, starts vl above its level, so that the LSB diode pulls vl down with far more than its one-unit feed when the bias comes up (doc/failures/dco_dac_bias_slew.md).
+
+The series stacks of the first cut (16, 8, 4 and 2 units for bits 0 to 3) read up to -2.23 LSB of DNL and settled for tens of nanoseconds after a code step, because a stack of k units recharges its inner nodes with 1/k of a unit (doc/failures/dco_dac_settling.md). The ibias diode stays biased while en is low, so the ring starts within about 12 ns of en. Only ph0 is pulled low while en is low, because a second reset on ph4 would form a DC path through the last stage.
+
+The block has 118 transistors and 32 MIM capacitors, 15 transistors fewer than the first cut. With en low and the bias cell off it draws nothing. With en low and the bias cell running, it draws about 27 uA from vdd at tt beside the 20 uA of ibias, because the DAC's bias branches run from ibias and MKV holds vl up through the LSB diode. In the core the bias cell and the DCO share one enable, so this case does not arise there.
 
 ## How the range was set
 
@@ -62,9 +66,31 @@ When no band reaches 756.25 MHz, the post script says so and prints the other fi
 
 ## Measured figures
 
-The figures below were printed by the dco bench on 2026-12-21 on the working tree that followed commit aebeb46 with the first cut's DCO restored, with `signoff sim signoff/pll.toml dco --corner CORNER -j 2`, which runs each corner and its four crossings. The crossing rows are those of range_low_pvt, range_high_pvt, band_overlap_pvt and dnl, and the last two crossings of slow and fast repeat their corners. A band and code of "-" means that no band reaches 756.25 MHz. The run times were taken with ten to fourteen simulations on the eight cores, and under that load the runs at tt, -40 C, 1.89 V, at tt, 125 C, 1.71 V and at fast, 125 C, 1.71 V stopped at the 7-minute limit the configuration then had, so they are missing from the table. The first cut read 693.1 MHz for f_min and 35.45% overlap at ff, 125 C, 1.71 V with RC low in its crossing runs of 2026-12-20 (doc/crossings.md).
+The figures below were printed by the dco bench on 2026-12-21 on the working tree after commit 7667878 with this DAC, with `signoff sim signoff/pll.toml dco --corner CORNER -j 2`, which runs each corner and its four crossings. The crossing rows are those of range_low_pvt, range_high_pvt, band_overlap_pvt and dnl, and the crossing at the corner's own supply and temperature repeats the corner. A band and code of "-" means that no band reaches 756.25 MHz. The run times were taken with about eight other simulations on the eight cores.
 
 | Corner | f_min_mhz (max 600) | f_max_mhz (min 800) | overlap_pct (min 40) | pushing_pct_per_pct (stretch, max 0.3) | dnl_lsb (within 0.5) | Supply current at band 7, code 512 (mA) | Band and code for 756.25 MHz | K_DCO there (ppm an LSB) | run_seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 408.8 | 1138 | 43.91 | 0.97 | +0.087 | 1.031 | 4, 366.8 | 172.1 | 157.9 |
+| tt, -40 C, 1.71 V | 279.3 | 811.3 | 53.67 | 1.104 | +0.193 | 0.6562 | 0, 600.4 | 172.4 | 153.1 |
+| tt, -40 C, 1.89 V | 305.5 | 893 | 54.7 | 0.7602 | +0.068 | 0.8011 | 1, 593.4 | 180 | 164.1 |
+| tt, 125 C, 1.71 V | 510 | 1281 | 24.1 | 1.616 | +0.036 | 1.234 | 7, 324.5 | 133.2 | 177 |
+| tt, 125 C, 1.89 V | 584.1 | 1467 | 25.85 | 1.098 | -0.128 | 1.574 | 10, 389.3 | 138.2 | 204.2 |
+| slow | 363 | 1068 | 11.23 | 1.627 | +0.050 | 1.017 | 3, 378.2 | 134.9 | 159.8 |
+| slow, -40 C, 1.71 V | 182.7 | 615.3 | 44.71 | 1.086 | +0.163 | 0.4983 | -, - | - | 156 |
+| slow, -40 C, 1.89 V | 200 | 677.4 | 46.03 | 0.7734 | +0.022 | 0.6088 | -, - | - | 158.1 |
+| slow, 125 C, 1.71 V | 363 | 1068 | 11.23 | 1.627 | +0.050 | 1.017 | 3, 378.2 | 134.9 | 164.2 |
+| slow, 125 C, 1.89 V | 412.8 | 1223 | 14.66 | 1.017 | -0.114 | 1.286 | 5, 511.6 | 142.9 | 167 |
+| fast | 494 | 1248 | 62.26 | 0.8011 | +0.085 | 1.109 | 7, 518.1 | 173.7 | 168.8 |
+| fast, -40 C, 1.71 V | 448.9 | 1128 | 60.49 | 1.233 | +0.200 | 0.8999 | 5, 487.2 | 182.8 | 165.4 |
+| fast, -40 C, 1.89 V | 494 | 1248 | 62.26 | 0.8011 | +0.085 | 1.109 | 7, 518.1 | 173.7 | 174.5 |
+| fast, 125 C, 1.71 V | 713 | 1529 | 33.96 | 1.578 | -0.110 | 1.502 | 15, 468.1 | 122.2 | 174.1 |
+| fast, 125 C, 1.89 V | 822.7 | 1748 | 33.22 | 1.213 | -0.243 | 1.934 | -, - | - | 172.6 |
+
+The locked rows (range_low, range_high and band_overlap at least 10%) hold at the three corners, and the row dnl holds at every corner and crossing. The project's range and overlap rows at the crossings and band_overlap_corners are missed where signoff/pending says, because the bias cell's current follows the resistor corner and temperature and the MIM bank follows the cap corner.
+
+The first cut, with its stacked LSBs and no cascode, printed the table below in the same way (working tree after commit aebeb46 with the first cut's DCO restored, with ten to fourteen simulations on the eight cores, so its run times are longer). Three of its crossing runs stopped at the 7-minute limit the configuration then had. Against it the whole-unit DAC moves f_min and f_max by -5.3% to +2.4%, most at slow, -40 C, 1.89 V (f_max 677.4 against 711.6 MHz), because the cascode holds the cells' drains at 0.17 V cold and 0.43 V hot, where the first cut's sat near the head diode's voltage. It widens the overlap at every point but fast, 125 C, 1.89 V (33.22% against 34.28%), and lowers the pushing by 0.04 to 0.28 %/%. f_min at slow rises from 354.4 to 363 MHz and f_max at fast falls from 1259 to 1248 MHz, both well inside their locked limits, and the crossings that the first cut missed are missed by up to 5% more.
+
+| Corner | f_min_mhz | f_max_mhz | overlap_pct | pushing_pct_per_pct | dnl_lsb | Supply current at band 7, code 512 (mA) | Band and code for 756.25 MHz | K_DCO there (ppm an LSB) | run_seconds |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 407.1 | 1130 | 42.94 | 1.123 | -0.910 | 1.009 | 4, 399.3 | 167.8 | 354.6 |
 | tt, -40 C, 1.71 V | 281.5 | 815 | 52.91 | 1.335 | -0.825 | 0.6494 | 0, 565.1 | 169.6 | 304 |
@@ -79,30 +105,28 @@ The figures below were printed by the dco bench on 2026-12-21 on the working tre
 | fast, -40 C, 1.89 V | 499.9 | 1259 | 60.56 | 1 | +0.595 | 1.104 | 7, 464.2 | 183.7 | 405.7 |
 | fast, 125 C, 1.89 V | 803.8 | 1719 | 34.28 | 1.256 | +0.940 | 1.856 | -, - | - | 341.7 |
 
-The locked rows (range_low, range_high and band_overlap at least 10%) hold at the three corners. The project's rows at the crossings and band_overlap_corners are missed where signoff/pending says, because the bias cell's current follows the resistor corner and temperature and the MIM bank follows the cap corner, and the DNL is that of the stacked LSBs (DAC linearity).
-
 ## Band table at tt
 
 From the tt run of Measured figures (dco_table.csv beside the run):
 
 | Band | Code 0 (MHz) | Code 512 (MHz) | Code 1023 (MHz) |
 |---|---|---|---|
-| 0 | 972 | 1056 | 1130 |
-| 1 | 888 | 966 | 1036 |
-| 2 | 817 | 890 | 956 |
-| 3 | 757 | 826 | 888 |
-| 4 | 706 | 771 | 829 |
-| 5 | 661 | 722 | 778 |
-| 6 | 621 | 679 | 732 |
-| 7 | 586 | 641 | 692 |
-| 8 | 556 | 608 | 656 |
-| 9 | 528 | 578 | 624 |
-| 10 | 503 | 551 | 595 |
-| 11 | 480 | 526 | 568 |
-| 12 | 460 | 504 | 544 |
-| 13 | 441 | 483 | 522 |
-| 14 | 423 | 464 | 501 |
-| 15 | 407 | 446 | 483 |
+| 0 | 976 | 1062 | 1138 |
+| 1 | 891 | 971 | 1042 |
+| 2 | 820 | 896 | 963 |
+| 3 | 760 | 831 | 894 |
+| 4 | 709 | 775 | 835 |
+| 5 | 663 | 726 | 783 |
+| 6 | 624 | 684 | 738 |
+| 7 | 589 | 645 | 697 |
+| 8 | 558 | 612 | 661 |
+| 9 | 530 | 582 | 629 |
+| 10 | 505 | 554 | 599 |
+| 11 | 482 | 529 | 573 |
+| 12 | 462 | 507 | 548 |
+| 13 | 442 | 486 | 526 |
+| 14 | 425 | 467 | 505 |
+| 15 | 409 | 449 | 486 |
 
 The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the first `signoff sim` runs of bench dco, before the bias cell moved to short devices and DAC bits 0 to 3 to series stacks, and shows the shape of the curves. You can draw it again from the run folders of the tt, slow and fast runs, for example:
 
@@ -113,11 +137,43 @@ The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the fi
 
 Every DAC cell adds its current independently of the others, so the step from code c to c+1 depends only on which bits change. It switches on the lowest zero bit of c (above code 255, the next 16-unit cell) and switches off every bit below it. The DAC therefore has eleven distinct steps, at the carries 0/1, 1/2, 3/4, 7/8, 15/16, 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768, and every other step repeats one of them. The bench's operating points cover the two codes of every carry and, for each carry, the code after it with bit 4 cleared and the code 16 above that (0 and 16 for the carry 15/16). The post script divides each carry's step in vp by the local LSB, a sixteenth of the step of the bit-4 unit cell beside it, and prints the worst DNL with its sign as dnl_lsb. Because the LSB is taken locally, the smooth curvature of vp against current does not read as DNL. The row dnl holds dnl_lsb within +-0.5 LSB at every combination of 1.71/1.89 V and -40/125 C at each corner.
 
-The first cut's stacked LSBs miss the row at every corner and crossing (Measured figures). In scratch DC sweeps of all 1024 codes of this DAC alone (ideal 20 uA into the ibias diode, a copy of the head diode from vdd, 2026-12-21) the carries read +0.61 LSB at 15/16, +0.60 at 31/32, +0.38 at 127/128, -0.30 at 255/256 and -0.90 at 767/768 at tt, and -2.24 LSB at 767/768 at slow, and steps of one carry pattern agreed within 0.01 LSB wherever they fell. A DAC of whole unit devices met the row but was not adopted (Revision attempts).
+The whole-unit DAC meets the row at every corner and crossing (Measured figures), with dnl_lsb from -0.243 to +0.200 LSB. The largest errors fall at the carries from 15/16 up, where the four bits on the LSB diode turn off together, so they measure the LSB mirror's gain. Its systematic error comes from the drain voltages of the feeder and of the PMOS mirror. In scratch DC points of the bias cell and the DCO at the bench's 31 codes (the bench's carry formula, 2026-12-21), a 0.42/1 um mirror with two fingers in MCBC read -0.41 LSB at fast, 125 C, 1.89 V, and one finger, which lowers the feeder's drain, centres the error (-0.25 to +0.23 LSB over six corners and crossings). The first cut's stacked LSBs read -2.233 to +0.940 LSB in the bench, worst at the carries 767/768 and 255/256, and the same scratch points reproduce its -0.910 at tt and -2.233 at slow within 0.05 LSB.
+
+## Start-up and code steps
+
+The loop bench ramps the supply from zero in 2 ns, measures the DCO from 45 ns on and reads its curve one code every 20 ns from 85 ns on, skipping the first 5 ns of each code. The DCO must therefore be within about 0.05% of its settled frequency by 50 ns, drift by much less than one LSB afterwards, and follow a code step within a few nanoseconds. Scratch transients of the bias cell and the DCO (kit inv_1 loads, band 5, en raised through a kit buffer at 6 ns, 2026-12-21, this circuit and the first cut) read the ring in windows after the ramp, in ppm of its frequency from 450 to 500 ns:
+
+| Corner | Code | 45-60 ns | 85-100 ns | 100-120 ns | 200-250 ns | Settled (MHz) | First cut, 45-60 / 85-100 / 100-120 / 200-250 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 511 | +24 | +1 | +2 | -2 | 759.56 | -1489 / -572 / -553 / -4 |
+| tt | 512 | +15 | +6 | -2 | +7 | 759.68 | -1342 / -505 / -405 / -142 |
+| slow | 511 | +71 | +22 | +7 | +23 | 688.11 | |
+| fast | 511 | -21 | +11 | -1 | -4 | 883.50 | |
+| slow, -40 C, 1.71 V | 511 | +5883 | +2 | +5 | +2 | 366.25 | -913 / -1210 / -844 / -523 |
+| fast, 125 C, 1.89 V | 511 | +176 | +137 | +145 | +98 | 1338.69 | -275 / -29 / +92 / +92 |
+
+At slow, -40 C, 1.71 V the bias cell's own output comes up only about 35 ns after the ramp, and the ring is settled from about 55 ns. At fast, 125 C, 1.89 V the ring drifts down by 145 ppm (about one LSB there) from 100 ns to 500 ns. The first cut drifts by 92 ppm there too, so most of it is likely the band bank's floating plates (Limits), but the rest has not been traced. The same decks stepped the code 511, 512, 767, 768 and back to 767 every 100 ns. In ppm of the frequency from 40 to 95 ns after each step:
+
+| Corner | Step | 5-10 ns | 10-20 ns | 20-40 ns | First cut at tt, 5-10 / 10-20 / 20-40 ns |
+|---|---|---|---|---|---|
+| tt | 511 to 512 | +292 | -18 | -9 | -1429 / -749 / -284 |
+| tt | 512 to 767 | +588 | +45 | +4 | +4121 / +816 / +215 |
+| tt | 767 to 768 | -1518 | +2 | +13 | -1348 / -731 / -264 |
+| tt | 768 to 767 | +1992 | +31 | +23 | +2640 / +788 / +217 |
+| slow | 511 to 512 | +537 | +9 | +1 | |
+| slow | 512 to 767 | +1000 | +58 | +7 | |
+| slow | 767 to 768 | -1375 | +60 | +7 | |
+| slow | 768 to 767 | +1495 | +42 | -1 | |
+| fast | 511 to 512 | -98 | -3 | -1 | |
+| fast | 512 to 767 | +249 | +77 | +12 | |
+| fast | 767 to 768 | -943 | -2 | +1 | |
+| fast | 768 to 767 | +775 | -0 | -22 | |
+
+A step settles to within 0.5 LSB in about 10 ns, where the first cut was still several LSB away after 20 ns. The largest steps, where the 16-unit cells switch, still move the frequency by up to 0.2% in the first 10 ns. The scratch decks are not in the repository.
 
 ## Drift after calibration
 
-A channel calibrated at one supply end must keep lock while the supply moves to the other, and only the DAC follows the drift. The table gives, for each corner and temperature, the drift from 1.71 to 1.89 V (the mean of the pushing measured at the two ends, times the 10% span), in LSB at the least K_DCO measured at the channel, and the room that the least overlap of the two runs leaves to the worst channel, which is half the overlap times the 1023-code span. All figures come from the runs of Measured figures.
+A channel calibrated at one supply end must keep lock while the supply moves to the other, and only the DAC follows the drift. The table gives, for each corner and temperature, the drift from 1.71 to 1.89 V (the mean of the pushing measured at the two ends, times the 10% span), in LSB at the least K_DCO measured at the channel, and the room that the least overlap of the two runs leaves to the worst channel, which is half the overlap times the 1023-code span. All figures come from the first cut's runs in Measured figures, and the table has not been made again for the whole-unit DAC, whose pushing is 0.04 to 0.28 %/% lower.
 
 | Corner and temperature | Pushing at 1.71 / 1.89 V (%/%) | Drift from 1.71 to 1.89 V | Least K_DCO at the channel (ppm an LSB) | Drift (LSB) | Least overlap | Room the overlap leaves (LSB) | Margin (LSB) |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +188,7 @@ The overlap leaves far too little room for the drift at every corner and tempera
 
 ## Revision attempts
 
-Three changes were drawn and measured for this revision and then left out, and their schematics are in the project's history. Each is described in a design failure note.
+Three changes were drawn and measured for this revision and then left out, and their schematics are in the project's history. The third, the whole-unit DAC, later returned. Each is described in a design failure note.
 
 An NMOS capacitor bank replaced the MIM bank: four low-threshold NMOS capacitors (0.42/1.6 um units, 1, 2, 4 and 8 units) on every phase, with their source and drain on inverted band lines that kit-sized inverters drive, and heads and tails of 40 fingers. Its steps follow the transistors (6.3% to 7.7% at every corner and crossing), and no node floats, so the creep after a band change vanished (-0.01% over a microsecond at tt). It made the loop bench's transistor decks about 40% slower, which puts the whole tt deck beyond its 65 minutes, so it was not adopted (doc/failures/dco_mos_bank_run_time.md).
 
@@ -176,7 +232,7 @@ Its output settles over about 100 ns after en, too slowly for the loop bench (do
 | fast, 125 C, 1.71 V | 663.3 | 1429 | 28.59 | 1.534 | -1.261 | 1.487 | 13, 545.3 | 94.05 | 210.7 |
 | fast, 125 C, 1.89 V | 759.9 | 1643 | 24.78 | 1.189 | +0.940 | 1.923 | -, - | - | 202 |
 
-A DAC of whole unit devices, with bits 0 to 3 on a 16-unit LSB diode fed with one unit through a PMOS mirror and every cell under one low-threshold cascode whose gate is referenced to vss, read dnl_lsb from -0.126 to +0.131 LSB at every corner and crossing with the Vgs/R bias cell and the NMOS bank, and brought pushing to 0.31 to 0.43 %/% at the corners (`signoff sim signoff/pll.toml dco --corner CORNER -j 2`, 2026-12-21, commit 00633b0). Its cascode bias rested at zero current after a supply ramp, and with a start-up device it settled over about 500 ns (doc/failures/dco_dac_start_up.md, dco_dac_cascode_headroom.md and dco_dac_lsb_drain_voltage.md).
+A DAC of whole unit devices, with bits 0 to 3 on a 16-unit LSB diode fed with one unit through a PMOS mirror and every cell under one low-threshold cascode whose gate is referenced to vss, read dnl_lsb from -0.126 to +0.131 LSB at every corner and crossing with the Vgs/R bias cell and the NMOS bank, and brought pushing to 0.31 to 0.43 %/% at the corners (`signoff sim signoff/pll.toml dco --corner CORNER -j 2`, 2026-12-21, commit 00633b0). Its cascode bias rested at zero current after a supply ramp, and with a start-up device it settled over about 500 ns (doc/failures/dco_dac_start_up.md, dco_dac_cascode_headroom.md and dco_dac_lsb_drain_voltage.md). It is now the block's DAC, with a cascode bias of its own and faster mirrors (Circuit).
 
 ## Limits
 
@@ -190,7 +246,7 @@ The bench reads every setting within 25 ns of its change, so its figures are tho
 
 The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (same date and working tree) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
 
-Supply pushing is 1.0% to 1.7% per 1% of supply, so the stretch row (0.3) is missed. About half of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply, and the rest from the DCO itself (0.6%/% at tt with a fixed 20 uA source in place of the bias cell). A supply-independent bias, longer DAC units and cascoded heads, or a regulated ring supply would be the next step.
+Supply pushing is 0.76% to 1.63% per 1% of supply, so the stretch row (0.3) is missed. Most of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply. With the first cut's uncascoded DAC the DCO itself added 0.6%/% at tt with a fixed 20 uA source in place of the bias cell, and the DAC's cascode now holds its current against the head diode's voltage, which lowered the pushing by 0.04 to 0.28 %/%. A supply-independent bias, cascoded heads or a regulated ring supply would be the next step.
 
 No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Corner crossings.
 
@@ -209,5 +265,5 @@ DCO and its DAC must meet the following.
 - Pushing comes down toward 0.3 %/% at every corner, because the drift room above is taken at that figure.
 - DNL stays within ±0.5 LSB at every code (row dnl_lsb), and a DAC step settles within a few nanoseconds, so that
   the frequency of a code does not depend on the codes before it (failure note "DCO frequency settles for tens of
-  nanoseconds after a DAC step").
+  nanoseconds after a DAC step"). The whole-unit DAC meets both (DAC linearity, Start-up and code steps).
 - The band bank's off plates do not float, so that the frequency does not creep after a band change.

@@ -4,4 +4,4 @@ The first cascode for the DAC cells was a standard NMOS (32/0.15 um) whose gate 
 
 The cascode is now an LVT device of 64/0.15 um, and its gate is a long NMOS diode (0.42/8 um) on two units from a PMOS mirror. This holds cs at 0.26 V at tt and 0.16 V at ss, -40 C, 1.71 V with 12 uA of bias, with at least 0.3 V left across the cascode.
 
-This DAC was not adopted in the end, because its cascode bias starts from a supply ramp only with help and then settles over about 500 ns (doc/failures/dco_dac_start_up.md).
+This DAC was first set aside, because its cascode bias started from a supply ramp only with help and then settled over about 500 ns (doc/failures/dco_dac_start_up.md). It returned with a cascode bias of its own, and the diode that sets vcas is now four fingers of 0.42/2 um on 32 units.

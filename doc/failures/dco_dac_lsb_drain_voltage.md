@@ -4,4 +4,4 @@ The first LSB sub-mirror fed one unit through a PMOS mirror into a 16-unit NMOS 
 
 Both the feeder and the LSB diode now have a small LVT cascode of their own with the DAC cascode's gate, so each sits within a few tens of millivolts of the cells' drain node. The carries then read -0.08 to +0.33 LSB at the corners and crossings in the same scratch runs, and the PMOS mirror was lengthened to 4 um so that its copies hold at unequal drains. In the dco bench, whose bias cell gives only about 12 uA at ss, -40 C, 1.71 V, the same DAC read +0.41 LSB there. A feeder cascode 0.2 um long in place of 0.15 um centres the error: over nine corners and crossings at 12, 20 and 31 uA of bias the worst scratch case fell from 0.40 to 0.20 LSB.
 
-This DAC was not adopted in the end, because its cascode bias starts from a supply ramp only with help and then settles over about 500 ns (doc/failures/dco_dac_start_up.md).
+This DAC was first set aside, because its cascode bias started from a supply ramp only with help and then settled over about 500 ns (doc/failures/dco_dac_start_up.md). It returned with a cascode bias of its own. Its PMOS mirror is now 0.42/1 um so that it settles within about 20 ns, and MCBC is one finger of 0.42/0.2 um, which lowers the feeder's drain and centres the error that the shorter mirror adds (dnl_lsb from -0.243 to +0.200 LSB in the dco bench at every corner and crossing).

@@ -23,3 +23,8 @@ step settling within a few nanoseconds. Until then the loop bench fits its code 
 bits and uniform upper units to the staircase, one reference period at each code and entered from both sides, so
 that the behavioural oscillator and the comparison model get a monotonic curve with the measured bit weights. What
 the dynamics add on top limits how closely the model can follow the transistor loop.
+
+The whole-unit DAC removed the stacks, and every cell now drains into a cascode node that its neighbours hold. In the
+scratch decks of the DCO guide (Start-up and code steps, 2026-12-21) a step between the codes 511, 512, 767 and 768
+comes within 0.5 LSB of its settled frequency in about 10 ns at tt, slow and fast, where the first cut was still 5 LSB
+away from 10 to 20 ns after the step. The band bank's creep remains (doc/failures/dco_band_creep.md).

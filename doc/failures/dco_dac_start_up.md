@@ -21,6 +21,7 @@ curve that fell with the code at tt and fast. An inverter that sensed vcas to dr
 because vcas sits only 0.44 V above vss at ss, -40 C, where the low-threshold sense device stayed off and held the
 kick on.
 
-The DCO keeps the first cut's DAC for now. A cascoded DAC needs a bias for its cascode and its LSB feeder that does
-not depend on its own output, and that settles within a few nanoseconds (for example a larger feeder current on
-shorter mirror devices with their own cascodes), before it can return.
+The DAC now takes vcas from a branch of its own: 16 units on the ibias gate feed a short PMOS mirror of minimum
+width, which copies 32 units into the vcas diode. Nothing in that branch depends on vcas, so the DAC has no state
+without current. The LSB feeder keeps its cascode on vcas, which is harmless because vcas no longer depends on it. The
+nodes that were still slow on the way are in doc/failures/dco_dac_bias_slew.md.
