@@ -169,7 +169,7 @@ At slow, -40 C, 1.71 V the bias cell's own output comes up only about 35 ns afte
 | fast | 767 to 768 | -943 | -2 | +1 | |
 | fast | 768 to 767 | +775 | -0 | -22 | |
 
-A step settles to within 0.5 LSB in about 10 ns, where the first cut was still several LSB away after 20 ns. The largest steps, where the 16-unit cells switch, still move the frequency by up to 0.2% in the first 10 ns. The scratch decks are not in the repository.
+A step settles to within 0.5 LSB in about 10 ns, where the first cut was still several LSB away after 20 ns. The largest steps, where the 16-unit cells switch, still move the frequency by up to 0.2% in the first 10 ns. The scratch decks are not in the repository. The loop bench's curve run at fast (`signoff sim signoff/pll.toml loop --corner fast`, 2026-12-21, this commit) read codes 614 to 624 of band 8, one code every 20 ns, with steps from -0.30 to +0.51 LSB off their mean of 172.0 ppm an LSB, where the first cut's curve at tt had read -8.9 to +4.0 LSB. That run was stopped from outside before its closed-loop runs ended, so the loop's lock and run time with this DAC were not measured.
 
 ## Drift after calibration
 
