@@ -39,7 +39,8 @@ REF_EDGE = 1                # fdiv edge after the release that times the first r
 CALIBRATION_EDGE = 5e-9
 BAND_CODE = 512
 SAMPLED_BANDS = [0, 5, 10, 15]
-BAND_WARM = 60e-9           # enough to tell bands apart
+BAND_WARM = 70e-9           # enough to tell bands apart
+BAND_SEGMENT = 30e-9        # six periods of the slowest band at code 512 (about 300 MHz at slow)
 CURVE_SPAN = 5              # codes on either side of the locked code
 CURVE_SEGMENT = 20e-9       # time at each code, one reference period as in the loop
 CURVE_SKIP = 5e-9
@@ -216,7 +217,7 @@ def static_nodes(value, width):
     return " ".join("hi" if bit else "0" for bit in spicerun.bits(value, width))
 
 
-def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False):
+def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False, segment=CURVE_SEGMENT):
     """Frequency of one DCO stepped through (band, code) settings, each held one segment after a warm-up.
 
     The DCO carries its surroundings from the core, or kit inverters where the band alone is sought.
@@ -226,7 +227,7 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
     for name, width, values in (("band", spicerun.BAND_BITS, [band for band, _ in settings_list]),
                                 ("dac", spicerun.DAC_BITS, [code for _, code in settings_list])):
         for index in range(width):
-            changes = [(warm + (position - 1) * CURVE_SEGMENT, (value >> index) & 1)
+            changes = [(warm + (position - 1) * segment, (value >> index) & 1)
                        for position, value in enumerate(values) if position]
             lines += spicerun.pwl_bit(f"{name}{index}", changes, f"{name}{index}", initial=(values[0] >> index) & 1)
     band_nodes = " ".join(f"band{i}" for i in range(spicerun.BAND_BITS))
@@ -237,14 +238,13 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
     if replicas:
         lines += reference_replica()
         probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
-    stop = warm + (len(settings_list) - 1) * CURVE_SEGMENT
+    stop = warm + (len(settings_list) - 1) * segment
     lines += spicerun.transient(stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
     result = []
     for position in range(len(settings_list)):
-        begin = warm + (position - 1) * CURVE_SEGMENT if position else warm - CURVE_SEGMENT
-        result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP,
-                                begin + CURVE_SEGMENT))
+        begin = warm + (position - 1) * segment if position else warm - segment
+        result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP, begin + segment))
     if not replicas:
         return result, seconds, None
 
@@ -353,7 +353,7 @@ def measure_creep(settings, band, code, stop):
 def find_channel(settings):
     """Band and coarse code of the channel, from DCOs with kit inverters and then in their surroundings."""
     measured, seconds, _ = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands", light=True,
-                                       warm=BAND_WARM)
+                                       warm=BAND_WARM, segment=BAND_SEGMENT)
     fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
     band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
     print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
