@@ -675,7 +675,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
     lines += [
         "* bias cell and the loads it has in the core",
         "xbias vdd 0 en_a ibias_dco ibias_pi ibias_cml bias",
-        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=70",
+        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=64",
         "xpi_in ibias_pi ibias_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
         "xpi_cap ibias_pi 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
         "* behavioural oscillator: code from the buffered DAC lines, frequency in GHz from the measured curve",
