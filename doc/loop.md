@@ -280,9 +280,12 @@ matter of the curve's offset alone.
 ### Results
 
 The whole deck also prints the power of each block as power_BLOCK_mw (bias, dco, interp, counter, bbpd, div8, out
-and boundary), from a 0 V sense source in each block's supply inside spice/pll_core.spice, averaged over the same 16
-reference periods as power_mw. What the blocks do not draw is put down to the kit's boundary cells and the core's
-loads. The deck has not been run since the sense sources were added, so the figures below have no such split.
+and boundary), averaged over the same 16 reference periods as power_mw. The deck runs a copy of the core
+(pll_core_sensed.spice in its run folder) in which each block takes its supply from a pin of its own, and the bench
+drives each of those pins from its own source with the same ramp as the main supply. power_mw is the sum of every
+source, and what the blocks do not draw is put down to the kit's boundary cells, the core's loads and the bench's
+drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
+closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
 
 The clean-clone CI run of commit c8844be (2026-12-21) printed these figures. The run of fa1df2f printed the same
 figures to the last digit.
