@@ -142,20 +142,22 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        DCO reached only 604 MHz at ss, 1.71 V, −40 C and no lower than 639 MHz at ff, 125 C, 1.71 V.
      - high
      - A bias that tracks what the ring needs, or a regulated ring supply, so that the range holds at every
-       combination of 1.71/1.89 V and −40/125 C at each corner. A Vgs/R bias cell with an NMOS capacitor bank held
-       the range at every crossing, but the cell settled too slowly for the loop bench and the bank made its
-       transistor decks too slow, so neither was adopted and the DCO and bias cell are still the first cut's
-       (``doc/dco.md``, Revision attempts).
-     - rows range_low_pvt and range_high_pvt on the ``dco`` bench at every corner and crossing, missed where
-       ``signoff/pending`` says; ``make crossings`` for the passives against the transistors (``doc/crossings.md``)
+       combination of 1.71/1.89 V and −40/125 C at each corner. The bias cell is now a Vgs/R reference with short
+       cascoded mirrors, which holds 16.3 to 23.5 uA over every corner and crossing and settles within 0.021% by
+       50 ns, and the range holds at every corner and crossing (``doc/bias.md``, ``doc/dco.md``). The first Vgs/R
+       cell settled too slowly for the loop bench, and the NMOS capacitor bank made its decks too slow.
+     - rows range_low_pvt and range_high_pvt on the ``dco`` bench at every corner and crossing; ``make crossings``
+       for the passives against the transistors (``doc/crossings.md``)
    * - T3
      - With 20% band overlap and the first cut's pushing, a channel calibrated at 1.89 V rails the DAC when the
        supply falls to 1.71 V, and lock is lost.
      - high
      - Pushing near 0.3 %/%, band steps of at most 0.6 of the DAC span (overlap of at least 40%), the preset window
-       taken from the measured drift, and a headroom flag. The NMOS capacitor bank that was tried stepped by 6% to
-       8% at every corner and crossing but was not adopted. The drift each corner needs and the room the overlap
-       leaves are in ``doc/dco.md``.
+       taken from the measured drift, and a headroom flag. With the Vgs/R bias cell and the cascoded DAC the
+       pushing is 0.284, 0.311 and 0.284 %/% at tt, slow and fast, but the MIM bank still steps by about 12% at
+       slow, so the overlap is 25.98% there. The NMOS capacitor bank that was tried stepped by 6% to 8% at every
+       corner and crossing but was not adopted. The drift each corner needs and the room the overlap leaves are in
+       ``doc/dco.md`` (short by 2 to 113 LSB at four of six corner and temperature ends).
      - rows band_overlap_pvt and band_overlap_corners on the ``dco`` bench, stretch row pushing at every corner;
        ``model_drift_room``, ``logic_gain_trim`` and ``stretch_pushing`` (pending)
    * - T4
@@ -164,10 +166,11 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        (``doc/failures/dco_dac_settling.md``).
      - medium
      - DNL within ±0.5 LSB at every code, gain trim at two codes around the preset, gain adaptation in tracking.
-       The dco bench measures the DNL at every carry from DC points. A DAC of whole unit devices with an LSB
-       sub-mirror and a cascode met it but started too slowly from a supply ramp and was not adopted
-       (``doc/failures/dco_dac_start_up.md``).
-     - row dnl on the ``dco`` bench at every corner and crossing, missed with the first cut's DAC (pending)
+       The dco bench measures the DNL at every carry from DC points. The DAC is now made of whole unit devices with
+       an LSB sub-mirror under one cascode whose gate comes from ibias alone, so it starts with the bias cell and a
+       code step settles within 0.5 LSB in about 10 ns (``doc/dco.md``, DAC linearity and Start-up and code steps).
+       Its first form, whose cascode bias fed itself, started too slowly (``doc/failures/dco_dac_start_up.md``).
+     - row dnl on the ``dco`` bench at every corner and crossing (-0.197 to +0.231 LSB)
    * - T5
      - A 1024-cycle lock window is 20.5 us, so the lock flag returns 23 to 33 us after a channel change.
      - medium

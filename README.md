@@ -19,24 +19,26 @@ The figures below come from one run of `bash .ci/run` in a clean clone of commit
 set), on the schematic netlists with estimated wire loads, except where the last column names a later run. No block is
 drawn yet, so no figure is from an extracted layout. That run ended SIGNOFF OPEN: every row that is not met, and every
 part not built yet, is listed in `signoff/pending`. Since then the interpolator's engine registers its sub-step
-decision a cycle ahead and the counter's load strobe comes a period earlier, and the dco bench measures the DAC's DNL
-and runs at every supply and temperature crossing. The rows of those changes come from `signoff sim` runs of
-2026-12-21 on the present design, named below. The whole tt deck has not been run again since c8844be.
+decision a cycle ahead, the counter's load strobe comes a period earlier, the bias cell is a Vgs/R reference with
+cascoded mirrors, and the DCO's DAC is made of whole units under a cascode. The dco bench measures the DAC's DNL and
+runs at every supply and temperature crossing. The rows of those changes come from `signoff sim` runs of 2026-12-21
+on the working tree of commit 60cce85 (dco, loop), or of the commit that followed it with the divider's new DCO
+settings (divider), named below.
 
 | Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| range_low: lowest band at code 0 | at most 600 MHz | 407.1 | 354.4 | 499.9 | dco |
-| range_high: highest band at code 1023 | at least 800 MHz | 1130 | 1048 | 1259 | dco |
-| band_overlap | at least 10% | 42.94 | 10.83 | 60.56 | dco |
-| pushing (stretch) | at most 0.3 %/% | 1.12, missed | 1.69, missed | 1.00, missed | dco |
-| range_low_pvt (project row), every supply and temperature end | at most 600 MHz | 572.7 | 406.8 | 803.8, missed | dco at each corner's four ends, `signoff sim signoff/pll.toml dco --corner CORNER -j 2` |
-| range_high_pvt (project row) | at least 800 MHz | 815 | 628.6, missed | 1116 | same runs |
-| band_overlap_pvt (project row) | at least 40% | 25.73, missed | 10.83, missed | 34.28, missed | same runs |
-| band_overlap_corners (project row) | at least 40% | 42.94 | 10.83, missed | 60.56 | same runs |
-| dnl (project row), every corner and end | within ±0.5 LSB | −1.246, missed | −2.233, missed | +0.940, missed | same runs |
+| range_low: lowest band at code 0 | at most 600 MHz | 392.2 | 293.2 | 566.4 | dco, `signoff sim signoff/pll.toml dco --corner CORNER` |
+| range_high: highest band at code 1023 | at least 800 MHz | 1101 | 923.4 | 1407 | dco |
+| band_overlap | at least 10% | 45.33 | 25.98 | 58.83 | dco |
+| pushing (stretch) | at most 0.3 %/% | 0.284 | 0.311, missed | 0.284 | dco |
+| range_low_pvt (project row), every supply and temperature end | at most 600 MHz | 412.3 | 297.5 | 586 | dco at each corner's four ends, same runs |
+| range_high_pvt (project row) | at least 800 MHz | 1035 | 844.3 | 1329 | same runs |
+| band_overlap_pvt (project row) | at least 40% | 39.53, missed | 25.98, missed | 49.74 | same runs |
+| band_overlap_corners (project row) | at least 40% | 45.33 | 25.98, missed | 58.83 | same runs |
+| dnl (project row), every corner and end | within ±0.5 LSB | +0.231 | +0.220 | +0.227 | same runs (worst of each corner's five runs; all lie from −0.197 to +0.231) |
 | counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep) |
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
-| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
+| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.85 | 53.23 | 48.11 | cml2cmos, `signoff sim signoff/pll.toml cml2cmos --corner CORNER` on 60cce85 |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
 | inl, worst of 10 mismatch samples | at most 8 ps | | 78.8, missed (19.6 to 78.8) | | interp, the real phase path |
 | fractional_division | at most 5 ps | 8.37, missed | 9.61, missed | not measured since the change | divider, `signoff sim signoff/pll.toml divider --corner CORNER` with the move flag clocked one inverter after the engine clock |

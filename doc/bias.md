@@ -80,7 +80,8 @@ In a second testbench `en` rises with the supply on a 1 us ramp. The output reac
 
 ## DCO with this cell
 
-The dco bench was run with this cell and the present DCO on 2026-12-21, working tree after commit 7667878, with
+The DCO's figures with this cell and the whole-unit DAC are in doc/dco.md (Measured figures). Before the DAC was
+replaced, the dco bench was run with this cell and the first cut's DCO on 2026-12-21, working tree after commit 7667878, with
 `signoff sim signoff/pll.toml dco --corner CORNER -j 2` at tt and slow, which runs each corner and its four crossings.
 At fast the same command with `-j 1` was stopped after its first two points, and the two crossings at 125 C were run
 with `--at temp=125 --at vdd=1.71,1.89`. The slow corner is its crossing at 125 C and 1.71 V, and the fast corner its

@@ -24,9 +24,28 @@ It then runs the dco bench at each corner in its own folder, `build/signoff/dev_
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
 benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
 
-The DCO and bias cell are the first cut's again (doc/dco.md, Revision attempts), and `make crossings` has not been run
-on them. The first cut's runs at four hand-made crossings are in Results of the first cut below. The target was run on
-the NMOS capacitor bank that was tried, with the first cut's bias cell and DAC, by `make crossings
+The present DCO, with the whole-unit DAC and the Vgs/R bias cell, was run by `.venv/bin/python scripts/crossings.py
+--jobs 1` (the script behind `make crossings`) on 2026-12-21 on the working tree of commit 60cce85, one run at a
+time with seven to nine other simulations on the eight cores. It printed:
+
+| Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|
+| f_min_mhz | max 600 MHz | 465, met | 532.8, met | 303.6, met | 329.1, met |
+| f_max_mhz | min 800 MHz | 1041, met | 1195, met | 1051, met | 1089, met |
+| overlap_pct | min 40 % | 52.89, met | 51.26, met | 35.54, missed | 31.93, missed |
+| pushing_pct_per_pct, stretch | max 0.3 %/% | 1.115, missed | 0.3428, missed | 0.3447, missed | 0.09142, met |
+| dnl_lsb | within 0.5 LSB | +0.268, met | -0.120, met | +0.192, met | -0.201, met |
+| Band and code for 756.25 MHz | | 5, 641.2 | 8, 597.9 | 2, 406.7 | 3, 690.9 |
+| run_seconds | | 257.6 | 236.3 | 195.9 | 174 |
+
+The range holds at all four corners, because the bias current is Vgs/R of a low-threshold device and no longer
+follows the square of the resistance. The overlap is missed where the capacitors are high and the transistors fast
+(ff_rc_high), because the MIM bank's steps grow with the capacitor corner while the DAC span follows the
+transistors. At ss_rc_low_cold the pushing reads 1.115 %/%, because the low resistors raise the bias current where
+the slow low-threshold devices have the least headroom at 1.71 V and -40 C. The counter, div8, bbpd and cml2cmos
+benches were not run at these corners.
+
+The NMOS capacitor bank that was tried, with the first cut's bias cell and DAC, was run by `make crossings
 CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the working tree of commit aebeb46 (one run at a time, with six to ten
 other simulations on the eight cores), and printed:
 

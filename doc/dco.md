@@ -66,7 +66,29 @@ When no band reaches 756.25 MHz, the post script says so and prints the other fi
 
 ## Measured figures
 
-The figures below were printed by the dco bench on 2026-12-21 on the working tree after commit 7667878 with this DAC, with `signoff sim signoff/pll.toml dco --corner CORNER -j 2`, which runs each corner and its four crossings. The crossing rows are those of range_low_pvt, range_high_pvt, band_overlap_pvt and dnl, and the crossing at the corner's own supply and temperature repeats the corner. A band and code of "-" means that no band reaches 756.25 MHz. The run times were taken with about eight other simulations on the eight cores.
+The figures below were printed by the dco bench on 2026-12-21 with this DCO and the Vgs/R bias cell (doc/bias.md), with `signoff sim signoff/pll.toml dco --corner CORNER -j 2` at tt and `-j 1` at slow and fast on the working tree of commit 60cce85, which runs each corner and its four crossings. The crossing rows are those of range_low_pvt, range_high_pvt, band_overlap_pvt and dnl, and the crossing at the corner's own supply and temperature repeats the corner. A band and code of "-" means that no band reaches 756.25 MHz. The run times were taken with six to ten other simulations on the eight cores.
+
+| Corner | f_min_mhz (max 600) | f_max_mhz (min 800) | overlap_pct (min 40) | pushing_pct_per_pct (stretch, max 0.3) | dnl_lsb (within 0.5) | Supply current at band 7, code 512 (mA) | Band and code for 756.25 MHz | K_DCO there (ppm an LSB) | run_seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 392.2 | 1101 | 45.33 | 0.2842 | +0.081 | 0.9921 | 4, 598.6 | 154.1 | 264.8 |
+| tt, -40 C, 1.71 V | 371.7 | 1035 | 45.87 | 0.6039 | +0.231 | 0.8673 | 3, 513 | 150.1 | 273.9 |
+| tt, -40 C, 1.89 V | 384.6 | 1100 | 50.28 | 0.2827 | +0.102 | 1.005 | 4, 662 | 164.5 | 195.6 |
+| tt, 125 C, 1.71 V | 406.5 | 1099 | 39.53 | 0.302 | -0.043 | 0.9972 | 4, 477.8 | 158 | 197.8 |
+| tt, 125 C, 1.89 V | 412.3 | 1141 | 44.12 | 0.1277 | -0.140 | 1.132 | 4, 350 | 172.2 | 198.3 |
+| slow | 293.2 | 923.4 | 25.98 | 0.3114 | -0.052 | 0.8319 | 1, 341.7 | 157.4 | 196.1 |
+| slow, -40 C, 1.71 V | 262.9 | 844.3 | 34.88 | 0.6682 | +0.220 | 0.7148 | 0, 294.6 | 171.1 | 202.7 |
+| slow, -40 C, 1.89 V | 273.2 | 903.4 | 39.85 | 0.3126 | +0.076 | 0.8291 | 1, 615 | 168 | 188.4 |
+| slow, 125 C, 1.71 V | 293.2 | 923.4 | 25.98 | 0.3114 | -0.052 | 0.8319 | 1, 341.7 | 157.4 | 198.7 |
+| slow, 125 C, 1.89 V | 297.5 | 962.5 | 31.01 | 0.1238 | -0.150 | 0.9433 | 2, 806.9 | 149.1 | 200.4 |
+| fast | 566.4 | 1407 | 58.83 | 0.2838 | +0.104 | 1.266 | 10, 537.1 | 164.6 | 224.6 |
+| fast, -40 C, 1.71 V | 548.3 | 1329 | 55.42 | 0.5757 | +0.227 | 1.092 | 9, 518.9 | 150.4 | 221.3 |
+| fast, -40 C, 1.89 V | 566.4 | 1407 | 58.83 | 0.2838 | +0.104 | 1.266 | 10, 537.1 | 164.6 | 236.4 |
+| fast, 125 C, 1.71 V | 577.2 | 1329 | 49.74 | 0.3276 | -0.095 | 1.229 | 10, 568.1 | 133 | 198.8 |
+| fast, 125 C, 1.89 V | 586 | 1379 | 54.26 | 0.1408 | -0.197 | 1.398 | 10, 430.4 | 163.1 | 230.4 |
+
+The locked rows hold at the three corners, and the project's rows range_low_pvt, range_high_pvt and dnl hold at every corner and crossing. The overlap is missed at slow (25.98% at the corner, 34.88% to 39.85% at its other crossings) and at tt, 125 C, 1.71 V (39.53%), so band_overlap_pvt and band_overlap_corners stay on signoff/pending. The overlap is set by the MIM bank, whose first step (from band 0 to band 1) is about 12% at slow against a DAC span of about 16%, so neither the bias cell nor the DAC can mend it. The stretch row pushing is met at tt (0.284 %/%) and fast (0.284) and missed at slow (0.311), and over the crossings it reads 0.124 to 0.668 %/%, highest at -40 C and 1.71 V.
+
+With the first cut's bias cell, the whole-unit DAC printed the table below in the same way (working tree after commit 7667878 with this DAC, about eight other simulations on the eight cores). The bias current then followed the resistor corner and temperature from 11.6 to 31.0 uA, and range_low_pvt and range_high_pvt were missed at fast, 125 C, 1.89 V (822.7 MHz) and at slow, -40 C (615.3 and 677.4 MHz).
 
 | Corner | f_min_mhz (max 600) | f_max_mhz (min 800) | overlap_pct (min 40) | pushing_pct_per_pct (stretch, max 0.3) | dnl_lsb (within 0.5) | Supply current at band 7, code 512 (mA) | Band and code for 756.25 MHz | K_DCO there (ppm an LSB) | run_seconds |
 |---|---|---|---|---|---|---|---|---|---|
@@ -85,8 +107,6 @@ The figures below were printed by the dco bench on 2026-12-21 on the working tre
 | fast, -40 C, 1.89 V | 494 | 1248 | 62.26 | 0.8011 | +0.085 | 1.109 | 7, 518.1 | 173.7 | 174.5 |
 | fast, 125 C, 1.71 V | 713 | 1529 | 33.96 | 1.578 | -0.110 | 1.502 | 15, 468.1 | 122.2 | 174.1 |
 | fast, 125 C, 1.89 V | 822.7 | 1748 | 33.22 | 1.213 | -0.243 | 1.934 | -, - | - | 172.6 |
-
-The locked rows (range_low, range_high and band_overlap at least 10%) hold at the three corners, and the row dnl holds at every corner and crossing. The project's range and overlap rows at the crossings and band_overlap_corners are missed where signoff/pending says, because the bias cell's current follows the resistor corner and temperature and the MIM bank follows the cap corner.
 
 The first cut, with its stacked LSBs and no cascode, printed the table below in the same way (working tree after commit aebeb46 with the first cut's DCO restored, with ten to fourteen simulations on the eight cores, so its run times are longer). Three of its crossing runs stopped at the 7-minute limit the configuration then had. Against it the whole-unit DAC moves f_min and f_max by -5.3% to +2.4%, most at slow, -40 C, 1.89 V (f_max 677.4 against 711.6 MHz), because the cascode holds the cells' drains at 0.17 V cold and 0.43 V hot, where the first cut's sat near the head diode's voltage. It widens the overlap at every point but fast, 125 C, 1.89 V (33.22% against 34.28%), and lowers the pushing by 0.04 to 0.28 %/%. f_min at slow rises from 354.4 to 363 MHz and f_max at fast falls from 1259 to 1248 MHz, both well inside their locked limits, and the crossings that the first cut missed are missed by up to 5% more.
 
@@ -111,24 +131,24 @@ From the tt run of Measured figures (dco_table.csv beside the run):
 
 | Band | Code 0 (MHz) | Code 512 (MHz) | Code 1023 (MHz) |
 |---|---|---|---|
-| 0 | 976 | 1062 | 1138 |
-| 1 | 891 | 971 | 1042 |
-| 2 | 820 | 896 | 963 |
-| 3 | 760 | 831 | 894 |
-| 4 | 709 | 775 | 835 |
-| 5 | 663 | 726 | 783 |
-| 6 | 624 | 684 | 738 |
-| 7 | 589 | 645 | 697 |
-| 8 | 558 | 612 | 661 |
-| 9 | 530 | 582 | 629 |
-| 10 | 505 | 554 | 599 |
-| 11 | 482 | 529 | 573 |
-| 12 | 462 | 507 | 548 |
-| 13 | 442 | 486 | 526 |
-| 14 | 425 | 467 | 505 |
-| 15 | 409 | 449 | 486 |
+| 0 | 940 | 1025 | 1101 |
+| 1 | 857 | 937 | 1008 |
+| 2 | 789 | 863 | 930 |
+| 3 | 730 | 800 | 863 |
+| 4 | 681 | 746 | 806 |
+| 5 | 637 | 699 | 755 |
+| 6 | 599 | 658 | 711 |
+| 7 | 565 | 621 | 672 |
+| 8 | 536 | 589 | 637 |
+| 9 | 509 | 559 | 606 |
+| 10 | 485 | 533 | 577 |
+| 11 | 463 | 509 | 551 |
+| 12 | 443 | 487 | 528 |
+| 13 | 424 | 467 | 506 |
+| 14 | 408 | 449 | 486 |
+| 15 | 392 | 432 | 468 |
 
-The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the first `signoff sim` runs of bench dco, before the bias cell moved to short devices and DAC bits 0 to 3 to series stacks, and shows the shape of the curves. You can draw it again from the run folders of the tt, slow and fast runs, for example:
+The plot was drawn by scripts/plot_dco.py from the dco_table.csv files of the tt, slow and fast runs of Measured figures. You can draw it again from the run folders of those runs, for example:
 
     .venv/bin/python scripts/plot_dco.py TT/dco_table.csv --corner slow SLOW/dco_table.csv --corner fast FAST/dco_table.csv
 
@@ -173,22 +193,22 @@ A step settles to within 0.5 LSB in about 10 ns, where the first cut was still s
 
 ## Drift after calibration
 
-A channel calibrated at one supply end must keep lock while the supply moves to the other, and only the DAC follows the drift. The table gives, for each corner and temperature, the drift from 1.71 to 1.89 V (the mean of the pushing measured at the two ends, times the 10% span), in LSB at the least K_DCO measured at the channel, and the room that the least overlap of the two runs leaves to the worst channel, which is half the overlap times the 1023-code span. All figures come from the first cut's runs in Measured figures, and the table has not been made again for the whole-unit DAC, whose pushing is 0.04 to 0.28 %/% lower.
+A channel calibrated at one supply end must keep lock while the supply moves to the other, and only the DAC follows the drift. The table gives, for each corner and temperature, the drift from 1.71 to 1.89 V (the mean of the pushing measured at the two ends, times the 10% span), in LSB at the least K_DCO measured at the channel, and the room that the least overlap of the two runs leaves to the worst channel, which is half the overlap times the 1023-code span. All figures come from the runs of the first table in Measured figures.
 
 | Corner and temperature | Pushing at 1.71 / 1.89 V (%/%) | Drift from 1.71 to 1.89 V | Least K_DCO at the channel (ppm an LSB) | Drift (LSB) | Least overlap | Room the overlap leaves (LSB) | Margin (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | the run at 1.89 V timed out | | | | | | |
-| tt, 125 C | the run at 1.71 V timed out | | | | | | |
-| slow, -40 C | 1.365 / 1.050 | 12.07% | no band reaches the channel at both ends | | 43.21% | 221 | |
-| slow, 125 C | 1.690 / 1.108 | 13.99% | 112.3 | 1246 | 10.83% | 55 | -1190 |
-| fast, -40 C | 1.419 / 1.000 | 12.10% | 164.9 | 733 | 60.04% | 307 | -426 |
-| fast, 125 C | the run at 1.71 V timed out | | | | | | |
+| tt, -40 C | 0.604 / 0.283 | 4.43% | 150.1 | 295 | 45.87% | 235 | -61 |
+| tt, 125 C | 0.302 / 0.128 | 2.15% | 158.0 | 136 | 39.53% | 202 | +66 |
+| slow, -40 C | 0.668 / 0.313 | 4.90% | 168.0 | 292 | 34.88% | 178 | -113 |
+| slow, 125 C | 0.311 / 0.124 | 2.18% | 149.1 | 146 | 25.98% | 133 | -13 |
+| fast, -40 C | 0.576 / 0.284 | 4.30% | 150.4 | 286 | 55.42% | 283 | -2 |
+| fast, 125 C | 0.328 / 0.141 | 2.34% | 133.0 | 176 | 49.74% | 254 | +78 |
 
-The overlap leaves far too little room for the drift at every corner and temperature where a band reaches the channel, because the pushing is about 1 %/%. At the stretch row's 0.3 %/% the drift would be about 190 LSB, which every overlap above 37% covers. K_DCO at other channels and codes is not in the table, and the model's drift_room_lsb over every channel is not built yet. With the Vgs/R bias cell, the NMOS bank and the cascoded DAC, which were not adopted, the same table gave room to spare at 125 C at every corner (2 to 59 LSB) and left 27 and 83 LSB too little at -40 C at fast and slow (their runs of 2026-12-21, commit 00633b0).
+The overlap leaves room for the drift at 125 C at tt and fast (66 and 78 LSB to spare) and falls short by 2 LSB at fast, -40 C, 13 LSB at slow, 125 C, 61 LSB at tt, -40 C and 113 LSB at slow, -40 C. The pushing is highest at -40 C and 1.71 V (0.58 to 0.67 %/%), where the low-threshold NMOS of the bias cell has the least headroom, and the slow corner has the least overlap. K_DCO at other channels and codes is not in the table, and the model's drift_room_lsb over every channel is not built yet. With the first cut's bias cell and stacked DAC (working tree after commit aebeb46) the same table fell short by 426 to 1190 LSB, because the pushing was 1.0 to 1.7 %/%.
 
 ## Revision attempts
 
-Three changes were drawn and measured for this revision and then left out, and their schematics are in the project's history. The third, the whole-unit DAC, later returned. Each is described in a design failure note.
+Three changes were drawn and measured for this revision and then left out, and their schematics are in the project's history. The whole-unit DAC later returned with a cascode bias of its own, and the Vgs/R bias cell with short cascoded mirrors (doc/bias.md). Each is described in a design failure note.
 
 An NMOS capacitor bank replaced the MIM bank: four low-threshold NMOS capacitors (0.42/1.6 um units, 1, 2, 4 and 8 units) on every phase, with their source and drain on inverted band lines that kit-sized inverters drive, and heads and tails of 40 fingers. Its steps follow the transistors (6.3% to 7.7% at every corner and crossing), and no node floats, so the creep after a band change vanished (-0.01% over a microsecond at tt). It made the loop bench's transistor decks about 40% slower, which puts the whole tt deck beyond its 65 minutes, so it was not adopted (doc/failures/dco_mos_bank_run_time.md).
 
@@ -242,28 +262,23 @@ After a band change the frequency creeps up for more than a microsecond, because
 |---|---|---|---|---|---|
 | Overlap of bands 0 and 1 at slow | 12.13% | 11.75% | 11.04% | 10.41% | 10.09% |
 
-The bench reads every setting within 25 ns of its change, so its figures are those of a freshly switched band. Note that band_overlap at slow reads 10.83% in the bench, 0.83 points above its limit, and that the settled overlap is lower. Band 15 has no floating plate, so f_min does not creep. The failure note on the creep gives its cause and the fixes that remain open.
+The bench reads every setting within 25 ns of its change, so its figures are those of a freshly switched band, and the settled overlap is lower. Band 15 has no floating plate, so f_min does not creep. The failure note on the creep gives its cause and the fixes that remain open. With the present bias cell and DAC the loop bench's DCO held at the channel's code moved by -1.49 LSB from 110 to 1950 ns at slow (band 2) and by -0.03 LSB from 110 to 2110 ns at fast (band 11) (`signoff sim signoff/pll.toml loop --corner CORNER`, 2026-12-21, working tree of commit 60cce85).
 
 The 20 ps time step reads high frequencies low. In a scratch run of one DCO at band 0, code 1023 at fast (same date and working tree) the ring read 1258.95 MHz at 20 ps, 1264.10 MHz at 10 ps and 1265.25 MHz at 5 ps, so f_max at fast is about 0.5% low and the error scales with the square of the frequency. A 10 ps step would double the run time, so the bench keeps 20 ps.
 
-Supply pushing is 0.76% to 1.63% per 1% of supply, so the stretch row (0.3) is missed. Most of it comes from the bias cell, whose output current rises by 0.87% for 1% of supply. With the first cut's uncascoded DAC the DCO itself added 0.6%/% at tt with a fixed 20 uA source in place of the bias cell, and the DAC's cascode now holds its current against the head diode's voltage, which lowered the pushing by 0.04 to 0.28 %/%. A supply-independent bias, cascoded heads or a regulated ring supply would be the next step.
+Supply pushing is 0.284 %/% at tt, 0.311 at slow and 0.284 at fast, and 0.124 to 0.668 %/% over the crossings (Measured figures), so the stretch row (0.3) is met at tt and fast and missed at slow. The bias cell moves by at most 0.085% of its output for 1% of supply, and the DAC's cascode holds the cells' current against the head diode's voltage, so what is left is the ring's own delay against its supply, largest at -40 C and 1.71 V. The first cut read 1.0 to 1.7 %/%, about half of it from its bias cell.
 
-No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Corner crossings.
+No mismatch run has been made on this block. The range at the supply and temperature crossings is given in Measured figures.
 
 ## Requirements for the next revision
 
-The first cut meets its rows at the three sign-off corners, but the plan asks for more, and the next revision of the
-DCO and its DAC must meet the following.
+The present DCO with the Vgs/R bias cell holds the range at every corner and crossing and meets the DNL row, and its
+pushing is near 0.3 %/% at the corners. The next revision must still meet the following.
 
-- The range holds at every combination of 1.71/1.89 V and −40/125 C at each corner, not only at the three sign-off
-  corners (rows range_low_pvt and range_high_pvt). The bias cell's output moves from 11.6 to 31.0 uA across those
-  crossings, so either the ring's current must come from a reference that tracks what the ring needs, or the ring
-  must run from a regulated supply.
 - Band steps are at most 0.6 of the DAC span, so that adjacent bands overlap by at least 40% at every corner and
-  crossing (row band_overlap_pvt). A calibrated loop must keep lock while the supply moves anywhere from 1.71 to
-  1.89 V, and the DAC must have room for that drift at both ends of the preset window.
-- Pushing comes down toward 0.3 %/% at every corner, because the drift room above is taken at that figure.
-- DNL stays within ±0.5 LSB at every code (row dnl_lsb), and a DAC step settles within a few nanoseconds, so that
-  the frequency of a code does not depend on the codes before it (failure note "DCO frequency settles for tens of
-  nanoseconds after a DAC step"). The whole-unit DAC meets both (DAC linearity, Start-up and code steps).
+  crossing (row band_overlap_pvt). The MIM bank's steps follow the capacitor corner while the DAC span follows the
+  transistors, so the overlap falls to 25.98% at slow. A bank whose steps follow the transistors, at a simulation
+  cost that the loop bench can carry, is needed (Revision attempts).
+- Pushing comes down to 0.3 %/% at every corner and crossing, because the drift room is taken at that figure
+  (Drift after calibration).
 - The band bank's off plates do not float, so that the frequency does not creep after a band change.
