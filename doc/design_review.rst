@@ -145,7 +145,8 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        combination of 1.71/1.89 V and −40/125 C at each corner. A Vgs/R bias cell with an NMOS capacitor bank held
        the range at every crossing, but the cell settled too slowly for the loop bench and the bank made its
        transistor decks too slow, so neither was adopted and the DCO and bias cell are still the first cut's
-       (``doc/dco.md``, Revision attempts).
+       (``doc/dco.md``, Revision attempts). A second Vgs/R cell with cascoded mirrors and the whole-unit DAC held
+       the range everywhere, but made the whole tt deck too long (``doc/failures/dco_bias_tt_deck_time.md``).
      - rows range_low_pvt and range_high_pvt on the ``dco`` bench at every corner and crossing, missed where
        ``signoff/pending`` says; ``make crossings`` for the passives against the transistors (``doc/crossings.md``)
    * - T3

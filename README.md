@@ -39,8 +39,8 @@ and runs at every supply and temperature crossing. The rows of those changes com
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
 | inl, worst of 10 mismatch samples | at most 8 ps | | 78.8, missed (19.6 to 78.8) | | interp, the real phase path |
-| fractional_division | at most 5 ps | 8.37, missed | 9.61, missed | not measured since the change | divider, `signoff sim signoff/pll.toml divider --corner CORNER` with the move flag clocked one inverter after the engine clock |
-| fractional_division_offgrid (project row) | at most 5 ps | 8.70, missed | 10.27, missed | not measured since the change | same runs |
+| fractional_division | at most 5 ps | 9.67, missed | 9.61, missed (flag one inverter after the clock) | 11.95, missed | divider, `signoff sim signoff/pll.toml divider --corner CORNER` on 7667878 (tt, fast) and after d58e4c0 (slow) |
+| fractional_division_offgrid (project row) | at most 5 ps | 7.71, missed | 10.27, missed (same) | 6.32, missed | same runs |
 | lock_typical: worst phase error, last 16 cycles | at most 100 ps | 30.96 | | | loop: whole transistor deck |
 | lock_corners | at most 100 ps | 30.96 | 68.09 | 17.23 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
 | lock_window_mean (project row) | within ±25 ps | +6.82 | −35.56, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |

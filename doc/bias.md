@@ -77,6 +77,11 @@ It was not adopted, because its output takes about 100 ns to settle within 0.1%,
 measured from 80 ns on, came out falling with the code at tt and slow (doc/failures/bias_vgs_settling.md,
 bias_vgs_headroom.md and bias_slow_start.md). The cell in xschem/bias.sch is the first cut's beta multiplier.
 
+A second Vgs/R cell, at 20 uA with short cascoded low-threshold mirrors and a cascode bias of its own, settled within
+0.021% by 50 ns and held 16.3 to 23.5 uA over every corner and crossing. With it and the whole-unit DAC the DCO held
+its range everywhere, but the whole tt deck did not finish within its 65 minutes, so it was not adopted
+(doc/failures/dco_bias_tt_deck_time.md).
+
 ## Requirements for the next revision
 
 The output must keep the DCO's range at every combination of 1.71/1.89 V and −40/125 C at each corner, and settle

@@ -134,6 +134,8 @@ The overlap leaves far too little room for the drift at every corner and tempera
 
 Three changes were drawn and measured for this revision and then left out, and their schematics are in the project's history. Each is described in a design failure note.
 
+The Vgs/R bias cell with short cascoded mirrors (doc/bias.md) and the whole-unit DAC with a cascode bias taken from ibias alone were then drawn together. They held the range at every corner and crossing, read dnl_lsb from -0.197 to +0.231 LSB and pushing of 0.284, 0.311 and 0.284 %/% at tt, slow and fast, and locked the loop at slow and fast, but the whole tt deck with them did not finish within its 65 minutes, so they were not adopted (doc/failures/dco_bias_tt_deck_time.md, which gives their figures).
+
 An NMOS capacitor bank replaced the MIM bank: four low-threshold NMOS capacitors (0.42/1.6 um units, 1, 2, 4 and 8 units) on every phase, with their source and drain on inverted band lines that kit-sized inverters drive, and heads and tails of 40 fingers. Its steps follow the transistors (6.3% to 7.7% at every corner and crossing), and no node floats, so the creep after a band change vanished (-0.01% over a microsecond at tt). It made the loop bench's transistor decks about 40% slower, which puts the whole tt deck beyond its 65 minutes, so it was not adopted (doc/failures/dco_mos_bank_run_time.md).
 
 A Vgs/R bias cell held the bias within 5% over supply and temperature at each corner (doc/bias.md, Vgs/R reference tried). With it and the NMOS bank the range and the overlap held at every corner and crossing, and pushing fell to 0.51 to 0.56 %/% at the corners. The dco bench printed (`signoff sim CONFIG dco --corner CORNER -j 1` with `--at temp=T --at vdd=V`, 2026-12-21, commit d5fee3e, CONFIG a private copy of the bench entry that allows 6 minutes):
