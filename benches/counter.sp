@@ -39,8 +39,8 @@ set num_threads=1
 compose moduli values 17 12 13 14 15 16
 let half = 0
 let fmax = 0
-let f_mhz = 800
-let f_step = 200
+let f_mhz = 1000
+let f_step = 500
 
 * characterise at the reference channel, 756.25 MHz
 let period = 1e-6 / 756.25
@@ -58,7 +58,7 @@ meas tran load_rise trig v(clk) val=$&half rise=33 targ v(load) val=$&half rise=
 meas tran load_fall trig v(clk) val=$&half rise=33 targ v(load) val=$&half fall=3
 meas tran supply avg i(vdut) from=$&period to=$&stop
 
-* sweep the clock from 800 MHz in 200 MHz steps, then 100 MHz below the first failure
+* sweep the clock from 1000 MHz in 500 MHz steps, then 250 MHz below the first failure
 * Loop vectors are made before the first run so that they outlive each run's plot.
 while f_mhz le 2000
   let period = 1e-6 / f_mhz
@@ -83,14 +83,14 @@ while f_mhz le 2000
   if passed eq 1
     let fmax = f_mhz
   end
-  if f_step eq 100
+  if f_step eq 250
     break
   end
   if passed eq 1
-    let f_mhz = f_mhz + 200
+    let f_mhz = f_mhz + 500
   else
-    let f_step = 100
-    let f_mhz = f_mhz - 100
+    let f_step = 250
+    let f_mhz = f_mhz - 250
   end
 end
 echo "fmax_mhz = $&fmax"

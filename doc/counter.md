@@ -84,8 +84,8 @@ through an inverter. The stages start in any state, so the divider needs no rese
 The figures come from `signoff sim` of the benches counter (benches/counter.sp) and div8 (benches/div8.sp) on the
 schematics at tt, slow and fast, with the runs in build/signoff/ (dev_counter.sim.counter,
 dev_counter.sim.counter_slow, dev_counter.sim.counter_fast and dev_counter.sim.div8). The counter bench checks
-the length of six consecutive counts (17, 12, 13, 14, 15, 16) against M clk periods. It steps from 800 MHz to
-2000 MHz in 200 MHz steps and tries 100 MHz below the first failure. The divide-by-8 bench checks three output
+the length of six consecutive counts (17, 12, 13, 14, 15, 16) against M clk periods. It steps from 1000 MHz to
+2000 MHz in 500 MHz steps and tries 250 MHz below the first failure. The divide-by-8 bench checks three output
 periods against eight input periods, stepping from 800 MHz to 4000 MHz in 100 MHz steps. A figure at the top of
 its sweep means that the block counted right at every step.
 
