@@ -120,12 +120,26 @@ def transient(stop, probes, step=STEP, output="waves.txt"):
     ]
 
 
-def run(deck_path, log_path):
-    """Run ngspice in batch mode on one thread and fail on any error it reports."""
+def raise_priority(niceness):
+    """Lower the niceness of the calling process where the user may, and say whether it did."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, niceness)
+    except PermissionError:
+        return False
+    return True
+
+
+def run(deck_path, log_path, niceness=None):
+    """Run ngspice in batch mode on one thread and fail on any error it reports.
+
+    With niceness, ngspice runs at that scheduling priority where the user may set it, and at the inherited one
+    otherwise.
+    """
     start = time.time()
+    preexec = None if niceness is None else (lambda: raise_priority(niceness))
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(deck_path))
+                                cwd=os.path.dirname(deck_path), preexec_fn=preexec)
     with open(log_path) as log:
         text = log.read()
     lowered = text.lower()

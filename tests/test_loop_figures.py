@@ -294,3 +294,12 @@ def test_sensed_core_needs_every_block_on_vdd():
         loop.sensed_core(CORE_TEXT.replace("xdco vdd vss", "xdco vss vdd"))
     with pytest.raises(loop.spicerun.BenchError):
         loop.sensed_core(CORE_TEXT.replace(".subckt pll_core ", ".subckt core "))
+
+
+def test_raise_priority_reports_a_refusal(monkeypatch):
+    def refuse(*args):
+        raise PermissionError("not permitted")
+    monkeypatch.setattr(loop.spicerun.os, "setpriority", refuse)
+    assert loop.spicerun.raise_priority(-10) is False
+    monkeypatch.setattr(loop.spicerun.os, "setpriority", lambda *args: None)
+    assert loop.spicerun.raise_priority(-10) is True

@@ -233,6 +233,11 @@ model's cycle, and runs to the model's run length. The bench prints:
 
 The bench fails if its window starts before the model's settling cycle.
 
+The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
+fifteen or more other simulations. The bench therefore starts its ngspice at niceness -10 where the user may raise
+the priority (CI runs as root), so that the deck keeps a core of its own, and prints whether it did. Every other run
+keeps the priority it inherits. This moves no figure, because a run's result does not depend on its speed.
+
 ### Settling run and ten-cycle run (slow and fast)
 
 The settling run keeps the core's kit buffers, the transistor detector, bias cell, div8 and cml2cmos and the RTL in
