@@ -742,7 +742,7 @@ def run_whole_deck(settings, reference, figures):
     lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: whole transistor deck", blocks=blocks_lines)
 
     # Run the one long job of the sign-off ahead of the others where the user may raise its priority
-    print(f"loop: whole deck at niceness {WHOLE_DECK_NICENESS} where permitted, "
+    print(f"loop: whole deck asks for niceness {WHOLE_DECK_NICENESS}, which only root is granted; the bench runs "
           f"{'as' if os.geteuid() == 0 else 'not as'} root", flush=True)
     data, seconds = write_and_run(folder, lines, niceness=WHOLE_DECK_NICENESS)
     record = cycle_record(data, settings["vdd"], names, cycles + 1)

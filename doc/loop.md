@@ -235,7 +235,8 @@ The bench fails if its window starts before the model's settling cycle.
 
 The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
 fifteen or more other simulations. The bench therefore starts its ngspice at niceness -10 where the user may raise
-the priority (CI runs as root), so that the deck keeps a core of its own, and prints whether it did. Every other run
+the priority (CI runs as root), so that the deck keeps a core of its own, and prints whether it runs as root. It
+does not read back the priority that ngspice got. Every other run
 keeps the priority it inherits. This moves no figure, because a run's result does not depend on its speed.
 
 ### Settling run and ten-cycle run (slow and fast)
