@@ -53,7 +53,7 @@ xdicml icml icml 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * sense the DCO's supply current
 vsense supply dvdd 0
-xdco dvdd 0 en ibias band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
+xdco dvdd 0 en ibias band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb4 dco
 
 * load every phase with its next stage
 xload0 ph0 0 0 supply supply nc0 sky130_fd_sc_hd__inv_2

@@ -16,11 +16,11 @@ from model import accumulator  # noqa: E402
 
 F_CHANNEL = 756.25e6
 
-# Band and DAC code that put the DCO of the open-loop core near the channel, from runs of the core at each corner
+# Band and DAC code that put the DCO of the open-loop core near the channel, the loop bench's locked code at each corner
 SETTINGS = {
-    "tt": (5, 610),
-    "slow": (3, 275),
-    "fast": (8, 567),
+    "tt": (5, 812),
+    "slow": (2, 730),
+    "fast": (11, 648),
 }
 FREQUENCY_TOLERANCE = 0.005
 

@@ -84,10 +84,10 @@ xw_dac9 dac9_a 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 
 * bias, oscillator and the blocks on its phases
 xbias vdd 0 bias_en_a ibias_dco ibias_pi ibias_cml bias
-xdco vdd 0 en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
+xdco vdd 0 en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb4 dco
 xinterp vdd 0 ibias_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0_a target1_a target2_a target3_a target4_a load out outb interp
-xdiv8 vdd 0 ph0 clk_mon_a div8
-xout vdd 0 ibias_cml ph0 ph4 clk_out cml2cmos
+xdiv8 vdd 0 phb4 clk_mon_a div8
+xout vdd 0 ibias_cml phb4 phb0 clk_out cml2cmos
 
 * rated output load, monitor line buffer
 xw_clk_out clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1

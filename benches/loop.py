@@ -39,7 +39,8 @@ REF_EDGE = 1                # fdiv edge after the release that times the first r
 CALIBRATION_EDGE = 5e-9
 BAND_CODE = 512
 SAMPLED_BANDS = [0, 5, 10, 15]
-BAND_WARM = 60e-9           # enough to tell bands apart
+BAND_WARM = 70e-9           # enough to tell bands apart
+BAND_SEGMENT = 30e-9        # six periods of the slowest band at code 512 (about 300 MHz at slow)
 CURVE_SPAN = 5              # codes on either side of the locked code
 CURVE_SEGMENT = 20e-9       # time at each code, one reference period as in the loop
 CURVE_SKIP = 5e-9
@@ -193,7 +194,7 @@ def dco_with_bias(index, band_nodes, dac_nodes):
     phases = [f"p{index}_{k}" for k in range(8)]
     lines = [
         f"xbias{index} vdd 0 en ibd{index} ipi{index} icml{index} bias",
-        f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} dco",
+        f"xdco{index} vdd 0 en ibd{index} {band_nodes} {dac_nodes} {' '.join(phases)} tb{index}_0 tb{index}_4 dco",
         f"xpi{index} ipi{index} ipi{index} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
     ]
     return phases, lines
@@ -204,9 +205,9 @@ def surroundings(index, band_nodes, dac_nodes):
     phases, lines = dco_with_bias(index, band_nodes, dac_nodes)
     lines += [
         f"xpic{index} ipi{index} 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
-        f"xdiv{index} vdd 0 {phases[0]} mon{index} div8",
+        f"xdiv{index} vdd 0 tb{index}_4 mon{index} div8",
         f"xmon{index} mon{index} 0 0 vdd vdd monl{index} sky130_fd_sc_hd__buf_2",
-        f"xout{index} vdd 0 icml{index} {phases[0]} {phases[4]} clk{index} cml2cmos",
+        f"xout{index} vdd 0 icml{index} tb{index}_4 tb{index}_0 clk{index} cml2cmos",
         f"xclk{index} clk{index} 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
     ]
     lines += [f"xpb{index}_{k} vdd 0 {phases[k]} g{index}_{k} interp_buf" for k in range(8)]
@@ -217,7 +218,7 @@ def static_nodes(value, width):
     return " ".join("hi" if bit else "0" for bit in spicerun.bits(value, width))
 
 
-def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False):
+def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False, segment=CURVE_SEGMENT):
     """Frequency of one DCO stepped through (band, code) settings, each held one segment after a warm-up.
 
     The DCO carries its surroundings from the core, or kit inverters where the band alone is sought.
@@ -227,7 +228,7 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
     for name, width, values in (("band", spicerun.BAND_BITS, [band for band, _ in settings_list]),
                                 ("dac", spicerun.DAC_BITS, [code for _, code in settings_list])):
         for index in range(width):
-            changes = [(warm + (position - 1) * CURVE_SEGMENT, (value >> index) & 1)
+            changes = [(warm + (position - 1) * segment, (value >> index) & 1)
                        for position, value in enumerate(values) if position]
             lines += spicerun.pwl_bit(f"{name}{index}", changes, f"{name}{index}", initial=(values[0] >> index) & 1)
     band_nodes = " ".join(f"band{i}" for i in range(spicerun.BAND_BITS))
@@ -238,14 +239,13 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
     if replicas:
         lines += reference_replica()
         probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
-    stop = warm + (len(settings_list) - 1) * CURVE_SEGMENT
+    stop = warm + (len(settings_list) - 1) * segment
     lines += spicerun.transient(stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
     result = []
     for position in range(len(settings_list)):
-        begin = warm + (position - 1) * CURVE_SEGMENT if position else warm - CURVE_SEGMENT
-        result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP,
-                                begin + CURVE_SEGMENT))
+        begin = warm + (position - 1) * segment if position else warm - segment
+        result.append(frequency(data["time"], data[pair[0]], data[pair[1]], begin + CURVE_SKIP, begin + segment))
     if not replicas:
         return result, seconds, None
 
@@ -354,7 +354,7 @@ def measure_creep(settings, band, code, stop):
 def find_channel(settings):
     """Band and coarse code of the channel, from DCOs with kit inverters and then in their surroundings."""
     measured, seconds, _ = measure_dco(settings, [(band, BAND_CODE) for band in SAMPLED_BANDS], "bands", light=True,
-                                       warm=BAND_WARM)
+                                       warm=BAND_WARM, segment=BAND_SEGMENT)
     fit = np.polyfit(SAMPLED_BANDS, 1 / np.array(measured), 2)
     band = int(np.argmin([abs(1 / np.polyval(fit, b) - F_CHANNEL) for b in range(16)]))
     print(f"loop: DCO at bands {SAMPLED_BANDS}, code {BAND_CODE}: " + " ".join(f"{f / 1e6:.0f}" for f in measured)
@@ -676,7 +676,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
     lines += [
         "* bias cell and the loads it has in the core",
         "xbias vdd 0 en_a ibias_dco ibias_pi ibias_cml bias",
-        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=70",
+        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=64",
         "xpi_in ibias_pi ibias_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
         "xpi_cap ibias_pi 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
         "* behavioural oscillator: code from the buffered DAC lines, frequency in GHz from the measured curve",
@@ -697,8 +697,13 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
         f"bfdivb fdivb_a 0 v={{vdd/2}}*(1 - tanh({sharpness:.2f}*sin(6.283185307179586*v(count))))",
         "* transistor detector, monitor prescaler and output converter",
         "xbbpd vdd 0 ref_a fdiv_a fdivb_a early_a ref_d_a bbpd",
-        "xdiv8 vdd 0 ph0 clk_mon_a div8",
-        "xout vdd 0 ibias_cml ph0 ph4 clk_out cml2cmos",
+        "* the DCO's phase taps that feed the monitor prescaler and the output converter",
+        "xtn0 phb0 ph0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
+        "xtp0 phb0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
+        "xtn4 phb4 ph4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
+        "xtp4 phb4 ph4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
+        "xdiv8 vdd 0 phb4 clk_mon_a div8",
+        "xout vdd 0 ibias_cml phb4 phb0 clk_out cml2cmos",
     ]
     for name in ("early", "ref_d", "fdiv", "clk_mon"):
         lines.append(f"xb_{name}_out {name}_a 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")

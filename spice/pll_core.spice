@@ -5,7 +5,7 @@
 
 * bias and oscillator
 xbias vdd vss en_a ibias_dco ibias_pi ibias_cml bias
-xdco vdd vss en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dco
+xdco vdd vss en_a ibias_dco band0_a band1_a band2_a band3_a dac0_a dac1_a dac2_a dac3_a dac4_a dac5_a dac6_a dac7_a dac8_a dac9_a ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phb0 phb4 dco
 
 * fractional divider
 xinterp vdd vss ibias_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 target0_a target1_a target2_a target3_a target4_a load pi_out pi_outb interp
@@ -15,8 +15,8 @@ xcounter vdd vss rst_a pi_out n0_a n1_a n2_a plus1_a fdiv_a fdivb_a load counter
 xbbpd vdd vss ref_a fdiv_a fdivb_a early_a ref_d_a bbpd
 
 * monitor prescaler and output
-xdiv8 vdd vss ph0 clk_mon_a div8
-xout vdd vss ibias_cml ph0 ph4 clk_out cml2cmos
+xdiv8 vdd vss phb4 clk_mon_a div8
+xout vdd vss ibias_cml phb4 phb0 clk_out cml2cmos
 
 * reference input and control lines into the analog blocks
 xb_ref ref vss vss vdd vdd ref_a sky130_fd_sc_hd__buf_4
