@@ -24,11 +24,27 @@ It then runs the dco bench at each corner in its own folder, `build/signoff/dev_
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
 benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
 
-The DCO and bias cell are the first cut's again (doc/dco.md, Revision attempts), and `make crossings` has not been run
-on them. The first cut's runs at four hand-made crossings are in Results of the first cut below. The target was run on
-the NMOS capacitor bank that was tried, with the first cut's bias cell and DAC, by `make crossings
-CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the working tree of commit aebeb46 (one run at a time, with six to ten
-other simulations on the eight cores), and printed:
+The present DCO (doc/dco.md) with the Vgs/R bias cell was run by `make crossings` on 2026-12-22 on the working tree
+after commit 878c235, two runs at a time beside three other simulations, and printed:
+
+| Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|
+| f_min_mhz | max 600 MHz | 473.4, met | 533.9, met | 304.4, met | 328.3, met |
+| f_max_mhz | min 800 MHz | 1106, met | 1259, met | 1093, met | 1128, met |
+| overlap_pct | min 40 % | 65.05, met | 64.22, met | 58.62, met | 56.17, met |
+| pushing_pct_per_pct, stretch | max 0.3 %/% | 1.206, missed | 0.389, missed | 0.377, missed | 0.101, met |
+| dnl_lsb | within 0.5 LSB | +0.447, met | -0.067, met | +0.054, met | -0.439, met |
+| Band and code for 756.25 MHz | | 6, 576.1 | 8, 426.6 | 2, 348.6 | 3, 491.0 |
+| K_DCO there (ppm an LSB) | | 158.8 | 214.2 | 275.1 | 248.6 |
+| run_seconds | | 213.7 | 220.0 | 211.6 | 194.0 |
+
+The range, the 40% overlap of the project rows and the DNL hold at all four. The DNL is closest to its limit at
+ss_rc_low_cold and ff_rc_high_hot, the same ends of temperature as in the supply and temperature crossings, and the
+pushing is highest at ss_rc_low_cold, where the bias current is highest and the supply lowest.
+
+Earlier the target was run on the NMOS capacitor bank that was tried, with the first cut's bias cell and DAC, by `make
+crossings CROSSINGS_BENCHES="--jobs 1"` on 2026-12-21 on the working tree of commit aebeb46 (one run at a time, with six
+to ten other simulations on the eight cores), and printed:
 
 | Figure | Limit | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|
@@ -111,5 +127,5 @@ after the reference edge, and `ref_d` lagged by 2.83 to 5.11 ns.
 The first cut's DCO range misses followed the bias cell, a beta multiplier whose output moved from 10.7 to 26.6 uA
 over these four crossings (11.6 to 38 uA over all twelve supply and temperature ends), and the DCO's MIM band bank,
 which moved with the cap corner. At slow_cold the range was 187.6 to 628.6 MHz, and at fast_hot_low band 15 stayed at
-693.1 MHz (803.8 MHz at 1.89 V). Neither the NMOS capacitor bank nor the Vgs/R bias cell that mended them was adopted (doc/dco.md, Revision attempts),
-so these misses remain. The pushing row, a stretch row, is still missed at every corner and crossing.
+693.1 MHz (803.8 MHz at 1.89 V). The Vgs/R bias cell and the present DCO mend them at every crossing run, above and in the supply and temperature
+crossings of doc/dco.md. The pushing row, a stretch row, is still missed at most corners and crossings.

@@ -2,24 +2,17 @@
 
 The loop bench's first curve run stepped the DAC one code every 20 ns through codes 604 to 616 and back (tt, band 5,
 the DCO with its bias cell and every load it has in the core, 2026-12-20, working tree after 32b5e77). Averaged over
-both directions, the steps between adjacent codes ranged from −8.9 to +4.0 LSB around a mean gain of 156 ppm an LSB,
-so the table was not even monotonic. The largest negative steps fell where a longer stack of the low DAC bits turns
-on (607 to 608, 611 to 612, 615 to 616).
+both directions, the steps between adjacent codes ranged from -8.9 to +4.0 LSB around a mean gain of 156 ppm an LSB,
+so the table was not even monotonic. A step from code 606 to 610 took tens of nanoseconds to arrive.
 
-Scratch runs of the same DCO deck show that a step does not arrive at once. A step from code 606 to 610 at 100 ns
-moved the frequency from 755.70 to 756.23 MHz in the first 10 ns, to 756.10 MHz in the next 10 ns, and then up by
-0.1 MHz over the following 80 ns. The step back at 200 ns gave 756.95 MHz for 10 ns before the frequency fell to
-755.90 MHz. The same staircase measured with 10 ns and with 20 ns at each code gave frequencies up to 0.6 MHz (5 LSB)
-apart at the same code.
+Three causes were found in turn. The series stacks of the first cut's bits 0 to 3 recharged their inner nodes with a
+fraction of a unit current. The whole-unit DAC that replaced them put bits 0 to 3 on a 16-unit diode fed with one
+unit, so its gate node vl settled over 15 to 25 ns after every disturbance. With that node made stiff, the charge of
+the switches at the cascode node still moved the mean frequency by more than one LSB when the code was toggled every
+reference cycle (dco_lsb_switch_charge.md).
 
-Two slow mechanisms are known. At a fixed code the DCO creeps up for over a microsecond because the off plates of
-the band bank float (doc/failures/dco_band_creep.md), which adds a slow drift to every reading. The step response
-itself has not been traced to a node. The series stacks of DAC bits 0 to 3 are a likely part of it, because a stack
-of k unit devices carries only 1/k of a unit current to recharge its inner nodes when its switch turns on, but no run
-has isolated them yet.
-
-The fix belongs to the DCO's linearity work (the DAC's DNL and the bank's floating plates), which must then show a
-step settling within a few nanoseconds. Until then the loop bench fits its code curve as a DAC of binary-weighted low
-bits and uniform upper units to the staircase, one reference period at each code and entered from both sides, so
-that the behavioural oscillator and the comparison model get a monotonic curve with the measured bit weights. What
-the dynamics add on top limits how closely the model can follow the transistor loop.
+Bits 0 to 4 are now PMOS unit copies steered between a 32-unit diode and a dump diode, each carrying 32 to 63 units,
+and the diode is mirrored 2 of 32 into cs. Their switches move low-impedance nodes, and what reaches the ring is
+divided by 16. In the toggle scratch deck at tt (2026-12-22) a step from code 399 to 400 settled within about 4 ns
+with no overshoot beyond 0.2 MHz, and the dynamic bench holds the mean frequency under a toggled code as the project
+row dither (doc/dco.md, Creep and dither).
