@@ -18,9 +18,9 @@ F_CHANNEL = 756.25e6
 
 # Band and DAC code that put the DCO of the open-loop core near the channel, the loop bench's locked code at each corner
 SETTINGS = {
-    "tt": (5, 812),
-    "slow": (2, 730),
-    "fast": (11, 648),
+    "tt": (4, 375),
+    "slow": (1, 233),
+    "fast": (11, 527),
 }
 FREQUENCY_TOLERANCE = 0.005
 

@@ -1,8 +1,8 @@
 Interpolator INL on the DCO phase path
 
 * oscillator setting near 756.25 MHz at the slow corner
-.param inl_band = 3
-.param inl_code = 316
+.param inl_band = 1
+.param inl_code = 233
 
 * sweep timing, one code every four periods
 .param inl_period = {1/756.25e6}

@@ -23,10 +23,10 @@ F_CHANNEL = 756.25e6
 T_REF = 20e-9
 LIMIT = 100e-12
 WINDOW = 16
-KP = 1280                   # tracking gains, 12 fraction bits below the DAC LSB
-KI = 20
+KP = 1024                   # tracking gains, 12 fraction bits below the DAC LSB, for K_DCO near 206 ppm/LSB
+KI = 16
 
-PRESET_OFFSET = -2          # whole deck: DAC preset against the locked code, LSB
+PRESET_OFFSET = -1          # whole deck: DAC preset against the locked code, LSB
 PHASE_ERROR = 100e-12       # whole deck and settling run: fdiv late at cycle 0
 SHORT_PHASE_ERROR = 150e-12 # ten-cycle run: fdiv late at cycle 0, acquisition gear, preset at the locked code
 SHORT_CYCLES = 10
@@ -458,6 +458,23 @@ def plan(kdco_ppm, lock_code):
     return figures
 
 
+def idle_error(kdco_ppm, lock_code, preset, cycle):
+    """Phase error at a cycle of a loop that never corrects, from the preset's frequency error alone."""
+    return PHASE_ERROR + cycle * T_REF * (lock_code - preset) * kdco_ppm * 1e-6
+
+
+def check_idle_drift(kdco_ppm, lock_code, figures):
+    """Fail unless a loop that does nothing drifts past the limit before the judged window starts."""
+    preset = int(math.floor(lock_code + 0.5)) + PRESET_OFFSET
+    first = figures["run_cycles"] - WINDOW
+    error = idle_error(kdco_ppm, lock_code, preset, first)
+    if abs(error) <= LIMIT:
+        raise spicerun.BenchError(f"preset {preset} against locked code {lock_code:.2f}: a loop that does nothing "
+                                  f"is only {error * 1e12:.0f} ps off at cycle {first}, inside the limit")
+    print(f"loop: a loop that does nothing would be {error * 1e12:.0f} ps off at cycle {first}, where the window "
+          f"starts", flush=True)
+
+
 def compile_logic(folder, band, preset, nf_int, nf_frac, gear_cycle, ref_delay, ref_cycles):
     os.makedirs(folder, exist_ok=True)
     target = os.path.join(folder, "loop_cosim.vvp")
@@ -676,7 +693,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
     lines += [
         "* bias cell and the loads it has in the core",
         "xbias vdd 0 en_a ibias_dco ibias_pi ibias_cml bias",
-        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=64",
+        "xdco_in ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 m=43",
         "xpi_in ibias_pi ibias_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2",
         "xpi_cap ibias_pi 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
         "* behavioural oscillator: code from the buffered DAC lines, frequency in GHz from the measured curve",
@@ -903,6 +920,7 @@ def main():
         figures = plan(coarse.kdco_ppm, coarse.lock_code)
         print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
               f"run {figures['run_cycles']} cycles, from the coarse code and gain", flush=True)
+        check_idle_drift(coarse.kdco_ppm, coarse.lock_code, figures)
         deck_job = deck.submit(run_whole_deck, settings, coarse, figures)
         reference = coarse
 
@@ -923,6 +941,7 @@ def main():
         figures = plan(curve.kdco_ppm, curve.lock_code)
         print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
               f"run {figures['run_cycles']} cycles", flush=True)
+        check_idle_drift(curve.kdco_ppm, curve.lock_code, figures)
         deck_job = deck.submit(run_short_deck, settings, curve)
         reference = curve
     _, expected = first_reference(reference, int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)

@@ -8,8 +8,8 @@ module loop_logic #(
     parameter int          NF_INT     = 15,
     parameter int          NF_FRAC    = 'h2000,
     parameter int          ACC_START  = 0,
-    parameter int          KP         = 1280,
-    parameter int          KI         = 20,
+    parameter int          KP         = 1024,
+    parameter int          KI         = 16,
     parameter int          GEAR_CYCLE = 184
 ) (
     input  logic [3:0]  pins_in,

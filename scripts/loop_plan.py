@@ -24,14 +24,14 @@ GEAR_WINDOW_MEAN = 10e-12
 
 def parse(argv):
     parser = argparse.ArgumentParser(description="Settling of the transistor loop bench from the model")
-    parser.add_argument("--kdco-ppm", type=float, default=160.0, help="DCO gain, ppm a DAC LSB")
+    parser.add_argument("--kdco-ppm", type=float, default=206.0, help="DCO gain, ppm a DAC LSB")
     parser.add_argument("--f0-mhz", type=float, default=756.25, help="channel")
     parser.add_argument("--preset-offset", type=int, default=2, help="DAC preset minus locked code, LSB")
     parser.add_argument("--phase-ps", type=float, default=100.0, help="initial phase error; sign picks fdiv late (+) or early (-)")
     parser.add_argument("--both-signs", action="store_true", help="take the worse of +phase and -phase")
     parser.add_argument("--sigma-ps", type=float, default=8.0, help="detector timing noise for the noisy run")
-    parser.add_argument("--kp", type=int, default=1280)
-    parser.add_argument("--ki", type=int, default=20)
+    parser.add_argument("--kp", type=int, default=1024)
+    parser.add_argument("--ki", type=int, default=16)
     parser.add_argument("--lock-code", type=float, default=512.0, help="locked DAC code before the fractional offsets")
     parser.add_argument("--gear-cycle", type=int, help="fix the gear shift instead of choosing it")
     parser.add_argument("--max-cycles", type=int, default=2000)

@@ -303,3 +303,19 @@ def test_raise_priority_reports_a_refusal(monkeypatch):
     assert loop.spicerun.raise_priority(-10) is False
     monkeypatch.setattr(loop.spicerun.os, "setpriority", lambda *args: None)
     assert loop.spicerun.raise_priority(-10) is True
+
+
+def test_idle_error_grows_with_the_preset_offset():
+    # 1.3 LSB slow at 200 ppm/LSB: 5.2 ps more each 20 ns cycle, from 100 ps late
+    assert loop.idle_error(200.0, 600.3, 599, 56) == pytest.approx(100e-12 + 56 * 5.2e-12, rel=1e-9)
+    assert loop.idle_error(200.0, 598.7, 599, 10) == pytest.approx(100e-12 - 10 * 1.2e-12, rel=1e-9)
+
+
+def test_idle_drift_check_passes_a_preset_that_drifts_out():
+    loop.check_idle_drift(206.0, 637.0, {"run_cycles": 72})
+
+
+def test_idle_drift_check_fails_a_window_before_the_drift_builds_up():
+    # 0.55 LSB slow adds 2.3 ps a cycle, so a window from cycle 0 still sees only the 100 ps start
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.check_idle_drift(206.0, 635.55, {"run_cycles": 16})

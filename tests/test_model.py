@@ -285,8 +285,8 @@ def test_plan_prints_its_figures():
 
 def test_plan_shift_leaves_a_quiet_window():
     result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kdco-ppm", "156.5", "--lock-code", "610.46",
-         "--preset-offset", "-2", "--phase-ps", "100", "--no-bandwidth"],
+        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kdco-ppm", "245.3", "--lock-code", "375.41",
+         "--preset-offset", "-1", "--phase-ps", "100", "--no-bandwidth"],
         capture_output=True, text=True, check=True,
     )
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
