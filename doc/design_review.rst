@@ -214,3 +214,84 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
      - At the shift the integral is loaded with its mean over the last 16 acquisition cycles, in the RTL and the
        model bit for bit, and the plan shifts only where the model's window mean stays within 10 ps.
      - ``tests/test_rtl_model.py`` cases across a shift, row lock_window_mean at every corner
+
+Fourth review
+-------------
+
+The corner repairs were read as built, with the revised bias cell and DAC from the project's history, and the loop
+bench was run with them at tt and slow. One reader went through the netlists for mismatch and headroom, and a second
+read the revised plan. U1 to U5 and U9 are covered by the corner blocks now in the product, U6 to U8 by the
+interpolator's phase path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A better bias cell and DAC were held out of the product because the whole tt deck, which signoff started 13
+       minutes into CI, would not finish in the loop bench's 65 minutes.
+     - high
+     - The locked rows list the closed loop first and the divider second, so signoff starts them first. The budget is
+       60 minutes of wall time and 8 core-hours, the loop bench at tt at most 50 minutes at raised priority, the
+       longest fault rerun at most 15 minutes. A circuit goes in whatever its run time, and a budget still missed
+       is listed (``run_budgets``).
+     - ``.ci/run``'s wall and CPU time and the loop bench's run time, recorded in ``doc/ci_times.md``
+   * - U2
+     - The band bank's off plates float, so after a band change the DCO held at one code crept 0.8% in 1 µs at tt
+       and 1.3 to 2.2 LSB over the loop bench's runs at slow and fast.
+     - high
+     - Every off plate takes its level (about half the supply) through a kit resistor of six to seven and a half
+       times the unit's reactance at 600 MHz, so the off switch stays off over the plate's swing.
+     - project row ``creep`` on the ``dco_dynamic`` bench at every corner, row ``lock_window_mean`` at every
+       corner
+   * - U3
+     - The binary bank's first step is about 0.74 of the DAC's frequency span at slow, an overlap of 26%.
+     - high
+     - The DAC's full scale is raised on the same base, so that the bottom code falls and the top code keeps its
+       current. K_DCO and the loop plan follow the new curve.
+     - rows ``band_overlap_pvt`` and ``band_overlap_corners`` with ``range_low_pvt`` and ``range_high_pvt`` on the
+       ``dco`` bench at every corner and crossing
+   * - U4
+     - The revised DAC's four LSBs settle over 15 to 25 ns, inside the reference cycle in which the delta-sigma
+       toggles them, so the mean frequency leaves the static curve.
+     - medium
+     - Bits 0 to 4 are PMOS unit copies steered into a diode of their own and mirrored into the ring current, so no
+       LSB switch sits at the cascode node, and the cascode bias comes from a replica cell fed from ibias alone.
+     - project row ``dither`` on the ``dco_dynamic`` bench at every corner, row ``model_agreement`` at every
+       corner
+   * - U5
+     - div8 and the output converter loaded ph0 and ph4 with 7 to 11 fF more than the other phases, which gave 9.2 ps
+       of INL without mismatch.
+     - high
+     - A minimum tap inverter on every DCO phase inside the DCO, with div8 and the output converter on the ph0 and
+       ph4 taps.
+     - rows ``inl``, ``fractional_division`` and ``fractional_division_offgrid``
+   * - U6
+     - The RC phase buffers attenuate the swing about five times and pass every DC offset whole, so INL reads 19.6
+       to 78.8 ps over ten samples.
+     - high
+     - Two stages a pair of complementary phases: a pre-driver whose level is set by a current and a wide-poly load,
+       then a differential shaping pole of about 1 ns, sized from the kit's mismatch terms.
+     - row ``inl`` at slow with ten samples
+   * - U7
+     - The unit tails may leave saturation at ss, −40 C, 1.71 V.
+     - medium
+     - A higher gate common mode or a longer tail.
+     - ``crossings_interp`` (pending)
+   * - U8
+     - The fractional division row has three error sources, and the plan budgeted only one.
+     - high
+     - The 5 ps are split into INL difference of adjacent codes (3 ps), time-step scatter (1 ps) and sub-step tail
+       (1 ps), each printed by the divider bench.
+     - rows ``fractional_division`` and ``fractional_division_offgrid`` at every corner
+   * - U9
+     - A phase-load change after the DCO is sized moves its range and overlap again.
+     - medium
+     - The DCO is sized with its final taps and with the interpolator's input on every phase, and the interpolator's
+       drivers must present the input capacitance stated in ``doc/dco.md``.
+     - the ``dco`` rows at every corner and crossing, rerun in CI after every change

@@ -15,52 +15,53 @@ channels.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit c8844be (2026-12-21, empty HOME, CI
-set), on the schematic netlists with estimated wire loads, except where the last column names a later run. No block is
-drawn yet, so no figure is from an extracted layout. That run ended SIGNOFF OPEN: every row that is not met, and every
-part not built yet, is listed in `signoff/pending`. Since then the interpolator's engine registers its sub-step
-decision a cycle ahead and the counter's load strobe comes a period earlier, and the dco bench measures the DAC's DNL
-and runs at every supply and temperature crossing. The rows of those changes come from `signoff sim` runs of
-2026-12-21 on the present design, named below. The whole tt deck has not been run again since c8844be.
+The figures below come from `signoff sim` runs of 2026-12-22 on the schematic netlists with estimated wire loads,
+on the working tree that became commit 64fd2bc: the Vgs/R bias cell, the DCO with its raised DAC span, steered LSB
+section and biased band bank, a minimum tap inverter on every DCO phase, and the loop gains for the new K_DCO. No block
+is drawn yet, so no figure is from an extracted layout. Every row that is not met, and every part not built yet, is
+listed in `signoff/pending`. The block benches that the DCO change does not reach (counter, div8, cml2cmos, bbpd)
+give the figures of the clean-clone CI run of commit c8844be.
 
 | Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| range_low: lowest band at code 0 | at most 600 MHz | 407.1 | 354.4 | 499.9 | dco |
-| range_high: highest band at code 1023 | at least 800 MHz | 1130 | 1048 | 1259 | dco |
-| band_overlap | at least 10% | 42.94 | 10.83 | 60.56 | dco |
-| pushing (stretch) | at most 0.3 %/% | 1.12, missed | 1.69, missed | 1.00, missed | dco |
-| range_low_pvt (project row), every supply and temperature end | at most 600 MHz | 572.7 | 406.8 | 803.8, missed | dco at each corner's four ends, `signoff sim signoff/pll.toml dco --corner CORNER -j 2` |
-| range_high_pvt (project row) | at least 800 MHz | 815 | 628.6, missed | 1116 | same runs |
-| band_overlap_pvt (project row) | at least 40% | 25.73, missed | 10.83, missed | 34.28, missed | same runs |
-| band_overlap_corners (project row) | at least 40% | 42.94 | 10.83, missed | 60.56 | same runs |
-| dnl (project row), every corner and end | within ±0.5 LSB | −1.246, missed | −2.233, missed | +0.940, missed | same runs |
+| range_low: lowest band at code 0 | at most 600 MHz | 393.5 | 294.1 | 568.8 | dco, `signoff sim signoff/pll.toml dco -j 5` |
+| range_high: highest band at code 1023 | at least 800 MHz | 1158 | 952.8 | 1501 | same run |
+| band_overlap | at least 10% | 62.58 | 51.44 | 70.73 | same run |
+| pushing (stretch) | at most 0.3 %/% | 0.323, missed | 0.348, missed | 0.321, missed | same run |
+| range_low_pvt (project row), worst of the corner's four supply and temperature ends | at most 600 MHz | 412.1 | 298.5 | 585.3 | same run |
+| range_high_pvt (project row) | at least 800 MHz | 1091 | 890.1 | 1390 | same run |
+| band_overlap_pvt (project row) | at least 40% | 58.48 | 51.44 | 63.88 | same run |
+| band_overlap_corners (project row) | at least 40% | 62.58 | 51.44 | 70.73 | same run |
+| dnl (project row), worst of every corner and end | within ±0.5 LSB | +0.256 | +0.396 | −0.404 | same run |
+| creep (project row): DCO held at one code 100 ns to 2 µs after a band change | within ±0.25 LSB | +0.004 | −0.020 | −0.000 | dco_dynamic, `signoff sim signoff/pll.toml dco_dynamic -j 3` |
+| dither (project row): mean frequency under a code toggled every 20 ns against its static mean | within ±0.25 LSB | −0.079 | −0.169 | −0.085 | same run |
 | counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep) |
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
-| inl, worst of 10 mismatch samples | at most 8 ps | | 78.8, missed (19.6 to 78.8) | | interp, the real phase path |
-| fractional_division | at most 5 ps | 9.67, missed | 9.61, missed (flag one inverter after the clock) | 11.95, missed | divider, `signoff sim signoff/pll.toml divider --corner CORNER` on 7667878 (tt, fast) and after d58e4c0 (slow) |
-| fractional_division_offgrid (project row) | at most 5 ps | 7.71, missed | 10.27, missed (same) | 6.32, missed | same runs |
-| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 30.96 | | | loop: whole transistor deck |
-| lock_corners | at most 100 ps | 30.96 | 68.09 | 17.23 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
-| lock_window_mean (project row) | within ±25 ps | +6.82 | −35.56, missed | −2.19 | loop: whole deck at tt, settling run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
-| lock_count_error (project row) | at most 5 ps | | 12.81, missed | 10.59, missed | loop: ten-cycle run on transistors. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
-| lock_wrong_sign (project row) | at most 0 | | 0 | 0 | loop: ten-cycle run on transistors. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
-| model_agreement | at most 20% | 237, missed | 42.5, missed | 76.2, missed | loop: model against the whole deck's 72 acquisition cycles at tt, against the ten-cycle run at slow and fast. At slow: `signoff sim signoff/pll.toml loop --corner slow` on 87c77ce, 2026-12-21. |
-| power at 756.25 MHz | at most 24 mW | 6.095 | | | loop: whole transistor deck |
-| power by block at 756.4 MHz (open loop) | | 6.12: dco 1.89, interp 2.84, output converter 0.71, counter 0.37, bias 0.15, div8 0.12, detector 0.03 (idle), rest 0.03 | | | scratch copy of the divider bench's second lane at tt with the present netlists and the core's sense sources, 150 to 259 ns (channels 12 and 12 + 1/64), `ngspice -b`, 2026-12-21 |
+| inl, worst of 10 mismatch samples | at most 8 ps | | 74.2, missed (22.4 to 74.2) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 3` |
+| fractional_division | at most 5 ps | 7.04, missed | 1.40 | 5.27, missed | divider, `signoff sim signoff/pll.toml divider --corner CORNER` |
+| fractional_division_offgrid (project row) | at most 5 ps | 6.07, missed | 9.70, missed | 8.93, missed | same runs |
+| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 25.86 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` |
+| lock_corners | at most 100 ps | 25.86 | 17.59 | 9.11 | loop: whole deck at tt, settling run at slow and fast, `signoff sim signoff/pll.toml loop --corner CORNER` |
+| lock_window_mean (project row) | within ±25 ps | −11.42 | +13.37 | −6.27 | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.09 | 4.64 | loop: ten-cycle run on transistors, same runs |
+| lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
+| model_agreement | at most 20% | 37.28, missed | 2.95 | 10.61 | loop: model against the whole deck's 56 acquisition cycles at tt, against the ten-cycle run at slow and fast |
+| power at 756.25 MHz | at most 24 mW | 6.487 | | | loop: whole transistor deck |
+| power by block, same window | | dco 2.169, interp 2.854, output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.037 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
-5 near code 606.8, started at code 605 with fdiv about 100 ps late, shifted gear at cycle 72 as the model planned and
-held the last 16 of 88 cycles within 31 ps. At slow and fast it runs the specification's two-run form. The settling
+4 near code 374.3, started at code 373 with fdiv about 105 ps late, shifted gear at cycle 56 as the model planned and
+held the last 16 of 72 cycles within 26 ps. At slow and fast it runs the specification's two-run form. The settling
 run, with a behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner
 and the transistor detector, bias cell and RTL, gives lock_corners and lock_window_mean. Ten reference cycles of the
 whole transistor loop, started at the locked code with about 150 ps of error in acquisition gear, give the count
 error, the sign of every correction and the model comparison. The bench prints which run each figure comes from.
 
 The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock), the logic's bench and flow rows and
-the crossings rows are not measured yet.
+the interpolator's crossings are not measured yet.
 
 ### Run time
 

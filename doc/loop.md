@@ -4,7 +4,7 @@ The loop logic that acts while the PLL runs consists of two modules. `pll_loop_f
 
 ## Loop filter
 
-The filter is clocked by the rising edge of `ref_d`, which samples `early`. Every decision steps the integral by ±KI and adds a proportional step of ±KP on top. `early` = 1 lowers the code. The integral and the proportional step are fixed-point numbers with 12 fraction bits below the DAC LSB, so KP = 1280 is 0.3125 LSB. The sum passes through a first-order delta-sigma (error feedback of the 12 fraction bits) to the 10-bit DAC, at the reference rate.
+The filter is clocked by the rising edge of `ref_d`, which samples `early`. Every decision steps the integral by ±KI and adds a proportional step of ±KP on top. `early` = 1 lowers the code. The integral and the proportional step are fixed-point numbers with 12 fraction bits below the DAC LSB, so KP = 1024 is 0.25 LSB. The sum passes through a first-order delta-sigma (error feedback of the 12 fraction bits) to the 10-bit DAC, at the reference rate.
 
 The new code is registered on the same `ref_d` edge that samples the decision. A decision taken by the detector at reference edge k therefore moves the DAC about 5 ns later (4 ns of `ref_d` delay, a flop and the kit buffers) and is first seen by the detector at edge k+1. This is one cycle of loop latency, and the model includes it.
 
@@ -26,14 +26,14 @@ Until the first `ref_d` edge after reset the DAC shows `dac_preset` and the inte
 
 | Gear | KP | KI | Loop gain g at σ = 8 ps | Model bandwidth | Model peaking |
 |---|---|---|---|---|---|
-| Tracking | 1280 (0.3125 LSB) | 20 (KP/64) | 0.100 | 0.95 MHz | 1.05 dB |
-| Acquisition | 5120 | 320 | 0.399 | 4.04 MHz | 1.15 dB |
+| Tracking | 1024 (0.25 LSB) | 16 (KP/64) | 0.103 | 0.96 MHz | 0.98 dB |
+| Acquisition | 4096 | 256 | 0.411 | 4.26 MHz | 1.20 dB |
 
-The loop gain is g = 0.8·δ/σ, with δ the proportional step of the feedback edge in one cycle (20 ns × K_DCO × KP). The bandwidths and peaking come from `scripts/loop_plan.py --preset-offset -2 --phase-ps 100` (K_DCO = 160 ppm/LSB at 756.25 MHz, σ = 8 ps, 5 ns from edge to DAC). σ = 8 ps is a placeholder until the DCO jitter has been measured, and gain trim will rescale KP and KI from the measured K_DCO.
+The loop gain is g = 0.8·δ/σ, with δ the proportional step of the feedback edge in one cycle (20 ns × K_DCO × KP). The bandwidths and peaking come from `scripts/loop_plan.py --preset-offset -1 --phase-ps 100 --kdco-ppm 206 --lock-code 512` (K_DCO = 206 ppm/LSB at 756.25 MHz, the dco bench's figure at tt, σ = 8 ps, 5 ns from edge to DAC, run on 2026-12-22). The gains were 1280 and 20 while K_DCO was near 160 ppm/LSB, and were scaled down with the DAC's wider span so that KP·K_DCO stays where the loop was planned. σ = 8 ps is a placeholder until the DCO jitter has been measured, and gain trim will rescale KP and KI from the measured K_DCO.
 
 ### Mean load at the gear shift
 
-In acquisition the integral swings by a few acquisition steps (16 KI, 0.08 LSB at KI = 20) around the locked code. Whatever part of that swing is left in the integral at the shift is a frequency error that the tracking integral, at KI a cycle, needs 100 to 200 cycles to remove. Until then every decision has one sign, the proportional step just balances the error, and the phase error stays flat at 40 to 50 ps. The first tracking decision therefore starts from the mean of the integral over the last 16 acquisition cycles instead of its last value, and then adds the tracking step as usual.
+In acquisition the integral swings by a few acquisition steps (16 KI, 0.0625 LSB at KI = 16) around the locked code. Whatever part of that swing is left in the integral at the shift is a frequency error that the tracking integral, at KI a cycle, needs 100 to 200 cycles to remove. Until then every decision has one sign, the proportional step just balances the error, and the phase error stays flat at 40 to 50 ps. The first tracking decision therefore starts from the mean of the integral over the last 16 acquisition cycles instead of its last value, and then adds the tracking step as usual.
 
 | Acquisition cycles since reset, the last clamp or the last tracking cycle | Values averaged |
 |---|---|
@@ -108,7 +108,7 @@ written yet. Two rules for them come from measured and worked cases, and the mod
 | `DAC_PRESET` | 512 | DAC preset |
 | `NF_INT`, `NF_FRAC` | 15, 0x2000 | N.f (756.25 MHz) |
 | `ACC_START` | 0 | accumulator after reset |
-| `KP`, `KI` | 1280, 20 | tracking gains |
+| `KP`, `KI` | 1024, 16 | tracking gains |
 | `GEAR_CYCLE` | 184 | `ref_d` edges in acquisition |
 
 You set the parameters at compile time, for example:
@@ -149,13 +149,15 @@ Bandwidth and peaking come from a small sinusoidal modulation of the reference e
 
 ## Loop bench plan
 
-`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 2 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking. The last 16 cycles of the run are the judged window.
+`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 1 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking. The last 16 cycles of the run are the judged window.
 
 The gear shift is chosen from a noiseless sweep of shifts 8 cycles apart. For each shift the plan finds the settling cycle and the run length and takes the mean phase error over the judged window, at every lock fraction. A shift qualifies when it and the shift 8 cycles later both settle at the best settling cycle of the sweep and both hold the window mean within 10 ps. The plan then shifts at the later of the two, so that a transistor loop that converges a little sooner or later than the model still shifts inside the good span. If no pair holds 10 ps, the plan takes the pair with the smallest mean and says so. The settling cycle alone cannot choose the shift, because with the mean load a shift at cycle 40 or 48 settles within 100 ps and still leaves 30 to 40 ps of mean error in the window (design failure note “Gear shift chosen too early with the mean load”).
 
 The plan prints the worst |x| and the mean x over the judged window for each lock fraction, and the worst of them as `window_worst_ps` and `window_mean_ps` (the mean of largest magnitude, with its sign).
 
-The transistor bench starts with the DAC 2 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off. The table gives the plan for the locked code and DCO gain that the bench measured at tt (610.46, 156.5 ppm/LSB) at its own channel and at 680 MHz, before the mean load (filter and plan of commit 32b5e77) and with it. Every run is `.venv/bin/python scripts/loop_plan.py --kdco-ppm 156.5 --lock-code 610.46 --preset-offset -2 --phase-ps 100 --no-bandwidth`, with `--f0-mhz 680` for the second channel, noiseless, on 2026-12-20 in the working tree after 32b5e77. The middle rows are the mean load under the gear rule of 32b5e77, which took the earliest pair of shifts that settled best.
+The transistor bench starts with the DAC 1 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off. With K_DCO near 206 ppm/LSB a preset 2 LSB off is a frequency error of about 410 ppm, and the noiseless plan then settles at cycle 55 and runs 104 cycles, while 1 LSB off settles at cycle 25 and runs 72 cycles (`scripts/loop_plan.py --kdco-ppm 206 --kp 1024 --ki 16 --lock-code 637 --preset-offset -2` and `-1 --phase-ps 100 --no-bandwidth`, 2026-12-22). A nearer preset shortens the whole deck only as long as a loop that does nothing still drifts past the 100 ps limit before the judged window, and the bench checks it. From the K_DCO and locked code it has measured, it computes the error at the window's first cycle of a loop that never corrects, and it fails if that error lies within the limit. At tt on 2026-12-22 that error was 465 ps at cycle 56.
+
+The gear rule was set with the earlier DCO, whose bench started 2 LSB below the locked code. The table gives the plan for the locked code and DCO gain that the bench measured at tt (610.46, 156.5 ppm/LSB) at its own channel and at 680 MHz, before the mean load (filter and plan of commit 32b5e77) and with it. Every run is `.venv/bin/python scripts/loop_plan.py --kdco-ppm 156.5 --lock-code 610.46 --preset-offset -2 --phase-ps 100 --no-bandwidth`, with `--f0-mhz 680` for the second channel, noiseless, on 2026-12-20 in the working tree after 32b5e77. The middle rows are the mean load under the gear rule of 32b5e77, which took the earliest pair of shifts that settled best.
 
 | Channel, filter and gear rule | Gear shift | Settling cycle | Run, cycles | Worst \|x\|, last 16 cycles, at fractions 0, 0.25, 0.5, 0.75 (ps) | Mean x (ps) |
 |---|---|---|---|---|---|
@@ -170,7 +172,7 @@ At 680 MHz the interpolator's 1/32-period steps leave a pattern of about ±20 ps
 
 The bench reruns the plan with the DCO gain and locked code that it measures at its corner:
 
-    .venv/bin/python scripts/loop_plan.py --preset-offset -2 --phase-ps 100 --kdco-ppm 152 --lock-code 498.3
+    .venv/bin/python scripts/loop_plan.py --preset-offset -1 --phase-ps 100 --kdco-ppm 245.3 --lock-code 375.41
 
 Add `--trace FILE` to write the noiseless run at `--lock-code` and `--phase-ps` cycle by cycle (phase error, decision, DAC code and gear) for comparison with the transistor run.
 
@@ -219,7 +221,7 @@ they come from the curve run, because the ten-cycle run must start at the locked
 
 The core of `spice/pll_core.spice` runs with every analog block on transistors and its kit buffers at the logic
 boundary, the loop filter and accumulator as RTL in d_cosim, and the output clock into its rated 100 fF. The counter
-is held in reset for 100 ns, and the DAC starts 2 LSB below the locked code. The reference source in the logic
+is held in reset for 100 ns, and the DAC starts 1 LSB below the locked code. The reference source in the logic
 (Cosimulation) times the first reference edge from fdiv edge 1, from the replicas' delays and the DCO period at the
 preset, so that fdiv reaches the detector about 100 ps late at cycle 0. The loop acquires, shifts gear at the
 model's cycle, and runs to the model's run length. The bench prints:
@@ -293,25 +295,40 @@ source, and what the blocks do not draw is put down to the kit's boundary cells,
 drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
 closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
 
-The clean-clone CI run of commit c8844be (2026-12-21) printed these figures. The run of fa1df2f printed the same
-figures to the last digit.
+The figures below come from `signoff sim signoff/pll.toml loop --corner CORNER` on 2026-12-22, on the working tree
+that became commit 64fd2bc (the revised bias cell, the DCO with its biased bank, raised DAC span and phase taps, and
+the loop gains for K_DCO near 206 ppm/LSB). The tt run shared the machine with five to seven other simulations and
+its whole deck ran at raised priority.
 
 | Figure | tt (whole deck) | slow | fast | Run at slow and fast |
 |---|---|---|---|---|
-| lock_error_ps | 30.96 | 64.69 | 17.23 | settling run |
-| lock_window_mean_ps | +6.82 | −25.80 | −2.19 | settling run |
-| power_mw | 6.095 | | | |
-| count_error_ps | | 12.39 | 10.59 | ten-cycle run |
+| lock_error_ps | 25.86 | 17.59 | 9.11 | settling run |
+| lock_window_mean_ps | −11.42 | +13.37 | −6.27 | settling run |
+| power_mw | 6.487 | | | |
+| count_error_ps | | 2.09 | 4.64 | ten-cycle run |
 | wrong_sign_count | | 0 | 0 | ten-cycle run |
-| agreement_pct | 237.03 | 37.25 | 76.17 | ten-cycle run |
-| channel: band, locked code of the curve, K_DCO (ppm/LSB) | 5, 608.81, 167.6 | 3, 274.19, 152.0 | 8, 566.72, 201.3 | curve run |
-| bench run time (s) | 2887 | 1296 | 1633 | |
+| agreement_pct | 37.28 | 2.95 | 10.61 | ten-cycle run |
+| channel: band, locked code of the curve, K_DCO (ppm/LSB) | 4, 375.41, 245.3 | 1, 232.94, 230.7 | 11, 527.22, 238.6 | curve run |
+| curve steps off the mean (LSB) | −0.06 to +0.08 | −0.03 to +0.03 | −0.07 to +0.05 | curve run |
+| DCO held at the channel's code, 110 to 1630 ns (LSB) | −0.04 | −0.07 | −0.04 | creep run |
+| worst INL at the channel's code (ps) | 2.76 | 3.46 | 2.05 | INL run, no mismatch |
+| whole deck or ten-cycle run (s) | 2737 | 504 | 1359 | |
+| bench run time (s) | 2822 | 997 | 1632 | |
 
-At tt the coarse run put the channel near code 606.8, so the deck started at code 605, 3.8 LSB below the curve's
-locked code. The transistor loop fell below 40 ps by cycle 32, while the model of the same start, which carries the
-curve, climbed to 263 ps (design failure note “Model of the whole tt deck drifts away from a start that the
-transistors hold”). At slow the settling run's window mean of −25.8 ps misses its ±25 ps row: the DCO held at the
-channel's code crept by 1.35 LSB over the run.
+Power by block at tt over the same window (mW): bias 0.192, dco 2.169, interp 2.854, counter 0.368, bbpd 0.050, div8
+0.116, output converter 0.700 and boundary 0.037.
+
+At tt the coarse run put the channel near code 374.3, so the deck started at code 373, 2.4 LSB below the curve's
+locked code, with fdiv 105 ps late. The transistor loop rose to 171 ps, turned at cycle 20 and crossed zero at cycle
+58, two cycles after the gear shift, while the model of the same start peaked at 186 ps and was still at 23 ps at
+cycle 55. The largest difference, 39 ps at cycle 52, is 37% of the starting error, so model_agreement is still
+missed at tt. The transistor DCO still runs a little faster in the loop than the model of its curve: a frequency
+error of 0.1 LSB alone builds up about 27 ps over 56 cycles at this K_DCO. The ten-cycle runs at slow and fast are too
+short for that to show, and meet the row.
+
+The earlier DCO (first-cut MIM bank with floating plates, stacked DAC) printed lock_error_ps 30.96, 64.69 and 17.23,
+lock_window_mean_ps +6.82, −25.80 and −2.19, count_error_ps 12.39 and 10.59 and agreement_pct 237.03, 37.25 and
+76.17 at tt, slow and fast in the clean-clone CI run of commit c8844be (2026-12-21).
 
 ## Tests
 
