@@ -65,13 +65,15 @@ the interpolator's crossings are not measured yet.
 
 ### Run time
 
-The clean-clone run took 3819 s (63.7 minutes) of wall time and 5.19 core-hours of CPU. That is inside the project's
-budget of 75 minutes and 9 core-hours, and doc/ci_times.md gives every bench at every corner. It misses the
-specification's aim of 30 minutes by 33.7 minutes. The whole transistor deck at tt is one ngspice process that runs
-88 reference cycles with every analog block on transistors, at time steps of tens of picoseconds, and it alone took
-46.8 minutes. signoff started the loop bench 13.2 minutes into its run, after the block benches and the divider, so
-the deck ended the run. The divider's lanes, the ten-cycle run at fast and a few block runs took longer than their
-budgets a run while the machine was loaded; they are listed in `signoff/pending` (divider_fast_time, run_budgets).
+The clean-clone run of commit e73f4c9 (2026-12-22), the first with the locked rows in their new order, took 3967 s
+(66.1 minutes) of wall time and 7.94 core-hours of CPU; the clean-clone run of 76bbb8a, whose benches are the same,
+passed in 3698 s (61.6 minutes). signoff starts the loop bench at every corner and the divider first, so the whole
+transistor deck at tt, one ngspice process of 72 reference cycles with every analog block on transistors, starts in
+the first minutes, and every other run packs beside it; it took 49.7 minutes and the loop bench at tt 51.3. Both the
+run's 60 minutes and the loop bench's 50 minutes are missed by one to six minutes, and the CPU is inside its 8
+core-hours by 0.06. doc/ci_times.md gives every bench at every corner. The divider's lanes, the loop bench at slow and
+fast and the interpolator's samples took longer than their budgets a run on the loaded machine; they are listed in
+`signoff/pending` (divider_fast_time, run_budgets).
 
 ## Running it
 
