@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import spicerun, waves  # noqa: E402
+from benches import loop, spicerun, waves  # noqa: E402
 from model import accumulator  # noqa: E402
 
 F_CHANNEL = 756.25e6
@@ -25,17 +25,25 @@ SETTINGS = {
 FREQUENCY_TOLERANCE = 0.005
 
 # Judged counts of each channel, one period of its code pattern
-CHANNELS = {12.0: 1, 15.125: 8, 15.5: 2, 15.875: 8, 16.0: 1}
+CHANNELS = {12.0: 1, 15.125: 8, 15.5: 6, 15.875: 8, 16.0: 1}
 OFF_GRID = {12 + 1 / 64: 4, 15 + 63 / 64: 4}
 
 # Channels run one after another in two transients of about equal length. Each starts with a channel without moves,
 # because the first counts after start-up read several ps off on a channel with large moves (15.125 at tt).
 LANES = [
     [16.0, 15 + 63 / 64, 15.875],
-    [12.0, 12 + 1 / 64, 15.5, 15.125],
+    [12.0, 12 + 1 / 64, 15.125],
 ]
 
-SETTLE = 80e-9          # bias, oscillator and interpolator start-up before the counter leaves reset
+# One channel run twice in two short transients, the second started later by a fraction of the time step, so that
+# its edges fall elsewhere between the simulator's time points: their difference is the time-step scatter
+REPEATED = 15.5
+REPEAT_DELAY = 0.37 * spicerun.DIVIDER_STEP
+
+# A move of this many codes or more is long: the count that it times shows the settling tail of its last sub-steps
+LONG_MOVE = 28
+
+SETTLE = 100e-9         # bias, oscillator and interpolator start-up before the counter leaves reset
 FIRST_EDGE = 1.0        # first fdiv edge after the release, in DCO periods
 POWER_UP_MOVE = 16      # codes, guessed for the first count because the target latches start unknown
 CHANGE_DELAY = 0.5      # code change after the predicted fdiv edge, in DCO periods
@@ -98,9 +106,9 @@ def plan(channels, rng):
     return counts
 
 
-def schedule(counts, period):
+def schedule(counts, period, settle=SETTLE):
     """Predicted fdiv edges and the (time, entry) list that sets each count's codes just after its edge."""
-    edge = SETTLE + FIRST_EDGE * period
+    edge = settle + FIRST_EDGE * period
     edges = [edge]
     changes = [(0.0, counts[0]["entry"])]
     for index, count in enumerate(counts):
@@ -114,7 +122,7 @@ def schedule(counts, period):
     return np.array(edges), changes
 
 
-def deck_lines(settings, title, changes, stop, band, code):
+def deck_lines(settings, title, changes, stop, band, code, settle=SETTLE):
     """Open-loop core: fixed band and code, ref held low, codes changed at the scheduled times."""
     lines = spicerun.preamble(title, settings)
 
@@ -125,7 +133,7 @@ def deck_lines(settings, title, changes, stop, band, code):
         lines += spicerun.static_bit(f"dac{index}", bit, f"dac{index}")
     lines += spicerun.enable()
     lines += spicerun.static_bit("ref", 0, "ref")
-    lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
+    lines += spicerun.pwl_bit("rst_n", [(settle, 1)], "rst_n")
 
     # Drive the accumulator outputs count by count
     initial = changes[0][1]
@@ -140,7 +148,7 @@ def deck_lines(settings, title, changes, stop, band, code):
     # Core, with the output clock loaded as rated
     lines.append(spicerun.core_line())
     lines += spicerun.core_loads()
-    lines += spicerun.transient(stop, PROBES)
+    lines += spicerun.transient(stop, PROBES, step=spicerun.DIVIDER_STEP)
     return lines
 
 
@@ -186,10 +194,10 @@ def check_schedule(found, changes, period):
     return min(offsets), max(offsets)
 
 
-def judge(found, counts):
+def judge(found, counts, settle=SETTLE):
     """Period error of every count after the first, in ps, from the fdiv edges that bound it."""
     dco, fdiv = found["dco"], found["fdiv"]
-    fdiv = fdiv[fdiv > SETTLE]
+    fdiv = fdiv[fdiv > settle]
     if fdiv.size != len(counts) + 1:
         raise spicerun.BenchError(f"{fdiv.size} fdiv edges after the release, {len(counts) + 1} expected")
     if found["fdiv"].size != fdiv.size:
@@ -215,13 +223,27 @@ def check_frequency(measured, band, code):
             f"set this corner's band and code anew")
 
 
+def judged_errors(counts, errors, ratio):
+    """Errors of the judged counts of one channel in one lane, in order."""
+    found = [float(error) for count, error in zip(counts, errors) if count["judged"] and count["ratio"] == ratio]
+    if not found:
+        raise spicerun.BenchError(f"no judged count for N.f {label(ratio)} in the lane")
+    return found
+
+
 def channel_errors(plans, results):
-    """Judged errors of each channel, with its accumulator start, in the order of the lanes."""
+    """Judged errors of each channel, with its accumulator start, in the order of the lanes.
+
+    A channel that runs in more than one lane keeps the errors of its first.
+    """
     found = {}
     for counts, errors in zip(plans, results):
+        mine = {}
         for count, error in zip(counts, errors):
             if count["judged"]:
-                found.setdefault(count["ratio"], (count["start"], []))[1].append(float(error))
+                mine.setdefault(count["ratio"], (count["start"], []))[1].append(float(error))
+        for ratio, entry in mine.items():
+            found.setdefault(ratio, entry)
     missing = [label(ratio) for ratio in list(CHANNELS) + list(OFF_GRID) if ratio not in found]
     if missing:
         raise spicerun.BenchError(f"no judged count for N.f {', '.join(missing)}")
@@ -234,10 +256,45 @@ def figures(found):
     return max(worst[ratio] for ratio in CHANNELS), max(worst[ratio] for ratio in OFF_GRID)
 
 
-def run_lane(settings, index, channels, counts):
+def inl_span(inl):
+    """Largest INL difference of any two codes, in ps: the worst error of a count from the INL alone."""
+    inl = np.asarray(inl, dtype=float)
+    if inl.size != 32 or not np.all(np.isfinite(inl)):
+        raise spicerun.BenchError(f"the INL run gave {inl.size} codes, or codes without a figure, where 32 are needed")
+    return float((inl.max() - inl.min()) * 1e12)
+
+
+def scatter(first, second):
+    """Largest difference of the same judged counts in two runs of one channel, in ps."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size == 0 or first.size != second.size:
+        raise spicerun.BenchError(f"the repeated channel gave {first.size} and {second.size} judged counts")
+    return float(np.max(np.abs(first - second)))
+
+
+def tails(plans, results, inl, long_move=LONG_MOVE):
+    """Error of each count timed by a long move, less what the settled INL of its two codes gives, in ps.
+
+    A count's edges are timed by the codes of the counts before it and of its own; once the sub-steps have settled,
+    its error is INL(own code) - INL(previous code). What is left after a long move is the tail of its sub-steps,
+    with the time-step scatter of the two edges. Returns (previous code, code, move, residual) of each such count.
+    """
+    inl = np.asarray(inl, dtype=float) * 1e12
+    found = []
+    for counts, errors in zip(plans, results):
+        for previous, count, error in zip(counts, counts[1:], errors[1:]):
+            if count["judged"] and count["move"] >= long_move and np.isfinite(error):
+                before, after = previous["entry"]["target"], count["entry"]["target"]
+                found.append((before, after, count["move"], float(error) - (inl[after] - inl[before])))
+    if not found:
+        raise spicerun.BenchError(f"no judged count follows a move of {long_move} codes or more")
+    return found
+
+
+def run_lane(settings, index, channels, counts, settle=SETTLE):
     band, code = SETTINGS[settings["name"]]
     period = 1 / F_CHANNEL
-    predicted, changes = schedule(counts, period)
+    predicted, changes = schedule(counts, period, settle)
     folder = os.path.join(settings["dir"], f"lane{index}")
     os.makedirs(folder, exist_ok=True)
     names = ", ".join(label(ratio) for ratio in channels)
@@ -245,14 +302,14 @@ def run_lane(settings, index, channels, counts):
 
     # Simulate the lane
     deck = os.path.join(folder, "run.sp")
-    lines = deck_lines(settings, f"divider lane {index}", changes, predicted[-1] + 4 * period, band, code)
+    lines = deck_lines(settings, f"divider lane {index}", changes, predicted[-1] + 4 * period, band, code, settle)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
     found = edges(waves.read_wrdata(os.path.join(folder, "waves.txt")), settings["vdd"])
 
     # Check the oscillator and the code schedule, then judge
-    errors = judge(found, counts)
+    errors = judge(found, counts, settle)
     measured = dco_frequency(found)
     check_frequency(measured, band, code)
     earliest, latest = check_schedule(found, changes, 1 / measured)
@@ -269,23 +326,42 @@ def main():
     band, code = SETTINGS[settings["name"]]
     rng = random.Random(SEED)
     plans = [plan(channels, rng) for channels in LANES]
+    repeated = plan([REPEATED], rng)
     print(f"divider: {len(CHANNELS) + len(OFF_GRID)} channels at {settings['name']}, band {band}, code {code}",
           flush=True)
 
-    # Run both lanes at once, one thread each
-    jobs = [(index + 1, channels, counts) for index, (channels, counts) in enumerate(zip(LANES, plans))]
-    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+    # Run the lanes, the repeated channel twice and the INL sweep at once, one thread each
+    jobs = [(index + 1, channels, counts, SETTLE) for index, (channels, counts) in enumerate(zip(LANES, plans))]
+    jobs += [(len(LANES) + 1, [REPEATED], repeated, SETTLE), (len(LANES) + 2, [REPEATED], repeated, SETTLE + REPEAT_DELAY)]
+    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
+        inl_job = pool.submit(loop.measure_inl, settings, band, code)
         results = list(pool.map(lambda job: run_lane(settings, *job), jobs))
+        inl, _, seconds = inl_job.result()
+    print(f"divider: INL run took {seconds:.0f} s: " + " ".join(f"{value * 1e12:+.1f}" for value in inl) + " ps",
+          flush=True)
 
     # Report each channel's judged counts
-    found = channel_errors(plans, results)
+    found = channel_errors(plans + [repeated], results[:len(LANES) + 1])
     for ratio, (start, errors) in found.items():
         text = " ".join(f"{error:+.1f}" for error in errors)
         print(f"divider: N.f {label(ratio)} start {start:#06x}: worst {max(map(abs, errors)):.2f} ps, per count {text}",
               flush=True)
     on_grid, off_grid = figures(found)
+
+    # The three parts: INL span, time-step scatter and settling tail
+    again = judged_errors(repeated, results[-1], REPEATED)
+    print(f"divider: N.f {label(REPEATED)} started {REPEAT_DELAY * 1e12:.1f} ps later: per count "
+          + " ".join(f"{error:+.1f}" for error in again), flush=True)
+    spread = scatter(found[REPEATED][1], again)
+    long_moves = tails(plans + [repeated], results[:len(LANES) + 1], inl)
+    for before, after, shift, residual in long_moves:
+        print(f"divider: move of {shift} codes from {before} to {after}: {residual:+.2f} ps beyond the settled INL",
+              flush=True)
     print(f"period_error_ps = {on_grid:.3f}")
     print(f"offgrid_period_error_ps = {off_grid:.3f}")
+    print(f"inl_step_ps = {inl_span(inl):.3f}")
+    print(f"scatter_ps = {spread:.3f}")
+    print(f"tail_ps = {max(abs(entry[3]) for entry in long_moves):.3f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime

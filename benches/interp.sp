@@ -4,10 +4,12 @@ Interpolator INL on the DCO phase path
 .param inl_band = 1
 .param inl_code = 233
 
-* sweep timing, one code every four periods
+* sweep timing, one code every four periods. The sweep starts at 48 ns: the DCO starts at 11 to 16 ns at slow, and
+* the phase drivers' coupled gates then settle with a time constant of about 5 ns, so that at 28 ns the first
+* codes of the sweep still read 5 to 10 ps late.
 .param inl_period = {1/756.25e6}
 .param inl_slot = {4*inl_period}
-.param inl_start = 28n
+.param inl_start = 48n
 .param inl_edge = 50p
 
 * band and DAC bit levels

@@ -44,6 +44,7 @@ BAND_SEGMENT = 30e-9        # six periods of the slowest band at code 512 (about
 CURVE_SPAN = 5              # codes on either side of the locked code
 CURVE_SEGMENT = 20e-9       # time at each code, one reference period as in the loop
 CURVE_SKIP = 5e-9
+CURVE_WARM = 240e-9         # the first code of the coarse and curve runs waits for the bias cell and the DCO to settle
 COSIM_DELAY = 300e-12       # d_cosim output delay
 BRIDGE_EDGE = 80e-12
 DAC_LOGIC_DELAY = 0.5e-9    # ref_d edge to the DAC switches: d_cosim delay, bridge and kit buffer
@@ -201,16 +202,23 @@ def dco_with_bias(index, band_nodes, dac_nodes):
 
 
 def surroundings(index, band_nodes, dac_nodes):
-    """A DCO with its bias cell and every load that it has in the core."""
+    """A DCO with its bias cell and every load that it has in the core.
+
+    The interpolator is the whole block, its targets and strobe held low and each output on a kit inverter, because
+    its phase drivers load the DCO phases through their own outputs, which the unit pairs load in turn. The block
+    holds its own bias diode, so the stand-in diode of dco_with_bias is left out.
+    """
     phases, lines = dco_with_bias(index, band_nodes, dac_nodes)
+    lines = [line for line in lines if not line.startswith(f"xpi{index} ")]
     lines += [
-        f"xpic{index} ipi{index} 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1",
+        f"xint{index} vdd 0 ipi{index} {' '.join(phases)} 0 0 0 0 0 0 po{index} pob{index} interp",
+        f"xpo{index} po{index} 0 0 vdd vdd pol{index} sky130_fd_sc_hd__inv_2",
+        f"xpob{index} pob{index} 0 0 vdd vdd pobl{index} sky130_fd_sc_hd__inv_2",
         f"xdiv{index} vdd 0 tb{index}_4 mon{index} div8",
         f"xmon{index} mon{index} 0 0 vdd vdd monl{index} sky130_fd_sc_hd__buf_2",
         f"xout{index} vdd 0 icml{index} tb{index}_4 tb{index}_0 clk{index} cml2cmos",
         f"xclk{index} clk{index} 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1",
     ]
-    lines += [f"xpb{index}_{k} vdd 0 {phases[k]} g{index}_{k} interp_buf" for k in range(8)]
     return lines, (f"v({phases[0]})", f"v({phases[4]})")
 
 
@@ -304,13 +312,13 @@ def measure_curve(settings, coarse):
     lines += spicerun.enable()
     lines += spicerun.static_bit("hi", 1, "hi")
     for index in range(spicerun.DAC_BITS):
-        changes = [(SETTLE + (position - 1) * CURVE_SEGMENT, (code >> index) & 1)
+        changes = [(CURVE_WARM + (position - 1) * CURVE_SEGMENT, (code >> index) & 1)
                    for position, code in enumerate(codes) if position]
         lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=(codes[0] >> index) & 1)
     block, pair = surroundings(0, static_nodes(band, spicerun.BAND_BITS), " ".join(f"dac{i}" for i in range(10)))
     lines += block
     probes = list(pair)
-    stop = SETTLE + (len(codes) - 1) * CURVE_SEGMENT
+    stop = CURVE_WARM + (len(codes) - 1) * CURVE_SEGMENT
     lines += spicerun.transient(stop, probes)
     data, seconds = write_and_run(os.path.join(settings["dir"], "curve"), lines)
     t = data["time"]
@@ -318,8 +326,8 @@ def measure_curve(settings, coarse):
     # Average each code over its two visits
     measured = {}
     for position, code in enumerate(codes):
-        start = (SETTLE - CURVE_SEGMENT if position == 0 else SETTLE + (position - 1) * CURVE_SEGMENT) + CURVE_SKIP
-        stop_segment = SETTLE + position * CURVE_SEGMENT
+        start = (CURVE_WARM - CURVE_SEGMENT if position == 0 else CURVE_WARM + (position - 1) * CURVE_SEGMENT) + CURVE_SKIP
+        stop_segment = CURVE_WARM + position * CURVE_SEGMENT
         freq = frequency(t, data[pair[0]], data[pair[1]], start, stop_segment)
         measured.setdefault(code, []).append((freq, (start + stop_segment) / 2))
     table = sorted((code, float(np.mean([f for f, _ in visits])), float(np.mean([w for _, w in visits])))
@@ -364,7 +372,7 @@ def find_channel(settings):
     codes = [256, 512, 768]
     for attempt in range(3):
         freqs, seconds, delays = measure_dco(settings, [(band, code) for code in codes], f"coarse_band{band}",
-                                             replicas=True)
+                                             warm=CURVE_WARM, replicas=True)
         try:
             coarse = Coarse(band, codes, freqs, *delays)
         except ValueError as error:

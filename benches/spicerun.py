@@ -12,6 +12,7 @@ CORE = os.path.join(ROOT, "spice/pll_core.spice")
 RAMP = 2e-9
 ENABLE = 6e-9
 STEP = 26e-12              # 50 steps a period at 756 MHz
+DIVIDER_STEP = 13e-12      # 100 steps a period, where one period's error is judged to 1 ps
 DAC_BITS = 10
 BAND_BITS = 4
 

@@ -198,8 +198,9 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        the flip-flops, and mend what the per-count errors then show. The engine now holds a registered move flag,
        and the counter's load strobe comes one DCO period earlier, so the last sub-step of a 31-code move lands
        inside its count of 13.
-     - rows fractional_division and fractional_division_offgrid on the ``divider`` bench at every corner, missed
-       where ``signoff/pending`` says; the 1 GHz check at slow in ``doc/interp.md``
+     - rows fractional_division and fractional_division_offgrid on the ``divider`` bench at every corner, with the
+       three parts of U8 (``fractional_division_inl``, ``fractional_division_scatter``, ``fractional_division_tail``),
+       missed where ``signoff/pending`` says; the 1 GHz check at slow in ``doc/interp.md``
    * - T9
      - The INL bench drove ideal phases through 300 ohm with a stand-in bias and took 25 minutes a sample, so the
        inl row was never measured.
@@ -275,20 +276,28 @@ interpolator's phase path.
      - The RC phase buffers attenuate the swing about five times and pass every DC offset whole, so INL reads 19.6
        to 78.8 ps over ten samples.
      - high
-     - Two stages a pair of complementary phases: a pre-driver whose level is set by a current and a wide-poly load,
-       then a differential shaping pole of about 1 ns, sized from the kit's mismatch terms.
-     - row ``inl`` at slow with ten samples
+     - Four drivers, one a pair of complementary phases: a pre-driver that steers 140 µA between two 6.0k wide-poly
+       loads, a shaping pole of about 1 ns on each load, and 600 fF coupling capacitors to the pair gates, which take
+       their DC level from one replica node through 2.5k. The two gates that a pair compares then share their DC level
+       whatever the phases' duty and the drivers' offsets. Sized from the kit's mismatch terms (``doc/interp.md``,
+       Phase drivers); a DC-coupled first form passed the duty as an offset
+       (``doc/failures/interp_driver_duty_offset.md``).
+     - row ``inl`` at slow with ten samples, missed or met as ``signoff/pending`` says; the harmonics and the load on
+       every DCO phase in ``doc/interp.md``
    * - U7
      - The unit tails may leave saturation at ss, −40 C, 1.71 V.
      - medium
-     - A higher gate common mode or a longer tail.
-     - ``crossings_interp`` (pending)
+     - The drivers set the gate level from a replica of the unit pair, about 0.4 V under vdd (1.43 V at tt against
+       1.26 V before), so it follows the pairs' gate-source voltage over process and temperature.
+     - project row ``inl_pvt`` on the ``interp_ends`` bench: INL without mismatch at both supply and both temperature
+       ends of slow and fast
    * - U8
      - The fractional division row has three error sources, and the plan budgeted only one.
      - high
      - The 5 ps are split into INL difference of adjacent codes (3 ps), time-step scatter (1 ps) and sub-step tail
-       (1 ps), each printed by the divider bench.
-     - rows ``fractional_division`` and ``fractional_division_offgrid`` at every corner
+       (1 ps), each printed by the divider bench, whose step limit is now 13 ps.
+     - project rows ``fractional_division_inl``, ``fractional_division_scatter`` and ``fractional_division_tail``
+       with rows ``fractional_division`` and ``fractional_division_offgrid`` on the ``divider`` bench at every corner
    * - U9
      - A phase-load change after the DCO is sized moves its range and overlap again.
      - medium

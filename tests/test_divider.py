@@ -80,8 +80,8 @@ def test_plan_lengths_follow_moves():
 
 
 def test_plan_lanes_cover_every_channel_once():
-    print("the lanes hold every channel exactly once")
-    ratios = [ratio for lane in divider.LANES for ratio in lane]
+    print("the lanes and the repeated channel's first run hold every channel exactly once")
+    ratios = [ratio for lane in divider.LANES for ratio in lane] + [divider.REPEATED]
     assert sorted(ratios) == sorted(list(divider.CHANNELS) + list(divider.OFF_GRID))
 
 
@@ -253,7 +253,8 @@ def test_schedule_check_missing_strobe():
 
 def results_for(values):
     """Per-channel errors in the lane layout, with the given worst error on each channel."""
-    plans = [lane_plan(channels, seed=index) for index, channels in enumerate(divider.LANES)]
+    lanes = divider.LANES + [[divider.REPEATED]]
+    plans = [lane_plan(channels, seed=index) for index, channels in enumerate(lanes)]
     results = []
     for counts in plans:
         errors = np.full(len(counts), np.nan)
@@ -271,9 +272,9 @@ def results_for(values):
 @pytest.mark.parametrize("order", ["forward", "reverse"])
 def test_figures_pick_worst_in_both_orders(order):
     print(f"worst of unequal channel errors, {order}")
-    values = {15.125: -6.5, 15.875: 4.0, 12 + 1 / 64: 22.0, 15 + 63 / 64: -30.0}
+    values = {15.125: -6.5, 15.5: 4.0, 12 + 1 / 64: 22.0, 15 + 63 / 64: -30.0}
     if order == "reverse":
-        values = {15.125: 4.0, 15.875: -6.5, 12 + 1 / 64: -30.0, 15 + 63 / 64: 22.0}
+        values = {15.125: 4.0, 15.5: -6.5, 12 + 1 / 64: -30.0, 15 + 63 / 64: 22.0}
     found = divider.channel_errors(*results_for(values))
     on_grid, off_grid = divider.figures(found)
     assert on_grid == pytest.approx(6.5)
@@ -293,6 +294,97 @@ def test_channel_missing_fails():
     plans, results = results_for({})
     with pytest.raises(spicerun.BenchError, match="no judged count"):
         divider.channel_errors(plans[:1], results[:1])
+
+
+def test_channel_in_two_lanes_keeps_first():
+    print("a channel run in two lanes keeps its first lane's errors")
+    plans, results = results_for({})
+    again = np.where([count["judged"] for count in plans[-1]], 7.0, np.nan)
+    found = divider.channel_errors(plans + [plans[-1]], results + [again])
+    assert found[divider.REPEATED][1] == [0.1] * divider.CHANNELS[divider.REPEATED]
+
+
+def test_judged_errors_of_one_lane():
+    print("the judged counts of one channel in one lane, in order, without the other channels")
+    counts = lane_plan([15.5])
+    errors = np.arange(len(counts), dtype=float)
+    judged = [index for index, count in enumerate(counts) if count["judged"]]
+    assert divider.judged_errors(counts, errors, 15.5) == [float(index) for index in judged]
+    with pytest.raises(spicerun.BenchError, match="no judged count"):
+        divider.judged_errors(counts, errors, 12.0)
+
+
+# The three parts of a count's error
+
+def test_inl_span_known():
+    print("INL span: largest minus smallest code, in ps, wherever they sit")
+    inl = np.zeros(32)
+    inl[5], inl[20] = 1.25e-12, -0.5e-12
+    assert divider.inl_span(inl) == pytest.approx(1.75)
+    assert divider.inl_span(inl[::-1]) == pytest.approx(1.75)
+    assert divider.inl_span(2 * inl) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("inl", [np.zeros(31), np.array([np.nan] + [0.0] * 31), np.array([])])
+def test_inl_span_garbled(inl):
+    print("an INL run with a code short or without a figure fails")
+    with pytest.raises(spicerun.BenchError, match="INL run"):
+        divider.inl_span(inl)
+
+
+def test_scatter_known_in_both_orders():
+    print("scatter: the largest difference of the same counts in two runs, either run first")
+    first, second = [0.2, -1.0, 0.5], [0.3, -0.2, 0.4]
+    assert divider.scatter(first, second) == pytest.approx(0.8)
+    assert divider.scatter(second, first) == pytest.approx(0.8)
+    assert divider.scatter([0.0, 0.0], [0.0, -1.6]) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("second", [[0.1], [], [0.1, 0.2, 0.3]])
+def test_scatter_unequal_runs_fail(second):
+    print("two runs with a different number of judged counts fail")
+    first = [] if not second else [0.1, 0.2]
+    with pytest.raises(spicerun.BenchError, match="repeated channel"):
+        divider.scatter(first, second)
+
+
+def inl_ramp():
+    """An INL of -1.5 to +1.5 ps over the codes, so that a count's INL part depends on its two codes."""
+    return np.linspace(-1.5e-12, 1.5e-12, 32)
+
+
+def settled_errors(counts, inl):
+    errors = np.full(len(counts), np.nan)
+    for index in range(1, len(counts)):
+        before, after = counts[index - 1]["entry"]["target"], counts[index]["entry"]["target"]
+        errors[index] = (inl[after] - inl[before]) * 1e12
+    return errors
+
+
+def test_tails_zero_when_settled():
+    print("counts whose error is the settled INL of their codes leave no tail")
+    counts, inl = lane_plan([12 + 1 / 64]), inl_ramp()
+    found = divider.tails([counts], [settled_errors(counts, inl)], inl)
+    assert found and all(abs(entry[3]) < 1e-9 for entry in found)
+    assert all(entry[2] >= divider.LONG_MOVE for entry in found)
+
+
+@pytest.mark.parametrize("extra", [0.9, -2.0])
+def test_tails_find_planted_residual(extra):
+    print(f"a count {extra:+.1f} ps beyond its settled INL after a long move reads {extra:+.1f} ps")
+    counts, inl = lane_plan([12 + 1 / 64]), inl_ramp()
+    errors = settled_errors(counts, inl)
+    index = next(i for i, count in enumerate(counts) if i and count["judged"] and count["move"] >= divider.LONG_MOVE)
+    errors[index] += extra
+    residuals = [entry[3] for entry in divider.tails([counts], [errors], inl)]
+    assert max(residuals, key=abs) == pytest.approx(extra)
+
+
+def test_tails_need_a_long_move():
+    print("a lane without long moves cannot give a tail")
+    counts, inl = lane_plan([12.0, 16.0]), inl_ramp()
+    with pytest.raises(spicerun.BenchError, match="no judged count follows a move"):
+        divider.tails([counts], [settled_errors(counts, inl)], inl)
 
 
 # Waveforms
@@ -397,3 +489,32 @@ def test_run_lane_missing_or_garbled_waves(tmp_path, monkeypatch, text):
     settings = {"header": "h", "netlist": "n", "dir": str(tmp_path), "vdd": 1.8, "name": "tt", "seed": 1}
     with pytest.raises((FileNotFoundError, waves.WaveformError)):
         divider.run_lane(settings, 1, [15.5], counts)
+
+
+def test_main_prints_three_parts(tmp_path, monkeypatch, capsys):
+    print("main: counts at their settled INL, one long-move count 0.7 ps late and the repeated channel's second run "
+          "0.3 ps late give the INL span, scatter and tail exactly")
+    inl = inl_ramp()
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    planted = {}
+
+    def lane(settings, index, channels, counts, settle=divider.SETTLE):
+        errors = settled_errors(counts, inl)
+        if index == 2:
+            late = next(i for i, count in enumerate(counts) if count["judged"] and count["move"] >= divider.LONG_MOVE)
+            errors[late] += 0.7
+            planted["tail"] = late
+        if index == len(divider.LANES) + 2:
+            errors += np.where([count["judged"] for count in counts], 0.3, 0.0)
+        return errors
+
+    monkeypatch.setattr(divider, "run_lane", lane)
+    monkeypatch.setattr(divider.loop, "measure_inl", lambda settings, band, code: (inl, PERIOD, 1.0))
+    divider.main()
+    out = capsys.readouterr().out
+    assert "inl_step_ps = 3.000" in out
+    assert "scatter_ps = 0.300" in out
+    assert "tail_ps = 0.700" in out
+    assert "tail" in planted

@@ -49,51 +49,39 @@ T {2.0k: 0.4 mA full swing, 0.2 ns output pole} 1020 445 0 0 0.2 0.2 {}
 C {xschem/interp_buf.sym} 0 1000 0 0 {name=xb0}
 C {devices/lab_pin.sym} -100 1000 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -100 1020 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 1040 0 0 {name=l15 sig_type=std_logic lab=ph0}
-C {devices/lab_pin.sym} -100 1060 0 0 {name=l16 sig_type=std_logic lab=g0}
-T {one phase buffer each} -60 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 1040 0 0 {name=l15 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -100 1060 0 0 {name=l16 sig_type=std_logic lab=ph0}
+C {devices/lab_pin.sym} -100 1080 0 0 {name=l17 sig_type=std_logic lab=ph4}
+C {devices/lab_pin.sym} -100 1100 0 0 {name=l18 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} -100 1120 0 0 {name=l19 sig_type=std_logic lab=g4}
+T {one driver for each pair of complementary phases} -60 1150 0 0 0.2 0.2 {}
 C {xschem/interp_buf.sym} 360 1000 0 0 {name=xb1}
-C {devices/lab_pin.sym} 260 1000 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 1020 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 1040 0 0 {name=l19 sig_type=std_logic lab=ph1}
-C {devices/lab_pin.sym} 260 1060 0 0 {name=l20 sig_type=std_logic lab=g1}
-T {one phase buffer each} 300 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 1000 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 1020 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1040 0 0 {name=l22 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 260 1060 0 0 {name=l23 sig_type=std_logic lab=ph1}
+C {devices/lab_pin.sym} 260 1080 0 0 {name=l24 sig_type=std_logic lab=ph5}
+C {devices/lab_pin.sym} 260 1100 0 0 {name=l25 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 260 1120 0 0 {name=l26 sig_type=std_logic lab=g5}
+T {one driver for each pair of complementary phases} 300 1150 0 0 0.2 0.2 {}
 C {xschem/interp_buf.sym} 720 1000 0 0 {name=xb2}
-C {devices/lab_pin.sym} 620 1000 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 1020 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 1040 0 0 {name=l23 sig_type=std_logic lab=ph2}
-C {devices/lab_pin.sym} 620 1060 0 0 {name=l24 sig_type=std_logic lab=g2}
-T {one phase buffer each} 660 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1020 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l29 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 620 1060 0 0 {name=l30 sig_type=std_logic lab=ph2}
+C {devices/lab_pin.sym} 620 1080 0 0 {name=l31 sig_type=std_logic lab=ph6}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l32 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 620 1120 0 0 {name=l33 sig_type=std_logic lab=g6}
+T {one driver for each pair of complementary phases} 660 1150 0 0 0.2 0.2 {}
 C {xschem/interp_buf.sym} 1080 1000 0 0 {name=xb3}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 1020 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 1040 0 0 {name=l27 sig_type=std_logic lab=ph3}
-C {devices/lab_pin.sym} 980 1060 0 0 {name=l28 sig_type=std_logic lab=g3}
-T {one phase buffer each} 1020 1090 0 0 0.2 0.2 {}
-C {xschem/interp_buf.sym} 1440 1000 0 0 {name=xb4}
-C {devices/lab_pin.sym} 1340 1000 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 1020 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1340 1040 0 0 {name=l31 sig_type=std_logic lab=ph4}
-C {devices/lab_pin.sym} 1340 1060 0 0 {name=l32 sig_type=std_logic lab=g4}
-T {one phase buffer each} 1380 1090 0 0 0.2 0.2 {}
-C {xschem/interp_buf.sym} 1800 1000 0 0 {name=xb5}
-C {devices/lab_pin.sym} 1700 1000 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 1020 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1040 0 0 {name=l35 sig_type=std_logic lab=ph5}
-C {devices/lab_pin.sym} 1700 1060 0 0 {name=l36 sig_type=std_logic lab=g5}
-T {one phase buffer each} 1740 1090 0 0 0.2 0.2 {}
-C {xschem/interp_buf.sym} 2160 1000 0 0 {name=xb6}
-C {devices/lab_pin.sym} 2060 1000 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2060 1020 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2060 1040 0 0 {name=l39 sig_type=std_logic lab=ph6}
-C {devices/lab_pin.sym} 2060 1060 0 0 {name=l40 sig_type=std_logic lab=g6}
-T {one phase buffer each} 2100 1090 0 0 0.2 0.2 {}
-C {xschem/interp_buf.sym} 2520 1000 0 0 {name=xb7}
-C {devices/lab_pin.sym} 2420 1000 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2420 1020 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 1040 0 0 {name=l43 sig_type=std_logic lab=ph7}
-C {devices/lab_pin.sym} 2420 1060 0 0 {name=l44 sig_type=std_logic lab=g7}
-T {one phase buffer each} 2460 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1020 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1040 0 0 {name=l36 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 980 1060 0 0 {name=l37 sig_type=std_logic lab=ph3}
+C {devices/lab_pin.sym} 980 1080 0 0 {name=l38 sig_type=std_logic lab=ph7}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l39 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 980 1120 0 0 {name=l40 sig_type=std_logic lab=g7}
+T {one driver for each pair of complementary phases} 1020 1150 0 0 0.2 0.2 {}
 C {xschem/interp_unit.sym} 0 1600 0 0 {name=xu0}
 C {devices/lab_pin.sym} -100 1600 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -100 1620 0 0 {name=l46 sig_type=std_logic lab=ibias}

@@ -15,12 +15,12 @@ channels.
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-22 on the schematic netlists with estimated wire loads,
-on the working tree that became commit 64fd2bc: the Vgs/R bias cell, the DCO with its raised DAC span, steered LSB
-section and biased band bank, a minimum tap inverter on every DCO phase, and the loop gains for the new K_DCO. No block
-is drawn yet, so no figure is from an extracted layout. Every row that is not met, and every part not built yet, is
-listed in `signoff/pending`. The block benches that the DCO change does not reach (counter, div8, cml2cmos, bbpd)
-give the figures of the clean-clone CI run of commit c8844be.
+The figures below come from `signoff sim` runs of 2026-12-22 on the schematic netlists with estimated wire loads.
+The interpolator, divider and loop rows come from the working tree of this commit, with the interpolator's two-stage
+phase drivers; the DCO rows from the working tree that became commit 64fd2bc, which the drivers do not change (they
+present the DCO's sized load within 0.15 fF, doc/interp.md); the block benches that neither change reaches (counter,
+div8, cml2cmos, bbpd) from the clean-clone CI run of commit c8844be. No block is drawn yet, so no figure is from an
+extracted layout. Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
@@ -39,29 +39,34 @@ give the figures of the clean-clone CI run of commit c8844be.
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
-| inl, worst of 10 mismatch samples | at most 8 ps | | 74.2, missed (22.4 to 74.2) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 3` |
-| fractional_division | at most 5 ps | 7.04, missed | 1.40 | 5.27, missed | divider, `signoff sim signoff/pll.toml divider --corner CORNER` |
-| fractional_division_offgrid (project row) | at most 5 ps | 6.07, missed | 9.70, missed | 8.93, missed | same runs |
-| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 25.86 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` |
-| lock_corners | at most 100 ps | 25.86 | 17.59 | 9.11 | loop: whole deck at tt, settling run at slow and fast, `signoff sim signoff/pll.toml loop --corner CORNER` |
-| lock_window_mean (project row) | within ±25 ps | −11.42 | +13.37 | −6.27 | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.09 | 4.64 | loop: ten-cycle run on transistors, same runs |
+| inl, worst of 10 mismatch samples | at most 8 ps | | 12.17, missed (5.58 to 12.17) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` |
+| inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` |
+| fractional_division | at most 5 ps | 1.34 | 3.48 | 1.31 | divider, `signoff sim signoff/pll.toml divider --corner CORNER` (tt and fast with the release at 80 ns) |
+| fractional_division_offgrid (project row) | at most 5 ps | 4.90 | 6.12, missed | 6.34, missed | same runs |
+| fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
+| fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.29 | 0.31 | 1.96, missed | same runs |
+| fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.36, missed | 4.68, missed | 1.71, missed | same runs |
+| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 57.54 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` |
+| lock_corners | at most 100 ps | 57.54 | 14.44 | 7.62 | loop: whole deck at tt, settling run at slow and fast, `signoff sim signoff/pll.toml loop --corner CORNER` |
+| lock_window_mean (project row) | within ±25 ps | −39.46, missed | +11.95 | −4.26 | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.62 | 6.92, missed | loop: ten-cycle run on transistors, same runs |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
-| model_agreement | at most 20% | 37.28, missed | 2.95 | 10.61 | loop: model against the whole deck's 56 acquisition cycles at tt, against the ten-cycle run at slow and fast |
-| power at 756.25 MHz | at most 24 mW | 6.487 | | | loop: whole transistor deck |
-| power by block, same window | | dco 2.169, interp 2.854, output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.037 | | | same run |
+| model_agreement | at most 20% | 28.82, missed | 2.44 | 22.08, missed | loop: model against the whole deck's 64 acquisition cycles at tt, against the ten-cycle run at slow and fast |
+| power at 756.25 MHz | at most 24 mW | 7.166 | | | loop: whole transistor deck |
+| power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.032 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
-4 near code 374.3, started at code 373 with fdiv about 105 ps late, shifted gear at cycle 56 as the model planned and
-held the last 16 of 72 cycles within 26 ps. At slow and fast it runs the specification's two-run form. The settling
+4 near code 382.2, started at code 381 with fdiv about 114 ps late, shifted gear at cycle 64 as the model planned and
+held the last 16 of 80 cycles within 58 ps, but with a mean of -39.46 ps, outside the window mean's ±25 ps
+(doc/failures/loop_window_mean_phase_drivers.md). At slow and fast it runs the specification's two-run form. The settling
 run, with a behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner
 and the transistor detector, bias cell and RTL, gives lock_corners and lock_window_mean. Ten reference cycles of the
 whole transistor loop, started at the locked code with about 150 ps of error in acquisition gear, give the count
 error, the sign of every correction and the model comparison. The bench prints which run each figure comes from.
 
-The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock), the logic's bench and flow rows and
-the interpolator's crossings are not measured yet.
+The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock) and the logic's bench and flow rows are
+not measured yet.
 
 ### Run time
 

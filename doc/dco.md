@@ -76,7 +76,7 @@ The DCO is sized with the loads it drives in the core: its own phase taps and, o
 | ss, -40 C, 1.71 V | 1.49 | 2.99 |
 | ff, 125 C, 1.89 V | 1.73 | 3.45 |
 
-These loads are small against the up to 54 fF that the bank switches on a phase at tt. The interpolator's later phase drivers must present the phase buffer input column on every phase.
+These loads are small against the up to 54 fF that the bank switches on a phase at tt. The interpolator's later phase drivers must present the phase buffer input column on every phase. The two-stage phase drivers present it within 0.15 fF at every corner and end of the table (doc/interp.md, Phase drivers).
 
 ## How the range was set
 

@@ -8,16 +8,19 @@ converter stay in the core, so every block carries its real load.
 
 ## Sequence
 
-The seven channels run one after another in two transients, which ngspice runs at the same time on one thread each.
+Six channels run one after another in two transients, and 15.5 runs alone in two short ones, the second started
+4.8 ps (0.37 of the time step) later. With the interpolator's INL sweep (Figures), ngspice runs the five decks at the
+same time on one thread each, with a 13 ps step limit, 100 steps a DCO period.
 
 | Transient | Channels in order | Counts | Simulated time |
 |---|---|---|---|
-| lane 1 | 16.0, 15 + 63/64, 15.875 | 16 | 412 ns |
-| lane 2 | 12.0, 12 + 1/64, 15.5, 15.125 | 19 | 433 ns |
+| lane 1 | 16.0, 15 + 63/64, 15.875 | 16 | 432 ns |
+| lane 2 | 12.0, 12 + 1/64, 15.125 | 16 | 392 ns |
+| lanes 3 and 4 | 15.5, the same counts, lane 4 started 4.8 ps later | 8 | 260 ns |
 
-1. The core starts from a supply ramp, and the counter leaves reset at 80 ns. The interpolator's output starts at
-   about 57 ns at slow and 49 ns at fast (lanes of 15.875 released at 40 ns, 2026-12-20, working tree after
-   32b5e77). The first count (the warm-up count) runs with n = 0 on the first channel's start target. The target
+1. The core starts from a supply ramp, and the counter leaves reset at 100 ns. With the phase drivers the
+   counter's first edge after a release at 80 ns came 8.3 ns late at slow, as if the interpolator's output had not
+   started by then, and on time at tt and fast (doc/failures/divider_release_before_interpolator.md). The first count (the warm-up count) runs with n = 0 on the first channel's start target. The target
    latches power up at an unknown code, so the length of this count is not known and it is never judged.
 2. Each channel then takes its codes from the accumulator model (`model/accumulator.py`, bit for bit with
    `rtl/pll_frac_accum.sv`). Its accumulator starts on the target that the previous count left, with seeded random low
@@ -41,7 +44,7 @@ The seven channels run one after another in two transients, which ngspice runs a
 |---|---|---|
 | 12.0 | 1 | 0 |
 | 15.125 | 8 | 28 |
-| 15.5 | 2 | 16 |
+| 15.5 | 6 | 16 |
 | 15.875 | 8 | 4 |
 | 16.0 | 1 | 0 |
 | 12 + 1/64 | 4 | 31 and 0 by turns |
@@ -74,6 +77,14 @@ code in `SETTINGS`.
 | `period_error_ps` | 12.0, 15.125, 15.5, 15.875, 16.0 | Worst error of any judged fdiv period against its expected length in locally measured DCO periods |
 | `offgrid_period_error_ps` | 12 + 1/64, 15 + 63/64 | The same, on channels whose step changes from count to count, and whose step reaches 32 |
 
+The bench splits the 5 ps of a count into the three parts of its error and prints each:
+
+| Figure | Row (project) | Limit | What it is |
+|---|---|---|---|
+| `inl_step_ps` | fractional_division_inl | 3 ps | Largest INL difference of any two codes, from the interpolator's own bench deck (`benches/interp.sp`) run at this corner's band and code in the same bench: the error of a count that its two codes give once settled. Any two codes count, not only those of the listed channels, because a channel whose moves land where the INL is steepest is as hard |
+| `scatter_ps` | fractional_division_scatter | 1 ps | Largest difference of the same judged counts of 15.5 in lanes 3 and 4, whose edges fall at other places between the simulator's time points |
+| `tail_ps` | fractional_division_tail | 1 ps | Largest error of a judged count timed by a move of 28 codes or more, less INL(its code) - INL(the previous count's code) from the INL sweep: what the last sub-steps of a long move leave in the count, with the scatter of its two edges |
+
 A missing or extra edge shows as an error of about one DCO period (1300 ps), so it can't pass. The bench also fails
 when a transient gives more or fewer fdiv edges than its counts need, or when fdiv rises while the counter is held in
 reset. The DCO period is measured over the DCO edges that span each fdiv period. `period_error_ps` is held to the
@@ -84,6 +95,46 @@ The bench prints each channel's judged errors, each transient's DCO frequency an
 their fdiv edges, and its own run time (wall and CPU, the CPU time of both ngspice processes included).
 
 ## Results
+
+### With the phase drivers
+
+The runs of `signoff sim signoff/pll.toml divider --corner CORNER --out RUN` on 2026-12-22, in the working tree of this
+commit (phase drivers, 13 ps step, schematic netlists), each beside ten to fifteen other simulations on the 8 cores.
+The tt and fast runs released the counter at 80 ns, before the release moved to 100 ns; the slow run released it
+at 100 ns.
+Each value is the worst |error| of a channel's judged counts, in ps.
+
+| Channel | tt | slow | fast |
+|---|---|---|---|
+| 12.0 | 1.27 | 3.48 | 0.23 |
+| 15.125 | 0.40 | 0.16 | 1.31 |
+| 15.5 (lane 3) | 1.06 | 3.04 | 0.87 |
+| 15.875 | 0.19 | 0.22 | 1.11 |
+| 16.0 | 1.34 | 3.10 | 0.59 |
+| 12 + 1/64 | 4.90 | 6.12 | 6.34 |
+| 15 + 63/64 | 1.55 | 0.97 | 3.27 |
+| `period_error_ps` (fractional_division, 5 ps) | 1.336 | 3.477 | 1.313 |
+| `offgrid_period_error_ps` (5 ps) | 4.903 | 6.117, missed | 6.337, missed |
+| `inl_step_ps` (3 ps) | 4.736, missed | 2.417 | 9.098, missed |
+| `scatter_ps` (1 ps) | 0.289 | 0.313 | 1.957, missed |
+| `tail_ps` (1 ps) | 1.363, missed | 4.681, missed | 1.705, missed |
+| wall and CPU time (s) | 1322, 3760 | 980, 3326 | 1654, 3987 |
+
+The on-grid channels now meet the row at every corner where they read 7.04 and 5.27 ps before: with a step of
+13 ps the integer counts of 12.0 and 16.0 read 1.3 ps at most, against 7.0 ps at tt with 26 ps. Every count of the
+off-grid channel 12 + 1/64 is explained by the parts: its worst count, the count of 13 with the 31-code move from
+code 28 to 29, reads INL(29) - INL(28) = +3.5 ps at tt from the INL sweep and 1.36 ps of tail beyond it (4.90 ps),
+and +4.6 and 1.71 ps at fast (6.34 ps). The INL part is the even four-code pattern of the interpolator without
+mismatch (doc/interp.md, INL with the phase drivers): code 28 has all four units on one phase and reads 2.5 to
+5.6 ps earlier than its neighbours, so every move that starts or ends there carries it, and `inl_step_ps`, the
+span of the whole sweep, is missed at every corner where that pattern is larger than 3 ps. The tail after a 31-code
+move, 1.2 to 1.7 ps, is larger than after the 28-code moves of 15.125 (at most 0.48 ps at tt). At slow the tail is
+the largest part: the two 31-code moves read 4.68 and 3.09 ps beyond the settled INL, while the INL span there is
+2.42 ps. The first judged count of 12.0, 16.0 and 15.5 reads -3.1 to -3.5 ps at slow in both of 15.5's runs, so
+some of the start-up still reaches the counts after a release at 100 ns there. At fast the repeated channel's counts
+differ by up to 1.96 ps between the two runs, so a 13 ps step is not fine enough there.
+
+### Earlier runs
 
 The interpolator's move flag and the counter's strobe at edge 2 (Phase interpolator guide, Sub-step rule and its
 timing) were run on 2026-12-21 by `signoff sim signoff/pll.toml divider --corner CORNER --out DIR` in the working

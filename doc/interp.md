@@ -1,12 +1,12 @@
 # Phase interpolator
 
-The interpolator places the counter's clock edge anywhere in the DCO period, in 32 steps of T/32. Eight
-phase buffers turn the DCO phases into slow, nearly triangular waves. Four unit currents are steered into
+The interpolator places the counter's clock edge anywhere in the DCO period, in 32 steps of T/32. Four
+phase drivers, one for each pair of complementary DCO phases, turn them into slow, shaped waves. Four unit currents are steered into
 differential pairs driven by two adjacent phases, and the weighted sum crosses zero between them. A
 comparator stage turns the differential sum into the CMOS clock `out`, and a small synchronous engine
 walks the code toward the target once every DCO cycle, only ever toward earlier phases.
 
-The schematic is `xschem/interp.sch` with four sub-schematics: `interp_buf` (one phase buffer),
+The schematic is `xschem/interp.sch` with four sub-schematics: `interp_buf` (one phase driver),
 `interp_unit` (one unit current and its eight pairs), `interp_logic` (registers and sub-step engine) and
 `interp_out` (comparators and the engine clock). The top level refers to them as `xschem/NAME.sym`, so
 netlist it from the repository root with `make build/xschem/interp.spice`.
@@ -97,23 +97,148 @@ period later, so most of that sub-step's settling falls inside the count. The sl
 
 | Part | Devices | Sizing |
 |---|---|---|
-| Phase buffer | two inverters, R1 6.1k series, R2 8.9k to vdd, C1 215 fF MIM | first inverter 0.42/0.84 um, about 2 fF on the DCO phase; the gate node sits near 0.7 vdd with a time constant near 0.8 ns |
-| Unit cell | current source, two path switches, 16 select switches, 8 pairs | 100 uA each, pairs W/L = 2/0.6 um so that a pair stays linear over a phase step |
+| Phase driver | differential pre-driver (140 uA into two 6.0k wide-poly loads), 40 fF shaping capacitors, 600 fF coupling capacitors, 2.5k to a replica gate level | input pair 1.68/0.15 um, the 1.6 fF the DCO was sized with on each phase; shaping pole about 1 ns; both gates of a pair at the same DC level (see Phase drivers) |
+| Unit cell | current source, two path switches, 16 select switches, 8 pairs, 8 keep-alive sources | 100 uA each, pairs W/L = 3/0.9 um (linear over a phase step, 2.1 mV of threshold sigma), 5 uA on every pair's source while unselected |
 | Load | two 2.0k poly resistors | 0.4 V for the full 0.4 mA, output pole near 0.2 ns |
 | Bias | NMOS diode (2 fingers) and an 830 fF MIM capacitor | 10 uA a finger, 10 fingers a unit, the capacitor holds the mirror gate when a unit switches |
 | Output | two 5-transistor comparators (100 uA tails) and inverters | out and outb from mirrored comparators, the engine clock from its own inverter |
 | Engine | 7 dynamic master-slave flip-flops, 13 static latches, gates | every transistor from the kit, no standard cells |
 
-The block has 847 transistors: 32 in the phase buffers, 140 in the unit cells, 28 in the output stage,
+The block has 863 transistors: 16 in the phase drivers, 172 in the unit cells, 28 in the output stage,
 646 in the engine and one bias diode. The dynamic flip-flops need the DCO running. After a stop the flag
 can restart set with C within four codes of T, and the engine then goes once round the period before it
 settles, so it reaches the target within 16 cycles of the restart.
 
+### Phase drivers
+
+Each driver takes a pair of complementary phases, ph(k) and ph(k+4), and drives the gates g(k) and g(k+4) of the
+eight unit pairs that compare them. It has two stages.
+
+- **Pre-driver.** A pair M1/M2 steers a 140 uA tail (fourteen fingers of the bias device) between two 6.0k
+  wide-poly loads. The steered current settles within each half-period, and its level, 0.84 V over a load, is set
+  by the current and the resistor alone. The pair's offset moves the two switching instants of a pulse in
+  opposite directions, so the centre of the pulse stays.
+- **Shaping pole.** Each load node carries 40 fF and, through a 600 fF coupling capacitor, the gates of its
+  eight unit pairs: a pole of about 1 ns with the 6.0k load, ωτ near 4.7 at 756 MHz.
+- **Common gate level.** Both gates of a pair take their DC level from one node, cm, through 2.5k resistors that
+  carry no DC current. A driver's duty error, load mismatch or offset therefore cannot put a DC difference
+  between the two gates that a pair compares, and the crossing of the shaped wave lies at the centre of each
+  pulse. cm comes from a replica of the unit pair (3 x 3/0.9 um) on 3.6k, fed by 3k from vdd, so it sits about
+  0.4 V under vdd and follows the pairs' gate-source voltage, which leaves the unit tails their room at the
+  supply and temperature ends (row inl_pvt).
+
+The first two-stage drivers were DC-coupled and passed the duty of each phase pair as a DC offset
+(doc/failures/interp_driver_duty_offset.md); the coupled ones settle with a time constant of about 5 ns after the
+DCO starts (doc/failures/interp_driver_coupling_settling.md).
+
+Sizing against the kit's mismatch terms (about 3.4 mV·um per nfet_01v8 and 3.5 %·um for the wide poly body),
+each sigma by hand from the device sizes:
+
+| Device | Size | Sigma | What it moves |
+|---|---|---|---|
+| M1, M2 (pre-driver pair) | 1.68/0.15 um | 6.8 mV each | the width of each pulse, which the coupling removes; the centre stays |
+| M3 (tail) | 14 x 2/1 um | about 1% of the current | the swing of both outputs together |
+| R1, R2 (loads) | res_high_po_2p85, 51.7 um, 6.0k | 0.3% each | the pole and swing of one side: about 0.15 ps |
+| C1, C2 and C5, C6 | 40 fF and 600 fF MIM | a few tenths of a percent | the pole of one side: about 0.1 ps |
+| R5, R6 (to cm) | res_high_po_2p85, 21 um, 2.5k | 0.5% | no DC current, so no offset; 1% of the swing |
+| Unit pairs | 3/0.9 um | 2.1 mV each, 2.9 mV a pair | that pair's share of an edge: about 3 ps at 0.93 mV/ps, about 1.6 ps of INL over four units |
+
+The unit pairs remain the largest term. At tt the difference g(k) - g(k+4) has a fundamental of 195 mV
+(0.93 mV/ps at its crossing) against 270 mV for the first cut's RC buffers, whose gates, however, differed in DC
+level by up to 63 mV.
+
+**Load on the DCO.** Each phase sees one gate of 1.68/0.15 um. The table gives the charge that a 756 MHz phase
+with 150 ps edges draws on its rising edge divided by the supply, for the driver (its other input falling at the
+same time, its tail biased from a 2-finger diode at 20 uA) and for the phase buffer input that the DCO was sized
+with (doc/dco.md, Phase loads), both driven from ideal sources in one scratch transient (ngspice, 2026-12-22,
+working tree of this commit):
+
+| Condition | Driver input (fF) | Sized load (fF) | Difference (fF) |
+|---|---|---|---|
+| tt | 1.571 | 1.601 | -0.03 |
+| slow (ss, 125 C, 1.71 V) | 1.710 | 1.661 | +0.05 |
+| fast (ff, -40 C, 1.89 V) | 1.469 | 1.563 | -0.09 |
+| ss, -40 C, 1.71 V | 1.665 | 1.527 | +0.14 |
+| ff, 125 C, 1.89 V | 1.503 | 1.642 | -0.14 |
+
+The drivers present the sized load within 0.15 fF on every phase, against the up to 54 fF that the bank
+switches on a phase; the dco bench keeps the sized load.
+
+**Harmonics.** The third and fifth harmonics of g(0) - g(4), from a scratch copy of the interp bench's deck at tt with
+the DCO at band 4, code 375 (756.2 MHz without mismatch), run for 60 ns and read by an FFT over the 18 whole DCO
+periods after 35 ns (ngspice, 2026-12-22, working tree of this commit and, for the first cut, commit 7c5ca42):
+
+| Phase path | Fundamental (mV) | Third (dBc) | Fifth (dBc) |
+|---|---|---|---|
+| First cut: RC phase buffers, one a phase | 270 | -19.3 | -28.9 |
+| Phase drivers | 195 | -20.6 | -30.7 |
+
+The single 1 ns pole rejects the third and fifth harmonics about as the first cut's 0.8 ns pole did, 1 to 2 dB
+better. A DC-coupled driver with a second pole of 2.5k and 32 fF read -27.1 and -41.8 dBc, but with 127 mV of
+fundamental and the duty offset of doc/failures/interp_driver_duty_offset.md.
+
 ## Results
 
-### INL on the DCO phase path
+### INL with the phase drivers
 
-The `inl` row is measured by the phase-path bench described under Benches, with the DCO at band 3 and DAC
+The `inl` row, run by `signoff sim signoff/pll.toml interp --corner slow -j 2 --out RUN` on 2026-12-22 in the working
+tree of this commit (schematic netlists, the DCO at band 1, code 233, the sweep from 48 ns), with the machine shared
+with the loop and divider benches:
+
+| Slow sample | DCO (MHz) | inl_ps | Worst code | Code 0 move (ps) | ngspice (s) |
+|---|---|---|---|---|---|
+| 1 | 749.45 | 9.651 | 13 | -0.63 | 764.5 |
+| 2 | 796.00 | 5.576 | 18 | -1.31 | 763.7 |
+| 3 | 735.80 | 8.115 | 8 | -0.65 | 561.4 |
+| 4 | 768.65 | 12.003 | 2 | -0.31 | 595.7 |
+| 5 | 762.38 | 12.166 | 8 | +0.20 | 522.6 |
+| 6 | 718.31 | 8.939 | 14 | -0.46 | 524.4 |
+| 7 | 729.81 | 12.159 | 4 | -0.36 | 603.2 |
+| 8 | 733.20 | 8.856 | 21 | -1.32 | 599.8 |
+| 9 | 768.60 | 8.023 | 5 | -0.09 | 528.1 |
+| 10 | 735.83 | 8.067 | 15 | -0.53 | 505.8 |
+
+The row allows 8 ps in every sample and is missed in nine of ten, by up to 4.2 ps, against 19.6 to 78.8 ps with the
+first cut's buffers; the budget of 5.5 ps for the worst sample is missed too. The code 0 move stays within 1.4 ps,
+so the drivers have settled when the sweep starts. Over the sweep the INL of a sample moves in steps of up to
+9 ps from one code to the next (sample 5: -12.2, -4.0 and +5.3 ps at codes 8, 9 and 10), where one unit moves from
+one pair to the next. Times the four units, such a step is a difference of about 36 ps between that unit's two pairs,
+ten times what the pair's own threshold sigma gives at the gate slope (about 3 ps, Phase drivers). What moves a unit's
+share by that much has not been found: the candidates are the select switches and keep-alive sources in series with
+each pair, and the slope at the gates at slow, which no run has measured yet.
+
+Without mismatch, the INL at the loop's channel code (the loop bench's INL run of this deck, `signoff sim
+signoff/pll.toml loop --corner CORNER`, 2026-12-22, working tree of this commit; tt at band 4, code 382, slow at
+band 1, code 244) has a period of four codes:
+
+| Codes | tt (ps) | slow (ps) |
+|---|---|---|
+| 0 to 7 | -2.3, +0.9, +1.8, +0.2, -2.6, +0.7, +1.7, +0.4 | -1.2, +0.1, +0.7, +0.7, -1.1, +0.2, +0.7, +0.7 |
+| 8 to 15 | -2.8, +0.7, +1.5, +0.2, -2.5, +0.8, +1.8, +0.3 | -1.7, -0.7, +0.2, +0.3, -1.5, -0.1, +0.5, +0.5 |
+| 16 to 23 | -2.6, +0.6, +1.6, -0.0, -2.8, +0.6, +1.6, +0.4 | -1.2, +0.0, +0.7, +0.8, -1.1, +0.2, +0.8, +0.7 |
+| 24 to 31 | -2.7, +0.8, +1.6, +0.1, -2.6, +0.8, +1.8, +0.2 | -1.4, +0.0, +0.7, +0.6, -1.4, +0.2, +1.0, +1.0 |
+
+The worst code reads 2.78 ps at tt and 1.68 ps at slow, against the budget of 1.5 ps. In every group of four the
+code with all four units on one phase (k = 0) comes 2.5 to 4.5 ps earlier at tt than the three codes that share
+units between two phases, so the systematic part is an even pattern of the step k, not the odd one (k = 1 early,
+k = 3 late, about 1.6 ps) that linear weights on sinusoidal phases give. A likely cause, not yet checked by a run,
+is the output stage: the sum of two phases a step apart is up to 8% smaller than that of one phase, its slope at
+the comparator's input falls with it, and the comparator's delay rises. The same pattern at the divider's code gives
+its `inl_step_ps` (doc/divider.md).
+
+Earlier attempts at the drivers, on the same command with five samples (2026-12-22, working tree after 7c5ca42):
+
+| Phase path | inl_ps over five slow samples | Note |
+|---|---|---|
+| DC-coupled drivers, second pole 2.5k and 32 fF | 31.0 to 493.6 | duty offset (doc/failures/interp_driver_duty_offset.md) |
+| DC-coupled drivers, second pole 1.2k | 18.0 to 53.6 | same |
+| Coupled drivers, 5.0k to a 9k and 12k divider | 18.2 to 24.5 | first codes still settling (doc/failures/interp_driver_coupling_settling.md) |
+| Coupled drivers, 2.5k to a divider three times stiffer, sweep from 28 ns | 6.1 to 12.5 | first codes 2 to 10 ps late |
+| The same, sweep from 48 ns (ten samples, above) | 5.6 to 12.2 | |
+
+### INL with the first cut's RC phase buffers
+
+The `inl` row was measured by the phase-path bench described under Benches, with the DCO at band 3 and DAC
 code 316. The runs below were made on 2026-12-20 on the schematic netlists, working tree after 32b5e77.
 
 | Run | Command |
@@ -265,9 +390,10 @@ because the counter itself would add 260 transistors to every run. Every digital
 
 | Setting | Value | Reason |
 |---|---|---|
-| `inl_band`, `inl_code` | 3, 316 | 762.0 MHz at the slow corner without mismatch (834.0 MHz at tt), with the loads above |
+| `inl_band`, `inl_code` | 1, 233 | near 756 MHz at the slow corner without mismatch, with the loads above; other benches rewrite both lines for their corner |
 | Bias cell enable | high from the operating point | the interpolator's bias node otherwise takes about 100 ns at slow |
-| DCO enable | rises at 0.5 ns | the ring starts from its reset state and runs from about 8 ns |
+| DCO enable | rises at 0.5 ns | the ring starts from its reset state and runs from about 8 ns (11 to 16 ns at slow) |
+| Sweep start | 48 ns | the phase drivers' coupled gates settle with a time constant of about 5 ns after the DCO starts |
 | Sweep | target 0, then 31 down to 0 | every move is one code toward an earlier phase, so each takes one sub-step |
 | Slot | 4 periods of 756.25 MHz a code | the fourth edge of `out` after `load` falls precedes the next sub-step |
 | Strobe | request retimed by two sky130_fd_sc_hd__dfxtp_1 and an and2b | `load` high for exactly one period, 530 to 600 ps after `out` at slow |
@@ -313,3 +439,8 @@ inl, period = measure_file("RUN/interp_wave.txt")   # 32 values in seconds, code
 
 A slow sample takes 255 to 350 s of ngspice on one thread on this machine while other runs share it, and
 a sample at tt about 360 s, because the DCO runs faster there at the same setting.
+
+`benches/interp_ends.py` (bench `interp_ends`) runs the same deck without mismatch at the four supply and
+temperature ends (1.71 and 1.89 V, -40 and 125 C) of slow and fast, with the divider bench's band and code for its
+corner, through the loop bench's INL helper. It prints the DCO frequency, every code's INL and `inl_ps`, the worst
+|INL|, which the project row inl_pvt holds to the inl row's 8 ps. Its tests are in `tests/test_interp_ends.py`.

@@ -188,12 +188,15 @@ loop. Every figure names its run in the bench's output.
 
 1. A DCO with its bias cell and a kit inverter on every phase is stepped through bands 0, 5, 10 and 15 at code 512,
    and the band nearest the channel is taken from a fit of the period over the band code.
-2. The coarse run steps a DCO with its surroundings from the core (its bias cell feeding a replica of the
-   interpolator's bias diode and the output converter, the interpolator's phase buffers on every phase, div8 on ph0,
-   cml2cmos on ph0 and ph4 with its rated 100 fF) through codes 256, 512 and 768 of that band, and a quadratic
+2. The coarse run steps a DCO with its surroundings from the core (its bias cell feeding the whole interpolator,
+   targets and strobe held low and a kit inverter on each output, and the output converter, div8 on ph0, cml2cmos
+   on ph0 and ph4 with its rated 100 fF) through codes 256, 512 and 768 of that band, and a quadratic
    through the three points gives the channel's code and K_DCO there. If the code falls outside 64 to 959 the bench
    moves one band. In scratch runs at tt (2026-12-20, working tree after 32b5e77) the DCO with these loads ran
-   0.6 LSB from the same DCO in the core, where kit inverters had left it about 80 codes faster. The same run times
+   0.6 LSB from the same DCO in the core, where kit inverters had left it about 80 codes faster. The whole
+   interpolator stands in since its phase drivers: four drivers with their outputs unloaded put a DCO at slow
+   about 3 LSB from the core's, so that the model of the ten-cycle run read 73.68% from the transistor run
+   (doc/failures/loop_driver_stand_in.md). The same run times
    two replicas of the reference path: a kit buf_2 into the core's buf_4 and the detector, from the start of an
    80 ps ramp to the detector pin, and the buffer that carries fdiv to the logic.
 3. The curve run steps the same DCO through the eleven codes around the channel's code, up and back down, 20 ns at
@@ -294,6 +297,44 @@ drives each of those pins from its own source with the same ramp as the main sup
 source, and what the blocks do not draw is put down to the kit's boundary cells, the core's loads and the bench's
 drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
 closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
+
+### With the phase drivers
+
+`signoff sim signoff/pll.toml loop --corner CORNER --out RUN` on 2026-12-22, in the working tree of the phase drivers,
+with the whole interpolator beside the DCO of the corner measurements and their first code at 240 ns, each run beside
+ten to fifteen other simulations:
+
+| Figure | tt (whole deck) | slow | fast | Run at slow and fast |
+|---|---|---|---|---|
+| lock_error_ps | 57.54 | 14.44 | 7.62 | settling run |
+| lock_window_mean_ps | −39.46, missed | +11.95 | −4.26 | settling run |
+| power_mw | 7.166 | | | |
+| count_error_ps | | 2.62 | 6.92, missed | ten-cycle run |
+| wrong_sign_count | | 0 | 0 | ten-cycle run |
+| agreement_pct | 28.82, missed | 2.44 | 22.08, missed | ten-cycle run |
+| channel: band, locked code of the curve, K_DCO (ppm/LSB) | 4, 383.51, 243.8 | 1, 243.37, 229.3 | 11, 532.89, 237.7 | curve run |
+| curve steps off the mean (LSB) | −0.12 to +0.08 | −0.06 to +0.05 | −0.12 to +0.13 | curve run |
+| DCO held at the channel's code, 110 to 1630 ns (LSB) | −0.49 | −4.47 | +0.14 | creep run |
+| worst INL at the channel's code (ps) | 2.78 | 1.68 | 5.01 | INL run, no mismatch |
+| bench run time (s) | 3034 | 3036 | 3770 | |
+
+Power by block at tt over the window (mW): bias 0.192, dco 2.170, interp 3.538, counter 0.368, bbpd 0.050, div8
+0.116, output converter 0.700 and boundary 0.032. The interpolator's 3.54 mW is inside its budget of 7 mW; the four
+phase drivers and their gate-level dividers draw about 1.9 mW of it by hand from their currents (140 uA and about
+120 uA each at 1.8 V), against 2.85 mW for the whole block with the first cut's buffers.
+
+At slow the model of the ten-cycle run follows the transistor run within 2.44% (138 to 99 ps against 138 to 99). Its
+creep figure, -4.47 LSB, holds the DCO's settling after the bias cell starts, which the curve's first code now waits
+out (doc/failures/loop_curve_settling.md); the loop goes through the same settling after its release at 100 ns. At
+tt the window mean is missed: the model run over the same 80 cycles reads -33.7 ps, so the residue comes from where
+the gear shift falls on the descent, not from the transistor blocks (doc/failures/loop_window_mean_phase_drivers.md).
+At fast the ten-cycle run's count errors alternate in sign from count to count (-6.5, +3.2, +5.8, -5.4, +5.8,
+-4.9, +6.8, +1.0, -6.9, +4.1 ps), so lock_count_error reads 6.92 ps against 5 (4.64 with the first cut's buffers),
+while the divider bench reads at most 1.31 ps on the same channel at a 13 ps step. The transistor decks of the loop
+bench keep the 26 ps step, at which the divider bench read the same codes up to 6.3 ps apart at fast; that is the
+likely cause, not checked by a run. The model agreement at fast reads 22.08% against 10.61%.
+
+### With the first cut's phase buffers
 
 The figures below come from `signoff sim signoff/pll.toml loop --corner CORNER` on 2026-12-22, on the working tree
 that became commit 64fd2bc (the revised bias cell, the DCO with its biased bank, raised DAC span and phase taps, and
