@@ -46,7 +46,7 @@ build/cosim/loop_cosim.vvp: benches/loop_cosim.sv benches/loop_logic.sv $(LOOP_R
 
 build/cosim/loop_logic_demo.vvp: benches/loop_logic.sv $(LOOP_RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s loop_logic -Ploop_logic.GEAR_CYCLE=4 -o $@ $^
+	iverilog -g2012 -s loop_logic -Ploop_logic.SHIFT_AUTO=0 -Ploop_logic.SHIFT_LIMIT=4 -o $@ $^
 
 # Synthesise both loop modules
 rtl-check: $(LOOP_RTL)

@@ -21,13 +21,13 @@ alogic [ref_d early fdiv rst_n]
 .model loop_logic d_cosim simulation="ivlng" sim_args=["build/cosim/loop_logic_demo.vvp"] delay=300p
 
 * Drive kit buffers with 80 ps edges
-aout [dac9 dac0 band3 band0 target2 n0 plus1 gear]
-+ [dac9_a dac0_a band3_a band0_a target2_a n0_a plus1_a gear_a] to_volts
+aout [dac9 dac1 band3 band0 target2 n0 plus1 gear]
++ [dac9_a dac1_a band3_a band0_a target2_a n0_a plus1_a gear_a] to_volts
 .model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=80p t_fall=80p
 
 xb0 dac9_a 0 0 vdd vdd dac9_o sky130_fd_sc_hd__buf_2
-xb1 dac0_a 0 0 vdd vdd dac0_o sky130_fd_sc_hd__buf_2
+xb1 dac1_a 0 0 vdd vdd dac1_o sky130_fd_sc_hd__buf_2
 xb2 band3_a 0 0 vdd vdd band3_o sky130_fd_sc_hd__buf_2
 xb3 band0_a 0 0 vdd vdd band0_o sky130_fd_sc_hd__buf_2
 xb4 target2_a 0 0 vdd vdd target2_o sky130_fd_sc_hd__buf_2
@@ -37,7 +37,7 @@ xb7 gear_a 0 0 vdd vdd gear_o sky130_fd_sc_hd__buf_2
 
 * Load each buffer with an inverter
 xl0 dac9_o 0 0 vdd vdd dac9_l sky130_fd_sc_hd__inv_2
-xl1 dac0_o 0 0 vdd vdd dac0_l sky130_fd_sc_hd__inv_2
+xl1 dac1_o 0 0 vdd vdd dac1_l sky130_fd_sc_hd__inv_2
 xl2 band3_o 0 0 vdd vdd band3_l sky130_fd_sc_hd__inv_2
 xl3 band0_o 0 0 vdd vdd band0_l sky130_fd_sc_hd__inv_2
 xl4 target2_o 0 0 vdd vdd target2_l sky130_fd_sc_hd__inv_2
@@ -50,7 +50,7 @@ set num_threads=1
 option method=trap
 tran 10p 400n
 meas tran dac9_fall when v(dac9_o)=0.9 fall=1
-meas tran dac0_rise when v(dac0_o)=0.9 rise=1
+meas tran dac1_rise when v(dac1_o)=0.9 rise=1
 meas tran target2_rise when v(target2_o)=0.9 rise=1
 meas tran plus1_rise when v(plus1_o)=0.9 rise=1
 meas tran gear_rise when v(gear_o)=0.9 rise=1
@@ -63,7 +63,7 @@ meas tran n0_level find v(n0_o) at=50n
 let dac_delay_ns = (dac9_fall - 24n) * 1e9
 let count_delay_ns = (target2_rise - 30n) * 1e9
 let gear_delay_ns = (gear_rise - 84n) * 1e9
-let demo_ok = (dac_delay_ns gt 0.3) * (dac_delay_ns lt 1) * (abs(dac0_rise - dac9_fall) lt 50p)
+let demo_ok = (dac_delay_ns gt 0.3) * (dac_delay_ns lt 1) * (abs(dac1_rise - dac9_fall) lt 50p)
 let demo_ok = demo_ok * (count_delay_ns gt 0.3) * (count_delay_ns lt 1) * (abs(plus1_rise - target2_rise) lt 50p)
 let demo_ok = demo_ok * (gear_delay_ns gt 0.3) * (gear_delay_ns lt 1)
 let demo_ok = demo_ok * (dac9_level gt 1.7) * (band3_level gt 1.7) * (band0_level lt 0.1) * (n0_level gt 1.7)

@@ -26,13 +26,17 @@ WINDOW = 16
 KP = 1024                   # tracking gains, 12 fraction bits below the DAC LSB, for K_DCO near 206 ppm/LSB
 KI = 16
 
-PRESET_OFFSET = -1          # whole deck: DAC preset against the locked code, LSB
+PRESET_OFFSET = -1          # whole deck and settling run: DAC preset against the rounded locked code, LSB
 PHASE_ERROR = 100e-12       # whole deck and settling run: fdiv late at cycle 0
 SHORT_PHASE_ERROR = 150e-12 # ten-cycle run: fdiv late at cycle 0, acquisition gear, preset at the locked code
 SHORT_CYCLES = 10
 SIGN_THRESHOLD = 20e-12     # cycles whose error is smaller are not judged for the sign of the correction
 POWER_BLOCKS = ["bias", "dco", "interp", "counter", "bbpd", "div8", "out"]
-ACQUISITION_ONLY = 1 << 15
+SHIFT_BOUND = 4             # the filter shifts gear once two 16-cycle windows in a row sum their signs within this
+WINDOW_DELAY = 8            # judged window from this many cycles after the shift that the logic reports
+HOLD_CYCLES = 600           # every closed-loop run continues in the model of the same run to this cycle
+DRIVEN_CYCLES = 32          # reference periods of the DCO driven through the model's codes
+QUIET = 10e-12              # continuation reported settled once every 16-cycle window stays within this
 
 SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
 REF_EDGE = 1                # fdiv edge after the release that times the first reference edge
@@ -201,7 +205,7 @@ def dco_with_bias(index, band_nodes, dac_nodes):
     return phases, lines
 
 
-def surroundings(index, band_nodes, dac_nodes):
+def surroundings(index, band_nodes, dac_nodes, interp_nodes="0 0 0 0 0 0"):
     """A DCO with its bias cell and every load that it has in the core.
 
     The interpolator is the whole block, its targets and strobe held low and each output on a kit inverter, because
@@ -211,7 +215,7 @@ def surroundings(index, band_nodes, dac_nodes):
     phases, lines = dco_with_bias(index, band_nodes, dac_nodes)
     lines = [line for line in lines if not line.startswith(f"xpi{index} ")]
     lines += [
-        f"xint{index} vdd 0 ipi{index} {' '.join(phases)} 0 0 0 0 0 0 po{index} pob{index} interp",
+        f"xint{index} vdd 0 ipi{index} {' '.join(phases)} {interp_nodes} po{index} pob{index} interp",
         f"xpo{index} po{index} 0 0 vdd vdd pol{index} sky130_fd_sc_hd__inv_2",
         f"xpob{index} pob{index} 0 0 vdd vdd pobl{index} sky130_fd_sc_hd__inv_2",
         f"xdiv{index} vdd 0 tb{index}_4 mon{index} div8",
@@ -344,6 +348,70 @@ def measure_curve(settings, coarse):
     return curve, seconds
 
 
+def driven_codes(curve, cycles):
+    """DAC codes of the model's loop over the first cycles of the bench sequence, one a reference period."""
+    nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
+    setup = loop_model.LoopSetup(
+        nf_int=nf_int, nf_frac=nf_frac, kp=KP, ki=KI, dac_preset=int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET,
+        lock_code=curve.lock_code, kdco_ppm=curve.kdco_ppm, shift_bound=SHIFT_BOUND, phase0=PHASE_ERROR)
+    return [int(code) for code in loop_model.run(setup, cycles).dac]
+
+
+def driven_offset_lsb(curve, codes, times, edges, start, stop):
+    """Mean frequency of a DCO driven through codes (code k from times[k] to times[k + 1]), against its static curve.
+
+    The frequency comes from the edges between start and stop, the static one from the curve weighted by the time
+    that each code held within the same span. Returns the difference in LSB of the curve's mean slope.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(codes) + 1 != times.size or np.any(np.diff(times) <= 0):
+        raise waves.WaveformError("driven codes need one more boundary time than codes, rising")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 8:
+        raise waves.WaveformError(f"{inside.size} oscillator edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    first, last = inside[0], inside[-1]
+    measured = (inside.size - 1) / (last - first)
+    held = np.clip(np.minimum(times[1:], last) - np.maximum(times[:-1], first), 0.0, None)
+    if held.sum() <= 0:
+        raise waves.WaveformError("no driven code lies within the measured edges")
+    static = float(np.dot(held, [curve.freq(code) for code in codes]) / held.sum())
+    return (measured - static) / curve.slope
+
+
+def measure_driven(settings, curve, codes):
+    """The DCO in its surroundings driven through the loop's codes, one a reference period, with the interpolator
+    stepping its target and loading it as it does at the channel; returns the offset from the static curve in LSB."""
+    lines = spicerun.preamble(f"loop bench: DCO driven as the loop drives it at band {curve.band}", settings)
+    lines += spicerun.enable()
+    lines += spicerun.static_bit("hi", 1, "hi")
+    starts = [CURVE_WARM + position * CURVE_SEGMENT for position in range(len(codes))]
+    for index in range(spicerun.DAC_BITS):
+        changes = [(when, (code >> index) & 1) for when, code in zip(starts[1:], codes[1:])]
+        lines += spicerun.pwl_bit(f"dac{index}", changes, f"dac{index}", initial=(codes[0] >> index) & 1)
+
+    # Step the interpolator's target by the channel's move at each period, loaded by a strobe 2 ns later
+    targets = [entry["target"] for entry in accumulator.sequence(*accumulator.word(F_CHANNEL / 50e6), len(codes))]
+    for index in range(5):
+        changes = [(when, (target >> index) & 1) for when, target in zip(starts, targets)]
+        lines += spicerun.pwl_bit(f"target{index}", changes, f"target{index}")
+    strobes = []
+    for when in starts:
+        strobes += [(when + 2e-9, 1), (when + 3e-9, 0)]
+    lines += spicerun.pwl_bit("load", strobes, "load")
+    interp_nodes = " ".join([f"target{i}" for i in range(5)] + ["load"])
+    block, pair = surroundings(0, static_nodes(curve.band, spicerun.BAND_BITS), " ".join(f"dac{i}" for i in range(10)),
+                               interp_nodes)
+    lines += block
+    stop = starts[-1] + CURVE_SEGMENT
+    lines += spicerun.transient(stop, list(pair))
+    data, seconds = write_and_run(os.path.join(settings["dir"], "driven"), lines)
+    edges = waves.crossings(data["time"], data[pair[0]] - data[pair[1]], 0.0)
+    times = starts + [stop]
+    offset = driven_offset_lsb(curve, codes, times, edges, starts[0] + CURVE_SKIP, stop)
+    return offset, seconds
+
+
 def measure_creep(settings, band, code, stop):
     """Frequency of the DCO in its surroundings held at one code, in windows of one reference period."""
     lines = spicerun.preamble(f"loop bench: DCO creep at band {band}, code {code}", settings)
@@ -445,16 +513,19 @@ def measure_inl(settings, band, code):
 
 
 def plan(kdco_ppm, lock_code):
-    """Gear shift, settling cycle and run length from the model of this exact sequence."""
+    """Shift cycles, settling cycle and run length from the model of this exact sequence, with the logic's limit.
+
+    The cycle limit makes the logic shift late enough for its judged window to end inside the run at the latest.
+    """
     command = [sys.executable, os.path.join(spicerun.ROOT, "scripts/loop_plan.py"),
                "--kdco-ppm", f"{kdco_ppm:.3f}", "--lock-code", f"{lock_code:.4f}",
                "--preset-offset", str(PRESET_OFFSET), "--phase-ps", f"{PHASE_ERROR * 1e12:.1f}",
-               "--kp", str(KP), "--ki", str(KI), "--no-bandwidth"]
+               "--kp", str(KP), "--ki", str(KI), "--shift-bound", str(SHIFT_BOUND), "--no-bandwidth"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise spicerun.BenchError(f"loop plan failed:\n{result.stdout}\n{result.stderr}")
     figures = {}
-    for key in ("gear_cycle", "run_cycles"):
+    for key in ("shift_first", "shift_last", "run_cycles"):
         match = re.search(rf"^{key} = (\d+)$", result.stdout, re.M)
         if not match:
             raise spicerun.BenchError(f"loop plan printed no {key}")
@@ -463,6 +534,10 @@ def plan(kdco_ppm, lock_code):
     if not match:
         raise spicerun.BenchError("loop plan gave no noiseless settling cycle")
     figures["settle_cycle"] = int(match.group(1))
+    figures["shift_limit"] = figures["run_cycles"] - WINDOW_DELAY - WINDOW
+    if figures["shift_limit"] <= figures["shift_last"]:
+        raise spicerun.BenchError(f"loop plan runs {figures['run_cycles']} cycles, no room after its shift at "
+                                  f"{figures['shift_last']}")
     return figures
 
 
@@ -472,9 +547,9 @@ def idle_error(kdco_ppm, lock_code, preset, cycle):
 
 
 def check_idle_drift(kdco_ppm, lock_code, figures):
-    """Fail unless a loop that does nothing drifts past the limit before the judged window starts."""
+    """Fail unless a loop that does nothing drifts past the limit before the earliest judged window starts."""
     preset = int(math.floor(lock_code + 0.5)) + PRESET_OFFSET
-    first = figures["run_cycles"] - WINDOW
+    first = figures["shift_first"] + WINDOW_DELAY
     error = idle_error(kdco_ppm, lock_code, preset, first)
     if abs(error) <= LIMIT:
         raise spicerun.BenchError(f"preset {preset} against locked code {lock_code:.2f}: a loop that does nothing "
@@ -483,11 +558,12 @@ def check_idle_drift(kdco_ppm, lock_code, figures):
           f"starts", flush=True)
 
 
-def compile_logic(folder, band, preset, nf_int, nf_frac, gear_cycle, ref_delay, ref_cycles):
+def compile_logic(folder, band, preset, nf_int, nf_frac, shift_limit, ref_delay, ref_cycles, shift_auto=True):
     os.makedirs(folder, exist_ok=True)
     target = os.path.join(folder, "loop_cosim.vvp")
     params = {"BAND": band, "DAC_PRESET": preset, "NF_INT": nf_int, "NF_FRAC": nf_frac, "ACC_START": 0,
-              "KP": KP, "KI": KI, "GEAR_CYCLE": gear_cycle, "REF_EDGE": REF_EDGE,
+              "KP": KP, "KI": KI, "SHIFT_AUTO": int(shift_auto), "SHIFT_BOUND": SHIFT_BOUND,
+              "SHIFT_LIMIT": shift_limit, "REF_EDGE": REF_EDGE,
               "REF_DELAY": f"{ref_delay * 1e9:.4f}", "REF_PERIOD": f"{T_REF * 1e9:.4f}", "REF_CYCLES": ref_cycles}
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", target]
     command += [f"-Ploop_cosim.{name}={value}" for name, value in params.items()]
@@ -556,15 +632,38 @@ def cycle_record(data, vdd, names, cycles):
     settled = ref_d + DAC_LOGIC_DELAY + 1e-9
     code = sum((np.interp(settled, t, data[f"v(dac{i})"]) > vdd / 2).astype(int) << i
                for i in range(spicerun.DAC_BITS))
-    return {"ref": ref, "fdiv": fdiv, "errors": errors, "early": early, "code": code}
+    gear = np.interp(settled, t, data["v(gear)"]) > vdd / 2
+    return {"ref": ref, "fdiv": fdiv, "errors": errors, "early": early, "code": code, "gear": gear}
 
 
-def window_figures(errors, window=WINDOW):
+def shift_cycle(gear_after):
+    """First cycle in tracking gear from the gear that the logic showed after each cycle's edge, None without one."""
+    found = np.nonzero(np.asarray(gear_after, dtype=bool))[0]
+    return int(found[0]) + 1 if found.size else None
+
+
+def window_figures(errors, shift, window=WINDOW, delay=WINDOW_DELAY):
+    """Worst |error| and mean error over the judged window, which starts a fixed delay after the shift."""
     errors = np.asarray(errors, dtype=float)
-    if errors.size < window:
-        raise waves.WaveformError(f"{errors.size} cycles, fewer than the window of {window}")
-    last = errors[-window:]
-    return float(np.max(np.abs(last))), float(np.mean(last)), errors.size - window
+    if shift is None:
+        raise waves.WaveformError("the logic never shifted gear")
+    first = shift + delay
+    if first + window > errors.size:
+        raise waves.WaveformError(f"{errors.size} cycles hold no {window}-cycle window from cycle {first}, "
+                                  f"{delay} after the shift at {shift}")
+    judged = errors[first:first + window]
+    return float(np.max(np.abs(judged))), float(np.mean(judged)), first
+
+
+def hold_error(errors, shift):
+    """Worst |error| from the shift to the end of a record."""
+    errors = np.asarray(errors, dtype=float)
+    if shift is None or not 0 <= shift < errors.size:
+        raise waves.WaveformError("no cycle after the shift to judge")
+    if not np.all(np.isfinite(errors)):
+        raise waves.WaveformError("NaN or infinite phase error")
+    tail = np.abs(errors[shift:])
+    return float(tail.max()), shift + int(np.argmax(tail))
 
 
 def wrong_signs(errors_ps, early, threshold_ps=SIGN_THRESHOLD * 1e12):
@@ -595,15 +694,26 @@ def agreement_pct(transistor_ps, model_ps):
     return float(100 * difference.max() / abs(transistor_ps[0])), int(np.argmax(difference))
 
 
-def model_record(curve, creep, start, cycles, inl, offset, lag, gear_cycle, shift_lsb=0.0):
-    """The model from the state of a transistor run, carrying the measured curve, creep, INL, offset and delays."""
+def model_setup(start, offset, lag, shift_limit, shift_auto=True):
+    """The model's loop in the state in which a transistor run started, with the logic's own gains and shift rule."""
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
-    setup = loop_model.LoopSetup(
+    return loop_model.LoopSetup(
         nf_int=nf_int, nf_frac=nf_frac, acc_start=start["acc"], kp=KP, ki=KI, dac_preset=start["preset"],
-        gear_cycle=gear_cycle, phase0=start["phase"], offset=offset, dac_lag=lag)
+        shift_auto=shift_auto, shift_bound=SHIFT_BOUND, shift_limit=shift_limit, phase0=start["phase"],
+        offset=offset, dac_lag=lag)
+
+
+def model_record(curve, creep, start, cycles, inl, offset, lag, shift_limit, shift_auto=True, shift_lsb=0.0,
+                 record=None):
+    """The model from the state of a transistor run, carrying the measured curve, creep, INL, offset and delays.
+
+    With record (phase errors in ps and decisions), the model takes the run's own cycles and continues after them.
+    """
+    setup = model_setup(start, offset, lag, shift_limit, shift_auto)
     dco = TableDco(curve, creep, start["time"], shift_lsb)
-    result = loop_model.run(setup, cycles, dco=dco, inl=inl)
-    return result.phase * 1e12
+    if record is not None:
+        record = (np.asarray(record[0], dtype=float) * 1e-12, np.asarray(record[1], dtype=int))
+    return loop_model.run(setup, cycles, dco=dco, inl=inl, record=record)
 
 
 def save_record(folder, name, record):
@@ -667,12 +777,13 @@ def first_reference(curve, preset, phase_error):
     return delay, expected
 
 
-def behavioural_blocks(curve, creep, inl, latency, cycles):
+def behavioural_blocks(curve, creep, inl, latency, cycles, shift_lsb=0.0):
     """Oscillator, interpolator and counter as behavioural sources, between the core's kit buffers.
 
     The detector, the bias cell, div8 and cml2cmos stay on transistors. The oscillator follows the measured code
-    curve and the measured creep. The divider counts oscillator cycles from the release of reset and rises at the end of each count, the
-    count lengths coming from the accumulator and each edge moved by the INL of the code that times it.
+    curve, moved by the offset that the DCO showed when driven as the loop drives it, and the measured creep. The
+    divider counts oscillator cycles from the release of reset and rises at the end of each count, the count lengths
+    coming from the accumulator and each edge moved by the INL of the code that times it.
     """
     lengths, codes = count_sequence(cycles)
     period = 1 / F_CHANNEL
@@ -684,7 +795,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
 
     # Refer every measured code to the first creep window, and let the creep move them all together
     first = creep.times[0]
-    table = [(code, curve.freq(code) + creep.between(curve.time(code), first))
+    table = [(code, curve.freq(code - shift_lsb) + creep.between(curve.time(code - shift_lsb), first))
              for code in [0] + list(curve.codes) + [1023]]
     oscillator = ", ".join(f"{code}, {freq / 1e9:.9f}" for code, freq in table)
     drift = ", ".join(f"{when:.4e}, {creep.between(first, when) / 1e9:.9f}" for when in creep.times)
@@ -740,12 +851,13 @@ def behavioural_blocks(curve, creep, inl, latency, cycles):
 
 def detector_probes(prefix):
     names = {"ref": f"v({prefix}ref_a)", "fdiv": f"v({prefix}fdiv_a)", "fdivb": f"v({prefix}fdivb_a)"}
-    probes = list(names.values()) + ["v(ref_d)", "v(early)", "i(vsupply)"] + [f"v(dac{i})" for i in range(10)]
+    probes = list(names.values()) + ["v(ref_d)", "v(early)", "v(gear)", "i(vsupply)"]
+    probes += [f"v(dac{i})" for i in range(10)]
     return names, probes
 
 
 def run_whole_deck(settings, reference, figures):
-    """The whole loop on transistors from a preset 2 LSB off, through acquisition and the gear shift.
+    """The whole loop on transistors from a preset off the locked code, through acquisition and the gear shift.
 
     reference gives the band, the locked code, the DCO frequency at the preset and the reference path delays.
     """
@@ -754,7 +866,7 @@ def run_whole_deck(settings, reference, figures):
     cycles = figures["run_cycles"]
     delay, expected = first_reference(reference, preset, PHASE_ERROR)
     folder = os.path.join(settings["dir"], "whole")
-    vvp = compile_logic(folder, reference.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
+    vvp = compile_logic(folder, reference.band, preset, nf_int, nf_frac, figures["shift_limit"], delay, cycles + 1)
     names, probes = detector_probes("xcore.")
     probes += [block_probe(block) for block in POWER_BLOCKS]
     stop = expected + (cycles + 0.5) * T_REF
@@ -784,8 +896,8 @@ def run_whole_deck(settings, reference, figures):
     blocks = power_by_block(data, settings["vdd"], power, start, end)
     errors = record["errors"][:cycles]
     return {"errors": errors.tolist(), "early": record["early"][:cycles].tolist(),
-            "code": record["code"][:cycles].tolist(), "preset": preset, "start": float(record["ref"][0]),
-            "power_mw": power, "power_blocks_mw": blocks, "seconds": seconds}
+            "code": record["code"][:cycles].tolist(), "gear": record["gear"][:cycles].tolist(), "preset": preset,
+            "start": float(record["ref"][0]), "power_mw": power, "power_blocks_mw": blocks, "seconds": seconds}
 
 
 def block_source(block):
@@ -848,7 +960,7 @@ def run_short_deck(settings, curve):
     preset = int(math.floor(curve.lock_code + 0.5))
     delay, expected = first_reference(curve, preset, SHORT_PHASE_ERROR)
     folder = os.path.join(settings["dir"], "short")
-    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, ACQUISITION_ONLY, delay, SHORT_CYCLES + 1)
+    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, 0, delay, SHORT_CYCLES + 1, shift_auto=False)
     names, probes = detector_probes("xcore.")
     probes += ["v(xcore.ph0)", "v(xcore.ph4)"]
     stop = expected + (SHORT_CYCLES + 0.5) * T_REF
@@ -870,36 +982,84 @@ def run_short_deck(settings, curve):
             "count_errors": count_errors.tolist(), "wrong_sign": wrong, "judged": judged, "seconds": seconds}
 
 
-def run_settling(settings, curve, creep, figures, inl, latency):
+def run_settling(settings, curve, creep, figures, inl, latency, shift_lsb=0.0):
     """The preset sequence of the whole deck with behavioural oscillator, interpolator and counter."""
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
     preset = int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET
     cycles = figures["run_cycles"]
     delay, expected = first_reference(curve, preset, PHASE_ERROR)
     folder = os.path.join(settings["dir"], "settling")
-    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, figures["gear_cycle"], delay, cycles + 1)
+    vvp = compile_logic(folder, curve.band, preset, nf_int, nf_frac, figures["shift_limit"], delay, cycles + 1)
     names, probes = detector_probes("")
-    blocks = behavioural_blocks(curve, creep, inl, latency, cycles + REF_EDGE + 8)
+    blocks = behavioural_blocks(curve, creep, inl, latency, cycles + REF_EDGE + 8, shift_lsb)
     stop = expected + (cycles + 0.5) * T_REF
     lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: settling run", blocks)
     data, seconds = write_and_run(folder, lines)
     record = cycle_record(data, settings["vdd"], names, cycles)
     return {"errors": record["errors"].tolist(), "early": record["early"].tolist(),
-            "code": record["code"].tolist(), "preset": preset, "start": float(record["ref"][0]), "seconds": seconds}
+            "code": record["code"].tolist(), "gear": record["gear"].tolist(), "preset": preset,
+            "start": float(record["ref"][0]), "seconds": seconds}
 
 
-def compare(curve, creep, run, inl, offset, lag, gear_cycle, cycles, shift_lsb=0.0):
-    """The model against a transistor run, cycle by cycle, from the run's own first state."""
+def run_start(run):
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
-    start = {"acc": (REF_EDGE + 1) * nf_frac % (1 << accumulator.FRACTION_BITS), "preset": run["preset"],
-             "phase": run["errors"][0] * 1e-12, "time": run["start"]}
-    model = model_record(curve, creep, start, cycles, inl, offset, lag, gear_cycle, shift_lsb)
+    return {"acc": (REF_EDGE + 1) * nf_frac % (1 << accumulator.FRACTION_BITS), "preset": run["preset"],
+            "phase": run["errors"][0] * 1e-12, "time": run["start"]}
+
+
+def compare(curve, creep, run, inl, offset, lag, shift_limit, cycles, shift_auto=True, shift_lsb=0.0):
+    """The model against a transistor run, cycle by cycle, from the run's own first state.
+
+    Returns the agreement, its worst cycle, the model's errors and the model's own shift cycle.
+    """
+    result = model_record(curve, creep, run_start(run), cycles, inl, offset, lag, shift_limit, shift_auto, shift_lsb)
+    model = result.phase * 1e12
     pct, at = agreement_pct(run["errors"][:cycles], model)
-    return pct, at, model
+    return pct, at, model, loop_model_shift(result.gear)
+
+
+def loop_model_shift(gear):
+    """First tracking cycle of a model run, None without one."""
+    found = np.nonzero(np.asarray(gear, dtype=bool))[0]
+    return int(found[0]) if found.size else None
+
+
+def continue_run(curve, creep, run, inl, offset, lag, shift_limit, cycles=HOLD_CYCLES, shift_lsb=0.0):
+    """The model of a closed-loop run continued from the run's own records to a cycle count.
+
+    The model replays the run's decisions through the logic's filter and checks the codes against the run's own,
+    then steps on its own from the run's last cycle. Returns the joined errors (ps), the model's codes and the
+    number of cycles whose replayed code differs from the run's.
+    """
+    recorded = len(run["errors"])
+    if recorded >= cycles:
+        raise spicerun.BenchError(f"run of {recorded} cycles is already as long as the continuation")
+    result = model_record(curve, creep, run_start(run), cycles, inl, offset, lag, shift_limit, shift_lsb=shift_lsb,
+                          record=(run["errors"], run["early"]))
+    differing = int(np.count_nonzero(result.dac[:recorded] != np.asarray(run["code"][:recorded])))
+    return result.phase * 1e12, result, differing
 
 
 def report(label, errors):
     print(f"loop: {label} phase error by cycle (ps): " + " ".join(f"{e:.0f}" for e in errors), flush=True)
+
+
+def hold_report(label, curve, creep, run, inl, offset, lag, figures, shift, shift_lsb=0.0):
+    """Continue a closed-loop run in the model to HOLD_CYCLES and print where it settles; returns the worst error."""
+    joined, result, differing = continue_run(curve, creep, run, inl, offset, lag, figures["shift_limit"],
+                                             shift_lsb=shift_lsb)
+    worst, at = hold_error(joined, shift)
+    settle = loop_model.settling_cycle(joined * 1e-12, LIMIT, WINDOW)
+    quiet = loop_model.settling_cycle(joined * 1e-12, QUIET, WINDOW)
+    tail = joined[-WINDOW:]
+    print(f"loop: the model continues the {label} from its cycle {len(run['errors'])} to {HOLD_CYCLES}; its filter "
+          f"replays the run's decisions with {differing} of {len(run['errors'])} codes differing from the run's; "
+          f"worst error after the shift at cycle {shift} is {worst:.2f} ps at cycle {at}; within {LIMIT * 1e12:.0f} ps "
+          f"from cycle {settle} and within {QUIET * 1e12:.0f} ps from cycle {quiet}; the last {WINDOW} cycles read "
+          f"{np.abs(tail).max():.2f} ps worst, {tail.mean():+.2f} ps mean", flush=True)
+    if differing:
+        raise spicerun.BenchError(f"the model's filter gave {differing} codes other than the {label}'s own")
+    return worst
 
 
 def main():
@@ -923,16 +1083,9 @@ def main():
     counter_job = prep.submit(measure_counter_delay, settings)
     inl_job = prep.submit(measure_inl, settings, coarse.band, center)
 
-    # Start the whole deck at once from the coarse code, because it is the bench's long run
-    if whole:
-        figures = plan(coarse.kdco_ppm, coarse.lock_code)
-        print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
-              f"run {figures['run_cycles']} cycles, from the coarse code and gain", flush=True)
-        check_idle_drift(coarse.kdco_ppm, coarse.lock_code, figures)
-        deck_job = deck.submit(run_whole_deck, settings, coarse, figures)
-        reference = coarse
-
     # Measure the curve near the channel
+    # The whole deck waits for it, because a preset from the coarse code lies about 1.5 LSB further off and the
+    # acquisition gear ramps its integral by only 1/16 LSB a cycle.
     curve, seconds = measure_curve(settings, coarse)
     dnl = curve.dnl_lsb()
     print(f"loop: curve at band {curve.band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
@@ -944,15 +1097,19 @@ def main():
         raise spicerun.BenchError(f"locked code {curve.lock_code:.2f} lies outside the measured codes")
     save_record(settings["dir"], "curve", asdict(curve))
 
-    # Start the ten-cycle run from the curve's locked code
-    if not whole:
-        figures = plan(curve.kdco_ppm, curve.lock_code)
-        print(f"loop: model gear shift at cycle {figures['gear_cycle']}, settles at cycle {figures['settle_cycle']}, "
-              f"run {figures['run_cycles']} cycles", flush=True)
-        check_idle_drift(curve.kdco_ppm, curve.lock_code, figures)
+    # Plan the run from the curve and start the transistor run
+    figures = plan(curve.kdco_ppm, curve.lock_code)
+    print(f"loop: the model of this sequence shifts gear at cycles {figures['shift_first']} to {figures['shift_last']} "
+          f"over the locked code's fractions, settles within {LIMIT * 1e12:.0f} ps at cycle "
+          f"{figures['settle_cycle']}; run {figures['run_cycles']} cycles, with the logic's cycle limit at "
+          f"{figures['shift_limit']}", flush=True)
+    check_idle_drift(curve.kdco_ppm, curve.lock_code, figures)
+    if whole:
+        deck_job = deck.submit(run_whole_deck, settings, curve, figures)
+    else:
         deck_job = deck.submit(run_short_deck, settings, curve)
-        reference = curve
-    _, expected = first_reference(reference, int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
+    driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, DRIVEN_CYCLES))
+    _, expected = first_reference(curve, int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
     creep_job = hold.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
@@ -967,55 +1124,82 @@ def main():
     creep, seconds = creep_job.result()
     print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
           f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
+    driven, seconds = driven_job.result()
+    shift_lsb = -driven
+    print(f"loop: DCO driven through the model's first {DRIVEN_CYCLES} codes of this sequence, with the "
+          f"interpolator stepping, runs {driven:+.3f} LSB off its static curve ({seconds:.0f} s); the model's curve "
+          f"takes that offset", flush=True)
     measured = {"inl": inl.tolist(), "offset": offset, "lag": lag, "counter_delay": counter_delay,
-                "creep": asdict(creep), "gear_cycle": figures["gear_cycle"], "settle_cycle": figures["settle_cycle"],
-                "run_cycles": figures["run_cycles"]}
+                "creep": asdict(creep), "driven_lsb": driven, **figures}
     save_record(settings["dir"], "measured", measured)
+    delays = lag + counter_delay
 
     if whole:
         run = deck_job.result()
         save_record(settings["dir"], "whole", run)
         report("whole deck", run["errors"])
-        worst, mean, first = window_figures(run["errors"])
+        shift = shift_cycle(run["gear"])
+        worst, mean, first = window_figures(run["errors"], shift)
         if first < figures["settle_cycle"]:
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
-        pct, at, model = compare(curve, creep, run, inl, offset, lag + counter_delay, figures["gear_cycle"],
-                                 figures["gear_cycle"])
+        pct, at, model, model_shift = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
+                                              shift_lsb=shift_lsb)
+        static_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift)
         report("model of the whole deck's acquisition", model)
+        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven offset {pct:.2f}%",
+              flush=True)
+        print(f"loop: gear shift at cycle {shift} on transistors and at cycle {model_shift} in the model of the same "
+              f"run", flush=True)
+        held = hold_report("whole deck", curve, creep, run, inl, offset, delays, figures, shift, shift_lsb)
         print(f"loop: lock_error_ps, lock_window_mean_ps and power_mw come from the whole transistor deck "
-              f"(preset {run['preset']}, window from cycle {first}, {run['seconds']:.0f} s); agreement_pct compares "
-              f"it with the model over its {figures['gear_cycle']} acquisition cycles (worst at cycle {at})")
+              f"(preset {run['preset']}, window from cycle {first}, {WINDOW_DELAY} after its shift, "
+              f"{run['seconds']:.0f} s); agreement_pct compares it with the model over its {shift} acquisition cycles "
+              f"(worst at cycle {at}); hold_error_ps comes from the model continuing the deck's own records")
         print(f"lock_error_ps = {worst:.2f}")
         print(f"lock_window_mean_ps = {mean:.2f}")
+        print(f"hold_error_ps = {held:.2f}")
         print(f"power_mw = {run['power_mw']:.3f}")
         print("loop: power by block (mW): " + ", ".join(f"{block} {value:.3f}"
                                                         for block, value in run["power_blocks_mw"].items()))
         for block, value in run["power_blocks_mw"].items():
             print(f"power_{block}_mw = {value:.3f}")
+        print(f"shift_cycle = {shift}")
         print(f"agreement_pct = {pct:.2f}")
     else:
-        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay)
+        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, shift_lsb)
         short = deck_job.result()
         save_record(settings["dir"], "short", short)
         report("ten-cycle run", short["errors"])
         print("loop: count errors of the ten-cycle run (ps): " + " ".join(f"{e:+.1f}" for e in short["count_errors"]))
-        pct, at, model = compare(curve, creep, short, inl, offset, lag + counter_delay, ACQUISITION_ONLY,
-                                 SHORT_CYCLES)
+        pct, at, model, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
+                                    shift_lsb=shift_lsb)
+        static_pct, _, _, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
         report("model of the ten-cycle run", model)
+        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven offset {pct:.2f}%",
+              flush=True)
         settling = settling_job.result()
         save_record(settings["dir"], "settling", settling)
         report("settling run", settling["errors"])
-        worst, mean, first = window_figures(settling["errors"])
+        shift = shift_cycle(settling["gear"])
+        worst, mean, first = window_figures(settling["errors"], shift)
         if first < figures["settle_cycle"]:
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
+        _, _, _, model_shift = compare(curve, creep, settling, inl, offset, counter_delay, figures["shift_limit"],
+                                       len(settling["errors"]), shift_lsb=shift_lsb)
+        print(f"loop: gear shift at cycle {shift} in the settling run and at cycle {model_shift} in the model of the "
+              f"same run", flush=True)
+        held = hold_report("settling run", curve, creep, settling, inl, offset, counter_delay, figures, shift, shift_lsb)
         print(f"loop: lock_error_ps and lock_window_mean_ps come from the settling run (behavioural oscillator, "
-              f"interpolator and counter, window from cycle {first}, {settling['seconds']:.0f} s); count_error_ps, "
+              f"interpolator and counter, window from cycle {first}, {WINDOW_DELAY} after its shift, "
+              f"{settling['seconds']:.0f} s); hold_error_ps from the model continuing its records; count_error_ps, "
               f"wrong_sign_count and agreement_pct from the ten-cycle run on transistors ({short['seconds']:.0f} s, "
               f"{short['judged']} cycles judged for sign, worst model difference at cycle {at})")
         print(f"lock_error_ps = {worst:.2f}")
         print(f"lock_window_mean_ps = {mean:.2f}")
+        print(f"hold_error_ps = {held:.2f}")
+        print(f"shift_cycle = {shift}")
         print(f"count_error_ps = {short['count_error_ps']:.2f}")
         print(f"wrong_sign_count = {short['wrong_sign']}")
         print(f"agreement_pct = {pct:.2f}")
@@ -1031,11 +1215,13 @@ def recompare(folder, shift_lsb):
     creep = Creep(**measured["creep"])
     name = "whole" if os.path.isfile(os.path.join(folder, "whole.json")) else "short"
     run = load_record(folder, name)
-    cycles = measured["gear_cycle"] if name == "whole" else SHORT_CYCLES
-    gear = measured["gear_cycle"] if name == "whole" else ACQUISITION_ONLY
-    for shift in (0.0, shift_lsb):
-        pct, at, _ = compare(curve, creep, run, np.array(measured["inl"]), measured["offset"],
-                             measured["lag"] + measured["counter_delay"], gear, cycles, shift)
+    if name == "whole":
+        cycles, limit, auto = shift_cycle(run["gear"]), measured["shift_limit"], True
+    else:
+        cycles, limit, auto = SHORT_CYCLES, 0, False
+    for shift in (0.0, -measured.get("driven_lsb", 0.0), shift_lsb):
+        pct, at, _, _ = compare(curve, creep, run, np.array(measured["inl"]), measured["offset"],
+                                measured["lag"] + measured["counter_delay"], limit, cycles, auto, shift)
         print(f"agreement_pct with the curve shifted by {shift:+.2f} LSB = {pct:.2f} (worst at cycle {at})")
 
 

@@ -10,7 +10,9 @@ module loop_cosim #(
     parameter int  ACC_START  = 0,
     parameter int  KP         = 1024,
     parameter int  KI         = 16,
-    parameter int  GEAR_CYCLE = 184,
+    parameter int  SHIFT_AUTO  = 1,
+    parameter int  SHIFT_BOUND = 4,
+    parameter int  SHIFT_LIMIT = 0,
     parameter int  REF_EDGE   = 1,
     parameter real REF_DELAY  = 18.0,
     parameter real REF_PERIOD = 20.0,
@@ -36,7 +38,9 @@ module loop_cosim #(
         .ACC_START  (ACC_START),
         .KP         (KP),
         .KI         (KI),
-        .GEAR_CYCLE (GEAR_CYCLE)
+        .SHIFT_AUTO  (SHIFT_AUTO),
+        .SHIFT_BOUND (SHIFT_BOUND),
+        .SHIFT_LIMIT (SHIFT_LIMIT)
     ) core_logic (
         .pins_in  (pins_in),
         .pins_out (logic_out)

@@ -3,14 +3,16 @@
 `timescale 1ns / 1ps
 
 module loop_logic #(
-    parameter int          BAND       = 8,
-    parameter int          DAC_PRESET = 512,
-    parameter int          NF_INT     = 15,
-    parameter int          NF_FRAC    = 'h2000,
-    parameter int          ACC_START  = 0,
-    parameter int          KP         = 1024,
-    parameter int          KI         = 16,
-    parameter int          GEAR_CYCLE = 184
+    parameter int          BAND        = 8,
+    parameter int          DAC_PRESET  = 512,
+    parameter int          NF_INT      = 15,
+    parameter int          NF_FRAC     = 'h2000,
+    parameter int          ACC_START   = 0,
+    parameter int          KP          = 1024,
+    parameter int          KI          = 16,
+    parameter int          SHIFT_AUTO  = 1,
+    parameter int          SHIFT_BOUND = 4,
+    parameter int          SHIFT_LIMIT = 0
 ) (
     input  logic [3:0]  pins_in,
     output logic [23:0] pins_out
@@ -18,7 +20,6 @@ module loop_logic #(
 
     logic ref_d, early, fdiv, rst_n;
     logic gear;
-    logic [15:0] cycles;
     logic [9:0]  dac;
     logic [3:0]  band;
     logic [15:0] acc;
@@ -29,27 +30,20 @@ module loop_logic #(
 
     assign {ref_d, early, fdiv, rst_n} = pins_in;
 
-    // Count reference cycles for the gear shift
-    always_ff @(posedge ref_d or negedge rst_n) begin
-        if (!rst_n)
-            cycles <= '0;
-        else if (cycles != 16'hffff)
-            cycles <= cycles + 16'd1;
-    end
-
-    assign gear = (cycles >= 16'(GEAR_CYCLE));
-
     pll_loop_filter filter (
         .ref_d       (ref_d),
         .rst_n       (rst_n),
         .early       (early),
-        .gear        (gear),
+        .shift_auto  (1'(SHIFT_AUTO)),
+        .shift_bound (5'(SHIFT_BOUND)),
+        .shift_limit (10'(SHIFT_LIMIT)),
         .kp          (16'(KP)),
         .ki          (16'(KI)),
         .dac_preset  (10'(DAC_PRESET)),
         .band_preset (4'(BAND)),
         .dac         (dac),
-        .band        (band)
+        .band        (band),
+        .gear        (gear)
     );
 
     pll_frac_accum #(

@@ -304,3 +304,70 @@ interpolator's phase path.
      - The DCO is sized with its final taps and with the interpolator's input on every phase, and the interpolator's
        drivers must present the input capacitance stated in ``doc/dco.md``.
      - the ``dco`` rows at every corner and crossing, rerun in CI after every change
+
+Fifth review
+------------
+
+The corner blocks as landed and the two-stage phase drivers were read as built, and the loop and divider benches were
+rerun at a channel and corners that no bench lists. The model of a finished whole-deck run was continued past the
+bench's window. V1 to V7 are covered by the phase drivers in the product, the filter's own gear shift and the benches
+that see what their rows cover. The circuit fixes of V2, V3 and V4 wait until the whole specification is built,
+because ``inl`` has had more than three recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The gear shift came at a cycle that the bench planned from the coarse code, on the descent, and the tracking
+       integral then took about 250 cycles to remove the residue. The model of the whole deck continued past its
+       window reached −170 ps on main and −313 ps with the phase drivers.
+     - high
+     - ``pll_loop_filter`` shifts on its own decisions: once the sum of signs over its 16-cycle window stays within
+       ±4 for two windows in a row, or at a cycle limit. It then loads the window mean as before. The model repeats
+       the rule bit for bit. The judged window starts 8 cycles after the shift that the logic reports, the whole
+       deck starts from the curve's locked code, and every closed-loop run continues in the model from its own
+       records to cycle 600.
+     - project row ``lock_hold`` at every corner, rows ``lock_window_mean`` and ``lock_typical``,
+       ``tests/test_rtl_model.py`` cases ``loop_rule_*``, ``tests/test_model.py`` (rule and continuation)
+   * - V2
+     - Every locked divider channel moves the code by a multiple of four, so the interpolator's four-code pattern
+       cancels in every count.
+     - high
+     - The off-grid project row also takes a channel whose moves are 2 mod 4, and the bench prints each channel's
+       move. The circuit fix waits.
+     - project row ``fractional_division_offgrid`` at every corner
+   * - V3
+     - The phase drivers' input pairs may starve their tails at ss, −40 C, 1.71 V, and each driver makes its own
+       gate level from two short resistors.
+     - medium
+     - The slow sample with the largest code-to-code INL step is rerun with each driver's tail node, gate level and
+       pair-gate amplitude saved (``doc/interp.md``). The circuit fix waits.
+     - row ``inl``
+   * - V4
+     - Drift room at slow, −40 C, is 9 LSB before temperature and mismatch.
+     - medium
+     - The model's drift room is to count temperature and mismatch; a regulated ring supply is the circuit fix.
+     - ``model_drift_room`` (pending)
+   * - V5
+     - Every INL sample ran at band 1, code 233, at 718 to 796 MHz rather than at the channel.
+     - medium
+     - Each mismatch sample first finds the code that puts its own DCO at 756.25 MHz.
+     - row ``inl``
+   * - V6
+     - Model agreement at tt turned on a DCO that runs 0.1 to 0.2 LSB faster in the loop than its code-by-code
+       curve.
+     - medium
+     - The loop bench drives its DCO, in its surroundings and with the interpolator stepping, through the model's own
+       codes of the bench sequence, and gives the model the offset from the static curve.
+     - row ``model_agreement`` at every corner
+   * - V7
+     - CI had no room left for the model bench, the logic bench, the flow and the extracted interpolator.
+     - high
+     - A budget by bench in the plan, and the divider and loop benches give back what they repeat.
+     - ``doc/ci_times.md`` from the final clean-clone run, ``run_budgets`` (pending while missed)

@@ -19,17 +19,27 @@ def gear_gains(kp, ki, gear):
 
 
 class LoopFilter:
-    """Proportional-integral filter and delta-sigma, bit for bit with pll_loop_filter."""
+    """Proportional-integral filter, delta-sigma and gear shift, bit for bit with pll_loop_filter.
+
+    The filter leaves acquisition once the sum of signs over its 16-cycle window has stayed within shift_bound for
+    two windows in a row (with shift_auto), or after shift_limit acquisition cycles (0 never).
+    """
 
     SPAN = 16
+    LIMIT_MAX = 1023
 
-    def __init__(self, kp, ki, dac_preset, frac=12):
+    def __init__(self, kp, ki, dac_preset, frac=12, shift_auto=True, shift_bound=4, shift_limit=0):
         if not (0 <= kp < 1 << 16 and 0 <= ki < 1 << 16):
             raise ValueError("kp and ki are 16-bit words")
         if not 0 <= dac_preset <= 1023:
             raise ValueError(f"DAC preset {dac_preset} outside 0..1023")
+        if not 0 <= shift_bound <= 31:
+            raise ValueError(f"shift bound {shift_bound} outside 0..31")
+        if not 0 <= shift_limit <= self.LIMIT_MAX:
+            raise ValueError(f"shift limit {shift_limit} outside 0..{self.LIMIT_MAX}")
         self.kp, self.ki, self.frac = kp, ki, frac
         self.dac_preset = dac_preset
+        self.shift_auto, self.shift_bound, self.shift_limit = bool(shift_auto), shift_bound, shift_limit
         self.integ_max = (1 << (10 + frac)) - 1
         self.reset()
 
@@ -41,6 +51,10 @@ class LoopFilter:
         self.history = []
         self.mean = 0
         self.slope = 0
+        self.balance = 0
+        self.balanced = [False] * self.SPAN
+        self.acquired = 0
+        self.gear = False
 
     @property
     def dac(self):
@@ -51,7 +65,8 @@ class LoopFilter:
         """Mean of the last 16 acquisition integrals, earlier cycles counted at the value the window started from."""
         return self.mean if self.started else self.dac_preset << self.frac
 
-    def step(self, early, gear):
+    def step(self, early):
+        gear = self.gear
         kp, ki = gear_gains(self.kp, self.ki, gear)
         integ = self.integ if self.started else self.dac_preset << self.frac
         mean = self.window_mean
@@ -69,15 +84,30 @@ class LoopFilter:
         total = integ + (-kp if early else kp) + self.residue
         code = total >> self.frac
 
+        # Decide the shift on the window that includes this decision
+        if not gear:
+            full = len(self.history) == self.SPAN
+            balance = self.balance + (-1 if early else 1)
+            if full:
+                balance -= -1 if self.history[-1] else 1
+            window_balanced = not clamped and len(self.history) >= self.SPAN - 1 and abs(balance) <= self.shift_bound
+            acquired = min(self.acquired + 1, self.LIMIT_MAX)
+            shift = (self.shift_auto and window_balanced and self.balanced[-1]) or \
+                (self.shift_limit != 0 and acquired >= self.shift_limit)
+            self.balanced = [False] * self.SPAN if clamped else [window_balanced] + self.balanced[:-1]
+            self.acquired = acquired
+            self.gear = shift
+
         # Slide the window, or restart it in tracking and after a clamp
         if gear or clamped:
-            self.history, self.mean, self.slope = [], integ, 0
+            self.history, self.mean, self.slope, self.balance = [], integ, 0, 0
         else:
             self.slope += -self.ki if early else self.ki
             if len(self.history) == self.SPAN:
                 self.slope -= -self.ki if self.history.pop() else self.ki
             self.history.insert(0, early)
             self.mean = mean + self.slope
+            self.balance = balance
 
         self.started = True
         self.integ = integ
@@ -108,7 +138,9 @@ class LoopSetup:
     kp: int = 1152
     ki: int = 18
     dac_preset: int = 514
-    gear_cycle: int = 64
+    shift_auto: bool = True
+    shift_bound: int = 4
+    shift_limit: int = 0
     kdco_ppm: float = 160.0
     lock_code: float | None = None
     phase0: float = 100e-12
@@ -126,6 +158,10 @@ class LoopSetup:
     @property
     def f_lock(self):
         return self.ratio * FREF
+
+    def filter(self):
+        return LoopFilter(self.kp, self.ki, self.dac_preset, self.frac, self.shift_auto, self.shift_bound,
+                          self.shift_limit)
 
     def dco(self):
         lock_code = self.dac_preset - 2 if self.lock_code is None else self.lock_code
@@ -147,15 +183,27 @@ def wrap(x):
     return (x + TREF / 2) % TREF - TREF / 2
 
 
-def run(setup, cycles, ref_phase=None, dco=None, inl=None):
+def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
     """Step the loop once per reference edge.
 
     ref_phase (s) moves each reference edge, dco replaces the linear DCO (its freq takes the code and the time
     from the first reference edge), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
-    code that times it.
+    code that times it. record, a pair of phase errors (s) and decisions from another run of the same loop, takes
+    the place of the model's own for as many cycles as it holds, so that the model continues that run from its
+    last state.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
+    if record is not None:
+        record_phase = np.asarray(record[0], dtype=float)
+        record_early = np.asarray(record[1])
+        if record_phase.ndim != 1 or record_phase.shape != record_early.shape or record_phase.size > cycles:
+            raise ValueError("record must hold two equal series no longer than the run")
+        if not np.all(np.isfinite(record_phase)) or not np.isin(record_early, (0, 1)).all():
+            raise ValueError("record holds a non-finite phase or a decision other than 0 or 1")
+        record_early = record_early.astype(bool)
+    else:
+        record_phase = np.empty(0)
     if inl is not None:
         inl = np.asarray(inl, dtype=float)
         if inl.shape != (32,) or not np.all(np.isfinite(inl)):
@@ -170,7 +218,7 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None):
     entries = accumulator.sequence(setup.nf_int, setup.nf_frac, cycles, setup.acc_start)
     counts = [accumulator.period(entry) for entry in entries]
     codes = [setup.acc_start >> accumulator.TARGET_SHIFT] + [entry["target"] for entry in entries]
-    filt = LoopFilter(setup.kp, setup.ki, setup.dac_preset, setup.frac)
+    filt = setup.filter()
 
     # Pending DAC changes as (time, frequency)
     freq_now = dco.freq(filt.dac, 0.0)
@@ -184,11 +232,16 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None):
     fdiv[0] = ref[0] + setup.phase0
 
     for k in range(cycles):
-        # Decide at the reference edge
-        phase[k] = fdiv[k] - ref[k]
-        early[k] = wrap(phase[k] + setup.offset + noise[k]) < 0
-        gear[k] = k >= setup.gear_cycle
-        dac[k] = filt.step(bool(early[k]), bool(gear[k]))
+        # Decide at the reference edge, or take the recorded run's edge and decision
+        if k < record_phase.size:
+            fdiv[k] = ref[k] + record_phase[k]
+            phase[k] = record_phase[k]
+            early[k] = record_early[k]
+        else:
+            phase[k] = fdiv[k] - ref[k]
+            early[k] = wrap(phase[k] + setup.offset + noise[k]) < 0
+        gear[k] = filt.gear
+        dac[k] = filt.step(bool(early[k]))
         apply_at = ref[min(k + setup.extra_delay, cycles)] + setup.dac_lag
         pending.append((apply_at, dco.freq(dac[k], apply_at)))
 

@@ -6,13 +6,16 @@ module pll_loop_filter #(
     input  logic        ref_d,
     input  logic        rst_n,
     input  logic        early,
-    input  logic        gear,
+    input  logic        shift_auto,
+    input  logic [4:0]  shift_bound,
+    input  logic [9:0]  shift_limit,
     input  logic [15:0] kp,
     input  logic [15:0] ki,
     input  logic [9:0]  dac_preset,
     input  logic [3:0]  band_preset,
     output logic [9:0]  dac,
-    output logic [3:0]  band
+    output logic [3:0]  band,
+    output logic        gear
 );
 
     localparam int W = 12 + FRAC;
@@ -27,6 +30,9 @@ module pll_loop_filter #(
     logic [4:0]          depth;
     logic [9+FRAC:0]     mean;
     logic signed [20:0]  slope;
+    logic signed [5:0]   balance;
+    logic [SPAN-1:0]     balanced;
+    logic [9:0]          acquired;
 
     logic [19:0]         kp_gear;
     logic [19:0]         ki_gear;
@@ -44,6 +50,11 @@ module pll_loop_filter #(
     logic signed [W-1:0] total;
     logic signed [W-1:0] code;
     logic [9:0]          dac_next;
+    logic signed [5:0]   balance_next;
+    logic [5:0]          balance_size;
+    logic                window_balanced;
+    logic [9:0]          acquired_next;
+    logic                shift;
 
     // Scale gains in acquisition by 4 and 16
     always_comb begin
@@ -100,6 +111,34 @@ module pll_loop_filter #(
     // Clamp the code to the DAC
     assign dac_next = (code < 0) ? 10'd0 : (code > 1023) ? 10'd1023 : code[9:0];
 
+    // Sum the signs of the window, late counting +1
+    always_comb begin
+        balance_next = early ? balance - 6'sd1 : balance + 6'sd1;
+        if (depth == 5'(SPAN))
+            balance_next = oldest ? balance_next + 6'sd1 : balance_next - 6'sd1;
+    end
+
+    assign balance_size    = balance_next[5] ? 6'(-balance_next) : 6'(balance_next);
+    assign window_balanced = !clamped && depth >= 5'(SPAN - 1) && balance_size <= 6'(shift_bound);
+
+    // Shift once this window and the one before it are balanced, or at the cycle limit
+    // A limit of zero never shifts, so that a bench or the sequencer can hold acquisition.
+    assign acquired_next = (acquired == 10'h3ff) ? acquired : acquired + 10'd1;
+    assign shift = !gear && ((shift_auto && window_balanced && balanced[SPAN-1])
+                             || (shift_limit != 10'd0 && acquired_next >= shift_limit));
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            gear     <= 1'b0;
+            acquired <= '0;
+            balanced <= '0;
+        end else if (!gear) begin
+            gear     <= shift;
+            acquired <= acquired_next;
+            balanced <= clamped ? '0 : {balanced[SPAN-2:0], window_balanced};
+        end
+    end
+
     // Move the DAC on the edge that carries the decision
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -123,15 +162,18 @@ module pll_loop_filter #(
             depth   <= '0;
             mean    <= '0;
             slope   <= '0;
+            balance <= '0;
         end else if (gear || clamped) begin
             depth   <= '0;
             mean    <= integ_next[9+FRAC:0];
             slope   <= '0;
+            balance <= '0;
         end else begin
             history <= {history[SPAN-2:0], early};
             depth   <= (depth == 5'(SPAN)) ? depth : depth + 5'd1;
             mean    <= mean_next[9+FRAC:0];
             slope   <= slope_next;
+            balance <= balance_next;
         end
     end
 

@@ -60,17 +60,39 @@ def test_curve_refuses_bad_tables():
 # Window figures
 
 def test_window_worst_and_mean():
-    print("sixteen cycles of +10 and -30 ps after a first cycle of 500 ps")
-    errors = [500.0] + [10.0, -30.0] * 8
-    worst, mean, first = loop.window_figures(errors)
-    assert (worst, mean, first) == (30.0, -10.0, 1)
-    worst, mean, _ = loop.window_figures([500.0] + [-30.0, 10.0] * 8)
+    print("sixteen cycles of +10 and -30 ps from the delay after a shift at cycle 3, 500 ps around them")
+    delay = loop.WINDOW_DELAY
+    errors = [500.0] * (3 + delay) + [10.0, -30.0] * 8 + [500.0] * 4
+    worst, mean, first = loop.window_figures(errors, 3)
+    assert (worst, mean, first) == (30.0, -10.0, 3 + delay)
+    errors = [500.0] * (3 + delay) + [-30.0, 10.0] * 8
+    worst, mean, _ = loop.window_figures(errors, 3)
     assert (worst, mean) == (30.0, -10.0)
 
 
-def test_window_needs_sixteen_cycles():
-    with pytest.raises(waves.WaveformError, match="fewer than the window"):
-        loop.window_figures([1.0] * 15)
+def test_window_needs_sixteen_cycles_after_the_shift():
+    errors = [1.0] * (3 + loop.WINDOW_DELAY + 15)
+    with pytest.raises(waves.WaveformError, match="hold no 16-cycle window"):
+        loop.window_figures(errors, 3)
+    with pytest.raises(waves.WaveformError, match="never shifted"):
+        loop.window_figures([1.0] * 60, None)
+
+
+def test_shift_cycle_from_the_gear_after_each_edge():
+    assert loop.shift_cycle([False, False, True, True]) == 3
+    assert loop.shift_cycle([False] * 4) is None
+
+
+def test_hold_error_either_sign_and_order():
+    errors = [300.0, 5.0, -60.0, 20.0]
+    assert loop.hold_error(errors, 1) == (60.0, 2)
+    assert loop.hold_error([-e for e in errors], 1) == (60.0, 2)
+    assert loop.hold_error([300.0, 20.0, -60.0, 5.0], 1) == (60.0, 2)
+    assert loop.hold_error([300.0, -60.0, 20.0, 5.0], 1) == (60.0, 1)
+    with pytest.raises(waves.WaveformError):
+        loop.hold_error(errors, None)
+    with pytest.raises(waves.WaveformError):
+        loop.hold_error([1.0, float("nan")], 0)
 
 
 # Sign of the corrections
@@ -169,6 +191,7 @@ def test_cycle_record_reads_errors_decisions_and_codes():
             "v(ref_d)": square(t, ref_d, 10e-9)}
     data["v(fdivb_a)"] = 1.8 - data["v(fdiv_a)"]
     data["v(early)"] = np.where(t > 20e-9, 1.8, 0.0)
+    data["v(gear)"] = np.where(t > 27e-9, 1.8, 0.0)
     codes = np.where(t < 15e-9, 609, 608)
     codes = np.where(t < 6.3e-9, 610, codes)
     for bit in range(10):
@@ -178,12 +201,13 @@ def test_cycle_record_reads_errors_decisions_and_codes():
     assert record["errors"] == pytest.approx([120.0, -40.0], abs=0.5)
     assert record["early"].tolist() == [False, True]
     assert record["code"].tolist() == [609, 608]
+    assert record["gear"].tolist() == [False, True]
 
 
 def test_cycle_record_needs_every_reference_edge():
     t = np.arange(0, 25e-9, 5e-12)
     data = {"time": t, "v(ref_a)": square(t, [2e-9], 10e-9), "v(fdiv_a)": square(t, [2.1e-9], 9e-9),
-            "v(ref_d)": square(t, [6e-9], 10e-9), "v(early)": np.zeros_like(t)}
+            "v(ref_d)": square(t, [6e-9], 10e-9), "v(early)": np.zeros_like(t), "v(gear)": np.zeros_like(t)}
     data["v(fdivb_a)"] = 1.8 - data["v(fdiv_a)"]
     for bit in range(10):
         data[f"v(dac{bit})"] = np.zeros_like(t)
@@ -312,10 +336,90 @@ def test_idle_error_grows_with_the_preset_offset():
 
 
 def test_idle_drift_check_passes_a_preset_that_drifts_out():
-    loop.check_idle_drift(206.0, 637.0, {"run_cycles": 72})
+    loop.check_idle_drift(206.0, 637.0, {"shift_first": 48, "run_cycles": 96})
 
 
-def test_idle_drift_check_fails_a_window_before_the_drift_builds_up():
+def test_idle_drift_check_fails_a_window_before_the_drift_builds_up(monkeypatch):
     # 0.55 LSB slow adds 2.3 ps a cycle, so a window from cycle 0 still sees only the 100 ps start
+    monkeypatch.setattr(loop, "WINDOW_DELAY", 0)
     with pytest.raises(loop.spicerun.BenchError):
-        loop.check_idle_drift(206.0, 635.55, {"run_cycles": 16})
+        loop.check_idle_drift(206.0, 635.55, {"shift_first": 0, "run_cycles": 40})
+
+
+# Continuation of a closed-loop run in the model
+
+def model_made_run(cycles=90):
+    """A run record made by the model itself, at 206 ppm/LSB with the locked code 375.4."""
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
+    creep = loop.Creep(code=375, times=[100e-9, 3e-6], freqs=[F, F])
+    run = {"errors": [100.0], "preset": 374, "start": 200e-9}
+    result = loop.model_record(curve, creep, loop.run_start(run), cycles, np.zeros(32), 0.0, 5e-9, 70)
+    run.update(errors=(result.phase * 1e12).tolist(), early=result.early.astype(int).tolist(),
+               code=result.dac.tolist(), gear=result.gear[1:].tolist() + [True])
+    return curve, creep, run, result
+
+
+def test_continuation_of_a_model_run_repeats_it():
+    curve, creep, run, result = model_made_run()
+    joined, longer, differing = loop.continue_run(curve, creep, run, np.zeros(32), 0.0, 5e-9, 70, cycles=200)
+    assert differing == 0
+    assert joined[:90] == pytest.approx(run["errors"], abs=1e-9)
+    again = loop.model_record(curve, creep, loop.run_start(run), 200, np.zeros(32), 0.0, 5e-9, 70)
+    assert joined == pytest.approx(again.phase * 1e12, abs=1e-6)
+    shift = loop.shift_cycle(run["gear"])
+    assert shift == loop.loop_model_shift(longer.gear) and 30 < shift < 70
+
+
+def test_continuation_finds_codes_other_than_the_run_s():
+    curve, creep, run, _ = model_made_run()
+    run["code"][40] += 1
+    _, _, differing = loop.continue_run(curve, creep, run, np.zeros(32), 0.0, 5e-9, 70, cycles=200)
+    assert differing == 1
+    figures = {"shift_limit": 70}
+    with pytest.raises(loop.spicerun.BenchError, match="codes other than"):
+        loop.hold_report("test run", curve, creep, run, np.zeros(32), 0.0, 5e-9, figures, 50)
+
+
+def test_continuation_must_be_longer_than_the_run():
+    curve, creep, run, _ = model_made_run()
+    with pytest.raises(loop.spicerun.BenchError):
+        loop.continue_run(curve, creep, run, np.zeros(32), 0.0, 5e-9, 70, cycles=90)
+
+
+# DCO driven as the loop drives it
+
+def test_driven_offset_known_answer_and_sign():
+    print("a DCO 0.2 LSB faster than its curve at codes 374, 376, 375 held 20 ns each")
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
+    codes = [374, 376, 375]
+    times = [100e-9, 120e-9, 140e-9, 160e-9]
+    for shift in (0.2, -0.2):
+        edges = []
+        now = 100e-9
+        for code in codes:
+            freq = curve.freq(code + shift)
+            stop = now + 20e-9
+            while now < stop:
+                edges.append(now)
+                now += 1 / freq
+        offset = loop.driven_offset_lsb(curve, codes, times, edges, 100e-9, 160e-9)
+        assert offset == pytest.approx(shift, abs=0.01)
+
+
+def test_driven_offset_refuses_bad_records():
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
+    edges = np.arange(100e-9, 160e-9, 1 / F)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_offset_lsb(curve, [374, 376], [100e-9, 120e-9], edges, 100e-9, 160e-9)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_offset_lsb(curve, [374, 376], [100e-9, 90e-9, 140e-9], edges, 100e-9, 160e-9)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_offset_lsb(curve, [374, 376], [100e-9, 120e-9, 140e-9], edges[:5], 100e-9, 160e-9)
+
+
+def test_driven_codes_start_at_the_preset_and_stay_near_the_channel():
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
+    codes = loop.driven_codes(curve, 32)
+    assert len(codes) == 32
+    assert abs(codes[0] - (375 + loop.PRESET_OFFSET)) <= 2
+    assert all(370 <= code <= 381 for code in codes)

@@ -72,6 +72,17 @@ def test_word_and_limits():
 
 # Filter
 
+def held_filter(kp, ki, preset):
+    """A filter whose gear the test sets, with the shift rule off."""
+    return LoopFilter(kp, ki, preset, shift_auto=False, shift_limit=0)
+
+
+def forced(filt, early, gear):
+    """One step of the datapath in the given gear."""
+    filt.gear = gear
+    return filt.step(early)
+
+
 def test_gear_gains():
     assert gear_gains(1280, 20, False) == (5120, 320)
     assert gear_gains(1152, 18, False) == (4608, 288)
@@ -79,28 +90,28 @@ def test_gear_gains():
 
 
 def test_filter_known_answer():
-    filt = LoopFilter(1280, 20, 512)
+    filt = held_filter(1280, 20, 512)
     assert filt.dac == 512
-    assert filt.step(True, False) == 510
+    assert forced(filt, True, False) == 510
     assert (filt.integ, filt.residue) == (512 * 4096 - 320, 2752)
-    assert filt.step(False, False) == 513
+    assert forced(filt, False, False) == 513
     assert (filt.integ, filt.residue) == (512 * 4096, 3776)
-    assert filt.step(False, True) == 513
+    assert forced(filt, False, True) == 513
     assert (filt.integ, filt.residue) == (512 * 4096, (3776 + 1280) % 4096)
 
 
 def test_filter_average_follows_integral():
-    filt = LoopFilter(0, 1024, 100)
-    codes = [filt.step(False, True) for _ in range(16)]
+    filt = held_filter(0, 1024, 100)
+    codes = [forced(filt, False, True) for _ in range(16)]
     assert codes[-1] == 104 and codes[3] == 101
 
 
 def test_filter_clamps():
-    top = LoopFilter(4096, 4096, 1023)
-    assert [top.step(False, True) for _ in range(3)] == [1023] * 3
+    top = held_filter(4096, 4096, 1023)
+    assert [forced(top, False, True) for _ in range(3)] == [1023] * 3
     assert top.integ == (1 << 22) - 1
-    bottom = LoopFilter(4096, 4096, 0)
-    assert [bottom.step(True, True) for _ in range(3)] == [0] * 3
+    bottom = held_filter(4096, 4096, 0)
+    assert [forced(bottom, True, True) for _ in range(3)] == [0] * 3
     assert bottom.integ == 0
 
 
@@ -108,11 +119,11 @@ def test_filter_clamps():
 
 def shift_after(decisions, kp=1280, ki=20, preset=512, early=False):
     """Integral after the first tracking decision that follows the acquisition decisions."""
-    filt = LoopFilter(kp, ki, preset)
+    filt = held_filter(kp, ki, preset)
     for decision in decisions:
-        filt.step(bool(decision), False)
+        forced(filt, bool(decision), False)
     before = filt.integ
-    filt.step(early, True)
+    forced(filt, early, True)
     return before, filt.integ
 
 
@@ -156,31 +167,31 @@ def test_mean_load_matches_the_mean_of_recorded_integrals():
         ki = int(rng.integers(0, 1 << (16 if trial % 2 else 8)))
         preset = int(rng.integers(0, 1024))
         decisions = rng.random(int(rng.integers(0, 60))) < rng.uniform(0.1, 0.9)
-        filt = LoopFilter(int(rng.integers(0, 1 << 16)), ki, preset)
+        filt = held_filter(int(rng.integers(0, 1 << 16)), ki, preset)
         window = [preset << 12] * 16
         for decision in decisions:
             stepped = filt.integ - 16 * ki if decision else filt.integ + 16 * ki
             if not filt.started:
                 stepped = (preset << 12) + (-16 * ki if decision else 16 * ki)
-            filt.step(bool(decision), False)
+            forced(filt, bool(decision), False)
             window = [filt.integ] * 16 if filt.integ != stepped else window[1:] + [filt.integ]
         assert sum(window) % 16 == 0
         early = bool(rng.integers(0, 2))
-        filt.step(early, True)
+        forced(filt, early, True)
         want = sum(window) // 16 + (-ki if early else ki)
         assert filt.integ == min(max(want, 0), top), f"trial {trial}"
 
 
 def test_mean_load_only_at_the_shift():
-    filt = LoopFilter(1280, 20, 512)
+    filt = held_filter(1280, 20, 512)
     for _ in range(20):
-        filt.step(False, False)
-    filt.step(False, True)
+        forced(filt, False, False)
+    forced(filt, False, True)
     loaded = filt.integ
     for count in range(1, 4):
-        filt.step(False, True)
+        forced(filt, False, True)
         assert filt.integ == loaded + 20 * count
-    filt.step(True, False)
+    forced(filt, True, False)
     assert filt.integ == loaded + 60 - 320
 
 
@@ -194,7 +205,7 @@ def test_open_loop_drift_sign_and_size():
 
 
 def test_decision_shows_at_next_edge():
-    setup = LoopSetup(kp=4096, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, gear_cycle=0)
+    setup = LoopSetup(kp=1024, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, shift_auto=False)
     result = run(setup, 3)
     assert result.early[0] and result.dac[0] == 511
     step = result.phase[1] - result.phase[0]
@@ -202,18 +213,19 @@ def test_decision_shows_at_next_edge():
 
 
 def test_extra_delay_holds_the_code():
-    setup = LoopSetup(kp=4096, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, extra_delay=1,
-                      gear_cycle=0)
+    setup = LoopSetup(kp=1024, ki=0, dac_preset=512, lock_code=512.0, phase0=-50e-12, dac_lag=0.0, extra_delay=1,
+                      shift_auto=False)
     result = run(setup, 3)
     assert result.phase[1] == pytest.approx(result.phase[0], abs=1e-18)
     assert result.phase[2] > result.phase[1]
 
 
 def test_noiseless_loop_settles():
-    setup = LoopSetup(kp=1280, ki=20, dac_preset=514, lock_code=512.3, phase0=100e-12, gear_cycle=160)
+    setup = LoopSetup(kp=1280, ki=20, dac_preset=514, lock_code=512.3, phase0=100e-12)
     result = run(setup, 400)
     cycle = settling_cycle(result.phase)
     assert cycle is not None and cycle < 300
+    assert result.gear[-1] and not result.gear[0]
     assert np.abs(result.phase[-16:]).max() < 10e-12
 
 
@@ -240,7 +252,7 @@ def test_settling_cycle_cases():
 
 @pytest.mark.parametrize("extra_delay", [0, 1, 2])
 def test_bandwidth_matches_closed_form(extra_delay):
-    setup = LoopSetup(kp=1280, ki=20, dac_preset=512, lock_code=512.0, phase0=0.0, gear_cycle=0,
+    setup = LoopSetup(kp=1280, ki=20, dac_preset=512, lock_code=512.0, phase0=0.0, shift_auto=False, shift_limit=1,
                       sigma=8e-12, dac_lag=5e-9, extra_delay=extra_delay)
     freqs = np.logspace(5, np.log10(6e6), 16)
     bw, peak = measured_bandwidth(setup, freqs, cycles=16384)
@@ -269,85 +281,154 @@ def test_bandwidth_needs_noise():
 
 # Plan script
 
-def test_plan_prints_its_figures():
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--gear-cycle", "160", "--max-cycles", "600",
-         "--no-bandwidth"],
-        capture_output=True, text=True, check=True,
-    )
+def plan_figures(*options):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--no-bandwidth", *options],
+                            capture_output=True, text=True)
     print(result.stdout, flush=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert figures["gear_cycle"] == "160"
-    assert 10 < int(figures["settle_cycle [sigma 0 (transistor bench)]"]) < 200
-    assert int(figures["run_cycles"]) >= int(figures["settle_cycle [sigma 0 (transistor bench)]"]) + 16
-    assert 0 < abs(float(figures["window_mean_ps"])) <= float(figures["window_worst_ps"]) < 100
+    return result.returncode, dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
 
 
-def test_plan_shift_leaves_a_quiet_window():
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kdco-ppm", "245.3", "--lock-code", "375.41",
-         "--preset-offset", "-1", "--phase-ps", "100", "--no-bandwidth"],
-        capture_output=True, text=True, check=True,
-    )
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    print(f"gear {figures['gear_cycle']}, run {figures['run_cycles']}, window mean {figures['window_mean_ps']} ps",
-          flush=True)
-    assert abs(float(figures["window_mean_ps"])) <= 10
-    assert int(figures["run_cycles"]) >= int(figures["gear_cycle"]) + 16
+def test_plan_prints_its_figures():
+    code, figures = plan_figures("--kdco-ppm", "206", "--lock-code", "375.4")
+    assert code == 0
+    first, last = int(figures["shift_first"]), int(figures["shift_last"])
+    assert 32 <= first <= last < 120
+    assert int(figures["run_cycles"]) >= last + loop_plan.WINDOW_DELAY + 16
+    assert int(figures["run_cycles"]) % 8 == 0
+    assert float(figures["window_worst_ps"]) < 25 and abs(float(figures["window_mean_ps"])) <= 10
+    assert float(figures["hold_ps"]) < 25
 
 
 def test_plan_fails_without_gain():
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "loop_plan.py"), "--kp", "0", "--ki", "0",
-         "--gear-cycle", "16", "--max-cycles", "300"],
-        capture_output=True, text=True,
-    )
-    assert result.returncode != 0
+    code, _ = plan_figures("--kp", "0", "--ki", "0", "--max-cycles", "300")
+    assert code != 0
 
 
-def test_plan_gear_judges_the_window():
-    ps = 1e-12
-    sweep = {40: (47, -37 * ps), 48: (47, -39 * ps), 56: (328, 5 * ps), 64: (47, -16 * ps), 72: (47, -4 * ps),
-             80: (47, -1 * ps), 88: (47, -1 * ps)}
-    assert loop_plan.pick_gear(sweep) == (80, 4 * ps)
-    for sign in (1, -1):
-        sweep = {64: (47, sign * 12 * ps), 72: (47, -sign * 3 * ps), 80: (47, sign * 9 * ps)}
-        assert loop_plan.pick_gear(sweep) == (80, 9 * ps)
-    assert loop_plan.pick_gear({64: (47, 9 * ps), 72: (47, 5 * ps)}) == (72, 9 * ps)
-    assert loop_plan.pick_gear({64: (47, 20 * ps), 72: (47, 5 * ps), 80: (47, 5 * ps)}) == (80, 5 * ps)
-    assert loop_plan.pick_gear({64: (50, ps), 72: (47, ps), 80: (47, 2 * ps)}) == (80, 2 * ps)
-    assert loop_plan.pick_gear({64: None, 72: (47, ps), 80: (47, ps)}) == (80, ps)
+def test_plan_run_length():
+    assert loop_plan.run_cycles([50, 57, 46]) == 8 * math.ceil((57 + loop_plan.WINDOW_DELAY + 16 + 8) / 8)
+    assert loop_plan.run_cycles([57, 50]) == loop_plan.run_cycles([50, 57])
+    with pytest.raises(ValueError):
+        loop_plan.run_cycles([50, None])
+    with pytest.raises(ValueError):
+        loop_plan.run_cycles([])
 
 
-def test_plan_gear_fallbacks():
-    ps = 1e-12
-    assert loop_plan.pick_gear({64: (47, 30 * ps), 72: (47, 20 * ps), 80: (47, 25 * ps)}) == (80, 25 * ps)
-    assert loop_plan.pick_gear({64: (47, 25 * ps), 72: (47, 20 * ps), 80: (47, 30 * ps)}) == (72, 25 * ps)
-    assert loop_plan.pick_gear({64: (47, ps), 72: (60, ps)}) == (64, math.inf)
-    assert loop_plan.pick_gear({64: None, 72: None}) == (None, math.inf)
+def test_plan_shift_cycle():
+    assert loop_plan.shift_cycle([False] * 5 + [True] * 3) == 5
+    assert loop_plan.shift_cycle([False] * 5) is None
 
 
 def test_plan_window_figures():
     ramp = np.linspace(-10e-12, 20e-12, 16)
     for sign in (1, -1):
-        error = np.concatenate([np.full(20, 300e-12), sign * ramp, np.full(8, 300e-12)])
-        (_, _, worst, mean), = loop_plan.window_figures([(100e-12, 0.25, error)], 36)
+        error = np.concatenate([np.full(20 + loop_plan.WINDOW_DELAY, 300e-12), sign * ramp, np.full(8, 300e-12)])
+        worst, mean = loop_plan.window_figures(error, 20)
         assert worst == pytest.approx(20.0) and mean == pytest.approx(5.0 * sign)
     with pytest.raises(ValueError):
-        loop_plan.window_figures([(100e-12, 0.0, np.zeros(30))], 36)
+        loop_plan.window_figures(np.zeros(30), 20)
 
 
-def test_plan_largest_mean_either_order():
-    for figures in ([(0, 0, 9, -5.0), (0, 0, 9, 3.0)], [(0, 0, 9, 7.0), (0, 0, 9, -2.0)]):
-        want = figures[0][3]
-        assert loop_plan.largest_mean(figures) == want
-        assert loop_plan.largest_mean(figures[::-1]) == want
+def test_plan_hold_error_either_sign():
+    phase = np.array([300, 10, -40, 20, 5]) * 1e-12
+    assert loop_plan.hold_error(phase, 1) == pytest.approx(40.0)
+    assert loop_plan.hold_error(-phase, 1) == pytest.approx(40.0)
+    assert loop_plan.hold_error(phase[::-1], 0) == pytest.approx(300.0)
+    with pytest.raises(ValueError):
+        loop_plan.hold_error(phase, None)
+
+
+def test_plan_largest_either_order():
+    for values in ([-5.0, 3.0], [7.0, -2.0]):
+        assert loop_plan.largest(values) == values[0]
+        assert loop_plan.largest(values[::-1]) == values[0]
+
+
+# Gear shift rule
+
+def rule_shift(decisions, bound, limit=0, auto=True, preset=512, kp=1024, ki=16):
+    """First tracking cycle of the filter fed the decisions (1 early), None if it never shifts."""
+    filt = LoopFilter(kp, ki, preset, shift_auto=auto, shift_bound=bound, shift_limit=limit)
+    for k, decision in enumerate(decisions):
+        filt.step(bool(decision))
+        if filt.gear:
+            return k + 1
+    return None
+
+
+def test_rule_two_balanced_windows():
+    assert rule_shift([0, 1] * 40, 0) == 32
+    assert rule_shift([1, 0] * 40, 0) == 32
+    assert rule_shift([0] * 10 + [0, 1] * 40, 0) == 42
+
+
+def test_rule_bound_is_inclusive_either_sign():
+    late = [0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+    assert late.count(0) == 9
+    for pattern in (late, [1 - bit for bit in late]):
+        assert rule_shift(pattern * 5, 2) == 32
+        assert rule_shift(pattern * 5, 1) is None
+
+
+def test_rule_limit_and_hold():
+    assert rule_shift([0] * 60, 4, limit=37) == 37
+    assert rule_shift([0, 1] * 40, 4, limit=0, auto=False) is None
+    assert rule_shift([0, 1] * 40, 4, limit=10, auto=False) == 10
+    assert rule_shift([0, 1] * 40, 4, limit=60) == 32
+
+
+def test_rule_restarts_after_a_clamp():
+    decisions = [0] * 20 + [1, 0] * 10 + [0] + [1, 0] * 30
+    assert rule_shift(decisions, 0, kp=1280, ki=2000, preset=1020) == 73
+
+
+def test_rule_stays_in_tracking():
+    filt = LoopFilter(1024, 16, 512, shift_bound=0)
+    gears = []
+    for decision in [0, 1] * 32 + [0] * 40:
+        filt.step(bool(decision))
+        gears.append(filt.gear)
+    assert gears.index(True) == 31 and all(gears[31:])
+
+
+def test_rule_settings_checked():
+    for options in ({"shift_bound": 32}, {"shift_bound": -1}, {"shift_limit": 1024}, {"shift_limit": -1}):
+        with pytest.raises(ValueError):
+            LoopFilter(1024, 16, 512, **options)
+
+
+# Continuation of a recorded run
+
+def test_record_continues_from_its_last_state():
+    setup = LoopSetup(kp=1024, ki=16, dac_preset=374, lock_code=375.4, kdco_ppm=206, phase0=100e-12)
+    whole = run(setup, 200)
+    prefix = 70
+    resumed = run(setup, 200, record=(whole.phase[:prefix], whole.early[:prefix]))
+    assert np.array_equal(resumed.dac, whole.dac) and np.array_equal(resumed.gear, whole.gear)
+    assert resumed.phase == pytest.approx(whole.phase, abs=1e-18)
+
+    # A recorded run 20 ps later carries its own error into the continuation
+    moved = whole.phase[:prefix] + 20e-12
+    later = run(setup, 200, record=(moved, whole.early[:prefix]))
+    assert later.phase[prefix - 1] == pytest.approx(whole.phase[prefix - 1] + 20e-12)
+    assert later.phase[prefix] == pytest.approx(whole.phase[prefix] + 20e-12, abs=0.05e-12)
+
+
+def test_record_of_the_wrong_shape_fails():
+    setup = LoopSetup()
+    with pytest.raises(ValueError):
+        run(setup, 10, record=(np.zeros(5), np.zeros(4)))
+    with pytest.raises(ValueError):
+        run(setup, 10, record=(np.zeros(12), np.zeros(12)))
+    with pytest.raises(ValueError):
+        run(setup, 10, record=(np.full(5, np.nan), np.zeros(5)))
+    with pytest.raises(ValueError):
+        run(setup, 10, record=(np.zeros(5), np.full(5, 2)))
 
 
 def test_inl_moves_each_edge_by_its_code():
     print("INL of 3 ps on code 8 only, at 15.125 from accumulator 0x2000")
     setup = LoopSetup(nf_int=15, nf_frac=0x2000, acc_start=0x2000, kp=0, ki=0, dac_preset=512, lock_code=512.0,
-                      gear_cycle=10_000, phase0=0.0)
+                      shift_auto=False, phase0=0.0)
     inl = np.zeros(32)
     inl[8] = 3e-12
     plain = run(setup, 12)

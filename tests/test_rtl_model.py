@@ -14,10 +14,12 @@ CASES = ROOT / "tests" / "cases"
 CASE_NAMES = [
     "loop_mid", "loop_top", "loop_bottom", "loop_offgrid", "loop_wrap",
     "loop_shift_mixed", "loop_shift_run", "loop_shift_short", "loop_shift_clamp",
+    "loop_rule_descent", "loop_rule_bound", "loop_rule_limit", "loop_rule_clamp",
 ]
 RTL = [ROOT / "rtl" / "pll_loop_filter.sv", ROOT / "rtl" / "pll_frac_accum.sv"]
 TOP = ROOT / "benches" / "loop_logic.sv"
-KEYS = ("kp", "ki", "dac_preset", "band", "gear_cycle", "nf_int", "nf_frac", "acc_start", "cycles")
+KEYS = ("kp", "ki", "dac_preset", "band", "shift_auto", "shift_bound", "shift_limit", "nf_int", "nf_frac", "acc_start",
+        "cycles")
 
 TESTBENCH = """
 `timescale 1ns / 1ps
@@ -106,7 +108,8 @@ def simulate_rtl(params, bits, workdir):
     overrides = {
         "BAND": params["band"], "DAC_PRESET": params["dac_preset"], "NF_INT": params["nf_int"],
         "NF_FRAC": params["nf_frac"], "ACC_START": params["acc_start"], "KP": params["kp"],
-        "KI": params["ki"], "GEAR_CYCLE": params["gear_cycle"],
+        "KI": params["ki"], "SHIFT_AUTO": params["shift_auto"], "SHIFT_BOUND": params["shift_bound"],
+        "SHIFT_LIMIT": params["shift_limit"],
     }
     text = TESTBENCH.replace("{overrides}", ", ".join(f".{name}({value})" for name, value in overrides.items()))
     (workdir / "tb.sv").write_text(text)
@@ -118,9 +121,14 @@ def simulate_rtl(params, bits, workdir):
     return [line.split() for line in result.stdout.splitlines() if line[:2] in ("Z ", "R ", "F ")]
 
 
+def case_filter(params):
+    return LoopFilter(params["kp"], params["ki"], params["dac_preset"], shift_auto=params["shift_auto"],
+                      shift_bound=params["shift_bound"], shift_limit=params["shift_limit"])
+
+
 def compare(params, bits, lines):
-    """Check every printed cycle against the model, returning the cycles checked."""
-    filt = LoopFilter(params["kp"], params["ki"], params["dac_preset"])
+    """Check every printed cycle against the model, returning the cycles checked and the model's shift cycle."""
+    filt = case_filter(params)
     entries = accumulator.sequence(params["nf_int"], params["nf_frac"], params["cycles"], params["acc_start"])
     resets = [line for line in lines if line[0] == "Z"]
     refs = [line for line in lines if line[0] == "R"]
@@ -131,18 +139,20 @@ def compare(params, bits, lines):
     start = fields(resets[0][1])
     assert start["dac"] == params["dac_preset"] and start["band"] == params["band"]
     assert start["target"] == params["acc_start"] >> 11 and start["plus1"] == 0 and start["n"] == 0
-    assert start["gear"] == int(params["gear_cycle"] <= 0)
+    assert start["gear"] == 0
 
     # Check the filter after each ref_d edge
+    shift = None
     for k, line in enumerate(refs):
         got = fields(line[2])
-        gear = k >= params["gear_cycle"]
-        want = filt.step(bool(bits[k]), gear)
+        want = filt.step(bool(bits[k]))
         assert int(line[1]) == k
         assert got["dac"] == want, f"cycle {k}: DAC {got['dac']}, model {want}"
         assert int(line[3], 2) == filt.integ, f"cycle {k}: integral {int(line[3], 2)}, model {filt.integ}"
         assert got["band"] == params["band"]
-        assert got["gear"] == int(k + 1 >= params["gear_cycle"]), f"cycle {k}: gear"
+        assert got["gear"] == int(filt.gear), f"cycle {k}: gear {got['gear']}, model {int(filt.gear)}"
+        if filt.gear and shift is None:
+            shift = k + 1
 
     # Check the accumulator after each fdiv edge
     for k, line in enumerate(fdivs):
@@ -151,15 +161,16 @@ def compare(params, bits, lines):
         delta -= (delta & 0x40) << 1
         assert (got["target"], got["n"], got["plus1"]) == (entry["target"], entry["n"], entry["plus1"]), f"count {k}"
         assert (acc, delta) == (entry["acc"], entry["delta"]), f"count {k}: acc or delta"
-    return len(refs)
+    return len(refs), shift
 
 
 @pytest.mark.parametrize("name", CASE_NAMES)
 def test_case_matches_model(name, tmp_path):
     params, bits = read_case(CASES / f"{name}.txt")
     print(f"case {name}: {params['cycles']} cycles in Icarus", flush=True)
-    checked = compare(params, bits, simulate_rtl(params, bits, tmp_path))
-    print(f"case {name}: {checked} filter cycles and {checked} counts match the model", flush=True)
+    checked, shift = compare(params, bits, simulate_rtl(params, bits, tmp_path))
+    shown = "no shift" if shift is None else f"tracking from cycle {shift}"
+    print(f"case {name}: {checked} filter cycles and {checked} counts match the model, {shown}", flush=True)
 
 
 def test_every_case_file_is_listed():
@@ -201,7 +212,7 @@ def test_wrong_dac_is_caught(tmp_path):
 def test_wrong_integral_is_caught(tmp_path):
     params, bits = read_case(CASES / "loop_shift_run.txt")
     lines = simulate_rtl(params, bits, tmp_path)
-    shift = params["gear_cycle"]
+    shift = params["shift_limit"]
     line = next(line for line in lines if line[:2] == ["R", str(shift)])
     line[3] = format(int(line[3], 2) + params["ki"], "024b")
     with pytest.raises(AssertionError, match=f"cycle {shift}: integral"):

@@ -17,12 +17,19 @@ The new code is registered on the same `ref_d` edge that samples the decision. A
 | Window mean | unsigned, 10 integer and 12 fraction bits | same as the integral |
 | Window slope | signed, 21 bits, 12 fraction bits | ±16 KI |
 | Decision history and depth | 16 bits and 5 bits | the last 16 acquisition decisions, 0 to 16 of them valid |
+| Window balance | signed, 6 bits | sum of the decisions' signs, −16 to +16 |
+| Balanced windows | 16 bits | whether each of the last 16 windows was balanced |
+| Acquisition cycles | 10 bits | saturates at 1023 |
 
 Until the first `ref_d` edge after reset the DAC shows `dac_preset` and the integral starts from it, so the preset can come from a port without an asynchronous load. The band code passes `band_preset` through.
 
 ### Gears
 
-`gear` = 0 selects acquisition and `gear` = 1 tracking. Acquisition multiplies KP by 4 and KI by 16 with shifts. The first ratios tried, 2.5 and 6.25, gave only 2.5 MHz in acquisition, against the 4 MHz that the loop is planned for, and a bench twice as long. In `loop_logic` the gear shifts after `GEAR_CYCLE` rising edges of `ref_d` have been counted since reset, so edge number `GEAR_CYCLE` (counted from 0) is the first one in tracking.
+The filter starts in acquisition after reset and shifts to tracking once, on its own decisions. Acquisition multiplies KP by 4 and KI by 16 with shifts. The first ratios tried, 2.5 and 6.25, gave only 2.5 MHz in acquisition, against the 4 MHz that the loop is planned for, and a bench twice as long.
+
+The filter sums the signs of the decisions in its 16-cycle window (late +1, early −1). A window is balanced when it holds 16 decisions and its sum lies within ±`shift_bound`. The filter shifts on the edge at which the window is balanced and the window that ended 16 cycles earlier was balanced too, so the first possible shift is at edge 31 after reset or a clamp. It also shifts on the edge at which `shift_limit` acquisition cycles have passed, whatever the windows say, and a limit of 0 never shifts. `shift_auto` = 0 turns off the balance rule and leaves the limit, which is how a bench or the sequencer holds the loop in acquisition. The first tracking cycle loads the window mean (below), and `gear` reports the shift. The shift is sticky until reset.
+
+A shift at a cycle fixed in advance fell on the descent at some channels and loaded the mean of an integral that was still moving. The tracking integral, at KI = 1/256 LSB a cycle, then took about 250 cycles to remove the residue, and the model of the whole tt deck continued past the judged window went 92 to 313 ps off (Design review of the architecture, fifth review, V1). A window whose sum stays balanced means that the acquisition limit cycle has centred itself on the locked code, so its mean is the right integral to load. A bound of ±4 over two windows came from the plan's model at K_DCO 206 ppm/LSB: ±2 and ±3 shifted at cycles 50 to 77 and left at most 6.9 ps after the shift, ±4 at 46 to 58 with 6.7 ps, and ±6 at 45 to 57 with 10.6 ps (`scripts/loop_plan.py --kdco-ppm 206 --lock-code 375.4 --shift-bound B --both-signs --no-bandwidth`, 2026-12-23).
 
 | Gear | KP | KI | Loop gain g at σ = 8 ps | Model bandwidth | Model peaking |
 |---|---|---|---|---|---|
@@ -42,7 +49,7 @@ In acquisition the integral swings by a few acquisition steps (16 KI, 0.0625 LSB
 
 A clamp at either DAC end restarts the window at the clamped value, because a clamped step is not 16 KI. Every step inside the window is exactly ±16 KI, so the sum of the 16 values is a multiple of 16 and the mean is exact, with no rounding. The filter keeps the mean in its own register. Each acquisition cycle adds KI times the sum of the decision signs in the window, which is held in `slope` and updated with the newest decision and the one that leaves the window. In tracking the window is restarted on every cycle, so the mean equals the integral and the load changes nothing after the first tracking cycle. A return to acquisition starts a new window.
 
-The mean lags the integral by 7.5 cycles. A shift taken while the acquisition integral is still moving toward the locked code loads a value from behind it, which can leave more error than no load at all. The bench plan therefore chooses the shift from the window that it judges (Loop bench plan).
+The mean lags the integral by 7.5 cycles. A shift taken while the acquisition integral is still moving toward the locked code loads a value from behind it, which can leave more error than no load at all. The balance rule shifts only once the integral has stopped moving.
 
 This form costs 64 flops and two adders. In Yosys (`synth`, `dfflibmap`, `abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80`, 2026-12-20, working tree after 32b5e77) the filter is 8,937 µm², against 4,304 µm² without the load. Subtracting KI times a weighted sum of the last 15 decisions at the shift is also exact, but its multiplier brought the filter to 13,225 µm². A plain history of 16 integrals needs 352 flops alone.
 
@@ -53,12 +60,15 @@ This form costs 64 flops and two adders. In Yosys (`synth`, `dfflibmap`, `abc` a
 | `ref_d` | in | 1 | clock, the reference delayed by the detector |
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `early` | in | 1 | detector decision, 1 when fdiv was high at the reference edge |
-| `gear` | in | 1 | 0 acquisition, 1 tracking, the first cycle of 1 loads the window mean |
+| `shift_auto` | in | 1 | 1 lets the filter shift once two windows in a row are balanced |
+| `shift_bound` | in | 5 | largest sum of signs of a balanced window |
+| `shift_limit` | in | 10 | acquisition cycles after which the filter shifts anyway, 0 never |
 | `kp`, `ki` | in | 16 | tracking gains, 12 fraction bits below the DAC LSB |
 | `dac_preset` | in | 10 | starting DAC code |
 | `band_preset` | in | 4 | band code |
 | `dac` | out | 10 | DAC code |
 | `band` | out | 4 | band code |
+| `gear` | out | 1 | 0 acquisition, 1 tracking from the edge of the shift on |
 
 Parameter `FRAC` (default 12) sets the number of fraction bits.
 
@@ -109,7 +119,7 @@ written yet. Two rules for them come from measured and worked cases, and the mod
 | `NF_INT`, `NF_FRAC` | 15, 0x2000 | N.f (756.25 MHz) |
 | `ACC_START` | 0 | accumulator after reset |
 | `KP`, `KI` | 1024, 16 | tracking gains |
-| `GEAR_CYCLE` | 184 | `ref_d` edges in acquisition |
+| `SHIFT_AUTO`, `SHIFT_BOUND`, `SHIFT_LIMIT` | 1, 4, 0 | the filter's shift rule |
 
 You set the parameters at compile time, for example:
 
@@ -127,7 +137,7 @@ In the deck, the analog signals enter through an `adc_bridge` and leave through 
     aout [dac0 ...] [dac0_a ...] to_volts
     .model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=80p t_fall=80p
 
-The `sim_args` path is relative to the directory in which ngspice runs. `rst_n` must start low, so that the registers see their reset. `make cosim-demo` runs `benches/cosim_demo.sp` at tt (pulse sources through the bridges into the logic, eight outputs into `sky130_fd_sc_hd__buf_2` loaded by `sky130_fd_sc_hd__inv_2`). It prints the delay from a `ref_d` edge to the buffered DAC bit (0.49 ns), from an `fdiv` edge to the buffered target (0.47 ns) and the gear shift, and fails unless all of them are right.
+The `sim_args` path is relative to the directory in which ngspice runs. `rst_n` must start low, so that the registers see their reset. `make cosim-demo` runs `benches/cosim_demo.sp` at tt (pulse sources through the bridges into the logic, eight outputs into `sky130_fd_sc_hd__buf_2` loaded by `sky130_fd_sc_hd__inv_2`). It prints the delay from a `ref_d` edge to the buffered DAC bit (0.49 ns), from an `fdiv` edge to the buffered target (0.47 ns) and the gear shift, which it forces at the fourth edge with `SHIFT_AUTO` = 0 and `SHIFT_LIMIT` = 4, and fails unless all of them are right.
 
 The loop bench compiles `benches/loop_cosim.sv` instead, which holds `loop_logic` and the bench's reference source in
 the same Icarus run and adds `ref_src` as a 25th output bit. The source waits for fdiv edge `REF_EDGE` (counted from 0
@@ -149,30 +159,15 @@ Bandwidth and peaking come from a small sinusoidal modulation of the reference e
 
 ## Loop bench plan
 
-`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 1 LSB off the locked code, ±100 ps of phase error at the first edge, acquisition, gear shift and tracking. It takes the worst case over four fractional positions of the locked code, because the bench only knows the code to the nearest LSB. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too. The run length adds the 16-cycle window and a margin of a fifth of the settling time, and ends at least 16 cycles after the gear shift, so that the window lies wholly in tracking. The last 16 cycles of the run are the judged window.
+`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 1 LSB below the rounded locked code, ±100 ps of phase error at the first edge, acquisition, the filter's own gear shift and tracking to cycle 600. It takes four positions of the locked code, 0, 0.25, 0.5 and 0.75 LSB above the code that it is given, and prints for each the shift cycle, the worst |x| and mean x over the judged window, and the worst |x| from the shift to cycle 600. The judged window is the 16 cycles that start 8 cycles after the shift. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too.
 
-The gear shift is chosen from a noiseless sweep of shifts 8 cycles apart. For each shift the plan finds the settling cycle and the run length and takes the mean phase error over the judged window, at every lock fraction. A shift qualifies when it and the shift 8 cycles later both settle at the best settling cycle of the sweep and both hold the window mean within 10 ps. The plan then shifts at the later of the two, so that a transistor loop that converges a little sooner or later than the model still shifts inside the good span. If no pair holds 10 ps, the plan takes the pair with the smallest mean and says so. The settling cycle alone cannot choose the shift, because with the mean load a shift at cycle 40 or 48 settles within 100 ps and still leaves 30 to 40 ps of mean error in the window (design failure note “Gear shift chosen too early with the mean load”).
+The run length covers the latest shift of the four positions, the 8 cycles to the window, the window and 8 more cycles, rounded up to a multiple of 8. The bench sets the filter's cycle limit to the run length less 24, so that a transistor loop that shifts later than the model still shifts in time for its window to end inside the run.
 
-The plan prints the worst |x| and the mean x over the judged window for each lock fraction, and the worst of them as `window_worst_ps` and `window_mean_ps` (the mean of largest magnitude, with its sign).
+The plan prints `shift_first`, `shift_last`, `settle_cycle`, `window_worst_ps`, `window_mean_ps` (the mean of largest magnitude, with its sign), `hold_ps` and `run_cycles`. The bench reruns it with the DCO gain and locked code of its own curve run:
 
-The transistor bench starts with the DAC 1 LSB below the locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off. With K_DCO near 206 ppm/LSB a preset 2 LSB off is a frequency error of about 410 ppm, and the noiseless plan then settles at cycle 55 and runs 104 cycles, while 1 LSB off settles at cycle 25 and runs 72 cycles (`scripts/loop_plan.py --kdco-ppm 206 --kp 1024 --ki 16 --lock-code 637 --preset-offset -2` and `-1 --phase-ps 100 --no-bandwidth`, 2026-12-22). A nearer preset shortens the whole deck only as long as a loop that does nothing still drifts past the 100 ps limit before the judged window, and the bench checks it. From the K_DCO and locked code it has measured, it computes the error at the window's first cycle of a loop that never corrects, and it fails if that error lies within the limit. At tt on 2026-12-22 that error was 465 ps at cycle 56.
+    .venv/bin/python scripts/loop_plan.py --preset-offset -1 --phase-ps 100 --kdco-ppm 242.8 --lock-code 383.5 --shift-bound 4
 
-The gear rule was set with the earlier DCO, whose bench started 2 LSB below the locked code. The table gives the plan for the locked code and DCO gain that the bench measured at tt (610.46, 156.5 ppm/LSB) at its own channel and at 680 MHz, before the mean load (filter and plan of commit 32b5e77) and with it. Every run is `.venv/bin/python scripts/loop_plan.py --kdco-ppm 156.5 --lock-code 610.46 --preset-offset -2 --phase-ps 100 --no-bandwidth`, with `--f0-mhz 680` for the second channel, noiseless, on 2026-12-20 in the working tree after 32b5e77. The middle rows are the mean load under the gear rule of 32b5e77, which took the earliest pair of shifts that settled best.
-
-| Channel, filter and gear rule | Gear shift | Settling cycle | Run, cycles | Worst \|x\|, last 16 cycles, at fractions 0, 0.25, 0.5, 0.75 (ps) | Mean x (ps) |
-|---|---|---|---|---|---|
-| 756.25 MHz, 32b5e77 | 64 | 47 | 80 | 12.4, 2.9, 2.9, 12.4 | −8.6, −1.1, −1.1, −9.6 |
-| 756.25 MHz, mean load, rule of 32b5e77 | 48 | 47 | 80 | 35.8, 39.0, 45.3, 49.2 | −28.9, −31.0, −35.2, −39.2 |
-| 756.25 MHz, mean load, window rule | 80 | 47 | 96 | 3.4, 2.3, 2.2, 1.7 | −1.3, 0.0, −0.5, −0.7 |
-| 680 MHz, 32b5e77 | 72 | 46 | 88 | 37.3, 20.3, 19.5, 24.9 | −17.4, +0.5, −0.3, −5.7 |
-| 680 MHz, mean load, rule of 32b5e77 | 48 | 46 | 80 | 56.2, 54.6, 64.0, 65.6 | −32.5, −32.7, −39.7, −40.8 |
-| 680 MHz, mean load, window rule | 88 | 46 | 104 | 21.5, 21.4, 19.9, 22.4 | 0.0, +0.4, −1.5, +1.0 |
-
-At 680 MHz the interpolator's 1/32-period steps leave a pattern of about ±20 ps in the noiseless run whatever the shift, so the worst |x| there stays near 20 ps while the mean goes to zero. In the noiseless model the acquisition integral is still moving toward the locked code until about cycle 80, so the later shift does most of the work. The mean load acts on the residue of a settled limit cycle, which the transistor loop showed from cycle 33 at 680 MHz (Design review of the architecture, Third review, gear shift) and the noiseless model does not reach before the shift. The whole tt deck with this plan (`signoff sim signoff/pll.toml loop --corner tt`, 2026-12-20, working tree after 32b5e77) shifted at cycle 80 and still ended with lock_error_ps = 46.3 and a window mean of +21.2 ps. The load left the integral within 0.1 LSB of its acquisition average, but tracking near code 608 appears to need about 1 LSB more code than that average (design failure note “Phase error still drifts after the gear shift with the mean load”). With the default gain (`scripts/loop_plan.py --preset-offset -2 --phase-ps 100`, K_DCO 160 ppm/LSB, locked code 512) the plan shifts at cycle 72, settles at cycle 42 with σ = 0 and with σ = 8 ps, and runs 88 cycles (1.76 µs) with a window of 3.2 ps worst and −2.2 ps mean.
-
-The bench reruns the plan with the DCO gain and locked code that it measures at its corner:
-
-    .venv/bin/python scripts/loop_plan.py --preset-offset -1 --phase-ps 100 --kdco-ppm 245.3 --lock-code 375.41
+The transistor bench starts with the DAC 1 LSB below the rounded locked code (the DCO slow) and fdiv 100 ps late, so that a loop that does nothing drifts further off. A start 2.5 LSB off, which the coarse code gave at tt, shifts at cycles 60 to 140 under the balance rule, because the acquisition integral overshoots by the distance it ramped and needs 20 to 30 cycles of mostly one sign to come back. A start 1 LSB below the locked code shifts at cycles 46 to 57 (`scripts/loop_plan.py --kdco-ppm 206 --lock-code 375.4 --preset-offset -3`, `-2` and `-1 --no-bandwidth`, 2026-12-23). A nearer preset shortens the whole deck only as long as a loop that does nothing still drifts past the 100 ps limit before the judged window, and the bench checks it. From the K_DCO and locked code it has measured, it computes the error of a loop that never corrects at the first cycle of the earliest window, and it fails if that error lies within the limit.
 
 Add `--trace FILE` to write the noiseless run at `--lock-code` and `--phase-ps` cycle by cycle (phase error, decision, DAC code and gear) for comparison with the transistor run.
 
@@ -209,16 +204,21 @@ loop. Every figure names its run in the bench's output.
    the interpolator's INL on the real phase path (`benches/interp.sp`, with its band and code lines set to the
    channel's).
 5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
-   and gives its frequency in 20 ns windows. After a band change the band bank's off plates charge slowly, so the DCO
-   creeps by 1.3 to 2.6 LSB in the first microsecond.
+   and gives its frequency in 20 ns windows. At slow the DCO still settles after the bias cell starts, by several
+   LSB over the first 1.5 µs.
+6. A driven run steps the same DCO through the DAC codes that the model gives for the first 32 cycles of the bench
+   sequence, one a reference period, while the interpolator's target steps by the channel's move with a load strobe
+   every period, as in the loop. Its mean frequency from the first code on, against the static curve weighted by the
+   time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it. The model and the
+   settling run's behavioural oscillator take the curve moved by that offset.
 
 The block runs share one worker, the transistor run has its own, and the creep run a third, so the bench keeps at
 most three ngspice processes busy beside the other benches.
 
-`scripts/loop_plan.py` runs the model of the exact bench sequence with the measured K_DCO and locked code, and gives
-the gear-shift cycle, the settling cycle and the run length. At tt the plan and the preset come from the coarse run,
-so that the whole deck, the bench's long run, starts at once while the curve run goes on beside it. At slow and fast
-they come from the curve run, because the ten-cycle run must start at the locked code.
+`scripts/loop_plan.py` runs the model of the exact bench sequence with the curve's K_DCO and locked code, and gives
+the shift cycles, the settling cycle and the run length (Loop bench plan). Every transistor run starts from the
+curve's locked code. At tt the whole deck therefore waits for the curve run, 4 to 10 minutes, because a start from
+the coarse code alone lay 1.3 to 2.4 LSB off at tt and would have shifted 20 to 80 cycles later.
 
 ### Whole transistor deck (tt)
 
@@ -226,17 +226,32 @@ The core of `spice/pll_core.spice` runs with every analog block on transistors a
 boundary, the loop filter and accumulator as RTL in d_cosim, and the output clock into its rated 100 fF. The counter
 is held in reset for 100 ns, and the DAC starts 1 LSB below the locked code. The reference source in the logic
 (Cosimulation) times the first reference edge from fdiv edge 1, from the replicas' delays and the DCO period at the
-preset, so that fdiv reaches the detector about 100 ps late at cycle 0. The loop acquires, shifts gear at the
-model's cycle, and runs to the model's run length. The bench prints:
+preset, so that fdiv reaches the detector about 100 ps late at cycle 0. The loop acquires, the filter shifts gear on
+its own decisions, and the deck runs to the model's run length. The bench reads the logic's `gear` output after every
+reference edge and judges the 16 cycles that start 8 cycles after the shift. It prints:
 
 | Figure | Meaning |
 |---|---|
-| `lock_error_ps` | worst \|t(fdiv) − t(ref)\| at the detector pins over the last 16 reference cycles |
+| `lock_error_ps` | worst \|t(fdiv) − t(ref)\| at the detector pins over the judged window |
 | `lock_window_mean_ps` | mean of t(fdiv) − t(ref) over the same 16 cycles |
-| `power_mw` | supply power of the core over the 16 reference periods of the window |
+| `hold_error_ps` | worst \|t(fdiv) − t(ref)\| from the shift to cycle 600, the deck's own cycles and then the model continuing them |
+| `shift_cycle` | first cycle in tracking gear, as the logic reported it |
+| `power_mw` | supply power of the core over the last 16 reference periods of the run |
 | `agreement_pct` | worst difference between the model and the transistor phase error over the acquisition cycles, as a share of the error at cycle 0 |
 
-The bench fails if its window starts before the model's settling cycle.
+The bench fails if the logic does not shift in time for a whole window inside the run, or if its window starts
+before the model's settling cycle. It prints the shift cycle of the deck and that of the model of the same run side
+by side.
+
+### Tracking past the window
+
+A 16-cycle window cannot show whether tracking holds, so every closed-loop run (the whole deck at tt, the settling
+run at slow and fast) continues in the model of the same run to reference cycle 600 (12 µs). The model's filter
+replays the run's own decisions, takes the run's own phase error at each of its cycles, and checks that it gives the
+same DAC code as the run at every one of them; the bench fails on any difference. From the run's last cycle on, the
+model steps alone, with the measured curve moved by the driven offset, the creep, the INL, the detector offset and the
+delays. The bench prints the worst error after the shift as `hold_error_ps` (project row `lock_hold`, at most 100 ps),
+the cycle from which the continuation stays within 100 ps and within 10 ps, and the last 16 cycles.
 
 The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
 fifteen or more other simulations. The bench therefore starts its ngspice at niceness -10 where the user may raise
@@ -252,7 +267,8 @@ code from the buffered DAC lines and follows the measured table, each code refer
 creep run, plus the creep itself. A phase integrator drives eight phases into div8 and cml2cmos. The divider counts
 oscillator cycles from the release of reset and rises at the end of each count, the count lengths coming from the
 accumulator model and each edge moved by the measured INL of the code that times it and by the counter's delay. The
-run takes the same preset sequence as the whole deck and prints `lock_error_ps` and `lock_window_mean_ps`.
+run takes the same preset sequence and shift rule as the whole deck and prints `lock_error_ps`,
+`lock_window_mean_ps`, `hold_error_ps` and `shift_cycle` in the same way.
 
 The ten-cycle run is the whole transistor deck started at the locked code in acquisition gear, with fdiv about 150 ps
 late, so that the error stays near 100 ps, far above the detector's offset and the interpolator's INL. It prints:
@@ -266,9 +282,10 @@ late, so that the error stays near 100 ps, far above the detector's offset and t
 ### Comparison with the model
 
 The comparison model starts from the transistor run's own first state: its cycle-0 phase error, DAC preset,
-accumulator and gear. It carries the measured DCO table moved by the creep since each code was measured, the
-interpolator's INL at every code, the detector's offset, and a DAC delay of the ref_d delay, 0.5 ns of logic and
-buffers and the counter's delay. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
+accumulator and gear, with the logic's own shift rule. It carries the measured DCO table moved by the driven offset
+and by the creep since each code was measured, the interpolator's INL at every code, the detector's offset, and a DAC
+delay of the ref_d delay, 0.5 ns of logic and buffers and the counter's delay. The bench also prints the agreement
+with the static curve alone, so that you see what the driven offset does. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
 a finished run with the model's curve shifted by 0.5 LSB, which shows how much the figure can see.
 
 This comparison was made once, outside CI, on 2026-12-21, with `python benches/loop.py --recompare FOLDER
