@@ -159,21 +159,54 @@ class Coarse:
         return float(np.polyval(np.polyder(self.fit), self.lock_code) / F_CHANNEL * 1e6)
 
 
+@dataclass
+class Fine:
+    """The channel's code from a few codes near the coarse code, on a straight line, with the reference path delays."""
+
+    band: int
+    codes: list
+    freqs: list
+    path_delay: float
+    fdiv_buffer_delay: float
+
+    def __post_init__(self):
+        if len(self.codes) < 2 or len(self.freqs) != len(self.codes) or not np.all(np.diff(self.freqs) > 0):
+            raise ValueError(f"DCO frequency does not rise with the code near the channel at band {self.band}")
+        self.slope, self.intercept = (float(value) for value in np.polyfit(self.codes, self.freqs, 1))
+
+    def freq(self, code):
+        return self.intercept + self.slope * code
+
+    @property
+    def lock_code(self):
+        return (F_CHANNEL - self.intercept) / self.slope
+
+    @property
+    def kdco_ppm(self):
+        return self.slope / F_CHANNEL * 1e6
+
+
 class TableDco:
     """The model's DCO: the measured curve, moved by the creep since each code was measured, and shifted in LSB.
 
-    time counts from the first reference edge, which the transistor run placed at start.
+    time counts from the first reference edge, which the transistor run placed at start. kicks maps a DAC change
+    (previous code, code) to the phase in DCO periods that the driven run showed beyond the static curve over the
+    period that the change starts; a change that the driven run never made adds none.
     """
 
-    def __init__(self, curve, creep, start, shift_lsb=0.0):
+    def __init__(self, curve, creep, start, shift_lsb=0.0, kicks=None):
         self.curve = curve
         self.creep = creep
         self.start = start
         self.shift = shift_lsb
+        self.kicks = dict(kicks or {})
 
     def freq(self, code, time=0.0):
         code = code - self.shift
         return self.curve.freq(code) + self.creep.between(self.curve.time(code), self.start + time)
+
+    def kick(self, previous, code):
+        return self.kicks.get((int(previous), int(code)), 0.0)
 
 
 def write_and_run(folder, lines, output="waves.txt", niceness=None):
@@ -348,12 +381,12 @@ def measure_curve(settings, coarse):
     return curve, seconds
 
 
-def driven_codes(curve, cycles):
+def driven_codes(curve, preset, cycles):
     """DAC codes of the model's loop over the first cycles of the bench sequence, one a reference period."""
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
     setup = loop_model.LoopSetup(
-        nf_int=nf_int, nf_frac=nf_frac, kp=KP, ki=KI, dac_preset=int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET,
-        lock_code=curve.lock_code, kdco_ppm=curve.kdco_ppm, shift_bound=SHIFT_BOUND, phase0=PHASE_ERROR)
+        nf_int=nf_int, nf_frac=nf_frac, kp=KP, ki=KI, dac_preset=preset, lock_code=curve.lock_code,
+        kdco_ppm=curve.kdco_ppm, shift_bound=SHIFT_BOUND, phase0=PHASE_ERROR)
     return [int(code) for code in loop_model.run(setup, cycles).dac]
 
 
@@ -377,6 +410,32 @@ def driven_offset_lsb(curve, codes, times, edges, start, stop):
         raise waves.WaveformError("no driven code lies within the measured edges")
     static = float(np.dot(held, [curve.freq(code) for code in codes]) / held.sum())
     return (measured - static) / curve.slope
+
+
+def driven_kicks(curve, creep, codes, times, edges):
+    """Phase beyond the static curve, in DCO periods, over each driven period, by the change that starts it.
+
+    Period k runs from times[k] to times[k + 1] at code k, entered from code k - 1; the static phase is the curve at
+    code k moved by the creep to the middle of the period. The first period, entered from the warm-up, is left out.
+    Returns {(previous, code): mean excess} over every change that the run made, no change included.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(codes) < 2 or len(codes) + 1 != times.size or np.any(np.diff(times) <= 0):
+        raise waves.WaveformError("driven codes need two or more periods and one more boundary time, rising")
+    if edges.size < 3 or edges[1] > times[1] or edges[-1] < times[-1]:
+        raise waves.WaveformError("oscillator edges do not span the driven periods")
+
+    # Carry each boundary's phase on from the edges before it, so that a kick just after a change counts whole in
+    # the period that the change starts
+    last = np.clip(np.searchsorted(edges, times, side="right") - 1, 1, edges.size - 1)
+    phase = last + (times - edges[last]) / (edges[last] - edges[last - 1])
+    excess = {}
+    for k in range(1, len(codes)):
+        middle = (times[k] + times[k + 1]) / 2
+        static = (curve.freq(codes[k]) + creep.between(curve.time(codes[k]), middle)) * (times[k + 1] - times[k])
+        excess.setdefault((int(codes[k - 1]), int(codes[k])), []).append(phase[k + 1] - phase[k] - static)
+    return {change: float(np.mean(values)) for change, values in excess.items()}
 
 
 def measure_driven(settings, curve, codes):
@@ -404,12 +463,12 @@ def measure_driven(settings, curve, codes):
                                interp_nodes)
     lines += block
     stop = starts[-1] + CURVE_SEGMENT
-    lines += spicerun.transient(stop, list(pair))
+    lines += spicerun.transient(stop + 3e-9, list(pair))
     data, seconds = write_and_run(os.path.join(settings["dir"], "driven"), lines)
     edges = waves.crossings(data["time"], data[pair[0]] - data[pair[1]], 0.0)
     times = starts + [stop]
     offset = driven_offset_lsb(curve, codes, times, edges, starts[0] + CURVE_SKIP, stop)
-    return offset, seconds
+    return {"offset": offset, "codes": codes, "times": times, "edges": edges.tolist()}, seconds
 
 
 def measure_creep(settings, band, code, stop):
@@ -425,6 +484,22 @@ def measure_creep(settings, band, code, stop):
     starts = SETTLE + CURVE_SEGMENT * np.arange(windows)
     freqs = [frequency(data["time"], data[pair[0]], data[pair[1]], begin, begin + CURVE_SEGMENT) for begin in starts]
     return Creep(code=code, times=(starts + CURVE_SEGMENT / 2).tolist(), freqs=freqs), seconds
+
+
+FINE_STEP = 2               # fine run: the coarse code and codes this far on either side
+
+
+def measure_fine(settings, coarse):
+    """The channel's code from the DCO in its surroundings at three codes around the coarse code."""
+    center = int(round(coarse.lock_code))
+    codes = [center - FINE_STEP, center, center + FINE_STEP]
+    freqs, seconds, _ = measure_dco(settings, [(coarse.band, code) for code in codes], f"fine_band{coarse.band}",
+                                    warm=CURVE_WARM)
+    try:
+        fine = Fine(coarse.band, codes, freqs, coarse.path_delay, coarse.fdiv_buffer_delay)
+    except ValueError as error:
+        raise spicerun.BenchError(str(error)) from None
+    return fine, seconds
 
 
 def find_channel(settings):
@@ -598,14 +673,14 @@ def logic_lines(vvp, blocks):
     ] + blocks
 
 
-def closed_loop_deck(settings, vvp, stop, probes, title, blocks=None):
+def closed_loop_deck(settings, vvp, stop, probes, title, blocks=None, step=spicerun.STEP):
     lines = spicerun.preamble(title, settings)
     lines += spicerun.enable()
     lines += spicerun.pwl_bit("rst_n", [(SETTLE, 1)], "rst_n")
     if blocks is None:
         blocks = [spicerun.core_line()] + spicerun.core_loads()
     lines += logic_lines(vvp, blocks)
-    lines += spicerun.transient(stop, probes)
+    lines += spicerun.transient(stop, probes, step=step)
 
     # ngspice lowers trtol from 7 to 1 once XSPICE devices are in the deck, which doubles the time points
     # and rejects a quarter of them. The DCO runs that calibrate this deck have no XSPICE device and run at 7.
@@ -704,13 +779,13 @@ def model_setup(start, offset, lag, shift_limit, shift_auto=True):
 
 
 def model_record(curve, creep, start, cycles, inl, offset, lag, shift_limit, shift_auto=True, shift_lsb=0.0,
-                 record=None):
+                 record=None, kicks=None):
     """The model from the state of a transistor run, carrying the measured curve, creep, INL, offset and delays.
 
     With record (phase errors in ps and decisions), the model takes the run's own cycles and continues after them.
     """
     setup = model_setup(start, offset, lag, shift_limit, shift_auto)
-    dco = TableDco(curve, creep, start["time"], shift_lsb)
+    dco = TableDco(curve, creep, start["time"], shift_lsb, kicks)
     if record is not None:
         record = (np.asarray(record[0], dtype=float) * 1e-12, np.asarray(record[1], dtype=int))
     return loop_model.run(setup, cycles, dco=dco, inl=inl, record=record)
@@ -964,7 +1039,9 @@ def run_short_deck(settings, curve):
     names, probes = detector_probes("xcore.")
     probes += ["v(xcore.ph0)", "v(xcore.ph4)"]
     stop = expected + (SHORT_CYCLES + 0.5) * T_REF
-    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: ten cycles on transistors")
+    # Judge each count at the divider's 13 ps step, because at 26 ps the same counts read up to 6.3 ps apart at fast
+    lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: ten cycles on transistors",
+                             step=spicerun.DIVIDER_STEP)
     data, seconds = write_and_run(folder, lines)
     record = cycle_record(data, settings["vdd"], names, SHORT_CYCLES + 1)
 
@@ -982,10 +1059,9 @@ def run_short_deck(settings, curve):
             "count_errors": count_errors.tolist(), "wrong_sign": wrong, "judged": judged, "seconds": seconds}
 
 
-def run_settling(settings, curve, creep, figures, inl, latency, shift_lsb=0.0):
+def run_settling(settings, curve, creep, figures, inl, latency, preset, shift_lsb=0.0):
     """The preset sequence of the whole deck with behavioural oscillator, interpolator and counter."""
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
-    preset = int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET
     cycles = figures["run_cycles"]
     delay, expected = first_reference(curve, preset, PHASE_ERROR)
     folder = os.path.join(settings["dir"], "settling")
@@ -1007,12 +1083,13 @@ def run_start(run):
             "phase": run["errors"][0] * 1e-12, "time": run["start"]}
 
 
-def compare(curve, creep, run, inl, offset, lag, shift_limit, cycles, shift_auto=True, shift_lsb=0.0):
+def compare(curve, creep, run, inl, offset, lag, shift_limit, cycles, shift_auto=True, shift_lsb=0.0, kicks=None):
     """The model against a transistor run, cycle by cycle, from the run's own first state.
 
     Returns the agreement, its worst cycle, the model's errors and the model's own shift cycle.
     """
-    result = model_record(curve, creep, run_start(run), cycles, inl, offset, lag, shift_limit, shift_auto, shift_lsb)
+    result = model_record(curve, creep, run_start(run), cycles, inl, offset, lag, shift_limit, shift_auto, shift_lsb,
+                          kicks=kicks)
     model = result.phase * 1e12
     pct, at = agreement_pct(run["errors"][:cycles], model)
     return pct, at, model, loop_model_shift(result.gear)
@@ -1024,7 +1101,7 @@ def loop_model_shift(gear):
     return int(found[0]) if found.size else None
 
 
-def continue_run(curve, creep, run, inl, offset, lag, shift_limit, cycles=HOLD_CYCLES, shift_lsb=0.0):
+def continue_run(curve, creep, run, inl, offset, lag, shift_limit, cycles=HOLD_CYCLES, shift_lsb=0.0, kicks=None):
     """The model of a closed-loop run continued from the run's own records to a cycle count.
 
     The model replays the run's decisions through the logic's filter and checks the codes against the run's own,
@@ -1035,7 +1112,7 @@ def continue_run(curve, creep, run, inl, offset, lag, shift_limit, cycles=HOLD_C
     if recorded >= cycles:
         raise spicerun.BenchError(f"run of {recorded} cycles is already as long as the continuation")
     result = model_record(curve, creep, run_start(run), cycles, inl, offset, lag, shift_limit, shift_lsb=shift_lsb,
-                          record=(run["errors"], run["early"]))
+                          record=(run["errors"], run["early"]), kicks=kicks)
     differing = int(np.count_nonzero(result.dac[:recorded] != np.asarray(run["code"][:recorded])))
     return result.phase * 1e12, result, differing
 
@@ -1044,10 +1121,10 @@ def report(label, errors):
     print(f"loop: {label} phase error by cycle (ps): " + " ".join(f"{e:.0f}" for e in errors), flush=True)
 
 
-def hold_report(label, curve, creep, run, inl, offset, lag, figures, shift, shift_lsb=0.0):
+def hold_report(label, curve, creep, run, inl, offset, lag, figures, shift, shift_lsb=0.0, kicks=None):
     """Continue a closed-loop run in the model to HOLD_CYCLES and print where it settles; returns the worst error."""
     joined, result, differing = continue_run(curve, creep, run, inl, offset, lag, figures["shift_limit"],
-                                             shift_lsb=shift_lsb)
+                                             shift_lsb=shift_lsb, kicks=kicks)
     worst, at = hold_error(joined, shift)
     settle = loop_model.settling_cycle(joined * 1e-12, LIMIT, WINDOW)
     quiet = loop_model.settling_cycle(joined * 1e-12, QUIET, WINDOW)
@@ -1083,9 +1160,25 @@ def main():
     counter_job = prep.submit(measure_counter_delay, settings)
     inl_job = prep.submit(measure_inl, settings, coarse.band, center)
 
-    # Measure the curve near the channel
-    # The whole deck waits for it, because a preset from the coarse code lies about 1.5 LSB further off and the
-    # acquisition gear ramps its integral by only 1/16 LSB a cycle.
+    # Find the locked code from three codes near the coarse code, and start the transistor run from it
+    # A preset from the coarse code alone lay 1.3 LSB off at tt, and the acquisition gear ramps its integral by only
+    # 1/16 LSB a cycle, so the run waits for this short run but not for the curve.
+    fine, seconds = measure_fine(settings, coarse)
+    print(f"loop: DCO at band {fine.band}, codes {fine.codes}: " + " ".join(f"{f / 1e6:.3f}" for f in fine.freqs)
+          + f" MHz, channel at code {fine.lock_code:.2f}, K_DCO {fine.kdco_ppm:.1f} ppm/LSB ({seconds:.0f} s)",
+          flush=True)
+    figures = plan(fine.kdco_ppm, fine.lock_code)
+    print(f"loop: the model of this sequence shifts gear at cycles {figures['shift_first']} to {figures['shift_last']} "
+          f"over the locked code's positions, settles within {LIMIT * 1e12:.0f} ps at cycle "
+          f"{figures['settle_cycle']}; run {figures['run_cycles']} cycles, with the logic's cycle limit at "
+          f"{figures['shift_limit']}", flush=True)
+    check_idle_drift(fine.kdco_ppm, fine.lock_code, figures)
+    if whole:
+        deck_job = deck.submit(run_whole_deck, settings, fine, figures)
+    else:
+        deck_job = deck.submit(run_short_deck, settings, fine)
+
+    # Measure the curve near the channel for the model and the settling run
     curve, seconds = measure_curve(settings, coarse)
     dnl = curve.dnl_lsb()
     print(f"loop: curve at band {curve.band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
@@ -1097,19 +1190,10 @@ def main():
         raise spicerun.BenchError(f"locked code {curve.lock_code:.2f} lies outside the measured codes")
     save_record(settings["dir"], "curve", asdict(curve))
 
-    # Plan the run from the curve and start the transistor run
-    figures = plan(curve.kdco_ppm, curve.lock_code)
-    print(f"loop: the model of this sequence shifts gear at cycles {figures['shift_first']} to {figures['shift_last']} "
-          f"over the locked code's fractions, settles within {LIMIT * 1e12:.0f} ps at cycle "
-          f"{figures['settle_cycle']}; run {figures['run_cycles']} cycles, with the logic's cycle limit at "
-          f"{figures['shift_limit']}", flush=True)
-    check_idle_drift(curve.kdco_ppm, curve.lock_code, figures)
-    if whole:
-        deck_job = deck.submit(run_whole_deck, settings, curve, figures)
-    else:
-        deck_job = deck.submit(run_short_deck, settings, curve)
-    driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, DRIVEN_CYCLES))
-    _, expected = first_reference(curve, int(math.floor(curve.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
+    preset = int(math.floor(fine.lock_code + 0.5)) + PRESET_OFFSET
+    driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, preset, DRIVEN_CYCLES))
+    _, expected = first_reference(fine, preset, PHASE_ERROR)
+    center = int(round(fine.lock_code))
     creep_job = hold.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
@@ -1118,19 +1202,23 @@ def main():
     print(f"loop: detector offset {offset * 1e12:+.2f} ps, ref_d {ref_d_delay * 1e9:.2f} ns ({seconds:.0f} s); "
           f"counter delay {counter_delay * 1e12:.0f} ps ({counter_seconds:.0f} s)", flush=True)
     inl, inl_period, seconds = inl_job.result()
-    print(f"loop: interpolator INL at code {center} of band {curve.band}: "
+    print(f"loop: interpolator INL at code {int(round(coarse.lock_code))} of band {curve.band}: "
           + " ".join(f"{e * 1e12:+.1f}" for e in inl) + f" ps, worst {np.max(np.abs(inl)) * 1e12:.2f} ps "
           f"({seconds:.0f} s)", flush=True)
     creep, seconds = creep_job.result()
     print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
           f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
     driven, seconds = driven_job.result()
-    shift_lsb = -driven
+    shift_lsb = -driven["offset"]
+    kicks = driven_kicks(curve, creep, driven["codes"], driven["times"], driven["edges"])
     print(f"loop: DCO driven through the model's first {DRIVEN_CYCLES} codes of this sequence, with the "
-          f"interpolator stepping, runs {driven:+.3f} LSB off its static curve ({seconds:.0f} s); the model's curve "
-          f"takes that offset", flush=True)
+          f"interpolator stepping, runs {driven['offset']:+.3f} LSB off its static curve ({seconds:.0f} s); phase "
+          f"beyond the curve by change (ps): " + ", ".join(
+              f"{previous}->{code} {value / F_CHANNEL * 1e12:+.2f}" for (previous, code), value in sorted(kicks.items())),
+          flush=True)
     measured = {"inl": inl.tolist(), "offset": offset, "lag": lag, "counter_delay": counter_delay,
-                "creep": asdict(creep), "driven_lsb": driven, **figures}
+                "creep": asdict(creep), "driven_lsb": driven["offset"],
+                "kicks": [[previous, code, value] for (previous, code), value in sorted(kicks.items())], **figures}
     save_record(settings["dir"], "measured", measured)
     delays = lag + counter_delay
 
@@ -1144,14 +1232,16 @@ def main():
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
         pct, at, model, model_shift = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
-                                              shift_lsb=shift_lsb)
+                                              kicks=kicks)
         static_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift)
+        mean_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
+                                    shift_lsb=shift_lsb)
         report("model of the whole deck's acquisition", model)
-        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven offset {pct:.2f}%",
-              flush=True)
+        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven run's mean offset "
+              f"{mean_pct:.2f}%, with its phase by change {pct:.2f}% (the figure)", flush=True)
         print(f"loop: gear shift at cycle {shift} on transistors and at cycle {model_shift} in the model of the same "
               f"run", flush=True)
-        held = hold_report("whole deck", curve, creep, run, inl, offset, delays, figures, shift, shift_lsb)
+        held = hold_report("whole deck", curve, creep, run, inl, offset, delays, figures, shift, kicks=kicks)
         print(f"loop: lock_error_ps, lock_window_mean_ps and power_mw come from the whole transistor deck "
               f"(preset {run['preset']}, window from cycle {first}, {WINDOW_DELAY} after its shift, "
               f"{run['seconds']:.0f} s); agreement_pct compares it with the model over its {shift} acquisition cycles "
@@ -1167,17 +1257,20 @@ def main():
         print(f"shift_cycle = {shift}")
         print(f"agreement_pct = {pct:.2f}")
     else:
-        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, shift_lsb)
+        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, preset,
+                                   shift_lsb)
         short = deck_job.result()
         save_record(settings["dir"], "short", short)
         report("ten-cycle run", short["errors"])
         print("loop: count errors of the ten-cycle run (ps): " + " ".join(f"{e:+.1f}" for e in short["count_errors"]))
         pct, at, model, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
-                                    shift_lsb=shift_lsb)
+                                    kicks=kicks)
         static_pct, _, _, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
+        mean_pct, _, _, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
+                                    shift_lsb=shift_lsb)
         report("model of the ten-cycle run", model)
-        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven offset {pct:.2f}%",
-              flush=True)
+        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven run's mean offset "
+              f"{mean_pct:.2f}%, with its phase by change {pct:.2f}% (the figure)", flush=True)
         settling = settling_job.result()
         save_record(settings["dir"], "settling", settling)
         report("settling run", settling["errors"])
@@ -1209,20 +1302,22 @@ def main():
 
 
 def recompare(folder, shift_lsb):
-    """The comparison of a finished run again, with the model's DCO curve shifted."""
+    """The comparison of a finished run again: static curve, the driven run's phase by change, and a shifted curve."""
     curve = Curve(**load_record(folder, "curve"))
     measured = load_record(folder, "measured")
     creep = Creep(**measured["creep"])
+    kicks = {(previous, code): value for previous, code, value in measured["kicks"]}
     name = "whole" if os.path.isfile(os.path.join(folder, "whole.json")) else "short"
     run = load_record(folder, name)
     if name == "whole":
         cycles, limit, auto = shift_cycle(run["gear"]), measured["shift_limit"], True
     else:
         cycles, limit, auto = SHORT_CYCLES, 0, False
-    for shift in (0.0, -measured.get("driven_lsb", 0.0), shift_lsb):
+    for label, shift, table in (("static curve", 0.0, None), ("phase by change", 0.0, kicks),
+                                (f"curve shifted by {shift_lsb:+.2f} LSB", shift_lsb, None)):
         pct, at, _, _ = compare(curve, creep, run, np.array(measured["inl"]), measured["offset"],
-                                measured["lag"] + measured["counter_delay"], limit, cycles, auto, shift)
-        print(f"agreement_pct with the curve shifted by {shift:+.2f} LSB = {pct:.2f} (worst at cycle {at})")
+                                measured["lag"] + measured["counter_delay"], limit, cycles, auto, shift, table)
+        print(f"agreement_pct with the {label} = {pct:.2f} (worst at cycle {at})")
 
 
 if __name__ == "__main__":

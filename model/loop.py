@@ -187,7 +187,8 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
     """Step the loop once per reference edge.
 
     ref_phase (s) moves each reference edge, dco replaces the linear DCO (its freq takes the code and the time
-    from the first reference edge), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
+    from the first reference edge, and an optional kick(previous, code) gives the phase in DCO periods that a DAC
+    change adds at once), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
     code that times it. record, a pair of phase errors (s) and decisions from another run of the same loop, takes
     the place of the model's own for as many cycles as it holds, so that the model continues that run from its
     last state.
@@ -223,6 +224,8 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
     # Pending DAC changes as (time, frequency)
     freq_now = dco.freq(filt.dac, 0.0)
     pending = []
+    kick = getattr(dco, "kick", None)
+    previous = filt.dac
 
     phase = np.empty(cycles)
     early = np.empty(cycles, dtype=bool)
@@ -243,14 +246,17 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
         gear[k] = filt.gear
         dac[k] = filt.step(bool(early[k]))
         apply_at = ref[min(k + setup.extra_delay, cycles)] + setup.dac_lag
-        pending.append((apply_at, dco.freq(dac[k], apply_at)))
+        advance = kick(previous, int(dac[k])) if kick is not None else 0.0
+        pending.append((apply_at, dco.freq(dac[k], apply_at), advance))
+        previous = int(dac[k])
 
         # Count M DCO periods across any DAC change
         time = fdiv[k]
         remaining = counts[k]
         while True:
             if pending and pending[0][0] <= time:
-                freq_now = pending.pop(0)[1]
+                _, freq_now, advance = pending.pop(0)
+                remaining -= advance
                 continue
             span = remaining / freq_now
             if not pending or time + span <= pending[0][0]:

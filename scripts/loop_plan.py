@@ -15,11 +15,11 @@ from model.loop import (  # noqa: E402
     FREF, TREF, LoopSetup, gear_gains, closed_form_bandwidth, loop_gain, measured_bandwidth, run, settling_cycle,
 )
 
-LOCK_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+LOCK_FRACTIONS = (-0.5, -0.25, 0.0, 0.25)
 LIMIT = 100e-12
 WINDOW = 16
 WINDOW_DELAY = 8            # cycles from the shift to the judged window
-SHIFT_MARGIN = 8            # cycles that the transistor loop may shift after the model's latest
+SHIFT_MARGIN = 16           # cycles that the transistor loop may shift after the model's latest
 HOLD_CYCLES = 600
 
 
@@ -44,10 +44,11 @@ def parse(argv):
 
 
 def bench_setup(args, lock_code, phase, sigma=0.0):
+    """The bench's loop with its preset from the measured code, args.lock_code, and the DCO locked at lock_code."""
     nf_int, nf_frac = accumulator.word(args.f0_mhz * 1e6 / FREF)
     return LoopSetup(
         nf_int=nf_int, nf_frac=nf_frac, kp=args.kp, ki=args.ki,
-        dac_preset=math.floor(lock_code + 0.5) + args.preset_offset, lock_code=lock_code,
+        dac_preset=math.floor(args.lock_code + 0.5) + args.preset_offset, lock_code=lock_code,
         shift_bound=args.shift_bound, shift_limit=args.shift_limit, kdco_ppm=args.kdco_ppm, phase0=phase,
         sigma=sigma, dac_lag=args.dac_lag_ns * 1e-9,
     )

@@ -419,7 +419,56 @@ def test_driven_offset_refuses_bad_records():
 
 def test_driven_codes_start_at_the_preset_and_stay_near_the_channel():
     curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
-    codes = loop.driven_codes(curve, 32)
+    codes = loop.driven_codes(curve, 374, 32)
     assert len(codes) == 32
-    assert abs(codes[0] - (375 + loop.PRESET_OFFSET)) <= 2
+    assert abs(codes[0] - 374) <= 2
     assert all(370 <= code <= 381 for code in codes)
+
+
+def test_driven_kicks_known_answer():
+    print("a DCO on its curve that gains 0.01 period when it steps from 384 to 383 and none otherwise")
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 390)], first=370)
+    creep = loop.Creep(code=383, times=[100e-9, 2e-6], freqs=[F, F])
+    codes = [384, 384, 383, 384, 383, 383]
+    times = [240e-9 + 20e-9 * k for k in range(len(codes) + 1)]
+    edges, phase, now = [], 0.0, 230e-9
+    t = np.arange(230e-9, times[-1] + 5e-9, 1e-12)
+    cycles = np.zeros_like(t)
+    for k, when in enumerate(t[1:], 1):
+        index = min(max(int((when - 240e-9) // 20e-9), 0), len(codes) - 1)
+        cycles[k] = cycles[k - 1] + curve.freq(codes[index]) * 1e-12
+    for k in range(1, len(codes)):
+        if (codes[k - 1], codes[k]) == (384, 383):
+            cycles[t >= times[k]] += 0.01
+    edges = np.interp(np.arange(np.ceil(cycles[0]), np.floor(cycles[-1])), cycles, t)
+    kicks = loop.driven_kicks(curve, creep, codes, times, edges)
+    assert kicks[(384, 383)] == pytest.approx(0.01, abs=2e-4)
+    assert kicks[(383, 384)] == pytest.approx(0.0, abs=2e-4)
+    assert kicks[(384, 384)] == pytest.approx(0.0, abs=2e-4)
+    assert kicks[(383, 383)] == pytest.approx(0.0, abs=2e-4)
+    dco = loop.TableDco(curve, creep, 0.0, kicks=kicks)
+    assert dco.kick(384, 383) == kicks[(384, 383)] and dco.kick(390, 391) == 0.0
+
+
+def test_driven_kicks_refuse_bad_records():
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 390)], first=370)
+    creep = loop.Creep(code=383, times=[100e-9, 2e-6], freqs=[F, F])
+    edges = np.arange(200e-9, 400e-9, 1 / F)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_kicks(curve, creep, [384], [240e-9, 260e-9], edges)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_kicks(curve, creep, [384, 383], [240e-9, 260e-9], edges)
+    with pytest.raises(waves.WaveformError):
+        loop.driven_kicks(curve, creep, [384, 383], [240e-9, 260e-9, 280e-9], edges[edges > 262e-9])
+
+
+def test_model_takes_the_kick_of_each_change():
+    print("a kick of 0.01 period on every step from 384 to 383 brings fdiv 13 ps early in the next count")
+    from model import loop as model
+    curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 390)], first=370)
+    creep = loop.Creep(code=383, times=[100e-9, 2e-6], freqs=[F, F])
+    setup = model.LoopSetup(kp=1024, ki=0, dac_preset=384, shift_auto=False, phase0=-50e-12, dac_lag=5e-9)
+    plain = model.run(setup, 3, dco=loop.TableDco(curve, creep, 0.0))
+    kicked = model.run(setup, 3, dco=loop.TableDco(curve, creep, 0.0, kicks={(384, 383): 0.01}))
+    assert plain.dac[0] == 383
+    assert (plain.fdiv[1] - kicked.fdiv[1]) * 1e12 == pytest.approx(0.01 / F * 1e12, rel=5e-3)

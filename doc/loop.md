@@ -159,7 +159,7 @@ Bandwidth and peaking come from a small sinusoidal modulation of the reference e
 
 ## Loop bench plan
 
-`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 1 LSB below the rounded locked code, ±100 ps of phase error at the first edge, acquisition, the filter's own gear shift and tracking to cycle 600. It takes four positions of the locked code, 0, 0.25, 0.5 and 0.75 LSB above the code that it is given, and prints for each the shift cycle, the worst |x| and mean x over the judged window, and the worst |x| from the shift to cycle 600. The judged window is the 16 cycles that start 8 cycles after the shift. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too.
+`scripts/loop_plan.py` runs the model through the sequence of the transistor bench: reset, DAC preset 1 LSB below the rounded locked code, ±100 ps of phase error at the first edge, acquisition, the filter's own gear shift and tracking to cycle 600. It keeps the preset that the bench takes from its measured code and puts the DCO's locked code at four positions around it, 0.5 and 0.25 LSB below, on it and 0.25 LSB above, because the DCO driven as the loop drives it runs faster than its static curve. It prints for each the shift cycle, the worst |x| and mean x over the judged window, and the worst |x| from the shift to cycle 600. The judged window is the 16 cycles that start 8 cycles after the shift. The settling cycle is the last cycle of the first 16-cycle window whose worst |x| is within 100 ps, with every later window within it too.
 
 The run length covers the latest shift of the four positions, the 8 cycles to the window, the window and 8 more cycles, rounded up to a multiple of 8. The bench sets the filter's cycle limit to the run length less 24, so that a transistor loop that shifts later than the model still shifts in time for its window to end inside the run.
 
