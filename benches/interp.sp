@@ -1,16 +1,46 @@
 Interpolator INL on the DCO phase path
 
-* oscillator setting near 756.25 MHz at the slow corner
+* oscillator setting near 756.25 MHz at the slow corner without mismatch
 .param inl_band = 1
 .param inl_code = 233
 
-* sweep timing, one code every four periods. The sweep starts at 48 ns: the DCO starts at 11 to 16 ns at slow, and
-* the phase drivers' coupled gates then settle with a time constant of about 5 ns, so that at 28 ns the first
-* codes of the sweep still read 5 to 10 ps late.
-.param inl_period = {1/756.25e6}
+* Search the DAC code for the channel from inl_code (1), or hold inl_code (0). Each mismatch sample moves the DCO
+* by up to 5% at one code, so the search is on in this deck, and benches that bring their own locked code hold it.
+.param inl_search = 1
+.param inl_channel = 756.25e6
+
+* Search timing: two probes of four DCO periods, each from the first rising crossing of ph0 - ph4 after its start,
+* and a code change at the end of each. The first probe waits for the ring, which starts at 10 to 16 ns at slow
+* and is within 0.1% of its frequency from about 24 ns. A code change that switches the upper DAC bits overshoots
+* by up to 2%, dips and settles within 0.1% only after about 18 ns, so the second probe starts 21 ns after the
+* first change.
+.param inl_probe1 = 24n
+.param inl_probe2 = 54n
+.param inl_probe_length = 9n
+
+* Each code change takes the frequency as proportional to the code plus 4100, from K_DCO near 756 MHz at the
+* three corners (206 to 228 ppm an LSB at codes 525 to 634). A secant through both probes is not used, because a
+* mismatch sample's DAC can lose about 15 LSB across a major carry, which halved the secant's slope in one sample.
+.param inl_base = 4100
+
+* Sweep timing, one code every four periods. Held, the sweep starts at 48 ns, about 32 ns after the DCO starts,
+* because the phase drivers' coupled gates settle with a time constant of about 5 ns from there (at 28 ns the first
+* codes still read 5 to 10 ps late). Searched, it starts 15 ns after the last code change, which disturbs the
+* drivers far less than the start.
+.param inl_period = {1/inl_channel}
 .param inl_slot = {4*inl_period}
-.param inl_start = 48n
+.param inl_start = {inl_search > 0 ? inl_probe2 + inl_probe_length + 15n : 48n}
 .param inl_edge = 50p
+
+.csparam inl_search = {inl_search}
+.csparam inl_channel = {inl_channel}
+.csparam inl_probe1 = {inl_probe1}
+.csparam inl_probe2 = {inl_probe2}
+.csparam inl_probe_length = {inl_probe_length}
+.csparam inl_base = {inl_base}
+.csparam inl_band = {inl_band}
+.csparam inl_code = {inl_code}
+.csparam inl_vdd = {vdd}
 
 * band and DAC bit levels
 .param inl_b0 = {inl_band - 2*floor(inl_band/2)}
@@ -143,7 +173,60 @@ set num_threads=1
 * Find the operating point by a 500 ns transient in 1 ns steps. The standard stepping fails on this deck,
 * and ngspice's own fallback (100 ns steps) stalled for over ten minutes on one slow mismatch sample.
 optran 0 0 0 1n 500n 0
-run
+
+if inl_search gt 0
+  let probe_end1 = inl_probe1 + inl_probe_length
+  let probe_end2 = inl_probe2 + inl_probe_length
+  stop when time = $&probe_end1
+  stop when time = $&probe_end2
+  run
+
+  * first probe at inl_code
+  let code_first = inl_code
+  meas tran search_first_a when v(ph0)=v(ph4) rise=1 td=$&inl_probe1
+  meas tran search_first_b when v(ph0)=v(ph4) rise=5 td=$&inl_probe1
+  let freq_first = 4/(search_first_b - search_first_a)
+  let mhz = freq_first/1e6
+  echo "interp_search: code $&code_first at $&mhz MHz"
+
+  let code_second = floor((code_first + inl_base)*inl_channel/freq_first - inl_base + 0.5)
+  if code_second lt 0
+    let code_second = 0
+  end
+  if code_second gt 1023
+    let code_second = 1023
+  end
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let level = inl_vdd*(floor(code_second/2^$bit) - 2*floor(code_second/2^($bit + 1)))
+    alter vdac$bit dc = level
+  end
+  resume
+
+  * second probe
+  meas tran search_second_a when v(ph0)=v(ph4) rise=1 td=$&inl_probe2
+  meas tran search_second_b when v(ph0)=v(ph4) rise=5 td=$&inl_probe2
+  let freq_second = 4/(search_second_b - search_second_a)
+  let mhz = freq_second/1e6
+  echo "interp_search: code $&code_second at $&mhz MHz"
+
+  let code_sweep = floor((code_second + inl_base)*inl_channel/freq_second - inl_base + 0.5)
+  if code_sweep lt 0
+    let code_sweep = 0
+  end
+  if code_sweep gt 1023
+    let code_sweep = 1023
+  end
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    let level = inl_vdd*(floor(code_sweep/2^$bit) - 2*floor(code_sweep/2^($bit + 1)))
+    alter vdac$bit dc = level
+  end
+  echo "interp_sweep: band $&inl_band code $&code_sweep searched"
+  resume
+else
+  echo "interp_sweep: band $&inl_band code $&inl_code held"
+  run
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -19,6 +19,12 @@ SWEEP = list(range(CODES - 1, -1, -1))
 SETTLED_EDGE = 4
 STROBE_EARLIEST = 50e-12
 STROBE_MARGIN = 200e-12
+CHANNEL = 756.25e6
+CHANNEL_TOLERANCE = 0.005
+DAC_CODES = 1024
+
+PROBE = re.compile(r"^interp_search: code (\S+) at (\S+) MHz\s*$", re.M)
+SETTING = re.compile(r"^interp_sweep: band (\S+) code (\S+) (searched|held)\s*$", re.M)
 
 
 def read_waves(path):
@@ -154,6 +160,47 @@ def sweep(waves):
     return {"inl": inl, "period": period, "drift": drift, "strobe": timing}
 
 
+def code_value(text, limit, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} {text!r} is not a number") from None
+    if not 0 <= value < limit or value != int(value):
+        raise ValueError(f"{name} {text!r} is not a whole number from 0 to {limit - 1}")
+    return int(value)
+
+
+def setting(log):
+    """Band and code of the sweep, whether they were searched, and the probes of the search as (code, Hz)."""
+    found = SETTING.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"the log holds {len(found)} lines of the sweep's band and code, where 1 is needed")
+    band, code, mode = found[0]
+    probes = []
+    for probe_code, megahertz in PROBE.findall(log):
+        try:
+            frequency = float(megahertz) * 1e6
+        except ValueError:
+            raise ValueError(f"probe frequency {megahertz!r} is not a number") from None
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"probe frequency {megahertz!r} MHz is not positive")
+        probes.append((code_value(probe_code, DAC_CODES, "probe code"), frequency))
+    searched = mode == "searched"
+    if len(probes) != (2 if searched else 0):
+        raise ValueError(f"the log holds {len(probes)} probes for a sweep code {mode}")
+    return {"band": code_value(band, 16, "band"), "code": code_value(code, DAC_CODES, "code"),
+            "searched": searched, "probes": probes}
+
+
+def check_channel(period, searched):
+    """Fail when a searched sweep ran off the channel by more than the tolerance."""
+    offset = 1 / (period * CHANNEL) - 1
+    if searched and abs(offset) > CHANNEL_TOLERANCE:
+        raise ValueError(f"the sweep ran at {1e-6 / period:.2f} MHz, {offset * 100:+.2f}% from the channel, "
+                         f"outside {CHANNEL_TOLERANCE * 100:.1f}%")
+    return offset
+
+
 def measure(waves):
     """INL of codes 0 to 31 in seconds and the measured DCO period."""
     result = sweep(waves)
@@ -168,15 +215,24 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / DATA
     print(f"interp: reading {path}", flush=True)
+    log = (folder / "run.log").read_text(errors="replace")
+    used = setting(log)
     result = sweep(read_waves(path))
     period = result["period"]
     earliest, latest = result["strobe"]
-    print(f"interp: DCO period {period * 1e12:.2f} ps ({1e-6 / period:.2f} MHz)")
+    for code, frequency in used["probes"]:
+        print(f"interp: probe at code {code}: {frequency * 1e-6:.2f} MHz")
+    offset = check_channel(period, used["searched"])
+    how = "searched" if used["searched"] else "held"
+    print(f"interp: sweep at band {used['band']}, code {used['code']} ({how}), DCO period {period * 1e12:.2f} ps "
+          f"({1e-6 / period:.2f} MHz, {offset * 100:+.2f}% from the channel)")
     print(f"interp: load changes {earliest * 1e12:.0f} to {latest * 1e12:.0f} ps after the rising edge of out")
     print(f"interp: code 0 moved by {result['drift'] * 1e12:+.2f} ps from before the sweep to its end")
     for code, value in enumerate(result["inl"]):
         print(f"interp: code {code:2d} INL {value * 1e12:+.2f} ps")
-    print(f"run_seconds = {run_time.run_seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
+    print(f"dac_code = {used['code']}")
+    print(f"dco_mhz = {1e-6 / period:.2f}")
+    print(f"run_seconds = {run_time.run_seconds(log):.1f}")
     print(f"inl_ps = {np.max(np.abs(result['inl'])) * 1e12:.3f}")
     return 0
 

@@ -35,7 +35,8 @@ POWER_BLOCKS = ["bias", "dco", "interp", "counter", "bbpd", "div8", "out"]
 SHIFT_BOUND = 4             # the filter shifts gear once two 16-cycle windows in a row sum their signs within this
 WINDOW_DELAY = 8            # judged window from this many cycles after the shift that the logic reports
 HOLD_CYCLES = 600           # every closed-loop run continues in the model of the same run to this cycle
-DRIVEN_CYCLES = 32          # reference periods of the DCO driven through the model's codes
+DRIVEN_FIRST = 16           # the DCO is driven through the model's codes from this cycle of the bench sequence
+DRIVEN_CYCLES = 32          # for this many reference periods, across the acquisition limit cycle and the shift
 QUIET = 10e-12              # continuation reported settled once every 16-cycle window stays within this
 
 SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
@@ -381,13 +382,13 @@ def measure_curve(settings, coarse):
     return curve, seconds
 
 
-def driven_codes(curve, preset, cycles):
-    """DAC codes of the model's loop over the first cycles of the bench sequence, one a reference period."""
+def driven_codes(curve, preset, cycles, first=DRIVEN_FIRST):
+    """DAC codes of the model's loop over cycles of the bench sequence from first on, one a reference period."""
     nf_int, nf_frac = accumulator.word(F_CHANNEL / 50e6)
     setup = loop_model.LoopSetup(
         nf_int=nf_int, nf_frac=nf_frac, kp=KP, ki=KI, dac_preset=preset, lock_code=curve.lock_code,
         kdco_ppm=curve.kdco_ppm, shift_bound=SHIFT_BOUND, phase0=PHASE_ERROR)
-    return [int(code) for code in loop_model.run(setup, cycles).dac]
+    return [int(code) for code in loop_model.run(setup, first + cycles).dac[first:]]
 
 
 def driven_offset_lsb(curve, codes, times, edges, start, stop):
@@ -577,8 +578,11 @@ def measure_inl(settings, band, code):
         elif re.match(r"^\.param\s+inl_code\s*=", line):
             lines[position] = f".param inl_code = {code}"
             replaced += 1
-    if replaced != 2:
-        raise spicerun.BenchError("benches/interp.sp has no single inl_band and inl_code lines")
+        elif re.match(r"^\.param\s+inl_search\s*=", line):
+            lines[position] = ".param inl_search = 0"
+            replaced += 1
+    if replaced != 3:
+        raise spicerun.BenchError("benches/interp.sp has no single inl_band, inl_code and inl_search lines")
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -1211,7 +1215,8 @@ def main():
     driven, seconds = driven_job.result()
     shift_lsb = -driven["offset"]
     kicks = driven_kicks(curve, creep, driven["codes"], driven["times"], driven["edges"])
-    print(f"loop: DCO driven through the model's first {DRIVEN_CYCLES} codes of this sequence, with the "
+    print(f"loop: DCO driven through the model's codes of cycles {DRIVEN_FIRST} to {DRIVEN_FIRST + DRIVEN_CYCLES - 1} "
+          f"of this sequence, with the "
           f"interpolator stepping, runs {driven['offset']:+.3f} LSB off its static curve ({seconds:.0f} s); phase "
           f"beyond the curve by change (ps): " + ", ".join(
               f"{previous}->{code} {value / F_CHANNEL * 1e12:+.2f}" for (previous, code), value in sorted(kicks.items())),

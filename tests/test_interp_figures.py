@@ -104,6 +104,12 @@ def write_waves(path, waves):
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments=" ")
 
 
+SEARCHED_LOG = ("interp_search: code 233 at 750.249 MHz\n"
+                "interp_search: code 268 at 756.1 MHz\n"
+                "interp_sweep: band 1 code 269 searched\n"
+                "Total elapsed time (seconds) = 301.5 \n")
+
+
 def run_script(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
@@ -248,6 +254,7 @@ def test_missing_file_exits_nonzero(tmp_path):
 
 def test_garbled_file_exits_nonzero(tmp_path):
     print("checking a garbled waveform file")
+    (tmp_path / "run.log").write_text(SEARCHED_LOG)
     (tmp_path / interp_figures.DATA).write_text(" time v(out) v(ph0) v(ph4) v(load) v(target4_a)\n"
                                                 " 1e-9 0.1 oops 0.2 0.3 0.0\n")
     result = run_script(tmp_path)
@@ -260,6 +267,7 @@ def test_file_without_a_column_exits_nonzero(tmp_path):
     waves = sweep_waves()
     data = np.column_stack([waves["time"], waves["out"], waves["ph0"], waves["load"], waves["target4_a"]])
     np.savetxt(tmp_path / interp_figures.DATA, data, header="time v(out) v(ph0) v(load) v(target4_a)", comments=" ")
+    (tmp_path / "run.log").write_text(SEARCHED_LOG)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "ph4" in result.stderr
@@ -268,11 +276,14 @@ def test_file_without_a_column_exits_nonzero(tmp_path):
 def test_script_prints_every_code_and_the_figure(tmp_path):
     print("checking the printed figure from a written waveform")
     write_waves(tmp_path / interp_figures.DATA, sweep_waves({12: -6e-12}))
-    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 301.5 \n")
+    (tmp_path / "run.log").write_text(SEARCHED_LOG)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "run_seconds = 301.5" in lines
+    assert "dac_code = 269" in lines
+    assert "dco_mhz = 756.25" in lines
+    assert "interp: probe at code 268: 756.10 MHz" in lines
     assert sum(" INL " in line for line in lines) == 32
     assert [line for line in lines if line.startswith("interp: code 12 ")] == ["interp: code 12 INL -5.81 ps"]
     figure = [line for line in lines if line.startswith("inl_ps = ")]
@@ -284,3 +295,66 @@ def test_script_fails_without_the_run_log(tmp_path):
     print("a waveform but no ngspice log")
     write_waves(tmp_path / interp_figures.DATA, sweep_waves({}))
     assert run_script(tmp_path).returncode != 0
+
+
+def test_script_fails_without_the_sweep_setting(tmp_path):
+    print("a waveform and a log that does not say which code the sweep used")
+    write_waves(tmp_path / interp_figures.DATA, sweep_waves({}))
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 301.5 \n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "inl_ps" not in result.stdout
+
+
+def test_script_fails_off_the_channel(tmp_path):
+    print("a searched sweep that ran 1% off the channel")
+    write_waves(tmp_path / interp_figures.DATA, sweep_waves({}, period=PERIOD / 1.01))
+    (tmp_path / "run.log").write_text(SEARCHED_LOG)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "from the channel" in result.stderr
+    assert "inl_ps" not in result.stdout
+
+
+def test_setting_of_a_search():
+    print("reading the probes and the searched code from a log")
+    used = interp_figures.setting("noise\n" + SEARCHED_LOG)
+    assert used["band"] == 1 and used["code"] == 269 and used["searched"]
+    assert used["probes"] == [(233, pytest.approx(750.249e6)), (268, pytest.approx(756.1e6))]
+
+
+def test_setting_held():
+    print("reading a held code, which has no probes")
+    used = interp_figures.setting("interp_sweep: band 4 code 382 held\n")
+    assert (used["band"], used["code"], used["searched"], used["probes"]) == (4, 382, False, [])
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "interp_sweep: band 1 code 269 searched\n" * 2,
+    "interp_sweep: band 1 code 269 searched\n",
+    "interp_search: code 233 at 750.2 MHz\ninterp_sweep: band 1 code 269 searched\n",
+    "interp_search: code 233 at 750.2 MHz\ninterp_sweep: band 1 code 233 held\n",
+    SEARCHED_LOG.replace("code 269", "code 269.5"),
+    SEARCHED_LOG.replace("code 269", "code 1024"),
+    SEARCHED_LOG.replace("code 269", "code -1"),
+    SEARCHED_LOG.replace("code 269", "code inf"),
+    SEARCHED_LOG.replace("code 269", "code nan"),
+    SEARCHED_LOG.replace("band 1", "band x"),
+    SEARCHED_LOG.replace("756.1 MHz", "$&mhz MHz"),
+    SEARCHED_LOG.replace("756.1 MHz", "-756.1 MHz"),
+    SEARCHED_LOG.replace("code 233 at", "code $&code_first at"),
+])
+def test_setting_garbled(log):
+    print("a log without one clear sweep setting, or with a garbled probe")
+    with pytest.raises(ValueError):
+        interp_figures.setting(log)
+
+
+def test_channel_tolerance():
+    print("checking the channel offset against the tolerance")
+    assert interp_figures.check_channel(1 / 756.25e6, True) == pytest.approx(0.0)
+    assert interp_figures.check_channel(1 / (756.25e6 * 1.004), True) == pytest.approx(0.004)
+    with pytest.raises(ValueError, match="from the channel"):
+        interp_figures.check_channel(1 / (756.25e6 * 0.994), True)
+    assert interp_figures.check_channel(1 / 796e6, False) == pytest.approx(796 / 756.25 - 1)

@@ -419,9 +419,10 @@ def test_driven_offset_refuses_bad_records():
 
 def test_driven_codes_start_at_the_preset_and_stay_near_the_channel():
     curve = curve_from([F * (1 + 206e-6 * (code - 375.4)) for code in range(370, 381)], first=370)
-    codes = loop.driven_codes(curve, 374, 32)
+    codes = loop.driven_codes(curve, 374, 32, first=0)
     assert len(codes) == 32
     assert abs(codes[0] - 374) <= 2
+    assert loop.driven_codes(curve, 374, 16, first=16) == loop.driven_codes(curve, 374, 32, first=0)[16:]
     assert all(370 <= code <= 381 for code in codes)
 
 

@@ -181,9 +181,34 @@ fundamental and the duty offset of doc/failures/interp_driver_duty_offset.md.
 
 ### INL with the phase drivers
 
-The `inl` row, run by `signoff sim signoff/pll.toml interp --corner slow -j 2 --out RUN` on 2026-12-22 in the working
-tree of this commit (schematic netlists, the DCO at band 1, code 233, the sweep from 48 ns), with the machine shared
-with the loop and divider benches:
+The `inl` row, run by `signoff sim signoff/pll.toml interp --corner slow -j 2 --out build/exp/interp-slow` on
+2026-12-23 on the working tree with the phase drivers (schematic netlists, each sample at its own code, see Channel
+search, the sweep from 78 ns), with the machine shared with the loop and divider benches:
+
+| Slow sample | Code 233 (MHz) | First step: code, MHz | Sweep code | DCO (MHz) | inl_ps | Worst code | Largest step (ps, codes) | Code 0 move (ps) | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 750.25 | 268, 753.50 | 284 | 756.58 | 9.684 | 13 | +7.63, 29 to 30 | +0.27 | 415.6 |
+| 2 | 797.23 | 10, 757.59 | 3 | 756.29 | 5.250 | 3 | +4.77, 21 to 22 | -0.19 | 381.7 |
+| 3 | 737.03 | 346, 751.50 | 374 | 756.92 | 8.005 | 8 | -6.61, 20 to 21 | -0.25 | 553.4 |
+| 4 | 769.80 | 157, 755.01 | 164 | 755.49 | 11.891 | 2 | -6.91, 11 to 12 | +0.23 | 567.3 |
+| 5 | 762.85 | 196, 755.95 | 198 | 756.17 | 12.566 | 8 | -10.13, 15 to 16 | +0.45 | 520.2 |
+| 6 | 719.70 | 453, 759.56 | 433 | 755.90 | 7.996 | 14 | +4.86, 12 to 13 | +0.00 | 489.7 |
+| 7 | 730.91 | 383, 757.81 | 374 | 755.84 | 12.360 | 4 | -6.62, 3 to 4 | +0.20 | 445.8 |
+| 8 | 734.31 | 362, 757.33 | 356 | 756.03 | 9.134 | 0 | +6.16, 14 to 15 | -0.27 | 498.1 |
+| 9 | 769.56 | 158, 756.38 | 157 | 756.05 | 8.042 | 4 | -6.10, 15 to 16 | +0.35 | 510.1 |
+| 10 | 736.98 | 346, 765.92 | 290 | 754.35 | 7.965 | 15 | +6.74, 13 to 14 | +0.36 | 563.2 |
+
+The first two columns are the probes, and the DCO column is the mean frequency over the sweep. Every sample swept
+within 0.25% of 756.25 MHz (754.35 to 756.92 MHz), at codes 3 to 433 of band 1. The row allows 8 ps in every sample
+and is missed in seven of ten, with 5.25 to 12.57 ps, and the budget of 5.5 ps for the worst sample is missed too.
+Each sample reads within 1 ps of its figure at band 1, code 233 (the earlier run below), where the DCO ran at 718 to
+796 MHz, so the INL does not follow the DCO frequency over that range, and the best sample stays the best at the
+channel. The code 0 move stays within 0.45 ps, so the drivers and the DCO have settled after the last code change
+when the sweep starts. Over the sweep the INL of a sample moves in steps of up to 10.1 ps from one code to the next,
+where one unit moves from one pair to the next (see Driver headroom and gate level).
+
+The earlier run at one code for every sample, by `signoff sim signoff/pll.toml interp --corner slow -j 2 --out RUN`
+on 2026-12-22 on the same circuit (the DCO at band 1, code 233, the sweep from 48 ns):
 
 | Slow sample | DCO (MHz) | inl_ps | Worst code | Code 0 move (ps) | ngspice (s) |
 |---|---|---|---|---|---|
@@ -198,14 +223,8 @@ with the loop and divider benches:
 | 9 | 768.60 | 8.023 | 5 | -0.09 | 528.1 |
 | 10 | 735.83 | 8.067 | 15 | -0.53 | 505.8 |
 
-The row allows 8 ps in every sample and is missed in nine of ten, by up to 4.2 ps, against 19.6 to 78.8 ps with the
-first cut's buffers; the budget of 5.5 ps for the worst sample is missed too. The code 0 move stays within 1.4 ps,
-so the drivers have settled when the sweep starts. Over the sweep the INL of a sample moves in steps of up to
-9 ps from one code to the next (sample 5: -12.2, -4.0 and +5.3 ps at codes 8, 9 and 10), where one unit moves from
-one pair to the next. Times the four units, such a step is a difference of about 36 ps between that unit's two pairs,
-ten times what the pair's own threshold sigma gives at the gate slope (about 3 ps, Phase drivers). What moves a unit's
-share by that much has not been found: the candidates are the select switches and keep-alive sources in series with
-each pair, and the slope at the gates at slow, which no run has measured yet.
+It missed the row in nine of ten samples, against 19.6 to 78.8 ps with the first cut's buffers. Its largest step
+was 9 ps in sample 5 (-12.2, -4.0 and +5.3 ps at codes 8, 9 and 10).
 
 Without mismatch, the INL at the loop's channel code (the loop bench's INL run of this deck, `signoff sim
 signoff/pll.toml loop --corner CORNER`, 2026-12-22, working tree of this commit; tt at band 4, code 382, slow at
@@ -235,6 +254,60 @@ Earlier attempts at the drivers, on the same command with five samples (2026-12-
 | Coupled drivers, 5.0k to a 9k and 12k divider | 18.2 to 24.5 | first codes still settling (doc/failures/interp_driver_coupling_settling.md) |
 | Coupled drivers, 2.5k to a divider three times stiffer, sweep from 28 ns | 6.1 to 12.5 | first codes 2 to 10 ps late |
 | The same, sweep from 48 ns (ten samples, above) | 5.6 to 12.2 | |
+
+### INL at the supply and temperature ends
+
+The project row inl_pvt, run by `signoff sim signoff/pll.toml interp_ends -j 2 --out build/exp/interp-ends` on
+2026-12-23 on the working tree with the phase drivers, with the loop bench's INL helper holding each corner's code
+(`inl_search = 0`), without mismatch:
+
+| Corner | Temperature (C) | Supply (V) | Band, code | DCO (MHz) | inl_ps | Worst code | ngspice (s) |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 1.71 | 1, 233 | 691.35 | 3.509 | 4 | 516 |
+| slow | -40 | 1.89 | 1, 233 | 731.56 | 3.262 | 12 | 537 |
+| slow | 125 | 1.71 | 1, 233 | 755.82 | 1.508 | 8 | 421 |
+| slow | 125 | 1.89 | 1, 233 | 778.59 | 1.447 | 8 | 422 |
+| fast | -40 | 1.71 | 11, 527 | 724.01 | 5.791 | 16 | 466 |
+| fast | -40 | 1.89 | 11, 527 | 756.74 | 5.574 | 16 | 469 |
+| fast | 125 | 1.71 | 11, 527 | 746.72 | 3.476 | 8 | 536 |
+| fast | 125 | 1.89 | 11, 527 | 765.09 | 2.832 | 0 | 568 |
+
+The row holds the worst end to 8 ps and is met at all eight, with 1.45 to 5.79 ps. At every end the worst code has
+all four units on one phase, the four-code pattern that the loop bench's runs without mismatch show (INL with the
+phase drivers).
+
+### Driver headroom and gate level
+
+Slow sample 5 has the largest step of the ten, -10.13 ps from code 15 to 16, where unit 3 moves from pair 3 to pair
+4. Its deck from the ten-sample run (INL with the phase drivers) was rerun by ngspice on one thread (2026-12-23, working tree with the phase drivers,
+576 s), with each driver's tail node (t), gate level (cm), load nodes and pair gates saved, and the drain node and
+current of every tail device. It found the same codes and frequencies, and the figures below are read over the
+sweep (78 to 256.5 ns).
+
+| Driver | Tail node min, mean, max (V) | Tail current min, mean, max (uA) | cm (V) | Gate swing, g(k) - g(k+4) (mV) | Crossing against equal spacing (ps) |
+|---|---|---|---|---|---|
+| 0 (ph0, ph4) | 0.172, 0.397, 0.576 | 89.5, 104.8, 111.2 | 1.3672 | 165.5 | +0.68 |
+| 1 (ph1, ph5) | 0.164, 0.384, 0.555 | 88.7, 105.9, 112.8 | 1.3768 | 167.3 | -0.84 |
+| 2 (ph2, ph6) | 0.167, 0.396, 0.563 | 89.7, 106.5, 113.4 | 1.3553 | 167.2 | -0.35 |
+| 3 (ph3, ph7) | 0.167, 0.393, 0.578 | 90.7, 105.7, 112.2 | 1.3687 | 167.2 | +0.51 |
+
+The gate swing is the fundamental's amplitude, and the crossing is that of the fundamental. The tail headroom is
+short. A 2/1 um finger of the tail at the measured gate level (0.755 V) keeps 95% of its saturated current down to
+0.230 V and carries 84% of it at 0.165 V, read from a DC sweep of the kit device without mismatch (ngspice, slow,
+2026-12-23). The tail node falls to 0.16 to 0.17 V at every transition, and the tail current falls by 15% once each
+half-period, as that sweep predicts. All four drivers do so within 2 uA and 8 mV of one another, and their swings
+agree within 1.1% and their crossings lie within 0.84 ps of equal spacing, so the headroom moves every phase alike.
+
+The gate levels spread over 21.5 mV (1.355 to 1.377 V), and the two gates of each pair sit within 0.1 mV of each
+other. Through the unit tails, which sit at 0.25 to 0.27 V at the settled edges (about 97% of the saturated current),
+the gate level moves a unit's current by at most 1.0% from one pair to another (unit 0: 73.50 uA on pair 6, driver
+2, to 74.25 uA on pair 5, driver 1). A sum over the four units of each unit's current on its pair times its driver's
+swing, at its driver's measured crossing, reads a worst INL of 2.75 ps and -1.6 ps for the step from code 15 to 16,
+and differs from the measured INL by 5.66 ps rms over the 32 codes, against 5.44 ps rms for the measured INL itself.
+
+Neither the tail headroom nor the gate level explains the step. What remains lies inside the unit cells
+and the output stage, past the pair gates. At the measured swing the gate difference crosses at 0.79 mV/ps, so a
+pair's threshold sigma (2.9 mV) moves a step by about 1.3 ps rms, also far short of 10 ps.
 
 ### INL with the first cut's RC phase buffers
 
@@ -379,7 +452,7 @@ testbench, Results).
 waveforms into `inl_ps`. Signoff runs the pair as bench `interp`, and the locked row `inl` runs it at
 the slow corner with ten mismatch samples.
 
-The deck holds a DCO (`dco`) at a fixed band and DAC code, fed by its own bias cell (`bias`), which also
+The deck holds a DCO (`dco`) at a band and DAC code of its own, fed by its own bias cell (`bias`), which also
 feeds the interpolator and an output converter as in `spice/pll_core.spice`. The DCO phases carry the
 loads they carry in the core: the interpolator on all eight, `div8` on ph0 (its output into a kit buffer
 and a 20 fF wire), and `cml2cmos` on ph0 and ph4 with its rated 100 fF on `clk_out`. `out` and `outb` each
@@ -390,10 +463,12 @@ because the counter itself would add 260 transistors to every run. Every digital
 
 | Setting | Value | Reason |
 |---|---|---|
-| `inl_band`, `inl_code` | 1, 233 | near 756 MHz at the slow corner without mismatch, with the loads above; other benches rewrite both lines for their corner |
+| `inl_band`, `inl_code` | 1, 233 | near 756 MHz at the slow corner without mismatch, with the loads above; the search starts from this code |
+| `inl_search` | 1 | each sample searches its own code for 756.25 MHz (see Channel search); 0 holds `inl_code` |
 | Bias cell enable | high from the operating point | the interpolator's bias node otherwise takes about 100 ns at slow |
-| DCO enable | rises at 0.5 ns | the ring starts from its reset state and runs from about 8 ns (11 to 16 ns at slow) |
-| Sweep start | 48 ns | the phase drivers' coupled gates settle with a time constant of about 5 ns after the DCO starts |
+| DCO enable | rises at 0.5 ns | the ring starts from its reset state and runs from about 8 ns (10 to 16 ns at slow) |
+| Probes | four DCO periods from 24 ns and from 54 ns, a code change at 33 and 63 ns | the ring is within 0.1% of its frequency from about 24 ns, and a change of the upper DAC bits settles within 0.1% only after about 18 ns |
+| Sweep start | 78 ns with the search, 48 ns without | 15 ns after the last code change, or 32 ns after the DCO starts, for the phase drivers' coupled gates (time constant about 5 ns) |
 | Sweep | target 0, then 31 down to 0 | every move is one code toward an earlier phase, so each takes one sub-step |
 | Slot | 4 periods of 756.25 MHz a code | the fourth edge of `out` after `load` falls precedes the next sub-step |
 | Strobe | request retimed by two sky130_fd_sc_hd__dfxtp_1 and an and2b | `load` high for exactly one period, 530 to 600 ps after `out` at slow |
@@ -401,8 +476,33 @@ because the counter itself would add 260 transistors to every run. Every digital
 
 The band and DAC levels are derived in the deck from the two lines `.param inl_band = B` and
 `.param inl_code = C`. The deck holds no path and includes no models or cells, so another bench can run
-it at its own corner and setting by rewriting those two lines and adding the corner's header, the cell
-netlists and the kit's standard cells.
+it at its own corner and setting by rewriting those lines and adding the corner's header, the cell
+netlists and the kit's standard cells. A bench that brings its own locked code also rewrites
+`.param inl_search = 1` to 0, so that the sweep runs at that code from 48 ns. The loop bench's INL helper
+does so, and `interp_ends` runs through it.
+
+### Channel search
+
+Mismatch moves the DCO by up to 5% at one band and code (719.7 to 797.2 MHz over the ten slow samples at band 1,
+code 233), and the `inl` row is at 756.25 MHz. Each sample therefore finds its own DAC code in the same
+transient, before the sweep. The control script stops the transient at the end of each of two probes, reads
+the DCO frequency from four periods of `ph0 - ph4`, changes the levels of the ten DAC sources, which still
+reach the DCO through their kit buffers, and resumes. Each change takes the frequency as proportional to the
+code plus 4100 (`inl_base`), which matches K_DCO near 756 MHz at the three corners (206 to 228 ppm an LSB at codes
+525 to 634). The first probe reads the DCO at `inl_code`, the second at the
+first new code, and the sweep runs at the second new code. Codes are limited to 0 to 1023 and the band is
+held. A secant through the two probes is not used, because a sample's DAC can give 15 LSB less than its
+average gain across one major carry (doc/failures/interp_bench_channel_search.md).
+
+The deck prints one line for each probe and one for the sweep:
+
+```
+interp_search: code 233 at 797.226 MHz
+interp_search: code 10 at 757.594 MHz
+interp_sweep: band 1 code 3 searched
+```
+
+Without the search the last line reads `held` and there are no probe lines.
 
 The target changes at the start of each slot, and a strobe request follows 0.6 period later. A kit
 flip-flop samples the request on the inverted `out` (the counter's clock inverter, inverted once more), a
@@ -416,15 +516,18 @@ sweep by the first rise of target bit 4, takes the strobe before it (code 0) and
 each takes the fourth rising edge of `out` after `load` falls. Its delay after the rising zero crossing of
 `ph0 - ph4` before it, divided by the local DCO period (the mean of the three periods around that
 crossing), is the code's phase. INL is the phase minus c/32, wrapped about its circular mean, with the
-mean removed, converted to seconds by the mean local period. The script prints every code, the DCO period,
-the strobe timing, the move of code 0 from before the sweep to its end and the ngspice run time, and then
-`inl_ps`, the worst |INL|.
+mean removed, converted to seconds by the mean local period. The script prints the probes, the sweep's band
+and code with the DCO frequency over the sweep and its offset from the channel, the strobe timing, every
+code, the move of code 0 from before the sweep to its end, and then the figures `dac_code`, `dco_mhz`,
+`run_seconds` (ngspice's run time) and `inl_ps`, the worst |INL|.
 
-The script fails, and prints no figure, when the waveform file is missing, garbled or lacks a signal,
-when a signal never switches, when the sweep never starts or has fewer than 33 strobes, when the strobes
-are unevenly spaced or not one period long, when `load` changes outside 50 ps to T - 200 ps after the
-rising edge of `out`, or when a code has fewer than four edges before the next sub-step. Its tests are in
-`tests/test_interp_figures.py`.
+The script fails, and prints no figure, when the waveform file or the log is missing, when the waveform
+file is garbled or lacks a signal, when the log does not hold exactly one sweep line, when a searched sweep
+lacks its two probes or a code or frequency in these lines is not a number in range, when a searched sweep
+runs more than 0.5% from 756.25 MHz, when a signal never switches, when the sweep never starts or has fewer
+than 33 strobes, when the strobes are unevenly spaced or not one period long, when `load` changes outside
+50 ps to T - 200 ps after the rising edge of `out`, or when a code has fewer than four edges before the next
+sub-step. Its tests are in `tests/test_interp_figures.py`.
 
 You can use the measurement from another script:
 
@@ -437,8 +540,10 @@ inl, period = measure_file("RUN/interp_wave.txt")   # 32 values in seconds, code
 `measure(waves)` takes the same signals as a dictionary of arrays (`time`, `out`, `ph0`, `ph4`, `load`,
 `target4_a`).
 
-A slow sample takes 255 to 350 s of ngspice on one thread on this machine while other runs share it, and
-a sample at tt about 360 s, because the DCO runs faster there at the same setting.
+A slow sample took 382 to 567 s of ngspice on one thread in the ten-sample run above, with other runs sharing
+the machine. The time step is held at 13 ps throughout, so the run time follows the simulated time: the search
+lengthens the transient from 226.5 to 256.5 ns (13%). Every searched sample accepted 20,461 time points, and
+sample 2 held at code 233 accepted 18,145 (a copy of its deck with `inl_search = 0`, run by ngspice on 2026-12-23).
 
 `benches/interp_ends.py` (bench `interp_ends`) runs the same deck without mismatch at the four supply and
 temperature ends (1.71 and 1.89 V, -40 and 125 C) of slow and fast, with the divider bench's band and code for its

@@ -206,11 +206,14 @@ loop. Every figure names its run in the bench's output.
 5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
    and gives its frequency in 20 ns windows. At slow the DCO still settles after the bias cell starts, by several
    LSB over the first 1.5 µs.
-6. A driven run steps the same DCO through the DAC codes that the model gives for the first 32 cycles of the bench
-   sequence, one a reference period, while the interpolator's target steps by the channel's move with a load strobe
-   every period, as in the loop. Its mean frequency from the first code on, against the static curve weighted by the
-   time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it. The model and the
-   settling run's behavioural oscillator take the curve moved by that offset.
+6. A driven run steps the same DCO through the DAC codes that the model gives for cycles 16 to 47 of the bench
+   sequence (the acquisition limit cycle around the locked code and the shift), one a reference period, while the
+   interpolator's target steps by the channel's move with a load strobe every period, as in the loop. For every DAC
+   change that the run makes (from one code to the next, no change included) it gives the mean phase beyond the
+   static curve over the period that the change starts, with each boundary's phase carried on from the edges before
+   it. The model adds that phase at each such change in the loop. The run's mean frequency, against the static curve
+   weighted by the time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it, and
+   the settling run's behavioural oscillator, which cannot take a phase step, follows the curve moved by that offset.
 
 The block runs share one worker, the transistor run has its own, and the creep run a third, so the bench keeps at
 most three ngspice processes busy beside the other benches.
