@@ -169,6 +169,7 @@ class Fine:
     freqs: list
     path_delay: float
     fdiv_buffer_delay: float
+    times: list = None
 
     def __post_init__(self):
         if len(self.codes) < 2 or len(self.freqs) != len(self.codes) or not np.all(np.diff(self.freqs) > 0):
@@ -177,6 +178,12 @@ class Fine:
 
     def freq(self, code):
         return self.intercept + self.slope * code
+
+    def time(self, code):
+        """Mean time at which a code was measured, the nearest measured code's beyond the run's codes."""
+        if self.times is None:
+            raise ValueError("the fine run kept no measurement times")
+        return float(np.interp(code, self.codes, self.times))
 
     @property
     def lock_code(self):
@@ -264,7 +271,8 @@ def static_nodes(value, width):
     return " ".join("hi" if bit else "0" for bit in spicerun.bits(value, width))
 
 
-def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False, segment=CURVE_SEGMENT):
+def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replicas=False, segment=CURVE_SEGMENT,
+                step=spicerun.STEP):
     """Frequency of one DCO stepped through (band, code) settings, each held one segment after a warm-up.
 
     The DCO carries its surroundings from the core, or kit inverters where the band alone is sought.
@@ -286,7 +294,7 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
         lines += reference_replica()
         probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
     stop = warm + (len(settings_list) - 1) * segment
-    lines += spicerun.transient(stop, probes)
+    lines += spicerun.transient(stop, probes, step=step)
     data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
     result = []
     for position in range(len(settings_list)):
@@ -490,14 +498,15 @@ def measure_creep(settings, band, code, stop):
 FINE_STEP = 2               # fine run: the coarse code and codes this far on either side
 
 
-def measure_fine(settings, coarse):
-    """The channel's code from the DCO in its surroundings at three codes around the coarse code."""
+def measure_fine(settings, coarse, step=spicerun.STEP):
+    """The channel's code from the DCO in its surroundings at three codes around the coarse code, at a time step."""
     center = int(round(coarse.lock_code))
     codes = [center - FINE_STEP, center, center + FINE_STEP]
     freqs, seconds, _ = measure_dco(settings, [(coarse.band, code) for code in codes], f"fine_band{coarse.band}",
-                                    warm=CURVE_WARM)
+                                    warm=CURVE_WARM, step=step)
+    times = [CURVE_WARM + (position - 0.5) * CURVE_SEGMENT for position in range(len(codes))]
     try:
-        fine = Fine(coarse.band, codes, freqs, coarse.path_delay, coarse.fdiv_buffer_delay)
+        fine = Fine(coarse.band, codes, freqs, coarse.path_delay, coarse.fdiv_buffer_delay, times)
     except ValueError as error:
         raise spicerun.BenchError(str(error)) from None
     return fine, seconds
@@ -1143,6 +1152,17 @@ def hold_report(label, curve, creep, run, inl, offset, lag, figures, shift, shif
     return worst
 
 
+def plan_and_check(reference):
+    """The plan of the bench sequence from a measured DCO, printed, with the check that a loop doing nothing drifts."""
+    figures = plan(reference.kdco_ppm, reference.lock_code)
+    print(f"loop: the model of this sequence shifts gear at cycles {figures['shift_first']} to {figures['shift_last']} "
+          f"over the locked code's positions, settles within {LIMIT * 1e12:.0f} ps at cycle "
+          f"{figures['settle_cycle']}; run {figures['run_cycles']} cycles, with the logic's cycle limit at "
+          f"{figures['shift_limit']}", flush=True)
+    check_idle_drift(reference.kdco_ppm, reference.lock_code, figures)
+    return figures
+
+
 def main():
     began = time.time()
     settings = spicerun.corner()
@@ -1166,18 +1186,16 @@ def main():
 
     # Find the locked code from three codes near the coarse code, and start the transistor run from it
     # A preset from the coarse code alone lay 1.3 LSB off at tt, and the acquisition gear ramps its integral by only
-    # 1/16 LSB a cycle, so the run waits for this short run but not for the curve.
-    fine, seconds = measure_fine(settings, coarse)
+    # 1/16 LSB a cycle, so the run waits for this short run but not for the curve. The ten-cycle run judges its
+    # counts at the divider's 13 ps step, at which trap integration puts a ring 0.1% faster than at 26 ps, about 4 LSB,
+    # so its fine run takes the same step.
+    fine_step = spicerun.STEP if whole else spicerun.DIVIDER_STEP
+    fine, seconds = measure_fine(settings, coarse, fine_step)
     print(f"loop: DCO at band {fine.band}, codes {fine.codes}: " + " ".join(f"{f / 1e6:.3f}" for f in fine.freqs)
-          + f" MHz, channel at code {fine.lock_code:.2f}, K_DCO {fine.kdco_ppm:.1f} ppm/LSB ({seconds:.0f} s)",
-          flush=True)
-    figures = plan(fine.kdco_ppm, fine.lock_code)
-    print(f"loop: the model of this sequence shifts gear at cycles {figures['shift_first']} to {figures['shift_last']} "
-          f"over the locked code's positions, settles within {LIMIT * 1e12:.0f} ps at cycle "
-          f"{figures['settle_cycle']}; run {figures['run_cycles']} cycles, with the logic's cycle limit at "
-          f"{figures['shift_limit']}", flush=True)
-    check_idle_drift(fine.kdco_ppm, fine.lock_code, figures)
+          + f" MHz at a {fine_step * 1e12:.0f} ps step, channel at code {fine.lock_code:.2f}, K_DCO "
+          f"{fine.kdco_ppm:.1f} ppm/LSB ({seconds:.0f} s)", flush=True)
     if whole:
+        figures = plan_and_check(fine)
         deck_job = deck.submit(run_whole_deck, settings, fine, figures)
     else:
         deck_job = deck.submit(run_short_deck, settings, fine)
@@ -1194,10 +1212,14 @@ def main():
         raise spicerun.BenchError(f"locked code {curve.lock_code:.2f} lies outside the measured codes")
     save_record(settings["dir"], "curve", asdict(curve))
 
-    preset = int(math.floor(fine.lock_code + 0.5)) + PRESET_OFFSET
+    # The settling run follows the curve, so its sequence is planned from it
+    reference = fine if whole else curve
+    if not whole:
+        figures = plan_and_check(curve)
+    preset = int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET
     driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, preset, DRIVEN_CYCLES))
-    _, expected = first_reference(fine, preset, PHASE_ERROR)
-    center = int(round(fine.lock_code))
+    _, expected = first_reference(reference, preset, PHASE_ERROR)
+    center = int(round(reference.lock_code))
     creep_job = hold.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
@@ -1268,10 +1290,11 @@ def main():
         save_record(settings["dir"], "short", short)
         report("ten-cycle run", short["errors"])
         print("loop: count errors of the ten-cycle run (ps): " + " ".join(f"{e:+.1f}" for e in short["count_errors"]))
-        pct, at, model, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
+        # Compare with the DCO of the fine run, which shares the ten-cycle run's time step
+        pct, at, model, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
                                     kicks=kicks)
-        static_pct, _, _, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
-        mean_pct, _, _, _ = compare(curve, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
+        static_pct, _, _, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
+        mean_pct, _, _, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
                                     shift_lsb=shift_lsb)
         report("model of the ten-cycle run", model)
         print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven run's mean offset "

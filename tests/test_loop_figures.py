@@ -473,3 +473,15 @@ def test_model_takes_the_kick_of_each_change():
     kicked = model.run(setup, 3, dco=loop.TableDco(curve, creep, 0.0, kicks={(384, 383): 0.01}))
     assert plain.dac[0] == 383
     assert (plain.fdiv[1] - kicked.fdiv[1]) * 1e12 == pytest.approx(0.01 / F * 1e12, rel=5e-3)
+
+
+def test_fine_run_line_and_times():
+    fine = loop.Fine(band=4, codes=[381, 383, 385], freqs=[755.8e6, 756.2e6, 756.6e6], path_delay=0.0,
+                     fdiv_buffer_delay=0.0, times=[230e-9, 250e-9, 270e-9])
+    assert fine.lock_code == pytest.approx(383.25)
+    assert fine.kdco_ppm == pytest.approx(0.2e6 / F * 1e6)
+    assert fine.time(383) == pytest.approx(250e-9) and fine.time(400) == pytest.approx(270e-9)
+    with pytest.raises(ValueError):
+        loop.Fine(band=4, codes=[381, 383], freqs=[756.2e6, 755.8e6], path_delay=0.0, fdiv_buffer_delay=0.0)
+    with pytest.raises(ValueError):
+        loop.Fine(band=4, codes=[381, 383], freqs=[755.8e6, 756.2e6], path_delay=0.0, fdiv_buffer_delay=0.0).time(382)

@@ -39,8 +39,8 @@ extracted layout. Every row that is not met, and every part not built yet, is li
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
-| inl, worst of 10 mismatch samples | at most 8 ps | | 12.17, missed (5.58 to 12.17) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` |
-| inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` |
+| inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
+| inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
 | fractional_division | at most 5 ps | 1.34 | 3.48 | 1.31 | divider, `signoff sim signoff/pll.toml divider --corner CORNER` (tt and fast with the release at 80 ns) |
 | fractional_division_offgrid (project row) | at most 5 ps | 4.90 | 6.12, missed | 6.34, missed | same runs |
 | fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
