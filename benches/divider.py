@@ -24,21 +24,27 @@ SETTINGS = {
 }
 FREQUENCY_TOLERANCE = 0.005
 
-# Judged counts of each channel, one period of its code pattern
+# Judged counts of each channel, one period of its code pattern. The locked channels all move by multiples of four
+# codes, so the interpolator's four-code pattern cancels in their counts. PATTERN moves 2 codes a count and sees it
+# whole: its counts run alternately from a code with all four units on one phase to a code between phases and back.
 CHANNELS = {12.0: 1, 15.125: 8, 15.5: 6, 15.875: 8, 16.0: 1}
-OFF_GRID = {12 + 1 / 64: 4, 15 + 63 / 64: 4}
+PATTERN = 15 + 30 / 32
+OFF_GRID = {12 + 1 / 64: 4, 15 + 63 / 64: 4, PATTERN: 4}
 
-# Channels run one after another in two transients of about equal length. Each starts with a channel without moves,
-# because the first counts after start-up read several ps off on a channel with large moves (15.125 at tt).
-LANES = [
-    [16.0, 15 + 63 / 64, 15.875],
-    [12.0, 12 + 1 / 64, 15.125],
-]
-
-# One channel run twice in two short transients, the second started later by a fraction of the time step, so that
-# its edges fall elsewhere between the simulator's time points: their difference is the time-step scatter
+# Both transients start with the same counts of one channel, the second started later by a fraction of the time step
+# so that its edges fall elsewhere between the simulator's time points: their difference is the time-step scatter.
+# Each then runs its own channels on the same start-up.
 REPEATED = 15.5
 REPEAT_DELAY = 0.37 * spicerun.DIVIDER_STEP
+LANES = [
+    [REPEATED, 16.0, 15 + 63 / 64, 15.875],
+    [REPEATED, 12.0, 12 + 1 / 64, 15.125, PATTERN],
+]
+
+# Start codes. 16.0 and 12.0 keep the codes 7 and 28 that they had when each lane had its own start-up, so that every
+# channel's judged codes compare with earlier runs. A channel that starts elsewhere than the previous count left the
+# codes is reached by one count that is not judged.
+STARTS = {REPEATED: 10, 16.0: 7, 12.0: 28}
 
 # A move of this many codes or more is long: the count that it times shows the settling tail of its last sub-steps
 LONG_MOVE = 28
@@ -80,18 +86,32 @@ def exact_start(ratio, previous, rng):
     return None
 
 
-def plan(channels, rng):
+def bridge(previous, target):
+    """Count that is not judged and takes the codes to a channel's start, as a count of 15 + f with f = delta/32."""
+    delta = (target - previous["entry"]["target"]) % 32
+    modulus = 15 + int(delta != 0)
+    shift = move(previous["entry"]["target"], target)
+    return {"entry": {"target": target, "n": 3, "plus1": int(delta != 0)}, "ratio": None, "judged": False,
+            "length": modulus - shift / 32, "move": shift, "modulus": modulus, "start": None}
+
+
+def plan(channels, rng, starts=None):
     """Counts of one transient: a warm-up count, then each channel's lead-in and judged counts.
 
     Each channel starts its accumulator on the target that the previous channel left, so that its first move is
-    one of its own. Every count but the first has a known length in DCO periods.
+    one of its own, unless starts names its own start target. Every count but the first has a known length in DCO
+    periods.
     """
-    target = rng.randrange(1 << accumulator.TARGET_BITS)
+    starts = starts or {}
+    target = starts.get(channels[0], rng.randrange(1 << accumulator.TARGET_BITS))
     counts = [{"entry": {"target": target, "n": 0, "plus1": 0}, "ratio": None, "judged": False, "length": None,
                "move": None, "modulus": 12}]
     for ratio in channels:
         nf_int, nf_frac = accumulator.word(ratio)
         judged = {**CHANNELS, **OFF_GRID}[ratio]
+        if starts.get(ratio, target) != target:
+            counts.append(bridge(counts[-1], starts[ratio]))
+            target = starts[ratio]
         start = exact_start(ratio, counts[-1], rng)
         lead_in = 0 if start is not None else 1
         if start is None:
@@ -104,6 +124,43 @@ def plan(channels, rng):
                            "modulus": modulus, "start": start})
             target = entry["target"]
     return counts
+
+
+def shared_counts(first, second, ratio):
+    """Number of counts up to the last judged count of ratio, which must be the same in both plans."""
+    ends = [max((index for index, count in enumerate(counts) if count["judged"] and count["ratio"] == ratio),
+                default=None) for counts in (first, second)]
+    if None in ends:
+        raise spicerun.BenchError(f"N.f {label(ratio)} is not judged in both lanes")
+    keys = ("entry", "ratio", "judged", "length", "move", "modulus")
+    if ends[0] != ends[1] or any({key: a[key] for key in keys} != {key: b[key] for key in keys}
+                                 for a, b in zip(first[:ends[0] + 1], second[:ends[1] + 1])):
+        raise spicerun.BenchError(f"the lanes differ before the last judged count of N.f {label(ratio)}")
+    return ends[0] + 1
+
+
+def judged_moves(counts, ratio):
+    """Code before the first judged count of ratio, then the code and move of each judged count."""
+    found = [(previous["entry"]["target"], count["entry"]["target"], count["move"])
+             for previous, count in zip(counts, counts[1:]) if count["judged"] and count["ratio"] == ratio]
+    if not found:
+        raise spicerun.BenchError(f"no judged count for N.f {label(ratio)} in the lane")
+    return found
+
+
+def moves_text(found):
+    moves = [shift for _, _, shift in found]
+    codes = [found[0][0]] + [after for _, after, _ in found]
+    text = f"moves {moves[0]} every count" if len(set(moves)) == 1 else "moves " + " ".join(map(str, moves))
+    return text + ", codes " + " ".join(map(str, codes))
+
+
+def check_pattern(found, ratio):
+    """Fail unless the judged counts run both ways between a code at 0 mod 4 and one at 2 mod 4."""
+    pairs = {(before % 4, after % 4) for before, after, _ in found}
+    if not {(0, 2), (2, 0)} <= pairs:
+        raise spicerun.BenchError(f"N.f {label(ratio)} never moves both from and to a code at 0 mod 4 (code pairs "
+                                  f"mod 4: {sorted(pairs)})")
 
 
 def schedule(counts, period, settle=SETTLE):
@@ -325,14 +382,16 @@ def main():
         raise spicerun.BenchError(f"no DCO setting for corner {settings['name']}")
     band, code = SETTINGS[settings["name"]]
     rng = random.Random(SEED)
-    plans = [plan(channels, rng) for channels in LANES]
-    repeated = plan([REPEATED], rng)
-    print(f"divider: {len(CHANNELS) + len(OFF_GRID)} channels at {settings['name']}, band {band}, code {code}",
-          flush=True)
+    plans = [plan(channels, rng, STARTS) for channels in LANES]
+    shared = shared_counts(plans[0], plans[1], REPEATED)
+    pattern = judged_moves(next(counts for counts in plans if any(count["ratio"] == PATTERN for count in counts)),
+                           PATTERN)
+    check_pattern(pattern, PATTERN)
+    print(f"divider: {len(CHANNELS) + len(OFF_GRID)} channels at {settings['name']}, band {band}, code {code}; "
+          f"both lanes share their first {shared} counts", flush=True)
 
-    # Run the lanes, the repeated channel twice and the INL sweep at once, one thread each
-    jobs = [(index + 1, channels, counts, SETTLE) for index, (channels, counts) in enumerate(zip(LANES, plans))]
-    jobs += [(len(LANES) + 1, [REPEATED], repeated, SETTLE), (len(LANES) + 2, [REPEATED], repeated, SETTLE + REPEAT_DELAY)]
+    # Run both lanes and the INL sweep at once, one thread each
+    jobs = [(1, LANES[0], plans[0], SETTLE), (2, LANES[1], plans[1], SETTLE + REPEAT_DELAY)]
     with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
         inl_job = pool.submit(loop.measure_inl, settings, band, code)
         results = list(pool.map(lambda job: run_lane(settings, *job), jobs))
@@ -340,20 +399,21 @@ def main():
     print(f"divider: INL run took {seconds:.0f} s: " + " ".join(f"{value * 1e12:+.1f}" for value in inl) + " ps",
           flush=True)
 
-    # Report each channel's judged counts
-    found = channel_errors(plans + [repeated], results[:len(LANES) + 1])
+    # Report each channel's moves and judged counts, from the first lane that runs it
+    found = channel_errors(plans, results)
     for ratio, (start, errors) in found.items():
+        counts = next(counts for counts in plans if any(count["ratio"] == ratio for count in counts))
         text = " ".join(f"{error:+.1f}" for error in errors)
-        print(f"divider: N.f {label(ratio)} start {start:#06x}: worst {max(map(abs, errors)):.2f} ps, per count {text}",
-              flush=True)
+        print(f"divider: N.f {label(ratio)} start {start:#06x}, {moves_text(judged_moves(counts, ratio))}: "
+              f"worst {max(map(abs, errors)):.2f} ps, per count {text}", flush=True)
     on_grid, off_grid = figures(found)
 
     # The three parts: INL span, time-step scatter and settling tail
-    again = judged_errors(repeated, results[-1], REPEATED)
+    again = judged_errors(plans[1], results[1], REPEATED)
     print(f"divider: N.f {label(REPEATED)} started {REPEAT_DELAY * 1e12:.1f} ps later: per count "
           + " ".join(f"{error:+.1f}" for error in again), flush=True)
     spread = scatter(found[REPEATED][1], again)
-    long_moves = tails(plans + [repeated], results[:len(LANES) + 1], inl)
+    long_moves = tails(plans, results, inl)
     for before, after, shift, residual in long_moves:
         print(f"divider: move of {shift} codes from {before} to {after}: {residual:+.2f} ps beyond the settled INL",
               flush=True)

@@ -80,9 +80,100 @@ def test_plan_lengths_follow_moves():
 
 
 def test_plan_lanes_cover_every_channel_once():
-    print("the lanes and the repeated channel's first run hold every channel exactly once")
-    ratios = [ratio for lane in divider.LANES for ratio in lane] + [divider.REPEATED]
+    print("every lane starts with the repeated channel, and the lanes hold every other channel exactly once")
+    assert all(lane[0] == divider.REPEATED for lane in divider.LANES)
+    ratios = [divider.REPEATED] + [ratio for lane in divider.LANES for ratio in lane[1:]]
     assert sorted(ratios) == sorted(list(divider.CHANNELS) + list(divider.OFF_GRID))
+
+
+def bench_plans():
+    rng = random.Random(divider.SEED)
+    return [divider.plan(channels, rng, divider.STARTS) for channels in divider.LANES]
+
+
+def first_lane(plans, ratio):
+    return next(counts for counts in plans if any(count["ratio"] == ratio for count in counts))
+
+
+CODES = {
+    15.5: "moves 16 every count, codes 26 10 26 10 26 10 26",
+    16.0: "moves 0 every count, codes 7 7",
+    15 + 63 / 64: "moves 1 0 1 0, codes 7 6 6 5 5",
+    15.875: "moves 4 every count, codes 1 29 25 21 17 13 9 5 1",
+    12.0: "moves 0 every count, codes 28 28",
+    12 + 1 / 64: "moves 31 0 31 0, codes 28 29 29 30 30",
+    15.125: "moves 28 every count, codes 2 6 10 14 18 22 26 30 2",
+    15 + 30 / 32: "moves 2 every count, codes 0 30 28 26 24",
+}
+
+
+@pytest.mark.parametrize("ratio", list(CODES))
+def test_plan_bench_codes(ratio):
+    print(f"{ratio}: the bench's lanes judge it on fixed codes and moves")
+    plans = bench_plans()
+    assert divider.moves_text(divider.judged_moves(first_lane(plans, ratio), ratio)) == CODES[ratio]
+
+
+def test_plan_start_reached_by_a_bridge():
+    print("a channel with its own start code is reached by one count that is not judged, then its lead-in")
+    counts = divider.plan([15.5, 12.0], random.Random(3), {15.5: 10, 12.0: 28})
+    assert counts[0]["entry"]["target"] == 10
+    bridge = counts[8]
+    assert bridge["ratio"] is None and not bridge["judged"]
+    assert bridge["entry"] == {"target": 28, "n": 3, "plus1": 1}
+    assert bridge["move"] == 30 and bridge["length"] == pytest.approx(16 - 30 / 32)
+    assert [count["judged"] for count in counts[9:]] == [False, True]
+    assert all(count["entry"]["target"] == 28 for count in counts[9:])
+
+
+def test_plan_no_bridge_on_the_same_code():
+    print("a start code equal to the code that the previous count left adds no count")
+    counts = divider.plan([15.5, 12.0], random.Random(3), {15.5: 10, 12.0: 26})
+    assert len(counts) == 1 + 7 + 2
+    assert all(count["ratio"] is not None for count in counts[1:])
+
+
+def test_shared_counts_known():
+    print("both lanes share the warm-up and the seven counts of 15.5, in either order")
+    plans = bench_plans()
+    assert divider.shared_counts(plans[0], plans[1], divider.REPEATED) == 8
+    assert divider.shared_counts(plans[1], plans[0], divider.REPEATED) == 8
+
+
+def test_shared_counts_differ():
+    print("lanes whose repeated channel starts on another code, or lacks it, fail")
+    plans = bench_plans()
+    other = divider.plan(divider.LANES[1], random.Random(1), {**divider.STARTS, divider.REPEATED: 11})
+    with pytest.raises(spicerun.BenchError, match="differ"):
+        divider.shared_counts(plans[0], other, divider.REPEATED)
+    without = divider.plan([16.0], random.Random(1))
+    with pytest.raises(spicerun.BenchError, match="not judged in both"):
+        divider.shared_counts(plans[0], without, divider.REPEATED)
+
+
+def test_moves_text_constant_and_changing():
+    print("a constant move prints once, changing moves print count by count")
+    assert divider.moves_text([(3, 5, 30), (5, 7, 30)]) == "moves 30 every count, codes 3 5 7"
+    assert divider.moves_text([(5, 7, 30), (7, 7, 0)]) == "moves 30 0, codes 5 7 7"
+
+
+def test_judged_moves_missing_channel():
+    print("a channel that the lane does not judge fails")
+    with pytest.raises(spicerun.BenchError, match="no judged count"):
+        divider.judged_moves(lane_plan([15.5]), 12.0)
+
+
+def test_pattern_channel_sees_both_residues():
+    print("the 2-code channel runs from 0 to 2 mod 4 and back, in either order; odd codes or 28-code moves fail")
+    found = divider.judged_moves(first_lane(bench_plans(), divider.PATTERN), divider.PATTERN)
+    divider.check_pattern(found, divider.PATTERN)
+    divider.check_pattern(found[::-1], divider.PATTERN)
+    odd = divider.judged_moves(divider.plan([divider.PATTERN], random.Random(1), {divider.PATTERN: 5}),
+                               divider.PATTERN)
+    assert {after % 2 for _, after, _ in odd} == {1}
+    for bad in (odd, divider.judged_moves(lane_plan([15.125]), 15.125), found[:1], []):
+        with pytest.raises(spicerun.BenchError, match="0 mod 4"):
+            divider.check_pattern(bad, divider.PATTERN)
 
 
 def test_plan_warm_up_count():
@@ -253,8 +344,7 @@ def test_schedule_check_missing_strobe():
 
 def results_for(values):
     """Per-channel errors in the lane layout, with the given worst error on each channel."""
-    lanes = divider.LANES + [[divider.REPEATED]]
-    plans = [lane_plan(channels, seed=index) for index, channels in enumerate(lanes)]
+    plans = bench_plans()
     results = []
     for counts in plans:
         errors = np.full(len(counts), np.nan)
@@ -272,9 +362,9 @@ def results_for(values):
 @pytest.mark.parametrize("order", ["forward", "reverse"])
 def test_figures_pick_worst_in_both_orders(order):
     print(f"worst of unequal channel errors, {order}")
-    values = {15.125: -6.5, 15.5: 4.0, 12 + 1 / 64: 22.0, 15 + 63 / 64: -30.0}
+    values = {15.125: -6.5, 15.5: 4.0, 12 + 1 / 64: 22.0, 15 + 63 / 64: -30.0, divider.PATTERN: 12.0}
     if order == "reverse":
-        values = {15.125: 4.0, 15.5: -6.5, 12 + 1 / 64: -30.0, 15 + 63 / 64: 22.0}
+        values = {15.125: 4.0, 15.5: -6.5, 12 + 1 / 64: -30.0, 15 + 63 / 64: 12.0, divider.PATTERN: 22.0}
     found = divider.channel_errors(*results_for(values))
     on_grid, off_grid = divider.figures(found)
     assert on_grid == pytest.approx(6.5)
@@ -289,6 +379,13 @@ def test_figures_ignore_unjudged_counts():
     assert divider.figures(divider.channel_errors(plans, results)) == pytest.approx((0.1, 0.1))
 
 
+def test_figures_take_the_pattern_channel():
+    print("the 2-code channel alone sets the off-grid figure when it is the worst, and never the on-grid one")
+    on_grid, off_grid = divider.figures(divider.channel_errors(*results_for({divider.PATTERN: -5.4})))
+    assert on_grid == pytest.approx(0.1)
+    assert off_grid == pytest.approx(5.4)
+
+
 def test_channel_missing_fails():
     print("a channel without judged counts fails")
     plans, results = results_for({})
@@ -297,10 +394,10 @@ def test_channel_missing_fails():
 
 
 def test_channel_in_two_lanes_keeps_first():
-    print("a channel run in two lanes keeps its first lane's errors")
+    print("the repeated channel keeps the first lane's errors, whichever lane reads worse")
     plans, results = results_for({})
-    again = np.where([count["judged"] for count in plans[-1]], 7.0, np.nan)
-    found = divider.channel_errors(plans + [plans[-1]], results + [again])
+    results[1] = np.where([count["ratio"] == divider.REPEATED for count in plans[1]], 7.0, results[1])
+    found = divider.channel_errors(plans, results)
     assert found[divider.REPEATED][1] == [0.1] * divider.CHANNELS[divider.REPEATED]
 
 
@@ -506,8 +603,8 @@ def test_main_prints_three_parts(tmp_path, monkeypatch, capsys):
             late = next(i for i, count in enumerate(counts) if count["judged"] and count["move"] >= divider.LONG_MOVE)
             errors[late] += 0.7
             planted["tail"] = late
-        if index == len(divider.LANES) + 2:
-            errors += np.where([count["judged"] for count in counts], 0.3, 0.0)
+            planted["settle"] = settle
+            errors += np.where([count["ratio"] == divider.REPEATED for count in counts], 0.3, 0.0)
         return errors
 
     monkeypatch.setattr(divider, "run_lane", lane)
@@ -517,4 +614,5 @@ def test_main_prints_three_parts(tmp_path, monkeypatch, capsys):
     assert "inl_step_ps = 3.000" in out
     assert "scatter_ps = 0.300" in out
     assert "tail_ps = 0.700" in out
-    assert "tail" in planted
+    assert planted["settle"] == pytest.approx(divider.SETTLE + divider.REPEAT_DELAY)
+    assert "N.f 15.9375 start 0x" in out and "moves 2 every count, codes 0 30 28 26 24" in out
