@@ -713,8 +713,13 @@ def cycle_record(data, vdd, names, cycles):
     errors = waves.phase_errors_ps(ref, fdiv)
 
     # Read the decision as the logic samples it and the code a little after it moves
+    # ref_d crosses half the supply once while the supply ramps, before any reference edge, so only the edges after
+    # the first reference edge belong to cycles.
+    ref_d = ref_d[ref_d > ref[0]]
     if len(ref_d) < cycles:
-        raise spicerun.BenchError(f"run gave {len(ref_d)} ref_d edges, {cycles} expected")
+        raise spicerun.BenchError(f"run gave {len(ref_d)} ref_d edges after the first reference edge, {cycles} expected")
+    if np.any(ref_d[:cycles] - ref > T_REF / 2):
+        raise spicerun.BenchError("a ref_d edge lies more than half a reference period after its reference edge")
     ref_d = ref_d[:cycles]
     early = np.interp(ref_d - 50e-12, t, data["v(early)"]) > vdd / 2
     settled = ref_d + DAC_LOGIC_DELAY + 1e-9

@@ -485,3 +485,37 @@ def test_fine_run_line_and_times():
         loop.Fine(band=4, codes=[381, 383], freqs=[756.2e6, 755.8e6], path_delay=0.0, fdiv_buffer_delay=0.0)
     with pytest.raises(ValueError):
         loop.Fine(band=4, codes=[381, 383], freqs=[755.8e6, 756.2e6], path_delay=0.0, fdiv_buffer_delay=0.0).time(382)
+
+
+def test_cycle_record_skips_the_ramp_crossing_of_ref_d():
+    print("ref_d crosses once at 0.5 ns while the supply ramps; decisions 0 then 1 must stay on their cycles")
+    t = np.arange(0, 45e-9, 5e-12)
+    ref = [2e-9, 22e-9]
+    fdiv = [ref[0] + 120e-12, ref[1] - 40e-12]
+    ref_d = [0.5e-9] + [edge + 4e-9 for edge in ref]
+    data = {"time": t, "v(ref_a)": square(t, ref, 10e-9), "v(fdiv_a)": square(t, fdiv, 9e-9),
+            "v(ref_d)": square(t, ref_d, 1e-9)}
+    data["v(fdivb_a)"] = 1.8 - data["v(fdiv_a)"]
+    data["v(early)"] = np.where(t > 20e-9, 1.8, 0.0)
+    data["v(gear)"] = np.zeros_like(t)
+    codes = np.where(t < 6.3e-9, 610, np.where(t < 26.3e-9, 609, 608))
+    for bit in range(10):
+        data[f"v(dac{bit})"] = 1.8 * ((codes >> bit) & 1)
+    names = {"ref": "v(ref_a)", "fdiv": "v(fdiv_a)", "fdivb": "v(fdivb_a)"}
+    record = loop.cycle_record(data, 1.8, names, 2)
+    assert record["early"].tolist() == [False, True]
+    assert record["code"].tolist() == [609, 608]
+
+
+def test_ten_cycle_comparison_takes_the_fine_run():
+    print("a ten-cycle record made by the model on a fine run's line, compared on that line, agrees within 0.1%")
+    fine = loop.Fine(band=1, codes=[233, 235, 237], freqs=[F * (1 + 230e-6 * (code - 235.4)) for code in (233, 235, 237)],
+                     path_delay=0.0, fdiv_buffer_delay=0.0, times=[230e-9, 250e-9, 270e-9])
+    creep = loop.Creep(code=235, times=[100e-9, 2e-6], freqs=[F, F])
+    run = {"errors": [150.0], "preset": 235, "start": 200e-9}
+    made = loop.model_record(fine, creep, loop.run_start(run), loop.SHORT_CYCLES, np.zeros(32), 0.0, 5e-9, 0,
+                             shift_auto=False)
+    run["errors"] = (made.phase * 1e12).tolist()
+    pct, _, _, shift = loop.compare(fine, creep, run, np.zeros(32), 0.0, 5e-9, 0, loop.SHORT_CYCLES, shift_auto=False,
+                                    kicks={(235, 236): 0.0})
+    assert pct < 0.1 and shift is None
