@@ -295,7 +295,7 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
         probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
     stop = warm + (len(settings_list) - 1) * segment
     lines += spicerun.transient(stop, probes, step=step)
-    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines)
+    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines, niceness=settings.get("lead_niceness"))
     result = []
     for position in range(len(settings_list)):
         begin = warm + (position - 1) * segment if position else warm - segment
@@ -1180,6 +1180,9 @@ def main():
     # The block runs share one worker, the transistor run has its own, and the creep run, which needs the plan's
     # run length, a third, so that the bench keeps at most three ngspice processes busy and leaves the cores to the
     # other benches that signoff runs beside it.
+    # The runs that the whole deck waits for share its priority
+    if whole:
+        settings["lead_niceness"] = WHOLE_DECK_NICENESS
     coarse = find_channel(settings)
     center = int(round(coarse.lock_code))
     prep = ThreadPoolExecutor(max_workers=1)
@@ -1196,6 +1199,7 @@ def main():
     # so its fine run takes the same step.
     fine_step = spicerun.STEP if whole else spicerun.DIVIDER_STEP
     fine, seconds = measure_fine(settings, coarse, fine_step)
+    settings["lead_niceness"] = None
     print(f"loop: DCO at band {fine.band}, codes {fine.codes}: " + " ".join(f"{f / 1e6:.3f}" for f in fine.freqs)
           + f" MHz at a {fine_step * 1e12:.0f} ps step, channel at code {fine.lock_code:.2f}, K_DCO "
           f"{fine.kdco_ppm:.1f} ppm/LSB ({seconds:.0f} s)", flush=True)
@@ -1204,6 +1208,16 @@ def main():
         deck_job = deck.submit(run_whole_deck, settings, fine, figures)
     else:
         deck_job = deck.submit(run_short_deck, settings, fine)
+
+    # Start the creep run at once, because it lasts as long as the closed-loop run and the settling run waits for it
+    # At slow and fast its length comes from a plan of the fine run, 16 cycles longer than that plan asks, since the
+    # settling run is planned from the curve; a creep read beyond its last window holds flat.
+    creep_figures = figures if whole else plan(fine.kdco_ppm, fine.lock_code)
+    creep_code = fine.lock_code if whole else coarse.lock_code
+    center = int(round(creep_code))
+    _, expected = first_reference(fine, int(math.floor(fine.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
+    creep_cycles = creep_figures["run_cycles"] + (0 if whole else 16)
+    creep_job = hold.submit(measure_creep, settings, coarse.band, center, expected + (creep_cycles + 1) * T_REF)
 
     # Measure the curve near the channel for the model and the settling run
     curve, seconds = measure_curve(settings, coarse)
@@ -1223,9 +1237,6 @@ def main():
         figures = plan_and_check(curve)
     preset = int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET
     driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, preset, DRIVEN_CYCLES))
-    _, expected = first_reference(reference, preset, PHASE_ERROR)
-    center = int(round(reference.lock_code))
-    creep_job = hold.submit(measure_creep, settings, curve.band, center, expected + (figures["run_cycles"] + 1) * T_REF)
 
     offset, ref_d_delay, seconds = detector_job.result()
     counter_delay, counter_seconds = counter_job.result()

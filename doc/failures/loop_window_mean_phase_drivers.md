@@ -18,5 +18,9 @@ The same model with the shift at other cycles reads a window mean of +64.9 ps (s
 there), +19.3 (56, +57 ps), -16.2 (60, +18 ps) and -33.7 (64, -8 ps): the loop keeps descending after the shift by
 an amount that follows the descent's rate, so a shift near zero error leaves a negative residue.
 
-Not fixed in this form: the next step is to plan the shift, or the integral it loads, from the measured curve and
-the descent's rate, and to check it on the model before the transistor deck.
+The filter now decides the shift itself, once two 16-cycle windows in a row sum their signs within ±4 or at a cycle
+limit, and the bench judges the 16 cycles from 8 after the shift that the logic reports (doc/loop.md, Gears). The
+whole tt deck with the phase drivers then read a window mean of +7.70 ps and a worst error of 19.72 ps from cycle 72,
+and the model continuing the deck's own records to cycle 600 stayed within 20.07 ps after the shift
+(`signoff sim signoff/pll.toml loop --corner tt`, 2026-12-23, working tree of commit ea109bb, read from its run folder
+as doc/failures/loop_ref_d_ramp_edge.md says).
