@@ -874,7 +874,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles, shift_lsb=0.0):
     """Oscillator, interpolator and counter as behavioural sources, between the core's kit buffers.
 
     The detector, the bias cell, div8 and cml2cmos stay on transistors. The oscillator follows the measured code
-    curve, moved by the offset that the DCO showed when driven as the loop drives it, and the measured creep. The
+    curve, moved by shift_lsb where one is given, and the measured creep. The
     divider counts oscillator cycles from the release of reset and rises at the end of each count, the count lengths
     coming from the accumulator and each edge moved by the INL of the code that times it.
     """
@@ -1250,6 +1250,10 @@ def main():
     creep, seconds = creep_job.result()
     print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
           f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
+
+    # Start the settling run on the creep run's worker, beside the driven run, which it does not need
+    if not whole:
+        settling_job = hold.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, preset)
     driven, seconds = driven_job.result()
     shift_lsb = -driven["offset"]
     kicks = driven_kicks(curve, creep, driven["codes"], driven["times"], driven["edges"])
@@ -1300,8 +1304,6 @@ def main():
         print(f"shift_cycle = {shift}")
         print(f"agreement_pct = {pct:.2f}")
     else:
-        settling_job = prep.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, preset,
-                                   shift_lsb)
         short = deck_job.result()
         save_record(settings["dir"], "short", short)
         report("ten-cycle run", short["errors"])
@@ -1324,10 +1326,10 @@ def main():
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
         _, _, _, model_shift = compare(curve, creep, settling, inl, offset, counter_delay, figures["shift_limit"],
-                                       len(settling["errors"]), shift_lsb=shift_lsb)
+                                       len(settling["errors"]))
         print(f"loop: gear shift at cycle {shift} in the settling run and at cycle {model_shift} in the model of the "
               f"same run", flush=True)
-        held = hold_report("settling run", curve, creep, settling, inl, offset, counter_delay, figures, shift, shift_lsb)
+        held = hold_report("settling run", curve, creep, settling, inl, offset, counter_delay, figures, shift)
         print(f"loop: lock_error_ps and lock_window_mean_ps come from the settling run (behavioural oscillator, "
               f"interpolator and counter, window from cycle {first}, {WINDOW_DELAY} after its shift, "
               f"{settling['seconds']:.0f} s); hold_error_ps from the model continuing its records; count_error_ps, "

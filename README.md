@@ -41,11 +41,11 @@ extracted layout. Every row that is not met, and every part not built yet, is li
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
-| fractional_division | at most 5 ps | 1.34 | 3.48 | 1.31 | divider, `signoff sim signoff/pll.toml divider --corner CORNER` (tt and fast with the release at 80 ns) |
-| fractional_division_offgrid (project row) | at most 5 ps | 4.90 | 6.12, missed | 6.34, missed | same runs |
+| fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, `signoff sim signoff/pll.toml divider --corner CORNER` (2026-12-23; slow from a copy with the interpolator deck of 4dad20b, fast from its lanes with the INL sweep run again) |
+| fractional_division_offgrid (project row): 12 + 1/64, 15 + 63/64 and 15 + 30/32 | at most 5 ps | 5.21, missed | 6.89, missed | 7.80, missed | same runs; 15 + 30/32 alone, whose moves of 2 codes see the four-code pattern: 4.68, 2.23 and 7.80 |
 | fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
-| fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.29 | 0.31 | 1.96, missed | same runs |
-| fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.36, missed | 4.68, missed | 1.71, missed | same runs |
+| fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same runs |
+| fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same runs |
 | lock_typical: worst phase error, last 16 cycles | at most 100 ps | 57.54 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` |
 | lock_corners | at most 100 ps | 57.54 | 14.44 | 7.62 | loop: whole deck at tt, settling run at slow and fast, `signoff sim signoff/pll.toml loop --corner CORNER` |
 | lock_window_mean (project row) | within ±25 ps | −39.46, missed | +11.95 | −4.26 | same runs |

@@ -212,8 +212,9 @@ loop. Every figure names its run in the bench's output.
    change that the run makes (from one code to the next, no change included) it gives the mean phase beyond the
    static curve over the period that the change starts, with each boundary's phase carried on from the edges before
    it. The model adds that phase at each such change in the loop. The run's mean frequency, against the static curve
-   weighted by the time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it, and
-   the settling run's behavioural oscillator, which cannot take a phase step, follows the curve moved by that offset.
+   weighted by the time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it. The
+   settling run's behavioural oscillator, which cannot take a phase step, follows the static curve and the creep, so
+   that it need not wait for the driven run.
 
 The block runs share one worker, the transistor run has its own, and the creep run a third, so the bench keeps at
 most three ngspice processes busy beside the other benches.
@@ -252,8 +253,8 @@ A 16-cycle window cannot show whether tracking holds, so every closed-loop run (
 run at slow and fast) continues in the model of the same run to reference cycle 600 (12 µs). The model's filter
 replays the run's own decisions, takes the run's own phase error at each of its cycles, and checks that it gives the
 same DAC code as the run at every one of them; the bench fails on any difference. From the run's last cycle on, the
-model steps alone, with the measured curve moved by the driven offset, the creep, the INL, the detector offset and the
-delays. The bench prints the worst error after the shift as `hold_error_ps` (project row `lock_hold`, at most 100 ps),
+model steps alone, with the measured curve and creep, the INL, the detector offset and the delays, and for the whole
+deck the phase that each DAC change added in the driven run. The bench prints the worst error after the shift as `hold_error_ps` (project row `lock_hold`, at most 100 ps),
 the cycle from which the continuation stays within 100 ps and within 10 ps, and the last 16 cycles.
 
 The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
