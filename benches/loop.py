@@ -1278,8 +1278,9 @@ def main():
         if first < figures["settle_cycle"]:
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
-        pct, at, model, model_shift = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
-                                              kicks=kicks)
+        pct, at, model, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift, kicks=kicks)
+        _, _, _, model_shift = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"],
+                                       len(run["errors"]), kicks=kicks)
         static_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift)
         mean_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
                                     shift_lsb=shift_lsb)
