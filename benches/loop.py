@@ -56,6 +56,7 @@ DAC_LOGIC_DELAY = 0.5e-9    # ref_d edge to the DAC switches: d_cosim delay, bri
 
 WHOLE_DECK_CORNERS = ["tt"]
 WHOLE_DECK_NICENESS = -10   # the whole deck is the sign-off's critical path
+CHAIN_NICENESS = -5         # slow and fast: the coarse, fine, creep and settling runs, one after another
 
 RTL = ["benches/loop_cosim.sv", "benches/loop_logic.sv", "rtl/pll_loop_filter.sv", "rtl/pll_frac_accum.sv"]
 LOGIC_OUTPUTS = ([f"dac{i}" for i in range(9, -1, -1)] + [f"band{i}" for i in range(3, -1, -1)]
@@ -295,7 +296,8 @@ def measure_dco(settings, settings_list, label, light=False, warm=SETTLE, replic
         probes += ["v(rep_ref_a)", "v(rep_fdiv_a)", "v(rep_fdiv)"]
     stop = warm + (len(settings_list) - 1) * segment
     lines += spicerun.transient(stop, probes, step=step)
-    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines, niceness=settings.get("lead_niceness"))
+    data, seconds = write_and_run(os.path.join(settings["dir"], label), lines,
+                                  niceness=settings.get("lead_niceness"))
     result = []
     for position in range(len(settings_list)):
         begin = warm + (position - 1) * segment if position else warm - segment
@@ -489,7 +491,8 @@ def measure_creep(settings, band, code, stop):
     lines += block
     windows = int(math.ceil((stop - SETTLE) / CURVE_SEGMENT)) + 1
     lines += spicerun.transient(SETTLE + windows * CURVE_SEGMENT, list(pair))
-    data, seconds = write_and_run(os.path.join(settings["dir"], "creep"), lines)
+    data, seconds = write_and_run(os.path.join(settings["dir"], "creep"), lines,
+                                  niceness=settings.get("chain_niceness"))
     starts = SETTLE + CURVE_SEGMENT * np.arange(windows)
     freqs = [frequency(data["time"], data[pair[0]], data[pair[1]], begin, begin + CURVE_SEGMENT) for begin in starts]
     return Creep(code=code, times=(starts + CURVE_SEGMENT / 2).tolist(), freqs=freqs), seconds
@@ -1088,7 +1091,7 @@ def run_settling(settings, curve, creep, figures, inl, latency, preset, shift_ls
     blocks = behavioural_blocks(curve, creep, inl, latency, cycles + REF_EDGE + 8, shift_lsb)
     stop = expected + (cycles + 0.5) * T_REF
     lines = closed_loop_deck(settings, vvp, stop, probes, "loop bench: settling run", blocks)
-    data, seconds = write_and_run(folder, lines)
+    data, seconds = write_and_run(folder, lines, niceness=settings.get("chain_niceness"))
     record = cycle_record(data, settings["vdd"], names, cycles)
     return {"errors": record["errors"].tolist(), "early": record["early"].tolist(),
             "code": record["code"].tolist(), "gear": record["gear"].tolist(), "preset": preset,
@@ -1180,9 +1183,10 @@ def main():
     # The block runs share one worker, the transistor run has its own, and the creep run, which needs the plan's
     # run length, a third, so that the bench keeps at most three ngspice processes busy and leaves the cores to the
     # other benches that signoff runs beside it.
-    # The runs that the whole deck waits for share its priority
-    if whole:
-        settings["lead_niceness"] = WHOLE_DECK_NICENESS
+    # The runs that the whole deck waits for share its priority, and at slow and fast the chain of runs that the
+    # settling run waits for takes a priority between the whole deck's and the other benches'
+    settings["lead_niceness"] = WHOLE_DECK_NICENESS if whole else CHAIN_NICENESS
+    settings["chain_niceness"] = None if whole else CHAIN_NICENESS
     coarse = find_channel(settings)
     center = int(round(coarse.lock_code))
     prep = ThreadPoolExecutor(max_workers=1)
