@@ -15,12 +15,13 @@ channels.
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-22 on the schematic netlists with estimated wire loads.
-The interpolator, divider and loop rows come from the working tree of this commit, with the interpolator's two-stage
-phase drivers; the DCO rows from the working tree that became commit 64fd2bc, which the drivers do not change (they
-present the DCO's sized load within 0.15 fF, doc/interp.md); the block benches that neither change reaches (counter,
-div8, cml2cmos, bbpd) from the clean-clone CI run of commit c8844be. No block is drawn yet, so no figure is from an
-extracted layout. Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
+The figures below come from `signoff sim` runs on the schematic netlists with estimated wire loads, each row naming
+its run. The interpolator, divider and loop rows come from runs of 2026-12-23 on the working tree with the
+interpolator's two-stage phase drivers and the loop filter's own gear shift; the DCO rows from the working tree that
+became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
+doc/interp.md); the block benches that neither change reaches (counter, div8, cml2cmos, bbpd) from the clean-clone CI
+run of commit c8844be. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
+every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
 |---|---|---|---|---|---|
@@ -46,24 +47,29 @@ extracted layout. Every row that is not met, and every part not built yet, is li
 | fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
 | fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same runs |
 | fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same runs |
-| lock_typical: worst phase error, last 16 cycles | at most 100 ps | 57.54 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` |
-| lock_corners | at most 100 ps | 57.54 | 14.44 | 7.62 | loop: whole deck at tt, settling run at slow and fast, `signoff sim signoff/pll.toml loop --corner CORNER` |
-| lock_window_mean (project row) | within ±25 ps | −39.46, missed | +11.95 | −4.26 | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.62 | 6.92, missed | loop: ten-cycle run on transistors, same runs |
+| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` (2026-12-23, read from its run folder, doc/loop.md, With the filter's own gear shift) |
+| lock_corners | at most 100 ps | 19.72 | 14.80 | 7.62 (2026-12-22, planned shift) | whole deck at tt, settling run at slow (2026-12-23); fast from the run of 2026-12-22 with the planned shift |
+| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.55 | −4.26 (2026-12-22, planned shift) | same runs |
+| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.07 | 14.80 | | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.60 | 1.19 | ten-cycle runs on transistors at a 13 ps step (2026-12-23; fast read from the run folder of a bench stopped at its time limit) |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
-| model_agreement | at most 20% | 28.82, missed | 2.44 | 22.08, missed | loop: model against the whole deck's 64 acquisition cycles at tt, against the ten-cycle run at slow and fast |
-| power at 756.25 MHz | at most 24 mW | 7.166 | | | loop: whole transistor deck |
+| model_agreement | at most 20% | 54.52, missed (22.62 with the static curve) | see doc/loop.md | see doc/loop.md | loop: the model against the whole deck's 64 acquisition cycles at tt, against the ten-cycle runs at slow and fast |
+| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck (2026-12-23) |
 | power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.032 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
-4 near code 382.2, started at code 381 with fdiv about 114 ps late, shifted gear at cycle 64 as the model planned and
-held the last 16 of 80 cycles within 58 ps, but with a mean of -39.46 ps, outside the window mean's ±25 ps
-(doc/failures/loop_window_mean_phase_drivers.md). At slow and fast it runs the specification's two-run form. The settling
-run, with a behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner
-and the transistor detector, bias cell and RTL, gives lock_corners and lock_window_mean. Ten reference cycles of the
-whole transistor loop, started at the locked code with about 150 ps of error in acquisition gear, give the count
-error, the sign of every correction and the model comparison. The bench prints which run each figure comes from.
+4 near code 383.6 from a fine run of three codes, started at code 383 with fdiv about 104 ps late, locked within
+±21 ps from cycle 20, and the filter shifted gear at its cycle limit of 64 because the DAC's phase kick at the carry
+from 384 to 383 kept the signs of its limit cycle from balancing (doc/failures/dco_dac_carry_kick.md). The 16 cycles
+from cycle 72 read 19.72 ps worst and +7.70 ps mean, and the model continuing the deck's own records held it within
+20.07 ps to cycle 600. At slow and fast it runs the specification's two-run form. The settling run, with a
+behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner and the
+transistor detector, bias cell and RTL, gives lock_corners, lock_window_mean and, continued in the model, lock_hold.
+Ten reference cycles of the whole transistor loop at a 13 ps step, started at the locked code with about 150 ps of
+error in acquisition gear, give the count error, the sign of every correction and the model comparison. The bench
+prints which run each figure comes from. The figures that this table does not give for fast are those of the
+clean-clone run recorded in doc/ci_times.md.
 
 The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock) and the logic's bench and flow rows are
 not measured yet.

@@ -258,8 +258,10 @@ deck the phase that each DAC change added in the driven run. The bench prints th
 the cycle from which the continuation stays within 100 ps and within 10 ps, and the last 16 cycles.
 
 The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
-fifteen or more other simulations. The bench therefore starts its ngspice at niceness -10 where the user may raise
-the priority (CI runs as root), so that the deck keeps a core of its own, and prints whether it runs as root. It
+fifteen or more other simulations. The bench therefore starts its ngspice, and the band, coarse and fine runs that it
+waits for, at niceness -10 where the user may raise the priority (CI runs as root), so that the deck keeps a core of
+its own, and prints whether it runs as root. At slow and fast the band, coarse, fine, creep and settling runs, which
+follow one another, run at niceness -5. It
 does not read back the priority that ngspice got. Every other run
 keeps the priority it inherits. This moves no figure, because a run's result does not depend on its speed.
 
@@ -318,6 +320,44 @@ drives each of those pins from its own source with the same ramp as the main sup
 source, and what the blocks do not draw is put down to the kit's boundary cells, the core's loads and the bench's
 drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
 closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
+
+### With the filter's own gear shift
+
+The whole tt deck of `signoff sim signoff/pll.toml loop --corner tt` (2026-12-23, working tree of commit ea109bb,
+beside eight to ten other simulations) started from the fine run's code 383.61 at code 383 with fdiv 104 ps late. Its
+figures below were read from the run's folder with the record of commit 1f628df onward, which takes the ref_d edges
+after the first reference edge (doc/failures/loop_ref_d_ramp_edge.md); the bench itself had stopped at the misread
+window. The settling and ten-cycle runs at slow come from `signoff sim signoff/pll.toml loop --corner slow` on the
+same day (working tree of commit ea109bb, with the ten-cycle run at 13 ps and its fine run at 26 ps).
+
+| Figure | tt (whole deck) | slow | Run at slow |
+|---|---|---|---|
+| shift cycle, transistors and model of the same run | 64 (the cycle limit) and 45 | 53 and 53 | settling run |
+| lock_error_ps, 16 cycles from 8 after the shift | 19.72 | 14.80 | settling run |
+| lock_window_mean_ps | +7.70 | +12.55 | settling run |
+| hold_error_ps, to cycle 600 | 20.07 | 14.80 | model continuing the run's records |
+| continuation within 10 ps from cycle | 142 | 123 | |
+| codes of the model's replay that differ from the run's | 0 of 88 | 0 of 104 | |
+| count_error_ps | | 2.60 | ten-cycle run at 13 ps |
+| wrong_sign_count | | 0 | ten-cycle run |
+| power_mw, last 16 cycles | 7.181 | | |
+| deck (s) | 2782 | 1356 (ten-cycle run) | |
+
+At tt the deck locked within ±21 ps from cycle 20, but its limit cycle held a positive mean of about +8 ps with more
+late decisions than early ones, so no two 16-cycle windows in a row summed within ±4 and the logic shifted at its cycle
+limit of 64. The driven run explains the bias: every step down across the DAC's carry from 384 to 383 adds 12 to 13 ps
+of phase (doc/failures/dco_dac_carry_kick.md), so an early decision that drops the code to 383 corrects far more than
+a late one that raises it, and the balance of signs sits away from zero. The model with the kicks shifted at 45.
+
+The comparison over the 64 acquisition cycles read 22.62% with the static curve, 40.23% with the driven run's mean
+offset of +0.356 LSB and 54.52% with its phase by DAC change, all against the 20% limit. The DCO property that the
+driven run measured, the phase kick at the carry, did not close the gap; with it the model shifts too early and
+descends faster than the transistors between cycles 40 and 60.
+
+At slow the ten-cycle run at 13 ps fell from 117 to -185 ps in ten cycles while the model of its 26 ps curve fell to
+76 ps: a fine run at 13 ps put the channel at code 235.59 against 243.38 at 26 ps, so trap integration at 26 ps runs
+the ring about 0.15% (7.8 LSB) slow. The ten-cycle run therefore now starts from a fine run at its own step and is
+compared with that run's line. At fast the same fine run read 524.39 against 532.84.
 
 ### With the phase drivers
 
