@@ -36,7 +36,7 @@ SHIFT_BOUND = 4             # the filter shifts gear once two 16-cycle windows i
 WINDOW_DELAY = 8            # judged window from this many cycles after the shift that the logic reports
 HOLD_CYCLES = 600           # every closed-loop run continues in the model of the same run to this cycle
 DRIVEN_FIRST = 16           # the DCO is driven through the model's codes from this cycle of the bench sequence
-DRIVEN_CYCLES = 32          # for this many reference periods, across the acquisition limit cycle and the shift
+DRIVEN_CYCLES = 16          # for this many reference periods, in the acquisition limit cycle
 QUIET = 10e-12              # continuation reported settled once every 16-cycle window stays within this
 
 SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
@@ -1214,13 +1214,13 @@ def main():
         deck_job = deck.submit(run_short_deck, settings, fine)
 
     # Start the creep run at once, because it lasts as long as the closed-loop run and the settling run waits for it
-    # At slow and fast its length comes from a plan of the fine run, 16 cycles longer than that plan asks, since the
+    # At slow and fast its length comes from a plan of the fine run, 8 cycles longer than that plan asks, since the
     # settling run is planned from the curve; a creep read beyond its last window holds flat.
     creep_figures = figures if whole else plan(fine.kdco_ppm, fine.lock_code)
     creep_code = fine.lock_code if whole else coarse.lock_code
     center = int(round(creep_code))
     _, expected = first_reference(fine, int(math.floor(fine.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
-    creep_cycles = creep_figures["run_cycles"] + (0 if whole else 16)
+    creep_cycles = creep_figures["run_cycles"] + (0 if whole else 8)
     creep_job = hold.submit(measure_creep, settings, coarse.band, center, expected + (creep_cycles + 1) * T_REF)
 
     # Measure the curve near the channel for the model and the settling run

@@ -206,8 +206,8 @@ loop. Every figure names its run in the bench's output.
 5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
    and gives its frequency in 20 ns windows. At slow the DCO still settles after the bias cell starts, by several
    LSB over the first 1.5 µs.
-6. A driven run steps the same DCO through the DAC codes that the model gives for cycles 16 to 47 of the bench
-   sequence (the acquisition limit cycle around the locked code and the shift), one a reference period, while the
+6. A driven run steps the same DCO through the DAC codes that the model gives for cycles 16 to 31 of the bench
+   sequence (the acquisition limit cycle around the locked code), one a reference period, while the
    interpolator's target steps by the channel's move with a load strobe every period, as in the loop. For every DAC
    change that the run makes (from one code to the next, no change included) it gives the mean phase beyond the
    static curve over the period that the change starts, with each boundary's phase carried on from the edges before
