@@ -47,14 +47,14 @@ every part not built yet, is listed in `signoff/pending`.
 | fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
 | fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same runs |
 | fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same runs |
-| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` (2026-12-23, read from its run folder, doc/loop.md, With the filter's own gear shift) |
-| lock_corners | at most 100 ps | 19.72 | 14.80 | 7.62 (2026-12-22, planned shift) | whole deck at tt, settling run at slow (2026-12-23); fast from the run of 2026-12-22 with the planned shift |
-| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.55 | −4.26 (2026-12-22, planned shift) | same runs |
-| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.07 | 14.80 | | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.60 | 1.19 | ten-cycle runs on transistors at a 13 ps step (2026-12-23; fast read from the run folder of a bench stopped at its time limit) |
+| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` and the clean-clone run of 67d92d9 (2026-12-23) |
+| lock_corners | at most 100 ps | 19.72 | 14.21 | 7.62 (2026-12-22, planned shift) | whole deck at tt, settling run at slow, clean-clone run of 67d92d9 (2026-12-23); fast from the run of 2026-12-22 with the planned shift |
+| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.66 | −4.26 (2026-12-22, planned shift) | same runs |
+| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.07 | 16.84 | | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.19 | ten-cycle runs on transistors at a 13 ps step: slow from the clean-clone run of 67d92d9 (2026-12-23), fast from a run of 2026-12-23 read from its folder |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
-| model_agreement | at most 20% | 54.52, missed (22.62 with the static curve) | see doc/loop.md | see doc/loop.md | loop: the model against the whole deck's 64 acquisition cycles at tt, against the ten-cycle runs at slow and fast |
-| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck (2026-12-23) |
+| model_agreement | at most 20% | 58.60, missed (22.62 with the static curve) | 0.78 | | the model against the whole deck's 64 acquisition cycles at tt and the ten-cycle run at slow, clean-clone run of 67d92d9 (2026-12-23) |
+| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, clean-clone run of 67d92d9 (2026-12-23) |
 | power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.032 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
@@ -68,8 +68,9 @@ behavioural oscillator, interpolator and counter fitted to the bench's own measu
 transistor detector, bias cell and RTL, gives lock_corners, lock_window_mean and, continued in the model, lock_hold.
 Ten reference cycles of the whole transistor loop at a 13 ps step, started at the locked code with about 150 ps of
 error in acquisition gear, give the count error, the sign of every correction and the model comparison. The bench
-prints which run each figure comes from. The figures that this table does not give for fast are those of the
-clean-clone run recorded in doc/ci_times.md.
+prints which run each figure comes from. No run of the bench at fast has finished with the filter's own gear shift:
+the clean-clone run of 67d92d9 reached the bench's time limit there (doc/ci_times.md), so the fast column keeps the
+figures of 2026-12-22 with the planned shift, and its count error comes from a ten-cycle run read from its folder.
 
 The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock) and the logic's bench and flow rows are
 not measured yet.

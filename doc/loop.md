@@ -330,18 +330,24 @@ after the first reference edge (doc/failures/loop_ref_d_ramp_edge.md); the bench
 window. The settling and ten-cycle runs at slow come from `signoff sim signoff/pll.toml loop --corner slow` on the
 same day (working tree of commit ea109bb, with the ten-cycle run at 13 ps and its fine run at 26 ps).
 
-| Figure | tt (whole deck) | slow | Run at slow |
-|---|---|---|---|
-| shift cycle, transistors and model of the same run | 64 (the cycle limit) and 45 | 53 and 53 | settling run |
-| lock_error_ps, 16 cycles from 8 after the shift | 19.72 | 14.80 | settling run |
-| lock_window_mean_ps | +7.70 | +12.55 | settling run |
-| hold_error_ps, to cycle 600 | 20.07 | 14.80 | model continuing the run's records |
-| continuation within 10 ps from cycle | 142 | 123 | |
-| codes of the model's replay that differ from the run's | 0 of 88 | 0 of 104 | |
-| count_error_ps | | 2.60 | ten-cycle run at 13 ps |
-| wrong_sign_count | | 0 | ten-cycle run |
-| power_mw, last 16 cycles | 7.181 | | |
-| deck (s) | 2782 | 1356 (ten-cycle run) | |
+| Figure | tt (whole deck) | slow, development run | slow, clean-clone run of 67d92d9 | Run at slow |
+|---|---|---|---|---|
+| shift cycle, transistors and model of the same run | 64 (the cycle limit) and 45 | 53 and 53 | 52 and 53 | settling run |
+| lock_error_ps, 16 cycles from 8 after the shift | 19.72 | 14.80 | 14.21 | settling run |
+| lock_window_mean_ps | +7.70 | +12.55 | +12.66 | settling run |
+| hold_error_ps, to cycle 600 | 20.07 | 14.80 | 16.84 | model continuing the run's records |
+| continuation within 10 ps from cycle | 142 | 123 | 121 | |
+| codes of the model's replay that differ from the run's | 0 of 88 | 0 of 104 | 0 of 104 | |
+| count_error_ps | | 2.60 | 2.43 | ten-cycle run at 13 ps |
+| wrong_sign_count | | 0 | 0 | ten-cycle run |
+| agreement_pct | 54.52 (58.60 in the clean-clone run) | 223.87, fine run at 26 ps | 0.78, fine run at 13 ps | ten-cycle run |
+| power_mw, last 16 cycles | 7.181 | | | |
+| deck (s) | 2782 (2928 in the clean-clone run) | 1356 (ten-cycle run) | 1865 (ten-cycle run) | |
+
+The clean-clone run of 67d92d9 repeated the tt deck to the last digit (19.72 ps, +7.70 ps, 20.07 ps, 7.181 mW), with
+the driven run on cycles 16 to 47, whose phase by change read 58.60%. The slow figures of that run come from a
+settling run on the static curve and a ten-cycle run started from the fine run at 13 ps, which the model followed
+within 0.78%.
 
 At tt the deck locked within ±21 ps from cycle 20, but its limit cycle held a positive mean of about +8 ps with more
 late decisions than early ones, so no two 16-cycle windows in a row summed within ±4 and the logic shifted at its cycle
