@@ -346,7 +346,8 @@ same day (working tree of commit ea109bb, with the ten-cycle run at 13 ps and it
 
 The clean-clone run of 67d92d9 repeated the tt deck to the last digit (19.72 ps, +7.70 ps, 20.07 ps, 7.181 mW), with
 the driven run on cycles 16 to 47, whose phase by change read 58.60%. The slow figures of that run come from a
-settling run on the static curve and a ten-cycle run started from the fine run at 13 ps, which the model followed
+settling run on the curve moved by the driven run's mean offset of +0.119 LSB (the settling run now follows the static
+curve) and a ten-cycle run started from the fine run at 13 ps, which the model followed
 within 0.78%.
 
 At tt the deck locked within ±21 ps from cycle 20, but its limit cycle held a positive mean of about +8 ps with more
