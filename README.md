@@ -51,7 +51,7 @@ every part not built yet, is listed in `signoff/pending`.
 | lock_corners | at most 100 ps | 19.72 | 14.21 | 7.62 (2026-12-22, planned shift) | whole deck at tt, settling run at slow, clean-clone run of 67d92d9 (2026-12-23); fast from the run of 2026-12-22 with the planned shift |
 | lock_window_mean (project row) | within ±25 ps | +7.70 | +12.66 | −4.26 (2026-12-22, planned shift) | same runs |
 | lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.07 | 16.84 | | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.19 | ten-cycle runs on transistors at a 13 ps step: slow from the clean-clone run of 67d92d9 (2026-12-23), fast from a run of 2026-12-23 read from its folder |
+| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step in the clean-clone run of 67d92d9 (2026-12-23); fast read from the run folder, because that bench reached its time limit afterwards |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
 | model_agreement | at most 20% | 58.60, missed (22.62 with the static curve) | 0.78 | | the model against the whole deck's 64 acquisition cycles at tt and the ten-cycle run at slow, clean-clone run of 67d92d9 (2026-12-23) |
 | power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, clean-clone run of 67d92d9 (2026-12-23) |
@@ -70,7 +70,8 @@ Ten reference cycles of the whole transistor loop at a 13 ps step, started at th
 error in acquisition gear, give the count error, the sign of every correction and the model comparison. The bench
 prints which run each figure comes from. No run of the bench at fast has finished with the filter's own gear shift:
 the clean-clone run of 67d92d9 reached the bench's time limit there (doc/ci_times.md), so the fast column keeps the
-figures of 2026-12-22 with the planned shift, and its count error comes from a ten-cycle run read from its folder.
+figures of 2026-12-22 with the planned shift, and its count error comes from that run's ten-cycle run, read from its
+folder.
 
 The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock) and the logic's bench and flow rows are
 not measured yet.
