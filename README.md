@@ -78,15 +78,12 @@ not measured yet.
 
 ### Run time
 
-The clean-clone run of commit e73f4c9 (2026-12-22), the first with the locked rows in their new order, took 3967 s
-(66.1 minutes) of wall time and 7.94 core-hours of CPU; the clean-clone run of 76bbb8a, whose benches are the same,
-passed in 3698 s (61.6 minutes). signoff starts the loop bench at every corner and the divider first, so the whole
-transistor deck at tt, one ngspice process of 72 reference cycles with every analog block on transistors, starts in
-the first minutes, and every other run packs beside it; it took 49.7 minutes and the loop bench at tt 51.3. Both the
-run's 60 minutes and the loop bench's 50 minutes are missed by one to six minutes, and the CPU is inside its 8
-core-hours by 0.06. doc/ci_times.md gives every bench at every corner. The divider's lanes, the loop bench at slow and
-fast and the interpolator's samples took longer than their budgets a run on the loaded machine; they are listed in
-`signoff/pending` (divider_fast_time, run_budgets).
+The last clean-clone run of `bash .ci/run`, on commit 67d92d9 (2026-12-23), ran for about two hours under a load
+of 14 to 16 on the 8 cores and did not pass: the divider at fast reached its time limit, and the loop bench at fast
+came near its own (doc/ci_times.md). The whole tt deck took 49 minutes of it and the loop bench at tt 85.5 minutes.
+The commits after it raise the divider's limit from that run's measured lanes, shorten the loop bench's critical
+paths and its driven run, and have not been measured by a clean-clone run. CI misses the specification's 30-minute
+aim by a wide margin, and the budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
 
 ## Running it
 
