@@ -79,8 +79,8 @@ not measured yet.
 ### Run time
 
 The last clean-clone run of `bash .ci/run`, on commit 67d92d9 (2026-12-23), ran for about two hours under a load
-of 14 to 16 on the 8 cores and did not pass: the divider at fast reached its time limit, and the loop bench at fast
-came near its own (doc/ci_times.md). The whole tt deck took 49 minutes of it and the loop bench at tt 85.5 minutes.
+of 14 to 16 on the 8 cores and did not pass: the divider at fast reached its time limit of 62 minutes and the loop bench at fast its
+120 minutes, so the rows of both at fast had no figure (doc/ci_times.md). The whole tt deck took 49 minutes of it and the loop bench at tt 85.5 minutes.
 The commits after it raise the divider's limit from that run's measured lanes, shorten the loop bench's critical
 paths and its driven run, and have not been measured by a clean-clone run. CI misses the specification's 30-minute
 aim by a wide margin, and the budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).

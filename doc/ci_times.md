@@ -8,8 +8,9 @@ benches, and each loop run's own seconds in the bench's output. ngspice's elapse
 load average of 14 to 16 on the eight cores for most of the run, so one run takes about twice what it takes alone.
 
 The run did not pass. signoff stopped the divider at fast at its limit of 62 minutes, with its second lane of 661 ns
-unfinished, and the loop bench at fast was still waiting for its creep run, started after the curve, near its limit of
-120 minutes. The commits after it set the divider's limit to 86 minutes, start the loop bench's creep run right after
+unfinished, and the loop bench at fast at its limit of 120 minutes, while it still waited for its creep run, which
+had started after the curve. signoff reported the spec group after 7200 s with 17 of 40 items passed; every other
+failing item was on the pending list. The commits after it set the divider's limit to 86 minutes, start the loop bench's creep run right after
 its fine run, let the settling run start without waiting for the driven run, raise the priority of the runs on the
 loop bench's critical paths, and shorten the driven run to 16 periods. No clean-clone run has measured those commits.
 
@@ -19,9 +20,9 @@ Times are in seconds.
 
 | Bench | tt | slow | fast | Budget | `minutes` |
 |---|---|---|---|---|---|
-| loop | 5130 | see below | stopped near its limit | tt 50 min, slow and fast 30 min | 120 |
+| loop | 5130 | 5840 | stopped at its limit | tt 50 min, slow and fast 30 min | 120 |
 | loop: coarse and fine runs | 647 and 519 | 594 and 824 | 1003 and 959 | | |
-| loop: whole deck or ten-cycle run | 2928 | see below | see below | | |
+| loop: whole deck or ten-cycle run | 2928 | 1865 | finished, read from its folder | | |
 | loop: creep run | 2636 | 2630 | | | |
 | loop: driven run | 1638 | 1449 | | | |
 | divider, wall | 3590 | 3428 | stopped at 62 min | 15 min | 86 |
