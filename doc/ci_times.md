@@ -9,8 +9,8 @@ load average of 14 to 16 on the eight cores for most of the run, so one run take
 
 The run did not pass. signoff stopped the divider at fast at its limit of 62 minutes, with its second lane of 661 ns
 unfinished, and the loop bench at fast at its limit of 120 minutes, while it still waited for its creep run, which
-had started after the curve. signoff reported the spec group after 7200 s with 17 of 40 items passed; every other
-failing item was on the pending list. The commits after it set the divider's limit to 86 minutes, start the loop bench's creep run right after
+had started after the curve. signoff reported the spec group after 7200 s with 17 of 40 items passed; every other failing
+item was not read from the report, which the run had not written when this was recorded. The commits after it set the divider's limit to 86 minutes, start the loop bench's creep run right after
 its fine run, let the settling run start without waiting for the driven run, raise the priority of the runs on the
 loop bench's critical paths, and shorten the driven run to 16 periods. No clean-clone run has measured those commits.
 
