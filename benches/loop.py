@@ -1204,6 +1204,7 @@ def main():
     fine_step = spicerun.STEP if whole else spicerun.DIVIDER_STEP
     fine, seconds = measure_fine(settings, coarse, fine_step)
     settings["lead_niceness"] = None
+    save_record(settings["dir"], "fine", asdict(fine))
     print(f"loop: DCO at band {fine.band}, codes {fine.codes}: " + " ".join(f"{f / 1e6:.3f}" for f in fine.freqs)
           + f" MHz at a {fine_step * 1e12:.0f} ps step, channel at code {fine.lock_code:.2f}, K_DCO "
           f"{fine.kdco_ppm:.1f} ppm/LSB ({seconds:.0f} s)", flush=True)
@@ -1363,6 +1364,8 @@ def recompare(folder, shift_lsb):
     if name == "whole":
         cycles, limit, auto = shift_cycle(run["gear"]), measured["shift_limit"], True
     else:
+        # The ten-cycle run is compared with the fine run at its own time step, as the bench does
+        curve = Fine(**load_record(folder, "fine"))
         cycles, limit, auto = SHORT_CYCLES, 0, False
     for label, shift, table in (("static curve", 0.0, None), ("phase by change", 0.0, kicks),
                                 (f"curve shifted by {shift_lsb:+.2f} LSB", shift_lsb, None)):

@@ -83,3 +83,14 @@ def test_bench_sequence_prints_every_figure(stand_ins, corner, capsys):
     assert want <= set(figures)
     assert figures["lock_error_ps"] < 20 and abs(figures["lock_window_mean_ps"]) < 20
     assert figures["hold_error_ps"] < 20 and 31 <= figures["shift_cycle"] < 80
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_recompare_of_a_finished_run(stand_ins, corner, capsys):
+    print(f"the recompare of a {corner} run reads the records that the bench left, the fine run's at slow")
+    stand_ins["name"] = corner
+    loop.main()
+    capsys.readouterr()
+    loop.recompare(stand_ins["dir"], 0.5)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("agreement_pct")]
+    assert len(lines) == 3
