@@ -38,6 +38,12 @@ HOLD_CYCLES = 600           # every closed-loop run continues in the model of th
 DRIVEN_FIRST = 16           # the DCO is driven through the model's codes from this cycle of the bench sequence
 DRIVEN_CYCLES = 16          # for this many reference periods, in the acquisition limit cycle
 QUIET = 10e-12              # continuation reported settled once every 16-cycle window stays within this
+CREEP_WINDOWS = 15          # creep run: windows of one reference period from the release of the bias. The DCO in its
+                            # surroundings settled with a time constant near 20 ns and read within 0.05 LSB from 200 ns
+                            # on at tt and slow over 2 us (clean-clone run of 67d92d9), so 400 ns shows it whole
+CREEP_TAIL = 5              # the last five windows against the five before them
+CREEP_SETTLED = 0.1         # LSB: beyond this the creep still moves where the model would hold it flat
+DRIVEN = os.environ.get("LOOP_DRIVEN") == "1"   # the driven run, on request only (doc/loop.md, Driven run)
 
 SETTLE = 100e-9             # counter held in reset while the bias and the ring settle
 REF_EDGE = 1                # fdiv edge after the release that times the first reference edge
@@ -368,7 +374,8 @@ def measure_curve(settings, coarse):
     probes = list(pair)
     stop = CURVE_WARM + (len(codes) - 1) * CURVE_SEGMENT
     lines += spicerun.transient(stop, probes)
-    data, seconds = write_and_run(os.path.join(settings["dir"], "curve"), lines)
+    data, seconds = write_and_run(os.path.join(settings["dir"], "curve"), lines,
+                                  niceness=settings.get("chain_niceness"))
     t = data["time"]
 
     # Average each code over its two visits
@@ -482,20 +489,37 @@ def measure_driven(settings, curve, codes):
     return {"offset": offset, "codes": codes, "times": times, "edges": edges.tolist()}, seconds
 
 
-def measure_creep(settings, band, code, stop):
+def measure_creep(settings, band, code, windows=CREEP_WINDOWS):
     """Frequency of the DCO in its surroundings held at one code, in windows of one reference period."""
     lines = spicerun.preamble(f"loop bench: DCO creep at band {band}, code {code}", settings)
     lines += spicerun.enable()
     lines += spicerun.static_bit("hi", 1, "hi")
     block, pair = surroundings(0, static_nodes(band, spicerun.BAND_BITS), static_nodes(code, spicerun.DAC_BITS))
     lines += block
-    windows = int(math.ceil((stop - SETTLE) / CURVE_SEGMENT)) + 1
     lines += spicerun.transient(SETTLE + windows * CURVE_SEGMENT, list(pair))
     data, seconds = write_and_run(os.path.join(settings["dir"], "creep"), lines,
                                   niceness=settings.get("chain_niceness"))
     starts = SETTLE + CURVE_SEGMENT * np.arange(windows)
     freqs = [frequency(data["time"], data[pair[0]], data[pair[1]], begin, begin + CURVE_SEGMENT) for begin in starts]
     return Creep(code=code, times=(starts + CURVE_SEGMENT / 2).tolist(), freqs=freqs), seconds
+
+
+def creep_change_lsb(creep, slope, windows=CREEP_TAIL):
+    """Change from the mean of the windows before the last ones to the mean of the last ones, in LSB of slope (Hz).
+
+    The model holds the creep flat beyond its last window, so the run must end where it no longer moves: beyond
+    CREEP_SETTLED the bench fails.
+    """
+    freqs = np.asarray(creep.freqs, dtype=float)
+    if freqs.size < 2 * windows:
+        raise spicerun.BenchError(f"the creep has {freqs.size} windows, {2 * windows} or more needed")
+    if not slope > 0:
+        raise spicerun.BenchError("the creep needs a rising code curve to count its change in LSB")
+    change = float((freqs[-windows:].mean() - freqs[-2 * windows:-windows].mean()) / slope)
+    if abs(change) > CREEP_SETTLED:
+        raise spicerun.BenchError(f"the DCO held at code {creep.code} still moves {change:+.3f} LSB over its last "
+                                  f"{2 * windows} windows, beyond {CREEP_SETTLED} LSB")
+    return change
 
 
 FINE_STEP = 2               # fine run: the coarse code and codes this far on either side
@@ -1160,6 +1184,11 @@ def hold_report(label, curve, creep, run, inl, offset, lag, figures, shift, shif
     return worst
 
 
+def driven_report(static_pct, mean_pct, kicks_pct):
+    print(f"loop: agreement with the static curve {static_pct:.2f}% (the figure); with the driven run's mean offset "
+          f"{mean_pct:.2f}%, with its phase by change {kicks_pct:.2f}%", flush=True)
+
+
 def plan_and_check(reference):
     """The plan of the bench sequence from a measured DCO, printed, with the check that a loop doing nothing drifts."""
     figures = plan(reference.kdco_ppm, reference.lock_code)
@@ -1179,22 +1208,24 @@ def main():
     print(f"loop: corner {settings['name']}, channel {F_CHANNEL / 1e6:.2f} MHz (N.f {nf_int} + {nf_frac:#06x}), "
           f"{'whole transistor deck' if whole else 'settling run and ten cycles on transistors'}", flush=True)
 
-    # Find the channel, then measure the blocks one after another beside the transistor run
-    # The block runs share one worker, the transistor run has its own, and the creep run, which needs the plan's
-    # run length, a third, so that the bench keeps at most three ngspice processes busy and leaves the cores to the
-    # other benches that signoff runs beside it.
-    # The runs that the whole deck waits for share its priority, and at slow and fast the chain of runs that the
-    # settling run waits for takes a priority between the whole deck's and the other benches'
+    # Find the channel, then measure the blocks beside the transistor run
+    # The block runs share one worker, the curve (and at slow and fast the settling run after it) a second, and the
+    # transistor run a third, so that the bench keeps at most three ngspice processes busy and leaves the cores to the
+    # other benches that signoff runs beside it. The runs that the whole deck waits for share its priority, and at
+    # slow and fast the runs that the settling run waits for take a priority between the whole deck's and the other
+    # benches'.
     settings["lead_niceness"] = WHOLE_DECK_NICENESS if whole else CHAIN_NICENESS
     settings["chain_niceness"] = None if whole else CHAIN_NICENESS
     coarse = find_channel(settings)
     center = int(round(coarse.lock_code))
     prep = ThreadPoolExecutor(max_workers=1)
     deck = ThreadPoolExecutor(max_workers=1)
-    hold = ThreadPoolExecutor(max_workers=1)
+    side = ThreadPoolExecutor(max_workers=1)
+    creep_job = prep.submit(measure_creep, settings, coarse.band, center)
     detector_job = prep.submit(measure_detector, settings)
     counter_job = prep.submit(measure_counter_delay, settings)
     inl_job = prep.submit(measure_inl, settings, coarse.band, center)
+    curve_job = side.submit(measure_curve, settings, coarse)
 
     # Find the locked code from three codes near the coarse code, and start the transistor run from it
     # A preset from the coarse code alone lay 1.3 LSB off at tt, and the acquisition gear ramps its integral by only
@@ -1214,18 +1245,8 @@ def main():
     else:
         deck_job = deck.submit(run_short_deck, settings, fine)
 
-    # Start the creep run at once, because it lasts as long as the closed-loop run and the settling run waits for it
-    # At slow and fast its length comes from a plan of the fine run, 8 cycles longer than that plan asks, since the
-    # settling run is planned from the curve; a creep read beyond its last window holds flat.
-    creep_figures = figures if whole else plan(fine.kdco_ppm, fine.lock_code)
-    creep_code = fine.lock_code if whole else coarse.lock_code
-    center = int(round(creep_code))
-    _, expected = first_reference(fine, int(math.floor(fine.lock_code + 0.5)) + PRESET_OFFSET, PHASE_ERROR)
-    creep_cycles = creep_figures["run_cycles"] + (0 if whole else 8)
-    creep_job = hold.submit(measure_creep, settings, coarse.band, center, expected + (creep_cycles + 1) * T_REF)
-
-    # Measure the curve near the channel for the model and the settling run
-    curve, seconds = measure_curve(settings, coarse)
+    # The curve near the channel, for the model and the settling run
+    curve, seconds = curve_job.result()
     dnl = curve.dnl_lsb()
     print(f"loop: curve at band {curve.band}, codes {curve.codes[0]} to {curve.codes[-1]}: "
           + " ".join(f"{f / 1e6:.3f}" for f in curve.freqs) + " MHz, each the mean of a step up and a step down "
@@ -1241,36 +1262,41 @@ def main():
     if not whole:
         figures = plan_and_check(curve)
     preset = int(math.floor(reference.lock_code + 0.5)) + PRESET_OFFSET
-    driven_job = prep.submit(measure_driven, settings, curve, driven_codes(curve, preset, DRIVEN_CYCLES))
+    driven_job = (prep.submit(measure_driven, settings, curve, driven_codes(curve, preset, DRIVEN_CYCLES))
+                  if DRIVEN else None)
 
+    creep, seconds = creep_job.result()
+    change = creep_change_lsb(creep, curve.slope)
+    print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
+          f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns, {change:+.3f} LSB over its last "
+          f"{2 * CREEP_TAIL} windows, and is held there beyond them ({seconds:.0f} s)", flush=True)
     offset, ref_d_delay, seconds = detector_job.result()
     counter_delay, counter_seconds = counter_job.result()
     lag = ref_d_delay + DAC_LOGIC_DELAY
     print(f"loop: detector offset {offset * 1e12:+.2f} ps, ref_d {ref_d_delay * 1e9:.2f} ns ({seconds:.0f} s); "
           f"counter delay {counter_delay * 1e12:.0f} ps ({counter_seconds:.0f} s)", flush=True)
     inl, inl_period, seconds = inl_job.result()
-    print(f"loop: interpolator INL at code {int(round(coarse.lock_code))} of band {curve.band}: "
+    print(f"loop: interpolator INL at code {center} of band {curve.band}: "
           + " ".join(f"{e * 1e12:+.1f}" for e in inl) + f" ps, worst {np.max(np.abs(inl)) * 1e12:.2f} ps "
           f"({seconds:.0f} s)", flush=True)
-    creep, seconds = creep_job.result()
-    print(f"loop: DCO held at code {center} moves by {(creep.freqs[-1] - creep.freqs[0]) / curve.slope:+.2f} LSB from "
-          f"{creep.times[0] * 1e9:.0f} to {creep.times[-1] * 1e9:.0f} ns ({seconds:.0f} s)", flush=True)
 
-    # Start the settling run on the creep run's worker, beside the driven run, which it does not need
+    # Start the settling run on the curve's worker
     if not whole:
-        settling_job = hold.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, preset)
-    driven, seconds = driven_job.result()
-    shift_lsb = -driven["offset"]
-    kicks = driven_kicks(curve, creep, driven["codes"], driven["times"], driven["edges"])
-    print(f"loop: DCO driven through the model's codes of cycles {DRIVEN_FIRST} to {DRIVEN_FIRST + DRIVEN_CYCLES - 1} "
-          f"of this sequence, with the "
-          f"interpolator stepping, runs {driven['offset']:+.3f} LSB off its static curve ({seconds:.0f} s); phase "
-          f"beyond the curve by change (ps): " + ", ".join(
-              f"{previous}->{code} {value / F_CHANNEL * 1e12:+.2f}" for (previous, code), value in sorted(kicks.items())),
-          flush=True)
+        settling_job = side.submit(run_settling, settings, curve, creep, figures, inl, counter_delay, preset)
+    kicks, shift_lsb = None, None
+    if driven_job is not None:
+        driven, seconds = driven_job.result()
+        shift_lsb = -driven["offset"]
+        kicks = driven_kicks(curve, creep, driven["codes"], driven["times"], driven["edges"])
+        print(f"loop: DCO driven through the model's codes of cycles {DRIVEN_FIRST} to "
+              f"{DRIVEN_FIRST + DRIVEN_CYCLES - 1} of this sequence, with the interpolator stepping, runs "
+              f"{driven['offset']:+.3f} LSB off its static curve ({seconds:.0f} s); phase beyond the curve by change "
+              f"(ps): " + ", ".join(f"{previous}->{code} {value / F_CHANNEL * 1e12:+.2f}"
+                                    for (previous, code), value in sorted(kicks.items())), flush=True)
     measured = {"inl": inl.tolist(), "offset": offset, "lag": lag, "counter_delay": counter_delay,
-                "creep": asdict(creep), "driven_lsb": driven["offset"],
-                "kicks": [[previous, code, value] for (previous, code), value in sorted(kicks.items())], **figures}
+                "creep": asdict(creep), "driven_lsb": None if driven_job is None else driven["offset"],
+                "kicks": [[previous, code, value] for (previous, code), value in sorted((kicks or {}).items())],
+                **figures}
     save_record(settings["dir"], "measured", measured)
     delays = lag + counter_delay
 
@@ -1283,18 +1309,16 @@ def main():
         if first < figures["settle_cycle"]:
             raise spicerun.BenchError(f"window starts at cycle {first}, before the model settles at "
                                       f"{figures['settle_cycle']}")
-        pct, at, model, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift, kicks=kicks)
+        pct, at, model, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift)
         _, _, _, model_shift = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"],
-                                       len(run["errors"]), kicks=kicks)
-        static_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift)
-        mean_pct, _, _, _ = compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
-                                    shift_lsb=shift_lsb)
+                                       len(run["errors"]))
+        if kicks is not None:
+            driven_report(pct, *(compare(curve, creep, run, inl, offset, delays, figures["shift_limit"], shift,
+                                         **options)[0] for options in ({"shift_lsb": shift_lsb}, {"kicks": kicks})))
         report("model of the whole deck's acquisition", model)
-        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven run's mean offset "
-              f"{mean_pct:.2f}%, with its phase by change {pct:.2f}% (the figure)", flush=True)
         print(f"loop: gear shift at cycle {shift} on transistors and at cycle {model_shift} in the model of the same "
               f"run", flush=True)
-        held = hold_report("whole deck", curve, creep, run, inl, offset, delays, figures, shift, kicks=kicks)
+        held = hold_report("whole deck", curve, creep, run, inl, offset, delays, figures, shift)
         print(f"loop: lock_error_ps, lock_window_mean_ps and power_mw come from the whole transistor deck "
               f"(preset {run['preset']}, window from cycle {first}, {WINDOW_DELAY} after its shift, "
               f"{run['seconds']:.0f} s); agreement_pct compares it with the model over its {shift} acquisition cycles "
@@ -1315,14 +1339,11 @@ def main():
         report("ten-cycle run", short["errors"])
         print("loop: count errors of the ten-cycle run (ps): " + " ".join(f"{e:+.1f}" for e in short["count_errors"]))
         # Compare with the DCO of the fine run, which shares the ten-cycle run's time step
-        pct, at, model, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
-                                    kicks=kicks)
-        static_pct, _, _, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
-        mean_pct, _, _, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
-                                    shift_lsb=shift_lsb)
+        pct, at, model, _ = compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False)
         report("model of the ten-cycle run", model)
-        print(f"loop: agreement with the static curve alone {static_pct:.2f}%, with the driven run's mean offset "
-              f"{mean_pct:.2f}%, with its phase by change {pct:.2f}% (the figure)", flush=True)
+        if kicks is not None:
+            driven_report(pct, *(compare(fine, creep, short, inl, offset, delays, 0, SHORT_CYCLES, shift_auto=False,
+                                         **options)[0] for options in ({"shift_lsb": shift_lsb}, {"kicks": kicks})))
         settling = settling_job.result()
         save_record(settings["dir"], "settling", settling)
         report("settling run", settling["errors"])
@@ -1348,13 +1369,14 @@ def main():
         print(f"count_error_ps = {short['count_error_ps']:.2f}")
         print(f"wrong_sign_count = {short['wrong_sign']}")
         print(f"agreement_pct = {pct:.2f}")
-    for pool in (prep, deck, hold):
+    for pool in (prep, deck, side):
         pool.shutdown()
     print(f"loop: run time {time.time() - began:.0f} s")
 
 
 def recompare(folder, shift_lsb):
-    """The comparison of a finished run again: static curve, the driven run's phase by change, and a shifted curve."""
+    """The comparison of a finished run again: static curve, the driven run's phase by change where the run made one,
+    and a shifted curve."""
     curve = Curve(**load_record(folder, "curve"))
     measured = load_record(folder, "measured")
     creep = Creep(**measured["creep"])
@@ -1367,8 +1389,9 @@ def recompare(folder, shift_lsb):
         # The ten-cycle run is compared with the fine run at its own time step, as the bench does
         curve = Fine(**load_record(folder, "fine"))
         cycles, limit, auto = SHORT_CYCLES, 0, False
-    for label, shift, table in (("static curve", 0.0, None), ("phase by change", 0.0, kicks),
-                                (f"curve shifted by {shift_lsb:+.2f} LSB", shift_lsb, None)):
+    # A run without the driven run has no phase by change to compare
+    cases = [("static curve", 0.0, None)] + ([("phase by change", 0.0, kicks)] if kicks else [])
+    for label, shift, table in cases + [(f"curve shifted by {shift_lsb:+.2f} LSB", shift_lsb, None)]:
         pct, at, _, _ = compare(curve, creep, run, np.array(measured["inl"]), measured["offset"],
                                 measured["lag"] + measured["counter_delay"], limit, cycles, auto, shift, table)
         print(f"agreement_pct with the {label} = {pct:.2f} (worst at cycle {at})")

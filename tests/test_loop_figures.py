@@ -171,6 +171,36 @@ def test_creep_refuses_bad_windows():
         loop.Creep(code=610, times=[100e-9, 200e-9], freqs=[F, np.nan])
 
 
+def creep_windows(tau, start_lsb, drift_lsb_per_us=0.0, windows=15):
+    """A DCO settling exponentially from start_lsb off, with a steady drift, in 20 ns windows from 110 ns."""
+    times = 110e-9 + 20e-9 * np.arange(windows)
+    lsb = start_lsb * np.exp(-(times - times[0]) / tau) + drift_lsb_per_us * times * 1e6
+    return loop.Creep(code=610, times=times.tolist(), freqs=(F + lsb * LSB).tolist())
+
+
+def test_creep_change_known_answer_and_sign():
+    print("a settled creep reads near zero; a steady drift of 0.5 LSB a microsecond reads +0.05 LSB over 100 ns")
+    assert abs(loop.creep_change_lsb(creep_windows(20e-9, 4.3), LSB)) < 0.01
+    assert loop.creep_change_lsb(creep_windows(1e-3, 0.0, 0.5), LSB) == pytest.approx(0.05, abs=1e-6)
+    assert loop.creep_change_lsb(creep_windows(1e-3, 0.0, -0.5), LSB) == pytest.approx(-0.05, abs=1e-6)
+    print("the same drift counted on a slope twice as steep reads half")
+    assert loop.creep_change_lsb(creep_windows(1e-3, 0.0, 0.5), 2 * LSB) == pytest.approx(0.025, abs=1e-6)
+
+
+def test_creep_still_moving_fails():
+    print("a creep with a 200 ns time constant still moves about 0.4 LSB over its last ten windows; either sign fails")
+    for start in (4.0, -4.0):
+        with pytest.raises(loop.spicerun.BenchError, match="still moves"):
+            loop.creep_change_lsb(creep_windows(200e-9, start), LSB)
+
+
+def test_creep_change_refuses_short_or_garbled_input():
+    with pytest.raises(loop.spicerun.BenchError, match="windows"):
+        loop.creep_change_lsb(creep_windows(20e-9, 1.0, windows=9), LSB)
+    with pytest.raises(loop.spicerun.BenchError, match="rising"):
+        loop.creep_change_lsb(creep_windows(20e-9, 1.0), 0.0)
+
+
 # Cycle record from waveforms
 
 def square(t, edges, width, vdd=1.8, rise=50e-12):

@@ -40,8 +40,9 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "measure_detector", lambda s: (-1e-12, 3.8e-9, 1.0))
     monkeypatch.setattr(loop, "measure_counter_delay", lambda s: (394e-12, 1.0))
     monkeypatch.setattr(loop, "measure_inl", lambda s, band, code: (np.zeros(32), 1 / F, 1.0))
-    monkeypatch.setattr(loop, "measure_creep", lambda s, band, code, stop: (
-        loop.Creep(code, [110e-9, stop], [line(code), line(code)]), 1.0))
+    monkeypatch.setattr(loop, "measure_creep", lambda s, band, code: (
+        loop.Creep(code, [110e-9 + 20e-9 * k for k in range(loop.CREEP_WINDOWS)], [line(code)] * loop.CREEP_WINDOWS),
+        1.0))
 
     def driven(s, curve, driven_codes):
         times = [240e-9 + 20e-9 * k for k in range(len(driven_codes) + 1)]
@@ -86,11 +87,26 @@ def test_bench_sequence_prints_every_figure(stand_ins, corner, capsys):
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow"])
-def test_recompare_of_a_finished_run(stand_ins, corner, capsys):
-    print(f"the recompare of a {corner} run reads the records that the bench left, the fine run's at slow")
+def test_driven_run_on_request_leaves_the_figure_on_the_static_curve(stand_ins, corner, monkeypatch, capsys):
+    print(f"the bench at {corner} with the driven run asked for prints its comparisons beside the same figure")
     stand_ins["name"] = corner
+    loop.main()
+    alone = figures_of(capsys.readouterr().out)
+    monkeypatch.setattr(loop, "DRIVEN", True)
+    loop.main()
+    text = capsys.readouterr().out
+    assert "with the driven run's mean offset" in text
+    assert figures_of(text)["agreement_pct"] == alone["agreement_pct"]
+
+
+@pytest.mark.parametrize("corner, driven", [("tt", False), ("slow", False), ("tt", True)])
+def test_recompare_of_a_finished_run(stand_ins, corner, driven, monkeypatch, capsys):
+    print(f"the recompare of a {corner} run reads the records that the bench left, the fine run's at slow; "
+          f"a phase by change only where the driven run was made ({driven})")
+    stand_ins["name"] = corner
+    monkeypatch.setattr(loop, "DRIVEN", driven)
     loop.main()
     capsys.readouterr()
     loop.recompare(stand_ins["dir"], 0.5)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("agreement_pct")]
-    assert len(lines) == 3
+    assert len(lines) == (3 if driven else 2)
