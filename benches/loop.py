@@ -897,6 +897,20 @@ def first_reference(curve, preset, phase_error):
     return delay, expected
 
 
+def drift_table(creep, hold=1.0):
+    """The creep since its first window as pwl points (s, GHz), held at its last value to a time far beyond the run.
+
+    ngspice's pwl() carries the line through its last two points on beyond the table, while the model holds the
+    creep flat, so the table ends with a point at the same value at the time hold.
+    """
+    first = creep.times[0]
+    points = [(when, creep.between(first, when)) for when in creep.times]
+    if hold <= points[-1][0]:
+        raise spicerun.BenchError(f"the creep's hold point at {hold:.3e} s lies inside its windows")
+    points.append((hold, points[-1][1]))
+    return ", ".join(f"{when:.4e}, {value / 1e9:.9f}" for when, value in points)
+
+
 def behavioural_blocks(curve, creep, inl, latency, cycles, shift_lsb=0.0):
     """Oscillator, interpolator and counter as behavioural sources, between the core's kit buffers.
 
@@ -918,7 +932,7 @@ def behavioural_blocks(curve, creep, inl, latency, cycles, shift_lsb=0.0):
     table = [(code, curve.freq(code - shift_lsb) + creep.between(curve.time(code - shift_lsb), first))
              for code in [0] + list(curve.codes) + [1023]]
     oscillator = ", ".join(f"{code}, {freq / 1e9:.9f}" for code, freq in table)
-    drift = ", ".join(f"{when:.4e}, {creep.between(first, when) / 1e9:.9f}" for when in creep.times)
+    drift = drift_table(creep)
     weights = " + ".join(f"{1 << index}*v(dac{index}_a)" for index in range(spicerun.DAC_BITS))
     sharpness = 2.2 / (2 * math.pi * F_CHANNEL / lengths[-1] * BRIDGE_EDGE)
 

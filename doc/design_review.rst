@@ -331,7 +331,7 @@ because ``inl`` has had more than three recorded attempts.
      - ``pll_loop_filter`` shifts on its own decisions: once the sum of signs over its 16-cycle window stays within
        ±4 for two windows in a row, or at a cycle limit. It then loads the window mean as before. The model repeats
        the rule bit for bit. The judged window starts 8 cycles after the shift that the logic reports, the whole
-       deck starts from the curve's locked code, and every closed-loop run continues in the model from its own
+       deck starts from a fine run's locked code, and every closed-loop run continues in the model from its own
        records to cycle 600.
      - project row ``lock_hold`` at every corner, rows ``lock_window_mean`` and ``lock_typical``,
        ``tests/test_rtl_model.py`` cases ``loop_rule_*``, ``tests/test_model.py`` (rule and continuation)
@@ -363,11 +363,16 @@ because ``inl`` has had more than three recorded attempts.
      - Model agreement at tt turned on a DCO that runs 0.1 to 0.2 LSB faster in the loop than its code-by-code
        curve.
      - medium
-     - The loop bench drives its DCO, in its surroundings and with the interpolator stepping, through the model's own
-       codes of the bench sequence, and gives the model the offset from the static curve.
-     - row ``model_agreement`` at every corner
+     - The loop bench drove its DCO, in its surroundings and with the interpolator stepping, through the model's own
+       codes of the bench sequence, and gave the model the offset from the static curve and the phase of each DAC
+       change. Both moved the model further from the transistor run (at tt 40.23% and 54.52% against 22.62% on the
+       static curve), so the driven run is made on request only (``LOOP_DRIVEN=1``) and the figure stays the
+       comparison on the static curve. The fault stays open.
+     - row ``model_agreement`` at every corner (pending, missed at tt)
    * - V7
      - CI had no room left for the model bench, the logic bench, the flow and the extracted interpolator.
      - high
-     - A budget by bench in the plan, and the divider and loop benches give back what they repeat.
+     - A budget by bench in the plan, and the divider and loop benches give back what they repeat: the loop's creep
+       run lasts 400 ns instead of each closed-loop run's length, and its driven run no longer runs in CI
+       (``doc/failures/loop_creep_run_length.md``).
      - ``doc/ci_times.md`` from the final clean-clone run, ``run_budgets`` (pending while missed)

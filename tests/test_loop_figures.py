@@ -201,6 +201,19 @@ def test_creep_change_refuses_short_or_garbled_input():
         loop.creep_change_lsb(creep_windows(20e-9, 1.0), 0.0)
 
 
+def test_drift_table_holds_the_last_window_flat():
+    print("the settling run's creep table ends with its last value held to 1 s, as the model holds it")
+    creep = creep_windows(20e-9, 4.3)
+    pairs = [float(value) for value in loop.drift_table(creep).split(",")]
+    times, values = pairs[0::2], pairs[1::2]
+    assert times[-1] == pytest.approx(1.0) and values[-1] == values[-2]
+    assert values[0] == 0.0
+    assert values[-2] * 1e9 == pytest.approx(creep.between(creep.times[0], creep.times[-1]), abs=1.0)
+    assert values[-2] < 0
+    with pytest.raises(loop.spicerun.BenchError, match="hold point"):
+        loop.drift_table(creep, hold=200e-9)
+
+
 # Cycle record from waveforms
 
 def square(t, edges, width, vdd=1.8, rise=50e-12):

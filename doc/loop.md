@@ -194,7 +194,8 @@ loop. Every figure names its run in the bench's output.
    (doc/failures/loop_driver_stand_in.md). The same run times
    two replicas of the reference path: a kit buf_2 into the core's buf_4 and the detector, from the start of an
    80 ps ramp to the detector pin, and the buffer that carries fdiv to the logic.
-3. The curve run steps the same DCO through the eleven codes around the channel's code, up and back down, 20 ns at
+3. The curve run, started right after the coarse run and beside the fine run, steps the same DCO through the eleven
+   codes around the coarse code, up and back down, 20 ns at
    each code, which is one reference period as in the loop, and takes the mean of the two visits. A straight line
    through the eleven codes gives K_DCO and the locked code, and the table keeps each code's own frequency and the
    time at which it was measured.
@@ -203,26 +204,35 @@ loop. Every figure names its run in the bench's output.
    clock-to-fdiv delay (`benches/counter.sp` up to the end of its run at the channel, without its speed sweep) and
    the interpolator's INL on the real phase path (`benches/interp.sp`, with its band and code lines set to the
    channel's).
-5. A creep run then holds the DCO in its surroundings at the channel's code for as long as the transistor run lasts
-   and gives its frequency in 20 ns windows. At slow the DCO still settles after the bias cell starts, by several
-   LSB over the first 1.5 µs.
-6. A driven run steps the same DCO through the DAC codes that the model gives for cycles 16 to 31 of the bench
-   sequence (the acquisition limit cycle around the locked code), one a reference period, while the
-   interpolator's target steps by the channel's move with a load strobe every period, as in the loop. For every DAC
-   change that the run makes (from one code to the next, no change included) it gives the mean phase beyond the
-   static curve over the period that the change starts, with each boundary's phase carried on from the edges before
-   it. The model adds that phase at each such change in the loop. The run's mean frequency, against the static curve
-   weighted by the time that each code held, is the DCO's offset in LSB when it is driven as the loop drives it. The
-   settling run's behavioural oscillator, which cannot take a phase step, follows the static curve and the creep, so
-   that it need not wait for the driven run.
+5. A creep run, first on the block runs' worker, holds the DCO in its surroundings at the coarse code for 15 windows
+   of 20 ns from the release of the bias cell at 100 ns, 400 ns in all, and gives its frequency in each window. The
+   model holds the creep flat beyond the last window, so the bench fails if the mean of the last five windows lies
+   more than 0.1 LSB from that of the five before them. In the clean-clone run of 67d92d9 (2026-12-23), whose creep
+   runs lasted as long as the transistor runs, the DCO at tt read +0.62 LSB above its settled frequency at 110 ns and
+   +0.08 at 150 ns, and at slow +4.32, +1.44, +0.51 and +0.19 LSB at 110 to 170 ns: a time constant near 20 ns, and
+   from 200 ns to 2 µs every window lay within 0.05 LSB of the settled value (window-to-window scatter 0.03 LSB at
+   tt, 0.008 at slow). Those creep runs took 2636 and 2630 s; 400 ns takes about a fifth.
+6. The driven run is made on request only, with `LOOP_DRIVEN=1` in the environment of `signoff sim`. It steps the
+   same DCO through the DAC codes that the model gives for cycles 16 to 31 of the bench sequence (the acquisition
+   limit cycle around the locked code), one a reference period, while the interpolator's target steps by the
+   channel's move with a load strobe every period, as in the loop. For every DAC change that the run makes (from one
+   code to the next, no change included) it gives the mean phase beyond the static curve over the period that the
+   change starts, with each boundary's phase carried on from the edges before it; the run's mean frequency, against
+   the static curve weighted by the time that each code held, is the DCO's offset in LSB when it is driven as the
+   loop drives it. With the run, the bench prints the agreement of the model moved by that offset and of the model
+   with the phase by change beside the figure, which stays the comparison on the static curve. Both moved the model
+   away from the transistor run: at tt 40.23% and 54.52% against 22.62% on the static curve (2026-12-23, Results),
+   so the run, which took 1638 s at tt in the clean-clone run of 67d92d9, no longer runs in CI.
 
-The block runs share one worker, the transistor run has its own, and the creep run a third, so the bench keeps at
-most three ngspice processes busy beside the other benches.
+The block runs (creep, detector, counter, INL) share one worker, the curve run and at slow and fast the settling run
+after it a second, started right after the coarse run, and the transistor run a third, so the bench keeps at most
+three ngspice processes busy beside the other benches.
 
-`scripts/loop_plan.py` runs the model of the exact bench sequence with the curve's K_DCO and locked code, and gives
-the shift cycles, the settling cycle and the run length (Loop bench plan). Every transistor run starts from the
-curve's locked code. At tt the whole deck therefore waits for the curve run, 4 to 10 minutes, because a start from
-the coarse code alone lay 1.3 to 2.4 LSB off at tt and would have shifted 20 to 80 cycles later.
+`scripts/loop_plan.py` runs the model of the exact bench sequence with a measured K_DCO and locked code, and gives
+the shift cycles, the settling cycle and the run length (Loop bench plan). The whole deck and the ten-cycle run start
+from the locked code of a fine run, three codes 2 LSB apart around the coarse code (at 26 ps for the whole deck, at
+the ten-cycle run's 13 ps at slow and fast), because a start from the coarse code alone lay 1.3 to 2.4 LSB off at tt
+and would have shifted 20 to 80 cycles later; the settling run starts from the curve's.
 
 ### Whole transistor deck (tt)
 
@@ -253,15 +263,14 @@ A 16-cycle window cannot show whether tracking holds, so every closed-loop run (
 run at slow and fast) continues in the model of the same run to reference cycle 600 (12 µs). The model's filter
 replays the run's own decisions, takes the run's own phase error at each of its cycles, and checks that it gives the
 same DAC code as the run at every one of them; the bench fails on any difference. From the run's last cycle on, the
-model steps alone, with the measured curve and creep, the INL, the detector offset and the delays, and for the whole
-deck the phase that each DAC change added in the driven run. The bench prints the worst error after the shift as `hold_error_ps` (project row `lock_hold`, at most 100 ps),
+model steps alone, with the measured curve and creep, the INL, the detector offset and the delays. The bench prints the worst error after the shift as `hold_error_ps` (project row `lock_hold`, at most 100 ps),
 the cycle from which the continuation stays within 100 ps and within 10 ps, and the last 16 cycles.
 
 The whole deck is the longest single run of the sign-off, and in a clean-clone CI run it shares the eight cores with
 fifteen or more other simulations. The bench therefore starts its ngspice, and the band, coarse and fine runs that it
 waits for, at niceness -10 where the user may raise the priority (CI runs as root), so that the deck keeps a core of
-its own, and prints whether it runs as root. At slow and fast the band, coarse, fine, creep and settling runs, which
-follow one another, run at niceness -5. It
+its own, and prints whether it runs as root. At slow and fast the band, coarse, fine, creep, curve and settling
+runs, on which the bench's end waits, run at niceness -5. It
 does not read back the priority that ngspice got. Every other run
 keeps the priority it inherits. This moves no figure, because a run's result does not depend on its speed.
 
@@ -288,10 +297,10 @@ late, so that the error stays near 100 ps, far above the detector's offset and t
 ### Comparison with the model
 
 The comparison model starts from the transistor run's own first state: its cycle-0 phase error, DAC preset,
-accumulator and gear, with the logic's own shift rule. It carries the measured DCO table moved by the driven offset
-and by the creep since each code was measured, the interpolator's INL at every code, the detector's offset, and a DAC
-delay of the ref_d delay, 0.5 ns of logic and buffers and the counter's delay. The bench also prints the agreement
-with the static curve alone, so that you see what the driven offset does. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
+accumulator and gear, with the logic's own shift rule. It carries the measured DCO table moved by the creep since
+each code was measured, the interpolator's INL at every code, the detector's offset, and a DAC delay of the ref_d
+delay, 0.5 ns of logic and buffers and the counter's delay. With the driven run on request, the bench also prints the
+agreement with the curve moved by the driven offset and with the phase by change. `python benches/loop.py --recompare FOLDER --shift-lsb 0.5` repeats the comparison of
 a finished run with the model's curve shifted by 0.5 LSB, which shows how much the figure can see.
 
 This comparison was made once, outside CI, on 2026-12-21, with `python benches/loop.py --recompare FOLDER
