@@ -41,9 +41,11 @@ module loop_logic #(
         .ki          (16'(KI)),
         .dac_preset  (10'(DAC_PRESET)),
         .band_preset (4'(BAND)),
+        .perturb     (16'sd0),
         .dac         (dac),
         .band        (band),
-        .gear        (gear)
+        .gear        (gear),
+        .integral    ()
     );
 
     pll_frac_accum #(

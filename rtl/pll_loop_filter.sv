@@ -13,9 +13,11 @@ module pll_loop_filter #(
     input  logic [15:0] ki,
     input  logic [9:0]  dac_preset,
     input  logic [3:0]  band_preset,
+    input  logic signed [15:0] perturb,
     output logic [9:0]  dac,
     output logic [3:0]  band,
-    output logic        gear
+    output logic        gear,
+    output logic [9:0]  integral
 );
 
     localparam int W = 12 + FRAC;
@@ -103,9 +105,9 @@ module pll_loop_filter #(
 
     assign mean_next = mean_now + W'(slope_next);
 
-    // Add the proportional step and the delta-sigma residue
+    // Add the proportional step, the perturbation and the delta-sigma residue
     assign prop  = early ? -W'(kp_gear) : W'(kp_gear);
-    assign total = integ_next + prop + W'({1'b0, residue});
+    assign total = integ_next + prop + W'(perturb) + W'({1'b0, residue});
     assign code  = total >>> FRAC;
 
     // Clamp the code to the DAC
@@ -177,7 +179,8 @@ module pll_loop_filter #(
         end
     end
 
-    assign dac  = started ? dac_reg : dac_preset;
-    assign band = band_preset;
+    assign dac      = started ? dac_reg : dac_preset;
+    assign band     = band_preset;
+    assign integral = integ_now[9+FRAC:FRAC];
 
 endmodule
