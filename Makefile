@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check model-test loop-plan cosim-demo crossings
+.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check synth model-test loop-plan cosim-demo crossings
 
 all: netlists rtl
 
@@ -48,10 +48,19 @@ build/cosim/loop_logic_demo.vvp: benches/loop_logic.sv $(LOOP_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -Ploop_logic.SHIFT_AUTO=0 -Ploop_logic.SHIFT_LIMIT=4 -o $@ $^
 
-# Synthesise both loop modules
-rtl-check: $(LOOP_RTL)
-	yosys -q -p 'read_slang $(LOOP_RTL); synth -top pll_loop_filter; check -assert'
-	yosys -q -p 'read_slang $(LOOP_RTL); synth -top pll_frac_accum; check -assert'
+# Synthesise every logic module with Yosys, each from its own file and the top from all of them
+SYNTH_MODULES := pll_loop_filter pll_frac_accum pll_freq_monitor pll_band_search pll_gain_trim pll_gain_adapt \
+  pll_lock_detect pll_sequencer pll_regs
+
+rtl-check: $(RTL)
+	@for module in $(SYNTH_MODULES); do \
+	  echo "synth $$module"; \
+	  yosys -q -p "read_slang rtl/$$module.sv; synth -top $$module; check -assert" || exit 1; \
+	done
+	@echo "synth pll_logic"
+	yosys -q -p 'read_slang $(RTL); synth -top pll_logic; check -assert'
+
+synth: rtl-check
 
 # Run the model and RTL tests
 model-test:
