@@ -59,7 +59,7 @@ module pll_band_search (
                 band       <= 4'b1000;
                 restart    <= 1'b1;
                 ready      <= 1'b0;
-            end else if (done) begin
+            end else if (done && !restart) begin
                 case (phase)
                     HALVE: begin
                         if (fast) begin

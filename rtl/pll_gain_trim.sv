@@ -49,6 +49,7 @@ module pll_gain_trim #(
     logic [16:0]        remainder;
     logic [5:0]         steps;
     logic               dividing;
+    logic               counted;
 
     logic signed [21:0] error_mid;
     logic signed [27:0] estimate_step;
@@ -73,6 +74,9 @@ module pll_gain_trim #(
     logic signed [21:0] nf_step;
     logic [20:0]        nf_step_size;
     logic [16:0]        remainder_shift;
+
+    // Take only a count that started after this module's own restart
+    assign counted = done && !restart;
 
     // Estimate the preset from the count at mid code
     assign error_mid     = $signed({10'd0, nf[20:9]}) - $signed({2'b00, count, 4'd0});
@@ -186,7 +190,7 @@ module pll_gain_trim #(
                 dividing <= 1'b1;
             end else begin
                 case (phase)
-                    MID: if (done) begin
+                    MID: if (counted) begin
                         phase   <= LOW;
                         centre  <= centre_next;
                         code    <= centre_next - 10'(SPACING);
@@ -194,7 +198,7 @@ module pll_gain_trim #(
                         restart <= 1'b1;
                     end
 
-                    LOW: if (done) begin
+                    LOW: if (counted) begin
                         phase     <= HIGH;
                         count_low <= count;
                         code      <= centre + 10'(SPACING);
@@ -202,7 +206,7 @@ module pll_gain_trim #(
                     end
 
                     // Divide 16 |error| + d by 2 d, which rounds the offset half up
-                    HIGH: if (done) begin
+                    HIGH: if (counted) begin
                         difference <= difference_next;
                         if (difference_next <= 0) begin
                             phase <= FINISH;
