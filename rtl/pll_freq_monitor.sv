@@ -50,9 +50,9 @@ module pll_freq_monitor #(
 
     // Convert back to binary
     always_comb begin
-        ticks_ref[15] = gray_sync[15];
-        for (int i = 14; i >= 0; i--)
-            ticks_ref[i] = ticks_ref[i + 1] ^ gray_sync[i];
+        ticks_ref = gray_sync;
+        for (int i = 1; i < 16; i++)
+            ticks_ref = ticks_ref ^ (gray_sync >> i);
     end
 
     // Select the window length

@@ -94,6 +94,10 @@ module pll_regs (
     logic [4:0]              flags_meta, flags_sync;
 
     logic [20:0]             nf_value;
+    logic [15:0]             gain_value;
+    logic [11:0]             kref_value;
+    logic [9:0]              low_value, high_value;
+    logic [10:0]             goal_value;
     logic [3:0]              band_word, state_word;
     logic [9:0]              dac_word;
     logic [15:0]             monitor_word;
@@ -104,6 +108,11 @@ module pll_regs (
     assign access       = psel && penable;
     assign write_access = access && pwrite;
     assign nf_value     = pwdata[20:0];
+    assign gain_value   = pwdata[15:0];
+    assign kref_value   = pwdata[11:0];
+    assign low_value    = pwdata[9:0];
+    assign high_value   = pwdata[25:16];
+    assign goal_value   = pwdata[10:0];
 
     // Check the address and the value of a write
     always_comb begin
@@ -112,10 +121,10 @@ module pll_regs (
         case (paddr)
             CTRL, SHIFT, CLEAR: ;
             NF:     allowed = nf_value >= 21'h0c0000 && nf_value <= 21'h100000;
-            KP, KI: allowed = pwdata[15:0] != 16'd0;
-            TRIM:   allowed = pwdata[11:0] != 12'd0;
-            WINDOW: allowed = pwdata[9:0] < pwdata[25:16];
-            ADAPT:  allowed = pwdata[10:0] != 11'd0;
+            KP, KI: allowed = gain_value != 16'd0;
+            TRIM:   allowed = kref_value != 12'd0;
+            WINDOW: allowed = low_value < high_value;
+            ADAPT:  allowed = goal_value != 11'd0;
             STATUS, MONITOR, KDCO, GAIN, SCALE: allowed = 1'b0;
             default: begin
                 valid   = 1'b0;

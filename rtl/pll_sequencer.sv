@@ -111,10 +111,15 @@ module pll_sequencer #(
 
                     // Release the counter and the filter on the same reference edge
                     RELEASE: begin
-                        state           <= ACQUIRE;
-                        div_rst_n       <= 1'b1;
-                        filter_rst_n    <= 1'b1;
-                        monitor_restart <= 1'b1;
+                        if (nf_write) begin
+                            state         <= RETARGET;
+                            trim_retarget <= 1'b1;
+                        end else begin
+                            state           <= ACQUIRE;
+                            div_rst_n       <= 1'b1;
+                            filter_rst_n    <= 1'b1;
+                            monitor_restart <= 1'b1;
+                        end
                     end
 
                     ACQUIRE, TRACK: begin
