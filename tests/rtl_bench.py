@@ -1,0 +1,57 @@
+"""Icarus runs of small logic testbenches"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+
+
+def run(bench, modules, workdir, keys, params=None, files=()):
+    """Compile a testbench with the named RTL modules, run it, and return its records as (key, [integers])."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not installed")
+    sources = [RTL / f"{module}.sv" for module in modules]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing RTL: {', '.join(missing)}")
+    workdir = Path(workdir)
+    (workdir / "tb.sv").write_text(bench)
+    for name, text in dict(files).items():
+        (workdir / name).write_text(text)
+    command = ["iverilog", "-g2012", "-s", "tb", "-o", "tb.vvp"]
+    command += [f"-Ptb.{name}={value}" for name, value in (params or {}).items()]
+    command += ["tb.sv"] + [str(path) for path in sources]
+    subprocess.run(command, cwd=workdir, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, check=True, capture_output=True, text=True)
+    return parse(result.stdout, keys)
+
+
+def parse(text, keys):
+    """Records of a testbench's output, which must end with END and hold no other line."""
+    records, ended = [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if ended:
+            raise ValueError(f"line {number} after END: {line!r}")
+        if words == ["END"]:
+            ended = True
+            continue
+        if words[0] not in keys:
+            raise ValueError(f"line {number} not understood: {line!r}")
+        try:
+            records.append((words[0], [int(word, 0) for word in words[1:]]))
+        except ValueError:
+            raise ValueError(f"line {number} has a value that is not an integer: {line!r}") from None
+    if not ended:
+        raise RuntimeError("testbench ended without END")
+    return records
+
+
+def values(records, key):
+    """Values of every record with that key."""
+    return [fields for name, fields in records if name == key]
