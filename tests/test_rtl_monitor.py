@@ -13,7 +13,7 @@ module tb;
     parameter int WINDOW    = 0;
     parameter int WINDOWS   = 6;
 
-    logic        clk_mon = 0, ref_d = 0, rst_n = 0, restart = 0;
+    logic        clk_mon = 0, ref_d = 0, rst_n = 1, restart = 0;
     logic [1:0]  window = WINDOW;
     logic [15:0] count;
     logic        done;
@@ -45,7 +45,8 @@ module tb;
 
     // Change the clock and restart, as a band change does
     initial begin
-        #35 rst_n = 1;
+        #1 rst_n = 0;
+        #34 rst_n = 1;
         repeat (300) @(posedge ref_d);
         #1 restart = 1;
         half = STEP_PS / 2000.0;

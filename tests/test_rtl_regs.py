@@ -8,12 +8,12 @@ BENCH = """
 `timescale 1ns / 1ps
 
 module tb;
-    logic        pclk = 0, presetn = 0, psel = 0, penable = 0, pwrite = 0;
+    logic        pclk = 0, presetn = 1, psel = 0, penable = 0, pwrite = 0;
     logic [7:0]  paddr = 0;
     logic [31:0] pwdata = 0;
     logic [31:0] prdata;
     logic        pready, pslverr;
-    logic        ref_d = 0, rst_n = 0;
+    logic        ref_d = 0, rst_n = 1;
     logic        run, adapt, nf_write, clear_loss;
     logic [20:0] nf;
     logic [15:0] kp, ki;
@@ -74,7 +74,8 @@ module tb;
     endtask
 
     initial begin
-        #20 presetn = 1; rst_n = 1;
+        #1 presetn = 0; rst_n = 0;
+        #19 presetn = 1; rst_n = 1;
         repeat (3) @(posedge ref_d);
 {operations}
         $display("END");
