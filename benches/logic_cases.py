@@ -1,0 +1,415 @@
+"""Logic bench cases"""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+
+from benches import logic_figures as figures
+from benches.logic_harness import (ADAPT_ON, CLEAR, CTRL, GAIN, KDCO, KI, KP, NF, OUTPUTS, RUN, SHIFT, STATE_NAMES,
+                                   STATUS, WINDOW, Bench, BenchError, nf_word, signed)
+from model import accumulator
+from model.loop import DETECTOR_GAIN, FREF, TREF
+from model.plant import BandTable, min_overlap_table, read_dco_case
+
+SIGMA = 8e-12
+SEED = 1
+CASE_DIR = os.environ.get("LOGIC_CASES", "tests/cases")
+RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.json")
+ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
+
+START_LIMIT = 6000
+RELOCK_LIMIT = 3000
+LOCK_PHASE_LIMIT = 100e-12
+SETTLE_LIMIT = 100e-12
+RELOCK_US = 10.0
+R5_WINDOW = (64, 959)
+R5_SCALES = (0.70, 0.75, 0.80, 0.85)
+CHANNEL_STEP = 3.125e6
+ADAPT_WINDOWS = 64
+DEFAULT_KP, DEFAULT_KI = 1024, 16
+MONITOR_WINDOWS = 8
+
+
+class Record:
+    """Named checks of one case, printed as they are made."""
+
+    def __init__(self, log):
+        self.log = log
+        self.checks = []
+        self.values = {}
+        self.monitor = []
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
+        self.log.info("%s %s%s", "pass" if passed else "MISS", name, f": {detail}" if detail else "")
+        return passed
+
+    def note(self, name, value):
+        self.values[name] = value
+        self.log.info("%s = %s", name, value)
+
+
+def dco(corner="tt", scale=1.0, overlap=None):
+    header, table, dnl = read_dco_case(os.path.join(CASE_DIR, f"logic_dco_{corner}.txt"))
+    if overlap is not None:
+        table = min_overlap_table(table, overlap)
+    return BandTable(table, dnl, scale)
+
+
+def ratio(nf_int, nf_frac):
+    return nf_int + nf_frac / 65536
+
+
+def channel_label(nf_int, nf_frac):
+    return f"{ratio(nf_int, nf_frac):.6g}"
+
+
+def find_monitor(dut):
+    # The monitor's own count and done strobe give every window exactly
+    for handle in dut.dut:
+        if "monitor" in handle._name and hasattr(handle, "done") and hasattr(handle, "count"):
+            return handle
+    raise BenchError("no frequency monitor instance with count and done inside pll_logic")
+
+
+class MonitorTap:
+    """Every monitor count in tracking with the reference cycle whose step saw its done strobe."""
+
+    def __init__(self, bench):
+        self.monitor = find_monitor(bench.dut)
+        self.counts = []
+        bench.taps.append(self.sample)
+
+    def sample(self, bench):
+        if bench.pin["gear"] and int(self.monitor.done.value):
+            self.counts.append((bench.cycle, int(self.monitor.count.value), int(self.monitor.window.value)))
+
+
+def monitor_errors(bench, counts):
+    return figures.monitor_runs(counts, bench.records["freq"], MONITOR_WINDOWS)
+
+
+async def program(bench, nf_int, nf_frac, ctrl=RUN | ADAPT_ON, kp=None):
+    refused = await bench.write(NF, nf_word(nf_int, nf_frac))
+    if kp is not None:
+        refused |= await bench.write(KP, kp)
+    refused |= await bench.write(CTRL, ctrl)
+    if refused:
+        raise BenchError("a start-up write was refused")
+
+
+async def start_up(bench, record, nf_int, nf_frac, limit=START_LIMIT, window=R5_WINDOW, label=None):
+    """Run from reset to lock at one channel and check calibration; the lock cycle or None."""
+    label = label or channel_label(nf_int, nf_frac)
+    f_target = ratio(nf_int, nf_frac) * FREF
+    start = bench.cycle
+    await program(bench, nf_int, nf_frac)
+    locked = await bench.until("lock", 1, limit)
+    failed = 1 in bench.records["cal_fail"][start:]
+    record.check(f"{label} no cal_fail", not failed)
+    if locked is None:
+        status = await bench.status()
+        record.check(f"{label} lock within {limit} cycles", False,
+                     f"state {STATE_NAMES[status['state']] if status['state'] < len(STATE_NAMES) else status['state']}, "
+                     f"band {status['band']}, dac {status['dac']}")
+        return None
+    record.check(f"{label} lock within {limit} cycles", True, f"{figures.microseconds(locked - start):.1f} us")
+
+    # Band and preset that calibration kept
+    band = bench.records["band"][locked]
+    reach = bench.table.bands_reaching(f_target)
+    record.check(f"{label} band reaches the channel", band in reach, f"band {band}, reaching {reach}")
+    kdco = await bench.read_register(KDCO)
+    preset = signed(kdco >> 16 & 0xFFF, 12)
+    record.check(f"{label} preset in {window[0]} to {window[1]}", window[0] <= preset <= window[1],
+                 f"preset {preset}, code for the channel {bench.table.code(band, f_target) or float('nan'):.1f}")
+    return locked
+
+
+def check_locked(bench, record, label, locked, nf_int, nf_frac, cycles=256):
+    """Phase error and divide ratio over `cycles` cycles after lock."""
+    phase = bench.phase_errors(locked, locked + cycles)
+    worst = float(np.nanmax(np.abs(phase))) if np.any(np.isfinite(phase)) else float("inf")
+    record.check(f"{label} phase error after lock within {LOCK_PHASE_LIMIT * 1e12:.0f} ps",
+                 np.all(np.isfinite(phase)) and worst <= LOCK_PHASE_LIMIT, f"worst {worst * 1e12:.1f} ps")
+    lengths = bench.plant.lengths[-cycles:]
+    mean = float(np.mean(lengths)) if len(lengths) == cycles else float("nan")
+    record.check(f"{label} mean count over {cycles} is N.f", abs(mean - ratio(nf_int, nf_frac)) <= 1 / (32 * cycles),
+                 f"{mean:.6f} against {ratio(nf_int, nf_frac):.6f}")
+
+
+# Cases
+
+async def case_reset(dut, record):
+    dut.rst_n.value = 0
+    dut.presetn.value = 0
+    samples = []
+    for wait in (3, 8):
+        await cocotb.triggers.Timer(wait * 20, "ns")
+        samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+    dut.rst_n.value = 1
+    dut.presetn.value = 1
+    for wait in (3, 8):
+        await cocotb.triggers.Timer(wait * 20, "ns")
+        samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+    unknown = figures.unknown_outputs(samples, OUTPUTS)
+    bad = sorted({name for sample in samples for name in OUTPUTS if set(sample[name]) & figures.UNKNOWN_LEVELS})
+    record.values["unknown_outputs"] = unknown
+    record.check("reset leaves no output unknown", unknown == 0, ", ".join(bad) or "every output known")
+
+
+async def case_start(dut, record, nf_int, nf_frac, corner="tt"):
+    bench = Bench(dut, dco(corner), SIGMA, SEED)
+    tap = None
+    await bench.start()
+    try:
+        tap = MonitorTap(bench)
+    except BenchError as error:
+        record.check("frequency monitor reachable", False, str(error))
+    label = channel_label(nf_int, nf_frac) + ("" if corner == "tt" else f" at {corner}")
+    locked = await start_up(bench, record, nf_int, nf_frac, label=label)
+    if locked is not None:
+        await bench.cycles(256 * (MONITOR_WINDOWS + 2))
+        check_locked(bench, record, label, locked, nf_int, nf_frac)
+        status = await bench.status()
+        record.check(f"{label} no loss of lock", not status["loss"] and all(bench.records["lock"][locked:]))
+        if tap is not None:
+            errors = monitor_errors(bench, tap.counts)
+            record.monitor.extend(errors)
+            record.check(f"{label} monitor read over 2048 cycles", bool(errors),
+                         ", ".join(f"{error:+.0f} ppm" for error in errors) or "no run of eight counts")
+    await bench.stop()
+
+
+async def case_step(dut, record, nf_int, nf_frac):
+    bench = Bench(dut, dco(), SIGMA, SEED)
+    await bench.start()
+    label = f"15.125 to {channel_label(nf_int, nf_frac)}"
+    locked = await start_up(bench, record, 15, 0x2000, label="15.125")
+    if locked is None:
+        record.check(f"{label} run", False, "no lock at 15.125 to step from")
+        await bench.stop()
+        return
+    await bench.cycles(300)
+    write = bench.cycle
+    refused = await bench.write(NF, nf_word(nf_int, nf_frac))
+    record.check(f"{label} write taken", not refused)
+    await bench.cycles(RELOCK_LIMIT)
+    drop, back = figures.lock_return(bench.records["lock"], write)
+    record.check(f"{label} lock falls within one monitor window", drop is not None and drop <= 1024,
+                 f"after {figures.microseconds(drop) or float('nan'):.2f} us")
+    record.note(f"relock_flag_us_{channel_label(nf_int, nf_frac)}", figures.microseconds(back))
+    record.check(f"{label} lock returns within {RELOCK_US:.0f} us", back is not None and
+                 figures.microseconds(back) <= RELOCK_US,
+                 "never" if back is None else f"{figures.microseconds(back):.2f} us")
+    record.check(f"{label} counter not reset", all(bench.records["div_rst_n"][write:]))
+    status = await bench.status()
+    record.check(f"{label} no loss of lock", not status["loss"])
+
+    # Relock judged from the phase error
+    phase = bench.phase_errors(write, bench.cycle)
+    settle = figures.settle_cycle(phase, SETTLE_LIMIT)
+    record.note(f"relock_phase_us_{channel_label(nf_int, nf_frac)}", figures.microseconds(settle))
+    if back is not None:
+        check_locked(bench, record, label, write + back, nf_int, nf_frac)
+    await bench.stop()
+
+
+async def case_slip(dut, record):
+    bench = Bench(dut, dco(), SIGMA, SEED)
+    await bench.start()
+    locked = await start_up(bench, record, 15, 0x2000, label="15.125 slip")
+    if locked is None:
+        record.check("slip run", False, "no lock at 15.125")
+        await bench.stop()
+        return
+    await bench.cycles(256)
+    slip = bench.cycle
+    bench.pinned = 1.005 * ratio(15, 0x2000) * FREF
+    await bench.cycles(1024 + 64)
+    clear = bench.cycle
+    await bench.cycles(4096)
+    status = await bench.status()
+    record.check("0.5% slip sets loss of lock", status["loss"])
+    late = bench.records["lock"][clear:]
+    record.check("0.5% slip never asserts lock after one long window", not any(late),
+                 f"lock high in {sum(late)} of {len(late)} cycles")
+    dropped = figures.lock_return(bench.records["lock"], slip)[0]
+    record.check("0.5% slip drops lock within one long window", dropped is not None and dropped <= 1024 + 64,
+                 f"after {dropped} cycles")
+    await bench.stop()
+
+
+async def case_cal_fail(dut, record):
+    # Scale the tt table so that 16.0 lies 1.5% above the top code of the fastest band
+    table = dco()
+    scale = 16 * FREF / (1.015 * table.freqs[0, -1])
+    bench = Bench(dut, dco(scale=scale), SIGMA, SEED)
+    await bench.start()
+    start = bench.cycle
+    await program(bench, 16, 0)
+    failed = await bench.until("cal_fail", 1, START_LIMIT)
+    record.check("target 1.5% above the top code raises cal_fail", failed is not None,
+                 "never" if failed is None else f"after {figures.microseconds(failed - start):.1f} us")
+    await bench.cycles(1024)
+    record.check("target 1.5% above the top code never asserts lock", not any(bench.records["lock"][start:]))
+    await bench.stop()
+
+
+async def case_sweep(dut, record, scale):
+    table = dco(scale=scale)
+    channels = np.arange(600e6, 800e6 + 1, CHANNEL_STEP)
+    missed = []
+    for f_target in channels:
+        nf_int, nf_frac = accumulator.word(f_target / FREF)
+        bench = Bench(dut, table, SIGMA, SEED)
+        await bench.start()
+        label = f"x{scale:.2f} {f_target / 1e6:.3f} MHz"
+        before = sum(not check["passed"] for check in record.checks)
+        await start_up(bench, record, nf_int, nf_frac, label=label)
+        if sum(not check["passed"] for check in record.checks) > before:
+            missed.append(f"{f_target / 1e6:.3f}")
+        await bench.stop()
+    record.note(f"sweep_x{scale:.2f}_missed", " ".join(missed) or "none")
+
+
+async def case_min_overlap(dut, record):
+    table = dco(overlap=0.4)
+    record.note("min_overlap_table", f"least overlap {table.least_overlap() * 100:.1f}%")
+    bench_window = (188, 835)
+
+    # Take the channels whose first band's preset lies outside the window, so that trim must move a band
+    chosen = []
+    for f_target in np.arange(600e6, 800e6 + 1, CHANNEL_STEP):
+        codes = [table.code(band, f_target) for band in table.bands_reaching(f_target)]
+        if any(code is not None and not bench_window[0] <= code <= bench_window[1] for code in codes):
+            chosen.append(f_target)
+    picks = chosen[:: max(1, len(chosen) // 4)][:4]
+    for f_target in picks:
+        nf_int, nf_frac = accumulator.word(f_target / FREF)
+        bench = Bench(dut, table, SIGMA, SEED)
+        await bench.start()
+        label = f"overlap 40% {f_target / 1e6:.3f} MHz"
+        start = bench.cycle
+        locked = await start_up(bench, record, nf_int, nf_frac, window=bench_window, label=label)
+        bands = sorted(set(bench.records["band"][start:locked] if locked else bench.records["band"][start:]))
+        record.note(f"{label} bands tried", bands)
+        await bench.stop()
+
+
+async def case_adapt(dut, record):
+    # Start the off-grid channel 15 + 17/128 at twice and half the nominal gain
+    nf_int, nf_frac = 15, 0x2200
+    finals = {}
+    for factor in (2.0, 0.5):
+        bench = Bench(dut, dco(), SIGMA, SEED)
+        await bench.start()
+        label = f"adapt from KP x{factor:g}"
+        start = bench.cycle
+        await program(bench, nf_int, nf_frac, kp=round(DEFAULT_KP * factor))
+        tracking = await bench.until("gear", 1, START_LIMIT)
+        if tracking is None:
+            record.check(f"{label} reaches tracking", False)
+            await bench.stop()
+            continue
+        gains = []
+        for _ in range(ADAPT_WINDOWS):
+            await bench.cycles(1024)
+            gains.append((await bench.read_register(GAIN)) & 0xFFFF)
+        band, code = bench.records["band"][-1], int(np.mean(bench.records["dac"][-256:]))
+        kdco = (bench.table.freq(band, min(code + 8, 1023)) - bench.table.freq(band, max(code - 8, 0))) / 16
+        loop_gain = [DETECTOR_GAIN * TREF * kdco / bench.table.freq(band, code) * kp / 4096 / SIGMA for kp in gains]
+        record.note(f"{label} KP", " ".join(str(kp) for kp in gains[::4]) + f" ... {gains[-1]}")
+        record.note(f"{label} g at sigma 8 ps", f"{loop_gain[0]:.3f} to {loop_gain[-1]:.3f}")
+        finals[factor] = gains
+        await bench.stop()
+    if len(finals) == 2:
+        high, low = finals[2.0], finals[0.5]
+        start_gap = abs(high[0] - low[0]) / (0.5 * (high[0] + low[0]))
+        end_gap = abs(high[-1] - low[-1]) / (0.5 * (high[-1] + low[-1]))
+        record.check("gain adaptation brings both starts within 25% of each other", end_gap <= 0.25,
+                     f"KP {high[0]} and {low[0]} ({start_gap * 100:.0f}% apart) to {high[-1]} and {low[-1]} "
+                     f"({end_gap * 100:.0f}% apart) over {ADAPT_WINDOWS} windows of 1024 cycles")
+
+
+async def case_refused(dut, record):
+    bench = Bench(dut, dco(), SIGMA, SEED)
+    await bench.start()
+    locked = await start_up(bench, record, 15, 0x2000, label="15.125 refused writes")
+    if locked is None:
+        record.check("refused writes run", False, "no lock at 15.125")
+        await bench.stop()
+        return
+    await bench.cycles(64)
+    kept = {address: await bench.read_register(address) for address in (NF, KP, KI, CTRL, SHIFT, WINDOW)}
+    dac_before = bench.records["dac"][-64:]
+    trials = [
+        ("N.f 11.999", NF, nf_word(11, 0xFFFF)),
+        ("N.f 16 + 1/65536", NF, nf_word(16, 1)),
+        ("N.f 17.0", NF, nf_word(17, 0)),
+        ("N.f 0", NF, 0),
+        ("KP 0", KP, 0),
+        ("KI 0", KI, 0),
+    ]
+    for name, address, data in trials:
+        await bench.write(CLEAR, 1 << 5)
+        mark = bench.cycle
+        refused = await bench.write(address, data)
+        await bench.cycles(16)
+        status = await bench.status()
+        now = {reg: await bench.read_register(reg) for reg in kept}
+        record.check(f"{name} refused with pslverr", refused)
+        record.check(f"{name} sets the refused bit", status["refused"])
+        record.check(f"{name} leaves every register", now == kept,
+                     ", ".join(f"0x{reg:02X} {kept[reg]:#x} to {now[reg]:#x}" for reg in kept if now[reg] != kept[reg]))
+        record.check(f"{name} leaves the loop locked", all(bench.records["lock"][mark:]) and status["state"] == 6
+                     and all(bench.records["div_rst_n"][mark:]))
+    dac_after = bench.records["dac"][-64:]
+    record.check("refused writes leave the DAC where it was", abs(np.mean(dac_after) - np.mean(dac_before)) <= 2,
+                 f"mean {np.mean(dac_before):.1f} then {np.mean(dac_after):.1f}")
+    await bench.write(CLEAR, 1 << 5)
+    status = await bench.status()
+    record.check("CLEAR clears the refused bit", not status["refused"])
+    await bench.stop()
+
+
+CASES = [
+    ("reset", case_reset, ()),
+    ("start 12.0", case_start, (12, 0)),
+    ("start 15.125", case_start, (15, 0x2000)),
+    ("start 16.0", case_start, (16, 0)),
+    ("start 12 + 1/64", case_start, (12, 0x0400)),
+    ("start 15.125 at slow", case_start, (15, 0x2000, "slow")),
+    ("start 15.125 at fast", case_start, (15, 0x2000, "fast")),
+    ("step to 15.375", case_step, (15, 0x6000)),
+    ("step to 14.5", case_step, (14, 0x8000)),
+    ("slip of 0.5%", case_slip, ()),
+    ("no band reaches", case_cal_fail, ()),
+    ("refused writes", case_refused, ()),
+    ("gain adaptation off the grid", case_adapt, ()),
+    ("minimum overlap", case_min_overlap, ()),
+] + [(f"band search x{scale:.2f}", case_sweep, (scale,)) for scale in R5_SCALES]
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    """Every case in order, each a list of named checks."""
+    results = []
+    for name, case, args in CASES:
+        if ONLY and name not in ONLY:
+            continue
+        dut._log.info("case %s", name)
+        record = Record(dut._log)
+        try:
+            await case(dut, record, *args)
+        except (BenchError, ValueError) as error:
+            record.check(f"{name} ran to its end", False, f"{type(error).__name__}: {error}")
+        finally:
+            for bench in list(Bench.active):
+                await bench.stop()
+        results.append({"case": name, "checks": record.checks, "values": record.values, "monitor": record.monitor,
+                        "sim_us": cocotb.simtime.get_sim_time("us")})
+        with open(RESULTS, "w") as out:
+            json.dump(results, out, indent=1)

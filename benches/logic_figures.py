@@ -1,0 +1,144 @@
+"""Logic bench measurements"""
+
+import math
+
+import numpy as np
+
+from model.loop import TREF
+from model.plant import DIV8
+
+LOGIC_LEVELS = set("01xzXZ")
+UNKNOWN_LEVELS = set("xzXZ")
+
+
+def monitor_expected(freqs):
+    """clk_mon edges that the DCO gives over the window, from its frequency (Hz) in each reference cycle."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0:
+        raise ValueError("no reference cycles in the window")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("window holds a stopped or non-finite DCO frequency")
+    return float(np.sum(freqs) * TREF / DIV8)
+
+
+def monitor_error_ppm(count, freqs, window=2048):
+    """Error of a monitor count against the model's frequency over a window of `window` reference cycles (ppm)."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+        raise ValueError(f"monitor count {count!r} is not a count")
+    if len(freqs) != window:
+        raise ValueError(f"{len(freqs)} cycles of frequency for a {window}-cycle window")
+    expected = monitor_expected(freqs)
+    return (int(count) - expected) / expected * 1e6
+
+
+def monitor_runs(counts, freqs, windows=8, length=256, lag=2):
+    """Errors (ppm) of runs of `windows` back-to-back counts of `length` cycles, each against its own cycles.
+
+    `counts` holds (cycle, count, window code) for every count, the cycle being the step that saw the monitor's done
+    strobe, and `freqs` the DCO frequency of every reference cycle. A count covers the clk_mon edges between the
+    samples that the synchroniser took `lag` ref_d edges before its first and last edges. Runs with a gap, a
+    different window or cycles outside the record are left out.
+    """
+    codes = {64: 0, 256: 1, 1024: 2, 2048: 3}
+    if length not in codes:
+        raise ValueError(f"no monitor window of {length} cycles")
+    errors = []
+    for first in range(0, len(counts) - windows + 1, windows):
+        run = counts[first:first + windows]
+        ends = np.array([cycle for cycle, _, _ in run])
+        if any(code != codes[length] for _, _, code in run) or np.any(np.diff(ends) != length):
+            continue
+        end = int(ends[-1]) - lag
+        start = end - length * windows
+        if start < 0 or end > len(freqs):
+            continue
+        total = sum(int(count) for _, count, _ in run)
+        errors.append(monitor_error_ppm(total, freqs[start:end], length * windows))
+    return errors
+
+
+def settle_cycle(phase, limit, width=16):
+    """First cycle after which the phase error stays within `limit`, None when the last `width` cycles do not.
+
+    A cycle without an fdiv edge near its reference edge (NaN) counts as outside the limit.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < width:
+        raise ValueError(f"need at least {width} cycles of phase error")
+    magnitude = np.where(np.isfinite(phase), np.abs(phase), np.inf)
+    bad = np.nonzero(magnitude > limit)[0]
+    if bad.size == 0:
+        return 0
+    if bad[-1] >= magnitude.size - width:
+        return None
+    return int(bad[-1] + 1)
+
+
+def worst(values):
+    """Value of largest size, keeping its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("nothing to take the worst of")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a value is not finite")
+    return max(values, key=abs)
+
+
+def _levels(lock):
+    samples = np.asarray(lock)
+    if samples.ndim != 1 or samples.size == 0:
+        raise ValueError("no lock samples")
+    if not np.isin(samples, (0, 1)).all():
+        raise ValueError("lock sample other than 0 or 1")
+    return samples.astype(bool)
+
+
+def lock_return(lock, write):
+    """Cycles from `write` until lock falls and until it returns, from one sample a reference cycle.
+
+    Returns (drop, back), each None when it never happens. Lock still asserted at the write must fall first.
+    """
+    samples = _levels(lock)
+    if not 0 <= write < samples.size:
+        raise ValueError(f"write at cycle {write} outside the {samples.size} samples")
+    after = samples[write:]
+    low = np.nonzero(~after)[0]
+    if low.size == 0:
+        return None, None
+    drop = int(low[0])
+    high = np.nonzero(after[drop:])[0]
+    return drop, (int(drop + high[0]) if high.size else None)
+
+
+def first_lock(lock, start=0):
+    """Cycles from `start` until lock is first asserted, None if never."""
+    samples = _levels(lock)
+    if not 0 <= start < samples.size:
+        raise ValueError(f"start at cycle {start} outside the {samples.size} samples")
+    high = np.nonzero(samples[start:])[0]
+    return int(high[0]) if high.size else None
+
+
+def microseconds(cycles):
+    return None if cycles is None else cycles * TREF * 1e6
+
+
+def unknown_outputs(values, ports):
+    """Number of ports among `ports` whose sampled value holds an X or Z bit in any sample.
+
+    `values` is a list of samples, each a dictionary from port name to its value as a string of logic levels.
+    """
+    if not values:
+        raise ValueError("no samples of the outputs")
+    unknown = set()
+    for sample in values:
+        missing = [port for port in ports if port not in sample]
+        if missing:
+            raise ValueError(f"no value for ports {missing}")
+        for port in ports:
+            text = sample[port]
+            if not isinstance(text, str) or not text or not set(text) <= LOGIC_LEVELS:
+                raise ValueError(f"port {port} reads {text!r}, not a string of logic levels")
+            if set(text) & UNKNOWN_LEVELS:
+                unknown.add(port)
+    return len(unknown)

@@ -1,0 +1,153 @@
+"""Logic bench measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import logic_figures as figures
+
+PORTS = ("lock", "dac")
+
+
+# Monitor error
+
+def test_monitor_count_at_800_mhz():
+    # 800 MHz over 2048 cycles of 20 ns is 4096 edges of DCO/8
+    freqs = np.full(2048, 800e6)
+    assert figures.monitor_expected(freqs) == pytest.approx(4096)
+    assert figures.monitor_error_ppm(4096, freqs) == pytest.approx(0, abs=1e-9)
+    assert figures.monitor_error_ppm(4097, freqs) == pytest.approx(1e6 / 4096)
+
+
+def test_monitor_one_count_low_at_600_mhz():
+    freqs = np.full(2048, 600e6)
+    assert figures.monitor_error_ppm(3071, freqs) == pytest.approx(-1e6 / 3072)
+
+
+def test_monitor_follows_every_cycle():
+    freqs = np.concatenate([np.full(1024, 600e6), np.full(1024, 800e6)])
+    assert figures.monitor_expected(freqs) == pytest.approx(1536 + 2048)
+
+
+@pytest.mark.parametrize("count", [4096.0, -1, True, "4096", None])
+def test_monitor_refuses_a_garbled_count(count):
+    with pytest.raises(ValueError):
+        figures.monitor_error_ppm(count, np.full(2048, 800e6))
+
+
+@pytest.mark.parametrize("freqs", [np.full(2047, 800e6), np.full(2048, 0.0), np.r_[np.full(2047, 800e6), np.nan], []])
+def test_monitor_refuses_a_garbled_window(freqs):
+    with pytest.raises(ValueError):
+        figures.monitor_error_ppm(4096, freqs)
+
+
+def monitor_record(freq, windows, length=256, lag=2, gap_after=None):
+    # counts exactly as the plant gives them, one done strobe every window
+    per_cycle = freq * figures.TREF / figures.DIV8
+    counts, cycle = [], 100
+    for index in range(windows):
+        cycle += length + (7 if index == gap_after else 0)
+        counts.append((cycle, round(per_cycle * length), 1))
+    return counts, np.full(cycle + 10, freq)
+
+
+def test_monitor_runs_of_eight_counts():
+    counts, freqs = monitor_record(756.25e6, 16)
+    errors = figures.monitor_runs(counts, freqs)
+    assert len(errors) == 2
+    assert errors == pytest.approx([0, 0], abs=1e-6)
+
+
+def test_monitor_runs_see_a_lost_count():
+    counts, freqs = monitor_record(756.25e6, 8)
+    counts[3] = (counts[3][0], counts[3][1] - 1, 1)
+    assert figures.monitor_runs(counts, freqs) == pytest.approx([-1e6 / (756.25e6 * 2048 * 20e-9 / 8)])
+
+
+def test_monitor_runs_skip_a_gap_and_another_window():
+    counts, freqs = monitor_record(756.25e6, 8, gap_after=4)
+    assert figures.monitor_runs(counts, freqs) == []
+    counts, freqs = monitor_record(756.25e6, 8)
+    counts[0] = (counts[0][0], counts[0][1], 2)
+    assert figures.monitor_runs(counts, freqs) == []
+
+
+def test_monitor_runs_refuse_an_unknown_window():
+    with pytest.raises(ValueError):
+        figures.monitor_runs([], [], length=100)
+
+
+# Worst of several
+
+@pytest.mark.parametrize("values", [[120.0, -310.0], [-310.0, 120.0]])
+def test_worst_keeps_the_larger_size_in_both_orders(values):
+    assert figures.worst(values) == -310.0
+
+
+@pytest.mark.parametrize("values", [[310.0, -120.0], [-120.0, 310.0]])
+def test_worst_keeps_its_sign(values):
+    assert figures.worst(values) == 310.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(ValueError):
+        figures.worst(values)
+
+
+# Lock time
+
+def test_lock_falls_and_returns():
+    lock = [1] * 10 + [0] * 5 + [1] * 5
+    assert figures.lock_return(lock, 8) == (2, 7)
+    assert figures.microseconds(7) == pytest.approx(0.14)
+    assert figures.microseconds(500) == pytest.approx(10.0)
+
+
+def test_lock_that_never_falls_or_never_returns():
+    assert figures.lock_return([1] * 20, 3) == (None, None)
+    assert figures.lock_return([1] * 5 + [0] * 15, 3) == (2, None)
+
+
+def test_first_lock():
+    assert figures.first_lock([0, 0, 0, 1, 1], 1) == 2
+    assert figures.first_lock([0] * 5) is None
+
+
+@pytest.mark.parametrize("lock, write", [([0, 2, 1], 0), ([], 0), ([1, 0, 1], 3), ([1, 0, 1], -1), ([[1, 0]], 0)])
+def test_lock_reading_refuses_garbled_samples(lock, write):
+    with pytest.raises(ValueError):
+        figures.lock_return(lock, write)
+
+
+def test_settle_cycle():
+    phase = np.r_[np.full(10, 300e-12), np.full(40, 20e-12)]
+    assert figures.settle_cycle(phase, 100e-12) == 10
+    assert figures.settle_cycle(-phase, 100e-12) == 10
+    assert figures.settle_cycle(np.full(40, 20e-12), 100e-12) == 0
+    assert figures.settle_cycle(np.r_[np.full(30, 20e-12), 300e-12, np.full(5, 20e-12)], 100e-12) is None
+
+
+def test_settle_cycle_counts_a_missing_edge_as_outside():
+    phase = np.full(40, 20e-12)
+    phase[12] = np.nan
+    assert figures.settle_cycle(phase, 100e-12) == 13
+    with pytest.raises(ValueError):
+        figures.settle_cycle(phase[:8], 100e-12)
+
+
+# Unknown outputs
+
+def test_unknown_outputs_counts_each_port_once():
+    samples = [{"lock": "0", "dac": "10x1"}, {"lock": "z", "dac": "1xx1"}]
+    assert figures.unknown_outputs(samples, PORTS) == 2
+    assert figures.unknown_outputs([{"lock": "1", "dac": "0101"}], PORTS) == 0
+    assert figures.unknown_outputs([{"lock": "1", "dac": "0101"}, {"lock": "X", "dac": "0101"}], PORTS) == 1
+
+
+@pytest.mark.parametrize("samples", [[], [{"lock": "1"}], [{"lock": "1", "dac": "01q1"}], [{"lock": 1, "dac": "0"}],
+                                     [{"lock": "", "dac": "0"}]])
+def test_unknown_outputs_refuses_garbled_samples(samples):
+    with pytest.raises(ValueError):
+        figures.unknown_outputs(samples, PORTS)

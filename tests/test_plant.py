@@ -1,0 +1,119 @@
+"""Plant of the logic bench"""
+
+import numpy as np
+import pytest
+
+from model import plant
+
+CASE = "tests/cases/logic_dco_tt.txt"
+
+
+def test_dco_case_reads_its_run():
+    header, table, dnl = plant.read_dco_case(CASE)
+    assert "67d92d9" in header
+    assert len(table) == 48 and len(dnl) == 11
+    assert table[7, 512] == pytest.approx(654.31e6)
+    assert dnl[767] == pytest.approx(0.045)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("f_mhz 7 512")],
+    lambda lines: [line for line in lines if not line.startswith("dnl_lsb 767")],
+    lambda lines: [line.replace("f_mhz 3 0 733.00", "f_mhz 3 0 7x3") for line in lines],
+    lambda lines: [line.replace("f_mhz 3 0 733.00", "f_mhz 3 0 -733") for line in lines],
+    lambda lines: lines + ["f_mhz 3 0 733.00"],
+    lambda lines: [line for line in lines if not line.startswith("#")],
+    lambda lines: lines + ["band 3 code 0"],
+])
+def test_dco_case_refuses_a_garbled_file(tmp_path, change):
+    with open(CASE) as source:
+        lines = source.read().splitlines()
+    path = tmp_path / "dco.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ValueError):
+        plant.read_dco_case(path)
+
+
+def test_band_table_passes_through_every_measured_point():
+    _, table, dnl = plant.read_dco_case(CASE)
+    dco = plant.BandTable(table, dnl)
+    for (band, code), freq in table.items():
+        assert dco.freq(band, code) == pytest.approx(freq, rel=1e-9)
+    assert np.all(np.diff(dco.freqs, axis=1) > 0)
+    assert plant.BandTable(table, dnl, 0.75).freq(7, 512) == pytest.approx(0.75 * 654.31e6)
+
+
+def test_band_table_code_and_reach():
+    _, table, dnl = plant.read_dco_case(CASE)
+    dco = plant.BandTable(table, dnl)
+    code = dco.code(5, 756.25e6)
+    assert dco.freq(5, int(code)) <= 756.25e6 <= dco.freq(5, int(code) + 1)
+    assert dco.code(0, 756.25e6) is None
+    assert 5 in dco.bands_reaching(756.25e6) and 0 not in dco.bands_reaching(756.25e6)
+
+
+def test_carry_dnl_moves_the_step():
+    # a DNL of +1 LSB at the 511 carry doubles that step against its neighbours
+    codes = plant.effective_codes({carry: (1.0 if carry == 511 else 0.0) for carry in plant.CARRIES})
+    assert codes[512] - codes[511] == pytest.approx(2.0)
+    assert codes[511] - codes[510] == pytest.approx(1.0)
+
+
+def test_min_overlap_table():
+    _, table, dnl = plant.read_dco_case(CASE)
+    for overlap in (0.4, 0.6):
+        assert plant.BandTable(plant.min_overlap_table(table, overlap), dnl).least_overlap() == \
+            pytest.approx(overlap, abs=1e-3)
+
+
+def test_count_length():
+    assert plant.count_length(3, 1, 4, 0) == pytest.approx(15.125)
+    assert plant.count_length(3, 1, 2, 30) == pytest.approx(15.125)
+    assert plant.count_length(4, 1, 7, 7) == pytest.approx(17.0)
+    assert plant.count_length(0, 0, 9, 9) == pytest.approx(12.0)
+    with pytest.raises(ValueError):
+        plant.count_length(3, 0, 4, 0)
+
+
+def test_counter_edges_follow_the_counts():
+    dco = plant.Plant(table=None, sigma=0.0, seed=3)
+    f = 756.25e6
+    dco.set_frequency(0.0, f)
+    dco.release(5e-9, 20e-9)
+    first = dco.next_rise()
+    assert 20e-9 <= first < 20e-9 + 1 / f
+    assert dco.rise() == pytest.approx(first)
+    dco.start_count(3, 1, 4)
+    assert dco.next_rise() == pytest.approx(first + 15.125 / f)
+
+    # a frequency step halfway through the count moves only the half that follows it
+    middle = first + 7.5625 / f
+    dco.set_frequency(middle, 1.01 * f)
+    assert dco.next_rise() == pytest.approx(middle + 7.5625 / (1.01 * f))
+
+
+def test_counter_held_and_stopped():
+    dco = plant.Plant(table=None, sigma=0.0)
+    with pytest.raises(ValueError):
+        dco.release(0.0, 20e-9)
+    dco.set_frequency(0.0, 700e6)
+    assert dco.next_rise() is None
+    dco.release(0.0, 20e-9)
+    dco.hold(10e-9)
+    assert dco.next_rise() is None
+
+
+def test_phase_errors_take_the_nearest_edge():
+    dco = plant.Plant(table=None)
+    dco.rises = [20e-9 + 5e-12, 40e-9 - 7e-12, 75e-9]
+    errors = dco.phase_errors([20e-9, 40e-9, 60e-9, 120e-9])
+    assert errors[:2] == pytest.approx([5e-12, -7e-12])
+    assert np.isnan(errors[2])
+    assert np.isnan(errors[3])
+
+
+def test_detector_noise_is_seeded():
+    first = [plant.Plant(None, 8e-12, seed=5).noise() for _ in range(2)]
+    assert first[0] == first[1]
+    samples = plant.Plant(None, 8e-12, seed=5)
+    assert np.std([samples.noise() for _ in range(4000)]) == pytest.approx(8e-12, rel=0.05)
