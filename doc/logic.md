@@ -59,7 +59,7 @@ Every register is a 32-bit word at a byte address. Bits not listed read as 0 and
 |---|---|---|---|---|---|
 | 0x00 | CTRL | rw | [0] run | 0 | 1 starts the sequence from the bias wait, 0 holds the core off |
 | | | | [1] adapt | 1 | gain adaptation in tracking |
-| | | | [2] dither | 0 | reserved, reads 0 (see Limits) |
+| | | | [2] | 0 | reserved for the accumulator dither, reads 0 (Limits) |
 | 0x04 | NF | rw | [20:16] nf_int, [15:0] nf_frac | 0x000F2000 (15.125) | N.f, refused unless 12.0 ≤ N.f ≤ 16.0 |
 | 0x08 | KP | rw | [15:0] | 1024 | nominal tracking KP, 12 fraction bits below the DAC LSB, 0 refused |
 | 0x0C | KI | rw | [15:0] | 16 | nominal tracking KI, 0 refused |
@@ -95,10 +95,13 @@ unmapped address returns 0 with `pslverr`.
 ### Clock crossings
 
 The controls (CTRL, NF, KP, KI, SHIFT, TRIM, WINDOW, ADAPT and the clear of the loss bit) pass from `pclk` to
-`ref_d` by a toggle handshake. The `pclk` side copies them into a held word and flips a request bit, and the `ref_d`
-side takes the word two edges after it sees the flip and returns an acknowledge bit. A write that comes while a
-transfer is under way is sent as soon as the acknowledge returns, so you never see a wait state. A write therefore
-reaches the loop 3 to 4 `ref_d` edges after its access, or up to twice that when it follows another write closely.
+`ref_d` by a toggle handshake. The `pclk` side copies them into a held word and flips a request bit. The `ref_d` side
+passes the request through two flip-flops, takes the word when it sees the bit change, and returns the bit through two
+more flip-flops as the acknowledge. A write that comes while a transfer is under way is sent as soon as the
+acknowledge returns, so you never see a wait state. A write reaches the loop within 5 `ref_d` edges of its access (4
+in the register test), or up to twice that when it follows another write closely. An N.f write and a clear of the
+loss bit also set a flag in the word, which the `ref_d` side turns into a one-cycle pulse, so two N.f writes that
+travel in one word restart the sequence once, with the later value.
 
 Status returns the same way in the other direction. The single bits lock, loss, cal_fail, headroom and gear pass
 through two-flop synchronisers, and the multi-bit fields (band, state, dac, MONITOR, KDCO, GAIN, SCALE) come from a
@@ -108,19 +111,210 @@ them.
 ## Sequence
 
 The sequencer is clocked by `ref_d`. You start it by setting CTRL bit 0 (run), and clearing the bit takes it back to
-OFF from any state.
+OFF from any state. The lengths below are `ref_d` cycles, as the sequence test measured them at 15.125 around a
+linear DCO (Tests).
 
-| State | Code | en | div_rst_n | Filter | What happens | Length in `ref_d` cycles |
+| State | Code | en | div_rst_n | Filter | What happens | Length |
 |---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | reset | core off | until run |
 | BIAS | 1 | 1 | 0 | reset | bias and DCO settle | 64 |
-| SEARCH | 2 | 1 | 0 | reset | band search at code 512 | 6 windows of 8 + 64 |
-| TRIM | 3 | 1 | 0 | reset | gain trim and preset, one band move at most | 72 + 2 × 1032 + 70, twice after a band move |
-| RELEASE | 4 | 1 | 0 | reset, preset loaded | counter and filter leave reset on the same edge | 1 |
-| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts gear |
-| TRACK | 6 | 1 | 1 | tracking gear | gain adaptation, lock detection | until N.f is written |
-| RETARGET | 7 | 1 | 1 | running | new preset for an N.f written while the loop runs | about 35 |
-| FAIL | 8 | 1 | 0 | reset | cal_fail, the DCO stays at the last code tried | until N.f is written or run is cleared |
+| SEARCH | 2 | 1 | 0 | reset, code 512 | band search | 74 a window, 5 or 6 windows (372 measured) |
+| TRIM | 3 | 1 | 0 | reset, trim codes | gain trim and preset | 2213, twice that after a band move |
+| RELEASE | 4 | 1 | 0 | reset, preset loaded | counter and filter leave reset on the next edge | 1 |
+| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (109 measured) |
+| TRACK | 6 | 1 | 1 | tracking gear | gain adaptation | until N.f is written or run cleared |
+| RETARGET | 7 | 1 | 1 | running | new preset for an N.f written while the loop runs | 36 |
+| FAIL | 8 | 1 | 0 | reset | cal_fail, the DCO stays at the last code tried | until N.f is written or run cleared |
 
-Every window of the frequency monitor begins 8 cycles after the band or code has been set, so that the off plates
-of the band bank have settled and the counter's synchroniser holds the new frequency.
+From the write that sets run, the sequence took 7 cycles to reach BIAS (the write followed an N.f write, so it
+waited for that handshake), 2649 more to release the counter (53 µs), and lock was asserted 778 cycles after the
+release. The lock detector runs in ACQUIRE and TRACK, so lock can be asserted before the gear shift.
+
+At cold start and after a band change the counter is held in reset (`div_rst_n` low) and released by a `ref_d`
+flop, so it starts one `ref_d` edge after the filter has taken its preset, about 4 ns after a reference edge. The
+filter leaves reset on the same edge, and the accumulator, which shares `div_rst_n`, starts from 0.
+
+Every monitor window begins 8 cycles after the band or code has been set, so that the off plates of the band bank
+have settled and the monitor's synchroniser holds the new frequency. Each window costs 1 + 8 + length + 1 cycles with
+the restart and the hand-over.
+
+### Channel changes
+
+A write of N.f while the loop runs (ACQUIRE or TRACK) goes to RETARGET. The new preset is the filter's integral
+moved by the N.f step at the trimmed gain (Gain trim, step 6). If it lies inside the preset window, the filter is
+reset for one cycle with the new preset, the accumulator takes the new N.f at its next `fdiv` edge, and the counter
+keeps running, because a counter reset would be a phase step of up to one DCO period. The loop then acquires and
+shifts gear again. If the new preset lies outside the window, the counter is reset and the sequence goes back to
+SEARCH without the bias wait. In the sequence test a change from 15.125 to 15.375 dropped lock 5 cycles after the
+write and asserted it again 307 cycles (6.1 µs) after it, with the counter running throughout.
+
+The lock detector is held in RETARGET and RELEASE, so lock drops at once and loss of lock is never set by a channel
+change. A write of N.f during BIAS is taken at the start of SEARCH, during SEARCH or TRIM it starts the search
+again, and in FAIL it starts a new search. A loss of lock does not restart the sequence. You decide whether to write
+N.f again, which recalibrates from the integral.
+
+## Band search
+
+`pll_band_search` holds the DAC at 512 and counts `clk_mon` over 64 cycles for each band it tries, against the
+target N.f × 8. A higher band is slower. The search tries bits 3 to 0 in turn and keeps a bit when the count lies
+above the target, so it ends on the slowest band that is still faster than the target. It then counts one window on
+the next slower band, which lies across the target, and keeps whichever count lies nearer the target (the band it
+already has on a tie). When every band is faster it ends on band 15. When every band tried was slower, band 0 is
+counted too, and if it is also slower the search ends there without a neighbour.
+
+The comparison is exact. With nf = N.f × 2¹⁶ (21 bits), a count c is fast when c × 2¹³ > nf, and its distance is
+|c × 2¹³ − nf|.
+
+## Gain trim
+
+`pll_gain_trim` measures K_DCO near the code where the loop will sit, sets the DAC preset and scales the gains. Its
+arithmetic is given here exactly, because the phase-domain model must repeat it bit for bit. nf is N.f × 2¹⁶ as a
+21-bit integer, c are monitor counts, floor rounds toward minus infinity, and clip(x, a, b) limits x to a..b.
+
+1. A 64-cycle window at code 512 in the band from the search gives c_mid.
+   e_mid = floor(nf / 2⁹) − 16 c_mid (N.f × 8 − c_mid with 4 fraction bits) and
+   centre = clip(512 + floor(40 e_mid / 16), 64, 959). The factor 40 is the codes a count at K_DCO 206 ppm an LSB
+   and 15.125.
+2. Two 1024-cycle windows at centre − 64 and centre + 64 give c_low and c_high.
+   d = clip(c_high − c_low, −2048, 2047). If d ≤ 0 the trim fails (cal_fail).
+3. e_low = floor(nf / 2⁵) − 16 c_low (N.f × 128 − c_low with 4 fraction bits),
+   q = min(floor((16 |e_low| + d) / (2d)), 2047) and preset = clip(centre − 64 ± q, −2048, 2047), with the sign of
+   e_low (0 counts as positive). q is 128 |e_low| / (16 d) rounded half up.
+4. A preset below the window's low end moves one band slower (band + 1), one above its high end one band faster,
+   and steps 1 to 3 run again in that band. No move is made from band 15 downward or band 0 upward. If the second
+   preset also lies outside the window, the band whose preset lies nearer 512 is kept with its own preset and d (the
+   first band on a tie). No further move is made, so the trim cannot alternate between two bands.
+5. If the kept preset lies outside 0 to 1023, no band reaches the target and the trim fails (cal_fail). Otherwise
+   k_exp = floor((kref × nf + 2¹⁹) / 2²⁰), the expected difference at this N.f with 4 fraction bits, and
+   scale = min(floor((32 k_exp + d) / (2d)), 65535), the gain scale with 8 fraction bits.
+6. After an N.f change from nf_old to nf_new while the loop runs, s = nf_new − nf_old,
+   q = min(floor((|s| + 2d) / (4d)), 2047) and preset = clip(integral ± q, −2048, 2047) with the sign of s, where d
+   is the kept difference and the integral is read when the division ends. The change stays in the band when the
+   preset lies inside the window.
+
+The filter then uses KP_a = clip(floor((KP × scale + 128) / 256), 1, 65535) and KI_a the same from KI, where KP and
+KI are the registers and scale is the trimmed scale or, in tracking with adaptation on, the adapted one. Every
+division is a restoring division of a 32-bit dividend by a 16-bit divisor, one quotient bit a cycle, so each takes
+32 cycles and gives the exact floor.
+
+The default kref of 54.0 is the difference that the two windows give at K_DCO 206 ppm an LSB (the dco bench at tt)
+and N.f = 16.0, 2048 × 128 × 206 × 10⁻⁶ counts, so the nominal KP and KI hold at that gain and scale 1.0 means the
+DCO has it. The default window of 188 to 835 leaves 188 codes at each end for the supply drift (Design review of the
+architecture, third review, T3), and you should set it from the drift that the DCO guide's Drift after calibration
+gives for your corner.
+
+## Gain adaptation
+
+In TRACK, with CTRL bit 1 set, `pll_gain_adapt` adds a known perturbation to the filter's output and measures how
+strongly the next decision follows it. A 15-bit sequence (x¹⁵ + x¹⁴ + 1, shifting toward bit 14 with the new bit in
+bit 0, seed 1 after reset) gives a sign each cycle from bit 0, and the filter adds ±floor(KP_a / 2) (1/8 LSB at the
+nominal KP) to its sum before the delta-sigma, never to its integral. The sequence advances on every tracking edge.
+
+On each tracking edge after the first, the decision that the edge carries is compared with the sign applied on the
+edge before. A count c starts at 0, gains 1 when `early` equals that sign (a raised DAC makes fdiv early) and loses 1
+otherwise. After 1024 such edges c is compared with the goal (ADAPT) and restarts. If c exceeds the goal the loop
+gain is too high and scale falls by floor(scale / 32), if c lies below it scale rises by floor(scale / 32), and it
+stays within floor(trimmed scale / 4) and min(4 × trimmed scale, 65535). A new trim loads the trimmed scale again.
+With adaptation off the filter sees no perturbation and uses the trimmed scale.
+
+The decision at the next edge changes with probability g/2 × λ per perturbation step, where g is the loop gain and λ
+the share of a DAC step that the next decision sees, so c averages 512 λ g. The default goal of 53 is g = 0.103 with
+λ = 1.
+
+## Lock detector
+
+`pll_lock_detect` runs in ACQUIRE and TRACK. It sums the signs of the decisions (late +1, early −1) over blocks of
+64 cycles counted from the start of ACQUIRE, and takes the 256-cycle counts of the frequency monitor, which runs
+back to back from the release.
+
+| Condition | Rule |
+|---|---|
+| Balanced block | sum within ±16 |
+| Near count (256 cycles) | \|c × 2¹¹ − nf\| ≤ 2 × 2¹¹, so c within ±2 of N.f × 32 |
+| Lock asserted | at a near count, when the last two blocks were balanced |
+| Slipped block | sum beyond ±48 |
+| Far total (four counts, 1024 cycles) | \|T × 2⁹ − nf\| > 4 × 2⁹, so T beyond ±4 of N.f × 128 |
+| Loss of lock | while locked, a slipped block or a far total, which drops lock and sets the sticky loss bit |
+| Headroom | the integral is 31 or less or 992 or more, while the loop runs |
+
+The 1024-cycle total adds four consecutive 256-cycle counts, which lose nothing between them. Lock can return after
+a loss once the rule holds again, and the loss bit stays until you write 1 to CLEAR bit 1.
+
+## Frequency monitor
+
+`pll_freq_monitor` counts `clk_mon` in a 16-bit Gray counter. The Gray word passes a two-flop synchroniser to
+`ref_d` and is turned back into binary there, so a sample taken while the counter moves is either the old or the new
+value. A window's count is the difference of two samples taken the window's length apart, and consecutive windows
+share their boundary sample, so a window is within one count of the clk_mon edges it spans, and the counts of
+consecutive windows add up to the count of their sum within one. The window length is 64, 256, 1024 or 2048 cycles,
+and a restart begins the first window 8 cycles later. At 600 MHz one count over 2048 cycles is 325 ppm.
+
+The counter in the `clk_mon` domain takes the synchronised `ref_d` reset, whose release is asynchronous to
+`clk_mon`. Only differences of samples are used, so a first value disturbed by that release does no harm.
+
+## Timing constraints
+
+| Path | Constraint |
+|---|---|
+| Gray word of the monitor, `clk_mon` to its first `ref_d` flop | skew within one `clk_mon` period (5 ns) across the 16 bits |
+| Held control word, `pclk` to `ref_d` | data-path delay within one `ref_d` period, because the word is held until the acknowledge returns |
+| Held status word, `ref_d` to `pclk` | data-path delay within one `pclk` period, for the same reason |
+| Request, acknowledge and single status bits | into two-flop synchronisers, no timing requirement to the first flop |
+| N.f from the sequencer (`ref_d`) to `pll_frac_accum` (`fdiv`) | in lock fdiv rises within a DCO period of the reference, so N.f changes about 4 ns after an fdiv edge and 15 ns before the next. In acquisition one count can take a torn value, a phase error that the loop removes. |
+| `div_rst_n` to `pll_frac_accum` | no recovery requirement against `fdiv`, which is stopped while the counter is held in reset |
+| `rst_n` | asserted asynchronously, released through a two-flop synchroniser on `ref_d` |
+
+## Synthesis
+
+`make synth` (also run by `make rtl` as `rtl-check`) synthesises every module alone from its own file and
+`pll_logic` from all of `rtl/`, each with Yosys `read_slang`, `synth -top` and `check -assert`. No module has a
+latch, a multiple driver or a combinational loop. The areas come from the same synthesis followed by `dfflibmap`,
+`abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80` (Yosys 0.69).
+
+| Module | Cells after synth | Flip-flops | Area in sky130_fd_sc_hd (µm²) |
+|---|---|---|---|
+| `pll_loop_filter` | 1484 | 142 | 11554 |
+| `pll_frac_accum` | 137 | 26 | 1242 |
+| `pll_freq_monitor` | 348 | 112 | 4543 |
+| `pll_band_search` | 411 | 34 | 2828 |
+| `pll_gain_trim` | 4069 | 224 | 25522 |
+| `pll_gain_adapt` | 3778 | 115 | 22158 |
+| `pll_lock_detect` | 486 | 39 | 3177 |
+| `pll_sequencer` | 296 | 61 | 2814 |
+| `pll_regs` | 1190 | 585 | 22682 |
+| `pll_logic` | 12166 | | |
+
+Before the perturbation input was added, `pll_loop_filter` was 1376 cells and 10693 µm² in the same flow. No
+timing has been run, because the stock flow for the logic is still to come.
+
+## Tests
+
+The unit tests compile small testbenches with Icarus Verilog (`iverilog -g2012`) and run them with `vvp`. Each
+testbench prints its records and a closing END, and a missing END, an unknown line or a value that is not a number
+fails the test.
+
+| Test | What it checks |
+|---|---|
+| `tests/test_rtl_monitor.py` | counts within one of the clk_mon edges at 5.31 and 13.338 ns over every window length, consecutive windows without a gap, the first window 8 cycles after a restart, and a frequency step in both directions |
+| `tests/test_rtl_regs.py` | reset values, a write reaching `ref_d` 2 to 5 edges later with one N.f pulse, writes in a row, twelve refused writes (N.f outside 12.0 to 16.0, zero gains, kref and goal, a reversed or empty window, read-only and unmapped addresses) that change nothing on either side, boundary writes, the clear pulse and the status words |
+| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the count within ±2 and the balance within ±16 on both sides, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
+| `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
+| `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
+| `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, cal_fail and run cleared |
+
+Every test passed on the last run (`nice -n 10 .venv/bin/python -m pytest -q tests/test_rtl_*.py`). The old
+behaviour of `pll_loop_filter` with the perturbation at 0 was checked in two ways: `tests/test_rtl_model.py` still
+passes, and a Yosys equivalence check (`equiv_make`, `equiv_simple -seq 2`, `equiv_induct -seq 2`,
+`equiv_status -assert`) proved the 495 compared bits of the filter before and after the change equal.
+
+## Limits
+
+- The accumulator dither is not built. A dither of the fraction can make the interpolator step backward or count 33
+  codes, which the counter and the interpolator cannot do, so CTRL bit 2 is reserved.
+- `pll_bist` is not part of this logic yet.
+- The gain adaptation goal and λ have not been set from the phase-domain model, and the model does not yet repeat
+  the trim, the search or the adaptation.
+- The factor 40 of the first trim step and the default kref come from K_DCO at tt. A DCO whose gain is far from it
+  still trims, because the two 1024-cycle windows measure the gain, but the trim codes then lie less evenly around
+  the preset.
+- No timing, power or gate-level simulation has been run.
