@@ -66,9 +66,11 @@ This form costs 64 flops and two adders. In Yosys (`synth`, `dfflibmap`, `abc` a
 | `kp`, `ki` | in | 16 | tracking gains, 12 fraction bits below the DAC LSB |
 | `dac_preset` | in | 10 | starting DAC code |
 | `band_preset` | in | 4 | band code |
+| `perturb` | in | 16, signed | added to the sum before the delta-sigma, 12 fraction bits, 0 outside gain adaptation |
 | `dac` | out | 10 | DAC code |
 | `band` | out | 4 | band code |
 | `gear` | out | 1 | 0 acquisition, 1 tracking from the edge of the shift on |
+| `integral` | out | 10 | integer part of the integral, the preset until the first decision |
 
 Parameter `FRAC` (default 12) sets the number of fraction bits.
 
@@ -90,18 +92,12 @@ Parameter `FRAC` (default 12) sets the number of fraction bits.
 
 Parameter `ACC_START` sets the accumulator after reset, and `target` resets to its top five bits. `n`, `delta` and `plus1` reset to 0. `delta` is signed so that a dither or self-test step can later move the code the other way. At present only 0 to 32 occurs.
 
-## Logic still to be written
+## Logic around the loop
 
-The sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and register block are not
-written yet. Two rules for them come from measured and worked cases, and the modules must carry them.
-
-- `pll_sequencer` holds the counter in reset at cold start and after a band change, and releases it from a
-  reference edge. An N.f change within the band loads the new modulus and target at the next strobe without a
-  reset, because a reset there is a phase step of up to one DCO period and relock would take 7 to 11 µs. Loss of
-  lock is masked while the sequencer restarts.
-- `pll_lock_detect` asserts lock when the early/late balance lies within ±16 of 64 for two windows and a 256-cycle
-  monitor count lies within ±2 of N.f × 32. A 1024-cycle window alone would keep the flag from returning within the
-  relock time. Loss of lock stays sticky beyond ±4 counts of N.f × 128 in a 1024-cycle window or ±48 of 64.
+The sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and register block are
+described in the PLL logic guide. Gain adaptation drives `perturb`, and with `perturb` at 0 the filter behaves as it
+did before the port was added, which a Yosys equivalence check of the two versions proved (PLL logic, Tests). The
+loop bench's wrapper ties `perturb` to 0 and leaves `integral` open.
 
 ## Cosimulation
 
@@ -443,4 +439,4 @@ lock_window_mean_ps +6.82, −25.80 and −2.19, count_error_ps 12.39 and 10.59 
 
 `tests/test_loop_figures.py` holds known answers for the loop bench's own measurements: the DCO table and its locked
 code, the creep, the window figures, the sign of the corrections, the agreement and the cycle record read from
-waveforms. `tests/test_model.py` holds known answers for the accumulator, the filter and the recursion, and the comparison with the linear loop. `tests/test_rtl_model.py` runs `loop_logic` in Icarus on the early/late sequences in `tests/cases/loop_*.txt` and compares every `ref_d` and `fdiv` cycle with the model, including the reset state. It also synthesises both modules with Yosys. `make model-test` runs both files, and `make rtl-check` runs the synthesis alone.
+waveforms. `tests/test_model.py` holds known answers for the accumulator, the filter and the recursion, and the comparison with the linear loop. `tests/test_rtl_model.py` runs `loop_logic` in Icarus on the early/late sequences in `tests/cases/loop_*.txt` and compares every `ref_d` and `fdiv` cycle with the model, including the reset state. It also synthesises both modules with Yosys. `make model-test` runs both files, and `make rtl-check` (also `make synth`) synthesises every logic module alone.
