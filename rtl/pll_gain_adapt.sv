@@ -31,8 +31,9 @@ module pll_gain_adapt (
     logic signed [11:0] correlation_next;
     logic [16:0]        scale_up;
     logic [15:0]        scale_down;
-    logic [31:0]        kp_product;
-    logic [31:0]        ki_product;
+    logic               second;
+    logic [31:0]        product;
+    logic [15:0]        rounded;
     logic [17:0]        scale_limit;
 
     assign running = adapt && tracking;
@@ -91,18 +92,22 @@ module pll_gain_adapt (
         end
     end
 
-    // Scale both gains, rounded and kept between 1 and 65535
-    assign scale      = adapt ? scale_adapt : scale_trim;
-    assign kp_product = kp * scale + 32'd128;
-    assign ki_product = ki * scale + 32'd128;
+    // Scale KP and KI on alternate cycles with one multiplier, rounded and kept between 1 and 65535
+    assign scale   = adapt ? scale_adapt : scale_trim;
+    assign product = (second ? ki : kp) * scale + 32'd128;
+    assign rounded = (product[31:24] != 0) ? 16'hffff : (product[23:8] == 0) ? 16'd1 : product[23:8];
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
+            second    <= 1'b0;
             kp_active <= 16'd1;
             ki_active <= 16'd1;
         end else begin
-            kp_active <= (kp_product[31:24] != 0) ? 16'hffff : (kp_product[23:8] == 0) ? 16'd1 : kp_product[23:8];
-            ki_active <= (ki_product[31:24] != 0) ? 16'hffff : (ki_product[23:8] == 0) ? 16'd1 : ki_product[23:8];
+            second <= !second;
+            if (second)
+                ki_active <= rounded;
+            else
+                kp_active <= rounded;
         end
     end
 

@@ -69,7 +69,7 @@ module pll_gain_trim #(
     logic               neighbour;
     logic signed [11:0] first_distance;
     logic signed [11:0] second_distance;
-    logic [32:0]        kref_product;
+    logic [23:0]        kref_product;
     logic [12:0]        expected;
     logic signed [21:0] nf_step;
     logic [20:0]        nf_step_size;
@@ -114,9 +114,9 @@ module pll_gain_trim #(
     assign first_distance  = (first_preset >= 12'sd512) ? first_preset - 12'sd512 : 12'sd512 - first_preset;
     assign second_distance = (preset >= 12'sd512) ? preset - 12'sd512 : 12'sd512 - preset;
 
-    // Expected difference at this N.f, 4 fraction bits
-    assign kref_product = 33'(kref) * 33'(nf);
-    assign expected     = 13'((kref_product + 33'h80000) >> 20);
+    // Expected difference at this N.f, 4 fraction bits, from N.f with 7 fraction bits
+    assign kref_product = 24'(kref) * 24'(nf[20:9]);
+    assign expected     = 13'((kref_product + 24'h400) >> 11);
 
     // Divide one quotient bit a cycle
     assign remainder_shift = {remainder[15:0], dividend[31]};

@@ -19,18 +19,22 @@ module pll_lock_detect (
     logic signed [7:0]  balance;
     logic               balanced_last;
     logic               balanced_before;
-    logic [1:0]         quarter;
-    logic [17:0]        total;
+    logic [8:0]         counts [16];
+    logic [4:0]         filled;
+    logic [10:0]        short_sum;
+    logic [12:0]        long_sum;
 
     logic signed [7:0]  balance_next;
     logic [7:0]         balance_size;
     logic               window_end;
     logic               balanced;
     logic               slipped;
+    logic [8:0]         entry;
+    logic [10:0]        short_next;
+    logic [12:0]        long_next;
     logic signed [27:0] error_short;
     logic [27:0]        error_short_size;
     logic               near;
-    logic [17:0]        total_next;
     logic signed [27:0] error_long;
     logic [27:0]        error_long_size;
     logic               far;
@@ -43,18 +47,24 @@ module pll_lock_detect (
     assign balanced     = balance_size <= 8'd16;
     assign slipped      = balance_size > 8'd48;
 
-    // Compare the 256-cycle count with N.f x 32
-    assign error_short      = $signed({1'b0, count, 11'd0}) - $signed({7'd0, nf});
+    // Slide 256- and 1024-cycle sums over the 64-cycle counts
+    // Consecutive counts lose nothing between them, so a sum is as good as one long window and can be judged every
+    // 64 cycles. A 256-cycle count judged only every 256 cycles made lock return up to 5 us later.
+    assign entry      = (count > 16'd511) ? 9'd511 : count[8:0];
+    assign short_next = short_sum + 11'(entry) - ((filled >= 5'd4) ? 11'(counts[3]) : 11'd0);
+    assign long_next  = long_sum + 13'(entry) - ((filled == 5'd16) ? 13'(counts[15]) : 13'd0);
+
+    // Compare the last four counts with N.f x 32
+    assign error_short      = $signed({6'd0, short_next, 11'd0}) - $signed({7'd0, nf});
     assign error_short_size = error_short[27] ? 28'(-error_short) : 28'(error_short);
-    assign near             = error_short_size <= 28'(2 << 11);
+    assign near             = filled >= 5'd3 && error_short_size <= 28'(2 << 11);
 
-    // Add four counts into 1024 cycles and compare with N.f x 128
-    assign total_next      = total + 18'(count);
-    assign error_long      = $signed({1'b0, total_next, 9'd0}) - $signed({7'd0, nf});
+    // Compare the last sixteen counts with N.f x 128
+    assign error_long      = $signed({6'd0, long_next, 9'd0}) - $signed({7'd0, nf});
     assign error_long_size = error_long[27] ? 28'(-error_long) : 28'(error_long);
-    assign far             = error_long_size > 28'(4 << 9);
+    assign far             = filled >= 5'd15 && error_long_size > 28'(4 << 9);
 
-    assign lost = lock && ((window_end && slipped) || (done && quarter == 2'd3 && far));
+    assign lost = lock && ((window_end && slipped) || (done && far));
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,8 +72,11 @@ module pll_lock_detect (
             balance         <= '0;
             balanced_last   <= 1'b0;
             balanced_before <= 1'b0;
-            quarter         <= '0;
-            total           <= '0;
+            for (int i = 0; i < 16; i++)
+                counts[i] <= '0;
+            filled          <= '0;
+            short_sum       <= '0;
+            long_sum        <= '0;
             lock            <= 1'b0;
             loss            <= 1'b0;
             headroom        <= 1'b0;
@@ -77,8 +90,9 @@ module pll_lock_detect (
                 balance         <= '0;
                 balanced_last   <= 1'b0;
                 balanced_before <= 1'b0;
-                quarter         <= '0;
-                total           <= '0;
+                filled          <= '0;
+                short_sum       <= '0;
+                long_sum        <= '0;
                 lock            <= 1'b0;
                 headroom        <= 1'b0;
             end else begin
@@ -92,8 +106,12 @@ module pll_lock_detect (
                 end
 
                 if (done) begin
-                    quarter <= quarter + 2'd1;
-                    total   <= (quarter == 2'd3) ? '0 : total_next;
+                    counts[0] <= entry;
+                    for (int i = 1; i < 16; i++)
+                        counts[i] <= counts[i - 1];
+                    filled    <= (filled == 5'd16) ? filled : filled + 5'd1;
+                    short_sum <= short_next;
+                    long_sum  <= long_next;
                 end
 
                 // Assert on two balanced windows and a near count, drop on a slip or a far count

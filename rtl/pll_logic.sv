@@ -164,7 +164,7 @@ module pll_logic (
                 restart        = trim_restart;
             end
             default: begin
-                monitor_window = 2'd1;
+                monitor_window = 2'd0;
                 restart        = monitor_restart;
             end
         endcase

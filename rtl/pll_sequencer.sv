@@ -1,7 +1,8 @@
 // Calibration and loop sequencer
 
 module pll_sequencer #(
-    parameter int BIAS_CYCLES = 64
+    parameter int BIAS_CYCLES    = 64,
+    parameter int RELEASE_CYCLES = 4
 ) (
     input  logic        ref_d,
     input  logic        rst_n,
@@ -106,14 +107,18 @@ module pll_sequencer #(
                         end else if (trim_ready && !trim_start) begin
                             state     <= trim_fail ? FAIL : RELEASE;
                             trim_load <= !trim_fail;
+                            timer     <= 7'(RELEASE_CYCLES - 1);
                         end
                     end
 
                     // Release the counter and the filter on the same reference edge
+                    // The wait lets the scaled gains settle after a trim, because KP and KI share one multiplier.
                     RELEASE: begin
                         if (nf_write) begin
                             state         <= RETARGET;
                             trim_retarget <= 1'b1;
+                        end else if (timer != 7'd0) begin
+                            timer <= timer - 7'd1;
                         end else begin
                             state           <= ACQUIRE;
                             div_rst_n       <= 1'b1;
@@ -140,6 +145,7 @@ module pll_sequencer #(
                             filter_rst_n <= 1'b0;
                             if (trim_in_band) begin
                                 state <= RELEASE;
+                                timer <= 7'(RELEASE_CYCLES - 1);
                             end else begin
                                 state        <= SEARCH;
                                 div_rst_n    <= 1'b0;

@@ -24,8 +24,12 @@ def run(bench, modules, workdir, keys, params=None, files=()):
     command = ["iverilog", "-g2012", "-s", "tb", "-o", "tb.vvp"]
     command += [f"-Ptb.{name}={value}" for name, value in (params or {}).items()]
     command += ["tb.sv"] + [str(path) for path in sources]
-    subprocess.run(command, cwd=workdir, check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, check=True, capture_output=True, text=True)
+    compiled = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp failed:\n{result.stdout}{result.stderr}")
     return parse(result.stdout, keys)
 
 

@@ -35,6 +35,7 @@ module tb;
 endmodule
 """
 
+NF_8 = 121
 NF_32 = 484
 NF_128 = 1936
 
@@ -45,23 +46,17 @@ class Stimulus:
     def __init__(self):
         self.cycles = []
 
-    def add(self, cycles, early=None, enable=1, count=NF_32, integral=512, done_every=256, clear_at=()):
-        """Cycles with early bits from a pattern, and a monitor count at the end of every window."""
+    def add(self, cycles, early=None, enable=1, counts=(NF_8,), integral=512, clear_at=()):
+        """Cycles with early bits from a pattern, and 64-cycle monitor counts from another."""
         pattern = early or [0, 1]
         start = len(self.cycles)
         for k in range(cycles):
             index = start + k
+            done = (index + 1) % 64 == 0
             self.cycles.append({
                 "enable": enable, "clear": int(k in clear_at), "early": pattern[k % len(pattern)],
-                "done": int(done_every and (index + 1) % done_every == 0), "count": count, "integral": integral,
+                "done": int(done), "count": counts[(index // 64) % len(counts)], "integral": integral,
             })
-        return self
-
-    def counts(self, values_at_dones):
-        """Give the monitor counts of successive windows."""
-        dones = [cycle for cycle in self.cycles if cycle["done"]]
-        for cycle, value in zip(dones, values_at_dones):
-            cycle["count"] = value
         return self
 
     def text(self):
@@ -92,17 +87,24 @@ def balanced_pattern(early_count):
 
 
 def test_lock_at_the_first_count_after_two_balanced_windows(tmp_path):
+    # Four 64-cycle counts and two balanced blocks are first there at cycle 255
     outputs = simulate(tmp_path, Stimulus().add(600))
     print(f"lock asserted at cycle {first(outputs, 'lock')}", flush=True)
     assert first(outputs, "lock") == 255
     assert all(out["loss"] == 0 for out in outputs)
 
 
-@pytest.mark.parametrize("count, locks", [(NF_32 + 2, True), (NF_32 - 2, True), (NF_32 + 3, False),
-                                          (NF_32 - 3, False), (NF_32 // 2, False), (NF_32 * 2, False)])
-def test_count_must_lie_within_two(tmp_path, count, locks):
-    outputs = simulate(tmp_path, Stimulus().add(600, count=count))
-    print(f"count {count}: lock {'asserted' if first(outputs, 'lock') is not None else 'never asserted'}", flush=True)
+@pytest.mark.parametrize("counts, locks", [
+    ((NF_8, NF_8, NF_8, NF_8 + 2), True), ((NF_8, NF_8, NF_8, NF_8 - 2), True),
+    ((NF_8, NF_8, NF_8, NF_8 + 3), False), ((NF_8, NF_8, NF_8, NF_8 - 3), False),
+    ((NF_8 // 2,), False), ((NF_8 * 2,), False),
+])
+def test_count_must_lie_within_two(tmp_path, counts, locks):
+    # Every run of four consecutive counts adds up to the same 256-cycle sum
+    outputs = simulate(tmp_path, Stimulus().add(600, counts=counts))
+    offset = sum(counts * (4 // len(counts))) - NF_32
+    print(f"256-cycle sums off by {offset}: lock {'asserted' if first(outputs, 'lock') is not None else 'never asserted'}",
+          flush=True)
     assert (first(outputs, "lock") is not None) == locks
 
 
@@ -113,16 +115,16 @@ def test_balance_must_lie_within_sixteen(tmp_path, early_count, locks):
     assert (first(outputs, "lock") is not None) == locks
 
 
-@pytest.mark.parametrize("last, lost", [(NF_32 + 5, True), (NF_32 - 5, True), (NF_32 + 4, False),
-                                        (NF_32 - 4, False)])
-def test_loss_beyond_four_counts_in_1024_cycles(tmp_path, last, lost):
-    stimulus = Stimulus().add(1100).counts([NF_32, NF_32, NF_32, last])
+@pytest.mark.parametrize("offset, lost", [(5, True), (-5, True), (4, False), (-4, False)])
+def test_loss_beyond_four_counts_in_1024_cycles(tmp_path, offset, lost):
+    # One 64-cycle count off by the offset, in the 18th window
+    stimulus = Stimulus().add(64 * 17).add(64, counts=(NF_8 + offset,)).add(200)
     outputs = simulate(tmp_path, stimulus)
-    print(f"1024-cycle total {3 * NF_32 + last} against {NF_128}: loss at {first(outputs, 'loss')}", flush=True)
+    print(f"1024-cycle sum off by {offset}: loss at {first(outputs, 'loss')}", flush=True)
     assert first(outputs, "lock") == 255
     if lost:
-        assert first(outputs, "loss") == 1023
-        assert outputs[1023]["lock"] == 0
+        assert first(outputs, "loss") == 64 * 18 - 1
+        assert outputs[64 * 18 - 1]["lock"] == 0
     else:
         assert first(outputs, "loss") is None
         assert all(out["lock"] for out in outputs[255:])

@@ -12,6 +12,7 @@ BENCH = """
 module tb;
     parameter int SCALE_PPM = 1000000;
     parameter int NOISE_FS  = 8000;
+    parameter int SEED      = 1;
 
     logic        ref_clk = 0, ref_d = 0, rst_n = 1, early = 0, fdiv = 0, clk_mon = 0;
     logic        pclk = 0, presetn = 1, psel = 0, penable = 0, pwrite = 0;
@@ -24,7 +25,7 @@ module tb;
     logic [9:0]  dac;
     logic [4:0]  target;
     logic [2:0]  n;
-    int          seed = 1, cycle = 0;
+    int          seed = SEED, cycle = 0;
     real         period, t_rise, f_start;
     logic [3:0]  state_seen = 0;
     logic        lock_seen = 0;

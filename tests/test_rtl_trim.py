@@ -112,7 +112,7 @@ def trim_preset(nf, centre, count_low, count_high):
 
 
 def gain_scale(kref, nf, difference):
-    expected = (kref * nf + (1 << 19)) >> 20
+    expected = (kref * (nf >> 9) + (1 << 10)) >> 11
     return min((32 * expected + difference) // (2 * difference), 0xFFFF)
 
 

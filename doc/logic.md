@@ -66,7 +66,7 @@ Every register is a 32-bit word at a byte address. Bits not listed read as 0 and
 | 0x10 | SHIFT | rw | [4:0] shift_bound, [25:16] shift_limit | 4, 512 | the filter's gear-shift rule |
 | 0x14 | STATUS | ro | see Status | | |
 | 0x18 | CLEAR | wo | [1] loss, [5] refused | | write 1 to clear that sticky bit |
-| 0x1C | MONITOR | ro | [15:0] count, [17:16] window | 0 | last count of the frequency monitor, window 0 to 3 for 64, 256, 1024 and 2048 cycles |
+| 0x1C | MONITOR | ro | [15:0] count, [17:16] window | 0 | last count of the frequency monitor, window 0 to 3 for 64, 256, 1024 and 2048 cycles (64 while the loop runs) |
 | 0x20 | KDCO | ro | [11:0] difference, [27:16] preset | 0 | gain trim's count difference (signed) and the preset it kept (signed) |
 | 0x24 | TRIM | rw | [11:0] kref | 864 (54.0) | expected count difference at N.f = 16.0, 4 fraction bits, 0 refused |
 | 0x28 | WINDOW | rw | [9:0] low, [25:16] high | 188, 835 | preset window, refused unless low < high |
@@ -120,15 +120,15 @@ linear DCO (Tests).
 | BIAS | 1 | 1 | 0 | reset | bias and DCO settle | 64 |
 | SEARCH | 2 | 1 | 0 | reset, code 512 | band search | 74 a window, 5 or 6 windows (372 measured) |
 | TRIM | 3 | 1 | 0 | reset, trim codes | gain trim and preset | 2213, twice that after a band move |
-| RELEASE | 4 | 1 | 0 | reset, preset loaded | counter and filter leave reset on the next edge | 1 |
-| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (109 measured) |
+| RELEASE | 4 | 1 | 0 | reset, preset loaded | the scaled gains settle, then counter and filter leave reset on one edge | 4 |
+| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (106 measured) |
 | TRACK | 6 | 1 | 1 | tracking gear | gain adaptation | until N.f is written or run cleared |
 | RETARGET | 7 | 1 | 1 | running | new preset for an N.f written while the loop runs | 36 |
 | FAIL | 8 | 1 | 0 | reset | cal_fail, the DCO stays at the last code tried | until N.f is written or run cleared |
 
 From the write that sets run, the sequence took 7 cycles to reach BIAS (the write followed an N.f write, so it
-waited for that handshake), 2649 more to release the counter (53 µs), and lock was asserted 778 cycles after the
-release. The lock detector runs in ACQUIRE and TRACK, so lock can be asserted before the gear shift.
+waited for that handshake), 2653 more to release the counter (53 µs), and lock was asserted 330 cycles (6.6 µs) after
+the release. The lock detector runs in ACQUIRE and TRACK, so lock can be asserted before the gear shift.
 
 At cold start and after a band change the counter is held in reset (`div_rst_n` low) and released by a `ref_d`
 flop, so it starts one `ref_d` edge after the filter has taken its preset, about 4 ns after a reference edge. The
@@ -146,7 +146,9 @@ reset for one cycle with the new preset, the accumulator takes the new N.f at it
 keeps running, because a counter reset would be a phase step of up to one DCO period. The loop then acquires and
 shifts gear again. If the new preset lies outside the window, the counter is reset and the sequence goes back to
 SEARCH without the bias wait. In the sequence test a change from 15.125 to 15.375 dropped lock 5 cycles after the
-write and asserted it again 307 cycles (6.1 µs) after it, with the counter running throughout.
+write and asserted it again 310 cycles (6.2 µs) after it, with the counter running throughout. A change to 14.5
+asserted it again after 374 to 438 cycles over six noise seeds. Lock cannot return sooner than about 300 cycles
+after the write, because the monitor needs four 64-cycle counts of the new frequency.
 
 The lock detector is held in RETARGET and RELEASE, so lock drops at once and loss of lock is never set by a channel
 change. A write of N.f during BIAS is taken at the start of SEARCH, during SEARCH or TRIM it starts the search
@@ -185,7 +187,7 @@ arithmetic is given here exactly, because the phase-domain model must repeat it 
    preset also lies outside the window, the band whose preset lies nearer 512 is kept with its own preset and d (the
    first band on a tie). No further move is made, so the trim cannot alternate between two bands.
 5. If the kept preset lies outside 0 to 1023, no band reaches the target and the trim fails (cal_fail). Otherwise
-   k_exp = floor((kref × nf + 2¹⁹) / 2²⁰), the expected difference at this N.f with 4 fraction bits, and
+   k_exp = floor((kref × floor(nf / 2⁹) + 2¹⁰) / 2¹¹), the expected difference at this N.f with 4 fraction bits, and
    scale = min(floor((32 k_exp + d) / (2d)), 65535), the gain scale with 8 fraction bits.
 6. After an N.f change from nf_old to nf_new while the loop runs, s = nf_new − nf_old,
    q = min(floor((|s| + 2d) / (4d)), 2047) and preset = clip(integral ± q, −2048, 2047) with the sign of s, where d
@@ -224,21 +226,23 @@ the share of a DAC step that the next decision sees, so c averages 512 λ g. The
 ## Lock detector
 
 `pll_lock_detect` runs in ACQUIRE and TRACK. It sums the signs of the decisions (late +1, early −1) over blocks of
-64 cycles counted from the start of ACQUIRE, and takes the 256-cycle counts of the frequency monitor, which runs
-back to back from the release.
+64 cycles counted from the start of ACQUIRE. The frequency monitor counts back-to-back 64-cycle windows from the
+release, and the detector keeps the last sixteen counts (each limited to 511), so that at every count it has the sum
+of the last four (256 cycles) and of the last sixteen (1024 cycles). Consecutive counts lose nothing between them, so
+each sum is as good as one long window, and the rules are judged every 64 cycles.
 
 | Condition | Rule |
 |---|---|
 | Balanced block | sum within ±16 |
-| Near count (256 cycles) | \|c × 2¹¹ − nf\| ≤ 2 × 2¹¹, so c within ±2 of N.f × 32 |
-| Lock asserted | at a near count, when the last two blocks were balanced |
+| Near sum (256 cycles) | four counts or more, and \|S × 2¹¹ − nf\| ≤ 2 × 2¹¹, so S within ±2 of N.f × 32 |
+| Lock asserted | at a near sum, when the last two blocks were balanced |
 | Slipped block | sum beyond ±48 |
-| Far total (four counts, 1024 cycles) | \|T × 2⁹ − nf\| > 4 × 2⁹, so T beyond ±4 of N.f × 128 |
-| Loss of lock | while locked, a slipped block or a far total, which drops lock and sets the sticky loss bit |
+| Far sum (1024 cycles) | sixteen counts, and \|T × 2⁹ − nf\| > 4 × 2⁹, so T beyond ±4 of N.f × 128 |
+| Loss of lock | while locked, a slipped block or a far sum, which drops lock and sets the sticky loss bit |
 | Headroom | the integral is 31 or less or 992 or more, while the loop runs |
 
-The 1024-cycle total adds four consecutive 256-cycle counts, which lose nothing between them. Lock can return after
-a loss once the rule holds again, and the loss bit stays until you write 1 to CLEAR bit 1.
+Lock can return after a loss once the rule holds again, and the loss bit stays until you write 1 to CLEAR bit 1. A
+256-cycle count judged only once every 256 cycles made lock return up to 5 µs later after a channel change.
 
 ## Frequency monitor
 
@@ -277,13 +281,15 @@ latch, a multiple driver or a combinational loop. The areas come from the same s
 | `pll_frac_accum` | 137 | 26 | 1242 |
 | `pll_freq_monitor` | 348 | 112 | 4543 |
 | `pll_band_search` | 411 | 34 | 2828 |
-| `pll_gain_trim` | 4069 | 224 | 25522 |
-| `pll_gain_adapt` | 3778 | 115 | 22158 |
-| `pll_lock_detect` | 486 | 39 | 3177 |
-| `pll_sequencer` | 296 | 61 | 2814 |
+| `pll_gain_trim` | 3434 | 224 | 22420 |
+| `pll_gain_adapt` | 2291 | 116 | 14444 |
+| `pll_lock_detect` | 776 | 192 | 9333 |
+| `pll_sequencer` | 303 | 61 | 2853 |
 | `pll_regs` | 1190 | 585 | 22682 |
-| `pll_logic` | 12166 | | |
+| `pll_logic` | 10304 | 1485 | 89951 |
 
+KP and KI share one multiplier on alternate cycles, and the trim's kref product takes N.f with 7 fraction bits,
+which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm².
 Before the perturbation input was added, `pll_loop_filter` was 1376 cells and 10693 µm² in the same flow. No
 timing has been run, because the stock flow for the logic is still to come.
 
@@ -297,7 +303,7 @@ fails the test.
 |---|---|
 | `tests/test_rtl_monitor.py` | counts within one of the clk_mon edges at 5.31 and 13.338 ns over every window length, consecutive windows without a gap, the first window 8 cycles after a restart, and a frequency step in both directions |
 | `tests/test_rtl_regs.py` | reset values, a write reaching `ref_d` 2 to 5 edges later with one N.f pulse, writes in a row, twelve refused writes (N.f outside 12.0 to 16.0, zero gains, kref and goal, a reversed or empty window, read-only and unmapped addresses) that change nothing on either side, boundary writes, the clear pulse and the status words |
-| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the count within ±2 and the balance within ±16 on both sides, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
+| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
 | `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
 | `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
 | `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, cal_fail and run cleared |
