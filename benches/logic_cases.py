@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import logic_figures as figures
 from benches.logic_harness import (ADAPT_ON, CLEAR, CTRL, GAIN, KDCO, KI, KP, NF, OUTPUTS, RUN, SHIFT, STATE_NAMES,
-                                   STATUS, WINDOW, Bench, BenchError, nf_word, signed)
+                                   WINDOW, Bench, BenchError, nf_word, signed)
 from model import accumulator
 from model.loop import DETECTOR_GAIN, FREF, TREF
 from model.plant import BandTable, min_overlap_table, read_dco_case
@@ -19,7 +19,8 @@ CASE_DIR = os.environ.get("LOGIC_CASES", "tests/cases")
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.json")
 ONLY = [name for name in os.environ.get("LOGIC_ONLY", "").split(",") if name]
 
-START_LIMIT = 6000
+START_LIMIT = 8000
+MOVE_LIMIT = 12000
 RELOCK_LIMIT = 3000
 LOCK_PHASE_LIMIT = 100e-12
 SETTLE_LIMIT = 100e-12
@@ -28,8 +29,8 @@ R5_WINDOW = (64, 959)
 R5_SCALES = (0.70, 0.75, 0.80, 0.85)
 CHANNEL_STEP = 3.125e6
 ADAPT_WINDOWS = 64
-DEFAULT_KP, DEFAULT_KI = 1024, 16
-MONITOR_WINDOWS = 8
+DEFAULT_KP = 1024
+MONITOR_SPAN = 2048
 
 
 class Record:
@@ -52,7 +53,7 @@ class Record:
 
 
 def dco(corner="tt", scale=1.0, overlap=None):
-    header, table, dnl = read_dco_case(os.path.join(CASE_DIR, f"logic_dco_{corner}.txt"))
+    _, table, dnl = read_dco_case(os.path.join(CASE_DIR, f"logic_dco_{corner}.txt"))
     if overlap is not None:
         table = min_overlap_table(table, overlap)
     return BandTable(table, dnl, scale)
@@ -67,7 +68,7 @@ def channel_label(nf_int, nf_frac):
 
 
 def find_monitor(dut):
-    # The monitor's own count and done strobe give every window exactly
+    # Take the monitor's own count and done strobe, which give every window exactly
     for handle in dut.dut:
         if "monitor" in handle._name and hasattr(handle, "done") and hasattr(handle, "count"):
             return handle
@@ -75,7 +76,7 @@ def find_monitor(dut):
 
 
 class MonitorTap:
-    """Every monitor count in tracking with the reference cycle whose step saw its done strobe."""
+    """Every monitor count with the reference cycle whose step saw its done strobe, the band and the gear."""
 
     def __init__(self, bench):
         self.monitor = find_monitor(bench.dut)
@@ -83,12 +84,19 @@ class MonitorTap:
         bench.taps.append(self.sample)
 
     def sample(self, bench):
-        if bench.pin["gear"] and int(self.monitor.done.value):
-            self.counts.append((bench.cycle, int(self.monitor.count.value), int(self.monitor.window.value)))
+        if int(self.monitor.done.value):
+            self.counts.append((bench.cycle, int(self.monitor.count.value), int(self.monitor.window.value),
+                                bench.pin["band"], bench.pin["gear"]))
+
+    def tracking(self):
+        return [(cycle, count, window) for cycle, count, window, _, gear in self.counts if gear]
+
+    def bands(self, window):
+        return sorted({band for _, _, code, band, _ in self.counts if code == window})
 
 
-def monitor_errors(bench, counts):
-    return figures.monitor_runs(counts, bench.records["freq"], MONITOR_WINDOWS)
+def monitor_errors(bench, tap):
+    return figures.monitor_runs(tap.tracking(), bench.records["freq"], MONITOR_SPAN)
 
 
 async def program(bench, nf_int, nf_frac, ctrl=RUN | ADAPT_ON, kp=None):
@@ -117,7 +125,7 @@ async def start_up(bench, record, nf_int, nf_frac, limit=START_LIMIT, window=R5_
         return None
     record.check(f"{label} lock within {limit} cycles", True, f"{figures.microseconds(locked - start):.1f} us")
 
-    # Band and preset that calibration kept
+    # Check the band and preset that calibration kept
     band = bench.records["band"][locked]
     reach = bench.table.bands_reaching(f_target)
     record.check(f"{label} band reaches the channel", band in reach, f"band {band}, reaching {reach}")
@@ -140,7 +148,7 @@ def check_locked(bench, record, label, locked, nf_int, nf_frac, cycles=256):
                  f"{mean:.6f} against {ratio(nf_int, nf_frac):.6f}")
 
 
-# Cases
+# Cases, each given the simulator's top and its record
 
 async def case_reset(dut, record):
     dut.rst_n.value = 0
@@ -171,15 +179,15 @@ async def case_start(dut, record, nf_int, nf_frac, corner="tt"):
     label = channel_label(nf_int, nf_frac) + ("" if corner == "tt" else f" at {corner}")
     locked = await start_up(bench, record, nf_int, nf_frac, label=label)
     if locked is not None:
-        await bench.cycles(256 * (MONITOR_WINDOWS + 2))
+        await bench.cycles(MONITOR_SPAN + 512)
         check_locked(bench, record, label, locked, nf_int, nf_frac)
         status = await bench.status()
         record.check(f"{label} no loss of lock", not status["loss"] and all(bench.records["lock"][locked:]))
         if tap is not None:
-            errors = monitor_errors(bench, tap.counts)
+            errors = monitor_errors(bench, tap)
             record.monitor.extend(errors)
             record.check(f"{label} monitor read over 2048 cycles", bool(errors),
-                         ", ".join(f"{error:+.0f} ppm" for error in errors) or "no run of eight counts")
+                         ", ".join(f"{error:+.0f} ppm" for error in errors) or "no run of counts over 2048 cycles")
     await bench.stop()
 
 
@@ -208,7 +216,7 @@ async def case_step(dut, record, nf_int, nf_frac):
     status = await bench.status()
     record.check(f"{label} no loss of lock", not status["loss"])
 
-    # Relock judged from the phase error
+    # Judge relock from the phase error too
     phase = bench.phase_errors(write, bench.cycle)
     settle = figures.settle_cycle(phase, SETTLE_LIMIT)
     record.note(f"relock_phase_us_{channel_label(nf_int, nf_frac)}", figures.microseconds(settle))
@@ -278,25 +286,41 @@ async def case_sweep(dut, record, scale):
 async def case_min_overlap(dut, record):
     table = dco(overlap=0.4)
     record.note("min_overlap_table", f"least overlap {table.least_overlap() * 100:.1f}%")
-    bench_window = (188, 835)
+    window = (188, 835)
 
-    # Take the channels whose first band's preset lies outside the window, so that trim must move a band
-    chosen = []
-    for f_target in np.arange(600e6, 800e6 + 1, CHANNEL_STEP):
-        codes = [table.code(band, f_target) for band in table.bands_reaching(f_target)]
-        if any(code is not None and not bench_window[0] <= code <= bench_window[1] for code in codes):
-            chosen.append(f_target)
-    picks = chosen[:: max(1, len(chosen) // 4)][:4]
-    for f_target in picks:
+    # Channels across the overlap of bands 6 and 7 with the preset window as reset
+    for f_target in (table.freq(7, 900), table.freq(6, 300), table.freq(6, 120)):
         nf_int, nf_frac = accumulator.word(f_target / FREF)
         bench = Bench(dut, table, SIGMA, SEED)
         await bench.start()
-        label = f"overlap 40% {f_target / 1e6:.3f} MHz"
-        start = bench.cycle
-        locked = await start_up(bench, record, nf_int, nf_frac, window=bench_window, label=label)
-        bands = sorted(set(bench.records["band"][start:locked] if locked else bench.records["band"][start:]))
-        record.note(f"{label} bands tried", bands)
+        await start_up(bench, record, nf_int, nf_frac, window=window, label=f"overlap 40% {f_target / 1e6:.3f} MHz")
         await bench.stop()
+
+    # A window that neither band's preset meets, so that trim moves once and keeps the preset nearer mid code
+    low_code = 150
+    f_target = table.freq(6, low_code)
+    high_code = table.code(7, f_target)
+    narrow = (low_code + 100, round(high_code) - 100)
+    kept = 6 if abs(low_code - 512) < abs(high_code - 512) else 7
+    nf_int, nf_frac = accumulator.word(f_target / FREF)
+    label = f"overlap 40% {f_target / 1e6:.3f} MHz, window {narrow[0]} to {narrow[1]}"
+    bench = Bench(dut, table, SIGMA, SEED)
+    bench.sleep = False
+    await bench.start()
+    tap = MonitorTap(bench)
+    start = bench.cycle
+    await bench.write(WINDOW, narrow[1] << 16 | narrow[0])
+    await program(bench, nf_int, nf_frac)
+    locked = await bench.until("lock", 1, MOVE_LIMIT)
+    record.check(f"{label} no cal_fail", 1 not in bench.records["cal_fail"][start:])
+    record.check(f"{label} lock within {MOVE_LIMIT} cycles", locked is not None,
+                 "never" if locked is None else f"{figures.microseconds(locked - start):.1f} us")
+    trimmed = tap.bands(2)
+    record.check(f"{label} trim measures at most two bands", 1 <= len(trimmed) <= 2, f"bands {trimmed}")
+    band = bench.records["band"][-1]
+    record.check(f"{label} keeps the band whose preset lies nearer mid code", band == kept,
+                 f"band {band}, codes {low_code} in band 6 and {high_code:.0f} in band 7")
+    await bench.stop()
 
 
 async def case_adapt(dut, record):

@@ -31,29 +31,32 @@ def monitor_error_ppm(count, freqs, window=2048):
     return (int(count) - expected) / expected * 1e6
 
 
-def monitor_runs(counts, freqs, windows=8, length=256, lag=2):
-    """Errors (ppm) of runs of `windows` back-to-back counts of `length` cycles, each against its own cycles.
+WINDOW_LENGTHS = (64, 256, 1024, 2048)
 
-    `counts` holds (cycle, count, window code) for every count, the cycle being the step that saw the monitor's done
-    strobe, and `freqs` the DCO frequency of every reference cycle. A count covers the clk_mon edges between the
-    samples that the synchroniser took `lag` ref_d edges before its first and last edges. Runs with a gap, a
-    different window or cycles outside the record are left out.
+
+def monitor_runs(counts, freqs, span=2048, lag=2):
+    """Errors (ppm) of runs of back-to-back counts that add up to `span` cycles, each against its own cycles.
+
+    `counts` holds (cycle, count, window code) for every count in time order, the cycle being the step that saw the
+    monitor's done strobe and the code 0 to 3 for windows of 64, 256, 1024 and 2048 cycles. `freqs` holds the DCO
+    frequency of every reference cycle. A count covers the clk_mon edges between the samples that the synchroniser
+    took `lag` ref_d edges before its first and last edges. A gap or a change of window starts a new run.
     """
-    codes = {64: 0, 256: 1, 1024: 2, 2048: 3}
-    if length not in codes:
-        raise ValueError(f"no monitor window of {length} cycles")
-    errors = []
-    for first in range(0, len(counts) - windows + 1, windows):
-        run = counts[first:first + windows]
-        ends = np.array([cycle for cycle, _, _ in run])
-        if any(code != codes[length] for _, _, code in run) or np.any(np.diff(ends) != length):
-            continue
-        end = int(ends[-1]) - lag
-        start = end - length * windows
-        if start < 0 or end > len(freqs):
-            continue
-        total = sum(int(count) for _, count, _ in run)
-        errors.append(monitor_error_ppm(total, freqs[start:end], length * windows))
+    errors, run = [], []
+    for cycle, count, code in counts:
+        if code not in range(len(WINDOW_LENGTHS)):
+            raise ValueError(f"monitor window code {code} outside 0 to 3")
+        length = WINDOW_LENGTHS[code]
+        if span % length:
+            raise ValueError(f"a {length}-cycle window does not divide {span} cycles")
+        if run and (code != run[-1][2] or cycle - run[-1][0] != length):
+            run = []
+        run.append((cycle, count, code))
+        if len(run) * length == span:
+            end = cycle - lag
+            if end - span >= 0 and end <= len(freqs):
+                errors.append(monitor_error_ppm(sum(int(item[1]) for item in run), freqs[end - span:end], span))
+            run = []
     return errors
 
 

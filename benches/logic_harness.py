@@ -25,6 +25,8 @@ STATE_NAMES = ("OFF", "BIAS", "SEARCH", "TRIM", "RELEASE", "ACQUIRE", "TRACK", "
 OUTPUTS = ("prdata", "pready", "pslverr", "en", "div_rst_n", "band", "dac", "target", "n", "plus1",
            "lock", "cal_fail", "headroom", "gear")
 RECORDED = ("en", "div_rst_n", "band", "dac", "lock", "cal_fail", "gear", "headroom")
+PROBE = (("en", 1), ("div_rst_n", 1), ("band", 4), ("dac", 10), ("lock", 1), ("cal_fail", 1), ("gear", 1),
+         ("headroom", 1))
 
 
 class BenchError(Exception):
@@ -47,7 +49,8 @@ class Bench:
     """pll_logic closed around the plant, one step a reference cycle.
 
     While the counter is held the plant sleeps until an output it follows changes, so calibration costs no Python
-    step a cycle. clk_mon and the fdiv pulses are made by the shell from periods and delays that the plant sets.
+    step a cycle. Taps, called at every step, see nothing while it sleeps, so a case that taps calibration clears
+    `sleep`. clk_mon and the fdiv pulses are made by the shell from periods and delays that the plant sets.
     """
 
     active = []
@@ -68,10 +71,8 @@ class Bench:
         self.running = False
         self.error = None
         self.mon_half = None
-        self.handles = {name: getattr(dut, name) for name in OUTPUTS}
-        self.triggers = [self.handles[name].value_change for name in RECORDED]
-
-    # Reference cycles
+        self.handles = {name: getattr(dut, name) for name in OUTPUTS + ("probe", "words")}
+        self.triggers = [self.handles["probe"].value_change]
 
     @property
     def cycle(self):
@@ -88,6 +89,11 @@ class Bench:
         if not value.is_resolvable:
             raise BenchError(f"{name} reads {value} at {now_fs() * FS * 1e9:.1f} ns")
         return int(value)
+
+    def words(self):
+        """n, plus1 and target that the logic gives the counter and interpolator."""
+        words = self.read("words")
+        return words & 7, words >> 3 & 1, words >> 4
 
     def frequency(self):
         """DCO frequency from the outputs, or the pinned frequency of a slip case."""
@@ -138,16 +144,17 @@ class Bench:
         now = now_fs() * FS
 
         # Read the outputs
-        for name in RECORDED:
-            self.pin[name] = self.read(name)
+        probe = self.read("probe")
+        for name, width in PROBE:
+            self.pin[name] = probe & ((1 << width) - 1)
+            probe >>= width
         for tap in self.taps:
             tap(self)
 
-        # Start the count of an edge placed in the last cycle
-        # The words are lost when the counter went back into reset after the edge
+        # Start the count of an edge placed in the last step, unless the counter went back into reset after it
         if self.placed and plant.rises and plant.rises[-1] <= now:
             if self.pin["div_rst_n"]:
-                plant.start_count(self.read("n"), self.read("plus1"), self.read("target"))
+                plant.start_count(*self.words())
             self.placed = False
 
         # Run the DCO at the new code
@@ -178,9 +185,11 @@ class Bench:
             dut.fall_fs.value = round(fall / FS)
             dut.rise_request.value = plant_request(len(plant.rises))
             self.placed = True
+
+            # A second edge in the same step needs the words of this one, so wait 1 ps past it
             if rise + 12 / freq < step_end:
                 await Timer(round((rise - now_fs() * FS) / FS) + SETTLE_FS, "fs")
-                plant.start_count(self.read("n"), self.read("plus1"), self.read("target"))
+                plant.start_count(*self.words())
                 self.placed = False
 
         # Move the detector's sample by its noise
@@ -214,8 +223,6 @@ class Bench:
     def phase_errors(self, first, last):
         """fdiv phase error at each reference edge from cycle `first` up to `last` (s)."""
         return self.plant.phase_errors([self.ref_edge(k) for k in range(first, last)])
-
-    # APB
 
     async def access(self, address, data=None):
         dut = self.dut

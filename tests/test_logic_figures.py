@@ -42,21 +42,23 @@ def test_monitor_refuses_a_garbled_window(freqs):
         figures.monitor_error_ppm(4096, freqs)
 
 
-def monitor_record(freq, windows, length=256, lag=2, gap_after=None):
+def monitor_record(freq, windows, length=256, gap_after=None):
     # counts exactly as the plant gives them, one done strobe every window
+    code = figures.WINDOW_LENGTHS.index(length)
     per_cycle = freq * figures.TREF / figures.DIV8
     counts, cycle = [], 100
     for index in range(windows):
         cycle += length + (7 if index == gap_after else 0)
-        counts.append((cycle, round(per_cycle * length), 1))
+        counts.append((cycle, round(per_cycle * length), code))
     return counts, np.full(cycle + 10, freq)
 
 
-def test_monitor_runs_of_eight_counts():
-    counts, freqs = monitor_record(756.25e6, 16)
+@pytest.mark.parametrize("length, windows", [(256, 16), (64, 64)])
+def test_monitor_runs_add_up_to_2048_cycles(length, windows):
+    counts, freqs = monitor_record(756.25e6, windows, length)
     errors = figures.monitor_runs(counts, freqs)
-    assert len(errors) == 2
-    assert errors == pytest.approx([0, 0], abs=1e-6)
+    assert len(errors) == windows * length // 2048
+    assert errors == pytest.approx([0] * len(errors), abs=1e-6)
 
 
 def test_monitor_runs_see_a_lost_count():
@@ -65,7 +67,17 @@ def test_monitor_runs_see_a_lost_count():
     assert figures.monitor_runs(counts, freqs) == pytest.approx([-1e6 / (756.25e6 * 2048 * 20e-9 / 8)])
 
 
-def test_monitor_runs_skip_a_gap_and_another_window():
+def test_monitor_runs_judge_their_own_cycles():
+    # the DCO steps from 625 to 800 MHz after the run's first half, and the counts follow it
+    counts, freqs = monitor_record(625e6, 8)
+    freqs[counts[3][0] - 2:] = 800e6
+    counts = [(cycle, 512 if index >= 4 else count, 1) for index, (cycle, count, _) in enumerate(counts)]
+    assert counts[0][1] == 400
+    assert figures.monitor_runs(counts, freqs) == pytest.approx([0], abs=1e-6)
+    assert figures.monitor_runs(counts, np.full(freqs.size, 625e6)) == pytest.approx([(3648 / 3200 - 1) * 1e6])
+
+
+def test_monitor_runs_restart_after_a_gap_or_another_window():
     counts, freqs = monitor_record(756.25e6, 8, gap_after=4)
     assert figures.monitor_runs(counts, freqs) == []
     counts, freqs = monitor_record(756.25e6, 8)
@@ -73,9 +85,10 @@ def test_monitor_runs_skip_a_gap_and_another_window():
     assert figures.monitor_runs(counts, freqs) == []
 
 
-def test_monitor_runs_refuse_an_unknown_window():
+@pytest.mark.parametrize("code", [4, -1])
+def test_monitor_runs_refuse_an_unknown_window(code):
     with pytest.raises(ValueError):
-        figures.monitor_runs([], [], length=100)
+        figures.monitor_runs([(300, 100, code)], np.full(400, 700e6))
 
 
 # Worst of several
