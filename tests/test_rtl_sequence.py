@@ -107,6 +107,11 @@ module tb;
         $display("READ %0d %0d %0d", cycle, address, data);
     endtask
 
+    task automatic outputs;
+        $display("OUTPUTS %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", prdata, pready, pslverr, en,
+                 div_rst_n, band, dac, target, n, plus1, lock, cal_fail, headroom, gear, fdiv);
+    endtask
+
     task automatic settle(input int cycles, input int until_lock);
         for (int k = 0; k < cycles && !(until_lock && lock); k++) @(posedge ref_d);
     endtask
@@ -121,7 +126,7 @@ module tb;
 endmodule
 """
 
-KEYS = ("STATE", "LOCK", "COUNTER", "WRITE", "READ")
+KEYS = ("STATE", "LOCK", "COUNTER", "WRITE", "READ", "OUTPUTS")
 MODULES = ["pll_logic", "pll_regs", "pll_sequencer", "pll_freq_monitor", "pll_band_search", "pll_gain_trim",
            "pll_gain_adapt", "pll_lock_detect", "pll_loop_filter", "pll_frac_accum"]
 OFF, BIAS, SEARCH, TRIM, RELEASE, ACQUIRE, TRACK, RETARGET, FAIL = range(9)
@@ -134,6 +139,8 @@ def simulate(tmp_path, operations, **params):
             lines.append(f"        write(8'h{args[0]:02x}, 32'h{args[1]:08x});")
         elif kind == "read":
             lines.append(f"        read(8'h{args[0]:02x});")
+        elif kind == "outputs":
+            lines.append("        outputs();")
         elif kind == "settle":
             lines.append(f"        settle({args[0]}, {int(args[1])});")
         else:
@@ -152,6 +159,16 @@ def nf_word(value):
 
 def start_up(nf):
     return [("write", 0x04, nf_word(nf)), ("write", 0x00, 0x3), ("settle", 6000, True), ("settle", 300, False)]
+
+
+def test_outputs_known_after_reset(tmp_path):
+    # A printed x or z fails the parse, so every output must be 0 or 1 here
+    result = simulate(tmp_path, [("settle", 4, False), ("outputs",), ("write", 0x00, 0x3), ("settle", 20, False),
+                                 ("outputs",)])
+    first, running = result["OUTPUTS"]
+    print(f"outputs after reset {first}, after run {running}", flush=True)
+    assert first == [0, 1, 0, 0, 0, 0, 512, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert running[3] == 1 and running[4] == 0
 
 
 def test_start_up_to_lock(tmp_path):
