@@ -67,8 +67,8 @@ module pll_gain_trim #(
     logic               accepted;
     logic               below;
     logic               neighbour;
-    logic signed [11:0] first_distance;
-    logic signed [11:0] second_distance;
+    logic [12:0]        first_distance;
+    logic [12:0]        second_distance;
     logic [23:0]        kref_product;
     logic [12:0]        expected;
     logic signed [21:0] nf_step;
@@ -107,12 +107,15 @@ module pll_gain_trim #(
     assign moved        = (moved_sum > 13'sd2047) ? 12'sd2047 : (moved_sum < -13'sd2048) ? -12'sd2048
                         : 12'(moved_sum);
 
+    // Check the preset against the window
     assign below     = preset < $signed({2'b00, window_low});
-    assign accepted    = !below && preset <= $signed({2'b00, window_high});
+    assign accepted  = !below && preset <= $signed({2'b00, window_high});
     assign neighbour = below ? band != 4'd15 : band != 4'd0;
 
-    assign first_distance  = (first_preset >= 12'sd512) ? first_preset - 12'sd512 : 12'sd512 - first_preset;
-    assign second_distance = (preset >= 12'sd512) ? preset - 12'sd512 : 12'sd512 - preset;
+    // Distances from mid code, 13 bits wide because a preset can lie 2560 codes below it
+    assign first_distance  = (first_preset >= 12'sd512) ? 13'(first_preset) - 13'sd512
+                           : 13'sd512 - 13'(first_preset);
+    assign second_distance = (preset >= 12'sd512) ? 13'(preset) - 13'sd512 : 13'sd512 - 13'(preset);
 
     // Expected difference at this N.f, 4 fraction bits, from N.f with 7 fraction bits
     assign kref_product = 24'(kref) * 24'(nf[20:9]);

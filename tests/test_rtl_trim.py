@@ -227,6 +227,18 @@ def test_two_rejected_presets_keep_the_one_nearer_mid(tmp_path, first_offset, se
     assert len(served) == 6
 
 
+def test_far_preset_does_not_wrap(tmp_path):
+    # Band 7 would need code -3000 and saturates at -2048, band 8 needs code 950
+    base = list(TT_BASE_MHZ)
+    base[7] = 756.25 / (1 - 0.27 * 3000 / 1023)
+    base[8] = 756.25 / (1 + 0.27 * 950 / 1023)
+    served, got, _ = simulate_trim(tmp_path, base, BAND_START=7, NF=nf_word(15.125))
+    want = expected_trim(served, 7, nf_word(15.125), 864, 188, 835)
+    print(f"presets -2048 and {got['preset']}: kept band {got['band']}", flush=True)
+    assert (got["band"], got["preset"], got["fail"]) == (want["band"], want["preset"], want["fail"])
+    assert got["band"] == 8 and abs(got["preset"] - 950) < 4 and got["fail"] == 0
+
+
 def test_no_band_reaches_the_target(tmp_path):
     base = [value * 0.6 for value in TT_BASE_MHZ]
     served, got, _ = simulate_trim(tmp_path, base, BAND_START=0, NF=nf_word(16.0))
