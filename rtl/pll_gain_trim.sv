@@ -150,7 +150,7 @@ module pll_gain_trim #(
         if (!rst_n) begin
             phase            <= IDLE;
             second           <= 1'b0;
-            scaling           <= 1'b0;
+            scaling          <= 1'b0;
             centre           <= 10'd512;
             count_low        <= '0;
             first_preset     <= '0;
@@ -254,13 +254,13 @@ module pll_gain_trim #(
                         end
                     end
 
-                    // Divide 32 kexp + d by 2 d for the gain scale
+                    // Divide 32 k_exp + d by 2 d for the gain scale
                     SCALE: if (!dividing && !scaling) begin
                         if (preset < 0 || preset > 12'sd1023) begin
                             phase <= FINISH;
                             fail  <= 1'b1;
                         end else begin
-                            scaling   <= 1'b1;
+                            scaling  <= 1'b1;
                             dividend <= {14'd0, expected, 5'd0} + 32'(difference);
                             divisor  <= 16'(difference) * 16'd2;
                             dividing <= 1'b1;
@@ -269,9 +269,9 @@ module pll_gain_trim #(
                         dividing <= 1'b0;
                     end else if (!dividing) begin
                         scaling <= 1'b0;
-                        phase  <= FINISH;
-                        scale  <= (quotient > 32'hffff) ? 16'hffff : quotient[15:0];
-                        code   <= preset[9:0];
+                        phase   <= FINISH;
+                        scale   <= (quotient > 32'hffff) ? 16'hffff : quotient[15:0];
+                        code    <= preset[9:0];
                     end
 
                     // Divide |step of N.f| + 2 d by 4 d, which rounds the code step half up
