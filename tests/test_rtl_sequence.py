@@ -2,7 +2,7 @@
 
 import pytest
 
-from rtl_bench import run, values
+from rtl_bench import run, synthesise, values
 
 # The plant is a linear DCO per band with a divider of N.f periods, a sign detector with seeded Gaussian noise, and
 # DCO/8 on clk_mon. A DAC change reaches the divider 4.5 ns into the count, as in the loop.
@@ -132,7 +132,7 @@ MODULES = ["pll_logic", "pll_regs", "pll_sequencer", "pll_freq_monitor", "pll_ba
 OFF, BIAS, SEARCH, TRIM, RELEASE, ACQUIRE, TRACK, RETARGET, FAIL = range(9)
 
 
-def simulate(tmp_path, operations, **params):
+def simulate(tmp_path, operations, sources=None, **params):
     lines = []
     for kind, *args in operations:
         if kind == "write":
@@ -145,7 +145,7 @@ def simulate(tmp_path, operations, **params):
             lines.append(f"        settle({args[0]}, {int(args[1])});")
         else:
             raise ValueError(f"unknown operation {kind}")
-    records = run(BENCH.replace("{operations}", "\n".join(lines)), MODULES, tmp_path, KEYS, params)
+    records = run(BENCH.replace("{operations}", "\n".join(lines)), MODULES, tmp_path, KEYS, params, sources=sources)
     return {key: values(records, key) for key in KEYS}
 
 
@@ -237,3 +237,20 @@ def test_run_cleared_turns_the_core_off(tmp_path):
     assert states(result)[-1] == OFF
     assert status & 0x1 == 0 and (status >> 12) & 0xF == OFF
     assert result["COUNTER"][-1][1] == 0
+
+
+def test_netlist_matches_rtl(tmp_path):
+    # The generic netlist from Yosys runs the same start-up and two channel changes, record for record
+    netlist = synthesise("pll_logic", MODULES, tmp_path)
+    operations = start_up(15.125) + [("read", 0x14), ("read", 0x20), ("write", 0x04, nf_word(15.375)),
+                                     ("settle", 20, False), ("settle", 3000, True), ("settle", 300, False),
+                                     ("write", 0x04, nf_word(12.5)), ("settle", 20, False), ("settle", 8000, True),
+                                     ("read", 0x14)]
+    for name in ("rtl", "gates"):
+        (tmp_path / name).mkdir()
+    rtl = simulate(tmp_path / "rtl", operations)
+    gates = simulate(tmp_path / "gates", operations, sources=[netlist])
+    print(f"netlist of {netlist.stat().st_size} bytes: {len(gates['STATE'])} state changes, "
+          f"{len(gates['LOCK'])} lock changes, {len(gates['READ'])} reads", flush=True)
+    assert gates == rtl
+    assert states(rtl)[-1] == TRACK
