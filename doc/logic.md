@@ -323,4 +323,4 @@ passes, and a Yosys equivalence check (`equiv_make`, `equiv_simple -seq 2`, `equ
 - The factor 40 of the first trim step and the default kref come from K_DCO at tt. A DCO whose gain is far from it
   still trims, because the two 1024-cycle windows measure the gain, but the trim codes then lie less evenly around
   the preset.
-- No timing, power or gate-level simulation has been run.
+- No timing or power analysis has been run. The only gate-level simulation is the generic Yosys netlist in the sequence test.
