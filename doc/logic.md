@@ -219,9 +219,10 @@ gain is too high and scale falls by floor(scale / 32), if c lies below it scale 
 stays within floor(trimmed scale / 4) and min(4 × trimmed scale, 65535). A new trim loads the trimmed scale again.
 With adaptation off the filter sees no perturbation and uses the trimmed scale.
 
-The decision at the next edge changes with probability g/2 × λ per perturbation step, where g is the loop gain and λ
-the share of a DAC step that the next decision sees, so c averages 512 λ g. The default goal of 53 is g = 0.103 with
-λ = 1.
+With a perturbation of half KP, the next decision agrees with it in a share λ g / 2 more of the cycles than it
+disagrees, where g is the loop gain and λ the share of a DAC step that the next decision sees, so c averages
+512 λ g. The default goal of 53 is g = 0.103 with λ = 1. The DAC moves about 5 ns into the 20 ns period, so λ is
+nearer 0.75 in the loop, and the goal must come from the model.
 
 ## Lock detector
 
@@ -304,14 +305,17 @@ fails the test.
 | `tests/test_rtl_monitor.py` | counts within one of the clk_mon edges at 5.31 and 13.338 ns over every window length, consecutive windows without a gap, the first window 8 cycles after a restart, and a frequency step in both directions |
 | `tests/test_rtl_regs.py` | reset values, a write reaching `ref_d` 2 to 5 edges later with one N.f pulse, writes in a row, twelve refused writes (N.f outside 12.0 to 16.0, zero gains, kref and goal, a reversed or empty window, read-only and unmapped addresses) that change nothing on either side, boundary writes, the clear pulse and the status words |
 | `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
-| `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
+| `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, a preset saturated at −2048 against one at 950, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
 | `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
 | `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
 
 Every test passed on the last run (`nice -n 10 .venv/bin/python -m pytest -q tests/test_rtl_*.py`). The old
 behaviour of `pll_loop_filter` with the perturbation at 0 was checked in two ways: `tests/test_rtl_model.py` still
-passes, and a Yosys equivalence check (`equiv_make`, `equiv_simple -seq 2`, `equiv_induct -seq 2`,
-`equiv_status -assert`) proved the 495 compared bits of the filter before and after the change equal.
+passes, and a Yosys equivalence check, run by hand and not kept as a test, proved the filter of commit e3d04ed
+equal to this one with `perturb` tied to 0 in all 495 compared bits (`equiv_make`, `equiv_simple -seq 2`,
+`equiv_induct -seq 2` and `equiv_status -assert` after `async2sync`). `make cosim-demo` printed the same delays as
+before (0.49255 ns from `ref_d` to the buffered DAC bit, 0.46622 ns from `fdiv` to the buffered target) and
+`demo_ok = 1`.
 
 ## Limits
 
@@ -323,4 +327,5 @@ passes, and a Yosys equivalence check (`equiv_make`, `equiv_simple -seq 2`, `equ
 - The factor 40 of the first trim step and the default kref come from K_DCO at tt. A DCO whose gain is far from it
   still trims, because the two 1024-cycle windows measure the gain, but the trim codes then lie less evenly around
   the preset.
-- No timing or power analysis has been run. The only gate-level simulation is the generic Yosys netlist in the sequence test.
+- No timing or power analysis has been run. The only gate-level simulation is the generic Yosys netlist in the
+  sequence test.
