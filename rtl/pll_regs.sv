@@ -64,7 +64,7 @@ module pll_regs (
     localparam int STATUS_BITS  = 4 + 4 + 10 + 16 + 2 + 12 + 12 + 16 + 16 + 16;
 
     localparam logic [CONTROL_BITS-1:0] CONTROL_RESET = {
-        1'b0, 1'b1, 21'h0f2000, 16'd1024, 16'd16, 5'd4, 10'd512, 12'd864, 10'd188, 10'd835, 11'd53, 2'b00
+        1'b0, 1'b1, 21'h0f2000, 16'd1024, 16'd16, 5'd4, 10'd512, 12'd864, 10'd188, 10'd835, 11'd40, 2'b00
     };
 
     // Registers on the pclk side

@@ -88,9 +88,9 @@ KEYS = ("WRITE", "READ", "REF", "ARRIVE")
 REF_FIELDS = ("run", "adapt", "nf", "kp", "ki", "shift_bound", "shift_limit", "kref", "window_low", "window_high",
               "goal", "nf_pulses", "clear_pulses")
 RESET = {0x00: 0x2, 0x04: 0x0F2000, 0x08: 1024, 0x0C: 16, 0x10: (512 << 16) | 4, 0x24: 864,
-         0x28: (835 << 16) | 188, 0x2C: 53}
+         0x28: (835 << 16) | 188, 0x2C: 40}
 REF_RESET = {"run": 0, "adapt": 1, "nf": 0x0F2000, "kp": 1024, "ki": 16, "shift_bound": 4, "shift_limit": 512,
-             "kref": 864, "window_low": 188, "window_high": 835, "goal": 53, "nf_pulses": 0, "clear_pulses": 0}
+             "kref": 864, "window_low": 188, "window_high": 835, "goal": 40, "nf_pulses": 0, "clear_pulses": 0}
 
 
 def simulate(tmp_path, operations):

@@ -70,7 +70,7 @@ Every register is a 32-bit word at a byte address. Bits not listed read as 0 and
 | 0x20 | KDCO | ro | [11:0] difference, [27:16] preset | 0 | gain trim's count difference (signed) and the preset it kept (signed) |
 | 0x24 | TRIM | rw | [11:0] kref | 864 (54.0) | expected count difference at N.f = 16.0, 4 fraction bits, 0 refused |
 | 0x28 | WINDOW | rw | [9:0] low, [25:16] high | 188, 835 | preset window, refused unless low < high |
-| 0x2C | ADAPT | rw | [10:0] goal | 53 | correlation goal of gain adaptation over 1024 cycles, 0 refused |
+| 0x2C | ADAPT | rw | [10:0] goal | 40 | correlation goal of gain adaptation over 1024 cycles, 0 refused |
 | 0x30 | GAIN | ro | [15:0] KP, [31:16] KI | 0 | gains that the filter uses now |
 | 0x34 | SCALE | ro | [15:0] | 0 | gain scale from trim and adaptation, 8 fraction bits |
 
@@ -221,8 +221,8 @@ With adaptation off the filter sees no perturbation and uses the trimmed scale.
 
 With a perturbation of half KP, the next decision agrees with it in a share λ g / 2 more of the cycles than it
 disagrees, where g is the loop gain and λ the share of a DAC step that the next decision sees, so c averages
-512 λ g. The default goal of 53 is g = 0.103 with λ = 1. The DAC moves about 5 ns into the 20 ns period, so λ is
-nearer 0.75 in the loop, and the goal must come from the model.
+512 λ g. The DAC moves about 5 ns into the 20 ns period, so λ is about 0.75, and the default goal of 40 is the
+tracking gain g = 0.103 of the loop plan at that share. The model must confirm both figures.
 
 ## Lock detector
 
