@@ -87,7 +87,7 @@ module pll_band_search (
                         end
                     end
 
-                    // Band 0 was never measured because every trial was slow
+                    // Count band 0, which no trial reached because every trial was slow
                     CHECK: begin
                         kept_count <= count;
                         if (fast) begin

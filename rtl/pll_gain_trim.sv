@@ -85,22 +85,22 @@ module pll_gain_trim #(
     assign centre_next   = (estimate < 28'(SPACING)) ? 10'(SPACING)
                          : (estimate > 28'(1023 - SPACING)) ? 10'(1023 - SPACING) : estimate[9:0];
 
-    // Difference of the two counts, saturated to 12 bits
+    // Saturate the difference of the two counts to 12 bits
     assign count_step      = $signed({1'b0, count}) - $signed({1'b0, count_low});
     assign difference_next = (count_step > 17'sd2047) ? 12'sd2047
                            : (count_step < -17'sd2048) ? -12'sd2048 : 12'(count_step);
 
-    // Error of the lower code against N.f x 128, 4 fraction bits
+    // Compare the lower count with N.f x 128, 4 fraction bits
     assign error_low  = $signed({6'd0, nf[20:5]}) - $signed({2'b00, count_low, 4'd0});
     assign error_size = error_low[21] ? 22'(-error_low) : 22'(error_low);
 
-    // Preset from the lower code and the rounded offset
+    // Add the rounded offset to the lower code
     assign offset      = (quotient > 32'd2047) ? 13'sd2047 : 13'($signed({1'b0, quotient[11:0]}));
     assign preset_sum  = 14'(centre - 10'(SPACING)) + (offset_down ? -14'(offset) : 14'(offset));
     assign preset_next = (preset_sum > 14'sd2047) ? 12'sd2047 : (preset_sum < -14'sd2048) ? -12'sd2048
                        : 12'(preset_sum);
 
-    // Preset after an N.f change, from the integral
+    // Move the integral by the step of N.f
     assign nf_step      = $signed({1'b0, nf}) - $signed({1'b0, nf_old});
     assign nf_step_size = nf_step[21] ? 21'(-nf_step) : 21'(nf_step);
     assign moved_sum    = 13'({3'b000, integral}) + (nf_step[21] ? -13'(offset) : 13'(offset));
@@ -112,12 +112,12 @@ module pll_gain_trim #(
     assign accepted  = !below && preset <= $signed({2'b00, window_high});
     assign neighbour = below ? band != 4'd15 : band != 4'd0;
 
-    // Distances from mid code, 13 bits wide because a preset can lie 2560 codes below it
+    // Measure distances from mid code in 13 bits, because a preset can lie 2560 codes below it
     assign first_distance  = (first_preset >= 12'sd512) ? 13'(first_preset) - 13'sd512
                            : 13'sd512 - 13'(first_preset);
     assign second_distance = (preset >= 12'sd512) ? 13'(preset) - 13'sd512 : 13'sd512 - 13'(preset);
 
-    // Expected difference at this N.f, 4 fraction bits, from N.f with 7 fraction bits
+    // Scale kref to this N.f, 4 fraction bits, from N.f with 7 fraction bits
     assign kref_product = 24'(kref) * 24'(nf[20:9]);
     assign expected     = 13'((kref_product + 24'h400) >> 11);
 

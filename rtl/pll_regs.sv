@@ -67,7 +67,7 @@ module pll_regs (
         1'b0, 1'b1, 21'h0f2000, 16'd1024, 16'd16, 5'd4, 10'd512, 12'd864, 10'd188, 10'd835, 11'd40, 2'b00
     };
 
-    // Registers on the pclk side
+    // Hold the registers on the pclk side
     logic                    ctrl_run, ctrl_adapt;
     logic [20:0]             reg_nf;
     logic [15:0]             reg_kp, reg_ki;

@@ -88,7 +88,7 @@ module pll_sequencer #(
                         end
                     end
 
-                    // A write of N.f during calibration starts the search again
+                    // Start the search again on a write of N.f
                     SEARCH: begin
                         if (nf_write) begin
                             nf_active    <= nf_request;

@@ -103,8 +103,8 @@ def test_count_must_lie_within_two(tmp_path, counts, locks):
     # Every run of four consecutive counts adds up to the same 256-cycle sum
     outputs = simulate(tmp_path, Stimulus().add(600, counts=counts))
     offset = sum(counts * (4 // len(counts))) - NF_32
-    print(f"256-cycle sums off by {offset}: lock {'asserted' if first(outputs, 'lock') is not None else 'never asserted'}",
-          flush=True)
+    shown = "asserted" if first(outputs, "lock") is not None else "never asserted"
+    print(f"256-cycle sums off by {offset}: lock {shown}", flush=True)
     assert (first(outputs, "lock") is not None) == locks
 
 
