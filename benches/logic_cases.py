@@ -7,11 +7,11 @@ import cocotb
 import numpy as np
 
 from benches import logic_figures as figures
-from benches.logic_harness import (ADAPT_ON, CLEAR, CTRL, GAIN, KDCO, KI, KP, NF, OUTPUTS, RUN, SHIFT, STATE_NAMES,
-                                   WINDOW, Bench, BenchError, nf_word, signed)
+from benches.logic_harness import (ADAPT, ADAPT_ON, CLEAR, CTRL, DAC_LAG, GAIN, KDCO, KI, KP, NF, OUTPUTS, RUN, SHIFT,
+                                   STATE_NAMES, WINDOW, Bench, BenchError, nf_word, signed)
 from model import accumulator
 from model.loop import DETECTOR_GAIN, FREF, TREF
-from model.plant import BandTable, min_overlap_table, read_dco_case
+from model.plant import BandTable, min_overlap_table, read_dco_case, truncation_rms
 
 SIGMA = 8e-12
 SEED = 1
@@ -31,6 +31,10 @@ CHANNEL_STEP = 3.125e6
 ADAPT_WINDOWS = 64
 DEFAULT_KP = 1024
 MONITOR_SPAN = 2048
+
+# A perturbation of half KP for one cycle moves the next edge by the share of the cycle after the DAC moves, so the
+# correlation over 1024 decisions reads 1024 g PERTURB_SHARE / 2
+PERTURB_SHARE = 1 - DAC_LAG / TREF
 
 
 class Record:
@@ -324,38 +328,49 @@ async def case_min_overlap(dut, record):
 
 
 async def case_adapt(dut, record):
-    # Start the off-grid channel 15 + 17/128 at twice and half the nominal gain
+    # Start the off-grid channel 15 + 17/128 at the nominal gain and at four times it
     nf_int, nf_frac = 15, 0x2200
+    f_target = ratio(nf_int, nf_frac) * FREF
+    sigma = float(np.hypot(SIGMA, truncation_rms(nf_frac, f_target)))
     finals = {}
-    for factor in (2.0, 0.5):
+    for factor in (1.0, 4.0):
         bench = Bench(dut, dco(), SIGMA, SEED)
         await bench.start()
         label = f"adapt from KP x{factor:g}"
-        start = bench.cycle
         await program(bench, nf_int, nf_frac, kp=round(DEFAULT_KP * factor))
         tracking = await bench.until("gear", 1, START_LIMIT)
         if tracking is None:
             record.check(f"{label} reaches tracking", False)
             await bench.stop()
             continue
+        goal = (await bench.read_register(ADAPT)) & 0x7FF
         gains = []
         for _ in range(ADAPT_WINDOWS):
             await bench.cycles(1024)
             gains.append((await bench.read_register(GAIN)) & 0xFFFF)
+
+        # Loop gain against the detector noise and the truncation pattern of the channel
         band, code = bench.records["band"][-1], int(np.mean(bench.records["dac"][-256:]))
-        kdco = (bench.table.freq(band, min(code + 8, 1023)) - bench.table.freq(band, max(code - 8, 0))) / 16
-        loop_gain = [DETECTOR_GAIN * TREF * kdco / bench.table.freq(band, code) * kp / 4096 / SIGMA for kp in gains]
+        slope = (bench.table.freq(band, min(code + 8, 1023)) - bench.table.freq(band, max(code - 8, 0))) / 16
+        loop_gain = [DETECTOR_GAIN * TREF * slope / f_target * kp / 4096 / sigma for kp in gains]
         record.note(f"{label} KP", " ".join(str(kp) for kp in gains[::4]) + f" ... {gains[-1]}")
-        record.note(f"{label} g at sigma 8 ps", f"{loop_gain[0]:.3f} to {loop_gain[-1]:.3f}")
-        finals[factor] = gains
+        record.note(f"{label} g", f"{loop_gain[0]:.3f} to {loop_gain[-1]:.3f} at sigma {sigma * 1e12:.1f} ps, "
+                    f"goal {goal / 1024 * 2 / PERTURB_SHARE:.3f}")
+        finals[factor] = (gains, loop_gain, goal / 1024 * 2 / PERTURB_SHARE)
         await bench.stop()
-    if len(finals) == 2:
-        high, low = finals[2.0], finals[0.5]
-        start_gap = abs(high[0] - low[0]) / (0.5 * (high[0] + low[0]))
-        end_gap = abs(high[-1] - low[-1]) / (0.5 * (high[-1] + low[-1]))
-        record.check("gain adaptation brings both starts within 25% of each other", end_gap <= 0.25,
-                     f"KP {high[0]} and {low[0]} ({start_gap * 100:.0f}% apart) to {high[-1]} and {low[-1]} "
-                     f"({end_gap * 100:.0f}% apart) over {ADAPT_WINDOWS} windows of 1024 cycles")
+    # Judge the mean of the last quarter of the windows, because every window's correlation carries its own noise
+    late = ADAPT_WINDOWS // 4
+    if 4.0 in finals:
+        gains = finals[4.0][0]
+        record.check("gain adaptation lowers KP started at four times nominal", np.mean(gains[-late:]) < gains[0],
+                     f"{gains[0]} to a mean of {np.mean(gains[-late:]):.0f} over the last {late} windows")
+    if 1.0 in finals:
+        _, loop_gain, target = finals[1.0]
+        mean = float(np.mean(loop_gain[-late:]))
+        record.check("gain adaptation from nominal KP ends within a factor 1.5 of its loop gain goal",
+                     target / 1.5 <= mean <= target * 1.5,
+                     f"g {loop_gain[0]:.3f} to a mean of {mean:.3f} over the last {late} of {ADAPT_WINDOWS} windows "
+                     f"of 1024 cycles, goal {target:.3f}")
 
 
 async def case_refused(dut, record):

@@ -12,7 +12,8 @@ from model.plant import Plant, monitor_half_period
 FS = 1e-15
 TREF_FS = round(TREF / FS)
 FIRST_REF_FS = 20_000_000
-STEP_FS = FIRST_REF_FS + 5_000_000
+DAC_LAG = 5e-9
+STEP_FS = FIRST_REF_FS + round(DAC_LAG / FS)
 SAMPLE_LEAD = 1e-9
 SETTLE_FS = 1000
 

@@ -205,6 +205,13 @@ class Plant:
         return np.where(np.abs(error) <= TREF / 2, error, np.nan)
 
 
+def truncation_rms(nf_frac, freq, counts=2048):
+    """rms of the fdiv timing error (s) that truncating the accumulator to the interpolator's 5 bits leaves."""
+    entries = accumulator.sequence(12, nf_frac, counts)
+    below = np.array([entry["acc"] & ((1 << accumulator.TARGET_SHIFT) - 1) for entry in entries])
+    return float(np.std(below)) / (1 << accumulator.FRACTION_BITS) / freq
+
+
 def monitor_half_period(freq):
     """Half period of clk_mon (s), DCO/8, or 0 while the DCO is stopped."""
     return DIV8 / 2 / freq if freq > 0 else 0.0

@@ -117,3 +117,10 @@ def test_detector_noise_is_seeded():
     assert first[0] == first[1]
     samples = plant.Plant(None, 8e-12, seed=5)
     assert np.std([samples.noise() for _ in range(4000)]) == pytest.approx(8e-12, rel=0.05)
+
+
+def test_truncation_rms():
+    # 1/128 leaves 0, 1/4, 1/2 and 3/4 of an interpolator step in turn, 1.118 quarter steps rms
+    step = 1 / 756.25e6 / 32
+    assert plant.truncation_rms(0x0200, 756.25e6) == pytest.approx(np.sqrt(1.25) / 4 * step)
+    assert plant.truncation_rms(0x2000, 756.25e6) == 0.0
