@@ -329,3 +329,78 @@ before (0.49255 ns from `ref_d` to the buffered DAC bit, 0.46622 ns from `fdiv` 
   the preset.
 - No timing or power analysis has been run. The only gate-level simulation is the generic Yosys netlist in the
   sequence test.
+
+## Logic bench
+
+`benches/logic.py` closes `pll_logic` around a plant built from the phase-domain model and runs every case below in
+one Icarus simulation under cocotb. You run it from the project root with `.venv/bin/python benches/logic.py`. It
+builds into `$SIGNOFF_DIR` (`build/logic` when that is not set), sends the simulator's log to stderr, and prints its
+figures on stdout. `LOGIC_ONLY` takes a comma-separated list of case names and runs only those.
+
+The shell `benches/logic_tb.sv` makes the reference, `ref_d` 4 ns after it and a 100 MHz `pclk`. It toggles `clk_mon`
+at a half period and places each `fdiv` pulse at delays that the plant writes, so that no Python callback is spent
+on a `clk_mon` edge. The plant (`model/plant.py`) steps once a reference cycle, 1 ns after `ref_d`, and while the
+counter is held in reset it sleeps until an output that it follows changes, so calibration costs almost nothing.
+
+| Part | Model |
+|---|---|
+| DCO | Band table at codes 0, 512 and 1023 of every band and the DAC's DNL at each carry, from the dco bench of the clean-clone CI run of commit 67d92d9 (`tests/cases/logic_dco_tt.txt`, `_slow`, `_fast`). Each band follows the quadratic through its three codes in the DAC's effective code, in which every carry steps by 1 + its DNL. A new code reaches the DCO 5 ns after the reference edge. |
+| Counter and interpolator | After a release the first `fdiv` edge comes within one DCO period after the next reference edge, at a phase drawn from the seeded generator. Each count lasts 12 + n + delta/32 DCO periods (`model/accumulator.py`), from the `n`, `plus1` and `target` that the logic gives at the edge that starts it. `fdiv` is high for half the last count. |
+| div8 | `clk_mon` at the DCO frequency over 8 |
+| Detector | `early` is the level of `fdiv` at each reference edge moved by Gaussian noise of σ = 8 ps, seed 1 |
+
+### Cases
+
+Every case is a list of named checks. A check that fails is printed as a miss and counted in `failures`, and a case
+that stops early or leaves no result counts as a failure too.
+
+| Case | Checks |
+|---|---|
+| reset | With both resets applied and the clocks running, and after their release, no output of `pll_logic` holds an X or Z bit (`unknown_outputs`) |
+| start-up at 12.0, 15.125, 16.0 and 12 + 1/64 at tt, 15.125 at slow and fast | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking |
+| channel step from 15.125 to 15.375 and to 14.5 | Lock falls within 1024 cycles of the write and returns within 10 µs, the counter is never reset, no loss of lock. The time until the flag returns and the time until the phase error stays within 100 ps are printed |
+| slip of 0.5% | After lock at 15.125 the DCO is held 0.5% fast whatever the code. Loss of lock is set, lock falls within 1088 cycles and stays low for the 4096 cycles that follow |
+| no band reaches | The tt table scaled so that 16.0 lies 1.5% above the top code of band 0. cal_fail is raised and lock is never asserted |
+| refused writes | While locked at 15.125: N.f of 12 − 2⁻¹⁶, 16 + 2⁻¹⁶, 17.0 and 0, KP = 0 and KI = 0. Each raises `pslverr` and the refused bit, leaves NF, KP, KI, CTRL, SHIFT and WINDOW as they were, and leaves the loop locked in TRACK with the counter running. CLEAR then clears the bit |
+| gain adaptation off the grid | 15 + 17/128, started once at the nominal KP and once at four times it, 64 windows of 1024 cycles in tracking. The mean KP over the last 16 windows of the high start must lie below its start. For the nominal start the loop gain g = 0.8 δ/σ, with σ the detector noise and the rms of the channel's truncation pattern combined (14.0 ps), must end within a factor 1.5 of the goal. A perturbation of KP/2 moves the next edge by the 3/4 of the cycle that follows the DAC's move, so the goal is g = 2 × ADAPT / (1024 × 3/4) |
+| minimum overlap | A table whose adjacent bands all overlap by exactly 40%, built on the code curve of tt band 7. Three channels across bands 6 and 7 check as a start-up. A fourth, with WINDOW set so that neither band's preset meets it, must trim at most two bands, keep the band whose preset lies nearer mid code and lock |
+| band search ×0.70, ×0.75, ×0.80 and ×0.85 | The tt table scaled, every channel from 600 to 800 MHz on a 3.125 MHz grid (65 channels, 16.0 included) checked as a start-up |
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| `failures` | failed checks over every case |
+| `unknown_outputs` | outputs of `pll_logic` with an X or Z bit in the reset case |
+| `monitor_error_ppm` | worst error of a 2048-cycle monitor count against the plant's frequency |
+| `run_seconds` | wall time of the bench |
+
+The monitor counts over back-to-back 256-cycle windows in tracking, so the bench takes the monitor's own count and
+done strobe from inside `pll_logic` and adds eight windows in a row. Each sum is compared with the `clk_mon` edges
+that the plant's frequency gives over exactly those reference cycles, taking the synchroniser's lag of two `ref_d`
+edges into account. The measurement code is in `benches/logic_figures.py` and is tested by
+`tests/test_logic_figures.py`, and the plant by `tests/test_plant.py`.
+
+### Results
+
+The bench was run on 2026-12-23 on the RTL at commit d1bd77d with `.venv/bin/python
+benches/logic.py`, in 98 s of wall time on a shared machine. It made 1166 checks in 18 cases, and every case ran to
+its end.
+
+| Figure | Value |
+|---|---|
+| `failures` | 1 |
+| `unknown_outputs` | 0 |
+| `monitor_error_ppm` | 1.8 (six 2048-cycle sums in tracking at every start-up channel and corner) |
+
+| Case | Result |
+|---|---|
+| start-up | lock 58.6 to 65.0 µs after run at every channel and corner, worst phase error after lock 7.3 to 10.8 ps on the grid and 23.3 ps at 12 + 1/64 |
+| 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 6.22 µs, the phase error stays within 100 ps from 2.28 µs |
+| 15.125 to 14.5 | missed: lock falls 0.12 µs after the write and has not returned 60 µs later. The phase error steps by about 1.8 ns at the retarget, the filter shifts gear near cycle 600 with 400 ps left, and tracking then swings ±2.3 ns with a period of about 1300 cycles. The phase error first stays within 100 ps 55 µs after the write |
+| slip of 0.5% | loss of lock set, lock falls 50 cycles into the slip and stays low |
+| no band reaches | cal_fail 52.5 µs after run, lock never asserted |
+| refused writes | every write refused with `pslverr` and the status bit, registers and loop untouched |
+| gain adaptation | from the nominal KP, g rises from 0.056 to a mean of 0.096 against a goal of 0.104; from four times it, KP falls from 4064 to a mean of 3045 |
+| minimum overlap | every channel locks, and with the narrowed window trim measures bands 6 and 7 and keeps band 7 |
+| band search | all 260 channels of the four scaled tables lock without cal_fail, each with a band that reaches it and its preset in 64 to 959 |
