@@ -69,6 +69,7 @@ module pll_logic (
     logic signed [15:0] perturb;
     logic [9:0]         dac_preset, integral;
     logic [3:0]         band_preset;
+    logic               searching;
     logic               loss;
     logic [15:0]        accumulator;
     logic signed [6:0]  delta;
@@ -236,8 +237,10 @@ module pll_logic (
     );
 
     // Preset the filter from the search or the trim
-    assign band_preset = (state == SEARCH) ? search_band : trim_band;
-    assign dac_preset  = (state == SEARCH) ? 10'd512 : trim_code;
+    // Each module takes its start pulse one cycle late, so the band that is in use stays on the DCO through that cycle.
+    assign searching   = (state == SEARCH && !search_start) || (state == TRIM && trim_start);
+    assign band_preset = searching ? search_band : trim_band;
+    assign dac_preset  = (state == SEARCH || searching) ? 10'd512 : trim_code;
 
     pll_loop_filter filter (
         .ref_d       (ref_d),

@@ -282,15 +282,15 @@ latch, a multiple driver or a combinational loop. The areas come from the same s
 | `pll_frac_accum` | 137 | 26 | 1242 |
 | `pll_freq_monitor` | 348 | 112 | 4543 |
 | `pll_band_search` | 411 | 34 | 2828 |
-| `pll_gain_trim` | 3434 | 224 | 22420 |
+| `pll_gain_trim` | 3444 | 224 | 22469 |
 | `pll_gain_adapt` | 2291 | 116 | 14444 |
 | `pll_lock_detect` | 776 | 192 | 9333 |
 | `pll_sequencer` | 303 | 61 | 2853 |
-| `pll_regs` | 1190 | 585 | 22682 |
-| `pll_logic` | 10304 | 1485 | 89951 |
+| `pll_regs` | 1190 | 585 | 22674 |
+| `pll_logic` | 10380 | 1485 | 89800 |
 
 KP and KI share one multiplier on alternate cycles, and the trim's kref product takes N.f with 7 fraction bits,
-which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm².
+which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm² (22469 µm² after the wider distances of step 4).
 Before the perturbation input was added, `pll_loop_filter` was 1376 cells and 10693 µm² in the same flow. No
 timing has been run, because the stock flow for the logic is still to come.
 
