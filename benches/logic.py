@@ -50,7 +50,8 @@ def summarise(results, expected):
         for check in result["checks"]:
             if not check["passed"]:
                 failures += 1
-                misses.append(f"{result['case']}: {check['name']}" + (f" ({check['detail']})" if check["detail"] else ""))
+                detail = f" ({check['detail']})" if check["detail"] else ""
+                misses.append(f"{result['case']}: {check['name']}{detail}")
     return failures, misses
 
 

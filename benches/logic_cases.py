@@ -123,9 +123,9 @@ async def start_up(bench, record, nf_int, nf_frac, limit=START_LIMIT, window=R5_
     record.check(f"{label} no cal_fail", not failed)
     if locked is None:
         status = await bench.status()
+        state = STATE_NAMES[status["state"]] if status["state"] < len(STATE_NAMES) else status["state"]
         record.check(f"{label} lock within {limit} cycles", False,
-                     f"state {STATE_NAMES[status['state']] if status['state'] < len(STATE_NAMES) else status['state']}, "
-                     f"band {status['band']}, dac {status['dac']}")
+                     f"state {state}, band {status['band']}, dac {status['dac']}")
         return None
     record.check(f"{label} lock within {limit} cycles", True, f"{figures.microseconds(locked - start):.1f} us")
 

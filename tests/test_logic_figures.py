@@ -164,3 +164,24 @@ def test_unknown_outputs_counts_each_port_once():
 def test_unknown_outputs_refuses_garbled_samples(samples):
     with pytest.raises(ValueError):
         figures.unknown_outputs(samples, PORTS)
+
+
+# Failure count of the bench
+
+def test_summary_counts_failed_checks_and_missing_cases():
+    from benches.logic import summarise
+    results = [
+        {"case": "reset", "checks": [{"name": "known", "passed": True, "detail": ""}]},
+        {"case": "start", "checks": [{"name": "lock", "passed": False, "detail": "never"},
+                                     {"name": "band", "passed": False, "detail": ""}]},
+    ]
+    failures, misses = summarise(results, ["reset", "start", "sweep"])
+    assert failures == 3
+    assert misses == ["sweep: did not run to a result", "start: lock (never)", "start: band"]
+    assert summarise(results[:1], ["reset"]) == (0, [])
+
+
+def test_summary_refuses_a_garbled_result():
+    from benches.logic import summarise
+    with pytest.raises((KeyError, TypeError)):
+        summarise([{"case": "reset"}], ["reset"])
