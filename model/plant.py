@@ -156,12 +156,12 @@ class Plant:
         self.set_frequency(time, self.freq)
         self.left = None
 
-    def release(self, time, ref_edge, target=0):
-        """Start the counter so that its first edge falls within one DCO period after `ref_edge`."""
+    def release(self, time, ref_edge, target=0, phase=None):
+        """Start the counter so that its first edge falls `phase` DCO periods after `ref_edge`, drawn from 0 to 1."""
         if self.freq <= 0:
             raise ValueError("counter released with the DCO stopped")
         self.set_frequency(time, self.freq)
-        self.left = (ref_edge - time) * self.freq + self.rng.uniform()
+        self.left = (ref_edge - time) * self.freq + (self.rng.uniform() if phase is None else phase)
         self.target = target
 
     def next_rise(self):

@@ -124,3 +124,27 @@ def test_truncation_rms():
     step = 1 / 756.25e6 / 32
     assert plant.truncation_rms(0x0200, 756.25e6) == pytest.approx(np.sqrt(1.25) / 4 * step)
     assert plant.truncation_rms(0x2000, 756.25e6) == 0.0
+
+
+def test_plant_repeats_the_loop_model():
+    # close the model's own filter around the plant and compare every fdiv edge with model/loop.py
+    from model import accumulator
+    from model.loop import LoopSetup, TREF, run
+
+    setup = LoopSetup(nf_int=15, nf_frac=0x2000, dac_preset=514, lock_code=512.0, phase0=100e-12)
+    cycles = 300
+    reference = run(setup, cycles)
+    dco, loop_filter = setup.dco(), setup.filter()
+    entries = accumulator.sequence(setup.nf_int, setup.nf_frac, cycles)
+
+    counter = plant.Plant(table=None, sigma=0.0)
+    counter.set_frequency(0.0, dco.freq(loop_filter.dac))
+    counter.release(0.0, 0.0, target=0, phase=setup.phase0 * dco.freq(loop_filter.dac))
+    for k in range(cycles):
+        rise = counter.rise()
+        counter.start_count(entries[k]["n"], entries[k]["plus1"], entries[k]["target"])
+        assert rise == pytest.approx(reference.fdiv[k], abs=1e-15)
+        code = loop_filter.step(rise < k * TREF)
+        assert code == reference.dac[k]
+        counter.set_frequency(k * TREF + setup.dac_lag, dco.freq(code))
+    assert counter.next_rise() == pytest.approx(reference.fdiv[cycles], abs=1e-15)
