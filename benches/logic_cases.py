@@ -140,6 +140,16 @@ async def start_up(bench, record, nf_int, nf_frac, limit=START_LIMIT, window=R5_
     return locked
 
 
+def check_latency(bench, record, label, start):
+    """Decision to DAC latency over acquisition, from the release to the gear shift."""
+    released = bench.records["div_rst_n"].index(1, start)
+    shifted = bench.records["gear"].index(1, released)
+    lags = figures.decision_lag(bench.records["early"][released:shifted], bench.records["dac"][released:shifted])
+    record.check(f"{label} an early decision lowers the DAC within its own cycle",
+                 lags[0] < 0 and abs(lags[0]) > max(abs(value) for value in lags[1:]),
+                 "correlation at lags 0, 1 and 2: " + ", ".join(f"{value:+.2f}" for value in lags))
+
+
 def check_locked(bench, record, label, locked, nf_int, nf_frac, cycles=256):
     """Phase error and divide ratio over `cycles` cycles after lock."""
     phase = bench.phase_errors(locked, locked + cycles)
@@ -181,9 +191,11 @@ async def case_start(dut, record, nf_int, nf_frac, corner="tt"):
     except BenchError as error:
         record.check("frequency monitor reachable", False, str(error))
     label = channel_label(nf_int, nf_frac) + ("" if corner == "tt" else f" at {corner}")
+    start = bench.cycle
     locked = await start_up(bench, record, nf_int, nf_frac, label=label)
     if locked is not None:
         await bench.cycles(MONITOR_SPAN + 512)
+        check_latency(bench, record, label, start)
         check_locked(bench, record, label, locked, nf_int, nf_frac)
         status = await bench.status()
         record.check(f"{label} no loss of lock", not status["loss"] and all(bench.records["lock"][locked:]))

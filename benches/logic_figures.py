@@ -77,6 +77,24 @@ def settle_cycle(phase, limit, width=16):
     return int(bad[-1] + 1)
 
 
+def decision_lag(early, dac, lags=3):
+    """Correlation of each decision (+1 early) with the DAC change that follows it by 0, 1 ... lags - 1 steps.
+
+    A step reads the DAC after the ref_d edge that sampled its own decision, so a filter that moves the DAC within
+    the decision's cycle shows its largest correlation, negative, at lag 0.
+    """
+    early = np.asarray(early)
+    dac = np.asarray(dac, dtype=float)
+    if early.ndim != 1 or early.shape != dac.shape or early.size < lags + 16:
+        raise ValueError("decisions and DAC codes must be two equal series of at least 16 more cycles than lags")
+    if not np.isin(early, (0, 1)).all() or not np.all(np.isfinite(dac)):
+        raise ValueError("a decision other than 0 or 1, or a non-finite DAC code")
+    sign = 2.0 * early - 1
+    change = np.diff(dac)
+    sign = sign[1:]
+    return [float(np.mean(sign[:sign.size - lag] * change[lag:])) for lag in range(lags)]
+
+
 def worst(values):
     """Value of largest size, keeping its sign."""
     values = [float(value) for value in values]

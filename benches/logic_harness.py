@@ -25,9 +25,9 @@ STATE_NAMES = ("OFF", "BIAS", "SEARCH", "TRIM", "RELEASE", "ACQUIRE", "TRACK", "
 
 OUTPUTS = ("prdata", "pready", "pslverr", "en", "div_rst_n", "band", "dac", "target", "n", "plus1",
            "lock", "cal_fail", "headroom", "gear")
-RECORDED = ("en", "div_rst_n", "band", "dac", "lock", "cal_fail", "gear", "headroom")
+RECORDED = ("en", "div_rst_n", "band", "dac", "lock", "cal_fail", "gear", "headroom", "early")
 PROBE = (("en", 1), ("div_rst_n", 1), ("band", 4), ("dac", 10), ("lock", 1), ("cal_fail", 1), ("gear", 1),
-         ("headroom", 1))
+         ("headroom", 1), ("early", 1))
 
 
 class BenchError(Exception):

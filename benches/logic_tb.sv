@@ -38,8 +38,8 @@ module logic_tb;
     logic [63:0] fall_fs = '0;
     logic [31:0] rise_request = '0;
 
-    // Gather the outputs that the plant reads every step into two words
-    wire [19:0] probe = {headroom, gear, cal_fail, lock, dac, band, div_rst_n, en};
+    // Gather the outputs that the plant reads every step, and the decision, into two words
+    wire [20:0] probe = {early, headroom, gear, cal_fail, lock, dac, band, div_rst_n, en};
     wire [8:0]  words = {target, plus1, n};
 
     // Reference 1 ns after ref_pre, ref_d 4 ns after the reference

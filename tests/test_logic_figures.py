@@ -185,3 +185,26 @@ def test_summary_refuses_a_garbled_result():
     from benches.logic import summarise
     with pytest.raises((KeyError, TypeError)):
         summarise([{"case": "reset"}], ["reset"])
+
+
+# Decision to DAC latency
+
+def test_decision_lag_finds_the_cycle_of_the_move():
+    rng = np.random.default_rng(4)
+    early = rng.integers(0, 2, 400)
+    for delay in (0, 1):
+        dac = 500 - np.cumsum(np.roll(2 * early - 1, delay))
+        lags = figures.decision_lag(early, dac)
+        assert np.argmax(np.abs(lags)) == delay
+        assert lags[delay] == pytest.approx(-1, abs=0.01)
+
+
+def test_decision_lag_sees_a_swapped_sign():
+    early = np.random.default_rng(5).integers(0, 2, 400)
+    assert figures.decision_lag(early, 500 + np.cumsum(2 * early - 1))[0] == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.parametrize("early, dac", [([0, 1, 2] * 10, [1] * 30), ([0, 1] * 10, [1] * 19), ([0, 1] * 5, [1] * 10)])
+def test_decision_lag_refuses_garbled_series(early, dac):
+    with pytest.raises(ValueError):
+        figures.decision_lag(early, dac)

@@ -357,7 +357,7 @@ that stops early or leaves no result counts as a failure too.
 | Case | Checks |
 |---|---|
 | reset | With both resets applied and the clocks running, and after their release, no output of `pll_logic` holds an X or Z bit (`unknown_outputs`) |
-| start-up at 12.0, 15.125, 16.0 and 12 + 1/64 at tt, 15.125 at slow and fast | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking |
+| start-up at 12.0, 15.125, 16.0 and 12 + 1/64 at tt, 15.125 at slow and fast | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking. Over acquisition the decisions must correlate most strongly, and negatively, with the DAC change of their own cycle, which shows one cycle of latency |
 | channel step from 15.125 to 15.375 and to 14.5 | Lock falls within 1024 cycles of the write and returns within 10 µs, the counter is never reset, no loss of lock. The time until the flag returns and the time until the phase error stays within 100 ps are printed |
 | slip of 0.5% | After lock at 15.125 the DCO is held 0.5% fast whatever the code. Loss of lock is set, lock falls within 1088 cycles and stays low for the 4096 cycles that follow |
 | no band reaches | The tt table scaled so that 16.0 lies 1.5% above the top code of band 0. cal_fail is raised and lock is never asserted |
