@@ -244,6 +244,7 @@ async def case_step(dut, record, nf_int, nf_frac):
 async def case_slip(dut, record):
     bench = Bench(dut, dco(), SIGMA, SEED)
     await bench.start()
+    tap = MonitorTap(bench)
     locked = await start_up(bench, record, 15, 0x2000, label="15.125 slip")
     if locked is None:
         record.check("slip run", False, "no lock at 15.125")
@@ -263,6 +264,13 @@ async def case_slip(dut, record):
     dropped = figures.lock_return(bench.records["lock"], slip)[0]
     record.check("0.5% slip drops lock within one long window", dropped is not None and dropped <= 1024 + 64,
                  f"after {dropped} cycles")
+
+    # Read the monitor at the slipping frequency, where a count is not a whole number of edges
+    errors = figures.monitor_runs([count for count in tap.tracking() if count[0] >= slip + 8],
+                                  bench.records["freq"], MONITOR_SPAN)
+    record.monitor.extend(errors)
+    record.check("monitor read over 2048 cycles while slipping", bool(errors),
+                 ", ".join(f"{error:+.0f} ppm" for error in errors) or "no run of counts over 2048 cycles")
     await bench.stop()
 
 

@@ -359,7 +359,7 @@ that stops early or leaves no result counts as a failure too.
 | reset | With both resets applied and the clocks running, and after their release, no output of `pll_logic` holds an X or Z bit (`unknown_outputs`) |
 | start-up at 12.0, 15.125, 16.0 and 12 + 1/64 at tt, 15.125 at slow and fast | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking. Over acquisition the decisions must correlate most strongly, and negatively, with the DAC change of their own cycle, which shows one cycle of latency |
 | channel step from 15.125 to 15.375 and to 14.5 | Lock falls within 1024 cycles of the write and returns within 10 µs, the counter is never reset, no loss of lock. The time until the flag returns and the time until the phase error stays within 100 ps are printed |
-| slip of 0.5% | After lock at 15.125 the DCO is held 0.5% fast whatever the code. Loss of lock is set, lock falls within 1088 cycles and stays low for the 4096 cycles that follow |
+| slip of 0.5% | After lock at 15.125 the DCO is held 0.5% fast whatever the code. Loss of lock is set, lock falls within 1088 cycles and stays low for the 4096 cycles that follow. The monitor is read at this frequency too, where a window does not hold a whole number of `clk_mon` edges |
 | no band reaches | The tt table scaled so that 16.0 lies 1.5% above the top code of band 0. cal_fail is raised and lock is never asserted |
 | refused writes | While locked at 15.125: N.f of 12 − 2⁻¹⁶, 16 + 2⁻¹⁶, 17.0 and 0, KP = 0 and KI = 0. Each raises `pslverr` and the refused bit, leaves NF, KP, KI, CTRL, SHIFT and WINDOW as they were, and leaves the loop locked in TRACK with the counter running. CLEAR then clears the bit |
 | gain adaptation off the grid | 15 + 17/128, started once at the nominal KP and once at four times it, 64 windows of 1024 cycles in tracking. The mean KP over the last 16 windows of the high start must lie below its start. For the nominal start the loop gain g = 0.8 δ/σ, with σ the detector noise and the rms of the channel's truncation pattern combined (14.0 ps), must end within a factor 1.5 of the goal. A perturbation of KP/2 moves the next edge by the 3/4 of the cycle that follows the DAC's move, so the goal is g = 2 × ADAPT / (1024 × 3/4) |
@@ -372,7 +372,7 @@ that stops early or leaves no result counts as a failure too.
 |---|---|
 | `failures` | failed checks over every case |
 | `unknown_outputs` | outputs of `pll_logic` with an X or Z bit in the reset case |
-| `monitor_error_ppm` | worst error of a 2048-cycle monitor count against the plant's frequency |
+| `monitor_error_ppm` | worst error of a 2048-cycle monitor count against the plant's frequency, at every start-up channel and corner and in the slip |
 | `run_seconds` | wall time of the bench |
 
 The monitor counts over back-to-back 256-cycle windows in tracking, so the bench takes the monitor's own count and
