@@ -220,6 +220,19 @@ def test_channel_change_out_of_band_resets_the_counter(tmp_path):
     assert (status >> 8) & 0xF > 5
 
 
+def test_write_during_trim_starts_the_search_again(tmp_path):
+    operations = [("write", 0x04, nf_word(15.125)), ("write", 0x00, 0x3), ("settle", 1000, False),
+                  ("write", 0x04, nf_word(13.0)), ("settle", 8000, True), ("settle", 300, False), ("read", 0x14),
+                  ("read", 0x20)]
+    result = simulate(tmp_path, operations)
+    (_, _, status), (_, _, kdco) = result["READ"]
+    print(f"N.f written in TRIM: states {states(result)}, band {(status >> 8) & 0xF}, preset {(kdco >> 16) & 0xFFF}",
+          flush=True)
+    assert states(result) == [BIAS, SEARCH, TRIM, SEARCH, TRIM, RELEASE, ACQUIRE, TRACK]
+    assert status & 0b111 == 0b001
+    assert [(value, phase) for _, value, phase in result["COUNTER"]] == [(1, 14000)]
+
+
 def test_no_band_reaches_the_target(tmp_path):
     result = simulate(tmp_path, start_up(16.0) + [("read", 0x14)], SCALE_PPM=600000)
     (_, _, status), = result["READ"]

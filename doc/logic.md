@@ -307,7 +307,7 @@ fails the test.
 | `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
 | `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, a preset saturated at −2048 against one at 950, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
 | `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
-| `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
+| `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, an N.f write during the trim that starts the search again, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
 
 Every test passed on the last run (`nice -n 10 .venv/bin/python -m pytest -q tests/test_rtl_*.py`). The old
 behaviour of `pll_loop_filter` with the perturbation at 0 was checked in two ways: `tests/test_rtl_model.py` still
