@@ -2,6 +2,7 @@
 
 import json
 import os
+import time
 
 import cocotb
 import numpy as np
@@ -461,6 +462,7 @@ async def logic_bench(dut):
             continue
         dut._log.info("case %s", name)
         record = Record(dut._log)
+        started = time.time()
         try:
             await case(dut, record, *args)
         except (BenchError, ValueError) as error:
@@ -468,7 +470,9 @@ async def logic_bench(dut):
         finally:
             for bench in list(Bench.active):
                 await bench.stop()
+        seconds = time.time() - started
+        dut._log.info("case %s took %.1f s", name, seconds)
         results.append({"case": name, "checks": record.checks, "values": record.values, "monitor": record.monitor,
-                        "sim_us": cocotb.simtime.get_sim_time("us")})
+                        "seconds": seconds})
         with open(RESULTS, "w") as out:
             json.dump(results, out, indent=1)
