@@ -4,7 +4,7 @@ import math
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import First, ReadOnly, RisingEdge, FallingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from model.loop import TREF
 from model.plant import Plant, monitor_half_period
@@ -62,7 +62,6 @@ class Bench:
         self.plant = Plant(table, sigma, seed)
         self.records = {name: [] for name in RECORDED + ("freq",)}
         self.pin = {name: 0 for name in RECORDED}
-        self.freq_offset = 1.0
         self.pinned = None
         self.placed = False
         self.task = None
@@ -102,7 +101,7 @@ class Bench:
             return 0.0
         if self.pinned is not None:
             return self.pinned
-        return self.table.freq(self.pin["band"], self.pin["dac"]) * self.freq_offset
+        return self.table.freq(self.pin["band"], self.pin["dac"])
 
     async def start(self):
         """Reset the logic, then start the plant from the next step."""
