@@ -117,6 +117,9 @@ module pll_sequencer #(
                         if (nf_write) begin
                             state         <= RETARGET;
                             trim_retarget <= 1'b1;
+                        end else if (filter_rst_n) begin
+                            filter_rst_n <= 1'b0;
+                            timer        <= 7'(RELEASE_CYCLES - 1);
                         end else if (timer != 7'd0) begin
                             timer <= timer - 7'd1;
                         end else begin
@@ -137,18 +140,20 @@ module pll_sequencer #(
                     end
 
                     // Restart the filter from the new preset, and the counter only when the band must change
+                    // In the band the filter keeps its code for one more cycle, so that the new N.f reaches the
+                    // accumulator at the fdiv edge before the DAC moves. The other order put 16 ns of a count at the
+                    // new frequency but the old N.f, a phase step of 0.66 ns for a step of 4% in N.f.
                     RETARGET: begin
                         if (nf_write) begin
                             trim_retarget <= 1'b1;
                         end else if (trim_ready && !trim_retarget) begin
-                            nf_active    <= nf_pending;
-                            filter_rst_n <= 1'b0;
+                            nf_active <= nf_pending;
                             if (trim_in_band) begin
                                 state <= RELEASE;
-                                timer <= 7'(RELEASE_CYCLES - 1);
                             end else begin
                                 state        <= SEARCH;
                                 div_rst_n    <= 1'b0;
+                                filter_rst_n <= 1'b0;
                                 search_start <= 1'b1;
                             end
                         end

@@ -4,8 +4,8 @@ import pytest
 
 from rtl_bench import run, synthesise, values
 
-# The plant is a linear DCO per band with a divider of N.f periods, a sign detector with seeded Gaussian noise, and
-# DCO/8 on clk_mon. A DAC change reaches the divider 4.5 ns into the count, as in the loop.
+# The plant is a linear DCO per band, a counter of the accumulator's 12 + n + delta/32 periods, a sign detector with
+# seeded Gaussian noise, and DCO/8 on clk_mon. A DAC change reaches the counter 4.5 ns into the count, as in the loop.
 BENCH = """
 `timescale 1ns / 1ps
 
@@ -26,7 +26,8 @@ module tb;
     logic [4:0]  target;
     logic [2:0]  n;
     int          seed = SEED, cycle = 0;
-    real         period, t_rise, f_start;
+    real         period, t_rise, f_start, length;
+    logic [4:0]  target_before, step;
     logic [3:0]  state_seen = 0;
     logic        lock_seen = 0;
 
@@ -51,18 +52,24 @@ module tb;
         end
     end
 
-    // Counter of N.f periods, started one reference period after its release
+    // Counter of 12 + n + delta/32 periods from the accumulator's outputs, started one reference period after
+    // its release
     initial forever begin
         fdiv = 0;
         @(posedge div_rst_n);
         @(posedge ref_clk);
         #0.3;
+        target_before = target;
         while (div_rst_n) begin
             fdiv = 1;
             t_rise = $realtime;
             f_start = mhz(band, dac);
-            #4.5;
-            period = 4.5 + (dut.nf_active / 65536.0 - 4.5 * f_start / 1000.0) * 1000.0 / mhz(band, dac);
+            #0.1;
+            step = 5'(target - target_before);
+            length = 12 + n + (plus1 ? ((step == 0) ? 32 : step) : 0) / 32.0;
+            target_before = target;
+            #4.4;
+            period = 4.5 + (length - 4.5 * f_start / 1000.0) * 1000.0 / mhz(band, dac);
             #(period / 2 - 4.5) fdiv = 0;
             #(period / 2);
         end

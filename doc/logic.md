@@ -141,14 +141,23 @@ the restart and the hand-over.
 ### Channel changes
 
 A write of N.f while the loop runs (ACQUIRE or TRACK) goes to RETARGET. The new preset is the filter's integral
-moved by the N.f step at the trimmed gain (Gain trim, step 6). If it lies inside the preset window, the filter is
-reset for one cycle with the new preset, the accumulator takes the new N.f at its next `fdiv` edge, and the counter
-keeps running, because a counter reset would be a phase step of up to one DCO period. The loop then acquires and
-shifts gear again. If the new preset lies outside the window, the counter is reset and the sequence goes back to
-SEARCH without the bias wait. In the sequence test a change from 15.125 to 15.375 dropped lock 5 cycles after the
-write and asserted it again 310 cycles (6.2 µs) after it, with the counter running throughout. A change to 14.5
-asserted it again after 374 to 438 cycles over six noise seeds. Lock cannot return sooner than about 300 cycles
-after the write, because the monitor needs four 64-cycle counts of the new frequency.
+moved by the N.f step at the trimmed gain (Gain trim, step 6). If it lies inside the preset window, the new N.f
+goes to the accumulator, which takes it at its next `fdiv` edge, and one cycle later the filter is reset with the new
+preset for the four cycles of RELEASE, so the DAC moves about 4 ns after that `fdiv` edge. The counter keeps running,
+because a counter reset would be a phase step of up to one DCO period. The loop then acquires and shifts gear again.
+If the new preset lies outside the window, the counter is reset and the sequence goes back to SEARCH without the
+bias wait.
+
+The order matters. With the DAC moved on the same edge as N.f, 16 ns of the count in progress ran at the new
+frequency but the old N.f, a phase step of 0.66 ns for a step from 15.125 to 14.5 in the logic bench's plant (0.20 ns
+in the order above). The preset is a straight line from the integral, so the DCO's curvature leaves it a few codes
+off for a large step (6 to 7 codes for 15.125 to 14.5 in that plant), which the acquisition gear must pull in.
+
+In the sequence test a change from 15.125 to 15.375 dropped lock 5 cycles after the write and asserted it again 311
+cycles (6.2 µs) after it, with the counter running throughout. A change from there to 14.5 asserted it again after
+375 to 439 cycles over four noise seeds, against 438 to 630 with the DAC moved on the same edge as N.f. Lock cannot
+return sooner than about 300 cycles after the write, because the monitor needs four 64-cycle counts of the new
+frequency.
 
 The lock detector is held in RETARGET and RELEASE, so lock drops at once and loss of lock is never set by a channel
 change. A write of N.f during BIAS is taken at the start of SEARCH, during SEARCH or TRIM it starts the search
