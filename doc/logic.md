@@ -120,7 +120,7 @@ linear DCO (Tests).
 | BIAS | 1 | 1 | 0 | reset | bias and DCO settle | 64 |
 | SEARCH | 2 | 1 | 0 | reset, code 512 | band search | 74 a window, 5 or 6 windows (372 measured) |
 | TRIM | 3 | 1 | 0 | reset, trim codes | gain trim and preset | 2213, twice that after a band move |
-| RELEASE | 4 | 1 | 0 | reset, preset loaded | the scaled gains settle, then counter and filter leave reset on one edge | 4 |
+| RELEASE | 4 | 1 | 0 | reset, preset loaded | the scaled gains settle, then counter and filter leave reset on one edge | 4, or 5 after RETARGET |
 | ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (106 measured) |
 | TRACK | 6 | 1 | 1 | tracking gear | gain adaptation | until N.f is written or run cleared |
 | RETARGET | 7 | 1 | 1 | running | new preset for an N.f written while the loop runs | 36 |
