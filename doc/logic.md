@@ -294,9 +294,9 @@ latch, a multiple driver or a combinational loop. The areas come from the same s
 | `pll_gain_trim` | 3444 | 224 | 22469 |
 | `pll_gain_adapt` | 2291 | 116 | 14444 |
 | `pll_lock_detect` | 776 | 192 | 9333 |
-| `pll_sequencer` | 303 | 61 | 2853 |
+| `pll_sequencer` | 314 | 61 | 2917 |
 | `pll_regs` | 1190 | 585 | 22674 |
-| `pll_logic` | 10380 | 1485 | 89800 |
+| `pll_logic` | 10375 | 1485 | 90003 |
 
 KP and KI share one multiplier on alternate cycles, and the trim's kref product takes N.f with 7 fraction bits,
 which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm² (22469 µm² after the wider distances of step 4).
