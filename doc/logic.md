@@ -392,24 +392,27 @@ edges into account. The measurement code is in `benches/logic_figures.py` and is
 
 ### Results
 
-The bench was run on 2026-12-23 on the RTL at commit d1bd77d with `.venv/bin/python
-benches/logic.py`, in 98 s of wall time on a shared machine. It made 1166 checks in 18 cases, and every case ran to
-its end.
+The bench was run on 2026-12-23 on the RTL at commit 2c99887 with `.venv/bin/python benches/logic.py`, in 84 s of
+wall time on a shared machine. It made 1175 checks in 18 cases, every case ran to its end, and no check failed.
 
 | Figure | Value |
 |---|---|
-| `failures` | 1 |
+| `failures` | 0 |
 | `unknown_outputs` | 0 |
-| `monitor_error_ppm` | 1.8 (six 2048-cycle sums in tracking at every start-up channel and corner) |
+| `monitor_error_ppm` | 92.5, in the slip (−76 and −93 ppm). The sums at the locked channels read within 2 ppm, because a window there holds a whole number of edges |
 
 | Case | Result |
 |---|---|
-| start-up | lock 58.6 to 65.0 µs after run at every channel and corner, worst phase error after lock 7.3 to 10.8 ps on the grid and 23.3 ps at 12 + 1/64 |
-| 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 6.22 µs, the phase error stays within 100 ps from 2.28 µs |
-| 15.125 to 14.5 | missed: lock falls 0.12 µs after the write and has not returned 60 µs later. The phase error steps by about 1.8 ns at the retarget, the filter shifts gear near cycle 600 with 400 ps left, and tracking then swings ±2.3 ns with a period of about 1300 cycles. The phase error first stays within 100 ps 55 µs after the write |
+| start-up | lock 58.6 to 65.0 µs after run at every channel and corner, worst phase error after lock 7.5 to 9.6 ps on the grid and 23.4 ps at 12 + 1/64, the decisions correlating −0.17 to −0.24 with the DAC change of their own cycle |
+| 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 6.24 µs, and the phase error stays within 100 ps from 1.26 µs |
+| 15.125 to 14.5 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 5.6 µs |
 | slip of 0.5% | loss of lock set, lock falls 50 cycles into the slip and stays low |
 | no band reaches | cal_fail 52.5 µs after run, lock never asserted |
 | refused writes | every write refused with `pslverr` and the status bit, registers and loop untouched |
-| gain adaptation | from the nominal KP, g rises from 0.056 to a mean of 0.096 against a goal of 0.104; from four times it, KP falls from 4064 to a mean of 3045 |
+| gain adaptation | from the nominal KP, g rises from 0.058 to a mean of 0.097 against a goal of 0.104, and from four times it KP falls from 3840 to a mean of 2572 |
 | minimum overlap | every channel locks, and with the narrowed window trim measures bands 6 and 7 and keeps band 7 |
 | band search | all 260 channels of the four scaled tables lock without cal_fail, each with a band that reaches it and its preset in 64 to 959 |
+
+On the RTL at commit d1bd77d the step to 14.5 was missed. There the phase error stepped by about 1.8 ns at the
+retarget, the filter shifted gear near cycle 600 with 400 ps left, and tracking then swung by ±2.3 ns with a period
+of about 1300 cycles, so lock had not returned 60 µs after the write.
