@@ -84,6 +84,11 @@ def main():
     expected = only or case_names()
     failures, misses = summarise(results, expected)
     print(f"{len(results)} of {len(expected)} cases ran", file=sys.stderr)
+    for result in results:
+        passed = sum(check["passed"] for check in result["checks"])
+        values = ", ".join(f"{name} {value}" for name, value in result["values"].items())
+        print(f"case {result['case']}: {passed} of {len(result['checks'])} checks passed"
+              + (f"; {values}" if values else ""), file=sys.stderr)
     for miss in misses:
         print(f"miss: {miss}", file=sys.stderr)
 
