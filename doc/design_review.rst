@@ -46,12 +46,13 @@ First review
      - Band search stranded channels, and 16.0 did not fit a 4-bit integer field.
      - high
      - One more window on the neighbouring band, a preset window of 64 to 959, and a 5-bit integer field.
-     - 5-bit field in ``pll_frac_accum``; band search is ``logic_band_search`` (pending)
+     - 5-bit field in ``pll_frac_accum``; ``pll_band_search``, logic bench cases ``band search x0.70`` to
+       ``x0.85`` (260 channels) and ``tests/test_rtl_trim.py``
    * - R6
      - The lock detector missed cycle slips, and a channel change did not relock.
      - high
      - Lock also needs a 1024-cycle monitor count, and every N.f write restarts from a preset.
-     - ``logic_lock_detect`` (pending)
+     - ``pll_lock_detect``, logic bench cases ``slip of 0.5%`` and the two channel steps, ``tests/test_rtl_lock.py``
    * - R7
      - A bench started 16 LSB and 300 ps off cannot settle in 70 cycles.
      - high
@@ -81,13 +82,15 @@ Second review
      - high
      - The counter is held in reset at every preset and released from a reference edge. The model's cold start
        begins from the worst remaining error.
-     - ``logic_sequencer`` and ``model_cold_start`` (pending)
+     - ``pll_sequencer``, logic bench start-up cases and ``tests/test_rtl_sequence.py``; ``model_cold_start``
+       (pending)
    * - S2
      - A supply rise after calibration moves the DCO by more DAC codes than the preset window leaves.
      - high
      - The DAC span and band steps are sized so that every preset keeps room for the drift over supply and
        temperature, and the preset window is set from that drift.
-     - ``logic_gain_trim`` (pending)
+     - ``pll_gain_trim`` with its WINDOW register (default 188 to 835) and ``tests/test_rtl_trim.py``;
+       ``model_drift_room`` (pending)
    * - S3
      - If the interpolator moves in the count of the strobe while the counter applies the modulus to the next count,
        the edge jumps by a DCO period on channels whose step alternates.
@@ -106,12 +109,13 @@ Second review
      - high
      - Measure the loop gain by correlating decisions with a small known DAC perturbation, and report the bandwidth
        as the worst over on-grid and off-grid channels.
-     - ``logic_gain_adapt`` (pending)
+     - ``pll_gain_adapt``, logic bench case ``gain adaptation off the grid`` and ``tests/test_rtl_adapt.py``; the
+       bandwidth over channels waits for the model bench
    * - S6
      - With the overlap just met, gain trim can alternate between two bands for ever.
      - medium
      - After one band move that is also rejected, keep the band whose preset lies nearer mid code.
-     - ``logic_gain_trim`` (pending)
+     - ``pll_gain_trim``, logic bench case ``minimum overlap`` and ``tests/test_rtl_trim.py``
 
 Third review
 ------------
@@ -158,7 +162,8 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        8% at every corner and crossing but was not adopted. The drift each corner needs and the room the overlap
        leaves are in ``doc/dco.md``.
      - rows band_overlap_pvt and band_overlap_corners on the ``dco`` bench, stretch row pushing at every corner;
-       ``model_drift_room``, ``logic_gain_trim`` and ``stretch_pushing`` (pending)
+       ``pll_gain_trim`` (preset window) and ``pll_lock_detect`` (headroom flag); ``model_drift_room`` and
+       ``stretch_pushing`` (pending)
    * - T4
      - The stacked DAC steps 1.7 to 2.2 LSB at every 16-code boundary, so the local gain at a boundary is 2.7
        times the average. The loop bench also found each step settling over tens of nanoseconds
@@ -174,13 +179,15 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
      - medium
      - Lock on a 256-cycle monitor count within ±2 of N.f × 32 with the balance windows, loss of lock on the
        1024-cycle count, relock judged from the phase error.
-     - ``logic_lock_detect`` (pending)
+     - ``pll_lock_detect``, logic bench cases ``step to 15.375`` and ``step to 14.5`` (lock back after 6.24 and
+       8.8 µs), ``tests/test_rtl_lock.py``
    * - T6
      - A counter reset at every N.f write is a phase step of up to one DCO period, and relock takes 7 to 11 us.
      - medium
      - Reset the counter only at cold start and after a band change, load an in-band change at the next strobe,
        and mask loss of lock while the sequencer restarts.
-     - ``logic_sequencer`` (pending)
+     - ``pll_sequencer``, logic bench channel-step cases (counter never reset, no loss of lock) and
+       ``tests/test_rtl_sequence.py``
    * - T7
      - Started at 50 ps, the ten-cycle transistor run falls inside the detector offset and INL, where a working
        loop can log a wrong sign, and a model without the measured INL and offset differs by 22 to 27%.

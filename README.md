@@ -54,6 +54,9 @@ every part not built yet, is listed in `signoff/pending`.
 | lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step in the clean-clone run of 67d92d9 (2026-12-23); fast read from the run folder, because that bench reached its time limit afterwards |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
 | model_agreement | at most 20% | 58.60, missed (22.62 with the static curve) | 0.78 | | the model against the whole deck's 64 acquisition cycles at tt and the ten-cycle run at slow, clean-clone run of 67d92d9 (2026-12-23) |
+| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `signoff sim signoff/pll.toml logic` (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
+| logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
+| monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 92.5 | | | same run; the worst is in the 0.5% slip, within 2 ppm at the locked channels |
 | power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, clean-clone run of 67d92d9 (2026-12-23) |
 | power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.032 | | | same run |
 
@@ -73,8 +76,11 @@ the clean-clone run of 67d92d9 reached the bench's time limit there (doc/ci_time
 figures of 2026-12-22 with the planned shift, and its count error comes from that run's ten-cycle run, read from its
 folder.
 
-The rows of the phase-domain model (bandwidth, peaking, jitter, spur, relock) and the logic's bench and flow rows are
-not measured yet.
+The logic around the loop (sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and
+APB registers, doc/logic.md) is synthesised by Yosys and closed around the phase-domain model by the logic bench: it
+calibrates and locks at every channel of the four scaled band tables, relocks after channel steps without resetting
+the counter, refuses out-of-range writes and flags a slip. The rows of the phase-domain model (bandwidth, peaking,
+jitter, spur, relock), the built-in self-test and the logic's flow rows are not measured yet.
 
 ### Run time
 
@@ -99,6 +105,7 @@ is on the pending list in `signoff/pending`.
 | `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (about 50 minutes) |
 | `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 15 to 20 minutes on a quiet machine) |
 | `make crossings` | Runs the dco bench outside CI at the four corners in which the passives move against the transistors (doc/crossings.md) |
+| `make synth` | Synthesises every logic module and the top `pll_logic` with Yosys and checks each netlist |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.

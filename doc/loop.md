@@ -101,7 +101,10 @@ loop bench's wrapper ties `perturb` to 0 and leaves `integral` open.
 
 ## Cosimulation
 
-`benches/loop_logic.sv` wraps both modules for `d_cosim`. It has one input vector and one output vector, because the cosimulation maps bits by position, most significant bit first.
+`benches/loop_logic.sv` wraps both modules for `d_cosim`. It keeps only the logic that acts during a loop bench run,
+the filter and the accumulator, with the band, the preset, N.f and the gains as parameters, because the bench starts
+each run at a preset and never runs the sequencer, band search, gain trim or gain adaptation of `pll_logic`, which
+the logic bench closes around the model instead (PLL logic guide, Logic bench). It has one input vector and one output vector, because the cosimulation maps bits by position, most significant bit first.
 
 | Vector | Bits, most significant first |
 |---|---|
