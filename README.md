@@ -15,9 +15,10 @@ channels.
 
 ## Results
 
-The figures below come from `signoff sim` runs on the schematic netlists with estimated wire loads, each row naming
-its run. The interpolator, divider and loop rows come from runs of 2026-12-23 on the working tree with the
-interpolator's two-stage phase drivers and the loop filter's own gear shift; the DCO rows from the working tree that
+The figures below come from sign-off runs (`signoff sim`, or the clean-clone runs of `bash .ci/run`) on the schematic netlists with estimated wire loads, each row naming
+its run. The divider and loop rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), and the
+interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
+logic rows from the logic bench; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
 doc/interp.md); the block benches that neither change reaches (counter, div8, cml2cmos, bbpd) from the clean-clone CI
 run of commit c8844be. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
@@ -42,23 +43,23 @@ every part not built yet, is listed in `signoff/pending`.
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
-| fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, `signoff sim signoff/pll.toml divider --corner CORNER` (2026-12-23; slow from a copy with the interpolator deck of 4dad20b, fast from its lanes with the INL sweep run again) |
-| fractional_division_offgrid (project row): 12 + 1/64, 15 + 63/64 and 15 + 30/32 | at most 5 ps | 5.21, missed | 6.89, missed | 7.80, missed | same runs; 15 + 30/32 alone, whose moves of 2 codes see the four-code pattern: 4.68, 2.23 and 7.80 |
-| fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same runs |
-| fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same runs |
-| fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same runs |
-| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, `signoff sim signoff/pll.toml loop --corner tt` and the clean-clone run of 67d92d9 (2026-12-23) |
-| lock_corners | at most 100 ps | 19.72 | 14.21 | 7.62 (2026-12-22, planned shift) | whole deck at tt, settling run at slow, clean-clone run of 67d92d9 (2026-12-23); fast from the run of 2026-12-22 with the planned shift |
-| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.66 | −4.26 (2026-12-22, planned shift) | same runs |
-| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.07 | 16.84 | | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step in the clean-clone run of 67d92d9 (2026-12-23); fast read from the run folder, because that bench reached its time limit afterwards |
+| fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, clean-clone CI run of d9ebc16 (2026-12-23) |
+| fractional_division_offgrid (project row): 12 + 1/64, 15 + 63/64 and 15 + 30/32 | at most 5 ps | 5.21, missed | 6.89, missed | 7.80, missed | same run; 15 + 30/32 alone, whose moves of 2 codes see the four-code pattern: 4.68, 2.23 and 7.80 |
+| fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same run |
+| fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same run |
+| fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same run |
+| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, clean-clone CI run of d9ebc16 (2026-12-23) |
+| lock_corners | at most 100 ps | 19.72 | 14.45 | 16.13 | whole deck at tt, settling run at slow and fast, same run |
+| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.80 | −12.23 | same runs |
+| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 23.50 | 15.60 | 17.18 | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same CI run |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
-| model_agreement | at most 20% | 58.60, missed (22.62 with the static curve) | 0.78 | | the model against the whole deck's 64 acquisition cycles at tt and the ten-cycle run at slow, clean-clone run of 67d92d9 (2026-12-23) |
+| model_agreement | at most 20% | 21.11, missed | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same CI run |
 | logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `signoff sim signoff/pll.toml logic` (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 92.5 | | | same run; the worst is in the 0.5% slip, within 2 ppm at the locked channels |
-| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, clean-clone run of 67d92d9 (2026-12-23) |
-| power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.050, boundary 0.032 | | | same run |
+| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, same CI run |
+| power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.055, boundary 0.042 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
@@ -66,15 +67,13 @@ transistors, every analog block with the loop filter and accumulator as RTL in d
 ±21 ps from cycle 20, and the filter shifted gear at its cycle limit of 64 because the DAC's phase kick at the carry
 from 384 to 383 kept the signs of its limit cycle from balancing (doc/failures/dco_dac_carry_kick.md). The 16 cycles
 from cycle 72 read 19.72 ps worst and +7.70 ps mean, and the model continuing the deck's own records held it within
-20.07 ps to cycle 600. At slow and fast it runs the specification's two-run form. The settling run, with a
+23.50 ps to cycle 600. At slow and fast it runs the specification's two-run form. The settling run, with a
 behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner and the
 transistor detector, bias cell and RTL, gives lock_corners, lock_window_mean and, continued in the model, lock_hold.
 Ten reference cycles of the whole transistor loop at a 13 ps step, started at the locked code with about 150 ps of
 error in acquisition gear, give the count error, the sign of every correction and the model comparison. The bench
-prints which run each figure comes from. No run of the bench at fast has finished with the filter's own gear shift:
-the clean-clone run of 67d92d9 reached the bench's time limit there (doc/ci_times.md), so the fast column keeps the
-figures of 2026-12-22 with the planned shift, and its count error comes from that run's ten-cycle run, read from its
-folder.
+prints which run each figure comes from. Every loop figure above comes from the clean-clone CI run of d9ebc16, in
+which the bench took 3494, 3095 and 3355 s at tt, slow and fast.
 
 The logic around the loop (sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and
 APB registers, doc/logic.md) is synthesised by Yosys and closed around the phase-domain model by the logic bench: it

@@ -329,6 +329,35 @@ source, and what the blocks do not draw is put down to the kit's boundary cells,
 drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
 closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
 
+### With the short creep run
+
+The clean-clone CI run of commit d9ebc16 (2026-12-23, `bash .ci/run`) ran the bench with the 400 ns creep run, the
+curve beside the fine run and no driven run. Development runs of the same bench (`signoff sim signoff/pll.toml loop
+--corner CORNER`, commit e3d04ed, three corners side by side) gave the same tt deck and ten-cycle runs to the last
+digit; their settling runs still carried the creep's last slope on past its table
+(doc/failures/loop_settling_creep_extrapolation.md) and are not quoted.
+
+| Figure | tt (whole deck) | slow | fast | Run |
+|---|---|---|---|---|
+| shift cycle, transistors and model of the same run | 64 (the cycle limit) and 43 | 54 and 55 | 48 and 48 | whole deck, settling run |
+| lock_error_ps, 16 cycles from 8 after the shift | 19.72 | 14.45 | 16.13 | whole deck, settling run |
+| lock_window_mean_ps | +7.70 | +12.80 | −12.23 | whole deck, settling run |
+| hold_error_ps, to cycle 600 | 23.50 | 15.60 | 17.18 | model continuing the run's records |
+| count_error_ps | | 2.43 | 1.78 | ten-cycle run at 13 ps |
+| wrong_sign_count | | 0 | 0 | ten-cycle run |
+| agreement_pct | 21.11 | 0.93 | 3.52 | whole deck's 64 acquisition cycles, ten-cycle run |
+| power_mw, last 16 cycles | 7.181 | | | whole deck |
+| DCO held at the coarse code, 110 to 390 ns (LSB) | −0.50 | −4.48 | +0.01 | creep run |
+| bench (s) | 3494 | 3095 | 3355 | |
+| whole deck or ten-cycle run (s) | 2816 | 2033 | 1971 | |
+| settling run (s) | | 421 | 558 | |
+
+The tt figures of the deck are those of the runs before it, because the deck and its fine run did not change; only
+the model's creep and the driven run's phase by change did. The comparison with the static curve and the 400 ns creep
+read 21.11% against 22.62% with the creep of the whole run's length, still above the limit of 20%, and the
+continuation 23.50 ps at cycle 125 against 20.07 ps with the driven run's phase by change. Every creep run ended
+within 0.02 LSB of settled over its last ten windows.
+
 ### With the filter's own gear shift
 
 The whole tt deck of `signoff sim signoff/pll.toml loop --corner tt` (2026-12-23, working tree of commit ea109bb,
