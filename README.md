@@ -20,8 +20,7 @@ its run. The divider and loop rows come from the clean-clone CI run of commit d9
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
 logic rows from the logic bench; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
-doc/interp.md); the block benches that neither change reaches (counter, div8, cml2cmos, bbpd) from the clean-clone CI
-run of commit c8844be. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
+doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
@@ -37,10 +36,10 @@ every part not built yet, is listed in `signoff/pending`.
 | dnl (project row), worst of every corner and end | within ±0.5 LSB | +0.256 | +0.396 | −0.404 | same run |
 | creep (project row): DCO held at one code 100 ns to 2 µs after a band change | within ±0.25 LSB | +0.004 | −0.020 | −0.000 | dco_dynamic, `signoff sim signoff/pll.toml dco_dynamic -j 3` |
 | dither (project row): mean frequency under a code toggled every 20 ns against its static mean | within ±0.25 LSB | −0.079 | −0.169 | −0.085 | same run |
-| counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep) |
-| monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep) |
-| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.8 | 52.9 | 48.1 | cml2cmos |
-| detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd |
+| counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep), clean-clone CI run of d9ebc16 |
+| monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep), same run |
+| output_duty at 800 MHz into 100 fF | 45 to 55% | 50.9 | 53.2 | 48.1 | cml2cmos, same run (52.9 at slow in the run of c8844be) |
+| detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd, same run |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
 | fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, clean-clone CI run of d9ebc16 (2026-12-23) |

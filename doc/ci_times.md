@@ -1,18 +1,19 @@
 # CI run time
 
-These are the times of the clean-clone run of `bash .ci/run` on commit 67d92d9, started on 2026-12-23 at 02:27 on
+These are the times of the clean-clone run of `bash .ci/run` on commit d9ebc16, started on 2026-12-23 at 07:42 on
 this machine's 8 cores, with an empty HOME and `CI=true`, as `env -i PATH=... HOME=... PDK_ROOT=/opt/pdk PDK=sky130A
 CI=true bash .ci/run` in a fresh `git clone` with the shared specification folder beside it. Every figure was read
 from that run's logs: ngspice's `Total elapsed time` for a deck bench, the `run time` line of the divider and loop
-benches, and each loop run's own seconds in the bench's output. ngspice's elapsed time is wall time. `uptime` read a
-load average of 14 to 16 on the eight cores for most of the run, so one run takes about twice what it takes alone.
+benches, each loop run's own seconds in the bench's output, and `.ci/run`'s own wall and CPU lines. ngspice's elapsed
+time is wall time. For its first 14 minutes the tt deck of a development run shared the machine, and later the
+project's tests and two runs of the logic bench, at niceness 10 and 5.
 
-The run did not pass. signoff stopped the divider at fast at its limit of 62 minutes, with its second lane of 661 ns
-unfinished, and the loop bench at fast at its limit of 120 minutes, while it still waited for its creep run, which
-had started after the curve. signoff reported the spec group after 7200 s with 17 of 40 items passed; every other failing
-item was not read from the report, which the run had not written when this was recorded. The commits after it set the divider's limit to 86 minutes, start the loop bench's creep run right after
-its fine run, let the settling run start without waiting for the driven run, raise the priority of the runs on the
-loop bench's critical paths, and shorten the driven run to 16 periods. No clean-clone run has measured those commits.
+The run passed with `SIGNOFF OPEN`: every failing item is on the pending list. It took 5168 s (86.1 minutes) of wall
+time and 629 minutes (10.5 core-hours) of CPU, against the plan's 60 minutes and 8 core-hours and inside the
+ceiling of 90 minutes. The spec group took 5030 s and the fault reruns 46 s. The loop and divider benches held six of
+signoff's eight run slots for their first hour, under a load average of 12 to 21 on the eight cores; once they ended, the dco
+runs at the crossings and the three dco_dynamic runs were the last to start, and the load fell to 3 for the final ten
+minutes.
 
 ## Bench by bench
 
@@ -20,19 +21,30 @@ Times are in seconds.
 
 | Bench | tt | slow | fast | Budget | `minutes` |
 |---|---|---|---|---|---|
-| loop | 5130 | 5840 | stopped at its limit | tt 50 min, slow and fast 30 min | 120 |
-| loop: coarse and fine runs | 647 and 519 | 594 and 824 | 1003 and 959 | | |
-| loop: whole deck or ten-cycle run | 2928 | 1865 | finished, read from its folder | | |
-| loop: creep run | 2636 | 2630 | | | |
-| loop: driven run | 1638 | 1449 | | | |
-| divider, wall | 3590 | 3428 | stopped at 62 min | 15 min | 86 |
-| interp, 10 samples at slow | | 642 to 1087 a sample | | 5 min a sample | 25 |
-| interp_ends, 8 ends | | 473 to 537 a run | | | 20 |
-| dco, the corner runs | 655 | 585 | 532 | 4 min | 20 |
-| counter | 88 | 78 | 87 | 3 min | 6 |
-| div8 | 58 | 53 | 56 | 3 min | 3 |
-| bbpd, 10 samples a corner | 36 to 61 a sample | | | 1.5 min a sample | 3 |
-| cml2cmos | 18 to 20 at the three corners | | | 3 min | 1 |
+| loop | 3494 | 3095 | 3355 | tt 50 min, slow and fast 30 min | 78 |
+| loop: bands, coarse and fine runs | 43, 334 and 299 | 44, 346 and 671 | 45, 620 and 719 | | |
+| loop: curve run, beside the fine run | 2022 | 874 | 1177 | | |
+| loop: creep run, 400 ns | 1464 | 530 | 822 | | |
+| loop: INL run | 957 | 1211 | 1133 | | |
+| loop: whole deck or ten-cycle run | 2816 | 2033 | 1971 | | |
+| loop: settling run | | 421 | 558 | | |
+| divider, wall and CPU | 3790, 3820 | 3715, 3643 | 3854, 4019 | 15 min of wall, 30 of CPU | 86 |
+| divider: lanes of 596 and 661 ns | 3614 and 3790 | 3504 and 3715 | 3718 and 3854 | | |
+| interp, 10 samples at slow | | 360 to 1317 a sample | | 5 min a sample | 25 |
+| interp_ends, 8 ends | | 284 to 333 a run | | | 20 |
+| dco, the corner runs | 1071 | 1026 | 903 | 4 min | 20 |
+| dco, the 12 crossings | 190 to 201 | 176 to 196 | 199 to 232 | 4 min | 20 |
+| dco_dynamic | 513 | 512 | 527 | | 16 |
+| counter | 52 | 48 | 57 | 3 min | 6 |
+| div8 | 36 | 35 | 41 | 3 min | 3 |
+| bbpd, 10 samples a corner | 26 to 33 a sample | | | 1.5 min a sample | 3 |
+| cml2cmos | 12 to 13 at the three corners | | | 3 min | 1 |
 
-The loop bench at tt spent 21 minutes on its band, coarse and fine runs before the whole deck started, and the deck's
-88 cycles took 49 minutes; the bench then waited 35 minutes for its creep run, which had started after the curve.
+Against the clean-clone run of 67d92d9, which was stopped at the hard limit of 7200 s, the loop bench gave back its
+driven runs (1449 to 1638 s each) and most of its creep runs (2630 to 2636 s each for the whole run's length, now 530
+to 1464 s for 400 ns), and its curve run now starts beside the fine run. The loop bench at tt took 58 minutes against
+its 50: the deck started 11 minutes in and took 47 minutes. The divider, whose lanes need the 13 ps step for the
+scatter row, is the largest budget still missed, at about 2.1 times its 30 minutes of CPU a corner.
+
+This run did not yet hold the logic bench, which the next commits add (about 84 s of one core alone, 345 s beside a
+CI run), nor the reordered rows that start the dco_dynamic runs ahead of the crossings.
