@@ -5,7 +5,8 @@ this machine's 8 cores, with an empty HOME and `CI=true`, as `env -i PATH=... HO
 CI=true bash .ci/run` in a fresh `git clone` with the shared specification folder beside it. Every figure was read
 from that run's logs: ngspice's `Total elapsed time` for a deck bench, the `run time` line of the divider and loop
 benches, each loop run's own seconds in the bench's output, and `.ci/run`'s own wall and CPU lines. ngspice's elapsed
-time is wall time. For its first 14 minutes the tt deck of a development run shared the machine, and later the
+time is wall time. Only the divider prints its own CPU time; for the other benches the run's CPU is known only as
+the whole. For its first 14 minutes the tt deck of a development run shared the machine, and later the
 project's tests and two runs of the logic bench, at niceness 10 and 5.
 
 The run passed with `SIGNOFF OPEN`: every failing item is on the pending list. It took 5168 s (86.1 minutes) of wall
