@@ -82,12 +82,11 @@ jitter, spur, relock), the built-in self-test and the logic's flow rows are not 
 
 ### Run time
 
-The last clean-clone run of `bash .ci/run`, on commit 67d92d9 (2026-12-23), ran for about two hours under a load
-of 14 to 16 on the 8 cores and did not pass: the divider at fast reached its time limit of 62 minutes and the loop bench at fast its
-120 minutes, so the rows of both at fast had no figure (doc/ci_times.md). The whole tt deck took 49 minutes of it and the loop bench at tt 85.5 minutes.
-The commits after it raise the divider's limit from that run's measured lanes, shorten the loop bench's critical
-paths and its driven run, and have not been measured by a clean-clone run. CI misses the specification's 30-minute
-aim by a wide margin, and the budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
+The clean-clone run of `bash .ci/run` on commit d9ebc16 (2026-12-23) passed with `SIGNOFF OPEN` in 5168 s (86
+minutes) of wall time and 10.5 core-hours of CPU (doc/ci_times.md). The loop bench took 58 minutes at tt, 47 of them
+the whole deck, and 52 and 56 minutes at slow and fast; the divider 62 to 64 minutes at each corner. That is inside
+the ceiling of 90 minutes but over the plan's 60 minutes and 8 core-hours, and far over the specification's 30-minute
+aim. The budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
 
 ## Running it
 
@@ -100,8 +99,8 @@ is on the pending list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make setup` | Creates the Python environment in `.venv` with the project's own dependencies |
-| `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (about 50 minutes) |
-| `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 15 to 20 minutes on a quiet machine) |
+| `make lock` | Runs the loop bench at the typical corner, the whole loop on transistors (4200 s beside the slow and fast runs, 2026-12-23) |
+| `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 2022 and 2827 s with the three corners side by side, 2026-12-23) |
 | `make crossings` | Runs the dco bench outside CI at the four corners in which the passives move against the transistors (doc/crossings.md) |
 | `make synth` | Synthesises every logic module and the top `pll_logic` with Yosys and checks each netlist |
 | `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
