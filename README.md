@@ -54,7 +54,7 @@ every part not built yet, is listed in `signoff/pending`.
 | lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same CI run |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
 | model_agreement | at most 20% | 21.11, missed | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same CI run |
-| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `signoff sim signoff/pll.toml logic` (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
+| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, clean-clone CI run of cc6c74d (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 92.5 | | | same run; the worst is in the 0.5% slip, within 2 ppm at the locked channels |
 | power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, same CI run |
@@ -83,10 +83,12 @@ jitter, spur, relock), the built-in self-test and the logic's flow rows are not 
 ### Run time
 
 The clean-clone run of `bash .ci/run` on commit d9ebc16 (2026-12-23) passed with `SIGNOFF OPEN` in 5168 s (86
-minutes) of wall time and 10.5 core-hours of CPU (doc/ci_times.md). The loop bench took 58 minutes at tt, 47 of them
-the whole deck, and 52 and 56 minutes at slow and fast; the divider 62 to 64 minutes at each corner. That is inside
-the ceiling of 90 minutes but over the plan's 60 minutes and 8 core-hours, and far over the specification's 30-minute
-aim. The budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
+minutes) of wall time and 10.5 core-hours of CPU, and the run of cc6c74d, which adds the logic and its bench, in 5460 s
+(91 minutes) and 11.1 core-hours with other work beside it (doc/ci_times.md). The loop bench took 58 to 60 minutes at
+tt, 47 to 52 of them the whole deck, and 52 to 60 minutes at slow and fast; the divider 62 to 69 minutes at each
+corner. That is at the ceiling of 90 minutes, over the plan's 60 minutes and 8 core-hours, and far over the
+specification's 30-minute aim. The budgets still missed are listed in `signoff/pending` (divider_fast_time,
+run_budgets).
 
 ## Running it
 

@@ -47,5 +47,26 @@ to 1464 s for 400 ns), and its curve run now starts beside the fine run. The loo
 its 50: the deck started 11 minutes in and took 47 minutes. The divider, whose lanes need the 13 ps step for the
 scatter row, is the largest budget still missed, at about 2.1 times its 30 minutes of CPU a corner.
 
-This run did not yet hold the logic bench, which the next commits add (about 84 s of one core alone, 345 s beside a
-CI run), nor the reordered rows that start the dco_dynamic runs ahead of the crossings.
+## The run with the logic
+
+The clean-clone run of commit cc6c74d (2026-12-23, started at 09:09, the same way) holds the logic and its bench, and
+the dco_dynamic rows ahead of the other project rows. It passed with `SIGNOFF OPEN` in 5460 s (91.0 minutes) of wall
+time and 668 minutes (11.1 core-hours) of CPU, a minute over the ceiling of 90 minutes. Beside it, for most of its
+first 45 minutes, the phase-domain model's own tests and time runs used the machine at niceness 10, so its times read
+a few percent above those of d9ebc16, whose figures it repeated to the last digit. The project's tests took 56 s,
+the logic bench 65.8 s and the fault reruns 62 s.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 3619 | 3136 | 3611 |
+| loop: whole deck or ten-cycle run | 3121 | 2302 | 2423 |
+| divider, wall and CPU | 4083, 4055 | 3964, 3873 | 4155, 4275 |
+| interp, 10 samples at slow | | 383 to 1272 a sample, and sample 1 stopped at its limit of 25 minutes | |
+| dco, the corner runs | up to 995 | | |
+| interp_ends | | 418 to 423 a run | |
+| dco_dynamic | 503 to 556 a run | | |
+
+The first interpolator sample, which starts beside the loop and divider benches, was stopped at its limit of 25
+minutes, so `inl` was judged on nine samples in that run; `inl` is on the pending list, so the run stayed open rather
+than failing. The commit after it raises that limit to 40 minutes and the dco bench's to 24, from the measured times
+of both runs with a third more, and sets the logic bench's to 4.
