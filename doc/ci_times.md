@@ -22,19 +22,19 @@ Times are in seconds.
 
 | Bench | tt | slow | fast | Budget | `minutes` |
 |---|---|---|---|---|---|
-| loop | 3494 | 3095 | 3355 | tt 50 min, slow and fast 30 min | 78 |
+| loop | 3494 | 3095 | 3355 | tt 50 min, slow and fast 30 min | 81 |
 | loop: bands, coarse and fine runs | 43, 334 and 299 | 44, 346 and 671 | 45, 620 and 719 | | |
 | loop: curve run, beside the fine run | 2022 | 874 | 1177 | | |
 | loop: creep run, 400 ns | 1464 | 530 | 822 | | |
 | loop: INL run | 957 | 1211 | 1133 | | |
 | loop: whole deck or ten-cycle run | 2816 | 2033 | 1971 | | |
 | loop: settling run | | 421 | 558 | | |
-| divider, wall and CPU | 3790, 3820 | 3715, 3643 | 3854, 4019 | 15 min of wall, 30 of CPU | 86 |
+| divider, wall and CPU | 3790, 3820 | 3715, 3643 | 3854, 4019 | 15 min of wall, 30 of CPU | 93 |
 | divider: lanes of 596 and 661 ns | 3614 and 3790 | 3504 and 3715 | 3718 and 3854 | | |
-| interp, 10 samples at slow | | 360 to 1317 a sample | | 5 min a sample | 25 |
+| interp, 10 samples at slow | | 360 to 1317 a sample | | 5 min a sample | 40 |
 | interp_ends, 8 ends | | 284 to 333 a run | | | 20 |
-| dco, the corner runs | 1071 | 1026 | 903 | 4 min | 20 |
-| dco, the 12 crossings | 190 to 201 | 176 to 196 | 199 to 232 | 4 min | 20 |
+| dco, the corner runs | 1071 | 1026 | 903 | 4 min | 24 |
+| dco, the 12 crossings | 190 to 201 | 176 to 196 | 199 to 232 | 4 min | 24 |
 | dco_dynamic | 513 | 512 | 527 | | 16 |
 | counter | 52 | 48 | 57 | 3 min | 6 |
 | div8 | 36 | 35 | 41 | 3 min | 3 |
@@ -68,5 +68,8 @@ the logic bench 65.8 s and the fault reruns 62 s.
 
 The first interpolator sample, which starts beside the loop and divider benches, was stopped at its limit of 25
 minutes, so `inl` was judged on nine samples in that run; `inl` is on the pending list, so the run stayed open rather
-than failing. The commit after it raises that limit to 40 minutes and the dco bench's to 24, from the measured times
-of both runs with a third more, and sets the logic bench's to 4.
+than failing. The commits after it raise that limit to 40 minutes, the dco bench's to 24, the loop bench's to 81
+and the divider's to 93, from the longest measured time of both runs with a third more, and set the logic bench's to
+4. The `minutes` column above holds those limits. The limits of dco_dynamic, interp_ends, counter, div8 and bbpd lie
+above their measured times with a third more and were left as they were, because no clean-clone run has tried
+tighter ones. No clean-clone run has measured these commits.
