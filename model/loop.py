@@ -65,7 +65,7 @@ class LoopFilter:
         """Mean of the last 16 acquisition integrals, earlier cycles counted at the value the window started from."""
         return self.mean if self.started else self.dac_preset << self.frac
 
-    def step(self, early):
+    def step(self, early, perturb=0):
         gear = self.gear
         kp, ki = gear_gains(self.kp, self.ki, gear)
         integ = self.integ if self.started else self.dac_preset << self.frac
@@ -80,8 +80,8 @@ class LoopFilter:
         integ = min(max(stepped, 0), self.integ_max)
         clamped = integ != stepped
 
-        # Add the proportional step and the residue
-        total = integ + (-kp if early else kp) + self.residue
+        # Add the proportional step, the perturbation and the residue
+        total = integ + (-kp if early else kp) + perturb + self.residue
         code = total >> self.frac
 
         # Decide the shift on the window that includes this decision
@@ -183,7 +183,7 @@ def wrap(x):
     return (x + TREF / 2) % TREF - TREF / 2
 
 
-def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
+def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=None):
     """Step the loop once per reference edge.
 
     ref_phase (s) moves each reference edge, dco replaces the linear DCO (its freq takes the code and the time
@@ -191,7 +191,7 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
     change adds at once), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
     code that times it. record, a pair of phase errors (s) and decisions from another run of the same loop, takes
     the place of the model's own for as many cycles as it holds, so that the model continues that run from its
-    last state.
+    last state. adapt (model.adapt.GainAdapt) gives the filter its gains and perturbation at every edge.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
@@ -244,7 +244,12 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None):
             phase[k] = fdiv[k] - ref[k]
             early[k] = wrap(phase[k] + setup.offset + noise[k]) < 0
         gear[k] = filt.gear
-        dac[k] = filt.step(bool(early[k]))
+        if adapt is None:
+            dac[k] = filt.step(bool(early[k]))
+        else:
+            filt.kp, filt.ki = adapt.kp_active, adapt.ki_active
+            dac[k] = filt.step(bool(early[k]), adapt.perturb())
+            adapt.clock(bool(early[k]), bool(gear[k]))
         apply_at = ref[min(k + setup.extra_delay, cycles)] + setup.dac_lag
         advance = kick(previous, int(dac[k])) if kick is not None else 0.0
         pending.append((apply_at, dco.freq(dac[k], apply_at), advance))
