@@ -55,6 +55,8 @@ class LoopFilter:
         self.balanced = [False] * self.SPAN
         self.acquired = 0
         self.gear = False
+        self.commands = []
+        self.perturbs = []
 
     @property
     def dac(self):
@@ -81,8 +83,11 @@ class LoopFilter:
         clamped = integ != stepped
 
         # Add the proportional step, the perturbation and the residue
-        total = integ + (-kp if early else kp) + perturb + self.residue
+        command = integ + (-kp if early else kp) + perturb
+        total = command + self.residue
         code = total >> self.frac
+        self.commands.append(command)
+        self.perturbs.append(perturb)
 
         # Decide the shift on the window that includes this decision
         if not gear:
@@ -176,6 +181,7 @@ class LoopRun:
     gear: np.ndarray
     fdiv: np.ndarray
     entries: list = field(repr=False, default_factory=list)
+    filter: object = field(repr=False, default=None)
 
 
 def wrap(x):
@@ -183,7 +189,7 @@ def wrap(x):
     return (x + TREF / 2) % TREF - TREF / 2
 
 
-def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=None):
+def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=None, hold=0):
     """Step the loop once per reference edge.
 
     ref_phase (s) moves each reference edge, dco replaces the linear DCO (its freq takes the code and the time
@@ -191,7 +197,8 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=No
     change adds at once), and inl (32 values, s) moves each fdiv edge by the interpolator error of the
     code that times it. record, a pair of phase errors (s) and decisions from another run of the same loop, takes
     the place of the model's own for as many cycles as it holds, so that the model continues that run from its
-    last state. adapt (model.adapt.GainAdapt) gives the filter its gains and perturbation at every edge.
+    last state. adapt (model.adapt.GainAdapt) gives the filter its gains and perturbation at every edge. The filter
+    is held at its preset for the first `hold` edges, as the sequencer holds it in reset.
     """
     if cycles < 1:
         raise ValueError("cycles must be positive")
@@ -244,7 +251,11 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=No
             phase[k] = fdiv[k] - ref[k]
             early[k] = wrap(phase[k] + setup.offset + noise[k]) < 0
         gear[k] = filt.gear
-        if adapt is None:
+        if k < hold:
+            dac[k] = filt.dac
+            if adapt is not None:
+                adapt.clock(bool(early[k]), False)
+        elif adapt is None:
             dac[k] = filt.step(bool(early[k]))
         else:
             filt.kp, filt.ki = adapt.kp_active, adapt.ki_active
@@ -273,7 +284,7 @@ def run(setup, cycles, ref_phase=None, dco=None, inl=None, record=None, adapt=No
             time += inl[codes[k + 1]] - inl[codes[k]]
         fdiv[k + 1] = time
 
-    return LoopRun(phase, early, dac, gear, fdiv, entries)
+    return LoopRun(phase, early, dac, gear, fdiv, entries, filt)
 
 
 def window_worst(phase, width=16):

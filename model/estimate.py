@@ -1,0 +1,229 @@
+"""Jitter, spur, relock, cold start and drift room at a corner"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import accumulator, jitter, trim, tracking
+from model.adapt import GainAdapt
+from model.loop import FREF, TREF, run, settling_cycle
+from model.tracking import KI, KP, TableDco
+
+CHANNEL = 15.125
+SPUR_TONE = 6.25e6
+SETTLE_LIMIT = 100e-12
+RETARGET_CYCLES = 37
+RELEASE_CYCLES = 5
+PRESET_ERRORS = (-5, 5)
+RELOCK_STEPS = (15.375, 14.5)
+GRID_STEP = 3.125e6
+SUPPLY_SPAN_PCT = 10.0
+
+
+def local_gain(curve, code):
+    """Relative frequency step of one LSB (per LSB) around a fractional code, over four codes each side."""
+    low = int(np.clip(np.floor(code) - 4, 0, len(curve) - 9))
+    return float((curve[low + 8] - curve[low]) / 8 / np.interp(code, np.arange(len(curve)), curve))
+
+
+def noise_series(setup, cycles):
+    """The detector noise and offset that model.loop.run adds at each edge of a run of this setup."""
+    rng = np.random.default_rng(setup.seed)
+    noise = setup.sigma * rng.standard_normal(cycles) if setup.sigma > 0 else np.zeros(cycles)
+    return noise + setup.offset
+
+
+@dataclass
+class TimeRun:
+    """A tracking run at one channel with adaptation at its settled scale."""
+
+    result: object
+    setup: object
+    table: object
+    calibration: object
+    lock_code: float
+    kdco: float
+    scale: int
+    inl: np.ndarray
+
+
+def time_run(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None, cycles=65536, blocks=48, seed=1):
+    """Converge gain adaptation at the channel's own code, then run the loop from there for `cycles` edges."""
+    calibration = trim.calibrate(table, ratio)
+    if calibration.fail:
+        raise ValueError(f"calibration fails at N.f {ratio}")
+    curve = table.freqs[calibration.band]
+    lock_code = tracking.fractional_code(curve, ratio * FREF)
+    scale, _, _ = tracking.converge(table, ratio, calibration, dco_jitter, detector_sigma, blocks, seed)
+    setup = tracking.loop_setup(ratio, calibration, detector_sigma, seed + 7)
+    setup.offset = offset
+    adapt = GainAdapt(KP, KI, calibration.scale, scale=scale)
+    dco = TableDco(table, calibration.band, dco_jitter, seed + 2000)
+    result = run(setup, cycles, dco=dco, adapt=adapt, inl=inl)
+    inl = np.zeros(32) if inl is None else np.asarray(inl, dtype=float)
+    return TimeRun(result, setup, table, calibration, lock_code, local_gain(curve, lock_code), scale, inl)
+
+
+def output_timing(time):
+    """Timing error of the DCO's own edges at each fdiv edge (s), the interpolator's INL taken out."""
+    result = time.result
+    codes = np.array([time.setup.acc_start >> accumulator.TARGET_SHIFT] + [entry["target"] for entry in
+                                                                           result.entries])
+    edges = result.fdiv[:-1] - np.arange(result.fdiv.size - 1) * TREF
+    return edges - (time.inl[codes[:-1]] - time.inl[codes[0]])
+
+
+def inl_pattern(inl, ratio, cycles=None):
+    """Timing error that the INL puts on each fdiv edge over whole periods of the channel's code pattern."""
+    nf_int, nf_frac = accumulator.word(ratio)
+    period = 65536 // np.gcd(nf_frac, 65536) if nf_frac else 1
+    entries = accumulator.sequence(nf_int, nf_frac, cycles or period)
+    return np.asarray(inl, dtype=float)[[entry["target"] for entry in entries]]
+
+
+def jitter_estimate(time, bw, dco_white, dco_flicker, detector_sigma, skip=4096):
+    """Output jitter by source at the time run's channel, with the limit cycle from the run itself."""
+    f0 = time.setup.ratio * FREF
+    detector = noise_series(time.setup, time.result.phase.size)
+    freqs, psd, _ = jitter.quantisation(time.result, time.kdco, bw, KI / KP, detector=detector, skip=skip)
+    return jitter.jitter_budget(f0, bw, KI / KP, dco_white=dco_white, dco_flicker=dco_flicker,
+                                inl_pattern=inl_pattern(time.inl, time.setup.ratio), detector_sigma=detector_sigma,
+                                limit_cycle=(freqs, psd))
+
+
+def spur_estimate(time, tone=SPUR_TONE, skip=4096):
+    """Fractional spur (dBc) on the DCO clock at `tone`, over the whole periods of the run after `skip`."""
+    output = output_timing(time)[skip:]
+    periods = int(np.floor(output.size * tone * TREF))
+    length = int(round(periods / (tone * TREF)))
+    return jitter.spur_dbc(output[:length], time.setup.ratio * FREF, tone)
+
+
+# Relock and cold start
+
+@dataclass
+class Relock:
+    ratio_from: float
+    ratio_to: float
+    preset_error: int
+    preset: int
+    in_band: bool
+    settle_cycle: int | None
+    phase: np.ndarray
+
+    @property
+    def microseconds(self):
+        if self.settle_cycle is None:
+            return float("inf")
+        return self.settle_cycle * TREF * 1e6
+
+
+def relock(table, ratio_from, ratio_to, preset_error, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None,
+           before=4096, after=4096, seed=1, limit=SETTLE_LIMIT):
+    """Channel change while tracking: 37 edges at the old N.f while the trim moves the preset, then the filter
+    held at the new preset for 5 edges, acquisition and the gear shift, with the counter running throughout."""
+    time = time_run(table, ratio_from, dco_jitter, detector_sigma, offset, inl, before + RETARGET_CYCLES,
+                    blocks=24, seed=seed)
+    result = time.result
+    integral = result.filter.integ >> result.filter.frac
+    preset = trim.retarget_preset(trim.nf_word(ratio_to), trim.nf_word(ratio_from), integral,
+                                  time.calibration.difference)
+    in_band = trim.WINDOW[0] <= preset <= trim.WINDOW[1]
+    preset = int(np.clip(preset + preset_error, 0, 1023))
+
+    # Continue from the last edge with the new N.f, the adaptation's state and the same DCO
+    nf_int, nf_frac = accumulator.word(ratio_to)
+    setup = tracking.loop_setup(ratio_to, time.calibration, detector_sigma, seed + 11)
+    setup.nf_int, setup.nf_frac, setup.dac_preset, setup.offset = nf_int, nf_frac, preset, offset
+    setup.acc_start = result.entries[-1]["acc"]
+    setup.phase0 = result.fdiv[-1] - (result.fdiv.size - 1) * TREF
+    adapt = GainAdapt(KP, KI, time.calibration.scale, scale=time.scale)
+    dco = TableDco(table, time.calibration.band, dco_jitter, seed + 3000)
+    moved = run(setup, after, dco=dco, adapt=adapt, inl=inl, hold=RELEASE_CYCLES)
+    phase = np.concatenate([result.phase[-RETARGET_CYCLES:], moved.phase])
+    cycle = settling_cycle(phase, limit)
+    return Relock(ratio_from, ratio_to, preset_error, preset, in_band, cycle, phase)
+
+
+@dataclass
+class ColdStart:
+    ratio: float
+    start_error: float
+    preset: int
+    settle_cycle: int | None
+    shift_cycle: int | None
+    worst_after_shift: float
+    phase: np.ndarray
+
+    @property
+    def microseconds(self):
+        return float("inf") if self.settle_cycle is None else self.settle_cycle * TREF * 1e6
+
+
+def cold_start(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None, phases=9, cycles=1500, seed=1,
+               limit=SETTLE_LIMIT):
+    """Start from the trimmed preset with fdiv up to one DCO period late, as the counter's release leaves it.
+
+    The release phase is swept over one DCO period, its last point just short of a whole period, and the start
+    that settles last is returned with the rest.
+    """
+    calibration = trim.calibrate(table, ratio)
+    if calibration.fail:
+        raise ValueError(f"calibration fails at N.f {ratio}")
+    f_start = table.freqs[calibration.band][int(np.clip(calibration.preset, 0, 1023))]
+    starts = []
+    for index, share in enumerate(np.linspace(0, 0.999, phases)):
+        setup = tracking.loop_setup(ratio, calibration, detector_sigma, seed + index)
+        setup.phase0, setup.offset = share / f_start, offset
+        adapt = GainAdapt(KP, KI, calibration.scale)
+        dco = TableDco(table, calibration.band, dco_jitter, seed + 4000 + index)
+        result = run(setup, cycles, dco=dco, adapt=adapt, inl=inl)
+        cycle = settling_cycle(result.phase, limit)
+        shifted = np.nonzero(result.gear)[0]
+        shift = int(shifted[0]) if shifted.size else None
+        after = float(np.max(np.abs(result.phase[shift:]))) if shift is not None else float("inf")
+        starts.append(ColdStart(ratio, setup.phase0, calibration.preset, cycle, shift, after, result.phase))
+    return starts
+
+
+def latest(starts):
+    """The start that settles last, one that never settles first of all."""
+    if not starts:
+        raise ValueError("no start to judge")
+    return max(starts, key=lambda start: np.inf if start.settle_cycle is None else start.settle_cycle)
+
+
+# Drift room
+
+@dataclass
+class Room:
+    freq: float
+    band: int
+    code: float
+    drift: float
+    room: float
+
+
+def drift_room(table, pushing_pct, extra_lsb=0.0, low=600e6, high=800e6, step=GRID_STEP,
+               supply_span_pct=SUPPLY_SPAN_PCT):
+    """DAC room left at every channel of the grid after the supply drift that the pushing gives.
+
+    Each channel is calibrated as the logic does it, the loop sits at the code where the kept band runs at the
+    channel, and the drift over the whole supply span (pushing x span, relative) is counted in LSB at that code's
+    own gain, plus extra_lsb for temperature or mismatch. A channel that cannot be calibrated has no room (-inf).
+    """
+    if not (np.isfinite(pushing_pct) and pushing_pct >= 0):
+        raise ValueError(f"pushing {pushing_pct} %/% must be a finite figure of 0 or more")
+    if not (np.isfinite(extra_lsb) and extra_lsb >= 0):
+        raise ValueError(f"extra drift {extra_lsb} LSB must be a finite figure of 0 or more")
+    rows = []
+    for freq in np.arange(low, high + step / 2, step):
+        calibration = trim.calibrate(table, freq / FREF)
+        curve = table.freqs[calibration.band]
+        if calibration.fail or not curve[0] <= freq <= curve[-1]:
+            rows.append(Room(freq, calibration.band, float("nan"), float("nan"), float("-inf")))
+            continue
+        code = tracking.fractional_code(curve, freq)
+        drift = pushing_pct * supply_span_pct / 100 / local_gain(curve, code) + extra_lsb
+        rows.append(Room(freq, calibration.band, code, drift, min(code, len(curve) - 1 - code) - drift))
+    return min(row.room for row in rows), rows
