@@ -145,6 +145,13 @@ def relock(table, ratio_from, ratio_to, preset_error, dco_jitter, detector_sigma
     return Relock(ratio_from, ratio_to, preset_error, preset, in_band, cycle, phase)
 
 
+def slowest(relocks):
+    """The channel change that settles last, one that never settles first of all."""
+    if not relocks:
+        raise ValueError("no channel change to judge")
+    return max(relocks, key=lambda change: np.inf if change.settle_cycle is None else change.settle_cycle)
+
+
 @dataclass
 class ColdStart:
     ratio: float

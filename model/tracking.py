@@ -1,5 +1,6 @@
 """Tracking loop after gain trim"""
 
+import copy
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,7 +8,7 @@ import numpy as np
 from model import accumulator, trim
 from model.adapt import GainAdapt
 from model.loop import FREF, TREF, LoopSetup, bandwidth, modulation_amplitude, run
-from model.plant import CODES, BandTable
+from model.plant import CODES
 
 KP = 1024
 KI = 16
@@ -61,7 +62,7 @@ def place_channel(table, ratio, code, rounds=3):
     freq = ratio * FREF
     scale = 1.0
     for _ in range(rounds):
-        scaled = _scaled(table, scale)
+        scaled = scaled_table(table, scale)
         calibration = trim.calibrate(scaled, ratio)
         if calibration.fail:
             raise ValueError(f"calibration fails at N.f {ratio}")
@@ -70,11 +71,11 @@ def place_channel(table, ratio, code, rounds=3):
         if abs(lock_code - code) < 0.01:
             return scaled, calibration, lock_code
         scale *= freq / float(np.interp(code, np.arange(CODES), curve))
-    return scaled, calibration, lock_code
+    raise ValueError(f"N.f {ratio} does not settle on code {code}: {lock_code:.2f} after {rounds} rounds")
 
 
-def _scaled(table, scale):
-    scaled = object.__new__(BandTable)
+def scaled_table(table, scale):
+    scaled = copy.copy(table)
     scaled.freqs = table.freqs * scale
     scaled.table = {key: value * scale for key, value in table.table.items()}
     return scaled
@@ -103,22 +104,28 @@ def loop_setup(ratio, calibration, detector_sigma, seed):
                      sigma=detector_sigma, seed=seed)
 
 
-def converge(table, ratio, calibration, jitter, detector_sigma, blocks=48, seed=1, goal=40):
-    """Run gain adaptation from the trimmed scale for `blocks` blocks; the settled scale and the detector's rms."""
+def converge(table, ratio, calibration, jitter, detector_sigma, blocks=48, seed=1, goal=40, enabled=True):
+    """Run gain adaptation from the trimmed scale for `blocks` blocks; the settled scale and the detector's rms.
+
+    The settled scale is the median of the last 16 blocks, or the trimmed scale with adaptation off.
+    """
     setup = loop_setup(ratio, calibration, detector_sigma, seed)
-    adapt = GainAdapt(KP, KI, calibration.scale, goal)
+    adapt = GainAdapt(KP, KI, calibration.scale, goal, enabled)
     dco = TableDco(table, calibration.band, jitter, seed + 1000)
     cycles = 600 + blocks * 1024
     result = run(setup, cycles, dco=dco, adapt=adapt)
-    if len(adapt.scales) < 16:
+    if not enabled:
+        settled = calibration.scale
+    elif len(adapt.scales) < 16:
         raise RuntimeError(f"gain adaptation ran only {len(adapt.scales)} blocks")
-    settled = int(round(np.median(adapt.scales[-16:])))
+    else:
+        settled = int(round(np.median(adapt.scales[-16:])))
     sigma = float(np.std(result.phase[600:]))
     return settled, sigma, adapt.scales
 
 
 def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, tones=TONES, cycles=16384,
-             settle=2048, seed=1, goal=40):
+             settle=2048, seed=1, goal=40, enabled=True):
     """Jitter transfer from a small reference modulation, adaptation running from its settled scale."""
     gains = []
     for index, freq in enumerate(tones):
@@ -127,7 +134,7 @@ def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, to
         k = np.arange(settle + cycles + 1)
         ref_phase = modulation_amplitude(tone, sigma) * np.sin(2 * np.pi * tone * k * TREF)
         setup = loop_setup(ratio, calibration, detector_sigma, seed + index)
-        adapt = GainAdapt(KP, KI, calibration.scale, goal, scale=scale)
+        adapt = GainAdapt(KP, KI, calibration.scale, goal, enabled, scale)
         dco = TableDco(table, calibration.band, jitter, seed + 1000 + index)
         result = run(setup, settle + cycles, ref_phase=ref_phase, dco=dco, adapt=adapt)
         out = result.fdiv[settle:-1] - k[settle:-1] * TREF
@@ -138,12 +145,19 @@ def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, to
 
 
 def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, cycles=16384, blocks=48, seed=1,
-                   goal=40):
-    """Bandwidth and peaking at one channel, with the loop placed at `code` and adaptation converged."""
-    scaled, calibration, lock_code = place_channel(table, ratio, code)
-    scale, sigma, _ = converge(scaled, ratio, calibration, jitter, detector_sigma, blocks, seed, goal)
+                   goal=40, enabled=True):
+    """Bandwidth and peaking at one channel, with adaptation converged and the loop placed at `code`, or at the
+    code where the table itself puts the channel when code is None."""
+    if code is None:
+        scaled, calibration = table, trim.calibrate(table, ratio)
+        if calibration.fail:
+            raise ValueError(f"calibration fails at N.f {ratio}")
+        lock_code = fractional_code(table.freqs[calibration.band], ratio * FREF)
+    else:
+        scaled, calibration, lock_code = place_channel(table, ratio, code)
+    scale, sigma, _ = converge(scaled, ratio, calibration, jitter, detector_sigma, blocks, seed, goal, enabled)
     gains = transfer(scaled, ratio, calibration, scale, sigma, jitter, detector_sigma, tones, cycles, seed=seed,
-                     goal=goal)
+                     goal=goal, enabled=enabled)
     bw, peaking = bandwidth(tones, gains)
     return Point(ratio, lock_code, calibration.band, calibration.preset, calibration.scale, scale, sigma, bw, peaking,
                  gains)
