@@ -131,6 +131,10 @@ def relock(table, ratio_from, ratio_to, preset_error, dco_jitter, detector_sigma
     in_band = trim.WINDOW[0] <= preset <= trim.WINDOW[1]
     preset = int(np.clip(preset + preset_error, 0, 1023))
 
+    # A preset outside the window goes back to the band search with the counter reset, which is not modelled here
+    if not in_band:
+        return Relock(ratio_from, ratio_to, preset_error, preset, False, None, result.phase[-RETARGET_CYCLES:])
+
     # Continue from the last edge with the new N.f, the adaptation's state and the same DCO
     nf_int, nf_frac = accumulator.word(ratio_to)
     setup = tracking.loop_setup(ratio_to, time.calibration, detector_sigma, seed + 11)
@@ -146,9 +150,10 @@ def relock(table, ratio_from, ratio_to, preset_error, dco_jitter, detector_sigma
 
 
 def slowest(relocks):
-    """The channel change that settles last, one that never settles first of all."""
+    """The change within the band that settles last, one that never settles first of all."""
+    relocks = [change for change in relocks if change.in_band]
     if not relocks:
-        raise ValueError("no channel change to judge")
+        raise ValueError("no channel change within the band to judge")
     return max(relocks, key=lambda change: np.inf if change.settle_cycle is None else change.settle_cycle)
 
 

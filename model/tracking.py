@@ -18,6 +18,7 @@ CHANNELS = (12.0, 15.125, 16.0, 15.1328125, 15.140625)
 MID_SEGMENT = 503.5
 BOUNDARY = 511.5
 TONES = tuple(np.logspace(np.log10(2e5), np.log10(6e6), 14))
+WINDOW = (0.7e6, 1.4e6)
 
 
 class TableDco:
@@ -95,6 +96,7 @@ class Point:
     bw: float
     peaking: float
     gains: np.ndarray
+    tones: tuple = TONES
 
 
 def loop_setup(ratio, calibration, detector_sigma, seed):
@@ -160,7 +162,7 @@ def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, 
                      goal=goal, enabled=enabled)
     bw, peaking = bandwidth(tones, gains)
     return Point(ratio, lock_code, calibration.band, calibration.preset, calibration.scale, scale, sigma, bw, peaking,
-                 gains)
+                 gains, tuple(tones))
 
 
 def worst(points):
@@ -174,3 +176,15 @@ def worst(points):
     high = max(points, key=lambda point: point.bw)
     peak = max(points, key=lambda point: point.peaking)
     return low, high, peak
+
+
+def least_margin(points, window=WINDOW):
+    """The point whose bandwidth lies nearest either end of the window, or furthest outside it, by ratio.
+
+    One figure is judged against both ends, so the bench reports this point's bandwidth.
+    """
+    low, high = window
+    if not 0 < low < high:
+        raise ValueError(f"bandwidth window {window} must rise from above 0")
+    worst(points)
+    return min(points, key=lambda point: min(np.log(point.bw / low), np.log(high / point.bw)))

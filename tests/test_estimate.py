@@ -83,8 +83,12 @@ def test_slowest_relock_either_order():
     never = relock(None)
     assert estimate.slowest([slow, never]) is never and estimate.slowest([never, slow]) is never
     assert slow.microseconds == pytest.approx(6.0) and never.microseconds == float("inf")
+    outside = estimate.Relock(15.125, 14.5, 0, 60, False, None, np.zeros(4))
+    assert estimate.slowest([outside, quick]) is quick and estimate.slowest([quick, outside]) is quick
     with pytest.raises(ValueError):
         estimate.slowest([])
+    with pytest.raises(ValueError):
+        estimate.slowest([outside])
 
 
 def test_relock_settles_later_with_a_wrong_preset():
@@ -102,9 +106,14 @@ def test_relock_settles_later_with_a_wrong_preset():
         assert np.abs(change.phase).max() > np.abs(exact.phase).max()
 
 
+def test_relock_outside_the_window_is_not_run():
+    change = estimate.relock(table("slow"), 15.125, 14.5, 0, 2e-12, 1e-12, before=1024)
+    assert not change.in_band and change.settle_cycle is None
+
+
 def test_cold_start_covers_one_dco_period():
     starts = estimate.cold_start(table(), 15.125, 2e-12, 1e-12, phases=3, cycles=600)
-    period = 1 / table().freqs[starts[0].preset and 4][starts[0].preset]
+    period = 1 / table().freqs[4][starts[0].preset]
     assert [start.start_error for start in starts] == pytest.approx([0.0, 0.4995 * period, 0.999 * period])
     last = estimate.latest(starts)
     print(f"settled after {last.microseconds:.2f} us from {last.start_error * 1e12:.0f} ps", flush=True)

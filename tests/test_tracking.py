@@ -84,3 +84,15 @@ def test_worst_refuses_garbage():
         tracking.worst([point(15.125, 503.5, float("nan"), 1.0)])
     with pytest.raises(ValueError):
         tracking.worst([point(15.125, 503.5, 1e6, float("inf"))])
+
+
+def test_least_margin_either_order_and_side():
+    slow, fast, middle = point(15.125, 503.5, 0.75e6, 1.0), point(12.0, 511.5, 1.2e6, 1.0), point(16.0, 503.5, 1e6, 1)
+    # 0.75 MHz is 7% above 0.7, 1.2 MHz is 17% below 1.4
+    for points in ([slow, fast, middle], [middle, fast, slow]):
+        assert tracking.least_margin(points) is slow
+    outside = point(16.0, 511.5, 1.5e6, 1.0)
+    for points in ([slow, outside], [outside, slow]):
+        assert tracking.least_margin(points) is outside
+    with pytest.raises(ValueError):
+        tracking.least_margin([slow], window=(1.4e6, 0.7e6))
