@@ -75,7 +75,8 @@ def run_corner(inputs, settings=Settings(), report=print):
             figures.points.append(point)
             report(f"N.f {ratio:<10} code {code:6.1f}: band {point.band}, scale {point.scale_trim} trimmed, "
                    f"{point.scale} adapted, detector rms {point.sigma * 1e12:.2f} ps, "
-                   f"{point.bw / 1e6:.3f} MHz, {point.peaking:.2f} dB")
+                   f"{point.bw / 1e6:.3f} MHz, {point.peaking:.2f} dB (fit), tones {point.raw_bw / 1e6:.3f} MHz, "
+                   f"{point.raw_peaking:.2f} dB")
     low, high, peak = tracking.worst(figures.points)
     nearest = tracking.least_margin(figures.points)
     figures.bw_mhz, figures.peaking_db = nearest.bw / 1e6, peak.peaking

@@ -4,10 +4,13 @@ import copy
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 from model import accumulator, trim
 from model.adapt import GainAdapt
-from model.loop import FREF, TREF, LoopSetup, bandwidth, modulation_amplitude, run
+from model.loop import (
+    FREF, TREF, LoopSetup, bandwidth, closed_form, closed_form_bandwidth, modulation_amplitude, run,
+)
 from model.plant import CODES
 
 KP = 1024
@@ -97,6 +100,10 @@ class Point:
     peaking: float
     gains: np.ndarray
     tones: tuple = TONES
+    raw_bw: float = 0.0
+    raw_peaking: float = 0.0
+    gain: float = 0.0
+    lag: float = 0.0
 
 
 def loop_setup(ratio, calibration, detector_sigma, seed):
@@ -160,9 +167,31 @@ def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, 
     scale, sigma, _ = converge(scaled, ratio, calibration, jitter, detector_sigma, blocks, seed, goal, enabled)
     gains = transfer(scaled, ratio, calibration, scale, sigma, jitter, detector_sigma, tones, cycles, seed=seed,
                      goal=goal, enabled=enabled)
-    bw, peaking = bandwidth(tones, gains)
+    raw_bw, raw_peaking = bandwidth(tones, gains)
+    g, lag = fit_transfer(tones, gains, KI / KP)
+    bw, peaking = closed_form_bandwidth(g, KI / KP, 0, lag)
     return Point(ratio, lock_code, calibration.band, calibration.preset, calibration.scale, scale, sigma, bw, peaking,
-                 gains, tuple(tones))
+                 gains, tuple(tones), raw_bw, raw_peaking, g, lag)
+
+
+def fit_transfer(tones, gains, ki_ratio):
+    """Loop gain g and DAC lag fraction of the linear discrete loop that fits the measured tones best.
+
+    Each tone carries the output's own noise (about 1 dB at 65,536 cycles), so the figures come from the fit and the
+    tones' own maximum is kept beside them. The lag fraction takes up any phase that the sign detector adds.
+    """
+    tones, gains = np.asarray(tones, dtype=float), np.asarray(gains, dtype=complex)
+    if tones.shape != gains.shape or tones.size < 4 or not np.all(np.isfinite(gains)):
+        raise ValueError("the fit needs four or more finite tones")
+
+    def residual(parameters):
+        error = closed_form(tones, parameters[0], ki_ratio, 0, parameters[1]) - gains
+        return np.concatenate([error.real, error.imag])
+
+    fit = optimize.least_squares(residual, [0.1, 0.25], bounds=([1e-3, 0.0], [1.0, 1.0]))
+    if not fit.success:
+        raise RuntimeError(f"transfer fit failed: {fit.message}")
+    return float(fit.x[0]), float(fit.x[1])
 
 
 def worst(points):

@@ -39,6 +39,7 @@ def plot(figures, inputs, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter
 
     folder.mkdir(parents=True, exist_ok=True)
     budget = figures.budget
@@ -54,8 +55,8 @@ def plot(figures, inputs, folder):
     freqs, powers = budget.lines.get("inl", (np.zeros(0), np.zeros(0)))
     shown = powers > 0
     if shown.any():
-        axis.plot(freqs[shown], 10 * np.log10(powers[shown] * (2 * np.pi * f0)**2 / 4), "v", label="INL lines (dBc)")
-    axis.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", ylim=(-160, -60))
+        axis.plot(freqs[shown], 10 * np.log10(powers[shown] * (2 * np.pi * f0)**2 / 2), "v", label="INL lines (dBc)")
+    axis.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz), lines (dBc)", ylim=(-160, -40))
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=6)
     fig.tight_layout()
@@ -68,6 +69,7 @@ def plot(figures, inputs, folder):
         axis.semilogx(point.tones, 20 * np.log10(np.abs(point.gains)), marker=".", lw=0.8,
                       label=f"{point.ratio} at {point.code:.1f}")
     axis.axhline(-3, color="k", lw=0.5)
+    axis.xaxis.set_minor_formatter(NullFormatter())
     axis.set(xlabel="modulation (Hz)", ylabel="jitter transfer (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=6)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import tracking
-from model.loop import closed_form_bandwidth
+from model.loop import closed_form, closed_form_bandwidth
 from model.plant import BandTable, read_dco_case
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -96,3 +96,21 @@ def test_least_margin_either_order_and_side():
         assert tracking.least_margin(points) is outside
     with pytest.raises(ValueError):
         tracking.least_margin([slow], window=(1.4e6, 0.7e6))
+
+
+@pytest.mark.parametrize("g, lag", [(0.06, 0.25), (0.12, 0.25), (0.1, 0.6)])
+def test_fit_recovers_a_noisy_linear_loop(g, lag):
+    tones = np.array(tracking.TONES)
+    rng = np.random.default_rng(9)
+    gains = closed_form(tones, g, 1 / 64, 0, lag) + 0.05 * (rng.standard_normal(tones.size)
+                                                           + 1j * rng.standard_normal(tones.size))
+    fitted, fitted_lag = tracking.fit_transfer(tones, gains, 1 / 64)
+    bw, peaking = closed_form_bandwidth(g, 1 / 64, 0, lag)
+    bw_fit, peaking_fit = closed_form_bandwidth(fitted, 1 / 64, 0, fitted_lag)
+    print(f"g {g} lag {lag}: fitted {fitted:.4f}, {fitted_lag:.3f}; {bw / 1e6:.3f} MHz {peaking:.2f} dB, fitted "
+          f"{bw_fit / 1e6:.3f} MHz {peaking_fit:.2f} dB", flush=True)
+    assert fitted == pytest.approx(g, rel=0.1)
+    assert bw_fit == pytest.approx(bw, rel=0.08)
+    assert peaking_fit == pytest.approx(peaking, abs=0.3)
+    with pytest.raises(ValueError):
+        tracking.fit_transfer(tones[:3], gains[:3], 1 / 64)
