@@ -95,6 +95,8 @@ def run_corner(inputs, settings=Settings(), report=print):
     report(f"jitter at {f0 / 1e6:.2f} MHz, loop at {own.bw / 1e6:.3f} MHz: "
            + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in figures.budget.rms.items())
            + f", {figures.jitter_ps:.2f} ps in all (estimate from simulated sensitivities and device noise)")
+    report("limit cycle by part: " + ", ".join(f"{name} {value * 1e12:.2f} ps"
+                                               for name, value in figures.budget.limit_parts.items()))
     figures.spur_dbc = estimate.spur_estimate(time)
     report(f"spur at 6.25 MHz: {figures.spur_dbc:.2f} dBc")
 

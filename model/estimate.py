@@ -85,10 +85,13 @@ def jitter_estimate(time, bw, dco_white, dco_flicker, detector_sigma, skip=4096)
     """Output jitter by source at the time run's channel, with the limit cycle from the run itself."""
     f0 = time.setup.ratio * FREF
     detector = noise_series(time.setup, time.result.phase.size)
-    freqs, psd, _ = jitter.quantisation(time.result, time.kdco, bw, KI / KP, detector=detector, skip=skip)
-    return jitter.jitter_budget(f0, bw, KI / KP, dco_white=dco_white, dco_flicker=dco_flicker,
-                                inl_pattern=inl_pattern(time.inl, time.setup.ratio), detector_sigma=detector_sigma,
-                                limit_cycle=(freqs, psd))
+    freqs, psd, parts = jitter.quantisation(time.result, time.kdco, bw, KI / KP, detector=detector, skip=skip)
+    budget = jitter.jitter_budget(f0, bw, KI / KP, dco_white=dco_white, dco_flicker=dco_flicker,
+                                  inl_pattern=inl_pattern(time.inl, time.setup.ratio), detector_sigma=detector_sigma,
+                                  limit_cycle=(freqs, psd))
+    band = (freqs >= jitter.BAND[0]) & (freqs <= jitter.BAND[1])
+    budget.limit_parts = {name: jitter.integrate(freqs[band], part[band]) for name, part in parts.items()}
+    return budget
 
 
 def spur_estimate(time, tone=SPUR_TONE, skip=4096):

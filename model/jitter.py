@@ -1,6 +1,6 @@
 """Phase noise and jitter by source"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import signal
@@ -162,6 +162,7 @@ class Budget:
     psd: dict
     lines: dict
     rms: dict
+    limit_parts: dict = field(default_factory=dict)
 
     @property
     def total(self):

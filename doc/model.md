@@ -1,0 +1,237 @@
+# Loop model at a corner
+
+The model bench judges the loop's dynamics and noise at one corner from the figures of that corner's block benches.
+It runs the phase-domain model of `model/loop.py` once per reference cycle, with a sign detector, the loop filter,
+the accumulator, gain trim and gain adaptation repeated bit for bit from the RTL, and the DCO curve, INL, detector
+offset and DCO noise taken from the blocks. It gives the tracking bandwidth and peaking, the integrated jitter, the
+fractional spur, the relock time, a cold start and the DAC room left for supply drift.
+
+The model side is built and tested. The ngspice measurements that will feed it at every corner (the DCO's code
+curve near the channel, its pushing, the ISF and .noise runs, the interpolator INL on the real path and the detector
+offset) are not built yet, so every figure below comes from the dco bench's band tables of the clean-clone CI run of
+67d92d9 and from synthetic noise and INL. Those figures show that the model runs and how it behaves. They are not
+results of the design.
+
+| Module | Contents |
+|---|---|
+| `model/trim.py` | band search and gain trim arithmetic of `pll_band_search` and `pll_gain_trim`, monitor counts |
+| `model/adapt.py` | `pll_gain_adapt`, every register, edge by edge |
+| `model/tracking.py` | DCO from a band table, the loop after trim with adaptation settled, bandwidth and peaking |
+| `model/jitter.py` | DCO phase noise from the ISF, loop shaping, jitter by source, quantisation, spur level |
+| `model/estimate.py` | jitter and spur at the channel, relock, cold start, drift room |
+| `model/inputs.py` | readers of the typed INL and DCO noise files |
+| `model/corner.py` | every figure at one corner, reported line by line |
+| `scripts/model_figures.py` | the same from the command line, with the plots |
+
+## Running it
+
+To get every figure from typed inputs, give the band table, the pushing and, if you have them, the INL and DCO noise
+files:
+
+    .venv/bin/python scripts/model_figures.py --dco tests/cases/logic_dco_slow.txt --pushing 0.343 \
+        --plots build/model_plots/slow
+
+`--inl` and `--noise` default to the synthetic cases, `--detector-ps` (1 ps) is the detector's white timing noise
+and `--offset-ps` its static offset. `--quick` shortens every run about four times for a first look. A corner takes
+about 77 s of one core with the default lengths. `--plots` writes `model_phase_noise.png` (output phase noise by
+source, with the INL lines in dBc) and `model_transfer.png` (the measured jitter transfer of every channel and
+code). The plots are generated files and are not committed.
+
+Every missing or garbled input stops the script with the file and line at fault. The last lines give the figures
+as `name = value`:
+
+| Figure | Unit | What it is |
+|---|---|---|
+| `bw_mhz` | MHz | −3 dB bandwidth of the jitter transfer at the channel and code nearest either end of 0.7 to 1.4 MHz |
+| `peaking_db` | dB | largest peaking over the same channels and codes |
+| `jitter_ps` | ps rms | integrated jitter at 756.25 MHz, 10 kHz to 25 MHz, an estimate from simulated sensitivities and device noise |
+| `spur_dbc` | dBc | fractional spur at 6.25 MHz on 756.25 MHz |
+| `relock_us` | µs | slowest relock within the band, 15.125 to 15.375 and to 14.5, preset ±5 LSB off |
+| `drift_room_lsb` | LSB | least DAC room over the 3.125 MHz channel grid after the supply drift |
+| `cold_start_us` | µs | slowest settling after the counter's release, over the release phase |
+
+## Gain trim and adaptation
+
+`model/trim.py` repeats the arithmetic of the logic guide (Gain trim, steps 1 to 6) on monitor counts. A count is
+floor(f / 8 × cycles × 20 ns), the most that a gated window can hold, and the monitor can lose one more. `calibrate`
+runs the band search at code 512 and the trim on a band table, as the sequencer does. `tests/test_trim.py` runs
+`pll_gain_trim` in Icarus on the counts that the model asked for, on the tt, slow and fast tables at seven channels,
+with band moves either way, a retarget and a falling DAC, and requires every window requested (band, code, length),
+the band, preset, difference, scale, code and fail flag to match.
+
+`model/adapt.py` repeats `pll_gain_adapt` itself rather than its fixed point. The LFSR, the correlation count over
+1024 decisions, the 1/32 scale steps within a quarter and four times the trimmed scale, the alternating multiplier
+and the one-cycle lag of TRACK after the gear shift are all modelled. `tests/test_adapt.py` compares the
+perturbation and both active gains with Icarus before every edge of 5000 cycles. Run in the loop, `model.loop.run`
+hands the filter the active gains and the perturbation at every edge.
+
+To settle adaptation, the model runs 48 blocks of 1024 cycles from the trimmed scale and takes the median of the last
+16 scales. Each bandwidth tone then starts from that scale with adaptation still running.
+
+## Tracking bandwidth and peaking
+
+The DCO is the kept band of the corner's table, one frequency per DAC code, with its DNL. To put the loop on a chosen
+code, the whole table is scaled (by at most a few percent, as a shift of process or temperature would move it) until
+the band that calibration keeps runs at the channel there. The points are the channels 12.0, 15.125, 16.0,
+15.1328125 and 15.140625, each at code 503.5 (mid-segment) and 511.5 (the carry from 511 to 512). The DCO adds white
+frequency noise as a random walk of its edges, σ_c per reference cycle (DCO noise below), and the detector adds its
+own white noise.
+
+Each of 14 tones from 0.2 to 6 MHz modulates the reference edges by a quarter of the detector's rms error (more
+below 1 MHz) over 65,536 cycles, and the transfer is the ratio of the fdiv edges' Fourier component to the
+reference's. The tones carry about ±1 dB of the loop's own noise at that length, so the figures come from the linear
+discrete loop fitted to them,
+
+    H(z) = L / (1 + L),   L(z) = g (1 + r / (1 − z⁻¹)) ((1 − λ) + λ z⁻¹) z⁻¹ / (1 − z⁻¹)
+
+with r = KI / KP = 1/64 and g and λ fitted (λ is 0.25 for a DAC that moves 5 ns into the cycle, and takes up any
+phase that the sign detector adds). The tones' own −3 dB point and largest gain are printed beside the fit. The loop
+gain that the adaptation goal stands for, g = 40 / (512 × 0.75) = 0.104, gives 1.04 MHz and 0.86 dB.
+`tests/test_tracking.py` holds the model at 15.125 within 25% of that, shows that adaptation keeps the bandwidth
+within a factor 1.5 when the DCO noise doubles while trim alone moves it threefold, and checks the fit on noisy
+linear loops.
+
+The bench reports as `bw_mhz` the point nearest either end of the specification's window, by ratio, because one
+figure is judged against both ends.
+
+## DCO noise
+
+The DCO's noise is given as sources. Each has its ISF as Fourier coefficients a_n, so that
+Γ(x) = Re Σ a_n e^(jnx) over the oscillation phase x, the charge swing q_max that normalises it, and the current
+noise that .noise gives at the cycle's bias points x_k, a white level S_w(x_k) in A²/Hz and a flicker coefficient
+K(x_k) in A² (PSD K / f). Between bias points the noise is interpolated linearly around the cycle. With N equal
+copies of a source, the free-running excess phase has the one-sided PSD
+
+    S_φ(f) = (W + F / f) / (2π f)²
+    W = Σ N ⟨Γ(x)² S_w(x)⟩ / q_max²
+    F = Σ N ⟨Γ(x) √K(x)⟩² / q_max²
+
+where ⟨ ⟩ is the mean over the cycle. White noise reaches the phase through the whole ISF, weighted by where in the
+cycle the device is noisy. Flicker noise reaches it only through the mean of the effective ISF, which is why a
+symmetric waveform hides it. L(f) = S_φ(f) / 2. The time runs carry only the white part, as a random walk of the DCO
+edges with
+
+    σ_c = √(W Tref / 2) / (2π f0)
+
+per reference cycle (3.3 ps for −95 dBc/Hz at 1 MHz from 756.25 MHz). The flicker part enters the jitter estimate
+only. `tests/test_jitter.py` checks W and F against hand results for stationary, modulated and odd ISFs.
+
+The file format (`tests/cases/model_noise_synthetic.txt`) is one `source NAME COUNT Q_MAX_C` line for each source,
+then `isf N REAL IMAG` for every coefficient from n = 0 and `bias PHASE_RAD WHITE_A2_HZ FLICKER_A2` for every bias
+point. The synthetic case has a stage source (eight copies, four harmonics, eight bias points) and a starving source
+(four copies, stationary), made up to give −94.2 dBc/Hz at 1 MHz with a flicker corner of 254 kHz. The INL format
+(`tests/cases/model_inl_synthetic.txt`) is `inl_ps CODE VALUE` for each of the 32 codes. The synthetic INL is a sine
+of 8 ps peak.
+
+## Jitter
+
+Jitter is integrated from 10 kHz to 25 MHz at 756.25 MHz, in seconds of the DCO clock's edges, with H from the fit at
+the channel's own code. The sources are the following.
+
+| Source | Output PSD |
+|---|---|
+| DCO | S_φ(f) / (2π f0)² × \|1 − H\|² |
+| Reference | 2 × 10^(−140/10) / (2π × 50 MHz)² × \|H\|² |
+| Detector noise | 2 σ_d² Tref × \|H\|² |
+| INL | the lines of the channel's code pattern, each × \|H\|² |
+| Limit cycle and ΔΣ | from a time run of 131,072 cycles, below |
+
+The time run carries the DCO's white noise, the detector's noise and offset, the INL, the ΔΣ and the adaptation's
+perturbation. Its own quantisation is split three ways. The detector's decision s = sign(x) is K x + q with
+K = 0.8 / σ_x, and q reaches the output as a timing error q / K through H. The DAC code less the filter's command
+(the ΔΣ's error) and the perturbation are frequency steps of K_DCO each cycle, which add up through 1 / (1 − z⁻¹) and
+reach the output through 1 − H. Each PSD comes from the recorded series by Welch's method. The tests check the sign
+part against a Gaussian error (variance 1 − 2/π), the ΔΣ part against a white step, the detector's H against a
+time run of the linear loop, and the reference floor against an equal white noise.
+
+## Spur
+
+The spur is the sideband of the DCO clock's own timing at 6.25 MHz in the time run at 15.125, with the INL taken out
+of each fdiv edge, over a whole number of periods:
+
+    spur = 20 log10(π f0 A)
+
+where A is the peak timing error at that frequency. It is taken from the time run, not from the linear loop, because
+an INL pattern as large as the detector's noise is answered a few dB above what H predicts (−51.3 dBc against
+−54.0 dBc for 8 ps at tt in `tests/test_estimate.py`).
+
+## Relock
+
+A channel change is modelled as the logic makes it. The loop tracks at 15.125 for 37 cycles while the trim moves the
+preset from the integral (Gain trim, step 6), the new N.f takes effect at the next count, the filter is held at the
+preset for 5 cycles, and the loop acquires and shifts gear on its own rule, with the counter running throughout. The
+preset is moved 5 LSB either way before it is loaded. The relock time is from the write to the end of the first
+16-cycle window after which every window's worst phase error stays within 100 ps. A change whose preset falls
+outside the preset window goes back to the band search with the counter reset, which is not a relock within the
+band, and is reported but not modelled.
+
+## Cold start
+
+At cold start the counter is released from a reference edge, so the first fdiv edge comes up to one DCO period
+late. The model starts from the trimmed preset with that error swept over one period in 9 steps, the last just short
+of a whole period, at 12.0, 15.125 and 16.0, and reports the start that settles last, by the same rule as relock,
+with its shift cycle and its worst error after the shift.
+
+## Drift room
+
+For every channel from 600 to 800 MHz on a 3.125 MHz grid, the model calibrates on the band table, finds the code at
+which the kept band runs at the channel, and takes the drift as
+
+    drift = pushing × 10% / k(code),   k = (f(c + 4) − f(c − 4)) / (8 f(c))
+
+the whole supply span of 1.71 to 1.89 V in LSB at that code's own gain, because calibration may run at either end.
+The room is min(code, 1023 − code) less the drift, and less any extra drift that you give for temperature and
+mismatch (`--extra-drift-lsb`). A channel that cannot be calibrated counts as −∞.
+
+## Figures on the typed tables
+
+These runs used the band tables of the dco bench from the clean-clone CI run of 67d92d9, the pushing that the dco
+bench read at each corner (0.322, 0.343 and 0.321 %/%), the synthetic DCO noise and INL, 1 ps of detector noise and
+no offset (`scripts/model_figures.py` with the default lengths, 2026-12-23). They are not the design's figures.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth, least to most (MHz) | 0.758 to 0.906 | 0.771 to 0.903 | 0.757 to 0.821 |
+| `bw_mhz` | 0.758 | 0.771 | 0.757 |
+| `peaking_db` | 1.09 | 1.10 | 1.10 |
+| `jitter_ps` | 10.52 | 11.94 | 10.56 |
+| `spur_dbc` | −50.55 | −50.02 | −51.25 |
+| `relock_us` | never (14.5, −5 LSB) | 9.98 | never (14.5, −5 LSB) |
+| `cold_start_us` | 8.70 | 9.10 | 9.14 |
+| `drift_room_lsb` | 214.4 | 87.8 | 67.9 |
+
+At slow the estimate compares with the plan's budget as follows. The DCO line follows the synthetic noise, which was
+made up near −94 dBc/Hz at 1 MHz, so it says nothing about the ring until the ISF and .noise runs exist.
+
+| Source, slow | Budget (ps) | Model (ps) |
+|---|---|---|
+| DCO, shaped by the loop | 8 | 11.52 |
+| Interpolator INL and detector noise | 3 | 0.54 (0.50 and 0.21) |
+| Limit cycle and ΔΣ | 3 | 3.09 (sign 1.98, ΔΣ 1.36, perturbation 1.93) |
+| Reference floor | 1 | 0.47 |
+| Sum in quadrature | 9.1 | 11.94 |
+
+The limit cycle is the line to watch once the DCO's noise is measured. The adaptation's perturbation of KP / 2
+costs about as much as the ΔΣ, and the three parts together already fill the budget's 3 ps.
+
+The step from 15.125 to 14.5 with the preset 5 LSB low does not relock at tt and fast. The trim moves the preset along
+a straight line, which leaves it 7.6 LSB below the code that the curved DCO needs at tt, so acquisition starts
+12.6 LSB off, at about 60 ps a cycle. The acquisition integral (about 0.045 LSB a cycle) swings the phase through
+about 7 ns, the filter's 512-cycle limit shifts it to the tracking gear in mid-swing, and the loop then slips cycles
+for as long as the run lasts (4096 cycles). Run again with the limit off and the same seeds, the same start settled
+after 38 µs at tt. At slow the
+step to 14.5 leaves the preset window and goes through the band search, so the row there rests on 15.375 alone. The
+other in-band changes settle in 2.0 to 10.0 µs, against the stretch row's 10 µs.
+
+The drift room is least at slow on 753.125 MHz (band 2, code 742.9, 192 LSB of drift) and at fast on 600 MHz, where
+band 15 locks at code 182 with a preset of 184, below the preset window, because no slower band exists.
+
+## Limits of the model
+
+- The DCO is its static code curve. The loop bench found the DCO 0.1 to 0.2 LSB faster when the code moves every
+  cycle, which the model does not carry yet.
+- Flicker frequency noise enters the jitter estimate but not the time runs, so the detector's rms error, and with it
+  the limit cycle, lacks the DCO's wander below about 250 kHz.
+- The DAC moves 5 ns into the cycle. The kick of a DAC step and the DAC's settling are not modelled.
+- The drift room counts supply drift and a fixed extra. Temperature and mismatch wait for their own bench figures.
+- A channel change that leaves the band is not modelled.
