@@ -1,5 +1,6 @@
 """Model figures at one corner"""
 
+import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -36,6 +37,8 @@ class Settings:
     relock_after: int = 4096
     cold_phases: int = 9
     cold_cycles: int = 1500
+    noise_scales: tuple = (1.0,)
+    acc_starts: tuple = (0,)
     seed: int = 1
 
 
@@ -68,15 +71,17 @@ def run_corner(inputs, settings=Settings(), report=print):
            f"{cycle * 1e12:.3f} ps a reference cycle of white frequency noise in the time runs")
 
     # Bandwidth and peaking over channels and codes
-    for ratio in tracking.CHANNELS:
-        for code in CODES:
-            point = tracking.tracking_point(inputs.table, ratio, code, cycle, inputs.detector_sigma,
-                                            settings.tones, settings.tone_cycles, settings.blocks, settings.seed)
-            figures.points.append(point)
-            report(f"N.f {ratio:<10} code {code:6.1f}: band {point.band}, scale {point.scale_trim} trimmed, "
-                   f"{point.scale} adapted, detector rms {point.sigma * 1e12:.2f} ps, "
-                   f"{point.bw / 1e6:.3f} MHz, {point.peaking:.2f} dB (fit), tones {point.raw_bw / 1e6:.3f} MHz, "
-                   f"{point.raw_peaking:.2f} dB")
+    for ratio, code, noise, start in itertools.product(tracking.CHANNELS, CODES, settings.noise_scales,
+                                                       settings.acc_starts):
+        point = tracking.tracking_point(inputs.table, ratio, code, noise * cycle, noise * inputs.detector_sigma,
+                                        settings.tones, settings.tone_cycles, settings.blocks, settings.seed,
+                                        offset=inputs.offset, acc_start=start)
+        figures.points.append(point)
+        report(f"N.f {ratio:<10} code {code:6.1f} noise x{noise:g}, accumulator {start:#06x}: band {point.band}, "
+               f"scale {point.scale_trim} trimmed, "
+               f"{point.scale} adapted, detector rms {point.sigma * 1e12:.2f} ps, "
+               f"{point.bw / 1e6:.3f} MHz, {point.peaking:.2f} dB (fit), tones {point.raw_bw / 1e6:.3f} MHz, "
+               f"{point.raw_peaking:.2f} dB")
     low, high, peak = tracking.worst(figures.points)
     nearest = tracking.least_margin(figures.points)
     figures.bw_mhz, figures.peaking_db = nearest.bw / 1e6, peak.peaking
@@ -89,7 +94,7 @@ def run_corner(inputs, settings=Settings(), report=print):
     time = estimate.time_run(inputs.table, CHANNEL, cycle, inputs.detector_sigma, inputs.offset, inputs.inl,
                              settings.jitter_cycles, settings.blocks, settings.seed)
     own = tracking.tracking_point(inputs.table, CHANNEL, None, cycle, inputs.detector_sigma, settings.tones,
-                                  settings.tone_cycles, settings.blocks, settings.seed)
+                                  settings.tone_cycles, settings.blocks, settings.seed, offset=inputs.offset)
     figures.budget = estimate.jitter_estimate(time, own.bw, white, flicker, inputs.detector_sigma)
     figures.jitter_ps = figures.budget.total * 1e12
     report(f"jitter at {f0 / 1e6:.2f} MHz, loop at {own.bw / 1e6:.3f} MHz: "

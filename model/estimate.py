@@ -54,9 +54,8 @@ def time_run(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None,
         raise ValueError(f"calibration fails at N.f {ratio}")
     curve = table.freqs[calibration.band]
     lock_code = tracking.fractional_code(curve, ratio * FREF)
-    scale, _, _ = tracking.converge(table, ratio, calibration, dco_jitter, detector_sigma, blocks, seed)
-    setup = tracking.loop_setup(ratio, calibration, detector_sigma, seed + 7)
-    setup.offset = offset
+    scale, _, _ = tracking.converge(table, ratio, calibration, dco_jitter, detector_sigma, blocks, seed, offset=offset)
+    setup = tracking.loop_setup(ratio, calibration, detector_sigma, seed + 7, offset)
     adapt = GainAdapt(KP, KI, calibration.scale, scale=scale)
     dco = TableDco(table, calibration.band, dco_jitter, seed + 2000)
     result = run(setup, cycles, dco=dco, adapt=adapt, inl=inl)

@@ -106,19 +106,20 @@ class Point:
     lag: float = 0.0
 
 
-def loop_setup(ratio, calibration, detector_sigma, seed):
+def loop_setup(ratio, calibration, detector_sigma, seed, offset=0.0, acc_start=0):
     nf_int, nf_frac = accumulator.word(ratio)
-    return LoopSetup(nf_int=nf_int, nf_frac=nf_frac, kp=KP, ki=KI, dac_preset=int(np.clip(calibration.preset, 0, 1023)),
-                     shift_auto=True, shift_bound=SHIFT_BOUND, shift_limit=SHIFT_LIMIT, phase0=0.0,
-                     sigma=detector_sigma, seed=seed)
+    return LoopSetup(nf_int=nf_int, nf_frac=nf_frac, acc_start=acc_start, kp=KP, ki=KI,
+                     dac_preset=int(np.clip(calibration.preset, 0, 1023)), shift_auto=True, shift_bound=SHIFT_BOUND,
+                     shift_limit=SHIFT_LIMIT, phase0=0.0, sigma=detector_sigma, offset=offset, seed=seed)
 
 
-def converge(table, ratio, calibration, jitter, detector_sigma, blocks=48, seed=1, goal=40, enabled=True):
+def converge(table, ratio, calibration, jitter, detector_sigma, blocks=48, seed=1, goal=40, enabled=True, offset=0.0,
+             acc_start=0):
     """Run gain adaptation from the trimmed scale for `blocks` blocks; the settled scale and the detector's rms.
 
     The settled scale is the median of the last 16 blocks, or the trimmed scale with adaptation off.
     """
-    setup = loop_setup(ratio, calibration, detector_sigma, seed)
+    setup = loop_setup(ratio, calibration, detector_sigma, seed, offset, acc_start)
     adapt = GainAdapt(KP, KI, calibration.scale, goal, enabled)
     dco = TableDco(table, calibration.band, jitter, seed + 1000)
     cycles = 600 + blocks * 1024
@@ -134,7 +135,7 @@ def converge(table, ratio, calibration, jitter, detector_sigma, blocks=48, seed=
 
 
 def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, tones=TONES, cycles=16384,
-             settle=2048, seed=1, goal=40, enabled=True):
+             settle=2048, seed=1, goal=40, enabled=True, offset=0.0, acc_start=0):
     """Jitter transfer from a small reference modulation, adaptation running from its settled scale."""
     gains = []
     for index, freq in enumerate(tones):
@@ -142,7 +143,7 @@ def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, to
         tone = periods / (cycles * TREF)
         k = np.arange(settle + cycles + 1)
         ref_phase = modulation_amplitude(tone, sigma) * np.sin(2 * np.pi * tone * k * TREF)
-        setup = loop_setup(ratio, calibration, detector_sigma, seed + index)
+        setup = loop_setup(ratio, calibration, detector_sigma, seed + index, offset, acc_start)
         adapt = GainAdapt(KP, KI, calibration.scale, goal, enabled, scale)
         dco = TableDco(table, calibration.band, jitter, seed + 1000 + index)
         result = run(setup, settle + cycles, ref_phase=ref_phase, dco=dco, adapt=adapt)
@@ -154,7 +155,7 @@ def transfer(table, ratio, calibration, scale, sigma, jitter, detector_sigma, to
 
 
 def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, cycles=16384, blocks=48, seed=1,
-                   goal=40, enabled=True):
+                   goal=40, enabled=True, offset=0.0, acc_start=0):
     """Bandwidth and peaking at one channel, with adaptation converged and the loop placed at `code`, or at the
     code where the table itself puts the channel when code is None."""
     if code is None:
@@ -164,9 +165,10 @@ def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, 
         lock_code = fractional_code(table.freqs[calibration.band], ratio * FREF)
     else:
         scaled, calibration, lock_code = place_channel(table, ratio, code)
-    scale, sigma, _ = converge(scaled, ratio, calibration, jitter, detector_sigma, blocks, seed, goal, enabled)
+    scale, sigma, _ = converge(scaled, ratio, calibration, jitter, detector_sigma, blocks, seed, goal, enabled, offset,
+                               acc_start)
     gains = transfer(scaled, ratio, calibration, scale, sigma, jitter, detector_sigma, tones, cycles, seed=seed,
-                     goal=goal, enabled=enabled)
+                     goal=goal, enabled=enabled, offset=offset, acc_start=acc_start)
     raw_bw, raw_peaking = bandwidth(tones, gains)
     g, lag = fit_transfer(tones, gains, KI / KP)
     bw, peaking = closed_form_bandwidth(g, KI / KP, 0, lag)

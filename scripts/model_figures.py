@@ -2,6 +2,7 @@
 """Model figures from typed inputs"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -30,6 +31,10 @@ def parse(argv):
     parser.add_argument("--offset-ps", type=float, default=0.0, help="detector's static offset")
     parser.add_argument("--extra-drift-lsb", type=float, default=0.0, help="temperature and mismatch drift")
     parser.add_argument("--quick", action="store_true", help="shorter runs, for a first look")
+    parser.add_argument("--noise-scales", type=float, nargs="+", default=[1.0],
+                        help="factors on the DCO and detector noise for the bandwidth points")
+    parser.add_argument("--acc-starts", type=lambda text: int(text, 0), nargs="+", default=[0],
+                        help="accumulator values at the release for the bandwidth points")
     parser.add_argument("--plots", type=Path, help="folder for the phase noise and jitter transfer plots")
     return parser.parse_args(argv)
 
@@ -88,7 +93,8 @@ def main(argv=None):
         print(f"{name}: {text}", flush=True)
     inputs = corner.Inputs(BandTable(measured, dnl), options.pushing, inl, list(sources.values()),
                            options.detector_ps * 1e-12, options.offset_ps * 1e-12, options.extra_drift_lsb)
-    settings = QUICK if options.quick else corner.Settings()
+    settings = dataclasses.replace(QUICK if options.quick else corner.Settings(),
+                                   noise_scales=tuple(options.noise_scales), acc_starts=tuple(options.acc_starts))
     figures = corner.run_corner(inputs, settings, report=lambda line: print(line, flush=True))
     for name in ("bw_mhz", "peaking_db", "jitter_ps", "spur_dbc", "relock_us", "drift_room_lsb", "cold_start_us"):
         print(f"{name} = {getattr(figures, name):.3f}", flush=True)

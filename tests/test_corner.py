@@ -25,6 +25,7 @@ def test_corner_reports_every_figure():
     lines = []
     figures = corner.run_corner(inputs, SHORT, report=lambda line: (lines.append(line), print(line, flush=True)))
     assert len(figures.points) == 10 and len(figures.relocks) == 4 and len(figures.starts) == 3
+    assert sum("noise x1, accumulator 0x0000" in line for line in lines) == 10
     for name in ("bw_mhz", "peaking_db", "jitter_ps", "spur_dbc", "drift_room_lsb", "cold_start_us"):
         assert np.isfinite(getattr(figures, name)), name
     assert figures.bw_low_mhz <= figures.bw_mhz <= figures.bw_high_mhz
