@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import estimate, jitter, tracking
+from model import estimate, jitter, tracking, trim
 from model.loop import FREF
 
 CHANNEL = 15.125
@@ -24,6 +24,7 @@ class Inputs:
     detector_sigma: float
     offset: float = 0.0
     extra_drift_lsb: float = 0.0
+    window: tuple = trim.WINDOW
 
 
 @dataclass
@@ -133,7 +134,7 @@ def run_corner(inputs, settings=Settings(), report=print):
 
     # Drift room over the channel grid
     figures.drift_room_lsb, figures.rooms = estimate.drift_room(inputs.table, inputs.pushing_pct,
-                                                                inputs.extra_drift_lsb)
+                                                                inputs.extra_drift_lsb, window=inputs.window)
     least = min(figures.rooms, key=lambda row: row.room)
     report(f"drift room: {figures.drift_room_lsb:.1f} LSB at {least.freq / 1e6:.3f} MHz, band {least.band}, "
            f"code {least.code:.1f}, drift {least.drift:.1f} LSB")

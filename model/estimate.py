@@ -21,13 +21,16 @@ SUPPLY_SPAN_PCT = 10.0
 
 
 def local_gain(curve, code):
-    """Relative frequency step of one LSB (per LSB) around a fractional code, over four codes each side."""
+    """Relative frequency step a code near a fractional code, over four codes either side."""
     low = int(np.clip(np.floor(code) - 4, 0, len(curve) - 9))
     return float((curve[low + 8] - curve[low]) / 8 / np.interp(code, np.arange(len(curve)), curve))
 
 
 def noise_series(setup, cycles):
-    """The detector noise and offset that model.loop.run adds at each edge of a run of this setup."""
+    """The detector noise and offset that model.loop.run adds at each edge of a run of this setup.
+
+    The draw must stay the one that model.loop.run makes from the setup's seed, or the quantisation is misjudged.
+    """
     rng = np.random.default_rng(setup.seed)
     noise = setup.sigma * rng.standard_normal(cycles) if setup.sigma > 0 else np.zeros(cycles)
     return noise + setup.offset
@@ -219,12 +222,13 @@ class Room:
 
 
 def drift_room(table, pushing_pct, extra_lsb=0.0, low=600e6, high=800e6, step=GRID_STEP,
-               supply_span_pct=SUPPLY_SPAN_PCT):
+               supply_span_pct=SUPPLY_SPAN_PCT, window=trim.WINDOW):
     """DAC room left at every channel of the grid after the supply drift that the pushing gives.
 
     Each channel is calibrated as the logic does it, the loop sits at the code where the kept band runs at the
     channel, and the drift over the whole supply span (pushing x span, relative) is counted in LSB at that code's
-    own gain, plus extra_lsb for temperature or mismatch. A channel that cannot be calibrated has no room (-inf).
+    own gain, plus extra_lsb for temperature or mismatch. window is the trim's preset window (the WINDOW register).
+    A channel that cannot be calibrated has no room (-inf).
     """
     if not (np.isfinite(pushing_pct) and pushing_pct >= 0):
         raise ValueError(f"pushing {pushing_pct} %/% must be a finite figure of 0 or more")
@@ -232,7 +236,7 @@ def drift_room(table, pushing_pct, extra_lsb=0.0, low=600e6, high=800e6, step=GR
         raise ValueError(f"extra drift {extra_lsb} LSB must be a finite figure of 0 or more")
     rows = []
     for freq in np.arange(low, high + step / 2, step):
-        calibration = trim.calibrate(table, freq / FREF)
+        calibration = trim.calibrate(table, freq / FREF, window=window)
         curve = table.freqs[calibration.band]
         if calibration.fail or not curve[0] <= freq <= curve[-1]:
             rows.append(Room(freq, calibration.band, float("nan"), float("nan"), float("-inf")))

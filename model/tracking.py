@@ -22,6 +22,7 @@ MID_SEGMENT = 503.5
 BOUNDARY = 511.5
 TONES = tuple(np.logspace(np.log10(2e5), np.log10(6e6), 14))
 WINDOW = (0.7e6, 1.4e6)
+MAX_SHIFT = 0.1
 
 
 class TableDco:
@@ -31,12 +32,12 @@ class TableDco:
     called once a reference cycle by model.loop.run and returns that cycle's share in DCO periods.
     """
 
-    def __init__(self, table, band, jitter=0.0, seed=1, offset=0.0):
+    def __init__(self, table, band, jitter=0.0, seed=1):
         if not 0 <= band < len(table.freqs):
             raise ValueError(f"band {band} outside the table")
         if not jitter >= 0:
             raise ValueError(f"DCO jitter {jitter} must not be negative")
-        self.curve = table.freqs[band] * (1 + offset)
+        self.curve = table.freqs[band]
         self.jitter = jitter
         self.rng = np.random.default_rng(seed)
 
@@ -59,7 +60,7 @@ def place_channel(table, ratio, code, rounds=3):
     """Band table scaled so that the band that calibration keeps runs at the channel at `code`.
 
     Returns the scaled table, the calibration and the locked code. The scale moves every band alike, as a shift of
-    process or temperature would, and is checked by the bench to stay within a few percent.
+    process or temperature would, and may move the table by at most 10%.
     """
     if not 0 <= code <= CODES - 1:
         raise ValueError(f"code {code} outside the DAC")
@@ -75,6 +76,8 @@ def place_channel(table, ratio, code, rounds=3):
         if abs(lock_code - code) < 0.01:
             return scaled, calibration, lock_code
         scale *= freq / float(np.interp(code, np.arange(CODES), curve))
+        if abs(scale - 1) > MAX_SHIFT:
+            raise ValueError(f"N.f {ratio} would need the table moved by {scale - 1:+.1%} to sit on code {code}")
     raise ValueError(f"N.f {ratio} does not settle on code {code}: {lock_code:.2f} after {rounds} rounds")
 
 

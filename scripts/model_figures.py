@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import corner, jitter  # noqa: E402
+from model import corner, jitter, trim  # noqa: E402
 from model.inputs import read_inl, read_noise  # noqa: E402
 from model.plant import BandTable, read_dco_case  # noqa: E402
 
@@ -30,6 +30,8 @@ def parse(argv):
     parser.add_argument("--detector-ps", type=float, default=1.0, help="detector's white timing noise, rms")
     parser.add_argument("--offset-ps", type=float, default=0.0, help="detector's static offset")
     parser.add_argument("--extra-drift-lsb", type=float, default=0.0, help="temperature and mismatch drift")
+    parser.add_argument("--window", type=int, nargs=2, default=list(trim.WINDOW), metavar=("LOW", "HIGH"),
+                        help="gain trim's preset window")
     parser.add_argument("--quick", action="store_true", help="shorter runs, for a first look")
     parser.add_argument("--noise-scales", type=float, nargs="+", default=[1.0],
                         help="factors on the DCO and detector noise for the bandwidth points")
@@ -92,7 +94,8 @@ def main(argv=None):
     for name, text in (("band table", header), ("INL", inl_header), ("DCO noise", noise_header)):
         print(f"{name}: {text}", flush=True)
     inputs = corner.Inputs(BandTable(measured, dnl), options.pushing, inl, list(sources.values()),
-                           options.detector_ps * 1e-12, options.offset_ps * 1e-12, options.extra_drift_lsb)
+                           options.detector_ps * 1e-12, options.offset_ps * 1e-12, options.extra_drift_lsb,
+                           tuple(options.window))
     settings = dataclasses.replace(QUICK if options.quick else corner.Settings(),
                                    noise_scales=tuple(options.noise_scales), acc_starts=tuple(options.acc_starts))
     figures = corner.run_corner(inputs, settings, report=lambda line: print(line, flush=True))

@@ -168,3 +168,18 @@ def test_drift_room_without_a_band_is_minus_infinity():
 def test_drift_room_refuses_garbage(pushing, extra):
     with pytest.raises(ValueError):
         estimate.drift_room(table(), pushing, extra)
+
+
+def test_drift_room_follows_the_preset_window():
+    # The channel sits at code 600 of band 7 and code 201 of band 6, so a window ending at 580 moves it to band 6
+    span = 0.27
+    bases = [1.1**(7 - band) for band in range(16)]
+    freq = 756.25e6
+    bands = Linear([base * freq / (1 + span * 600 / 1023) for base in bases], span)
+    wide, (row,) = estimate.drift_room(bands, 0.3, low=freq, high=freq)
+    narrow, (moved,) = estimate.drift_room(bands, 0.3, low=freq, high=freq, window=(188, 580))
+    print(f"window to 835: band {row.band} code {row.code:.1f} room {wide:.1f}; to 580: band {moved.band} code "
+          f"{moved.code:.1f} room {narrow:.1f}", flush=True)
+    assert (row.band, moved.band) == (7, 6)
+    assert row.code == pytest.approx(600, abs=0.5) and moved.code == pytest.approx(201, abs=2)
+    assert wide == pytest.approx(1023 - row.code - row.drift) and narrow == pytest.approx(moved.code - moved.drift)

@@ -43,6 +43,8 @@ def test_channel_placed_on_its_code(code):
     assert abs(calibration.preset - code) < 8
     with pytest.raises(ValueError):
         tracking.place_channel(table(), 15.125, 1100)
+    with pytest.raises(ValueError, match="moved by"):
+        tracking.place_channel(table(), 15.125, 1000)
 
 
 def test_bandwidth_from_the_adaptation_goal():

@@ -32,7 +32,9 @@ files:
         --plots build/model_plots/slow
 
 `--inl` and `--noise` default to the synthetic cases, `--detector-ps` (1 ps) is the detector's white timing noise
-and `--offset-ps` its static offset. `--quick` shortens every run about four times for a first look. A corner takes
+and `--offset-ps` its static offset. `--window` sets the trim's preset window for the drift room, and
+`--noise-scales` and `--acc-starts` repeat every bandwidth point with the DCO and detector noise scaled and with the
+accumulator released from other values. `--quick` shortens every run about four times for a first look. A corner takes
 about 77 s of one core with the default lengths. `--plots` writes `model_phase_noise.png` (output phase noise by
 source, with the INL lines in dBc) and `model_transfer.png` (the measured jitter transfer of every channel and
 code). The plots are generated files and are not committed.
@@ -181,7 +183,9 @@ which the kept band runs at the channel, and takes the drift as
 
 the whole supply span of 1.71 to 1.89 V in LSB at that code's own gain, because calibration may run at either end.
 The room is min(code, 1023 − code) less the drift, and less any extra drift that you give for temperature and
-mismatch (`--extra-drift-lsb`). A channel that cannot be calibrated counts as −∞.
+mismatch (`--extra-drift-lsb`). A channel that cannot be calibrated counts as −∞. The trim keeps the band whose
+preset lies in its preset window (188 to 835 unless you give `--window`), so the room depends on that register as
+much as on the band overlap.
 
 ## Figures on the typed tables
 
@@ -210,6 +214,17 @@ made up near −94 dBc/Hz at 1 MHz, so it says nothing about the ring until the 
 | Limit cycle and ΔΣ | 3 | 3.09 (sign 1.98, ΔΣ 1.36, perturbation 1.93) |
 | Reference floor | 1 | 0.47 |
 | Sum in quadrature | 9.1 | 11.94 |
+
+With the noise scaled and the accumulator released from 0x400 as well as 0 (slow, the same inputs,
+`--noise-scales 0.5 1 2 --acc-starts 0 0x400`, 60 points in 7.2 minutes), the bandwidth leaves the window on the
+off-grid channels. The loop gain that adaptation settles on does not give the bandwidth that its goal stands for
+when the truncation pattern, rather than noise, sets the detector's error.
+
+| Noise | Bandwidth (MHz) | Least at | Peaking, most (dB) |
+|---|---|---|---|
+| ×0.5 | 0.540 to 0.913 | 15.140625, code 511.5, accumulator 0x400 | 1.48 |
+| ×1 | 0.771 to 0.903 | 16.0, code 503.5 | 1.10 |
+| ×2 | 0.615 to 0.881 | 15.1328125, code 503.5, accumulator 0x400 | 1.31 |
 
 The limit cycle is the line to watch once the DCO's noise is measured. The adaptation's perturbation of KP / 2
 costs about as much as the ΔΣ, and the three parts together already fill the budget's 3 ps.
