@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import pytest
 
 from model import corner
 from model.inputs import read_inl, read_noise

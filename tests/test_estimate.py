@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import estimate, jitter, tracking
-from model.loop import FREF, TREF, closed_form
+from model.loop import TREF, closed_form
 from model.plant import BandTable, read_dco_case
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -1,5 +1,6 @@
 """Model inputs typed from block benches"""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -72,3 +73,11 @@ def test_missing_input_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("# header only\n")
     with pytest.raises(ValueError):
         inputs.read_noise(tmp_path / "empty.txt")
+
+
+def test_synthetic_cases_match_their_generator():
+    sys.path.insert(0, str(CASES.parent.parent / "scripts"))
+    import model_cases
+
+    assert NOISE.read_text() == model_cases.noise_text()
+    assert INL.read_text() == model_cases.inl_text()

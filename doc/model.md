@@ -121,7 +121,8 @@ only. `tests/test_jitter.py` checks W and F against hand results for stationary,
 The file format (`tests/cases/model_noise_synthetic.txt`) is one `source NAME COUNT Q_MAX_C` line for each source,
 then `isf N REAL IMAG` for every coefficient from n = 0 and `bias PHASE_RAD WHITE_A2_HZ FLICKER_A2` for every bias
 point. The synthetic case has a stage source (eight copies, four harmonics, eight bias points) and a starving source
-(four copies, stationary), made up to give −94.2 dBc/Hz at 1 MHz with a flicker corner of 254 kHz. The INL format
+(four copies, stationary), made up to give −94.2 dBc/Hz at 1 MHz with a flicker corner of 254 kHz. `scripts/model_cases.py` writes both
+synthetic files. The INL format
 (`tests/cases/model_inl_synthetic.txt`) is `inl_ps CODE VALUE` for each of the 32 codes. The synthetic INL is a sine
 of 8 ps peak.
 
