@@ -23,6 +23,21 @@ results of the design.
 | `model/corner.py` | every figure at one corner, reported line by line |
 | `scripts/model_figures.py` | the same from the command line, with the plots |
 
+## Parameters
+
+| Parameter | Where it comes from |
+|---|---|
+| DCO frequency at every band and code, with the DAC's DNL | dco bench band table (`f_mhz` at codes 0, 512 and 1023, `dnl_lsb` at the carries), a quadratic through each band's points in the DAC's effective code (`model/plant.py`); the model bench will measure the curve near the channel |
+| Pushing | dco bench, %/% of supply |
+| ISF Fourier coefficients and q_max | 20 to 50 small charge kicks in one transient of the DCO |
+| Device noise, white and flicker, at the cycle's bias points | .noise at those bias points, one deck without KLU |
+| Interpolator INL, 32 codes | interp bench on the real phase path at the channel |
+| Detector offset | bbpd bench |
+| Detector white noise | not measured yet, 1 ps by default |
+| KP 1024, KI 16, shift bound 4 and limit 512, adaptation goal 40, kref 54.0, preset window 188 to 835 | register defaults (PLL logic guide, Registers) |
+| Reference floor | −140 dBc/Hz at 50 MHz, the plan's assumption |
+| DAC lag | 5 ns after the reference edge, as in the loop model |
+
 ## Running it
 
 To get every figure from typed inputs, give the band table, the pushing and, if you have them, the INL and DCO noise
