@@ -1,6 +1,6 @@
 # Loop model at a corner
 
-The model bench judges the loop's dynamics and noise at one corner from the figures of that corner's block benches.
+The loop model judges the loop's dynamics and noise at one corner from the figures of that corner's block benches.
 It runs the phase-domain model of `model/loop.py` once per reference cycle, with a sign detector, the loop filter,
 the accumulator, gain trim and gain adaptation repeated bit for bit from the RTL, and the DCO curve, INL, detector
 offset and DCO noise taken from the blocks. It gives the tracking bandwidth and peaking, the integrated jitter, the
@@ -27,14 +27,14 @@ results of the design.
 
 | Parameter | Where it comes from |
 |---|---|
-| DCO frequency at every band and code, with the DAC's DNL | dco bench band table (`f_mhz` at codes 0, 512 and 1023, `dnl_lsb` at the carries), a quadratic through each band's points in the DAC's effective code (`model/plant.py`); the model bench will measure the curve near the channel |
+| DCO frequency at every band and code, with the DAC's DNL | dco bench band table (`f_mhz` at codes 0, 512 and 1023, `dnl_lsb` at the carries), a quadratic through each band's points in the DAC's effective code (`model/plant.py`), later the model bench's own curve near the channel |
 | Pushing | dco bench, %/% of supply |
 | ISF Fourier coefficients and q_max | 20 to 50 small charge kicks in one transient of the DCO |
 | Device noise, white and flicker, at the cycle's bias points | .noise at those bias points, one deck without KLU |
 | Interpolator INL, 32 codes | interp bench on the real phase path at the channel |
 | Detector offset | bbpd bench |
 | Detector white noise | not measured yet, 1 ps by default |
-| KP 1024, KI 16, shift bound 4 and limit 512, adaptation goal 40, kref 54.0, preset window 188 to 835 | register defaults (PLL logic guide, Registers) |
+| KP 1024, KI 16, shift bound 4 and limit 512, adaptation goal 40, kref 54.0, preset window 188 to 835 | register defaults (PLL logic, Registers) |
 | Reference floor | −140 dBc/Hz at 50 MHz, the plan's assumption |
 | DAC lag | 5 ns after the reference edge, as in the loop model |
 
