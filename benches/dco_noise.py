@@ -1,6 +1,5 @@
 # DCO noise sources
 
-import math
 import os
 import sys
 
@@ -20,7 +19,10 @@ REFERENCE_CYCLES = 4        # steady cycles before the first kick: bias points a
 KICK_WIDTH = 4e-12          # base of the triangular current pulse
 FIT_EDGES = 3               # least edges on either side of a kick
 MAX_CONDITION = 10          # of the Fourier fit's basis, about 1 for evenly spread kicks
-GOLDEN = (math.sqrt(5) - 1) / 2
+KICK_ORDERS = {
+    14: (7, 2, 12, 0, 11, 8, 4, 10, 1, 5, 6, 3, 9, 13),
+    4: (0, 2, 1, 3),
+}
 BIAS_POINTS = 12
 NOISE_SWEEP = "dec 5 10k 1g"
 NOISE_POINTS = 26
@@ -52,9 +54,9 @@ class Source:
 # Their noise acts through the ISF's mean at baseband and rolls off above about 50 MHz, so its white level is read
 # below that.
 SOURCES = [
-    Source("stage", "ph0", 8, 5e-15, 14, 2, 4),
-    Source("head", "xdco.top0", 4, 5e-15, 14, 2, 4),
-    Source("tail", "xdco.bot0", 4, 5e-15, 14, 2, 4),
+    Source("stage", "ph0", 8, 5e-15, 14, 2, 3),
+    Source("head", "xdco.top0", 4, 5e-15, 14, 2, 3),
+    Source("tail", "xdco.bot0", 4, 5e-15, 14, 2, 3),
     Source("bias_p", "xdco.vp", 1, 1e-15, 4, 5, 0, (10e6, 40e6)),
     Source("bias_n", "xdco.vn", 1, 1e-15, 4, 5, 0, (10e6, 40e6)),
 ]
@@ -108,22 +110,21 @@ def preamble(title, settings):
 
 
 def kick_plan(period=1 / F_NOMINAL):
-    """(source index, centre time) of every kick, the sources taking turns until each has its count.
+    """(source index, centre time) of every kick, each source's kicks in one block.
 
-    Each source steps its kicks by the golden fraction of a cycle, so that any count of kicks spreads over the cycle
-    whatever the true period.
+    The k-th kick of a block falls at (order[k] + 0.5) / kicks of a nominal cycle. The true period differs from the
+    nominal one by up to about 1%, which shifts each kick a little further, and KICK_ORDERS keeps the Fourier fit well
+    conditioned for any such shift (condition below 4 for 3 harmonics over ±0.8% on 14 kicks).
     """
     start = WARM + (REFERENCE_CYCLES + FIT_EDGES) * period
-    done = [0] * len(SOURCES)
     plan = []
-    while any(count < source.kicks for count, source in zip(done, SOURCES)):
-        for index, source in enumerate(SOURCES):
-            if done[index] == source.kicks:
-                continue
-            fraction = (done[index] * GOLDEN + index / len(SOURCES)) % 1.0
-            plan.append((index, start + fraction * period))
+    for index, source in enumerate(SOURCES):
+        order = KICK_ORDERS.get(source.kicks)
+        if order is None:
+            raise spicerun.BenchError(f"no kick order for {source.kicks} kicks")
+        for position in order:
+            plan.append((index, start + (position + 0.5) / source.kicks * period))
             start += source.slot * period
-            done[index] += 1
     return plan
 
 

@@ -59,7 +59,7 @@ def test_gamma_from_shift_and_charge():
 def test_fourier_series_recovered():
     print("Fourier series from 24 scattered phases")
     truth = np.array([0.05, 0.4 - 0.3j, 0.1j, -0.08, 0.02 + 0.01j, 0.0, 0.0])
-    phases = (np.arange(24) * dco_noise.GOLDEN % 1.0) * 2 * np.pi
+    phases = (np.arange(24) * 0.618034 % 1.0) * 2 * np.pi
     values = np.real(np.exp(1j * np.outer(phases, np.arange(truth.size))) @ truth)
     fit = dco_noise.fourier_fit(phases, values, harmonics=5)
     assert np.allclose(fit, truth[:6], atol=1e-9)
@@ -158,6 +158,16 @@ def test_kick_plan_spreads_every_source():
         assert gaps.max() < 1 / (source.harmonics + 1)
         phases = 2 * np.pi * fractions
         dco_noise.fourier_fit(phases, np.cos(phases), source.harmonics)
+
+
+def test_kick_order_survives_period_error():
+    print("Fourier fit condition with the true period 0.8% off either way")
+    for error in (-0.008, -0.004, 0.0, 0.004, 0.008):
+        plan = dco_noise.kick_plan()
+        for index, source in enumerate(dco_noise.SOURCES):
+            own = np.array([centre for owner, centre in plan if owner == index])
+            phases = 2 * np.pi * ((own - dco_noise.WARM) / (PERIOD * (1 + error)) % 1.0)
+            dco_noise.fourier_fit(phases, np.cos(phases), source.harmonics)
 
 
 def test_varied_recovery():

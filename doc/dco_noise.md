@@ -9,9 +9,9 @@ Each source is the short-circuit noise current into one node of the ring, with t
 
 | Source | Node | Copies | Kick | Kicks | Harmonics |
 |---|---|---|---|---|---|
-| `stage` | a stage output (ph0) | 8 | 5 fC | 14 | 4 |
-| `head` | a stage's starved supply, the head's drain (top0) | 4 | 5 fC | 14 | 4 |
-| `tail` | a stage's starved ground, the tail's drain (bot0) | 4 | 5 fC | 14 | 4 |
+| `stage` | a stage output (ph0) | 8 | 5 fC | 14 | 3 |
+| `head` | a stage's starved supply, the head's drain (top0) | 4 | 5 fC | 14 | 3 |
+| `tail` | a stage's starved ground, the tail's drain (bot0) | 4 | 5 fC | 14 | 3 |
 | `bias_p` | the head bias vp, which carries the DAC current's noise | 1 | 1 fC | 4 | 0 |
 | `bias_n` | the tail bias vn | 1 | 1 fC | 4 | 0 |
 
@@ -22,9 +22,10 @@ the DAC's noise, which is common to the four stages, is not counted four times a
 ### ISF
 
 One transient runs the DCO at its band and code with trap integration at 200 time points a cycle. After a 40 ns
-settling time, 50 triangular current pulses of 4 ps each put a small charge Δq on one node at a time. Each kick falls
-at a phase of its source's cycle that steps by the golden fraction of a cycle from one kick to the next, so that the
-kicks spread over the cycle whatever the true period. The phase x of a kick is taken from the last rising zero
+settling time, 50 triangular current pulses of 4 ps each put a small charge Δq on one node at a time, each source's
+kicks in one block. Within a block the kicks fall at fixed fractions of a nominal 756.25 MHz cycle in a fixed shuffled
+order. The true period differs from the nominal one by up to about 1%, which moves each kick a little further along
+the cycle, and the order is chosen so that the kicks still spread over the cycle for any such error. The phase x of a kick is taken from the last rising zero
 crossing of ph0 − ph4 before it. The rising crossings from the previous kick's recovery to the next kick are fitted as
 
     t_k = a + b k + c k² + s u(k)
@@ -57,6 +58,34 @@ where the DCO's flicker reaches the jitter band and S_w where the ring's harmoni
 vp and vn rolls off above about 50 MHz, where the DAC's own nodes filter it, and acts only through the mean of the
 ISF, so their S_w is read from 10 to 40 MHz instead. The bench
 fails when the fit misses a point by more than 50%, or when S_w or K is negative.
+
+### Figures
+
+These runs used the corners' header and cell netlists as the sign-off hands them to a command bench, the channel's
+band and code at each corner, and `nice -n 5` with two runs at a time on a shared machine. The phase noise and cycle
+jitter are the model's (`model.jitter`) from the measured sources. They are estimates from simulated sensitivities
+and device noise.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| Band, code | 1, 233 | 4, 375 | 11, 527 |
+| DCO in this deck (MHz) | 761.62 | 757.62 | 757.25 |
+| q_max (fC) | 167.0 | 195.8 | 239.7 |
+| Mean ISF of vp, vn | −8.11, +4.06 | −8.92, +4.26 | −9.01, +4.03 |
+| L at 100 kHz (dBc/Hz) | −49.8 | −48.0 | −47.3 |
+| L at 1 MHz (dBc/Hz) | −77.4 | −76.3 | −76.1 |
+| L at 1 MHz, ring devices alone (dBc/Hz) | −91.0 | −90.7 | −93.3 |
+| Flicker corner (kHz) | 1168 | 1785 | 2759 |
+| White frequency noise a reference cycle (ps) | 17.0 | 17.2 | 15.1 |
+| DCO jitter through 1 − H at 1.04 MHz, 10 kHz to 25 MHz (ps) | 67.2 | 78.9 | 82.3 |
+| ISF transient, .noise (s) | 207, 9 | 213, 9 | 201, 13 |
+
+The vp source sets the DCO's noise at every corner, about 14 dB above the ring's own devices at 1 MHz. Every head
+copies the head diode 6 times, so the four heads carry about 24 times the current into vp, and any noise in it. The
+current into vp comes from the DAC, a mirror of the bias cell's 20 uA, which is common to the four stages. A charge
+kick on vp moves the DCO by about 8 MHz a microampere, consistent with the dco bench's DAC gain of about 5 MHz a
+microampere at cs. With this noise the loop model's tracking tones no longer cross −3 dB within their grid, so
+`scripts/model_figures.py --quick` stops at every corner before it reports a bandwidth or jitter.
 
 ### Limits
 
