@@ -7,7 +7,7 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check synth model-test loop-plan cosim-demo crossings
+.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check synth model-test model-plots loop-plan cosim-demo crossings
 
 all: netlists rtl
 
@@ -65,6 +65,12 @@ synth: rtl-check
 # Run the model and RTL tests
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model.py tests/test_rtl_model.py
+
+# Draw the model's phase noise and jitter transfer at slow from the model bench's typed inputs
+MODEL_CASES = tests/cases/model_bench_slow
+model-plots: setup
+	$(PYTHON) scripts/model_figures.py --dco $(MODEL_CASES)_dco.txt --inl $(MODEL_CASES)_inl.txt \
+	  --noise $(MODEL_CASES)_noise.txt --pushing 0.3482 --offset-ps -4.66 --plots doc/img
 
 # Print the loop bench plan
 loop-plan:

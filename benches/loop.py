@@ -600,8 +600,11 @@ def measure_detector(settings):
     return printed(text, "offset_signed_ps") * 1e-12, printed(text, "ref_d_delay_ns") * 1e-9, seconds
 
 
-def measure_inl(settings, band, code):
-    """INL of the interpolator on the real phase path, code by code, from its own bench deck."""
+def measure_inl(settings, band, code, search=False):
+    """INL of the interpolator on the real phase path, code by code, from its own bench deck.
+
+    With search, the deck first finds the code near `code` that puts the DCO at the channel.
+    """
     from benches import interp_figures
     folder = os.path.join(settings["dir"], "inl")
     os.makedirs(folder, exist_ok=True)
@@ -615,14 +618,14 @@ def measure_inl(settings, band, code):
             lines[position] = f".param inl_code = {code}"
             replaced += 1
         elif re.match(r"^\.param\s+inl_search\s*=", line):
-            lines[position] = ".param inl_search = 0"
+            lines[position] = f".param inl_search = {int(search)}"
             replaced += 1
     if replaced != 3:
         raise spicerun.BenchError("benches/interp.sp has no single inl_band, inl_code and inl_search lines")
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
+    seconds = spicerun.run(deck, os.path.join(folder, "run.log"), stops=search)
     inl, period = interp_figures.measure_file(os.path.join(folder, interp_figures.DATA))
     return np.asarray(inl, dtype=float), float(period), seconds
 

@@ -130,11 +130,12 @@ def raise_priority(niceness):
     return True
 
 
-def run(deck_path, log_path, niceness=None):
+def run(deck_path, log_path, niceness=None, stops=False):
     """Run ngspice in batch mode on one thread and fail on any error it reports.
 
     With niceness, ngspice runs at that scheduling priority where the user may set it, and at the inherited one
-    otherwise.
+    otherwise. With stops, the deck halts its own transient with `stop when` and resumes it, so that ngspice's
+    "simulation interrupted" is expected; the caller must then check that the deck wrote all of its output.
     """
     start = time.time()
     preexec = None if niceness is None else (lambda: raise_priority(niceness))
@@ -149,6 +150,6 @@ def run(deck_path, log_path, niceness=None):
     if result.returncode != 0 or errors:
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}):\n{tail}")
-    if "simulation interrupted" in lowered or "timestep too small" in lowered:
+    if ("simulation interrupted" in lowered and not stops) or "timestep too small" in lowered:
         raise BenchError(f"ngspice did not finish {deck_path}")
     return time.time() - start

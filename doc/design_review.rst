@@ -30,7 +30,9 @@ First review
        bandwidth leaves 0.7 to 1.4 MHz.
      - high
      - Gain trim sets KP·K_DCO and gain adaptation holds the loop gain from the lag-1 autocorrelation of early/late.
-     - ``model_gain_adapt`` (pending)
+     - ``pll_gain_adapt`` with ``tests/test_rtl_adapt.py`` (bit for bit against ``model/adapt.py``); rows
+       bandwidth_low, bandwidth_high and peaking on the ``model`` bench at every corner, after trim and with
+       adaptation settled, over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code
    * - R3
      - The bandwidth formula ignored the loop latency, and the acquisition gear was near instability.
      - high
@@ -82,15 +84,16 @@ Second review
      - high
      - The counter is held in reset at every preset and released from a reference edge. The model's cold start
        begins from the worst remaining error.
-     - ``pll_sequencer``, logic bench start-up cases and ``tests/test_rtl_sequence.py``; ``model_cold_start``
-       (pending)
+     - ``pll_sequencer``, logic bench start-up cases and ``tests/test_rtl_sequence.py``; the ``model`` bench's cold
+       start from up to one DCO period after the counter's release, printed as ``cold_start_us``
    * - S2
      - A supply rise after calibration moves the DCO by more DAC codes than the preset window leaves.
      - high
      - The DAC span and band steps are sized so that every preset keeps room for the drift over supply and
        temperature, and the preset window is set from that drift.
      - ``pll_gain_trim`` with its WINDOW register (default 188 to 835) and ``tests/test_rtl_trim.py``;
-       ``model_drift_room`` (pending)
+       row drift_room (``model.drift_room_lsb``) at every corner, and the fault
+       ``dco_heads_minimum_length``
    * - S3
      - If the interpolator moves in the count of the strobe while the counter applies the modulus to the next count,
        the edge jumps by a DCO period on channels whose step alternates.
@@ -162,8 +165,9 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        8% at every corner and crossing but was not adopted. The drift each corner needs and the room the overlap
        leaves are in ``doc/dco.md``.
      - rows band_overlap_pvt and band_overlap_corners on the ``dco`` bench, stretch row pushing at every corner;
-       ``pll_gain_trim`` (preset window) and ``pll_lock_detect`` (headroom flag); ``model_drift_room`` and
-       ``stretch_pushing`` (pending)
+       ``pll_gain_trim`` (preset window) and ``pll_lock_detect`` (headroom flag); row drift_room on the
+       ``model`` bench at every corner from the pushing that its own dco run measures; ``stretch_pushing``
+       (pending)
    * - T4
      - The stacked DAC steps 1.7 to 2.2 LSB at every 16-code boundary, so the local gain at a boundary is 2.7
        times the average. The loop bench also found each step settling over tens of nanoseconds
@@ -173,7 +177,9 @@ T1 to T4 and T8 to T10 come from measured runs, T5 to T7 from hand analysis of t
        The dco bench measures the DNL at every carry from DC points. A DAC of whole unit devices with an LSB
        sub-mirror and a cascode met it but started too slowly from a supply ramp and was not adopted
        (``doc/failures/dco_dac_start_up.md``).
-     - row dnl on the ``dco`` bench at every corner and crossing, missed with the first cut's DAC (pending)
+     - row dnl on the ``dco`` bench at every corner and crossing; rows bandwidth_low, bandwidth_high and peaking on
+       the ``model`` bench, each at a mid-segment code and at the carry from 511 to 512, with trim at two codes around
+       the preset (``model/trim.py``, bit for bit with ``pll_gain_trim``)
    * - T5
      - A 1024-cycle lock window is 20.5 us, so the lock flag returns 23 to 33 us after a channel change.
      - medium
@@ -360,7 +366,9 @@ because ``inl`` has had more than three recorded attempts.
      - Drift room at slow, −40 C, is 9 LSB before temperature and mismatch.
      - medium
      - The model's drift room is to count temperature and mismatch; a regulated ring supply is the circuit fix.
-     - ``model_drift_room`` (pending)
+     - row drift_room on the ``model`` bench at the three corners, supply drift only. The crossing at −40 C and
+       1.71 V is not run by the model bench, and temperature and mismatch are not counted yet (``doc/model.md``,
+       Drift room)
    * - V5
      - Every INL sample ran at band 1, code 233, at 718 to 796 MHz rather than at the channel.
      - medium

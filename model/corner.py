@@ -118,8 +118,11 @@ def run_corner(inputs, settings=Settings(), report=print):
                 continue
             report(f"relock {CHANNEL} to {ratio}, preset {change.preset} ({error:+d} LSB): "
                    f"{change.microseconds:.2f} us, worst {np.max(np.abs(change.phase)) * 1e12:.0f} ps")
-    slowest = estimate.slowest(figures.relocks)
-    figures.relock_us = slowest.microseconds
+    if any(change.in_band for change in figures.relocks):
+        figures.relock_us = estimate.slowest(figures.relocks).microseconds
+    else:
+        figures.relock_us = float("nan")
+        report("relock: every change leaves the preset window, so no relock within the band is modelled")
 
     # Cold start from the counter's release
     for ratio in COLD_CHANNELS:

@@ -172,7 +172,11 @@ def tracking_point(table, ratio, code, jitter, detector_sigma=0.0, tones=TONES, 
                                acc_start)
     gains = transfer(scaled, ratio, calibration, scale, sigma, jitter, detector_sigma, tones, cycles, seed=seed,
                      goal=goal, enabled=enabled, offset=offset, acc_start=acc_start)
-    raw_bw, raw_peaking = bandwidth(tones, gains)
+    # The tones' own figures are printed beside the fit's; noisy tones that never cross -3 dB leave them unset
+    try:
+        raw_bw, raw_peaking = bandwidth(tones, gains)
+    except ValueError:
+        raw_bw, raw_peaking = float("nan"), float("nan")
     g, lag = fit_transfer(tones, gains, KI / KP)
     bw, peaking = closed_form_bandwidth(g, KI / KP, 0, lag)
     return Point(ratio, lock_code, calibration.band, calibration.preset, calibration.scale, scale, sigma, bw, peaking,

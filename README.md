@@ -18,7 +18,7 @@ channels.
 The figures below come from sign-off runs (`signoff sim`, or the clean-clone runs of `bash .ci/run`) on the schematic netlists with estimated wire loads, each row naming
 its run. The divider and loop rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), and the
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
-logic rows from the logic bench; the DCO rows from the working tree that
+logic rows from the logic bench; the rows of the phase-domain model from a run of the model bench on the working tree after commit f72b748; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
 doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
@@ -57,6 +57,13 @@ every part not built yet, is listed in `signoff/pending`.
 | logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, clean-clone CI run of cc6c74d (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 92.5 | | | same run; the worst is in the 0.5% slip, within 2 ppm at the locked channels |
+| bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.326 to 0.399, missed | 0.342 to 0.402, missed | 0.388 to 0.516, missed | model bench, `signoff sim signoff/pll.toml model -j 3` on the working tree after f72b748 (2026-12-23): the phase-domain model fed by this corner's runs on the schematic |
+| peaking | at most 1.5 dB | 2.37, missed | 2.26, missed | 2.00, missed | same run |
+| jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 159.71, missed | | same run; 157.75 ps from the DCO, 24.91 from the limit cycle |
+| spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −77.87 | −77.34 | −82.20 | same run |
+| relock (stretch) | at most 10 µs | 82.66, missed | 82.66, missed | 82.66, missed | same run; no change settles within the run of 82.66 µs, printed as that floor |
+| drift_room (project row): least DAC room after the supply drift, every channel on a 3.125 MHz grid | at least 0 LSB | 214.16 | 84.94 | 67.99 | same run; supply drift only, at the corners themselves |
+| cold start (printed, no row): settling after the counter's release | | 30.0, not settled | 30.0, not settled | 30.0, not settled | same run; the run's length, printed as a floor |
 | power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, same CI run |
 | power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.055, boundary 0.042 | | | same run |
 
@@ -77,8 +84,15 @@ which the bench took 3494, 3095 and 3355 s at tt, slow and fast.
 The logic around the loop (sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and
 APB registers, doc/logic.md) is synthesised by Yosys and closed around the phase-domain model by the logic bench: it
 calibrates and locks at every channel of the four scaled band tables, relocks after channel steps without resetting
-the counter, refuses out-of-range writes and flags a slip. The rows of the phase-domain model (bandwidth, peaking,
-jitter, spur, relock), the built-in self-test and the logic's flow rows are not measured yet.
+the counter, refuses out-of-range writes and flags a slip. The built-in self-test and the logic's flow rows are not measured yet.
+
+The model bench (doc/model.md) measures at every corner the DCO's band table, DNL and pushing, the interpolator's INL
+at the channel, the detector's offset and the DCO's noise sources (its ISF from charge kicks and its device noise
+from .noise), and runs the phase-domain model after gain trim. The DCO's noise is far above what the loop was planned
+for: about −77 dBc/Hz at 1 MHz, 14 dB of it from the DAC's reference diode and the bias cell through the head
+mirror. The loop then settles near 0.4 MHz, and bandwidth, peaking, jitter and relock are missed at every corner
+(doc/failures/dco_bias_noise.md). The jitter figure is an estimate from simulated sensitivities and device noise.
+The spur and the drift room are met.
 
 ### Run time
 

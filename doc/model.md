@@ -6,11 +6,22 @@ the accumulator, gain trim and gain adaptation repeated bit for bit from the RTL
 offset and DCO noise taken from the blocks. It gives the tracking bandwidth and peaking, the integrated jitter, the
 fractional spur, the relock time, a cold start and the DAC room left for supply drift.
 
-The model side is built and tested. The ngspice measurements that will feed it at every corner (the DCO's code
-curve near the channel, its pushing, the ISF and .noise runs, the interpolator INL on the real path and the detector
-offset) are not built yet, so every figure below comes from the dco bench's band tables of the clean-clone CI run of
-67d92d9 and from synthetic noise and INL. Those figures show that the model runs and how it behaves. They are not
-results of the design.
+At every corner the model bench (`benches/model.py`) measures those figures through the netlists that the sign-off
+hands it, then runs the model and prints the specification's loop rows. It makes these ngspice runs:
+
+| Run | What it gives the model |
+|---|---|
+| The dco bench's own deck (`benches/dco.sp`) | the band table at codes 0, 512 and 1023 of every band, the DNL at every carry from DC points, and the pushing from supply steps of 1% |
+| The interpolator's own deck (`benches/interp.sp`) at the channel's band and code | the INL of all 32 codes on the real phase path |
+| The detector's own deck (`benches/bbpd.sp`), then the DCO noise decks (`benches/dco_noise.py`) | the detector's static offset, the ISF from charge kicks in one transient, and the device noise from .noise at the cycle's bias points |
+
+The dco deck runs first. The model's own band search and gain trim (`model/trim.py`) then pick the band that
+calibration keeps at 15.125 on that table, and the code at which it runs at 756.25 MHz. The INL and noise runs take
+that band and code, and the INL deck moves the code until its own DCO, which drives the real interpolator, runs
+within 0.25% of the channel. The INL and noise runs go side by side.
+The bench keeps its inputs in the run
+folder in the typed forms below (`model_dco.txt`, `model_inl.txt`, `model_noise.txt`, `model_scalars.txt`), so
+that `scripts/model_figures.py` can repeat a corner and draw its plots.
 
 | Module | Contents |
 |---|---|
@@ -27,13 +38,13 @@ results of the design.
 
 | Parameter | Where it comes from |
 |---|---|
-| DCO frequency at every band and code, with the DAC's DNL | dco bench band table (`f_mhz` at codes 0, 512 and 1023, `dnl_lsb` at the carries), a quadratic through each band's points in the DAC's effective code (`model/plant.py`), later the model bench's own curve near the channel |
-| Pushing | dco bench, %/% of supply |
+| DCO frequency at every band and code, with the DAC's DNL | the dco deck's band table (`f_mhz` at codes 0, 512 and 1023, `dnl_lsb` at the carries), a quadratic through each band's points in the DAC's effective code (`model/plant.py`) |
+| Pushing | the dco deck's supply steps at band 7, code 512, %/% of supply |
 | ISF Fourier coefficients and q_max | 20 to 50 small charge kicks in one transient of the DCO |
 | Device noise, white and flicker, at the cycle's bias points | .noise at those bias points, one deck without KLU |
 | Interpolator INL, 32 codes | interp bench on the real phase path at the channel |
 | Detector offset | bbpd bench |
-| Detector white noise | not measured yet, 1 ps by default |
+| Detector white noise | not measured, 1 ps rms. The ring's own jitter over a reference period, which the model adds from the DCO's sources, is the larger part of what the detector sees |
 | KP 1024, KI 16, shift bound 4 and limit 512, adaptation goal 40, kref 54.0, preset window 188 to 835 | register defaults (PLL logic, Registers) |
 | Reference floor | −140 dBc/Hz at 50 MHz, the plan's assumption |
 | DAC lag | 5 ns after the reference edge, as in the loop model |
@@ -141,6 +152,105 @@ synthetic files. The INL format
 (`tests/cases/model_inl_synthetic.txt`) is `inl_ps CODE VALUE` for each of the 32 codes. The synthetic INL is a sine
 of 8 ps peak.
 
+## DCO noise measurement
+
+The DCO's noise sources are measured at each corner by `benches/dco_noise.py` on the DCO at the channel's band and
+code, with the bias cell and the phase loads exactly as the dco bench has them. `measure_noise(settings, band, code,
+folder)` runs two ngspice decks, one transient and one .noise deck, and returns the sources and the text of the
+noise file. Every figure that it gives is an estimate from simulated sensitivities and device noise.
+
+Each source is the short-circuit noise current into one node of the ring, with the ISF of that node:
+
+| Source | Node | Copies | Kick | Kicks | Harmonics |
+|---|---|---|---|---|---|
+| `stage` | a stage output (ph0) | 8 | 5 fC | 14 | 3 |
+| `head` | a stage's starved supply, the head's drain (top0) | 4 | 5 fC | 14 | 3 |
+| `tail` | a stage's starved ground, the tail's drain (bot0) | 4 | 5 fC | 14 | 3 |
+| `bias_p` | the head bias vp, which carries the DAC current's noise | 1 | 1 fC | 4 | 0 |
+| `bias_n` | the tail bias vn | 1 | 1 fC | 4 | 0 |
+
+vp and vn drive all four heads and tails at once, so their noise is one source of one copy. Because the noise of
+the other nodes is read with vp and vn held, the head and tail sources carry only the devices on those nodes, and
+the DAC's noise, which is common to the four stages, is not counted four times as if it were independent.
+
+### ISF
+
+One transient runs the DCO at its band and code with trap integration at 200 time points a cycle. After a 40 ns
+settling time, 50 triangular current pulses of 4 ps each put a small charge Δq on one node at a time, each source's
+kicks in one block. Within a block the kicks fall at fixed fractions of a nominal 756.25 MHz cycle in a fixed shuffled
+order. The true period differs from the nominal one by up to about 1%, which moves each kick a little further along
+the cycle, and the order is chosen so that the kicks still spread over the cycle for any such error. The phase x of a kick is taken from the last rising zero
+crossing of ph0 − ph4 before it. The rising crossings from the previous kick's recovery to the next kick are fitted as
+
+    t_k = a + b k + c k² + s u(k)
+
+where u is 1 after the kick, so that a slow drift of the period is not taken for a step. The edges of the kick's own
+recovery (2 cycles for the ring's nodes, 5 for vp and vn) are left out, and at least 3 edges are used on each side.
+An advance gives earlier edges, so the phase shift is Δφ = −2π s / b and
+
+    Γ(x) = Δφ q_max / Δq
+
+The Fourier coefficients a_n of Γ are fitted to the kicks by least squares. A kick on vp or vn moves every stage's
+current for several cycles, so the phase in the cycle at which it lands hardly matters, and only the mean a_0 is
+fitted there. q_max is the same for every source: the
+charge that the DCO draws from its supply in one steady cycle before the first kick, divided by the eight phases.
+It is about the charge swing of one phase node, and it only normalises Γ, so any other choice would give the same
+phase noise. The bench fails when a kick has fewer than 3 edges on either side, when the kicks of a source leave half
+a cycle unsampled, or when the condition number of the Fourier fit's basis exceeds 10 (about 1 for evenly spread
+kicks).
+
+### Device noise
+
+The .noise deck holds the ring's nodes (ph0 to ph7, top0 to top3, bot0 to bot3, vp and vn) with voltage sources at
+the voltages that the transient shows at 12 phases of one steady cycle, 30° apart, and runs a DC operating point at
+each. The noise current of each source is the current through its holding source, read as a voltage through a
+CCVS of 1 Ω, from 10 kHz to 1 GHz at five points a decade. The deck runs without KLU, which breaks .noise.
+
+At each bias point the one-sided PSD is fitted as S(f) = S_w + K / f, each point by its relative miss, on the points
+from 100 kHz to 10 MHz and from 100 MHz to 1 GHz. The kit's flicker noise falls more slowly than 1/f, so K is taken
+where the DCO's flicker reaches the jitter band and S_w where the ring's harmonics pick up white noise. The noise of
+vp and vn rolls off above about 50 MHz, where the DAC's own nodes filter it, and acts only through the mean of the
+ISF, so their S_w is read from 10 to 40 MHz instead. The bench
+fails when the fit misses a point by more than 50%, or when S_w or K is negative.
+
+### Development runs of the noise decks
+
+These runs of `benches/dco_noise.py` alone (2026-12-23, before the model bench existed) used the corners' header and cell netlists as the sign-off hands them to a command bench, the channel's
+band and code at each corner, and `nice -n 5` with two runs at a time on a shared machine. The phase noise and cycle
+jitter are the model's (`model.jitter`) from the measured sources. They are estimates from simulated sensitivities
+and device noise.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| Band, code | 1, 233 | 4, 375 | 11, 527 |
+| DCO in this deck (MHz) | 761.62 | 757.62 | 757.25 |
+| q_max (fC) | 167.0 | 195.8 | 239.7 |
+| Mean ISF of vp, vn | −8.11, +4.06 | −8.92, +4.26 | −9.01, +4.03 |
+| L at 100 kHz (dBc/Hz) | −49.8 | −48.0 | −47.3 |
+| L at 1 MHz (dBc/Hz) | −77.4 | −76.3 | −76.1 |
+| L at 1 MHz, ring devices alone (dBc/Hz) | −91.0 | −90.7 | −93.3 |
+| Flicker corner (kHz) | 1168 | 1785 | 2759 |
+| White frequency noise a reference cycle (ps) | 17.0 | 17.2 | 15.1 |
+| DCO jitter through 1 − H at 1.04 MHz, 10 kHz to 25 MHz (ps) | 67.2 | 78.9 | 82.3 |
+| ISF transient, .noise (s) | 207, 9 | 213, 9 | 201, 13 |
+
+The vp source sets the DCO's noise at every corner, about 14 dB above the ring's own devices at 1 MHz. Every head
+copies the head diode 6 times, so the four heads carry about 24 times the current into vp, and any noise in it. The
+current into vp comes from the DAC, a mirror of the bias cell's 20 uA, which is common to the four stages. A charge
+kick on vp moves the DCO by about 8 MHz a microampere, consistent with the dco bench's DAC gain of about 5 MHz a
+microampere at cs. The devices behind that noise and the fix are in `doc/failures/dco_bias_noise.md`. With this
+noise the loop model's tracking tones did not cross −3 dB within their grid, and the model stopped; it now prints the
+fit's figures and leaves the tones' own unset.
+
+### Limits
+
+- A device between two held nodes (an inverter's PMOS between top0 and a phase, for example) puts one current into
+  both holders, with opposite signs. The model takes the sources as uncorrelated, so the two contributions add in
+  power.
+- The ISF of vp and vn is its mean alone. At slow the first harmonic of vp's ISF was about 7% of the mean.
+- The ISF comes from one transient at the channel's band and code. Noise outside the kit's models (substrate,
+  supply and the bias cell's reference) is not included.
+
 ## Jitter
 
 Jitter is integrated from 10 kHz to 25 MHz at 756.25 MHz, in seconds of the DCO clock's edges, with H from the fit at
@@ -203,9 +313,68 @@ mismatch (`--extra-drift-lsb`). A channel that cannot be calibrated counts as �
 preset lies in its preset window (188 to 835 unless you give `--window`), so the room depends on that register as
 much as on the band overlap.
 
-## Figures on the typed tables
+## Model bench figures
 
-These runs used the band tables of the dco bench from the clean-clone CI run of 67d92d9, the pushing that the dco
+These figures come from `signoff sim signoff/pll.toml model -j 3` on the working tree after commit f72b748
+(2026-12-23), on the schematic netlists with estimated wire loads. Each corner took 699 to 789 s with the three
+corners side by side, the model itself 73 to 76 s of it. Jitter is an estimate from simulated sensitivities and
+device noise.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band and code at the channel (dco deck) | 4, 377 | 1, 248 | 11, 525 |
+| Pushing (%/%) | 0.323 | 0.348 | 0.321 |
+| INL at the channel, worst (ps) | 2.77 | 1.71 | 5.10 |
+| Detector offset (ps) | −1.58 | −4.66 | +2.89 |
+| DCO phase noise at 1 MHz (dBc/Hz) | −76.4 | −77.4 | −76.0 |
+| DCO flicker corner (kHz) | 1776 | 1161 | 2783 |
+| Bandwidth, least to most (MHz) | 0.326 to 0.399 | 0.342 to 0.402 | 0.388 to 0.516 |
+| `peaking_db` | 2.37 | 2.26 | 2.00 |
+| `jitter_ps` | 184.17 | 159.71 | 184.38 |
+| `spur_dbc` | −77.87 | −77.34 | −82.20 |
+| `relock_us` | 82.66, not settled | 82.66, not settled | 82.66, not settled |
+| `cold_start_us` | 30.0, not settled | 30.0, not settled | 30.0, not settled |
+| `drift_room_lsb` | 214.16 | 84.94 | 67.99 |
+
+The DCO's own noise decides every dynamic figure. At about −77 dBc/Hz at 1 MHz, with 15 to 17 ps of white frequency
+noise a reference cycle and a flicker corner above 1 MHz, the detector sees about 135 ps rms. Gain adaptation raises
+KP 1.8 to 2.6 times over the trimmed value, yet the loop settles near 0.4 MHz with about 2 dB of peaking, and no
+channel change or cold start meets the settling rule (every 16-cycle window within 100 ps) within its run. The
+figures printed for relock and cold start are then the runs' lengths, as floors. The noise decks trace 14 dB of the
+DCO's noise to the current into vp, the gate line of the heads, which the DAC's reference diode and the bias cell
+set (`doc/failures/dco_bias_noise.md`). With the vp and vn sources left out of the same slow inputs, the model gives
+0.638 MHz, 1.27 dB and 17.4 ps.
+
+At slow the estimate compares with the plan's budget as follows.
+
+| Source, slow | Budget (ps) | Model bench (ps) |
+|---|---|---|
+| DCO, shaped by the loop | 8 | 157.75 |
+| Interpolator INL and detector noise | 3 | 0.16 (INL 0.00, detector 0.16) |
+| Limit cycle and ΔΣ | 3 | 24.91 (sign 23.61, ΔΣ 1.34, perturbation 7.70) |
+| Reference floor | 1 | 0.35 |
+| Sum in quadrature | 9.1 | 159.71 |
+
+The limit cycle's sign part grows with the detector's rms error, so it follows the DCO's noise as well. The spur
+stays far below its limit because the codes that 15.125 visits (every fourth) lie within 0.31, 0.56 and 1.00 ps of
+each other at tt, slow and fast.
+
+The drift room is least at fast on 600 MHz (band 15, code 182.3, drift 114.3 LSB) and at slow on 753.125 MHz (band
+2, code 742.8, drift 195.2 LSB). It counts the supply drift that each corner's own pushing gives, at the corners
+themselves. The crossing with the most pushing (slow, −40 C, 1.71 V, 0.747 %/% in the dco bench) is not run by the
+model bench, and temperature and mismatch are not counted. The fault `dco_heads_minimum_length` (the four heads at
+0.15 µm) doubles the pushing at slow and must take this row below zero.
+
+`make model-plots` draws the output phase noise by source and the jitter transfer at slow from the typed inputs of
+this run (`tests/cases/model_bench_slow_*.txt`), with `scripts/model_figures.py` as the generator:
+
+![Output phase noise by source at slow](img/model_phase_noise.png)
+
+![Jitter transfer at slow](img/model_transfer.png)
+
+## Figures on the typed tables with synthetic noise
+
+Before the model bench existed, these runs used the band tables of the dco bench from the clean-clone CI run of 67d92d9, the pushing that the dco
 bench read at each corner (0.322, 0.343 and 0.321 %/%), the synthetic DCO noise and INL, 1 ps of detector noise and
 no offset (`scripts/model_figures.py` with the default lengths, 2026-12-23). They are not the design's figures.
 
