@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -274,10 +275,14 @@ def split_psd(freqs, psd, white_band=WHITE_BAND, flicker_band=FLICKER_BAND, tole
             np.count_nonzero((freqs >= flicker_band[0]) & (freqs <= flicker_band[1])) < 2:
         raise spicerun.BenchError("noise spectrum lacks points in the white or flicker band")
     f, s = freqs[chosen], psd[chosen]
-    basis = np.column_stack([1 / s, 1 / (f * s)])
-    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones(f.size), rcond=None)
-    if white < 0 or flicker < 0:
-        raise spicerun.BenchError(f"noise spectrum gave W {white:.3e} and K {flicker:.3e}, not both positive")
+    # Fit with both terms held non-negative, because a spectrum without flicker left an unconstrained fit a small
+    # negative K at some bias points; the fit must still meet the tolerance below
+    scale = np.array([1 / s.min(), f.min() / s.min()])
+    basis = np.column_stack([1 / s, 1 / (f * s)]) / scale
+    weights, _ = optimize.nnls(basis, np.ones(f.size))
+    white, flicker = weights / scale
+    if not white > 0:
+        raise spicerun.BenchError(f"noise spectrum gave W {white:.3e}, no white level")
     miss = np.max(np.abs((white + flicker / f) / s - 1))
     if miss > tolerance:
         raise spicerun.BenchError(f"W + K / f misses the noise spectrum by {miss:.0%}")

@@ -93,6 +93,8 @@ def drift_figure(figures):
 def cold_figure(figures, settings):
     if math.isfinite(figures.cold_start_us):
         return figures.cold_start_us, None
+    if not figures.starts:
+        return None, "no cold start could be calibrated, so cold_start_us is not printed"
     longest = settings.cold_cycles * 20e-3
     return longest, f"a cold start did not settle within its {longest:.2f} us run, printed as that length, a floor"
 
@@ -145,6 +147,8 @@ def main():
     for note in (relock_note, room_note, cold_note):
         if note:
             print(f"model: {note}", flush=True)
+    for skipped in figures.skipped:
+        print(f"model: left out, {skipped}", flush=True)
     print("model: jitter is an estimate from simulated sensitivities and device noise", flush=True)
     print(f"bw_mhz = {figures.bw_low_mhz:.4f}")
     print(f"bw_mhz = {figures.bw_high_mhz:.4f}")
@@ -154,7 +158,8 @@ def main():
     if relock is not None:
         print(f"relock_us = {relock:.3f}")
     print(f"drift_room_lsb = {room:.2f}")
-    print(f"cold_start_us = {cold:.3f}")
+    if cold is not None:
+        print(f"cold_start_us = {cold:.3f}")
     print(f"run_seconds = {time.time() - started:.1f}", flush=True)
 
 

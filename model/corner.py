@@ -59,6 +59,7 @@ class Figures:
     relocks: list = field(default_factory=list, repr=False)
     starts: list = field(default_factory=list, repr=False)
     rooms: list = field(default_factory=list, repr=False)
+    skipped: list = field(default_factory=list, repr=False)
 
 
 def run_corner(inputs, settings=Settings(), report=print):
@@ -74,15 +75,22 @@ def run_corner(inputs, settings=Settings(), report=print):
     # Bandwidth and peaking over channels and codes
     for ratio, code, noise, start in itertools.product(tracking.CHANNELS, CODES, settings.noise_scales,
                                                        settings.acc_starts):
-        point = tracking.tracking_point(inputs.table, ratio, code, noise * cycle, noise * inputs.detector_sigma,
-                                        settings.tones, settings.tone_cycles, settings.blocks, settings.seed,
-                                        offset=inputs.offset, acc_start=start)
+        try:
+            point = tracking.tracking_point(inputs.table, ratio, code, noise * cycle, noise * inputs.detector_sigma,
+                                            settings.tones, settings.tone_cycles, settings.blocks, settings.seed,
+                                            offset=inputs.offset, acc_start=start)
+        except ValueError as error:
+            figures.skipped.append(f"N.f {ratio} code {code}: {error}")
+            report(f"N.f {ratio:<10} code {code:6.1f}: no bandwidth point, {error}")
+            continue
         figures.points.append(point)
         report(f"N.f {ratio:<10} code {code:6.1f} noise x{noise:g}, accumulator {start:#06x}: band {point.band}, "
                f"scale {point.scale_trim} trimmed, "
                f"{point.scale} adapted, detector rms {point.sigma * 1e12:.2f} ps, "
                f"{point.bw / 1e6:.3f} MHz, {point.peaking:.2f} dB (fit), tones {point.raw_bw / 1e6:.3f} MHz, "
                f"{point.raw_peaking:.2f} dB")
+    if not figures.points:
+        raise ValueError("no channel of the bandwidth points can be calibrated")
     low, high, peak = tracking.worst(figures.points)
     nearest = tracking.least_margin(figures.points)
     figures.bw_mhz, figures.peaking_db = nearest.bw / 1e6, peak.peaking
@@ -126,14 +134,19 @@ def run_corner(inputs, settings=Settings(), report=print):
 
     # Cold start from the counter's release
     for ratio in COLD_CHANNELS:
-        starts = estimate.cold_start(inputs.table, ratio, cycle, inputs.detector_sigma, inputs.offset, inputs.inl,
-                                     settings.cold_phases, settings.cold_cycles, settings.seed)
+        try:
+            starts = estimate.cold_start(inputs.table, ratio, cycle, inputs.detector_sigma, inputs.offset,
+                                         inputs.inl, settings.cold_phases, settings.cold_cycles, settings.seed)
+        except ValueError as error:
+            figures.skipped.append(f"cold start at N.f {ratio}: {error}")
+            report(f"cold start at N.f {ratio}: not run, {error}")
+            continue
         last = estimate.latest(starts)
         figures.starts.append(last)
         report(f"cold start at N.f {ratio}: settled {last.microseconds:.2f} us after a start "
                f"{last.start_error * 1e12:.0f} ps late, shift at cycle {last.shift_cycle}, "
                f"worst {last.worst_after_shift * 1e12:.1f} ps after it")
-    figures.cold_start_us = estimate.latest(figures.starts).microseconds
+    figures.cold_start_us = estimate.latest(figures.starts).microseconds if figures.starts else float("nan")
 
     # Drift room over the channel grid
     figures.drift_room_lsb, figures.rooms = estimate.drift_room(inputs.table, inputs.pushing_pct,

@@ -45,3 +45,18 @@ def test_script_needs_the_pushing():
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_figures.py")], capture_output=True,
                             text=True)
     assert result.returncode != 0
+
+
+def test_channel_without_a_band_is_left_out_and_said():
+    _, measured, dnl = read_dco_case(CASES / "logic_dco_tt.txt")
+    _, inl = read_inl(CASES / "model_inl_synthetic.txt")
+    _, sources = read_noise(CASES / "model_noise_synthetic.txt")
+    table = BandTable(measured, dnl, scale=1.6)
+    print(f"lowest band at code 0: {table.freq(15, 0) / 1e6:.1f} MHz", flush=True)
+    inputs = corner.Inputs(table, 0.322, inl, list(sources.values()), 1e-12)
+    lines = []
+    figures = corner.run_corner(inputs, SHORT, report=lambda line: (lines.append(line), print(line, flush=True)))
+    assert len(figures.points) == 8
+    assert sum("N.f 12.0" in entry for entry in figures.skipped) == 3
+    assert any("no bandwidth point" in line for line in lines)
+    assert figures.drift_room_lsb == -np.inf

@@ -92,6 +92,15 @@ def test_white_and_flicker_in_both_orders():
         assert flicker == pytest.approx(flicker_in, rel=1e-3)
 
 
+def test_flat_spectrum_gives_no_flicker():
+    print("a white spectrum with a ripple of 2%")
+    freqs = np.logspace(4, 9, 26)
+    psd = 5e-23 * (1 + 0.02 * np.sin(np.arange(freqs.size)))
+    white, flicker, _ = dco_noise.split_psd(freqs, psd)
+    assert white == pytest.approx(5e-23, rel=0.03)
+    assert 0 <= flicker < 5e-23 * 1e5 * 0.05
+
+
 def test_spectrum_off_the_model_fails():
     print("a spectrum that rises with frequency")
     freqs = np.logspace(4, 9, 26)

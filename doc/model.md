@@ -211,7 +211,7 @@ from 100 kHz to 10 MHz and from 100 MHz to 1 GHz. The kit's flicker noise falls 
 where the DCO's flicker reaches the jitter band and S_w where the ring's harmonics pick up white noise. The noise of
 vp and vn rolls off above about 50 MHz, where the DAC's own nodes filter it, and acts only through the mean of the
 ISF, so their S_w is read from 10 to 40 MHz instead. The bench
-fails when the fit misses a point by more than 50%, or when S_w or K is negative.
+fails when the fit, with S_w and K held non-negative, misses a point by more than 50% or finds no white level.
 
 ### Development runs of the noise decks
 
@@ -363,7 +363,8 @@ The drift room is least at fast on 600 MHz (band 15, code 182.3, drift 114.3 LSB
 2, code 742.8, drift 195.2 LSB). It counts the supply drift that each corner's own pushing gives, at the corners
 themselves. The crossing with the most pushing (slow, −40 C, 1.71 V, 0.747 %/% in the dco bench) is not run by the
 model bench, and temperature and mismatch are not counted. The fault `dco_heads_minimum_length` (the four heads at
-0.15 µm) doubles the pushing at slow and must take this row below zero.
+0.15 µm) doubles the pushing at slow, and in a run of the model bench on the patched schematic (2026-12-23) the row
+read −88.69, −191.22 and −1024 LSB at tt, slow and fast, the last because no band then reaches 600 MHz at fast.
 
 `make model-plots` draws the output phase noise by source and the jitter transfer at slow from the typed inputs of
 this run (`tests/cases/model_bench_slow_*.txt`), with `scripts/model_figures.py` as the generator:
