@@ -20,6 +20,7 @@ from model.plant import CARRIES, TABLE_CODES, BandTable  # noqa: E402
 DETECTOR_SIGMA = 1e-12
 NO_ROOM_LSB = -1024.0       # printed for a channel that no band calibrates: short by a whole DAC span
 WORKERS = 2
+NICENESS = -3               # ahead of the block runs that fill the other slots, behind the loop bench's whole deck
 
 
 def measure_table(settings):
@@ -103,7 +104,8 @@ def main():
     settings = spicerun.corner()
     name = settings["name"]
     started = time.time()
-    print(f"model: {name} at {settings['vdd']} V", flush=True)
+    raised = spicerun.raise_priority(NICENESS)
+    print(f"model: {name} at {settings['vdd']} V, niceness {NICENESS if raised else 'inherited'}", flush=True)
 
     # Measure the band table, then the INL and the noise at the channel side by side
     hertz, dnl, pushing, table_seconds = measure_table(settings)

@@ -92,8 +92,8 @@ Second review
      - The DAC span and band steps are sized so that every preset keeps room for the drift over supply and
        temperature, and the preset window is set from that drift.
      - ``pll_gain_trim`` with its WINDOW register (default 188 to 835) and ``tests/test_rtl_trim.py``;
-       row drift_room (``model.drift_room_lsb``) at every corner, and the fault
-       ``dco_heads_minimum_length``
+       row drift_room (``model.drift_room_lsb``) at every corner; the fault patch
+       ``dco_heads_minimum_length`` is run by hand (``fault_circuit_model``, pending)
    * - S3
      - If the interpolator moves in the count of the strobe while the counter applies the modulus to the next count,
        the edge jumps by a DCO period on channels whose step alternates.

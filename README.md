@@ -18,7 +18,7 @@ channels.
 The figures below come from sign-off runs (`signoff sim`, or the clean-clone runs of `bash .ci/run`) on the schematic netlists with estimated wire loads, each row naming
 its run. The divider and loop rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), and the
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
-logic rows from the logic bench; the rows of the phase-domain model from a run of the model bench on the working tree after commit f72b748; the DCO rows from the working tree that
+logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of dd45f24; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
 doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
@@ -57,7 +57,7 @@ every part not built yet, is listed in `signoff/pending`.
 | logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, clean-clone CI run of cc6c74d (2026-12-23): 1175 checks in 18 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 92.5 | | | same run; the worst is in the 0.5% slip, within 2 ppm at the locked channels |
-| bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.326 to 0.399, missed | 0.342 to 0.402, missed | 0.388 to 0.516, missed | model bench, `signoff sim signoff/pll.toml model -j 3` on the working tree after f72b748 (2026-12-23): the phase-domain model fed by this corner's runs on the schematic |
+| bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.326 to 0.399, missed | 0.342 to 0.402, missed | 0.388 to 0.516, missed | model bench, clean-clone CI run of dd45f24 (2026-12-23), the same figures as `signoff sim signoff/pll.toml model -j 3` on the working tree after f72b748: the phase-domain model fed by this corner's runs on the schematic |
 | peaking | at most 1.5 dB | 2.37, missed | 2.26, missed | 2.00, missed | same run |
 | jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 159.71, missed | | same run; 157.75 ps from the DCO, 24.91 from the limit cycle |
 | spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −77.87 | −77.34 | −82.20 | same run |
@@ -96,13 +96,13 @@ The spur and the drift room are met.
 
 ### Run time
 
-The clean-clone run of `bash .ci/run` on commit d9ebc16 (2026-12-23) passed with `SIGNOFF OPEN` in 5168 s (86
-minutes) of wall time and 10.5 core-hours of CPU, and the run of cc6c74d, which adds the logic and its bench, in 5460 s
-(91 minutes) and 11.1 core-hours with other work beside it (doc/ci_times.md). The loop bench took 58 to 60 minutes at
-tt, 47 to 52 of them the whole deck, and 52 to 60 minutes at slow and fast; the divider 62 to 69 minutes at each
-corner. That is at the ceiling of 90 minutes, over the plan's 60 minutes and 8 core-hours, and far over the
-specification's 30-minute aim. The budgets still missed are listed in `signoff/pending` (divider_fast_time,
-run_budgets).
+The clean-clone run of `bash .ci/run` on commit dd45f24 (2026-12-23), the first with the model bench, passed with
+`SIGNOFF OPEN` in 7003 s (117 minutes) of wall time and 12.6 core-hours of CPU, 197 s inside the hard limit of 120
+minutes, of which the rerun of the model bench under the DCO-heads fault took most of the last 20 minutes
+(doc/ci_times.md). That fault is now out of CI, which leaves about 98 minutes by estimate, not yet measured. The loop
+bench took 49 to 58 minutes at each corner, the divider 66 to 70 and the model bench 19 to 28. That is over the
+ceiling of 90 minutes and the plan's 60 minutes and 8 core-hours, and far over the specification's 30-minute aim. The
+budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
 
 ## Running it
 

@@ -27,9 +27,13 @@ With the vp and vn sources taken out of the noise file, the model at slow (the s
 of jitter, 0.638 MHz of bandwidth and 1.27 dB of peaking (`scripts/model_figures.py` with `--noise` of the ring's
 sources alone, 2026-12-23). The ring's own devices therefore also need a few dB.
 
-Fix, not yet made: the DCO and its DAC are to be redrawn for noise, because every DCO figure and every loop run rests
+Fix, not yet in the product: the DCO and its DAC are to be redrawn for noise, because every DCO figure and every loop run rests
 on them. The levers are, in the order the breakdown gives them, a DAC reference diode and base units of much larger
 gate area (flicker falls with W·L, and the mirror ratio falls with a larger diode), a low-pass on the DAC units'
 static gate line that the bias cell's noise must pass through, with a start-up bypass so that the benches' 100 ns
 warm-up still holds, and more current in the ring, where the power budget leaves about 17 mW. The rows bandwidth_low,
 peaking and jitter stay in `signoff/pending` with their figures until then.
+
+Three such redesigns were measured at slow (`doc/failures/dco_bias_noise_attempts.md`). The best reached −92.6 dBc/Hz
+and an estimated 13.87 ps, but missed the range at the lowest band and doubled the pushing, so none is in the product
+yet.
