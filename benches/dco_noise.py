@@ -318,10 +318,7 @@ def measure_isf(settings, band, code, folder):
     lines, probes = isf_deck(settings, band, code, plan)
     lines = [line.replace("{vdd}", f"{settings['vdd']:.4f}") for line in lines]
     run_folder = os.path.join(folder, "isf")
-    os.makedirs(run_folder, exist_ok=True)
-    deck = os.path.join(run_folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    deck = spicerun.write_deck(run_folder, lines)
     print(f"model: ISF transient, {len(plan)} kicks over {len(SOURCES)} sources, band {band}, code {code}",
           flush=True)
     seconds = spicerun.run(deck, os.path.join(run_folder, "run.log"), niceness=settings.get("niceness"))
@@ -373,10 +370,7 @@ def measure_device_noise(settings, band, code, folder, held):
     lines = noise_deck(settings, band, code, held)
     lines = [line.replace("{vdd}", f"{settings['vdd']:.4f}") for line in lines]
     run_folder = os.path.join(folder, "noise")
-    os.makedirs(run_folder, exist_ok=True)
-    deck = os.path.join(run_folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    deck = spicerun.write_deck(run_folder, lines)
     print(f"model: .noise at {BIAS_POINTS} bias points for {len(SOURCES)} sources", flush=True)
     seconds = spicerun.run(deck, os.path.join(run_folder, "run.log"), niceness=settings.get("niceness"))
     print(f"model: .noise took {seconds:.0f} s", flush=True)

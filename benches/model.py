@@ -26,10 +26,7 @@ NICENESS = -3               # ahead of the block runs that fill the other slots,
 def measure_table(settings):
     """Band table, carry DNL and pushing of the DCO, from the dco bench's own deck at this corner."""
     folder = os.path.join(settings["dir"], "dco")
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(loop.corner_deck(settings, "benches/dco.sp", "model bench: DCO band table")) + "\n")
+    deck = spicerun.write_deck(folder, loop.corner_deck(settings, "benches/dco.sp", "model bench: DCO band table"))
     seconds = spicerun.run(deck, os.path.join(folder, "run.log"))
     times, traces = dco_figures.read_waves(os.path.join(folder, "dco_wave.txt"))
     result, table = dco_figures.figures(times, traces)

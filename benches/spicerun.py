@@ -130,6 +130,15 @@ def raise_priority(niceness):
     return True
 
 
+def write_deck(folder, lines):
+    """Write a deck as run.sp in its own run folder and return its path."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return deck
+
+
 def run(deck_path, log_path, niceness=None, stops=False):
     """Run ngspice in batch mode on one thread and fail on any error it reports.
 
