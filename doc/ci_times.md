@@ -29,7 +29,7 @@ Times are in seconds.
 | loop: INL run | 957 | 1211 | 1133 | | |
 | loop: whole deck or ten-cycle run | 2816 | 2033 | 1971 | | |
 | loop: settling run | | 421 | 558 | | |
-| divider, wall and CPU | 3790, 3820 | 3715, 3643 | 3854, 4019 | 15 min of wall, 30 of CPU | 93 |
+| divider, wall and CPU | 3790, 3820 | 3715, 3643 | 3854, 4019 | 15 min of wall, 30 of CPU | 94 |
 | divider: lanes of 596 and 661 ns | 3614 and 3790 | 3504 and 3715 | 3718 and 3854 | | |
 | interp, 10 samples at slow | | 360 to 1317 a sample | | 5 min a sample | 40 |
 | interp_ends, 8 ends | | 284 to 333 a run | | | 20 |
@@ -99,3 +99,6 @@ of `signoff/pll.toml` (its patch stays in `tests/faults/` and is listed in `sign
 reruns near the minute that the counter and accumulator faults take, and a run of about 98 minutes by estimate. No
 clean-clone run has measured that commit.
 
+
+The divider took 4220 s at tt in this run, so its limit is now 94 minutes, that time with a third more. The model
+bench's 40 minutes lie above its 1705 s with a third more (38 minutes).
