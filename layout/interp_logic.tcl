@@ -1,6 +1,6 @@
 # Sub-step engine of the interpolator
 
-namespace eval interp_logic {
+namespace eval ::interp_logic {
     # tracks in each row, bottom row first, and the width of the rails
     variable row_tracks {16 17 12}
     variable width 186.50
