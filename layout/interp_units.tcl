@@ -154,6 +154,8 @@ proc draw_interp_units {} {
         }
     }
 
+    puts "interp_units: pair row placed"
+
     # Place the select switches and keep-alive sources of each slice. The
     # keep-alive gate faces down, so that the source node lands on its drain
     # from above and all keep-alive gates share one straight nb line.
@@ -186,6 +188,8 @@ proc draw_interp_units {} {
     }
     set last_keep [expr {[units::column_x [expr {$columns - 2}]] + 1.435}]
     units::rect metal1 0.8 [expr {$y_keep - 0.735}] $last_keep [expr {$y_keep - 0.505}]
+
+    puts "interp_units: slices placed"
 
     # place the path switches M1 and M2 in each unit head
     for {set u 0} {$u < 4} {incr u} {
@@ -226,10 +230,15 @@ proc draw_interp_units {} {
         }
     }
 
-    # Place the tail fingers in one row ordered ABCDDCBA five times, so that
-    # every unit's centroid is the row's centre. Two dummies close each end.
-    # The fingers sit 3 um apart on the column grid, which lets the head
-    # risers and the select drops pass between them.
+    puts "interp_units: unit heads placed"
+
+    # Place the tail fingers in one row of five mirrored groups of eight
+    # (ABCDDCBA, then BCDAADCB and so on), so that every unit's centroid is the
+    # row's centre. The units move one place from group to group, so that each
+    # takes every place of a group once in the first four groups, which evens
+    # out a curved gradient as well. Two dummies close each end. The fingers
+    # sit 3 um apart on the column grid, which lets the head risers and the
+    # select drops pass between them.
     set order {0 1 2 3 3 2 1 0}
     set first_tail 7
     for {set i 0} {$i < 44} {incr i} {
@@ -241,7 +250,8 @@ proc draw_interp_units {} {
             units::rect metal1 [expr {$x + 0.3}] [expr {$y_tail + 0.8}] [expr {$x + 0.76}] [expr {$y_tail + 1.235}]
             continue
         }
-        set u [lindex $order [expr {($i - 2) % 8}]]
+        set group [expr {($i - 2) / 8}]
+        set u [expr {([lindex $order [expr {($i - 2) % 8}]] + $group) % 4}]
         lappend tail_x($u) $x
         units::stub [expr {$x - 0.645}] [expr {$y_tail + 0.3}] [expr {$y_tail0 + $bus * $u}]
         units::rect metal1 [expr {$x - 0.15}] [expr {$y_tail + 1.1}] [expr {$x + 0.15}] [expr {$y_tail + 1.7}]
@@ -252,6 +262,8 @@ proc draw_interp_units {} {
         set xs [concat $tail_x($u) $head($u)]
         units::m3h [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] [expr {$y_tail0 + $bus * $u}]
     }
+
+    puts "interp_units: tail row placed"
 
     # join the tail and keep-alive gate lines to nb
     units::rect metal1 0.8 [expr {$y_tail + 1.4}] 1.3 [expr {$y_keep - 0.505}]
@@ -290,4 +302,5 @@ proc draw_interp_units {} {
     units::pin vss metal1 0 0 $width 1.0
     units::pin vdd metal1 0 [expr {$height - 1.0}] $width $height
     select clear
+    puts "interp_units: done, $width x $height um"
 }
