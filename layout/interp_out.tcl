@@ -15,7 +15,7 @@ proc interp_out::paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Map a height in the current half, measured from the axis
+# Map a height above the axis into the current half
 proc interp_out::y {dy} {
     variable y0
     variable side
@@ -52,9 +52,9 @@ proc interp_out::shift {dx dy} {
 # Place a kit transistor with its diffusion centred on x, dy
 #
 # The gate contacts go on one side only, "top" or "bottom" as seen in the
-# upper half, so the lower half gets the mirror image.  The generator
-# centres its cell on the contacts, which puts the diffusion 0.155 um
-# (nfet) or 0.18 um (pfet) away from the cell origin, away from the contacts.
+# upper half, so the lower half gets the mirror image.  With contacts on one
+# side the generator puts the cell origin 0.155 um (nfet) or 0.18 um (pfet)
+# from the centre of the diffusion, toward the contacts.
 proc interp_out::device {name model x dy w l nf pad} {
     variable side
     set top [expr {($pad eq "top") == ($side > 0)}]
@@ -81,7 +81,7 @@ proc interp_out::pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# Tap strip under a rail, in absolute um
+# Draw a tap strip under a rail, in absolute um
 proc interp_out::tap {kind x1 x2 yc} {
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
     set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -97,7 +97,7 @@ proc draw_interp_out {} {
     set ::interp_out::y0 11.3
     set y0 11.3
 
-    # rows, as heights from the axis in the upper half
+    # Set rows as heights above the axis
     set row_n 1.8
     set top_n 3.8
     set row_p 5.2
@@ -105,7 +105,7 @@ proc draw_interp_out {} {
     set rail_lo 9.6
     set rail_hi 10.25
 
-    # columns
+    # Set columns
     set tail_x 7.8
     set dummy_l 15.1
     set xi 16.1
@@ -122,7 +122,7 @@ proc draw_interp_out {} {
     foreach side {1 -1} tag {1 2} {
         set ::interp_out::side $side
 
-        # tail, ten 2/1 fingers with the gates strapped above
+        # Place the tail, ten 2/1 fingers
         interp_out::device tail$tag nfet_01v8 $tail_x 2.8 2 1 10 top
         for {set j 0} {$j <= 10} {incr j} {
             set strip [expr {$tail_x + ($j - 5) * 1.29}]
@@ -134,23 +134,23 @@ proc draw_interp_out {} {
         }
         interp_out::rect metal1 0.4 [expr {$top_n + 0.16}] [expr {$tail_x + 6.285}] [expr {$top_n + 0.39}]
 
-        # tail node across to the pair sources
+        # Join tail to pair sources
         interp_out::rect metal2 [expr {$tail_x - 5.32}] 3.04 [expr {$xj + 0.38}] 3.36
         interp_out::via1 [expr {$xi - 0.22}] 3.2
         interp_out::via1 [expr {$xj + 0.22}] 3.2
 
-        # input pair with a dummy at each end, gates facing the axis
+        # Place input pair between dummies
         interp_out::device dummy_l$tag nfet_01v8 $dummy_l 2.8 2 0.15 1 bottom
         interp_out::device in_x$tag nfet_01v8 $xi 2.8 2 0.15 1 bottom
         interp_out::device in_y$tag nfet_01v8 $xj 2.8 2 0.15 1 bottom
         interp_out::device dummy_r$tag nfet_01v8 $dummy_r 2.8 2 0.15 1 bottom
 
-        # tie the dummies to vss
+        # Tie dummies to vss
         foreach x [list $dummy_l $dummy_r] {
             interp_out::rect metal1 [expr {$x - 0.335}] 0 [expr {$x + 0.335}] $row_n
         }
 
-        # mirror loads, gates strapped above and tied to the diode drain
+        # Place and strap mirror loads
         interp_out::device load_x$tag pfet_01v8 $xi 6.2 2 0.15 1 top
         interp_out::device load_y$tag pfet_01v8 $xj 6.2 2 0.15 1 top
         interp_out::rect metal1 [expr {$xi - 0.145}] 7.405 [expr {$xj + 0.145}] 7.635
@@ -158,14 +158,17 @@ proc draw_interp_out {} {
         interp_out::rect metal1 [expr {$xi - 0.52}] 6.8 [expr {$xi - 0.29}] 9.84
         interp_out::rect metal1 [expr {$xj + 0.29}] 6.8 [expr {$xj + 0.52}] 9.84
 
-        # pair drains up to the loads
+        # Run pair drains up
         interp_out::rect metal1 [expr {$xi + 0.105}] 3.5 [expr {$xi + 0.335}] 5.5
         interp_out::rect metal1 [expr {$xj - 0.335}] 3.5 [expr {$xj - 0.105}] 5.5
 
-        # comparator output across to the first inverter
+        # Run comparator output right
         interp_out::rect metal1 [expr {$xj - 0.335}] [expr {$mid - 0.085}] [expr {[lindex $chain 0] + 0.145}] [expr {$mid + 0.085}]
 
-        # inverter chain, the engine clock inverter in the upper half only
+        # Build the inverter chain
+        #
+        # The lower half leaves the clock inverter's column empty, so that z2
+        # spans the same distance as z1 and the clock can pass down it.
         set sizes {{0.84 1.26} {1 2} {1 2} {0.84 1.68} {2 4}}
         set previous ""
         foreach x $chain size $sizes index {0 1 2 3 4} {
@@ -189,12 +192,12 @@ proc draw_interp_out {} {
             set previous $x
         }
 
-        # output to the right edge
+        # Bring output to edge
         set last [lindex $chain end]
         interp_out::via1 [expr {$last + 0.55}] $mid
         interp_out::rect metal2 [expr {$last + 0.39}] [expr {$mid - 0.15}] $width [expr {$mid + 0.15}]
 
-        # n-well and supply rail of the half
+        # Draw n-well and vdd rail
         interp_out::rect nwell 14.4 4.6 $width 10.25
         interp_out::rect metal1 0 $rail_lo $width $rail_hi
         interp_out::tap n 14.8 [expr {$width - 0.2}] [interp_out::y 9.84]
@@ -202,10 +205,10 @@ proc draw_interp_out {} {
     }
     set ::interp_out::side 1
 
-    # input branches, each input fed at the centre of its own tree
+    # Route the input trees
     #
-    # inp runs on metal2 and inn on metal3, both from the axis at xm, so the
-    # branch to each comparator has the same length and layer on both sides.
+    # inp runs on metal2 and inn on metal3.  Each is fed at its own centre on
+    # the axis, so its branches to the two comparators have the same length.
     set g $gate_y
     set c $branch_y
     interp_out::via1 $xi $g
@@ -231,26 +234,28 @@ proc draw_interp_out {} {
     interp_out::via2 1.0 -1.5
     interp_out::rect metal2 0 -1.6 1.0 -1.4
 
-    # bias line joining both tails
+    # Join both tail gates to nb
     interp_out::rect metal1 0.4 [expr {-$top_n - 0.39}] 0.7 [expr {$top_n + 0.39}]
     interp_out::via1 0.55 1.5
     interp_out::rect metal2 0 1.34 0.71 1.66
 
-    # shared vss rail on the axis
+    # Draw shared vss rail
     interp_out::rect metal1 0.9 -0.24 $width 0.24
     interp_out::tap p 1.0 [expr {$width - 0.2}] $y0
 
-    # vss rail along the bottom edge, strapped to the axis
+    # Draw and strap bottom vss rail
     interp_out::paint_box metal1 0 0 $width 0.48
     interp_out::tap p 0.2 [expr {$width - 0.2}] 0.24
     interp_out::rect metal2 [expr {$vss_strap - 0.15}] 0 [expr {$vss_strap + 0.15}] [expr {0.24 - $y0}]
     interp_out::via1 $vss_strap 0
     interp_out::via1 $vss_strap [expr {0.24 - $y0}]
 
-    # vdd strap between the two halves
+    # Strap the two vdd rails
     interp_out::rect metal2 [expr {$vdd_strap - 0.15}] -9.84 [expr {$vdd_strap + 0.15}] 9.84
 
-    # engine clock down the empty column and along the bottom to the left
+    # Take the clock to the bottom edge
+    #
+    # It runs left on metal3 because the supply straps use metal2.
     set ck_x [expr {[lindex $chain 1] + 0.22}]
     set ck_y 0.9
     interp_out::paint_box metal2 [expr {$ck_x - 0.1}] $ck_y [expr {$ck_x + 0.1}] [interp_out::y [expr {$row_p + 1.0}]]
@@ -259,7 +264,7 @@ proc draw_interp_out {} {
     interp_out::via2 1.5 [expr {$ck_y - $y0}]
     interp_out::paint_box metal2 1.4 0 1.6 $ck_y
 
-    # ports
+    # Label ports
     interp_out::pin vdd 1 metal1 0 [expr {$y0 + $rail_lo}] $width [expr {$y0 + $rail_hi}]
     interp_out::pin vss 2 metal1 0 0 $width 0.48
     interp_out::pin nb 3 metal2 0 [expr {$y0 + 1.35}] 0.3 [expr {$y0 + 1.65}]
