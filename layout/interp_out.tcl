@@ -93,9 +93,10 @@ proc interp_out::tap {kind x1 x2 yc} {
 
 proc draw_interp_out {} {
     load interp_out -force
+    set saved_units [units]
     units microns
-    set ::interp_out::y0 11.3
     set y0 11.3
+    set ::interp_out::y0 $y0
 
     # Set rows as heights above the axis
     set row_n 1.8
@@ -106,36 +107,54 @@ proc draw_interp_out {} {
     set rail_hi 10.25
 
     # Set columns
-    set tail_x 7.8
-    set dummy_l 15.1
-    set xi 16.1
-    set xj 17.3
-    set dummy_r 18.3
+    set tail_x 4.6
+    set dummy_l 8.7
+    set xi 9.7
+    set xj 10.9
+    set dummy_r 11.9
     set xm [expr {($xi + $xj) / 2.0}]
-    set vdd_strap 19.3
-    set vss_strap 19.9
-    set chain {21.0 22.4 23.8 25.2 26.6}
-    set width 27.6
+    set vdd_strap 12.9
+    set vss_strap 13.5
+    set chain {14.6 16.0 17.4 18.8 20.2}
+    set width 21.2
     set gate_y [expr {$row_n - 0.35}]
     set branch_y 0.75
 
     foreach side {1 -1} tag {1 2} {
         set ::interp_out::side $side
 
-        # Place the tail, ten 2/1 fingers
-        interp_out::device tail$tag nfet_01v8 $tail_x 2.8 2 1 10 top
-        for {set j 0} {$j <= 10} {incr j} {
-            set strip [expr {$tail_x + ($j - 5) * 1.29}]
+        # Place the tail as two rows of five 2/1 fingers
+        #
+        # The rows face each other across one gate plate.  The row next to
+        # the axis reaches vss directly, and the far row sends its sources
+        # down on metal2 outside the tail node's bar.
+        interp_out::device tail_near$tag nfet_01v8 $tail_x 2.8 2 1 5 top
+        interp_out::device tail_far$tag nfet_01v8 $tail_x 6.2 2 1 5 bottom
+        set strips {}
+        for {set j 0} {$j <= 5} {incr j} {
+            lappend strips [expr {$tail_x + ($j - 2.5) * 1.29}]
+        }
+        foreach strip $strips j {0 1 2 3 4 5} {
             if {$j % 2 == 0} {
                 interp_out::rect metal1 [expr {$strip - 0.115}] 0 [expr {$strip + 0.115}] [expr {$row_n + 0.3}]
+                interp_out::rect metal1 [expr {$strip - 0.115}] 7.0 [expr {$strip + 0.115}] 7.75
             } else {
                 interp_out::via1 $strip 3.2
+                interp_out::via1 $strip 6.2
             }
         }
-        interp_out::rect metal1 0.4 [expr {$top_n + 0.16}] [expr {$tail_x + 6.285}] [expr {$top_n + 0.39}]
+        set first_strip [lindex $strips 0]
+        set last_strip [lindex $strips end]
+        interp_out::rect metal1 0.4 [expr {$top_n + 0.16}] [expr {$tail_x + 2.58 + 0.48}] [expr {$row_p - 0.16}]
+        interp_out::rect metal1 [expr {$first_strip - 0.115}] 7.45 [expr {[lindex $strips 4] + 0.115}] 7.75
+        interp_out::via1 $first_strip 7.6
+        interp_out::via1 $first_strip 1.3
+        interp_out::rect metal2 [expr {$first_strip - 0.15}] 1.3 [expr {$first_strip + 0.15}] 7.6
+        interp_out::rect metal2 [expr {[lindex $strips 1] - 0.16}] 6.04 [expr {$last_strip + 0.16}] 6.36
+        interp_out::rect metal2 [expr {$last_strip - 0.15}] 3.2 [expr {$last_strip + 0.15}] 6.2
 
         # Join tail to pair sources
-        interp_out::rect metal2 [expr {$tail_x - 5.32}] 3.04 [expr {$xj + 0.38}] 3.36
+        interp_out::rect metal2 [expr {[lindex $strips 1] - 0.16}] 3.04 [expr {$xj + 0.38}] 3.36
         interp_out::via1 [expr {$xi - 0.22}] 3.2
         interp_out::via1 [expr {$xj + 0.22}] 3.2
 
@@ -198,9 +217,9 @@ proc draw_interp_out {} {
         interp_out::rect metal2 [expr {$last + 0.39}] [expr {$mid - 0.15}] $width [expr {$mid + 0.15}]
 
         # Draw n-well and vdd rail
-        interp_out::rect nwell 14.4 4.6 $width 10.25
+        interp_out::rect nwell 8.5 4.6 $width 10.25
         interp_out::rect metal1 0 $rail_lo $width $rail_hi
-        interp_out::tap n 14.8 [expr {$width - 0.2}] [interp_out::y 9.84]
+        interp_out::tap n 8.8 [expr {$width - 0.2}] [interp_out::y 9.84]
         interp_out::via1 $vdd_strap 9.84
     }
     set ::interp_out::side 1
@@ -211,6 +230,8 @@ proc draw_interp_out {} {
     # the axis, so its branches to the two comparators have the same length.
     set g $gate_y
     set c $branch_y
+
+    # Draw the inp tree
     interp_out::via1 $xi $g
     interp_out::rect metal2 [expr {$xi - 0.1}] [expr {$c - 0.1}] [expr {$xi + 0.1}] $g
     interp_out::rect metal2 [expr {$xi - 0.1}] [expr {$c - 0.1}] [expr {$xm + 0.1}] [expr {$c + 0.1}]
@@ -220,6 +241,7 @@ proc draw_interp_out {} {
     interp_out::via1 $xj [expr {-$g}]
     interp_out::rect metal2 0 -0.1 [expr {$xm + 0.1}] 0.1
 
+    # Draw the inn tree
     foreach x [list $xj $xi] dy [list $g [expr {-$g}]] {
         interp_out::via1 $x $dy
         interp_out::via2 $x $dy
@@ -229,13 +251,15 @@ proc draw_interp_out {} {
     interp_out::rect metal3 [expr {$xm - 0.15}] [expr {-$c - 0.15}] [expr {$xm + 0.15}] [expr {$c + 0.15}]
     interp_out::rect metal3 [expr {$xi - 0.15}] [expr {-$c - 0.15}] [expr {$xm + 0.15}] [expr {-$c + 0.15}]
     interp_out::rect metal3 [expr {$xi - 0.15}] [expr {-$g}] [expr {$xi + 0.15}] [expr {-$c + 0.15}]
-    interp_out::rect metal3 0.85 -0.15 [expr {$xm + 0.15}] 0.15
-    interp_out::rect metal3 0.85 -1.5 1.15 0.15
-    interp_out::via2 1.0 -1.5
-    interp_out::rect metal2 0 -1.6 1.0 -1.4
+
+    # Bring inn from its pin
+    interp_out::rect metal3 0.83 -0.15 [expr {$xm + 0.15}] 0.15
+    interp_out::rect metal3 0.83 -0.72 1.17 0.15
+    interp_out::via2 1.0 -0.55
+    interp_out::rect metal2 0 -0.65 1.0 -0.45
 
     # Join both tail gates to nb
-    interp_out::rect metal1 0.4 [expr {-$top_n - 0.39}] 0.7 [expr {$top_n + 0.39}]
+    interp_out::rect metal1 0.4 [expr {0.16 - $row_p}] 0.7 [expr {$row_p - 0.16}]
     interp_out::via1 0.55 1.5
     interp_out::rect metal2 0 1.34 0.71 1.66
 
@@ -269,9 +293,10 @@ proc draw_interp_out {} {
     interp_out::pin vss 2 metal1 0 0 $width 0.48
     interp_out::pin nb 3 metal2 0 [expr {$y0 + 1.35}] 0.3 [expr {$y0 + 1.65}]
     interp_out::pin inp 4 metal2 0 [expr {$y0 - 0.15}] 0.3 [expr {$y0 + 0.15}]
-    interp_out::pin inn 5 metal2 0 [expr {$y0 - 1.65}] 0.3 [expr {$y0 - 1.35}]
+    interp_out::pin inn 5 metal2 0 [expr {$y0 - 0.7}] 0.3 [expr {$y0 - 0.4}]
     interp_out::pin out 6 metal2 [expr {$width - 0.3}] [expr {$y0 + $mid - 0.15}] $width [expr {$y0 + $mid + 0.15}]
     interp_out::pin outb 7 metal2 [expr {$width - 0.3}] [expr {$y0 - $mid - 0.15}] $width [expr {$y0 - $mid + 0.15}]
     interp_out::pin ck 8 metal2 1.35 0 1.65 0.3
     select clear
+    units {*}$saved_units
 }
