@@ -60,6 +60,7 @@ proc interp_bias::pin {name index layer x1 y1 x2 y2} {
 
 proc draw_interp_bias {} {
     load interp_bias -force
+    set saved_units [units]
     units microns
     set width 25.2
     set height 23.88
@@ -138,4 +139,5 @@ proc draw_interp_bias {} {
     interp_bias::pin outp 2 metal2 [expr {$width - 0.3}] 6.85 $width 7.15
     interp_bias::pin outn 3 metal2 [expr {$width - 0.3}] 5.85 $width 6.15
     select clear
+    units {*}$saved_units
 }
