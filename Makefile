@@ -7,7 +7,8 @@ LEAVES := dco interp counter bbpd div8 bias cml2cmos
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check synth model-test model-plots loop-plan cosim-demo crossings
+.PHONY: all setup netlists rtl unit test lock loop signoff pending clean rtl-check synth model-test model-plots loop-plan cosim-demo crossings \
+  layout layout-png
 
 all: netlists rtl
 
@@ -26,6 +27,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Draw the interpolator in Magic: build/layout/interp.mag with its device cells, and interp.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/interp.gds
+
+build/layout/interp.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	@mkdir -p build/layout
+	(cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/interp.tcl </dev/null >magic.log 2>&1) \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# Picture the drawn interpolator for the documents
+layout-png: build/layout/interp.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/img/interp_layout.png
 
 LOOP_RTL := rtl/pll_loop_filter.sv rtl/pll_frac_accum.sv
 LOOP_PARAMS ?=
@@ -107,16 +124,21 @@ CROSSINGS_BENCHES ?=
 crossings: setup netlists
 	$(PYTHON) scripts/crossings.py $(CROSSINGS_BENCHES)
 
-# Run the whole sign-off
-signoff: setup netlists rtl
-	signoff run signoff/pll.toml
+# Run the whole sign-off: the drawn interpolator's own configuration beside the PLL's
+signoff: setup netlists rtl layout
+	status=0; signoff run signoff/interp.toml >build/interp-signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/pll.toml || status=$$?; \
+	wait $$drawn || status=$$?; cat build/interp-signoff.log; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-test: unit
-	status=0; signoff run signoff/pll.toml || status=$$?; \
+test: unit layout
+	status=0; signoff run signoff/interp.toml >build/interp-signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/pll.toml || status=$$?; \
+	wait $$drawn || status=$$?; \
+	echo "signoff/interp.toml:"; cat build/interp-signoff.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

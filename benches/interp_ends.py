@@ -4,6 +4,7 @@
 # bench deck (benches/interp.sp) with the DCO at the band and code that put it near 756.25 MHz at this corner's
 # nominal supply and temperature, so that a unit tail that leaves saturation at an end shows as INL.
 
+import argparse
 import os
 import sys
 
@@ -34,19 +35,29 @@ def report(inl, period):
     return lines
 
 
-def main():
+def options(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--search", action="store_true",
+                        help="search the code for the channel from the divider's setting before the sweep")
+    return parser.parse_args(list(argv))
+
+
+def main(argv=()):
+    arguments = options(argv)
     settings = spicerun.corner()
     band, code = setting(settings["name"])
     temp = os.environ.get("SIGNOFF_TEMP", "?")
-    print(f"interp_ends: {settings['name']} at {settings['vdd']} V and {temp} C, band {band}, code {code}", flush=True)
-    inl, period, seconds = loop.measure_inl(settings, band, code)
+    start = "search from" if arguments.search else "held at"
+    print(f"interp_ends: {settings['name']} at {settings['vdd']} V and {temp} C, band {band}, {start} code {code}",
+          flush=True)
+    inl, period, seconds = loop.measure_inl(settings, band, code, search=arguments.search)
     print(f"interp_ends: INL run took {seconds:.0f} s", flush=True)
     print("\n".join(report(inl, period)))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spicerun.BenchError, waves.WaveformError, FileNotFoundError, ValueError) as error:
         print(f"interp_ends: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,7 +27,8 @@ proc interp_bias::device {name model x y args} {
     set parent [cellname list self]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
-    set def [lindex [lindex [what -list] 2] 0 1]
+    select cell $name
+    set def [instance list celldef]
     load $def
     select top cell
     lassign [box values] cx1 cy1

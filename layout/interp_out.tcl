@@ -62,7 +62,8 @@ proc interp_out::device {name model x dy w l nf pad} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf \
         guard 0 topc $top botc [expr {!$top}]
-    set def [lindex [lindex [what -list] 2] 0 1]
+    select cell $name
+    set def [instance list celldef]
     load $def
     select top cell
     lassign [box values] cx1 cy1

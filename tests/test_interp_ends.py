@@ -43,3 +43,11 @@ def test_main_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spicerun.BenchError, match="not run by signoff"):
         interp_ends.main()
+
+
+def test_search_option():
+    print("the bench holds the code unless asked to search, and refuses an unknown option")
+    assert interp_ends.options([]).search is False
+    assert interp_ends.options(["--search"]).search is True
+    with pytest.raises(SystemExit):
+        interp_ends.options(["--serach"])

@@ -20,7 +20,7 @@ its run. The divider and loop rows come from the clean-clone CI run of commit d9
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
 logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of dd45f24; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
-doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and
+doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but its engine misses its timing on the extracted netlist, so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
@@ -41,6 +41,7 @@ every part not built yet, is listed in `signoff/pending`.
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.9 | 53.2 | 48.1 | cml2cmos, same run (52.9 at slow in the run of c8844be) |
 | detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd, same run |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
+| inl_nominal (signoff/interp.toml): INL of the extracted block without mismatch, DCO searched to the channel | at most 8 ps | 292.19, missed (2.81 on the schematic) | 640.78, not judged (the engine never steps) | 6.16, not judged | interp deck on the extracted block, scratch runs of 2026-12-23 (doc/interp.md, Extracted block) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
 | fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, clean-clone CI run of d9ebc16 (2026-12-23) |
 | fractional_division_offgrid (project row): 12 + 1/64, 15 + 63/64 and 15 + 30/32 | at most 5 ps | 5.21, missed | 6.89, missed | 7.80, missed | same run; 15 + 30/32 alone, whose moves of 2 codes see the four-code pattern: 4.68, 2.23 and 7.80 |
@@ -107,7 +108,7 @@ budgets still missed are listed in `signoff/pending` (divider_fast_time, run_bud
 ## Running it
 
 You need the tools of this machine on the path: ngspice 45 with its Icarus co-simulation library, xschem, Icarus
-Verilog, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off
+Verilog, Yosys with read_slang, Magic, Netgen and KLayout, and the sky130A PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off
 command installed on this machine, which runs every bench at every corner and holds each figure to the specification's
 limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item
 is on the pending list in `signoff/pending`.
@@ -119,7 +120,9 @@ is on the pending list in `signoff/pending`.
 | `make loop CORNER=slow` | Runs the loop bench at one corner into `build/signoff/loop-CORNER` (the two-run form at slow and fast, 2022 and 2827 s with the three corners side by side, 2026-12-23) |
 | `make crossings` | Runs the dco bench outside CI at the four corners in which the passives move against the transistors (doc/crossings.md) |
 | `make synth` | Synthesises every logic module and the top `pll_logic` with Yosys and checks each netlist |
-| `make test` | Builds everything from source, runs the project's tests, runs `signoff run signoff/pll.toml` and prints `signoff/pending` |
+| `make layout` | Draws the interpolator with Magic into build/layout (interp.mag, its part cells and interp.gds) |
+| `make layout-png` | Draws doc/img/interp_layout.png from that GDS with KLayout |
+| `make test` | Builds everything from source, draws the interpolator, runs the project's tests, runs `signoff run signoff/interp.toml` (DRC, LVS, extraction and the extracted block's INL) beside `signoff run signoff/pll.toml`, and prints `signoff/pending` |
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 
@@ -129,6 +132,7 @@ CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 |---|---|
 | `xschem/` | Leaf blocks as xschem schematics, one block a file |
 | `spice/` | `pll_core.spice`, the blocks with the kit cells that buffer the logic boundary |
+| `layout/` | Magic Tcl scripts of the drawn interpolator, one for the top level and one for each part |
 | `rtl/` | SystemVerilog logic |
 | `benches/` | ngspice decks, bench scripts and the waveform measurements |
 | `model/` | Phase-domain model of the loop in NumPy and SciPy |

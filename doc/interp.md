@@ -177,6 +177,72 @@ The single 1 ns pole rejects the third and fifth harmonics about as the first cu
 better. A DC-coupled driver with a second pole of 2.5k and 32 fF read -27.1 and -41.8 dBc, but with 127 mV of
 fundamental and the duty offset of doc/failures/interp_driver_duty_offset.md.
 
+## Layout
+
+The block is drawn by `layout/interp.tcl` in Magic, which sources one script for each part and places them:
+`interp_buf.tcl` (one phase driver and the end piece of the driver row), `interp_units.tcl` (the four unit cells),
+`interp_out.tcl` (the output stage), `interp_bias.tcl` (the bias diode, its MIM and the two load resistors) and
+`interp_logic.tcl` (the engine). Every device comes from the kit's Magic generators, and every wire is a drawn
+rectangle. `make layout` writes build/layout/interp.mag, its part and device cells, and build/layout/interp.gds, and
+`make layout-png` draws doc/img/interp_layout.png from that GDS with KLayout.
+
+![Interpolator layout](img/interp_layout.png)
+
+### Floorplan
+
+| Part | Place | Size (um) |
+|---|---|---|
+| Phase drivers | one row at the top, four drivers at a 48 um pitch between two 4 um end pieces | 200 x 61 |
+| Gate bus | eight metal3 lines between two vss shield lines, under the driver row | 178 x 13 |
+| Unit array | under the gate bus | 228 x 27 |
+| Output stage | right of the unit array, its inputs level with the array's outputs | 21.2 x 21.6 |
+| Bias and loads | above the output stage, mirrored so that outp and outn face the array | 25.2 x 23.9 |
+| Engine | at the bottom, three mirrored rows of devices with their own metal2 track plan | 186 x 39 |
+| Select channel | fifteen metal3 tracks between the engine and the unit array (a0 to a2b, d0 to d7, ck) | 228 x 14 |
+
+A vss ring on metal1 inside a vdd ring on metal2 encloses the block, and each part's rails are tied to them. nb is one
+metal4 net: a line above the driver row, fed down to each driver, the unit array, the output stage and the bias
+diode. The phases enter on metal3 at the top edge, the target bits and `load` at the bottom edge, `out` and `outb`
+leave on metal3 at the right edge, and `ibias` is labelled on the nb line at the top left. The block measures
+50749 um2 with its ports, and Magic extracts 4201.5 fF of wiring capacitance (`signoff run signoff/interp.toml`,
+2026-12-23).
+
+### Matching
+
+| Path | How it is matched |
+|---|---|
+| Phase drivers | four identical cells in one orientation, with end pieces of shorted dummies, so every driver has the same neighbours; each driver is a mirror image about its centre line (pair with dummies at its outer ends, tail fingers under the pair, loads, shaping and coupling capacitors) |
+| Gate lines | every metal3 line of the gate bus has the same length, and each line has one metal2 drop from its driver and one metal2 rise to the array whose lengths add up to the bus height, so the eight lines carry the same metal and each crosses the other seven once |
+| Unit currents | the forty tail fingers sit in one row in five mirrored groups of eight (ABCDDCBA, then BCDAADCB and so on), with two dummies at each end, so every unit's centroid is the row's centre |
+| Unit pairs | 37 columns at 6 um: each unit a head column and one column for each of its eight pairs, every pair drawn alike with a pair on each side, dummy pairs at the row ends |
+| Comparators | the out and outb comparators are mirror images about a shared vss rail, their inputs fed at the centre of equal trees |
+
+The gate lines are not yet equal where they run inside the unit array. Their extracted capacitance reads 121.5 fF on
+g0 and 129.6 fF on g7 against 135.4 to 139.9 fF on the others, because the array's own gate bus runs the eight lines
+in order g0 to g7 at a tight pitch, so the end lines have one neighbour and the inner ones two (about 24 fF to each).
+Shield lines between the array's gate lines, or a circular order, would make them alike.
+
+### Extracted block
+
+The drawn block passes both DRC decks and LVS (910 devices with the shorted dummies, 19 ports), and the layout fault
+`tests/faults/interp_gate_drop_on_bus_layer.patch` (the drops from the drivers drawn on the bus's own layer) fails
+LVS. On the extracted netlist, the INL deck with the DCO searched to the channel reads (ngspice, 2026-12-23, scratch
+configuration with the interp deck at each corner's band and a start code, one run a corner):
+
+| Corner | Searched code | DCO (MHz) | INL (ps) | What the codes show |
+|---|---|---|---|---|
+| tt | band 4, 620 | 756.30 | 292.19 | -101, -179 and +292 ps at codes 27, 30 and 31, -48.7 ps at 15, the others within 8 ps |
+| slow | band 1, 542 | 756.02 | 640.78 | a ramp of 41.3 ps a code: the output stays at one phase, the engine never steps |
+| fast | band 11, 715 | 756.29 | 6.16 | within 6.2 ps |
+
+The same deck reads 2.81 ps at tt on the schematic (`signoff sim signoff/interp.toml interp --corner tt --schematic`).
+The engine does not keep its timing with the drawn wiring at slow, so the extracted block is not yet in the loop,
+divider and model benches, which still simulate the schematic (doc/failures/interp_drawn_engine_timing.md). Two more
+effects of the drawn block are measured. Each phase input carries 2.5 fF of wire, 0.67 fF of it to its complement,
+which moves the DCO at band 4, code 375 from 756.20 to 714.92 MHz at tt, so the divider bench's fixed settings move to
+codes near 620, 542 and 715 at tt, slow and fast. And the extracted netlist made the interp deck 48% slower (778
+against 524 s at tt, both runs beside the same other runs).
+
 ## Results
 
 ### INL with the phase drivers
