@@ -237,7 +237,8 @@ configuration with the interp deck at each corner's band and a start code, one r
 
 The same deck reads 2.81 ps at tt on the schematic (`signoff sim signoff/interp.toml interp --corner tt --schematic`).
 The engine does not keep its timing with the drawn wiring at slow, so the extracted block is not yet in the loop,
-divider and model benches, which still simulate the schematic (doc/failures/interp_drawn_engine_timing.md). Two more
+divider and model benches, which still simulate the schematic. The strobe lines ldb and ldi and the gated clock
+gck and gckb cross the whole engine row, and their drivers are too small for the drawn wire (doc/failures/interp_drawn_engine_timing.md). Two more
 effects of the drawn block are measured. Each phase input carries 2.5 fF of wire, 0.67 fF of it to its complement,
 which moves the DCO at band 4, code 375 from 756.20 to 714.92 MHz at tt, so the divider bench's fixed settings move to
 codes near 620, 542 and 715 at tt, slow and fast. And the extracted netlist made the interp deck 48% slower (778
