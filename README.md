@@ -97,13 +97,12 @@ The spur and the drift room are met.
 
 ### Run time
 
-The clean-clone run of `bash .ci/run` on commit dd45f24 (2026-12-23), the first with the model bench, passed with
-`SIGNOFF OPEN` in 7003 s (117 minutes) of wall time and 12.6 core-hours of CPU, 197 s inside the hard limit of 120
-minutes, of which the rerun of the model bench under the DCO-heads fault took most of the last 20 minutes
-(doc/ci_times.md). That fault is now out of CI, which leaves about 98 minutes by estimate, not yet measured. The loop
-bench took 49 to 58 minutes at each corner, the divider 66 to 70 and the model bench 19 to 28. That is over the
-ceiling of 90 minutes and the plan's 60 minutes and 8 core-hours, and far over the specification's 30-minute aim. The
-budgets still missed are listed in `signoff/pending` (divider_fast_time, run_budgets).
+The clean-clone run of `bash .ci/run` on commit 4f7f8d3 (2026-12-23), the first with the drawn interpolator's own
+configuration, passed with `SIGNOFF OPEN` in 5873 s (98 minutes) of wall time and 12.4 core-hours of CPU
+(doc/ci_times.md). The loop bench took 55 to 62 minutes at each corner, the divider 70 to 74 and the model bench 20 to
+23. That is over the ceiling of 90 minutes and the plan's 60 minutes and 8 core-hours, and far over the
+specification's 30-minute aim. The budgets still missed are listed in `signoff/pending` (divider_fast_time,
+run_budgets).
 
 ## Running it
 

@@ -102,3 +102,21 @@ clean-clone run has measured that commit.
 
 The divider took 4220 s at tt in this run, so its limit is now 94 minutes, that time with a third more. The model
 bench's 40 minutes lie above its 1705 s with a third more (38 minutes).
+
+## The run with the drawn interpolator
+
+The clean-clone run of commit 4f7f8d3 (2026-12-23, started at 21:17, the same way) draws the interpolator with Magic
+and runs `signoff run signoff/interp.toml` (DRC, LVS, extraction, the extracted block's INL at tt and the layout fault)
+beside `signoff run signoff/pll.toml`, whose benches still simulate the schematic. It passed with `SIGNOFF OPEN` for
+both configurations in 5873 s (97.9 minutes) of wall time and 741 minutes (12.4 core-hours) of CPU. The project's
+tests took 123 s, the PLL's spec group 5662 s and its fault reruns 47 s; the interpolator's drawn checks took 20 to
+34 s each and its fault 43 s. Its INL bench stopped at its 20-minute limit after the DCO search, one run beside
+the PLL's twenty or so, so the limit is now 45 minutes by estimate.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 3463 | 3313 | 3723 |
+| divider, wall | 4265 | 4176 | 4412 |
+| model | 1369 | 1249 | 1220 |
+
+The divider's limit is now 99 minutes (4412 s with a third more) and the loop's 83 (3723 s with a third more).
