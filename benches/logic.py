@@ -55,6 +55,15 @@ def summarise(results, expected):
     return failures, misses
 
 
+def start_misses(results, expected, prefix="start "):
+    """Start-up cases, each from reset through calibration and the counter's release, that failed a check or left
+    no result."""
+    starts = [name for name in expected if name.startswith(prefix)]
+    passed = {result["case"] for result in results
+              if result["case"] in starts and all(check["passed"] for check in result["checks"])}
+    return len(starts) - len(passed)
+
+
 def main():
     started = time.time()
     folder = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic"))
@@ -95,6 +104,11 @@ def main():
     # print the figures that were measured
     status = 0
     print(f"failures = {failures}")
+    starts = [name for name in expected if name.startswith("start ")]
+    if starts:
+        print(f"cold_start_misses = {start_misses(results, expected)}")
+    else:
+        print("cold_start_misses not measured: no start-up case was run", file=sys.stderr)
     reset = [result for result in results if result["case"] == "reset" and "unknown_outputs" in result["values"]]
     if reset:
         print(f"unknown_outputs = {reset[0]['values']['unknown_outputs']}")

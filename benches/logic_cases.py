@@ -12,7 +12,7 @@ from benches.logic_harness import (ADAPT, ADAPT_ON, CLEAR, CTRL, DAC_LAG, GAIN, 
                                    STATE_NAMES, WINDOW, Bench, BenchError, nf_word, signed)
 from model import accumulator
 from model.loop import DETECTOR_GAIN, FREF, TREF
-from model.plant import BandTable, min_overlap_table, read_dco_case, truncation_rms
+from model.plant import RELEASE_DELAY, BandTable, min_overlap_table, read_dco_case, truncation_rms
 
 SIGMA = 8e-12
 SEED = 1
@@ -184,7 +184,7 @@ async def case_reset(dut, record):
 
 
 async def case_start(dut, record, nf_int, nf_frac, corner="tt"):
-    bench = Bench(dut, dco(corner), SIGMA, SEED)
+    bench = Bench(dut, dco(corner), SIGMA, SEED, RELEASE_DELAY[corner])
     tap = None
     await bench.start()
     try:
@@ -441,8 +441,12 @@ CASES = [
     ("start 15.125", case_start, (15, 0x2000)),
     ("start 16.0", case_start, (16, 0)),
     ("start 12 + 1/64", case_start, (12, 0x0400)),
+    ("start 12.0 at slow", case_start, (12, 0, "slow")),
     ("start 15.125 at slow", case_start, (15, 0x2000, "slow")),
+    ("start 16.0 at slow", case_start, (16, 0, "slow")),
+    ("start 12.0 at fast", case_start, (12, 0, "fast")),
     ("start 15.125 at fast", case_start, (15, 0x2000, "fast")),
+    ("start 16.0 at fast", case_start, (16, 0, "fast")),
     ("step to 15.375", case_step, (15, 0x6000)),
     ("step to 14.5", case_step, (14, 0x8000)),
     ("slip of 0.5%", case_slip, ()),

@@ -7,7 +7,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from model.loop import TREF
-from model.plant import Plant, monitor_half_period
+from model.plant import RELEASE_DELAY, Plant, monitor_half_period
 
 FS = 1e-15
 TREF_FS = round(TREF / FS)
@@ -56,10 +56,10 @@ class Bench:
 
     active = []
 
-    def __init__(self, dut, table, sigma=8e-12, seed=1):
+    def __init__(self, dut, table, sigma=8e-12, seed=1, release_delay=RELEASE_DELAY["tt"]):
         self.dut = dut
         self.table = table
-        self.plant = Plant(table, sigma, seed)
+        self.plant = Plant(table, sigma, seed, release_delay)
         self.records = {name: [] for name in RECORDED + ("freq",)}
         self.pin = {name: 0 for name in RECORDED}
         self.pinned = None
@@ -166,12 +166,14 @@ class Bench:
             self.mon_half = half
 
         # Hold or release the counter, which counts nothing while the DCO is stopped
+        # div_rst_n rose on the ref_d edge of this cycle's reference edge, which times the first fdiv edge. At fast
+        # that edge can fall before this step, and the shell then gives it at once.
         if not self.pin["div_rst_n"] or freq <= 0:
             if plant.left is not None:
                 plant.hold(now)
                 self.placed = False
         elif plant.left is None:
-            plant.release(now, self.ref_edge(self.cycle + 1), self.read("target"))
+            plant.release(now, self.ref_edge(self.cycle), self.read("target"))
 
         # Place every fdiv edge before the next step
         step_end = now + TREF
@@ -188,7 +190,7 @@ class Bench:
 
             # A second edge in the same step needs the words of this one, so wait 1 ps past it
             if rise + 12 / freq < step_end:
-                await Timer(round((rise - now_fs() * FS) / FS) + SETTLE_FS, "fs")
+                await Timer(max(round((rise - now_fs() * FS) / FS), 0) + SETTLE_FS, "fs")
                 plant.start_count(*self.words())
                 self.placed = False
 

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import dco_figures, dco_noise, loop, spicerun, waves  # noqa: E402
-from model import corner, trim  # noqa: E402
+from model import corner, plant, trim  # noqa: E402
 from model.loop import FREF  # noqa: E402
 from model.plant import CARRIES, TABLE_CODES, BandTable  # noqa: E402
 
@@ -47,11 +47,17 @@ def channel_setting(table):
 
 
 def measure_detector_and_noise(settings, band, code):
-    """Detector offset from its own deck, then the DCO's noise sources at the channel."""
-    offset, _, detector_seconds = loop.measure_detector(settings)
-    print(f"model: detector offset {offset * 1e12:+.2f} ps ({detector_seconds:.0f} s)", flush=True)
+    """Detector offset and ref_d delay from its own deck, the counter's delay, then the DCO's noise sources at the
+    channel."""
+    offset, ref_d_delay, detector_seconds = loop.measure_detector(settings)
+    counter_delay, counter_seconds = loop.measure_counter_delay(settings)
+    release = plant.release_delay(ref_d_delay, counter_delay)
+    print(f"model: detector offset {offset * 1e12:+.2f} ps, ref_d {ref_d_delay * 1e9:.2f} ns "
+          f"({detector_seconds:.0f} s); counter delay {counter_delay * 1e12:.0f} ps ({counter_seconds:.0f} s); "
+          f"the first fdiv edge after a release {release * 1e9:.2f} ns after the reference edge and up to one DCO "
+          f"period more", flush=True)
     sources, lines = dco_noise.measure_noise(settings, band, code, os.path.join(settings["dir"], "noise"))
-    return offset, sources, lines
+    return offset, release, sources, lines
 
 
 def case_lines(header, hertz, dnl):
@@ -120,7 +126,7 @@ def main():
         inl, period, inl_seconds = inl_run.result()
         print(f"model: INL at {1e-6 / period:.2f} MHz, " + " ".join(f"{value * 1e12:+.2f}" for value in inl)
               + f" ps ({inl_seconds:.0f} s)", flush=True)
-        offset, sources, noise_lines = noise_run.result()
+        offset, release, sources, noise_lines = noise_run.result()
 
     # Keep the inputs beside the run in the typed form
     header = f"model bench at {name}, {settings['vdd']} V"
@@ -129,11 +135,11 @@ def main():
     write_lines(os.path.join(settings["dir"], "model_noise.txt"), noise_lines)
     with open(os.path.join(settings["dir"], "model_scalars.txt"), "w") as handle:
         handle.write(f"# {header}\npushing {pushing:.4f}\noffset_ps {offset * 1e12:.3f}\n"
-                     f"detector_ps {DETECTOR_SIGMA * 1e12:.3f}\n")
+                     f"detector_ps {DETECTOR_SIGMA * 1e12:.3f}\nrelease_ns {release * 1e9:.3f}\n")
 
     # Run the model after gain trim
     inputs = corner.Inputs(table, pushing, np.asarray(inl, dtype=float), list(sources.values()), DETECTOR_SIGMA,
-                           offset)
+                           offset, release_delay=release)
     model_started = time.time()
     run_settings = corner.Settings()
     figures = corner.run_corner(inputs, run_settings, report=lambda line: print(f"model: {line}", flush=True))
@@ -159,6 +165,10 @@ def main():
     print(f"drift_room_lsb = {room:.2f}")
     if cold is not None:
         print(f"cold_start_us = {cold:.3f}")
+    if figures.starts:
+        print(f"cold_start_slips = {figures.cold_start_slips}")
+    else:
+        print("model: no cold start could be calibrated, so cold_start_slips is not printed", flush=True)
     print(f"run_seconds = {time.time() - started:.1f}", flush=True)
 
 

@@ -25,6 +25,7 @@ class Inputs:
     offset: float = 0.0
     extra_drift_lsb: float = 0.0
     window: tuple = trim.WINDOW
+    release_delay: float = 0.0
 
 
 @dataclass
@@ -37,7 +38,8 @@ class Settings:
     jitter_cycles: int = 131072
     relock_after: int = 4096
     cold_phases: int = 9
-    cold_cycles: int = 1500
+    cold_cycles: int = estimate.COLD_CYCLES
+    cold_hold: int = estimate.HOLD_CYCLES
     noise_scales: tuple = (1.0,)
     acc_starts: tuple = (0,)
     seed: int = 1
@@ -54,6 +56,7 @@ class Figures:
     relock_us: float = 0.0
     drift_room_lsb: float = 0.0
     cold_start_us: float = 0.0
+    cold_start_slips: int = 0
     points: list = field(default_factory=list, repr=False)
     budget: object = field(default=None, repr=False)
     relocks: list = field(default_factory=list, repr=False)
@@ -136,16 +139,23 @@ def run_corner(inputs, settings=Settings(), report=print):
     for ratio in COLD_CHANNELS:
         try:
             starts = estimate.cold_start(inputs.table, ratio, cycle, inputs.detector_sigma, inputs.offset,
-                                         inputs.inl, settings.cold_phases, settings.cold_cycles, settings.seed)
+                                         inputs.inl, settings.cold_phases, settings.cold_cycles, settings.seed,
+                                         release_delay=inputs.release_delay, hold_cycles=settings.cold_hold)
         except ValueError as error:
             figures.skipped.append(f"cold start at N.f {ratio}: {error}")
             report(f"cold start at N.f {ratio}: not run, {error}")
             continue
         last = estimate.latest(starts)
         figures.starts.append(last)
-        report(f"cold start at N.f {ratio}: settled {last.microseconds:.2f} us after a start "
-               f"{last.start_error * 1e12:.0f} ps late, shift at cycle {last.shift_cycle}, "
-               f"worst {last.worst_after_shift * 1e12:.1f} ps after it")
+        slipped = [start for start in starts if not start.held]
+        figures.cold_start_slips += len(slipped)
+        shifts = [start.shift_cycle for start in starts if start.shift_cycle is not None]
+        report(f"cold start at N.f {ratio}, fdiv {starts[0].start_error * 1e9:.2f} to "
+               f"{starts[-1].start_error * 1e9:.2f} ns late: {len(starts) - len(slipped)} of {len(starts)} held "
+               f"over the last {settings.cold_hold} of {settings.cold_cycles} cycles, shifts at cycles "
+               f"{min(shifts) if shifts else None} to {max(shifts) if shifts else None}; the last to settle "
+               f"{last.microseconds:.2f} us after a start {last.start_error * 1e12:.0f} ps late, worst "
+               f"{last.worst_after_shift * 1e12:.1f} ps after its shift")
     figures.cold_start_us = estimate.latest(figures.starts).microseconds if figures.starts else float("nan")
 
     # Drift room over the channel grid

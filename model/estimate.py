@@ -18,6 +18,8 @@ PRESET_ERRORS = (-5, 5)
 RELOCK_STEPS = (15.375, 14.5)
 GRID_STEP = 3.125e6
 SUPPLY_SPAN_PCT = 10.0
+COLD_CYCLES = 8192
+HOLD_CYCLES = 2048
 
 
 def local_gain(curve, code):
@@ -170,6 +172,7 @@ class ColdStart:
     settle_cycle: int | None
     shift_cycle: int | None
     worst_after_shift: float
+    held: bool
     phase: np.ndarray
 
     @property
@@ -177,13 +180,29 @@ class ColdStart:
         return float("inf") if self.settle_cycle is None else self.settle_cycle * TREF * 1e6
 
 
-def cold_start(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None, phases=9, cycles=1500, seed=1,
-               limit=SETTLE_LIMIT):
-    """Start from the trimmed preset with fdiv up to one DCO period late, as the counter's release leaves it.
+def held(phase, gear, cycles=HOLD_CYCLES):
+    """True when the loop tracks with its phase error within a quarter of the reference period over the last
+    `cycles` edges, so that it has not slipped."""
+    phase, gear = np.asarray(phase, dtype=float), np.asarray(gear)
+    if phase.ndim != 1 or phase.shape != gear.shape:
+        raise ValueError("phase and gear must be two equal series")
+    if phase.size < cycles:
+        raise ValueError(f"run of {phase.size} cycles is shorter than the {cycles} judged")
+    if not np.all(np.isfinite(phase)) or not np.isin(gear, (0, 1)).all():
+        raise ValueError("run holds a non-finite phase or a gear other than 0 or 1")
+    return bool(np.all(gear[-cycles:]) and np.max(np.abs(phase[-cycles:])) <= TREF / 4)
 
-    The release phase is swept over one DCO period, its last point just short of a whole period, and the start
-    that settles last is returned with the rest.
+
+def cold_start(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=None, phases=9, cycles=COLD_CYCLES,
+               seed=1, limit=SETTLE_LIMIT, release_delay=0.0, hold_cycles=HOLD_CYCLES):
+    """Start from the trimmed preset with fdiv late by the counter's release, as the sequencer leaves it.
+
+    The first fdiv edge comes release_delay after the reference edge and a wait for the first interpolator edge,
+    swept over one DCO period with its last point just short of a whole period. Every start is returned, each
+    judged held or not over the last hold_cycles edges.
     """
+    if not release_delay >= 0:
+        raise ValueError(f"release delay {release_delay} must not be negative")
     calibration = trim.calibrate(table, ratio)
     if calibration.fail:
         raise ValueError(f"calibration fails at N.f {ratio}")
@@ -191,7 +210,7 @@ def cold_start(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=Non
     starts = []
     for index, share in enumerate(np.linspace(0, 0.999, phases)):
         setup = tracking.loop_setup(ratio, calibration, detector_sigma, seed + index)
-        setup.phase0, setup.offset = share / f_start, offset
+        setup.phase0, setup.offset = release_delay + share / f_start, offset
         adapt = GainAdapt(KP, KI, calibration.scale)
         dco = TableDco(table, calibration.band, dco_jitter, seed + 4000 + index)
         result = run(setup, cycles, dco=dco, adapt=adapt, inl=inl)
@@ -199,7 +218,8 @@ def cold_start(table, ratio, dco_jitter, detector_sigma=0.0, offset=0.0, inl=Non
         shifted = np.nonzero(result.gear)[0]
         shift = int(shifted[0]) if shifted.size else None
         after = float(np.max(np.abs(result.phase[shift:]))) if shift is not None else float("inf")
-        starts.append(ColdStart(ratio, setup.phase0, calibration.preset, cycle, shift, after, result.phase))
+        starts.append(ColdStart(ratio, setup.phase0, calibration.preset, cycle, shift, after,
+                                held(result.phase, result.gear, hold_cycles), result.phase))
     return starts
 
 

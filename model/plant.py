@@ -13,6 +13,26 @@ TABLE_CODES = (0, 512, 1023)
 CARRIES = (0, 1, 3, 7, 15, 31, 63, 127, 255, 511, 767)
 DIV8 = 8
 
+RELEASE_LOGIC = 0.5e-9      # ref_d edge to the counter's rst_n: the logic's release flop and the core's kit buffer
+RESET_LEAD = 0.25e-9        # rst_n must lead the interpolator edge that starts the first count by this much
+
+
+def release_delay(ref_d_delay, counter_delay):
+    """Reference edge to the counter's first fdiv edge at a release, short of the wait for an interpolator edge."""
+    if not (ref_d_delay > 0 and counter_delay > 0):
+        raise ValueError(f"ref_d delay {ref_d_delay} and counter delay {counter_delay} must be positive")
+    return ref_d_delay + RELEASE_LOGIC + RESET_LEAD + counter_delay
+
+
+# The logic bench's corners, from the middle of the detector bench's ref_d delays over its mismatch samples (3.85,
+# 5.12 and 2.85 ns) and the counter bench's clk to fdiv delay at 756.25 MHz (394, 503 and 311 ps). RELEASE_LOGIC is an estimate until the logic has
+# been through the flow.
+RELEASE_DELAY = {
+    "tt": release_delay(3.85e-9, 0.394e-9),
+    "slow": release_delay(5.12e-9, 0.503e-9),
+    "fast": release_delay(2.85e-9, 0.311e-9),
+}
+
 
 def read_dco_case(path):
     """Header, band table (Hz at band and code) and carry DNL (LSB) typed from one dco bench run."""
@@ -127,14 +147,18 @@ def count_length(n, plus1, target, previous_target):
 class Plant:
     """DCO, counter and detector noise, advanced by the bench between reference edges.
 
-    The counter runs while released. Its first fdiv edge comes within one DCO period after the reference edge that
-    follows the release, at a phase drawn from the seeded generator, and every later count lasts 12 + n + delta/32
-    DCO periods from the logic's words of the edge that starts it.
+    The counter runs while released. Its first fdiv edge comes release_delay after the reference edge whose ref_d
+    edge released it, and a further wait for the first interpolator edge, drawn from zero to one DCO period by the
+    seeded generator. Every later count lasts 12 + n + delta/32 DCO periods from the logic's words of the edge that
+    starts it.
     """
 
-    def __init__(self, table, sigma=8e-12, seed=1):
+    def __init__(self, table, sigma=8e-12, seed=1, release_delay=0.0):
+        if not release_delay >= 0:
+            raise ValueError(f"release delay {release_delay} must not be negative")
         self.table = table
         self.sigma = sigma
+        self.release_delay = release_delay
         self.rng = np.random.default_rng(seed)
         self.freq = 0.0
         self.time = 0.0
@@ -157,11 +181,15 @@ class Plant:
         self.left = None
 
     def release(self, time, ref_edge, target=0, phase=None):
-        """Start the counter so that its first edge falls `phase` DCO periods after `ref_edge`, drawn from 0 to 1."""
+        """Start the counter so that its first edge falls release_delay and `phase` DCO periods after `ref_edge`.
+
+        phase is drawn from 0 to 1 when not given. The edge may lie before `time`, the step that saw the release.
+        """
         if self.freq <= 0:
             raise ValueError("counter released with the DCO stopped")
         self.set_frequency(time, self.freq)
-        self.left = (ref_edge - time) * self.freq + (self.rng.uniform() if phase is None else phase)
+        wait = self.rng.uniform() if phase is None else phase
+        self.left = (ref_edge + self.release_delay - time) * self.freq + wait
         self.target = target
 
     def next_rise(self):

@@ -13,11 +13,11 @@ import numpy as np  # noqa: E402
 
 from model import corner, jitter, trim  # noqa: E402
 from model.inputs import read_inl, read_noise  # noqa: E402
-from model.plant import BandTable, read_dco_case  # noqa: E402
+from model.plant import RELEASE_DELAY, BandTable, read_dco_case  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 QUICK = corner.Settings(tones=tuple(np.logspace(np.log10(3e5), np.log10(5e6), 10)), tone_cycles=16384, blocks=32,
-                        jitter_cycles=65536, relock_after=4096, cold_phases=5, cold_cycles=1200)
+                        jitter_cycles=65536, relock_after=4096, cold_phases=5, cold_cycles=4096, cold_hold=1024)
 
 
 def parse(argv):
@@ -32,6 +32,9 @@ def parse(argv):
     parser.add_argument("--extra-drift-lsb", type=float, default=0.0, help="temperature and mismatch drift")
     parser.add_argument("--window", type=int, nargs=2, default=list(trim.WINDOW), metavar=("LOW", "HIGH"),
                         help="gain trim's preset window")
+    parser.add_argument("--release-ns", type=float, default=RELEASE_DELAY["slow"] * 1e9,
+                        help="reference edge to the counter's first fdiv edge at a release, short of the wait for an "
+                             "interpolator edge (the logic bench's slow figure by default)")
     parser.add_argument("--quick", action="store_true", help="shorter runs, for a first look")
     parser.add_argument("--noise-scales", type=float, nargs="+", default=[1.0],
                         help="factors on the DCO and detector noise for the bandwidth points")
@@ -95,12 +98,13 @@ def main(argv=None):
         print(f"{name}: {text}", flush=True)
     inputs = corner.Inputs(BandTable(measured, dnl), options.pushing, inl, list(sources.values()),
                            options.detector_ps * 1e-12, options.offset_ps * 1e-12, options.extra_drift_lsb,
-                           tuple(options.window))
+                           tuple(options.window), options.release_ns * 1e-9)
     settings = dataclasses.replace(QUICK if options.quick else corner.Settings(),
                                    noise_scales=tuple(options.noise_scales), acc_starts=tuple(options.acc_starts))
     figures = corner.run_corner(inputs, settings, report=lambda line: print(line, flush=True))
     for name in ("bw_mhz", "peaking_db", "jitter_ps", "spur_dbc", "relock_us", "drift_room_lsb", "cold_start_us"):
         print(f"{name} = {getattr(figures, name):.3f}", flush=True)
+    print(f"cold_start_slips = {figures.cold_start_slips}", flush=True)
     if options.plots:
         plot(figures, inputs, options.plots)
     return 0

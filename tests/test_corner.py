@@ -13,7 +13,7 @@ from model.plant import BandTable, read_dco_case
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SHORT = corner.Settings(tones=tuple(np.logspace(np.log10(3e5), np.log10(5e6), 8)), tone_cycles=8192, blocks=20,
-                        jitter_cycles=32768, relock_after=2048, cold_phases=3, cold_cycles=800)
+                        jitter_cycles=32768, relock_after=2048, cold_phases=3, cold_cycles=800, cold_hold=200)
 
 
 def test_corner_reports_every_figure():

@@ -112,17 +112,42 @@ def test_relock_outside_the_window_is_not_run():
 
 
 def test_cold_start_covers_one_dco_period():
-    starts = estimate.cold_start(table(), 15.125, 2e-12, 1e-12, phases=3, cycles=600)
+    starts = estimate.cold_start(table(), 15.125, 2e-12, 1e-12, phases=3, cycles=600, hold_cycles=200)
     period = 1 / table().freqs[4][starts[0].preset]
     assert [start.start_error for start in starts] == pytest.approx([0.0, 0.4995 * period, 0.999 * period])
     last = estimate.latest(starts)
     print(f"settled after {last.microseconds:.2f} us from {last.start_error * 1e12:.0f} ps", flush=True)
     assert last.settle_cycle is not None
     assert starts[0].settle_cycle <= last.settle_cycle
+    assert all(start.held for start in starts)
+
+
+def test_held_sees_a_slip_and_acquisition():
+    cycles = estimate.HOLD_CYCLES
+    gear = np.ones(cycles + 100, dtype=int)
+    wander = 50e-12 * np.sin(np.arange(cycles + 100) / 30)
+    assert estimate.held(wander, gear)
+    slipping = np.arange(cycles + 100) * 20e-12
+    assert not estimate.held(slipping, gear) and not estimate.held(-slipping, gear)
+    acquiring = gear.copy()
+    acquiring[-1] = 0
+    assert not estimate.held(wander, acquiring)
+
+    # A phase just inside and just outside a quarter period, either sign
+    for sign in (1, -1):
+        assert estimate.held(np.full(cycles, sign * 0.99 * TREF / 4), np.ones(cycles, dtype=int))
+        assert not estimate.held(np.full(cycles, sign * 1.01 * TREF / 4), np.ones(cycles, dtype=int))
+
+
+@pytest.mark.parametrize("phase, gear", [(np.zeros(100), np.ones(100)), (np.zeros(3000), np.ones(2999)),
+                                         (np.full(3000, np.nan), np.ones(3000)), (np.zeros(3000), np.full(3000, 2))])
+def test_held_refuses_a_short_or_garbled_run(phase, gear):
+    with pytest.raises(ValueError):
+        estimate.held(phase, gear)
 
 
 def start(settle):
-    return estimate.ColdStart(15.125, 0.0, 500, settle, 80, 10e-12, np.zeros(4))
+    return estimate.ColdStart(15.125, 0.0, 500, settle, 80, 10e-12, True, np.zeros(4))
 
 
 def test_latest_start_either_order():

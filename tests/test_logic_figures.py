@@ -187,6 +187,26 @@ def test_summary_refuses_a_garbled_result():
         summarise([{"case": "reset"}], ["reset"])
 
 
+def test_start_misses_count_cases_not_checks():
+    from benches.logic import start_misses
+    results = [
+        {"case": "start 12.0", "checks": [{"name": "lock", "passed": False, "detail": ""},
+                                          {"name": "band", "passed": False, "detail": ""}]},
+        {"case": "start 16.0", "checks": [{"name": "lock", "passed": True, "detail": ""}]},
+        {"case": "slip", "checks": [{"name": "loss", "passed": False, "detail": ""}]},
+    ]
+    expected = ["start 12.0", "start 16.0", "start 15.125 at slow", "slip"]
+    assert start_misses(results, expected) == 2
+    assert start_misses(results[1:], expected[1:2]) == 0
+    assert start_misses(results[::-1], expected[::-1]) == 2
+
+
+def test_start_misses_refuse_a_garbled_result():
+    from benches.logic import start_misses
+    with pytest.raises((KeyError, TypeError)):
+        start_misses([{"case": "start 12.0"}], ["start 12.0"])
+
+
 # Decision to DAC latency
 
 def test_decision_lag_finds_the_cycle_of_the_move():

@@ -92,6 +92,37 @@ def test_counter_edges_follow_the_counts():
     assert dco.next_rise() == pytest.approx(middle + 7.5625 / (1.01 * f))
 
 
+def test_release_delay_places_the_first_edge():
+    f = 800e6
+    for phase in (0.0, 0.5):
+        dco = plant.Plant(table=None, sigma=0.0, release_delay=4.9e-9)
+        dco.set_frequency(0.0, f)
+        dco.release(25e-9, 20e-9, phase=phase)
+        assert dco.next_rise() == pytest.approx(24.9e-9 + phase / f)
+
+    # an edge that falls before the step that saw the release is still counted from its own time
+    dco = plant.Plant(table=None, sigma=0.0, release_delay=3.9e-9)
+    dco.set_frequency(0.0, f)
+    dco.release(25e-9, 20e-9, phase=0.0)
+    assert dco.rise() == pytest.approx(23.9e-9)
+    dco.start_count(4, 0, 0)
+    assert dco.next_rise() == pytest.approx(23.9e-9 + 16 / f)
+    with pytest.raises(ValueError):
+        plant.Plant(table=None, release_delay=-1e-9)
+
+
+def test_release_delay_adds_its_parts():
+    assert plant.release_delay(3.8e-9, 0.4e-9) == pytest.approx(3.8e-9 + 0.5e-9 + 0.25e-9 + 0.4e-9)
+    for ref_d, counter in ((0.0, 0.4e-9), (3.8e-9, -0.4e-9), (float("nan"), 0.4e-9)):
+        with pytest.raises(ValueError):
+            plant.release_delay(ref_d, counter)
+
+
+def test_release_delays_follow_the_corners():
+    assert plant.RELEASE_DELAY["fast"] < plant.RELEASE_DELAY["tt"] < plant.RELEASE_DELAY["slow"]
+    assert 4e-9 < plant.RELEASE_DELAY["tt"] < 6e-9
+
+
 def test_counter_held_and_stopped():
     dco = plant.Plant(table=None, sigma=0.0)
     with pytest.raises(ValueError):
