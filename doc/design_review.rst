@@ -82,10 +82,11 @@ Second review
    * - S1
      - fdiv runs free before acquisition, so the loop can start up to 10 ns off while the model starts at 300 ps.
      - high
-     - The counter is held in reset at every preset and released from a reference edge. The model's cold start
-       begins from the worst remaining error.
-     - ``pll_sequencer``, logic bench start-up cases and ``tests/test_rtl_sequence.py``; the ``model`` bench's cold
-       start from up to one DCO period after the counter's release, printed as ``cold_start_us``
+     - The counter is held in reset at every preset and released from a ``ref_d`` flop, so its first fdiv edge comes
+       4 to 7 ns after the reference edge. The logic bench, the sequence test and the model's cold start all start
+       fdiv there.
+     - ``pll_sequencer``, ``tests/test_rtl_sequence.py``; rows cold_start_logic (logic bench start-ups at 12.0,
+       15.125 and 16.0 at tt, slow and fast) and cold_start_model (``model`` bench, nine release phases a channel)
    * - S2
      - A supply rise after calibration moves the DCO by more DAC codes than the preset window leaves.
      - high
@@ -391,3 +392,22 @@ because ``inl`` has had more than three recorded attempts.
        run lasts 400 ns instead of each closed-loop run's length, and its driven run no longer runs in CI
        (``doc/failures/loop_creep_run_length.md``).
      - ``doc/ci_times.md`` from the final clean-clone run, ``run_budgets`` (pending while missed)
+
+Sixth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Released 4 to 7 ns late, acquisition overshot, the forced shift loaded a swinging integral, and tracking
+       slipped for good.
+     - high
+     - An overshoot restarts the cycle limit and returns the integral to its mid-run value.
+     - rows cold_start_logic, cold_start_model

@@ -22,7 +22,10 @@ class LoopFilter:
     """Proportional-integral filter, delta-sigma and gear shift, bit for bit with pll_loop_filter.
 
     The filter leaves acquisition once the sum of signs over its 16-cycle window has stayed within shift_bound for
-    two windows in a row (with shift_auto), or after shift_limit acquisition cycles (0 never).
+    two windows in a row (with shift_auto), or after shift_limit acquisition cycles (0 never). After the first change
+    of sign, a run of 16 or more equal decisions is an overshoot: the cycle count restarts at every window of 16 equal
+    decisions, and when the run ends the integral goes back by half the run's steps, to its value in the middle of the
+    run, where the phase error turned.
     """
 
     SPAN = 16
@@ -54,6 +57,10 @@ class LoopFilter:
         self.balance = 0
         self.balanced = [False] * self.SPAN
         self.acquired = 0
+        self.crossed = False
+        self.last = False
+        self.run = 0
+        self.middle = 0
         self.gear = False
         self.commands = []
         self.perturbs = []
@@ -77,6 +84,12 @@ class LoopFilter:
         if gear:
             integ = mean
 
+        # Take the integral back to the middle of an overshoot as it ends
+        flip = self.run != 0 and early != self.last
+        turn = not gear and self.crossed and flip and self.run >= self.SPAN
+        if turn:
+            integ = self.middle
+
         # Step and clamp the integral
         stepped = integ - ki if early else integ + ki
         integ = min(max(stepped, 0), self.integ_max)
@@ -95,16 +108,29 @@ class LoopFilter:
             balance = self.balance + (-1 if early else 1)
             if full:
                 balance -= -1 if self.history[-1] else 1
-            window_balanced = not clamped and len(self.history) >= self.SPAN - 1 and abs(balance) <= self.shift_bound
-            acquired = min(self.acquired + 1, self.LIMIT_MAX)
+            window_balanced = not (clamped or turn) and len(self.history) >= self.SPAN - 1 and \
+                abs(balance) <= self.shift_bound
+            one_sided = len(self.history) >= self.SPAN - 1 and abs(balance) == self.SPAN
+
+            # Restart the cycle limit at an overshoot
+            self.crossed = self.crossed or flip
+            acquired = 0 if self.crossed and one_sided else min(self.acquired + 1, self.LIMIT_MAX)
             shift = (self.shift_auto and window_balanced and self.balanced[-1]) or \
                 (self.shift_limit != 0 and acquired >= self.shift_limit)
-            self.balanced = [False] * self.SPAN if clamped else [window_balanced] + self.balanced[:-1]
+            self.balanced = [False] * self.SPAN if clamped or turn else [window_balanced] + self.balanced[:-1]
             self.acquired = acquired
             self.gear = shift
 
-        # Slide the window, or restart it in tracking and after a clamp
-        if gear or clamped:
+        # Count the run of equal decisions and keep the integral after decision ceil(n/2) of a run of n
+        self.run = min(self.run + 1, self.LIMIT_MAX) if self.run != 0 and not flip else 1
+        self.last = early
+        if self.run == 1:
+            self.middle = integ
+        elif self.run % 2:
+            self.middle = min(max(self.middle - ki if early else self.middle + ki, 0), self.integ_max)
+
+        # Slide the window, or restart it in tracking, after a clamp and after a turn
+        if gear or clamped or turn:
             self.history, self.mean, self.slope, self.balance = [], integ, 0, 0
         else:
             self.slope += -self.ki if early else self.ki

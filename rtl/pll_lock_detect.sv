@@ -6,6 +6,7 @@ module pll_lock_detect (
     input  logic        enable,
     input  logic        clear,
     input  logic        early,
+    input  logic        tracking,
     input  logic [20:0] nf,
     input  logic [15:0] count,
     input  logic        done,
@@ -97,9 +98,12 @@ module pll_lock_detect (
                 headroom        <= 1'b0;
             end else begin
                 cycle <= cycle + 6'd1;
+                // Count a block as balanced only once the filter tracks
+                // The shift can leave a residue that holds a block of 64 decisions of one sign with the phase within
+                // 20 ps, which the slip rule takes for a loss, so lock waits for two balanced blocks in tracking.
                 if (window_end) begin
                     balance         <= '0;
-                    balanced_last   <= balanced;
+                    balanced_last   <= balanced && tracking;
                     balanced_before <= balanced_last;
                 end else begin
                     balance <= balance_next;

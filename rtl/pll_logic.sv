@@ -281,6 +281,7 @@ module pll_logic (
         .enable   (state == ACQUIRE || state == TRACK),
         .clear    (clear_loss),
         .early    (early),
+        .tracking (gear),
         .nf       (nf_active),
         .count    (count),
         .done     (done),

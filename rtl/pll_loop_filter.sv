@@ -35,12 +35,18 @@ module pll_loop_filter #(
     logic signed [5:0]   balance;
     logic [SPAN-1:0]     balanced;
     logic [9:0]          acquired;
+    logic                crossed;
+    logic                last;
+    logic [9:0]          run;
+    logic signed [W-1:0] middle;
 
     logic [19:0]         kp_gear;
     logic [19:0]         ki_gear;
     logic signed [W-1:0] integ_start;
     logic signed [W-1:0] integ_now;
     logic signed [W-1:0] mean_now;
+    logic                flip;
+    logic                turn;
     logic signed [W-1:0] integ_base;
     logic signed [W-1:0] integ_sum;
     logic signed [W-1:0] integ_next;
@@ -55,6 +61,11 @@ module pll_loop_filter #(
     logic signed [5:0]   balance_next;
     logic [5:0]          balance_size;
     logic                window_balanced;
+    logic                window_one_sided;
+    logic                crossed_next;
+    logic [9:0]          run_next;
+    logic signed [W-1:0] middle_sum;
+    logic signed [W-1:0] middle_next;
     logic [9:0]          acquired_next;
     logic                shift;
 
@@ -74,9 +85,15 @@ module pll_loop_filter #(
     assign integ_now   = started ? integ : integ_start;
     assign mean_now    = started ? W'(mean) : integ_start;
 
+    // Take the integral back to the middle of an overshoot as it ends
+    // After the first change of sign, a run of 16 or more equal decisions is the phase error swinging out and back,
+    // and the integral passed the code that holds the frequency in the middle of the run, where the error turned.
+    assign flip = run != 10'd0 && early != last;
+    assign turn = !gear && crossed && flip && run >= 10'(SPAN);
+
     // Start tracking from the mean of the last 16 acquisition integrals
     // After the first tracking cycle the mean equals the integral, so the load changes nothing from then on.
-    assign integ_base = gear ? mean_now : integ_now;
+    assign integ_base = gear ? mean_now : turn ? middle : integ_now;
 
     // Step the integral against the decision and clamp it to the DAC range
     assign integ_sum = early ? integ_base - W'(ki_gear) : integ_base + W'(ki_gear);
@@ -120,12 +137,38 @@ module pll_loop_filter #(
             balance_next = oldest ? balance_next + 6'sd1 : balance_next - 6'sd1;
     end
 
-    assign balance_size    = balance_next[5] ? 6'(-balance_next) : 6'(balance_next);
-    assign window_balanced = !clamped && depth >= 5'(SPAN - 1) && balance_size <= 6'(shift_bound);
+    assign balance_size     = balance_next[5] ? 6'(-balance_next) : 6'(balance_next);
+    assign window_balanced  = !clamped && !turn && depth >= 5'(SPAN - 1) && balance_size <= 6'(shift_bound);
+    assign window_one_sided = depth >= 5'(SPAN - 1) && balance_size == 6'(SPAN);
+
+    // Note the first decision that differs from the one before it, and count the run of equal decisions
+    assign crossed_next = crossed || flip;
+    assign run_next     = (run == 10'd0 || flip) ? 10'd1 : (run == 10'h3ff) ? run : run + 10'd1;
+
+    // Keep the integral after decision ceil(n/2) of a run of n, one step every second decision
+    assign middle_sum = early ? middle - W'(ki_gear) : middle + W'(ki_gear);
+
+    always_comb begin
+        if (run_next == 10'd1)
+            middle_next = integ_next;
+        else if (!run_next[0])
+            middle_next = middle;
+        else if (middle_sum < 0)
+            middle_next = '0;
+        else if (middle_sum > INTEG_MAX)
+            middle_next = INTEG_MAX;
+        else
+            middle_next = middle_sum;
+    end
+
+    // Restart the cycle limit at every one-sided window after that
+    // Such a window is an overshoot, and a shift inside it would load the mean of an integral that still swings.
+    // The slew from the start phase comes before the first crossing, so it does not hold the limit back.
+    assign acquired_next = (crossed_next && window_one_sided) ? 10'd0 :
+                           (acquired == 10'h3ff) ? acquired : acquired + 10'd1;
 
     // Shift once this window and the one before it are balanced, or at the cycle limit
     // A limit of zero never shifts, so that a bench or the sequencer can hold acquisition.
-    assign acquired_next = (acquired == 10'h3ff) ? acquired : acquired + 10'd1;
     assign shift = !gear && ((shift_auto && window_balanced && balanced[SPAN-1])
                              || (shift_limit != 10'd0 && acquired_next >= shift_limit));
 
@@ -133,11 +176,13 @@ module pll_loop_filter #(
         if (!rst_n) begin
             gear     <= 1'b0;
             acquired <= '0;
+            crossed  <= 1'b0;
             balanced <= '0;
         end else if (!gear) begin
             gear     <= shift;
             acquired <= acquired_next;
-            balanced <= clamped ? '0 : {balanced[SPAN-2:0], window_balanced};
+            crossed  <= crossed_next;
+            balanced <= (clamped || turn) ? '0 : {balanced[SPAN-2:0], window_balanced};
         end
     end
 
@@ -148,15 +193,21 @@ module pll_loop_filter #(
             integ   <= '0;
             residue <= '0;
             dac_reg <= '0;
+            last    <= 1'b0;
+            run     <= '0;
+            middle  <= '0;
         end else begin
             started <= 1'b1;
             integ   <= integ_next;
             residue <= total[FRAC-1:0];
             dac_reg <= dac_next;
+            last    <= early;
+            run     <= run_next;
+            middle  <= middle_next;
         end
     end
 
-    // Restart the window in tracking and after a clamp
+    // Restart the window in tracking, after a clamp and after a turn
     // A clamped step is not 16 KI, so the cycles before a clamp count at the clamped value.
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,7 +216,7 @@ module pll_loop_filter #(
             mean    <= '0;
             slope   <= '0;
             balance <= '0;
-        end else if (gear || clamped) begin
+        end else if (gear || clamped || turn) begin
             depth   <= '0;
             mean    <= integ_next[9+FRAC:0];
             slope   <= '0;

@@ -160,13 +160,26 @@ def test_mean_load_after_clamp_counts_the_clamped_value():
     assert (before, after) == (640, (320 + 640) // 16 - 20)
 
 
+def no_overshoot(decisions):
+    """The decisions with every run after the first change of sign cut at 15, so that no turn moves the integral."""
+    decisions, run, crossed = list(decisions), 0, False
+    for k in range(1, len(decisions)):
+        if decisions[k] != decisions[k - 1]:
+            crossed, run = True, 1
+        else:
+            run += 1
+            if crossed and run == 16:
+                decisions[k], run = not decisions[k], 1
+    return decisions
+
+
 def test_mean_load_matches_the_mean_of_recorded_integrals():
     rng = np.random.default_rng(7)
     top = (1 << 22) - 1
     for trial in range(300):
         ki = int(rng.integers(0, 1 << (16 if trial % 2 else 8)))
         preset = int(rng.integers(0, 1024))
-        decisions = rng.random(int(rng.integers(0, 60))) < rng.uniform(0.1, 0.9)
+        decisions = no_overshoot(rng.random(int(rng.integers(0, 60))) < rng.uniform(0.1, 0.9))
         filt = held_filter(int(rng.integers(0, 1 << 16)), ki, preset)
         window = [preset << 12] * 16
         for decision in decisions:
@@ -374,6 +387,48 @@ def test_rule_limit_and_hold():
     assert rule_shift([0, 1] * 40, 4, limit=0, auto=False) is None
     assert rule_shift([0, 1] * 40, 4, limit=10, auto=False) == 10
     assert rule_shift([0, 1] * 40, 4, limit=60) == 32
+
+
+def test_rule_first_slew_does_not_hold_the_limit():
+    assert rule_shift([1] * 60, 4, limit=37) == 37
+    assert rule_shift([0] * 30 + [1, 0] * 20, 4, limit=37, auto=False) == 37
+
+
+def test_rule_overshoot_restarts_the_limit_either_sign():
+    for first in (0, 1):
+        # One-sided windows after the crossing end at cycle 40, so the limit of 37 counts from there
+        decisions = [first] * 20 + [1 - first] * 20 + [first, 1 - first] * 40
+        assert rule_shift(decisions, 0, limit=37, auto=False) == 40 + 37
+        assert rule_shift(decisions, 0, limit=37, auto=False) != 37
+
+        # Fifteen equal decisions after the crossing are not a whole one-sided window
+        decisions = [first] * 20 + [1 - first] * 15 + [first, 1 - first] * 40
+        assert rule_shift(decisions, 0, limit=37, auto=False) == 37
+
+
+def test_turn_takes_the_integral_to_the_middle_of_the_run():
+    ki = 16 << 4
+    for first in (0, 1):
+        for length, turns in ((20, True), (15, False)):
+            filt = LoopFilter(1024, 16, 512, shift_auto=False)
+            for decision in [first] * 3 + [1 - first] * length:
+                filt.step(bool(decision))
+            before = filt.integ
+            filt.step(bool(first))
+            step = ki if first == 0 else -ki
+            expected = before + step - ((length >> 1) * -step if turns else 0)
+            print(f"run of {length} {'early' if first == 0 else 'late'}: integral {before} to {filt.integ}", flush=True)
+            assert filt.integ == expected
+            assert (filt.history == []) == turns
+
+
+def test_first_slew_takes_no_turn():
+    filt = LoopFilter(1024, 16, 512, shift_auto=False)
+    for decision in [0] * 40:
+        filt.step(False)
+    before = filt.integ
+    filt.step(True)
+    assert filt.integ == before - (16 << 4)
 
 
 def test_rule_restarts_after_a_clamp():

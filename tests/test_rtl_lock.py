@@ -10,12 +10,12 @@ BENCH = """
 module tb;
     parameter int CYCLES = 1;
 
-    logic        ref_d = 0, rst_n = 1, enable = 0, clear = 0, early = 0, done = 0;
+    logic        ref_d = 0, rst_n = 1, enable = 0, clear = 0, early = 0, done = 0, tracking = 0;
     logic [20:0] nf = 21'h0f2000;
     logic [15:0] count = 0;
     logic [9:0]  integral = 512;
     logic        lock, loss, headroom;
-    logic [29:0] stimulus [0:CYCLES-1];
+    logic [30:0] stimulus [0:CYCLES-1];
 
     pll_lock_detect dut (.*);
 
@@ -24,7 +24,7 @@ module tb;
         #1 rst_n = 0;
         #4 rst_n = 1;
         for (int k = 0; k < CYCLES; k++) begin
-            {enable, clear, early, done, count, integral} = stimulus[k];
+            {tracking, enable, clear, early, done, count, integral} = stimulus[k];
             #10 ref_d = 1;
             #1 $display("OUT %0d %0d %0d %0d", k, lock, loss, headroom);
             #9 ref_d = 0;
@@ -46,7 +46,7 @@ class Stimulus:
     def __init__(self):
         self.cycles = []
 
-    def add(self, cycles, early=None, enable=1, counts=(NF_8,), integral=512, clear_at=()):
+    def add(self, cycles, early=None, enable=1, counts=(NF_8,), integral=512, clear_at=(), tracking=1):
         """Cycles with early bits from a pattern, and 64-cycle monitor counts from another."""
         pattern = early or [0, 1]
         start = len(self.cycles)
@@ -54,7 +54,7 @@ class Stimulus:
             index = start + k
             done = (index + 1) % 64 == 0
             self.cycles.append({
-                "enable": enable, "clear": int(k in clear_at), "early": pattern[k % len(pattern)],
+                "tracking": tracking, "enable": enable, "clear": int(k in clear_at), "early": pattern[k % len(pattern)],
                 "done": int(done), "count": counts[(index // 64) % len(counts)], "integral": integral,
             })
         return self
@@ -62,7 +62,7 @@ class Stimulus:
     def text(self):
         lines = []
         for cycle in self.cycles:
-            word = (cycle["enable"] << 29) | (cycle["clear"] << 28) | (cycle["early"] << 27) | (cycle["done"] << 26)
+            word = (cycle["tracking"] << 30) | (cycle["enable"] << 29) | (cycle["clear"] << 28) | (cycle["early"] << 27) | (cycle["done"] << 26)
             word |= (cycle["count"] << 10) | cycle["integral"]
             lines.append(f"{word:08x}")
         return "\n".join(lines) + "\n"
@@ -92,6 +92,17 @@ def test_lock_at_the_first_count_after_two_balanced_windows(tmp_path):
     print(f"lock asserted at cycle {first(outputs, 'lock')}", flush=True)
     assert first(outputs, "lock") == 255
     assert all(out["loss"] == 0 for out in outputs)
+
+
+def test_blocks_count_only_in_tracking(tmp_path):
+    # Lock is judged at a count on the two blocks before it. The first two blocks to end in tracking end at 255
+    # and 319 when the shift comes at 200, and at 191 and 255 when it comes at 190.
+    for shift, locked in ((200, 383), (190, 319)):
+        outputs = simulate(tmp_path, Stimulus().add(shift, tracking=0).add(600 - shift))
+        print(f"tracking from cycle {shift}: lock asserted at cycle {first(outputs, 'lock')}", flush=True)
+        assert first(outputs, "lock") == locked
+    outputs = simulate(tmp_path, Stimulus().add(600, tracking=0))
+    assert first(outputs, "lock") is None
 
 
 @pytest.mark.parametrize("counts, locks", [

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 CASE_NAMES = [
     "loop_mid", "loop_top", "loop_bottom", "loop_offgrid", "loop_wrap",
     "loop_shift_mixed", "loop_shift_run", "loop_shift_short", "loop_shift_clamp",
-    "loop_rule_descent", "loop_rule_bound", "loop_rule_limit", "loop_rule_clamp",
+    "loop_rule_descent", "loop_rule_bound", "loop_rule_limit", "loop_rule_clamp", "loop_rule_overshoot", "loop_rule_turn",
 ]
 RTL = [ROOT / "rtl" / "pll_loop_filter.sv", ROOT / "rtl" / "pll_frac_accum.sv"]
 TOP = ROOT / "benches" / "loop_logic.sv"

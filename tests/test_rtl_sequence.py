@@ -52,13 +52,13 @@ module tb;
         end
     end
 
-    // Counter of 12 + n + delta/32 periods from the accumulator's outputs, started one reference period after
-    // its release
+    // Counter of 12 + n + delta/32 periods from the accumulator's outputs, started as the core starts it
+    // The release flop and kit buffer (0.5 ns), the reset lead (0.25 ns), half a DCO period of wait for an
+    // interpolator edge and the clk to fdiv delay (0.394 ns) put the first edge 5 to 6 ns after the reference edge.
     initial forever begin
         fdiv = 0;
         @(posedge div_rst_n);
-        @(posedge ref_clk);
-        #0.3;
+        #(1.144 + 500.0 / mhz(band, dac));
         target_before = target;
         while (div_rst_n) begin
             fdiv = 1;

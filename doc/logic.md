@@ -121,18 +121,24 @@ linear DCO (Tests).
 | SEARCH | 2 | 1 | 0 | reset, code 512 | band search | 74 a window, 5 or 6 windows (372 measured) |
 | TRIM | 3 | 1 | 0 | reset, trim codes | gain trim and preset | 2213, twice that after a band move |
 | RELEASE | 4 | 1 | 0 | reset, preset loaded | the scaled gains settle, then counter and filter leave reset on one edge | 4, or 5 after RETARGET |
-| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (106 measured) |
+| ACQUIRE | 5 | 1 | 1 | acquisition gear | the loop pulls in | until the filter shifts (603 measured) |
 | TRACK | 6 | 1 | 1 | tracking gear | gain adaptation | until N.f is written or run cleared |
 | RETARGET | 7 | 1 | 1 | running | new preset for an N.f written while the loop runs | 36 |
 | FAIL | 8 | 1 | 0 | reset | cal_fail, the DCO stays at the last code tried | until N.f is written or run cleared |
 
 From the write that sets run, the sequence took 7 cycles to reach BIAS (the write followed an N.f write, so it
-waited for that handshake), 2653 more to release the counter (53 µs), and lock was asserted 330 cycles (6.6 µs) after
-the release. The lock detector runs in ACQUIRE and TRACK, so lock can be asserted before the gear shift.
+waited for that handshake), 2653 more to release the counter (53 µs), and lock was asserted 714 cycles (14.3 µs) after
+the release, 111 after the gear shift. The lock detector runs in ACQUIRE and TRACK, but it counts only blocks that
+end in tracking (Lock detector).
 
 At cold start and after a band change the counter is held in reset (`div_rst_n` low) and released by a `ref_d`
-flop, so it starts one `ref_d` edge after the filter has taken its preset, about 4 ns after a reference edge. The
-filter leaves reset on the same edge, and the accumulator, which shares `div_rst_n`, starts from 0.
+flop, one `ref_d` edge after the filter has taken its preset. The filter leaves reset on the same edge, and the
+accumulator, which shares `div_rst_n`, starts from 0. The counter starts its first count on the first interpolator
+edge at least 250 ps after its `rst_n` rises, and fdiv rises one clk to fdiv delay after that edge (`doc/counter.md`,
+Reset). The first fdiv edge therefore comes the `ref_d` delay, the release flop and kit buffer, the reset lead and
+the counter's delay after the reference edge, 5.0 ns at tt, 6.4 ns at slow and 3.9 ns at fast with the figures of
+`model/plant.py`, and up to one DCO period more. The acquisition gear pulls in that quarter to a third of the
+reference period, with the overshoot rules of the filter (Loop logic and model, Overshoot).
 
 Every monitor window begins 8 cycles after the band or code has been set, so that the off plates of the band bank
 have settled and the monitor's synchroniser holds the new frequency. Each window costs 1 + 8 + length + 1 cycles with
@@ -154,10 +160,9 @@ in the order above). The preset is a straight line from the integral, so the DCO
 off for a large step (6 to 7 codes for 15.125 to 14.5 in that plant), which the acquisition gear must pull in.
 
 In the sequence test a change from 15.125 to 15.375 dropped lock 5 cycles after the write and asserted it again 311
-cycles (6.2 µs) after it, with the counter running throughout. A change from there to 14.5 asserted it again after
-375 to 439 cycles over four noise seeds, against 438 to 630 with the DAC moved on the same edge as N.f. Lock cannot
-return sooner than about 300 cycles after the write, because the monitor needs four 64-cycle counts of the new
-frequency.
+cycles (6.2 µs) after it, with the counter running throughout, and a change from there to 14.5 asserted it again
+after 311 cycles as well. Lock cannot return sooner than about 300 cycles after the write, because the monitor needs
+four 64-cycle counts of the new frequency.
 
 The lock detector is held in RETARGET and RELEASE, so lock drops at once and loss of lock is never set by a channel
 change. A write of N.f during BIAS is taken at the start of SEARCH, during SEARCH or TRIM it starts the search
@@ -245,14 +250,16 @@ each sum is as good as one long window, and the rules are judged every 64 cycles
 |---|---|
 | Balanced block | sum within ±16 |
 | Near sum (256 cycles) | four counts or more, and \|S × 2¹¹ − nf\| ≤ 2 × 2¹¹, so S within ±2 of N.f × 32 |
-| Lock asserted | at a near sum, when the last two blocks were balanced |
+| Lock asserted | at a near sum, when the last two blocks were balanced and each ended in tracking |
 | Slipped block | sum beyond ±48 |
 | Far sum (1024 cycles) | sixteen counts, and \|T × 2⁹ − nf\| > 4 × 2⁹, so T beyond ±4 of N.f × 128 |
 | Loss of lock | while locked, a slipped block or a far sum, which drops lock and sets the sticky loss bit |
 | Headroom | the integral is 31 or less or 992 or more, while the loop runs |
 
 Lock can return after a loss once the rule holds again, and the loss bit stays until you write 1 to CLEAR bit 1. A
-256-cycle count judged only once every 256 cycles made lock return up to 5 µs later after a channel change.
+256-cycle count judged only once every 256 cycles made lock return up to 5 µs later after a channel change. A block
+that ends in acquisition is never counted as balanced, because the gear shift can leave a residue that holds 64
+decisions of one sign with the phase error within 20 ps, which the slip rule would take for a loss.
 
 ## Frequency monitor
 
@@ -283,20 +290,22 @@ The counter in the `clk_mon` domain takes the synchronised `ref_d` reset, whose 
 `make synth` (also run by `make rtl` as `rtl-check`) synthesises every module alone from its own file and
 `pll_logic` from all of `rtl/`, each with Yosys `read_slang`, `synth -top` and `check -assert`. No module has a
 latch, a multiple driver or a combinational loop. The areas come from the same synthesis followed by `dfflibmap`,
-`abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80` (Yosys 0.69).
+`abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80` (Yosys 0.69). The rows of `pll_loop_filter`, `pll_lock_detect`
+and `pll_logic` were run on 2026-12-24 with the filter's overshoot rules, which add 34 flops and 2404 µm² to the
+filter.
 
 | Module | Cells after synth | Flip-flops | Area in sky130_fd_sc_hd (µm²) |
 |---|---|---|---|
-| `pll_loop_filter` | 1484 | 142 | 11554 |
+| `pll_loop_filter` | 1830 | 176 | 13958 |
 | `pll_frac_accum` | 137 | 26 | 1242 |
 | `pll_freq_monitor` | 348 | 112 | 4543 |
 | `pll_band_search` | 411 | 34 | 2828 |
 | `pll_gain_trim` | 3444 | 224 | 22469 |
 | `pll_gain_adapt` | 2291 | 116 | 14444 |
-| `pll_lock_detect` | 776 | 192 | 9333 |
+| `pll_lock_detect` | 780 | 192 | 9440 |
 | `pll_sequencer` | 314 | 61 | 2917 |
 | `pll_regs` | 1190 | 585 | 22674 |
-| `pll_logic` | 10375 | 1485 | 90003 |
+| `pll_logic` | 10661 | 1519 | 92424 |
 
 KP and KI share one multiplier on alternate cycles, and the trim's kref product takes N.f with 7 fraction bits,
 which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm² (22469 µm² after the wider distances of step 4).
@@ -313,10 +322,10 @@ fails the test.
 |---|---|
 | `tests/test_rtl_monitor.py` | counts within one of the clk_mon edges at 5.31 and 13.338 ns over every window length, consecutive windows without a gap, the first window 8 cycles after a restart, and a frequency step in both directions |
 | `tests/test_rtl_regs.py` | reset values, a write reaching `ref_d` 2 to 5 edges later with one N.f pulse, writes in a row, twelve refused writes (N.f outside 12.0 to 16.0, zero gains, kref and goal, a reversed or empty window, read-only and unmapped addresses) that change nothing on either side, boundary writes, the clear pulse and the status words |
-| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask and the headroom flag |
+| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask, blocks that end in acquisition left uncounted, and the headroom flag |
 | `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, a preset saturated at −2048 against one at 950, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
 | `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
-| `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, an N.f write during the trim that starts the search again, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
+| `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge and its first fdiv edge where the core puts it, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, an N.f write during the trim that starts the search again, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
 
 Every test passed on the last run (`nice -n 10 .venv/bin/python -m pytest -q tests/test_rtl_*.py`). The old
 behaviour of `pll_loop_filter` with the perturbation at 0 was checked in two ways: `tests/test_rtl_model.py` still
@@ -338,6 +347,13 @@ before (0.49255 ns from `ref_d` to the buffered DAC bit, 0.46622 ns from `fdiv` 
   the preset.
 - No timing or power analysis has been run. The only gate-level simulation is the generic Yosys netlist in the
   sequence test.
+- The release delay of the logic bench's plant counts 0.5 ns for the release flop and the core's kit buffer, an
+  estimate until the logic has been through the flow.
+- The lock detector's balance rules hold for the detector noise of the logic bench, not for the DCO's measured noise.
+  In the model with 16 ps of white frequency noise a reference cycle, the level that the model bench measures, the
+  decisions of a loop that holds its phase within 1 ns ran in one sign for whole 64-cycle blocks, which the slip rule
+  reports as a loss (scratch runs of `model.loop.run` on the three tables of `tests/cases`, 40000 cycles at 12.0,
+  15.125 and 16.0, 2026-12-24). The logic bench's plant has no DCO noise.
 
 ## Logic bench
 
@@ -354,7 +370,7 @@ counter is held in reset it sleeps until an output that it follows changes, so c
 | Part | Model |
 |---|---|
 | DCO | Band table at codes 0, 512 and 1023 of every band and the DAC's DNL at each carry, from the dco bench of the clean-clone CI run of commit 67d92d9 (`tests/cases/logic_dco_tt.txt`, `_slow`, `_fast`). Each band follows the quadratic through its three codes in the DAC's effective code, in which every carry steps by 1 + its DNL. A new code reaches the DCO 5 ns after the reference edge. |
-| Counter and interpolator | After a release the first `fdiv` edge comes within one DCO period after the next reference edge, at a phase drawn from the seeded generator. Each count lasts 12 + n + delta/32 DCO periods (`model/accumulator.py`), from the `n`, `plus1` and `target` that the logic gives at the edge that starts it. `fdiv` is high for half the last count. |
+| Counter and interpolator | After a release the first `fdiv` edge comes where the core puts it: the release delay of the case's corner after the reference edge whose `ref_d` edge raised `div_rst_n` (`model/plant.py`: 5.0, 6.4 and 3.9 ns at tt, slow and fast, from the detector and counter benches and an estimate of 0.5 ns for the release flop and kit buffer), and a wait for the first interpolator edge drawn from zero to one DCO period by the seeded generator. Each count lasts 12 + n + delta/32 DCO periods (`model/accumulator.py`), from the `n`, `plus1` and `target` that the logic gives at the edge that starts it. `fdiv` is high for half the last count. |
 | div8 | `clk_mon` at the DCO frequency over 8 |
 | Detector | `early` is the level of `fdiv` at each reference edge moved by Gaussian noise of σ = 8 ps, seed 1 |
 
@@ -366,7 +382,7 @@ that stops early or leaves no result counts as a failure too.
 | Case | Checks |
 |---|---|
 | reset | With both resets applied and the clocks running, and after their release, no output of `pll_logic` holds an X or Z bit (`unknown_outputs`) |
-| start-up at 12.0, 15.125, 16.0 and 12 + 1/64 at tt, 15.125 at slow and fast | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking. Over acquisition the decisions must correlate most strongly, and negatively, with the DAC change of their own cycle, which shows one cycle of latency |
+| start-up at 12.0, 15.125 and 16.0 at tt, slow and fast, and 12 + 1/64 at tt | No cal_fail, lock within 8000 cycles, a band that reaches the channel, the preset in 64 to 959, the phase error within 100 ps and the mean count equal to N.f over the 256 cycles after lock, no loss of lock, monitor counts in tracking. Over acquisition the decisions must correlate most strongly, and negatively, with the DAC change of their own cycle, which shows one cycle of latency |
 | channel step from 15.125 to 15.375 and to 14.5 | Lock falls within 1024 cycles of the write and returns within 10 µs, the counter is never reset, no loss of lock. The time until the flag returns and the time until the phase error stays within 100 ps are printed |
 | slip of 0.5% | After lock at 15.125 the DCO is held 0.5% fast whatever the code. Loss of lock is set, lock falls within 1088 cycles and stays low for the 4096 cycles that follow. The monitor is read at this frequency too, where a window does not hold a whole number of `clk_mon` edges |
 | no band reaches | The tt table scaled so that 16.0 lies 1.5% above the top code of band 0. cal_fail is raised and lock is never asserted |
@@ -381,6 +397,7 @@ that stops early or leaves no result counts as a failure too.
 |---|---|
 | `failures` | failed checks over every case |
 | `unknown_outputs` | outputs of `pll_logic` with an X or Z bit in the reset case |
+| `cold_start_misses` | start-up cases with a failed check or no result (project row cold_start_logic) |
 | `monitor_error_ppm` | worst error of a 2048-cycle monitor count against the plant's frequency, at every start-up channel and corner and in the slip |
 | `run_seconds` | wall time of the bench |
 
@@ -392,27 +409,30 @@ edges into account. The measurement code is in `benches/logic_figures.py` and is
 
 ### Results
 
-The bench was run on 2026-12-23 on the RTL at commit 2c99887 with `.venv/bin/python benches/logic.py`, in 84 s of
-wall time on a shared machine. It made 1175 checks in 18 cases, every case ran to its end, and no check failed.
+The bench was run on 2026-12-24 on the RTL with the filter's overshoot rules and the lock detector's tracking blocks
+(the working tree committed with them) with `.venv/bin/python benches/logic.py`, in 102 s of wall time on a shared
+machine. It made 1211 checks in 22 cases, every case ran to its end, and no check failed.
 
 | Figure | Value |
 |---|---|
 | `failures` | 0 |
 | `unknown_outputs` | 0 |
-| `monitor_error_ppm` | 92.5, in the slip (−76 and −93 ppm). The sums at the locked channels read within 2 ppm, because a window there holds a whole number of edges |
+| `cold_start_misses` | 0 |
+| `monitor_error_ppm` | 181.4, in the slip (+181 and −93 ppm). The sums at the locked channels read within 1 ppm, because a window there holds a whole number of edges |
 
 | Case | Result |
 |---|---|
-| start-up | lock 58.6 to 65.0 µs after run at every channel and corner, worst phase error after lock 7.5 to 9.6 ps on the grid and 23.4 ps at 12 + 1/64, the decisions correlating −0.17 to −0.24 with the DAC change of their own cycle |
-| 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 6.24 µs, and the phase error stays within 100 ps from 1.26 µs |
-| 15.125 to 14.5 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 5.6 µs |
-| slip of 0.5% | loss of lock set, lock falls 50 cycles into the slip and stays low |
+| start-up | lock 64.8 to 71.6 µs after run at every channel and corner, worst phase error after lock 7.3 to 11.3 ps on the grid and 23.9 ps at 12 + 1/64, the decisions correlating −0.13 to −0.18 with the DAC change of their own cycle |
+| 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 4.78 µs |
+| 15.125 to 14.5 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 2.96 µs |
+| slip of 0.5% | loss of lock set, lock falls 178 cycles into the slip and stays low |
 | no band reaches | cal_fail 52.5 µs after run, lock never asserted |
 | refused writes | every write refused with `pslverr` and the status bit, registers and loop untouched |
-| gain adaptation | from the nominal KP, g rises from 0.058 to a mean of 0.097 against a goal of 0.104, and from four times it KP falls from 3840 to a mean of 2572 |
+| gain adaptation | from the nominal KP, g rises from 0.057 to 0.084 against a goal of 0.104, and from four times it KP falls from 3984 to 2384 and g from 0.237 to 0.142 |
 | minimum overlap | every channel locks, and with the narrowed window trim measures bands 6 and 7 and keeps band 7 |
 | band search | all 260 channels of the four scaled tables lock without cal_fail, each with a band that reaches it and its preset in 64 to 959 |
 
-On the RTL at commit d1bd77d the step to 14.5 was missed. There the phase error stepped by about 1.8 ns at the
-retarget, the filter shifted gear near cycle 600 with 400 ps left, and tracking then swung by ±2.3 ns with a period
-of about 1300 cycles, so lock had not returned 60 µs after the write.
+The step to 14.5 depends on where the retarget finds the integral, which sets the preset 3 to 5 codes from the
+channel's code. Run alone or after other cases (`LOGIC_ONLY`), which changes the noise and the start phases, it
+returned the flag after 7.5 to 11.4 µs in six runs, so the 10 µs check of this case does not hold in every
+realization (`doc/failures/logic_cold_start_release_phase.md`).

@@ -20,6 +20,9 @@ The new code is registered on the same `ref_d` edge that samples the decision. A
 | Window balance | signed, 6 bits | sum of the decisions' signs, −16 to +16 |
 | Balanced windows | 16 bits | whether each of the last 16 windows was balanced |
 | Acquisition cycles | 10 bits | saturates at 1023 |
+| Crossed | 1 bit | set by the first decision unlike the one before it |
+| Run and last decision | 10 bits and 1 bit | equal decisions in a row, saturating at 1023, and their sign |
+| Middle | unsigned, 10 integer and 12 fraction bits | the integral after decision ⌈n/2⌉ of the present run of n |
 
 Until the first `ref_d` edge after reset the DAC shows `dac_preset` and the integral starts from it, so the preset can come from a port without an asynchronous load. The band code passes `band_preset` through.
 
@@ -37,6 +40,39 @@ A shift at a cycle fixed in advance fell on the descent at some channels and loa
 | Acquisition | 4096 | 256 | 0.411 | 4.26 MHz | 1.20 dB |
 
 The loop gain is g = 0.8·δ/σ, with δ the proportional step of the feedback edge in one cycle (20 ns × K_DCO × KP). The bandwidths and peaking come from `scripts/loop_plan.py --preset-offset -1 --phase-ps 100 --kdco-ppm 206 --lock-code 512` (K_DCO = 206 ppm/LSB at 756.25 MHz, the dco bench's figure at tt, σ = 8 ps, 5 ns from edge to DAC, run on 2026-12-22). The gains were 1280 and 20 while K_DCO was near 160 ppm/LSB, and were scaled down with the DAC's wider span so that KP·K_DCO stays where the loop was planned. σ = 8 ps is a placeholder until the DCO jitter has been measured, and gain trim will rescale KP and KI from the measured K_DCO.
+
+### Overshoot
+
+At cold start the counter's release leaves fdiv 5 to 7 ns late, a quarter to a third of the reference period
+(`doc/logic.md`, Sequence). From there the acquisition gear slews for about 200 cycles with every decision of one
+sign, overshoots, and swings for several half-periods, each one a long run of equal decisions. Two rules deal with
+such a swing. Both act only once the decisions have changed sign, because the first run is the slew from the start
+phase, which begins at the preset's frequency. After that first change a run of 16 or more equal decisions is an
+overshoot.
+
+- Every window of 16 equal decisions restarts the count of acquisition cycles, so a shift at `shift_limit` comes
+  that many cycles after the last overshoot and never loads the mean of an integral that still swings.
+- When an overshoot ends, the decision that ends it starts from the middle value instead of the integral. Every step
+  inside a run is 16 KI, so the integral after decision ⌈n/2⌉ of a run of n is its value where the phase error
+  turned and the frequency error was zero. The filter keeps that value in its own register, which takes the integral
+  at the first decision of a run and moves one step every second decision after it, clamped like the integral. The
+  window restarts at such a turn as it does after a clamp.
+
+Without these rules the filter shifted at its limit of 512 cycles with the integral still swinging, and the loop ran
+440 to 1820 ppm off the channel, which the tracking gear cannot pull in. It then slipped for good
+(`doc/failures/logic_cold_start_release_phase.md`). With them the sequence test locks 714 cycles after the release
+and the logic bench's start-ups 64.8 to 71.6 µs after run (`doc/logic.md`). Near the acquisition gear's pull-in limit the
+phase can wrap round the reference period inside a run, and the turn at the wrap then takes back half of what the
+integral gained. The model's relock from 15.125 to 14.5 with the preset 5 LSB low, about 12.6 LSB from the channel's
+code at tt, settled in 5 of 8 seeds with both rules, in 6 of 8 with the restart alone and in none without them
+(`estimate.relock` on the tt table of `tests/cases` with the synthetic noise, 4096 cycles, 2026-12-24). A loop that
+does not overshoot, such as the transistor deck's start from about 100 ps, never meets either rule, so its shift and run length are unchanged
+(`scripts/loop_plan.py` over K_DCO 150 to 260 ppm/LSB and five locked codes gave the same shift cycles, settling cycle
+and run length before and after the rules, 2026-12-24). The whole tt deck, run with the restart rule
+(`signoff sim signoff/pll.toml loop --corner tt`, 2026-12-24, 3770 s), read the same figures as the clean-clone run of
+d9ebc16: shift at the limit of 64, 19.72 ps worst and +7.70 ps mean in the window, 23.50 ps to cycle 600 and 21.11%
+agreement. Its decisions held no run of 16 after the first crossing, so the turn, which needs such a run, does not
+act in it either.
 
 ### Mean load at the gear shift
 

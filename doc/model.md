@@ -77,6 +77,7 @@ as `name = value`:
 | `relock_us` | µs | slowest relock within the band, 15.125 to 15.375 and to 14.5, preset ±5 LSB off |
 | `drift_room_lsb` | LSB | least DAC room over the 3.125 MHz channel grid after the supply drift |
 | `cold_start_us` | µs | slowest settling after the counter's release, over the release phase |
+| `cold_start_slips` | starts | cold starts that do not track with the phase held at the end of their run |
 
 ## Gain trim and adaptation
 
@@ -295,10 +296,16 @@ band, and is reported but not modelled.
 
 ## Cold start
 
-At cold start the counter is released from a reference edge, so the first fdiv edge comes up to one DCO period
-late. The model starts from the trimmed preset with that error swept over one period in 9 steps, the last just short
-of a whole period, at 12.0, 15.125 and 16.0, and reports the start that settles last, by the same rule as relock,
-with its shift cycle and its worst error after the shift.
+At cold start the counter is released from a `ref_d` flop and starts on the next interpolator edge, so the first
+fdiv edge comes the release delay after the reference edge and up to one DCO period more (`doc/logic.md`, Sequence).
+The model bench measures the release delay at its corner as the detector deck's `ref_d` delay plus the counter deck's
+clk to fdiv delay, with 0.5 ns for the release flop and kit buffer (an estimate) and the counter's 250 ps of reset
+lead (`model.plant.release_delay`). The model starts from the trimmed preset with fdiv that late, the wait swept over
+one period in 9 steps, the last just short of a whole period, at 12.0, 15.125 and 16.0, and runs 8192 cycles with
+the DCO's noise. A start holds when the filter tracks and the phase error stays within a quarter of the reference
+period over the last 2048 cycles, and `cold_start_slips` counts the starts that do not (project row
+cold_start_model). It also reports the start that settles last by the same rule as relock, with its shift cycle and
+its worst error after the shift.
 
 ## Drift room
 
@@ -336,6 +343,22 @@ device noise.
 | `relock_us` | 82.66, not settled | 82.66, not settled | 82.66, not settled |
 | `cold_start_us` | 30.0, not settled | 30.0, not settled | 30.0, not settled |
 | `drift_room_lsb` | 214.16 | 84.94 | 67.99 |
+
+The cold-start figures of the present design come from `signoff sim signoff/pll.toml model --corner C` at each
+corner, the three run side by side on 2026-12-24 (789, 740 and 900 s), with the counter's release where the core puts
+fdiv and the filter's overshoot rules.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| First fdiv edge after the reference edge, before the wait for an interpolator edge (ns) | 4.98 | 6.36 | 3.89 |
+| Shift cycles of the 27 cold starts | 524 to 845 | 598 to 1102 | 470 to 881 |
+| `cold_start_slips` | 0 | 0 | 0 |
+| `cold_start_us` | 163.84, not settled | 163.84, not settled | 163.84, not settled |
+| Worst error after the shift of the start that settles last (ps) | 748 | 1668 | 604 |
+
+The other figures of those runs read: bandwidth 0.341 to 0.393, 0.353 to 0.411 and
+0.397 to 0.502 MHz, peaking 2.27, 2.19 and 1.96 dB, jitter 192.76, 159.94 and 188.02 ps, spur −77.87, −82.05 and
+−77.49 dBc, and the same drift room.
 
 The DCO's own noise decides every dynamic figure. At about −77 dBc/Hz at 1 MHz, with 15 to 17 ps of white frequency
 noise a reference cycle and a flicker corner above 1 MHz, the detector sees about 135 ps rms. Gain adaptation raises
@@ -378,19 +401,22 @@ this run (`tests/cases/model_bench_slow_*.txt`), with `scripts/model_figures.py`
 
 ## Figures on the typed tables with synthetic noise
 
-Before the model bench existed, these runs used the band tables of the dco bench from the clean-clone CI run of 67d92d9, the pushing that the dco
-bench read at each corner (0.322, 0.343 and 0.321 %/%), the synthetic DCO noise and INL, 1 ps of detector noise and
-no offset (`scripts/model_figures.py` with the default lengths, 2026-12-23). They are not the design's figures.
+Before the model bench existed, these runs used the band tables of the dco bench from the clean-clone CI run of
+67d92d9, the pushing that the dco bench read at each corner (0.322, 0.343 and 0.321 %/%), the synthetic DCO noise and
+INL, 1 ps of detector noise and no offset. The cold starts take the logic bench's release delay of each corner (4.99,
+6.37 and 3.91 ns, `--release-ns`). The figures come from `scripts/model_figures.py` with the default lengths on
+2026-12-24. They are not the design's figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth, least to most (MHz) | 0.758 to 0.906 | 0.771 to 0.903 | 0.757 to 0.821 |
-| `bw_mhz` | 0.758 | 0.771 | 0.757 |
-| `peaking_db` | 1.09 | 1.10 | 1.10 |
-| `jitter_ps` | 10.52 | 11.94 | 10.56 |
-| `spur_dbc` | −50.55 | −50.02 | −51.25 |
-| `relock_us` | never (14.5, −5 LSB) | 9.98 | never (14.5, −5 LSB) |
-| `cold_start_us` | 8.70 | 9.10 | 9.14 |
+| Bandwidth, least to most (MHz) | 0.758 to 0.901 | 0.726 to 0.872 | 0.744 to 0.902 |
+| `bw_mhz` | 0.758 | 0.726 | 0.744 |
+| `peaking_db` | 1.09 | 1.13 | 1.14 |
+| `jitter_ps` | 11.05 | 12.00 | 10.51 |
+| `spur_dbc` | −51.44 | −51.33 | −50.18 |
+| `relock_us` | never (14.5, −5 LSB) | 8.76 | 17.08 (14.5, −5 LSB) |
+| `cold_start_us` | 11.90 | 13.02 | 10.64 |
+| `cold_start_slips` | 0 | 0 | 0 |
 | `drift_room_lsb` | 214.4 | 87.8 | 67.9 |
 
 At slow the estimate compares with the plan's budget as follows. The DCO line follows the synthetic noise, which was
@@ -398,14 +424,15 @@ made up near −94 dBc/Hz at 1 MHz, so it says nothing about the ring until the 
 
 | Source, slow | Budget (ps) | Model (ps) |
 |---|---|---|
-| DCO, shaped by the loop | 8 | 11.52 |
-| Interpolator INL and detector noise | 3 | 0.54 (0.50 and 0.21) |
-| Limit cycle and ΔΣ | 3 | 3.09 (sign 1.98, ΔΣ 1.36, perturbation 1.93) |
-| Reference floor | 1 | 0.47 |
-| Sum in quadrature | 9.1 | 11.94 |
+| DCO, shaped by the loop | 8 | 11.58 |
+| Interpolator INL and detector noise | 3 | 0.54 (0.49 and 0.21) |
+| Limit cycle and ΔΣ | 3 | 3.08 (sign 2.14, ΔΣ 1.37, perturbation 1.74) |
+| Reference floor | 1 | 0.46 |
+| Sum in quadrature | 9.1 | 12.00 |
 
 With the noise scaled and the accumulator released from 0x400 as well as 0 (slow, the same inputs,
-`--noise-scales 0.5 1 2 --acc-starts 0 0x400`, 60 points in 7.2 minutes), the bandwidth leaves the window on the
+`--noise-scales 0.5 1 2 --acc-starts 0 0x400`, 60 points in 7.2 minutes on 2026-12-23, before the filter's overshoot
+rules), the bandwidth leaves the window on the
 off-grid channels. The loop gain that adaptation settles on does not give the bandwidth that its goal stands for
 when the truncation pattern, rather than noise, sets the detector's error.
 
@@ -418,14 +445,13 @@ when the truncation pattern, rather than noise, sets the detector's error.
 The limit cycle is the line to watch once the DCO's noise is measured. The adaptation's perturbation of KP / 2
 costs about as much as the ΔΣ, and the three parts together already fill the budget's 3 ps.
 
-The step from 15.125 to 14.5 with the preset 5 LSB low does not relock at tt and fast. The trim moves the preset along
-a straight line, which leaves it 7.6 LSB below the code that the curved DCO needs at tt, so acquisition starts
-12.6 LSB off, at about 60 ps a cycle. The acquisition integral (about 0.045 LSB a cycle) swings the phase through
-about 7 ns, the filter's 512-cycle limit shifts it to the tracking gear in mid-swing, and the loop then slips cycles
-for as long as the run lasts (4096 cycles). Run again with the limit off and the same seeds, the same start settled
-after 38 µs at tt. At slow the
-step to 14.5 leaves the preset window and goes through the band search, so the row there rests on 15.375 alone. The
-other in-band changes settle in 2.0 to 10.0 µs, against the stretch row's 10 µs.
+The step from 15.125 to 14.5 with the preset 5 LSB low is the hardest change. The trim moves the preset along a
+straight line, which leaves it 7.6 LSB below the code that the curved DCO needs at tt, so acquisition starts 12.6 LSB
+off, at about 60 ps a cycle, near the acquisition gear's pull-in limit. At tt the phase wraps round the reference
+period during the first swing and the loop slips for the whole run (4096 cycles), and at fast the same step settles
+after 17.08 µs (`doc/loop.md`, Overshoot). At slow the step to 14.5 leaves the preset window and goes through the band
+search, so the row there rests on 15.375 alone. The other in-band changes settle in 2.0 to 8.8 µs, against the
+stretch row's 10 µs.
 
 The drift room is least at slow on 753.125 MHz (band 2, code 742.9, 192 LSB of drift) and at fast on 600 MHz, where
 band 15 locks at code 182 with a preset of 184, below the preset window, because no slower band exists.
@@ -439,3 +465,6 @@ band 15 locks at code 182 with a preset of 184, below the preset window, because
 - The DAC moves 5 ns into the cycle. The kick of a DAC step and the DAC's settling are not modelled.
 - The drift room counts supply drift and a fixed extra. Temperature and mismatch wait for their own bench figures.
 - A channel change that leaves the band is not modelled.
+- The sign detector compresses its answer to an INL pattern as large as its own noise. Twice the synthetic INL of
+  `tests/test_estimate.py` raised the spur by 2.8 to 5.2 dB over seeds 1 to 6 on the tt table, not the 6 dB of a
+  linear loop, and that test keeps the case as a listed miss (2026-12-24).
