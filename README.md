@@ -55,7 +55,7 @@ every part not built yet, is listed in `signoff/pending`.
 | lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same CI run |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
 | model_agreement | at most 20% | 21.11, missed | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same CI run |
-| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `.venv/bin/python benches/logic.py` on the RTL with the filter's overshoot rules (2026-12-24): 1211 checks in 22 cases, RTL and plant in Icarus under cocotb |
+| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `.venv/bin/python benches/logic.py` on the working tree that became commit ce3d878 (2026-12-24): 1211 checks in 22 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 181.4 | | | same run; the worst is in the 0.5% slip, within 1 ppm at the locked channels |
 | cold_start_logic (project row): start-up cases that miss a check, with fdiv released where the core puts it | at most 0 | 0 (12.0, 15.125 and 16.0 at tt, slow and fast tables, 12 + 1/64 at tt) | | | same run; lock 64.8 to 71.6 µs after run |
@@ -65,7 +65,7 @@ every part not built yet, is listed in `signoff/pending`.
 | spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −77.87 | −77.34 | −82.20 | same run |
 | relock (stretch) | at most 10 µs | 82.66, missed | 82.66, missed | 82.66, missed | same run; no change settles within the run of 82.66 µs, printed as that floor |
 | drift_room (project row): least DAC room after the supply drift, every channel on a 3.125 MHz grid | at least 0 LSB | 214.16 | 84.94 | 67.99 | same run; supply drift only, at the corners themselves |
-| cold_start_model (project row): cold starts that do not hold the phase, nine release phases at each of 12.0, 15.125 and 16.0 | at most 0 | 0 | 0 | 0 | model bench, `signoff sim signoff/pll.toml model --corner C` (2026-12-24) with fdiv released where the core puts it, 3.89 to 8.02 ns after the reference edge; shifts at cycles 470 to 1102 |
+| cold_start_model (project row): cold starts that do not hold the phase, nine release phases at each of 12.0, 15.125 and 16.0 | at most 0 | 0 | 0 | 0 | model bench, `signoff sim signoff/pll.toml model --corner C` on the working tree that became commit ce3d878 (2026-12-24), with fdiv released where the core puts it, 3.89 to 8.02 ns after the reference edge; shifts at cycles 470 to 1102 |
 | cold start (printed, no row): settling after the counter's release | | 163.84, not settled | 163.84, not settled | 163.84, not settled | same runs; the run's length, printed as a floor, because the DCO's noise keeps every 16-cycle window from staying within 100 ps |
 | power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, same CI run |
 | power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.055, boundary 0.042 | | | same run |

@@ -410,7 +410,7 @@ edges into account. The measurement code is in `benches/logic_figures.py` and is
 ### Results
 
 The bench was run on 2026-12-24 on the RTL with the filter's overshoot rules and the lock detector's tracking blocks
-(the working tree committed with them) with `.venv/bin/python benches/logic.py`, in 102 s of wall time on a shared
+(the working tree that became commit ce3d878) with `.venv/bin/python benches/logic.py`, in 102 s of wall time on a shared
 machine. It made 1211 checks in 22 cases, every case ran to its end, and no check failed.
 
 | Figure | Value |

@@ -72,7 +72,10 @@ and run length before and after the rules, 2026-12-24). The whole tt deck, run w
 (`signoff sim signoff/pll.toml loop --corner tt`, 2026-12-24, 3770 s), read the same figures as the clean-clone run of
 d9ebc16: shift at the limit of 64, 19.72 ps worst and +7.70 ps mean in the window, 23.50 ps to cycle 600 and 21.11%
 agreement. Its decisions held no run of 16 after the first crossing, so the turn, which needs such a run, does not
-act in it either.
+act in it either. The slow and fast runs of the same bench with both rules (`--corner slow` and `--corner fast`,
+2026-12-24, 1843 and 2500 s side by side) read the figures of that clean-clone run too: shifts at cycles 54 and 48,
+14.45 and 16.13 ps worst, +12.80 and −12.23 ps mean, 15.60 and 17.18 ps to cycle 600, count errors of 2.43 and 1.78
+ps, no wrong sign, and 0.93% and 3.52% agreement.
 
 ### Mean load at the gear shift
 

@@ -345,8 +345,8 @@ device noise.
 | `drift_room_lsb` | 214.16 | 84.94 | 67.99 |
 
 The cold-start figures of the present design come from `signoff sim signoff/pll.toml model --corner C` at each
-corner, the three run side by side on 2026-12-24 (789, 740 and 900 s), with the counter's release where the core puts
-fdiv and the filter's overshoot rules.
+corner, the three run side by side on 2026-12-24 (789, 740 and 900 s) on the working tree that became commit ce3d878,
+with the counter's release where the core puts fdiv and the filter's overshoot rules.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
