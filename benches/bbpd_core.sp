@@ -5,7 +5,7 @@ bbpd static offset with the counter driving fdiv and fdivb
 vsup vdd 0 {vdd}
 
 * reference from about 50 ohm of kit poly with 100 ps edges, through the core's input buffer
-vrefsrc refsrc 0 pwl(0 0 14n 0 '14n+edge' {vdd} 17n {vdd} '17n+edge' 0 'tref-edge/2' 0 'tref+edge/2' {vdd})
+vrefsrc refsrc 0 pwl(0 0 11.5n 0 '11.5n+edge' {vdd} 13.5n {vdd} '13.5n+edge' 0 'tref-edge/2' 0 'tref+edge/2' {vdd})
 xrsrc refsrc ref_in sky130_fd_pr__res_generic_po w=2 l=2.1
 xb_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 
@@ -13,13 +13,12 @@ xb_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 vclksrc clksrc 0 pulse(0 {vdd} 1n 60p 60p 'per/2-60p' {per})
 xb_clk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-* release the counter 0.5 ns before the clock edge at 2.25 ns, dividing by 16
+* release the counter 0.5 ns before the clock edge at 2.25 ns, dividing by 12
 vrst rstsrc 0 pwl(0 0 1.6n 0 '1.6n+60p' {vdd})
 xb_rst rstsrc 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-vhigh high 0 {vdd}
 xb_n0 0 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_2
 xb_n1 0 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_2
-xb_n2 high 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_2
+xb_n2 0 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_2
 xb_plus1 0 0 0 vdd vdd plus1 sky130_fd_sc_hd__buf_2
 xcounter vdd 0 rst_n clk n0 n1 n2 plus1 fdiv fdivb load counter
 xload load 0 0 vdd vdd load_buf sky130_fd_sc_hd__inv_2
@@ -43,13 +42,13 @@ xflop ref_d_line early_line 0 0 vdd vdd sampled sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 
 * find the second rise of fdiv at the pins and the reference path delay
-alterparam tbase = 30n
+alterparam tbase = 25n
 reset
-tran 20p 32n
+tran 20p 26n
 meas tran vsupply find v(vdd) at=1n
 let half = vsupply / 2
 meas tran t_fdiv when v(fdiv)=v(fdivb) cross=3
-meas tran fdiv_level find v(fdiv) at=8n
+meas tran fdiv_level find v(fdiv) at=6n
 meas tran t_pin when v(ref)=half rise=2
 set measured = 0
 let found = (t_fdiv gt 0) + (t_pin gt 0) + (fdiv_level gt -1)
@@ -64,7 +63,7 @@ if fdiv_level < half
   echo "error: fdiv is not high halfway through the first count"
   quit 1
 end
-let path = t_pin - 30e-9
+let path = t_pin - 25e-9
 let centre = t_fdiv - path
 let edge_ns = t_fdiv * 1e9
 let path_ps = path * 1e12
@@ -80,12 +79,12 @@ set lo_seen = 0
 set hi_seen = 0
 set pin_lo = 0
 set pin_hi = 0
-repeat 9
+repeat 7
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   alterparam skew = $mid
   reset
-  let tstop = $centre + $mid + 3e-9
+  let tstop = $centre + $mid + 2.5e-9
   set tstop = "$&tstop"
   let tsample = tstop - 20e-12
   set tsample = "$&tsample"

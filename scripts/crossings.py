@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("build/dev_crossings.toml")
-BENCHES = ("dco", "counter", "div8", "bbpd", "cml2cmos")
+BENCHES = ("dco", "counter", "div8", "bbpd", "bbpd_core", "cml2cmos")
 
 # Passives against the transistors, at the supply and temperature ends that hurt each range end most
 CORNERS = [

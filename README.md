@@ -16,11 +16,12 @@ channels.
 ## Results
 
 The figures below come from sign-off runs (`signoff sim`, or the clean-clone runs of `bash .ci/run`) on the schematic netlists with estimated wire loads, each row naming
-its run. The divider and loop rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), and the
+its run. The divider rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), the loop rows from `signoff sim` runs
+of 2026-12-25 with the detector trimmed on the counter's edges, and the
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
 logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of dd45f24; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
-doc/interp.md); the block benches (counter, div8, cml2cmos, bbpd) from the clean-clone CI run of d9ebc16. The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but its engine misses its timing on the extracted netlist, so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
+doc/interp.md); the block benches (counter, div8, cml2cmos) from the clean-clone CI run of d9ebc16, and the detector's from runs of 2026-12-25 with its trim set on the counter's edges (doc/bbpd.md). The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but its engine misses its timing on the extracted netlist, so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
@@ -39,7 +40,8 @@ every part not built yet, is listed in `signoff/pending`.
 | counter_speed | at least 1000 MHz | 2000 | 2000 | 2000 | counter (top of its sweep), clean-clone CI run of d9ebc16 |
 | monitor_prescaler_speed | at least 1500 MHz | 4000 | 4000 | 4000 | div8 (top of its sweep), same run |
 | output_duty at 800 MHz into 100 fF | 45 to 55% | 50.9 | 53.2 | 48.1 | cml2cmos, same run (52.9 at slow in the run of c8844be) |
-| detector_offset, worst of 10 mismatch samples | at most 20 ps | 3.59 | 6.76 | 6.68 | bbpd, same run |
+| detector_offset, worst of 10 mismatch samples, fdiv and fdivb from kit buf_4 cells | at most 20 ps | 11.51 | 10.18 | 14.03 | bbpd, `signoff sim signoff/pll.toml bbpd` (2026-12-25) |
+| detector_offset_core (project row), the same with the counter driving fdiv and fdivb as in the core | at most 20 ps | 5.19 | 5.84 | 4.64 | bbpd_core, `signoff sim signoff/pll.toml bbpd_core -j 6` (2026-12-25) |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
 | inl_nominal (signoff/interp.toml): INL of the extracted block without mismatch, DCO searched to the channel | at most 8 ps | 292.19, missed (2.81 on the schematic) | 640.78, not judged (the engine never steps) | 6.16, not judged | interp deck on the extracted block, scratch runs of 2026-12-23 (doc/interp.md, Extracted block) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
@@ -48,13 +50,13 @@ every part not built yet, is listed in `signoff/pending`.
 | fractional_division_inl (project row): INL span on the divider's path | at most 3 ps | 4.74, missed | 2.42 | 9.10, missed | same run |
 | fractional_division_scatter (project row): same counts, two start times | at most 1 ps | 0.03 | 0.31 | 1.16, missed | same run |
 | fractional_division_tail (project row): after a move of 28 codes or more | at most 1 ps | 1.67, missed | 5.45, missed | 1.18, missed | same run |
-| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 19.72 | | | loop: whole transistor deck, clean-clone CI run of d9ebc16 (2026-12-23) |
-| lock_corners | at most 100 ps | 19.72 | 14.45 | 16.13 | whole deck at tt, settling run at slow and fast, same run |
-| lock_window_mean (project row) | within ±25 ps | +7.70 | +12.80 | −12.23 | same runs |
-| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 23.50 | 15.60 | 17.18 | same runs |
-| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same CI run |
+| lock_typical: worst phase error, 16 cycles from 8 after the gear shift | at most 100 ps | 10.02 | | | loop, `signoff sim signoff/pll.toml loop --corner C` at each corner on the working tree with the detector trimmed on the counter's edges (2026-12-25): whole transistor deck at tt |
+| lock_corners | at most 100 ps | 10.02 | 3.35 | 25.39 | whole deck at tt, settling run at slow and fast, same runs |
+| lock_window_mean (project row) | within ±25 ps | +3.19 | +1.39 | −19.73 | same runs |
+| lock_hold (project row): worst error from the shift to cycle 600, the run continued in the model from its own records | at most 100 ps | 20.25 | 7.43 | 25.39 | same runs |
+| lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same runs |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
-| model_agreement | at most 20% | 21.11, missed | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same CI run |
+| model_agreement | at most 20% | 19.58 | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same runs |
 | logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `.venv/bin/python benches/logic.py` on the working tree that became commit ce3d878 (2026-12-24): 1211 checks in 22 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 181.4 | | | same run; the worst is in the 0.5% slip, within 1 ppm at the locked channels |
@@ -67,22 +69,22 @@ every part not built yet, is listed in `signoff/pending`.
 | drift_room (project row): least DAC room after the supply drift, every channel on a 3.125 MHz grid | at least 0 LSB | 214.16 | 84.94 | 67.99 | same run; supply drift only, at the corners themselves |
 | cold_start_model (project row): cold starts that do not hold the phase, nine release phases at each of 12.0, 15.125 and 16.0 | at most 0 | 0 | 0 | 0 | model bench, `signoff sim signoff/pll.toml model --corner C` on the working tree that became commit ce3d878 (2026-12-24), with fdiv released where the core puts it, 3.89 to 8.02 ns after the reference edge; shifts at cycles 470 to 1102 |
 | cold start (printed, no row): settling after the counter's release | | 163.84, not settled | 163.84, not settled | 163.84, not settled | same runs; the run's length, printed as a floor, because the DCO's noise keeps every 16-cycle window from staying within 100 ps |
-| power at 756.25 MHz | at most 24 mW | 7.181 | | | loop: whole transistor deck, same CI run |
-| power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.055, boundary 0.042 | | | same run |
+| power at 756.25 MHz | at most 24 mW | 7.176 | | | loop: whole transistor deck at tt, same runs |
+| power by block, same window | | dco 2.170, interp 3.538 (budget 7), output converter 0.700, counter 0.368, bias 0.192, div8 0.116, detector 0.054, boundary 0.039 | | | same run |
 
 The loop bench proves lock at every corner (doc/loop.md, Closed-loop bench). At tt it runs the whole loop on
 transistors, every analog block with the loop filter and accumulator as RTL in d_cosim: it found the channel at band
 4 near code 383.6 from a fine run of three codes, started at code 383 with fdiv about 104 ps late, locked within
-±21 ps from cycle 20, and the filter shifted gear at its cycle limit of 64 because the DAC's phase kick at the carry
+±16 ps from cycle 20, and the filter shifted gear at its cycle limit of 64 because the DAC's phase kick at the carry
 from 384 to 383 kept the signs of its limit cycle from balancing (doc/failures/dco_dac_carry_kick.md). The 16 cycles
-from cycle 72 read 19.72 ps worst and +7.70 ps mean, and the model continuing the deck's own records held it within
-23.50 ps to cycle 600. At slow and fast it runs the specification's two-run form. The settling run, with a
+from cycle 72 read 10.02 ps worst and +3.19 ps mean, and the model continuing the deck's own records held it within
+20.25 ps to cycle 600. At slow and fast it runs the specification's two-run form. The settling run, with a
 behavioural oscillator, interpolator and counter fitted to the bench's own measurements at that corner and the
 transistor detector, bias cell and RTL, gives lock_corners, lock_window_mean and, continued in the model, lock_hold.
 Ten reference cycles of the whole transistor loop at a 13 ps step, started at the locked code with about 150 ps of
 error in acquisition gear, give the count error, the sign of every correction and the model comparison. The bench
-prints which run each figure comes from. Every loop figure above comes from the clean-clone CI run of d9ebc16, in
-which the bench took 3494, 3095 and 3355 s at tt, slow and fast.
+prints which run each figure comes from. Every loop figure above comes from the `signoff sim` runs of 2026-12-25, in
+which the bench took 3802, 2073 and 2702 s at tt, slow and fast, side by side.
 
 The logic around the loop (sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and
 APB registers, doc/logic.md) is synthesised by Yosys and closed around the phase-domain model by the logic bench: it

@@ -18,9 +18,15 @@ fixed input (one input at vdd, the other at vss), clocked by the input signal it
 as the real clock driver. The replica on `fdiv` fires at the rising edge of `fdiv` and drives the latch's true input
 through one inverter. The replica on `fdivb` fires at the falling edge of `fdivb` (one extra inverter before it) and
 drives the complementary input directly. Both inputs thus reach the latch one aperture late, as the reference does.
-The residue is trimmed in the reference path by a poly resistor (0.69 by 0.9 um) ahead of the clock driver, whose
+The residue is trimmed in the reference path by a poly resistor (0.69 by 0.6 um) ahead of the clock driver, whose
 delay hardly moves with the corner, and by a 0.3 um long pull-down in the first reference inverter, whose delay moves
 more than an inverter's.
+
+The trim is set on the edges that the counter gives in the core. Its fdiv output comes through two inverters and
+fdivb through a pass gate and an inverter, so fdivb falls in about 43 ps (20 to 80%) while fdiv rises in 24 ps (scratch
+transient at tt, 2026-12-25). With these edges the latch flips 7 to 14 ps earlier than with the two equal 21 ps edges
+of kit buf_4 cells, so the block testbench, which drives fdiv and fdivb from buf_4 cells, reads a positive offset of
++4 to +10 ps.
 
 The devices in the three timing paths are twice as wide as speed alone would need, to reduce the mismatch offset.
 
@@ -65,23 +71,58 @@ result moves by up to 18 ps with the time step.
 | ref_d_delay_ns | delay from `ref` to `ref_d`, both rising, at mid-supply |
 | supply_ua | average detector supply current over one 20 ns cycle |
 
+### Core testbench
+
+benches/bbpd_core.sp drives the detector as the core does. The counter divides by 12 from an 800 MHz clock given by a
+kit buf_4 in place of the interpolator, and its own output stage drives `fdiv` and `fdivb`. The reference comes from
+about 50 ohm of kit poly with 100 ps edges through the core's buf_4, and every detector pin carries the core's line
+buffer and wire. The deck first times the second rise of `fdiv` at the pins, a whole count after the release, and the
+delay of the reference path. It then bisects the reference time over 7 steps within +-40 ps of that edge, each run
+starting from a late decision in the cycle before, and reports the pin skew at the flip as the mean of the last early
+and the last late run. It fails unless the search saw both decisions. The first rise after the release is not used,
+because with the counter's first count the offset read 1.5 ps away from a later count (scratch variant of the deck at
+tt, 2026-12-25). Without mismatch the deck reads within 0.2 ps of the same deck dividing by 16 at tt and slow.
+
+| Figure | Meaning |
+|---|---|
+| offset_ps | magnitude of the static offset (project row detector_offset_core) |
+| offset_signed_ps | static offset, positive when the flip needs fdiv to lead |
+| bracket_ps | pin skew between the last late and the last early run |
+| fdiv_edge_ns | second rise of `fdiv` at the pins, from the start of the run |
+| ref_path_ps | delay from the reference source to the `ref` pin, at mid-supply |
+
 ## Measured figures
 
-Each corner was run by signoff with 10 mismatch samples on the schematic.
+Each corner was run by signoff with 10 mismatch samples on the schematic (`signoff sim signoff/pll.toml bbpd` and
+`signoff sim signoff/pll.toml bbpd_core -j 6`, 2026-12-25). The nominal column is the run without mismatch
+(`--samples 0`, the same day).
 
-| Corner | offset_ps, worst | offset_signed_ps, range | early_valid_ns | ref_d_delay_ns | supply_ua |
+| Corner | Core testbench: offset_signed_ps, nominal and range | Block testbench: offset_signed_ps, nominal and range | early_valid_ns | ref_d_delay_ns | supply_ua |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 3.59 | -3.59 to +3.06 | 0.96 to 1.05 | 3.80 to 3.89 | 32.8 to 34.1 |
-| slow (ss, 125 C, 1.71 V, res high) | 6.76 | -6.76 to +1.81 | 1.20 to 1.32 | 5.07 to 5.17 | 33.3 to 34.3 |
-| fast (ff, -40 C, 1.89 V, res low) | 6.68 | +0.97 to +6.68 | 0.74 to 0.80 | 2.81 to 2.88 | 33.3 to 33.5 |
+| tt, 27 C, 1.8 V | -1.71, -2.91 to +5.19 | +6.94, +5.73 to +11.51 | 0.96 to 1.05 | 3.80 to 3.89 | 32.8 to 34.0 |
+| slow (ss, 125 C, 1.71 V, res high) | -3.58, -5.46 to +5.84 | +3.76, +1.88 to +10.18 | 1.20 to 1.32 | 5.07 to 5.17 | 33.3 to 34.3 |
+| fast (ff, -40 C, 1.89 V, res low) | -3.49, -4.64 to +2.17 | +10.37, +9.12 to +14.03 | 0.74 to 0.80 | 2.81 to 2.88 | 33.3 to 33.4 |
 
-The nominal (mismatch-free) offset is -1.6 ps at tt, -4.4 ps at slow and +3.2 ps at fast, which fits within a
-systematic budget of 5 ps. The standard deviation over the samples is 2.4 ps at tt, 3.0 ps at slow and 2.0 ps at fast.
-The specification's limit is 20 ps on every sample (row detector_offset). No sample gave a wrong sign at +-2 ns or +-5
-ns.
+The worst sample of the core testbench is 5.84 ps (slow) and that of the block testbench 14.03 ps (fast), against
+the specification's 20 ps on every sample (rows detector_offset_core and detector_offset). The standard deviation over
+the samples is 2.8, 3.8 and 2.3 ps on the core testbench and 2.0, 2.8 and 1.6 ps on the block testbench at tt, slow
+and fast. No sample gave a wrong sign at +-2 ns or +-5 ns. The last three columns come from the block testbench.
 
-The deck was also run once without mismatch on the crossings. With ss devices at -40 C, 1.71 V and high resistors the
-offset is -1.1 ps, `early` settles in 1.34 ns and `ref_d` lags by 4.56 ns. With ff devices at 125 C, 1.71 V and low
-resistors the offset is -3.3 ps, `early` settles in 1.01 ns and `ref_d` lags by 4.13 ns.
+Both testbenches were also run once without mismatch at the four supply and temperature crossings of the passives
+against the transistors (`make crossings CROSSINGS_BENCHES="--bench bbpd --bench bbpd_core"`, the same day).
 
-One search takes about a minute of one core for each sample.
+| Crossing | Core testbench offset_signed_ps | Block testbench offset_signed_ps | early_valid_ns | ref_d_delay_ns |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V, res and cap low | +27.91 | +19.17 | 1.34 | 4.57 |
+| ss, 125 C, 1.89 V, res and cap low | -4.11 | +6.41 | 1.04 | 4.31 |
+| ff, -40 C, 1.71 V, res and cap high | +1.47 | +5.33 | 1.02 | 3.65 |
+| ff, 125 C, 1.89 V, res and cap high | -16.53 | -2.56 | 0.84 | 3.50 |
+
+At the crossings the core testbench spreads from -16.53 to +27.91 ps, over the 20 ps that every corner meets. The
+resistor's delay follows the passives and the latch aperture the transistors, so with slow transistors and low
+passives the reference path runs early, and with fast transistors and high passives late. A change of the resistor
+moves both outer crossings together, and they lie 44 ps apart, so no length of it brings both within 20 ps. No row
+holds the detector at the crossings.
+
+One search takes about 40 s of one core for each sample on the block testbench and 110 to 290 s on the core
+testbench, whose counter runs at 800 MHz through every run.

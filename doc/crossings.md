@@ -22,7 +22,8 @@ and adds these four corners:
 
 It then runs the dco bench at each corner in its own folder, `build/signoff/dev_crossings.dco.CORNER`, two at a time,
 and prints each run's figure line. `make crossings CROSSINGS_BENCHES="--bench dco --bench counter"` adds the other
-benches (counter, div8, bbpd and cml2cmos), and `--jobs 1` runs one at a time.
+benches (counter, div8, bbpd, bbpd_core and cml2cmos), and `--jobs 1` runs one at a time. The detector's figures
+at these corners are in doc/bbpd.md.
 
 The present DCO (doc/dco.md) with the Vgs/R bias cell was run by `make crossings` on 2026-12-22 on the working tree
 after commit 878c235, two runs at a time beside three other simulations, and printed:

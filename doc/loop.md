@@ -368,6 +368,29 @@ source, and what the blocks do not draw is put down to the kit's boundary cells,
 drivers. A 0 V sense source in series with each block's supply inside the core was tried first and made the
 closed-loop decks crawl at tt and fast (doc/failures/loop_sense_source_crawl.md).
 
+### With the detector trimmed on the counter's edges
+
+The bench was run at each corner (`signoff sim signoff/pll.toml loop --corner CORNER`, 2026-12-25, the three corners
+side by side) with the detector's reference-path resistor at 0.6 um, which brings the detector's offset with the
+counter's drive from about -11 ps to about -2 to -4 ps (doc/bbpd.md). The detector's own deck, which the bench runs
+for the model, now reads +6.94, +3.76 and +10.37 ps, because its buf_4 edges are no longer the trimmed case.
+
+| Figure | tt (whole deck) | slow | fast | Run |
+|---|---|---|---|---|
+| shift cycle, transistors | 64 (the cycle limit) | 55 | 48 | whole deck, settling run |
+| lock_error_ps, 16 cycles from 8 after the shift | 10.02 | 3.35 | 25.39 | whole deck, settling run |
+| lock_window_mean_ps | +3.19 | +1.39 | −19.73 | whole deck, settling run |
+| hold_error_ps, to cycle 600 | 20.25 | 7.43 | 25.39 | model continuing the run's records |
+| count_error_ps | | 2.43 | 1.78 | ten-cycle run at 13 ps |
+| wrong_sign_count | | 0 | 0 | ten-cycle run |
+| agreement_pct | 19.58 | 0.93 | 3.52 | whole deck's 64 acquisition cycles, ten-cycle run |
+| power_mw, last 16 cycles | 7.176 | | | whole deck |
+| bench (s) | 3802 | 2073 | 2702 | |
+
+The ten-cycle runs at slow and fast read the figures of the clean-clone run of d9ebc16, because they judge counts and
+signs 150 ps from lock. At fast the settling run holds about -20 ps after its shift, the residue of the shift in the
+integral, which the detector's earlier offset of about -11 ps had partly hidden.
+
 ### With the short creep run
 
 The clean-clone CI run of commit d9ebc16 (2026-12-23, `bash .ci/run`) ran the bench with the 400 ns creep run, the
