@@ -19,7 +19,7 @@ The figures below come from sign-off runs (`signoff sim`, or the clean-clone run
 its run. The divider rows come from the clean-clone CI run of commit d9ebc16 (2026-12-23), the loop rows from `signoff sim` runs
 of 2026-12-25 with the detector trimmed on the counter's edges, and the
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
-logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of dd45f24; the DCO rows from the working tree that
+logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of 6903958 (2026-12-25), except cold_start_model; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
 doc/interp.md); the block benches (counter, div8, cml2cmos) from the clean-clone CI run of d9ebc16, and the detector's from runs of 2026-12-25 with its trim set on the counter's edges (doc/bbpd.md). The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but its engine misses its timing on the extracted netlist, so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
@@ -61,11 +61,11 @@ every part not built yet, is listed in `signoff/pending`.
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 181.4 | | | same run; the worst is in the 0.5% slip, within 1 ppm at the locked channels |
 | cold_start_logic (project row): start-up cases that miss a check, with fdiv released where the core puts it | at most 0 | 0 (12.0, 15.125 and 16.0 at tt, slow and fast tables, 12 + 1/64 at tt) | | | same run; lock 64.8 to 71.6 µs after run |
-| bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.326 to 0.399, missed | 0.342 to 0.402, missed | 0.388 to 0.516, missed | model bench, clean-clone CI run of dd45f24 (2026-12-23), the same figures as `signoff sim signoff/pll.toml model -j 3` on the working tree after f72b748: the phase-domain model fed by this corner's runs on the schematic |
-| peaking | at most 1.5 dB | 2.37, missed | 2.26, missed | 2.00, missed | same run |
-| jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 159.71, missed | | same run; 157.75 ps from the DCO, 24.91 from the limit cycle |
-| spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −77.87 | −77.34 | −82.20 | same run |
-| relock (stretch) | at most 10 µs | 82.66, missed | 82.66, missed | 82.66, missed | same run; no change settles within the run of 82.66 µs, printed as that floor |
+| bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.375 to 0.424, missed | 0.364 to 0.420, missed | 0.402 to 0.481, missed | model bench, clean-clone CI run of 6903958 (2026-12-25), the same figures as `signoff sim signoff/pll.toml model --corner C` on its working tree: the phase-domain model fed by this corner's runs on the schematic |
+| peaking | at most 1.5 dB | 2.07, missed | 2.13, missed | 1.94, missed | same run |
+| jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 169.36, missed | | same run; 166.64 ps from the DCO, 30.22 from the limit cycle |
+| spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −74.80 | −83.26 | −81.00 | same run |
+| relock (stretch) | at most 10 µs | 82.66, missed | 81.68, missed | 81.50, missed | same run; at tt no change settles within the run of 82.66 µs, printed as that floor |
 | drift_room (project row): least DAC room after the supply drift, every channel on a 3.125 MHz grid | at least 0 LSB | 214.16 | 84.94 | 67.99 | same run; supply drift only, at the corners themselves |
 | cold_start_model (project row): cold starts that do not hold the phase, nine release phases at each of 12.0, 15.125 and 16.0 | at most 0 | 0 | 0 | 0 | model bench, `signoff sim signoff/pll.toml model --corner C` on the working tree that became commit ce3d878 (2026-12-24), with fdiv released where the core puts it, 3.89 to 8.02 ns after the reference edge; shifts at cycles 470 to 1102 |
 | cold start (printed, no row): settling after the counter's release | | 163.84, not settled | 163.84, not settled | 163.84, not settled | same runs; the run's length, printed as a floor, because the DCO's noise keeps every 16-cycle window from staying within 100 ps |
