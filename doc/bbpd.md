@@ -124,5 +124,6 @@ passives the reference path runs early, and with fast transistors and high passi
 moves both outer crossings together, and they lie 44 ps apart, so no length of it brings both within 20 ps. No row
 holds the detector at the crossings.
 
-One search takes about 40 s of one core for each sample on the block testbench and 110 to 290 s on the core
-testbench, whose counter runs at 800 MHz through every run.
+One search takes about 40 s of one core for each sample on the block testbench and 87 to 120 s on the core
+testbench, whose counter runs at 800 MHz through every run (clean-clone CI run of 6903958, 2026-12-25; 110 to 290 s
+in the development runs above, beside the loop benches).
