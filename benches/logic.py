@@ -109,6 +109,11 @@ def main():
         print(f"cold_start_misses = {start_misses(results, expected)}")
     else:
         print("cold_start_misses not measured: no start-up case was run", file=sys.stderr)
+    holds = [name for name in expected if name.startswith("hold ")]
+    if holds:
+        print(f"quiet_hold_misses = {start_misses(results, expected, 'hold ')}")
+    else:
+        print("quiet_hold_misses not measured: no hold case was run", file=sys.stderr)
     reset = [result for result in results if result["case"] == "reset" and "unknown_outputs" in result["values"]]
     if reset:
         print(f"unknown_outputs = {reset[0]['values']['unknown_outputs']}")

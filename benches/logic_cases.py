@@ -33,6 +33,11 @@ ADAPT_WINDOWS = 64
 DEFAULT_KP = 1024
 MONITOR_SPAN = 2048
 
+# A quiet detector and the DCO's phase walking a few ps a reference cycle, so that the decisions come in runs of one
+# sign while the loop holds its phase
+QUIET_WALK = 3.2e-12
+HOLD_CYCLES = 2048
+
 # A perturbation of half KP for one cycle moves the next edge by the share of the cycle after the DAC moves, so the
 # correlation over 1024 decisions reads 1024 g PERTURB_SHARE / 2
 PERTURB_SHARE = 1 - DAC_LAG / TREF
@@ -205,6 +210,27 @@ async def case_start(dut, record, nf_int, nf_frac, corner="tt"):
             record.monitor.extend(errors)
             record.check(f"{label} monitor read over 2048 cycles", bool(errors),
                          ", ".join(f"{error:+.0f} ppm" for error in errors) or "no run of counts over 2048 cycles")
+    await bench.stop()
+
+
+async def case_hold(dut, record, nf_int, nf_frac, corner="tt"):
+    """Start-up with no detector noise and the DCO's random walk, then a hold in tracking."""
+    bench = Bench(dut, dco(corner), 0.0, SEED, RELEASE_DELAY[corner], walk=QUIET_WALK)
+    await bench.start()
+    label = f"quiet {channel_label(nf_int, nf_frac)}" + ("" if corner == "tt" else f" at {corner}")
+    locked = await start_up(bench, record, nf_int, nf_frac, label=label)
+    if locked is not None:
+        await bench.cycles(HOLD_CYCLES)
+        held = bench.records["lock"][locked:locked + HOLD_CYCLES]
+        fell = held.index(0) if 0 in held else None
+        record.check(f"{label} lock held for {HOLD_CYCLES} cycles", fell is None and len(held) == HOLD_CYCLES,
+                     "held" if fell is None else f"fell {fell} cycles after it rose")
+        status = await bench.status()
+        record.check(f"{label} no loss of lock", not status["loss"])
+        phase = bench.phase_errors(locked, locked + HOLD_CYCLES)
+        worst = float(np.nanmax(np.abs(phase))) if np.any(np.isfinite(phase)) else float("inf")
+        record.check(f"{label} phase error within {LOCK_PHASE_LIMIT * 1e12:.0f} ps over the hold",
+                     np.all(np.isfinite(phase)) and worst <= LOCK_PHASE_LIMIT, f"worst {worst * 1e12:.1f} ps")
     await bench.stop()
 
 
@@ -447,6 +473,15 @@ CASES = [
     ("start 12.0 at fast", case_start, (12, 0, "fast")),
     ("start 15.125 at fast", case_start, (15, 0x2000, "fast")),
     ("start 16.0 at fast", case_start, (16, 0, "fast")),
+    ("hold 12.0", case_hold, (12, 0)),
+    ("hold 15.125", case_hold, (15, 0x2000)),
+    ("hold 16.0", case_hold, (16, 0)),
+    ("hold 12.0 at slow", case_hold, (12, 0, "slow")),
+    ("hold 15.125 at slow", case_hold, (15, 0x2000, "slow")),
+    ("hold 16.0 at slow", case_hold, (16, 0, "slow")),
+    ("hold 12.0 at fast", case_hold, (12, 0, "fast")),
+    ("hold 15.125 at fast", case_hold, (15, 0x2000, "fast")),
+    ("hold 16.0 at fast", case_hold, (16, 0, "fast")),
     ("step to 15.375", case_step, (15, 0x6000)),
     ("step to 14.5", case_step, (14, 0x8000)),
     ("slip of 0.5%", case_slip, ()),

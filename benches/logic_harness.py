@@ -56,10 +56,10 @@ class Bench:
 
     active = []
 
-    def __init__(self, dut, table, sigma=8e-12, seed=1, release_delay=RELEASE_DELAY["tt"]):
+    def __init__(self, dut, table, sigma=8e-12, seed=1, release_delay=RELEASE_DELAY["tt"], walk=0.0):
         self.dut = dut
         self.table = table
-        self.plant = Plant(table, sigma, seed, release_delay)
+        self.plant = Plant(table, sigma, seed, release_delay, walk)
         self.records = {name: [] for name in RECORDED + ("freq",)}
         self.pin = {name: 0 for name in RECORDED}
         self.pinned = None
@@ -174,6 +174,9 @@ class Bench:
                 self.placed = False
         elif plant.left is None:
             plant.release(now, self.ref_edge(self.cycle), self.read("target"))
+
+        # Move the running count by the DCO's random walk over this cycle
+        plant.wander()
 
         # Place every fdiv edge before the next step
         step_end = now + TREF

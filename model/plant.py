@@ -151,15 +151,23 @@ class Plant:
     edge released it, and a further wait for the first interpolator edge, drawn from zero to one DCO period by the
     seeded generator. Every later count lasts 12 + n + delta/32 DCO periods from the logic's words of the edge that
     starts it.
+
+    `walk` is the DCO's white frequency noise as the rms time error that it adds to the running count in each
+    reference cycle (s), a random walk of the fdiv edges drawn from a second seeded generator, so that the detector
+    noise's draws do not move with it.
     """
 
-    def __init__(self, table, sigma=8e-12, seed=1, release_delay=0.0):
+    def __init__(self, table, sigma=8e-12, seed=1, release_delay=0.0, walk=0.0):
         if not release_delay >= 0:
             raise ValueError(f"release delay {release_delay} must not be negative")
+        if not walk >= 0:
+            raise ValueError(f"random walk {walk} must not be negative")
         self.table = table
         self.sigma = sigma
+        self.walk = walk
         self.release_delay = release_delay
         self.rng = np.random.default_rng(seed)
+        self.walk_rng = np.random.default_rng([seed, 1])
         self.freq = 0.0
         self.time = 0.0
         self.left = None
@@ -191,6 +199,11 @@ class Plant:
         wait = self.rng.uniform() if phase is None else phase
         self.left = (ref_edge + self.release_delay - time) * self.freq + wait
         self.target = target
+
+    def wander(self):
+        """Move the running count by one reference cycle's random walk of the DCO's phase."""
+        if self.walk > 0 and self.left is not None and self.freq > 0:
+            self.left += float(self.walk * self.freq * self.walk_rng.standard_normal())
 
     def next_rise(self):
         """Time of the next fdiv rising edge at the present frequency, None while the counter is held."""

@@ -150,6 +150,35 @@ def test_detector_noise_is_seeded():
     assert np.std([samples.noise() for _ in range(4000)]) == pytest.approx(8e-12, rel=0.05)
 
 
+def test_random_walk_spreads_the_edges():
+    # K cycles of a 3.2 ps walk move an edge by 3.2 ps x sqrt(K) rms, and the detector's draws do not move with it
+    f, cycles, runs = 756.25e6, 16, 2000
+    shifts = []
+    for seed in range(runs):
+        dco = plant.Plant(table=None, sigma=0.0, seed=seed, walk=3.2e-12)
+        dco.set_frequency(0.0, f)
+        dco.release(0.0, 0.0, phase=0.0)
+        start = dco.next_rise()
+        for _ in range(cycles):
+            dco.wander()
+        shifts.append(dco.next_rise() - start)
+    assert np.mean(shifts) == pytest.approx(0.0, abs=0.5e-12)
+    assert np.std(shifts) == pytest.approx(3.2e-12 * np.sqrt(cycles), rel=0.05)
+    quiet, walking = plant.Plant(None, 8e-12, seed=5), plant.Plant(None, 8e-12, seed=5, walk=3.2e-12)
+    walking.set_frequency(0.0, f)
+    walking.release(0.0, 0.0)
+    quiet.rng.uniform()
+    walking.wander()
+    assert quiet.noise() == walking.noise()
+
+    # a held counter does not wander, and a negative walk is refused
+    held = plant.Plant(None, 0.0, walk=3.2e-12)
+    held.wander()
+    assert held.next_rise() is None
+    with pytest.raises(ValueError):
+        plant.Plant(None, walk=-1e-12)
+
+
 def test_truncation_rms():
     # 1/128 leaves 0, 1/4, 1/2 and 3/4 of an interpolator step in turn, 1.118 quarter steps rms
     step = 1 / 756.25e6 / 32
