@@ -473,15 +473,6 @@ CASES = [
     ("start 12.0 at fast", case_start, (12, 0, "fast")),
     ("start 15.125 at fast", case_start, (15, 0x2000, "fast")),
     ("start 16.0 at fast", case_start, (16, 0, "fast")),
-    ("hold 12.0", case_hold, (12, 0)),
-    ("hold 15.125", case_hold, (15, 0x2000)),
-    ("hold 16.0", case_hold, (16, 0)),
-    ("hold 12.0 at slow", case_hold, (12, 0, "slow")),
-    ("hold 15.125 at slow", case_hold, (15, 0x2000, "slow")),
-    ("hold 16.0 at slow", case_hold, (16, 0, "slow")),
-    ("hold 12.0 at fast", case_hold, (12, 0, "fast")),
-    ("hold 15.125 at fast", case_hold, (15, 0x2000, "fast")),
-    ("hold 16.0 at fast", case_hold, (16, 0, "fast")),
     ("step to 15.375", case_step, (15, 0x6000)),
     ("step to 14.5", case_step, (14, 0x8000)),
     ("slip of 0.5%", case_slip, ()),
@@ -489,7 +480,12 @@ CASES = [
     ("refused writes", case_refused, ()),
     ("gain adaptation off the grid", case_adapt, ()),
     ("minimum overlap", case_min_overlap, ()),
-] + [(f"band search x{scale:.2f}", case_sweep, (scale,)) for scale in R5_SCALES]
+] + [(f"band search x{scale:.2f}", case_sweep, (scale,)) for scale in R5_SCALES] + [
+    # Last, so that every case before them keeps the start phases that its place in the run gives it
+    (f"hold {label}" + ("" if corner == "tt" else f" at {corner}"), case_hold, (nf_int, nf_frac, corner))
+    for corner in ("tt", "slow", "fast") for label, nf_int, nf_frac in (("12.0", 12, 0), ("15.125", 15, 0x2000),
+                                                                        ("16.0", 16, 0))
+]
 
 
 @cocotb.test()

@@ -417,3 +417,9 @@ Sixth review
      - medium
      - The reference-path resistor is trimmed on the counter's edges.
      - row detector_offset_core
+   * - W3
+     - With a quiet detector, a loop holding its phase within 37 ps gave blocks beyond 48 of 64, and the slip rule
+       dropped lock.
+     - medium
+     - Loss of lock is judged from the monitor counts summed since lock.
+     - row lock_hold_quiet

@@ -24,12 +24,12 @@ module pll_lock_detect (
     logic [4:0]         filled;
     logic [10:0]        short_sum;
     logic [12:0]        long_sum;
+    logic signed [14:0] drift;
 
     logic signed [7:0]  balance_next;
     logic [7:0]         balance_size;
     logic               window_end;
     logic               balanced;
-    logic               slipped;
     logic [8:0]         entry;
     logic [10:0]        short_next;
     logic [12:0]        long_next;
@@ -39,6 +39,9 @@ module pll_lock_detect (
     logic signed [27:0] error_long;
     logic [27:0]        error_long_size;
     logic               far;
+    logic signed [24:0] drift_next;
+    logic [24:0]        drift_size;
+    logic               drifted;
     logic               lost;
 
     // Sum the signs over 64 cycles, late counting +1
@@ -46,7 +49,6 @@ module pll_lock_detect (
     assign balance_size = balance_next[7] ? 8'(-balance_next) : 8'(balance_next);
     assign window_end   = cycle == 6'd63;
     assign balanced     = balance_size <= 8'd16;
-    assign slipped      = balance_size > 8'd48;
 
     // Slide 256- and 1024-cycle sums over the 64-cycle counts
     // Consecutive counts lose nothing between them, so a sum is as good as one long window and can be judged every
@@ -65,7 +67,18 @@ module pll_lock_detect (
     assign error_long_size = error_long[27] ? 28'(-error_long) : 28'(error_long);
     assign far             = filled >= 5'd15 && error_long_size > 28'(4 << 9);
 
-    assign lost = lock && ((window_end && slipped) || (done && far));
+    // Add up every count since lock less N.f x 8, in 1/8192 of a count
+    // The counts of consecutive windows add up to the clk_mon edges between their end samples within one count, so
+    // while the loop holds its phase the sum stays within one count and the wander, a few ps against 8 DCO periods.
+    // Beyond 1.5 counts the DCO has gained or lost at least 4 of its periods against the reference, a quarter of a
+    // reference period or more. The signs cannot tell a slip: a phase that stays a few ps on one side gives runs of
+    // one sign as long as a slip does.
+    // The sum is kept only while it lies within 1.5 counts, which 15 bits hold.
+    assign drift_next = $signed({{10{drift[14]}}, drift}) + $signed({3'd0, entry, 13'd0}) - $signed({4'd0, nf});
+    assign drift_size = drift_next[24] ? 25'(-drift_next) : 25'(drift_next);
+    assign drifted    = drift_size > 25'(3 << 12);
+
+    assign lost = lock && done && (drifted || far);
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -78,6 +91,7 @@ module pll_lock_detect (
             filled          <= '0;
             short_sum       <= '0;
             long_sum        <= '0;
+            drift           <= '0;
             lock            <= 1'b0;
             loss            <= 1'b0;
             headroom        <= 1'b0;
@@ -94,13 +108,12 @@ module pll_lock_detect (
                 filled          <= '0;
                 short_sum       <= '0;
                 long_sum        <= '0;
+                drift           <= '0;
                 lock            <= 1'b0;
                 headroom        <= 1'b0;
             end else begin
                 cycle <= cycle + 6'd1;
-                // Count a block as balanced only once the filter tracks
-                // The shift can leave a residue that holds a block of 64 decisions of one sign with the phase within
-                // 20 ps, which the slip rule takes for a loss, so lock waits for two balanced blocks in tracking.
+                // Count a block as balanced only once the filter tracks, so that lock is asserted in the tracking gear
                 if (window_end) begin
                     balance         <= '0;
                     balanced_last   <= balanced && tracking;
@@ -116,9 +129,11 @@ module pll_lock_detect (
                     filled    <= (filled == 5'd16) ? filled : filled + 5'd1;
                     short_sum <= short_next;
                     long_sum  <= long_next;
+                    // Start the sum at the count that asserts lock
+                    drift     <= (lock && !lost) ? 15'(drift_next) : '0;
                 end
 
-                // Assert on two balanced windows and a near count, drop on a slip or a far count
+                // Assert on two balanced windows and a near count, drop on a drift or a far count
                 if (lost) begin
                     lock <= 1'b0;
                     loss <= 1'b1;

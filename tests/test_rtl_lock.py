@@ -9,9 +9,10 @@ BENCH = """
 
 module tb;
     parameter int CYCLES = 1;
+    parameter logic [20:0] NF = 21'h0f2000;
 
     logic        ref_d = 0, rst_n = 1, enable = 0, clear = 0, early = 0, done = 0, tracking = 0;
-    logic [20:0] nf = 21'h0f2000;
+    logic [20:0] nf = NF;
     logic [15:0] count = 0;
     logic [9:0]  integral = 512;
     logic        lock, loss, headroom;
@@ -68,9 +69,11 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
-def simulate(tmp_path, stimulus):
-    records = run(BENCH, ["pll_lock_detect"], tmp_path, ("OUT",), {"CYCLES": len(stimulus.cycles)},
-                  files={"stimulus.mem": stimulus.text()})
+def simulate(tmp_path, stimulus, nf=None):
+    params = {"CYCLES": len(stimulus.cycles)}
+    if nf is not None:
+        params["NF"] = f"21'h{nf:06x}"
+    records = run(BENCH, ["pll_lock_detect"], tmp_path, ("OUT",), params, files={"stimulus.mem": stimulus.text()})
     outputs = values(records, "OUT")
     if len(outputs) != len(stimulus.cycles):
         raise RuntimeError("the testbench did not report every cycle")
@@ -126,35 +129,67 @@ def test_balance_must_lie_within_sixteen(tmp_path, early_count, locks):
     assert (first(outputs, "lock") is not None) == locks
 
 
+@pytest.mark.parametrize("steps, lost_at", [
+    ((2,), 383), ((-2,), 383), ((1, 1), 447), ((-1, -1), 447), ((1, -1, 1, -1), None), ((1, 0, 0, -1, 0, 1), None),
+])
+def test_loss_when_the_counts_since_lock_drift_beyond_one_and_a_half(tmp_path, steps, lost_at):
+    # Counts off N.f x 8 by the steps, one a window from the sixth, which ends at 383. A phase that holds moves the
+    # sum of the counts since lock by one count at most; two counts is a drift of at least 8 DCO periods.
+    counts = (NF_8,) * 5 + tuple(NF_8 + step for step in steps) + (NF_8,) * 20
+    outputs = simulate(tmp_path, Stimulus().add(64 * len(counts), counts=counts))
+    print(f"counts off by {steps} after lock: loss at {first(outputs, 'loss')}", flush=True)
+    assert first(outputs, "lock") == 255
+    assert first(outputs, "loss") == lost_at
+    if lost_at is None:
+        assert all(out["lock"] for out in outputs[255:])
+    else:
+        assert outputs[lost_at]["lock"] == 0
+
+
+@pytest.mark.parametrize("counts, lost_at", [((120, 121), None), ((121, 120), None), ((121,), 511), ((120,), 511)])
+def test_drift_takes_the_fraction_of_n_f(tmp_path, counts, lost_at):
+    # At 15.0625, N.f x 8 is 120.5: counts alternating 120 and 121 hold the phase, while every count 121 (or 120)
+    # drifts half a count a window, 1.5 counts at 447 (not yet lost) and 2 at 511
+    outputs = simulate(tmp_path, Stimulus().add(64 * 24, counts=counts), nf=0x0F1000)
+    print(f"counts {counts} at 15.0625: lock at {first(outputs, 'lock')}, loss at {first(outputs, 'loss')}",
+          flush=True)
+    assert first(outputs, "lock") == 255
+    assert first(outputs, "loss") == lost_at
+
+
 @pytest.mark.parametrize("offset, lost", [(5, True), (-5, True), (4, False), (-4, False)])
 def test_loss_beyond_four_counts_in_1024_cycles(tmp_path, offset, lost):
-    # One 64-cycle count off by the offset, in the 18th window
-    stimulus = Stimulus().add(64 * 17).add(64, counts=(NF_8 + offset,)).add(200)
+    # Counts off by one in as many of the ten windows before the shift as the offset, the last of windows 0 to 9.
+    # Lock comes at 831, the first count after the two blocks that end in tracking at 703 and 767, with the 256-cycle
+    # sum of windows 9 to 12 off by one. The counts since lock hold, so only the 1024-cycle sum of windows 0 to 15,
+    # at 1023, sees the offset.
+    step = 1 if offset > 0 else -1
+    before = [NF_8] * (10 - abs(offset)) + [NF_8 + step] * abs(offset)
+    stimulus = Stimulus().add(640, counts=tuple(before), tracking=0).add(800)
     outputs = simulate(tmp_path, stimulus)
     print(f"1024-cycle sum off by {offset}: loss at {first(outputs, 'loss')}", flush=True)
-    assert first(outputs, "lock") == 255
+    assert first(outputs, "lock") == 831
     if lost:
-        assert first(outputs, "loss") == 64 * 18 - 1
-        assert outputs[64 * 18 - 1]["lock"] == 0
+        assert first(outputs, "loss") == 1023
+        assert outputs[1023]["lock"] == 0
     else:
         assert first(outputs, "loss") is None
-        assert all(out["lock"] for out in outputs[255:])
+        assert all(out["lock"] for out in outputs[831:])
 
 
-@pytest.mark.parametrize("early_count, lost", [(57, True), (7, True), (56, False), (8, False)])
-def test_loss_beyond_48_of_64(tmp_path, early_count, lost):
-    stimulus = Stimulus().add(320).add(64, early=balanced_pattern(early_count)).add(40)
+@pytest.mark.parametrize("early_count", [64, 57, 49, 15, 7, 0])
+def test_runs_of_one_sign_keep_lock(tmp_path, early_count):
+    # A phase that stays a few ps on one side gives whole blocks of one sign while the counts hold
+    stimulus = Stimulus().add(320).add(64 * 8, early=balanced_pattern(early_count)).add(64)
     outputs = simulate(tmp_path, stimulus)
     assert first(outputs, "lock") == 255
-    if lost:
-        assert first(outputs, "loss") == 383
-        assert outputs[383]["lock"] == 0
-    else:
-        assert first(outputs, "loss") is None
+    assert first(outputs, "loss") is None
+    assert all(out["lock"] for out in outputs[255:])
 
 
 def test_loss_stays_until_cleared(tmp_path):
-    stimulus = Stimulus().add(320).add(64, early=[1]).add(1600).add(20, clear_at=(5,))
+    # A count two off at 383 sets loss; lock returns with the counts, and loss stays until CLEAR
+    stimulus = Stimulus().add(320).add(64, counts=(NF_8 + 2,)).add(1600).add(20, clear_at=(5,))
     outputs = simulate(tmp_path, stimulus)
     relock = first(outputs[384:], "lock")
     print(f"loss at {first(outputs, 'loss')}, lock again {relock} cycles later", flush=True)
@@ -166,11 +201,13 @@ def test_loss_stays_until_cleared(tmp_path):
 
 
 def test_restart_masks_loss(tmp_path):
-    stimulus = Stimulus().add(320).add(64, early=[1], enable=0).add(64, early=[1])
+    # Counts far off while the sequencer holds the detector, then exact again
+    stimulus = Stimulus().add(320).add(64, counts=(NF_8 + 8,), enable=0).add(64 * 8)
     outputs = simulate(tmp_path, stimulus)
     assert first(outputs, "lock") == 255
     assert outputs[320]["lock"] == 0
     assert all(out["loss"] == 0 for out in outputs)
+    assert first(outputs[384:], "lock") is not None
 
 
 @pytest.mark.parametrize("integral, flag", [(31, 1), (32, 0), (512, 0), (991, 0), (992, 1), (0, 1), (1023, 1)])

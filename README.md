@@ -57,10 +57,11 @@ every part not built yet, is listed in `signoff/pending`.
 | lock_count_error (project row) | at most 5 ps | | 2.43 | 1.78 | ten-cycle runs on transistors at a 13 ps step, same runs |
 | lock_wrong_sign (project row) | at most 0 | | 0 | 0 | same runs |
 | model_agreement | at most 20% | 19.58 | 0.93 | 3.52 | the model on the static curve against the whole deck's 64 acquisition cycles at tt and the ten-cycle runs at slow and fast, same runs |
-| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `.venv/bin/python benches/logic.py` on the working tree that became commit ce3d878 (2026-12-24): 1211 checks in 22 cases, RTL and plant in Icarus under cocotb |
+| logic_bench: failed checks of the logic bench around the model | at most 0 | 0 | | | logic, `signoff sim signoff/pll.toml logic` on the RTL with the lock detector's drift rule (2026-12-25): 1274 checks in 31 cases, RTL and plant in Icarus under cocotb |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | same run |
 | monitor_error: worst 2048-cycle monitor count against the plant's frequency | at most 500 ppm | 181.4 | | | same run; the worst is in the 0.5% slip, within 1 ppm at the locked channels |
 | cold_start_logic (project row): start-up cases that miss a check, with fdiv released where the core puts it | at most 0 | 0 (12.0, 15.125 and 16.0 at tt, slow and fast tables, 12 + 1/64 at tt) | | | same run; lock 64.8 to 71.6 µs after run |
+| lock_hold_quiet (project row): start-ups with no detector noise and the DCO's phase walking 3.2 ps rms a cycle that miss a check, lock held for 2048 cycles | at most 0 | 0 (12.0, 15.125 and 16.0 at tt, slow and fast tables) | | | same run; worst phase error over the hold 27.7 to 37.2 ps |
 | bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.375 to 0.424, missed | 0.364 to 0.420, missed | 0.402 to 0.481, missed | model bench, clean-clone CI run of 6903958 (2026-12-25), the same figures as `signoff sim signoff/pll.toml model --corner C` on its working tree: the phase-domain model fed by this corner's runs on the schematic |
 | peaking | at most 1.5 dB | 2.07, missed | 2.13, missed | 1.94, missed | same run |
 | jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 169.36, missed | | same run; 166.64 ps from the DCO, 30.22 from the limit cycle |
@@ -89,7 +90,8 @@ which the bench took 3802, 2073 and 2702 s at tt, slow and fast, side by side.
 The logic around the loop (sequencer, band search, gain trim, gain adaptation, lock detector, frequency monitor and
 APB registers, doc/logic.md) is synthesised by Yosys and closed around the phase-domain model by the logic bench: it
 calibrates and locks at every channel of the four scaled band tables, relocks after channel steps without resetting
-the counter, refuses out-of-range writes and flags a slip. The built-in self-test and the logic's flow rows are not measured yet.
+the counter, refuses out-of-range writes, flags a slip from the monitor counts since lock, and keeps lock while the
+decisions run in one sign. The built-in self-test and the logic's flow rows are not measured yet.
 
 The model bench (doc/model.md) measures at every corner the DCO's band table, DNL and pushing, the interpolator's INL
 at the channel, the detector's offset and the DCO's noise sources (its ISF from charge kicks and its device noise

@@ -244,22 +244,32 @@ tracking gain g = 0.103 of the loop plan at that share. The model must confirm b
 64 cycles counted from the start of ACQUIRE. The frequency monitor counts back-to-back 64-cycle windows from the
 release, and the detector keeps the last sixteen counts (each limited to 511), so that at every count it has the sum
 of the last four (256 cycles) and of the last sixteen (1024 cycles). Consecutive counts lose nothing between them, so
-each sum is as good as one long window, and the rules are judged every 64 cycles.
+each sum is as good as one long window, and the rules are judged every 64 cycles. From the count that asserts lock,
+the detector also adds up every count less N.f × 8: the drift D, the `clk_mon` edges that the DCO has gained or lost
+against the reference since lock, in 1/8192 of a count.
 
 | Condition | Rule |
 |---|---|
 | Balanced block | sum within ±16 |
 | Near sum (256 cycles) | four counts or more, and \|S × 2¹¹ − nf\| ≤ 2 × 2¹¹, so S within ±2 of N.f × 32 |
 | Lock asserted | at a near sum, when the last two blocks were balanced and each ended in tracking |
-| Slipped block | sum beyond ±48 |
+| Drift | D = Σ (c × 2¹³ − nf) over the counts c after the one that asserted lock, and \|D\| > 1.5 × 2¹³, so the counts since lock lie more than 1.5 off N.f × 8 times their number |
 | Far sum (1024 cycles) | sixteen counts, and \|T × 2⁹ − nf\| > 4 × 2⁹, so T beyond ±4 of N.f × 128 |
-| Loss of lock | while locked, a slipped block or a far sum, which drops lock and sets the sticky loss bit |
+| Loss of lock | while locked, at a count, a drift or a far sum, which drops lock and sets the sticky loss bit |
 | Headroom | the integral is 31 or less or 992 or more, while the loop runs |
+
+The counts since lock add up to the difference of two samples of the monitor's counter, so while the loop holds its
+phase they lie within one count of N.f × 8 times their number, plus the phase wander, a few ps against the 8 DCO
+periods of a count. A drift beyond 1.5 counts means that the DCO has gained or lost at least 4 of its periods, a
+quarter of the reference period or more. A frequency error of 0.5% crosses it within about three counts, and two
+slips of one reference period (24 DCO periods or more) always do. One slip at 12.0 (12 DCO periods, 1.5 counts) reads
+0.5 to 2.5 counts and is seen only where it reads above 1.5; at 16.0 it reads 1 to 3. The signs cannot tell a slip:
+a phase that stays a few ps on one side of zero gives blocks of one sign as long as a slip gives, so the blocks only
+assert lock.
 
 Lock can return after a loss once the rule holds again, and the loss bit stays until you write 1 to CLEAR bit 1. A
 256-cycle count judged only once every 256 cycles made lock return up to 5 µs later after a channel change. A block
-that ends in acquisition is never counted as balanced, because the gear shift can leave a residue that holds 64
-decisions of one sign with the phase error within 20 ps, which the slip rule would take for a loss.
+that ends in acquisition is never counted as balanced, so lock is asserted only in the tracking gear.
 
 ## Frequency monitor
 
@@ -290,9 +300,10 @@ The counter in the `clk_mon` domain takes the synchronised `ref_d` reset, whose 
 `make synth` (also run by `make rtl` as `rtl-check`) synthesises every module alone from its own file and
 `pll_logic` from all of `rtl/`, each with Yosys `read_slang`, `synth -top` and `check -assert`. No module has a
 latch, a multiple driver or a combinational loop. The areas come from the same synthesis followed by `dfflibmap`,
-`abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80` (Yosys 0.69). The rows of `pll_loop_filter`, `pll_lock_detect`
-and `pll_logic` were run on 2026-12-24 with the filter's overshoot rules, which add 34 flops and 2404 µm² to the
-filter.
+`abc` and `stat` with `sky130_fd_sc_hd__tt_025C_1v80` (Yosys 0.69). The row of `pll_loop_filter` was run on
+2026-12-24 with the filter's overshoot rules, which add 34 flops and 2404 µm² to the filter, and the rows of
+`pll_lock_detect` and `pll_logic` on 2026-12-25 with the lock detector's drift rule, which adds 15 flops and 1883 µm²
+to the detector.
 
 | Module | Cells after synth | Flip-flops | Area in sky130_fd_sc_hd (µm²) |
 |---|---|---|---|
@@ -302,10 +313,10 @@ filter.
 | `pll_band_search` | 411 | 34 | 2828 |
 | `pll_gain_trim` | 3444 | 224 | 22469 |
 | `pll_gain_adapt` | 2291 | 116 | 14444 |
-| `pll_lock_detect` | 780 | 192 | 9440 |
+| `pll_lock_detect` | 1037 | 207 | 11323 |
 | `pll_sequencer` | 314 | 61 | 2917 |
 | `pll_regs` | 1190 | 585 | 22674 |
-| `pll_logic` | 10661 | 1519 | 92424 |
+| `pll_logic` | 10992 | 1534 | 94413 |
 
 KP and KI share one multiplier on alternate cycles, and the trim's kref product takes N.f with 7 fraction bits,
 which brought `pll_gain_adapt` from 22158 to 14444 µm² and `pll_gain_trim` from 25522 to 22420 µm² (22469 µm² after the wider distances of step 4).
@@ -322,7 +333,7 @@ fails the test.
 |---|---|
 | `tests/test_rtl_monitor.py` | counts within one of the clk_mon edges at 5.31 and 13.338 ns over every window length, consecutive windows without a gap, the first window 8 cycles after a restart, and a frequency step in both directions |
 | `tests/test_rtl_regs.py` | reset values, a write reaching `ref_d` 2 to 5 edges later with one N.f pulse, writes in a row, twelve refused writes (N.f outside 12.0 to 16.0, zero gains, kref and goal, a reversed or empty window, read-only and unmapped addresses) that change nothing on either side, boundary writes, the clear pulse and the status words |
-| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles and beyond ±48 of 64 on both sides, the sticky loss bit and its clear, the restart mask, blocks that end in acquisition left uncounted, and the headroom flag |
+| `tests/test_rtl_lock.py` | lock at the first count after two balanced blocks, the 256-cycle sum within ±2 and the balance within ±16 on both sides, half and double the count, loss beyond ±4 in 1024 cycles (counts off before the shift) on both sides, loss on a drift beyond 1.5 counts since lock on both sides and not on counts that come back, the drift taken with the fraction of N.f (at 15.0625, 1.5 counts kept and 2 lost), whole blocks of one sign keeping lock, the sticky loss bit and its clear, the restart mask, blocks that end in acquisition left uncounted, and the headroom flag |
 | `tests/test_rtl_trim.py` | gain trim against the arithmetic above in five band positions, moves to a slower and a faster band, two rejected presets in both orders, a preset saturated at −2048 against one at 950, no band reaching the target, a DAC that falls with code, five channel changes, and band search against its rule over the tt band table scaled by 0.70 to 1.3 at four channels and with the nearer band on either side |
 | `tests/test_rtl_adapt.py` | the scale sequence toward the goal from both sides, its bounds, no perturbation when adaptation is off or the loop is not tracking, and gain saturation |
 | `tests/test_rtl_sequence.py` | `pll_logic` around a linear DCO with noise: every output known after reset, start-up to lock with the counter released on a `ref_d` edge and its first fdiv edge where the core puts it, an in-band channel change that keeps the counter running and sets no loss, an out-of-band change that resets it, an N.f write during the trim that starts the search again, cal_fail and run cleared, and the same start-up and two channel changes on the Yosys netlist (generic cells written back as Verilog), which must match the RTL record for record |
@@ -349,11 +360,11 @@ before (0.49255 ns from `ref_d` to the buffered DAC bit, 0.46622 ns from `fdiv` 
   sequence test.
 - The release delay of the logic bench's plant counts 0.5 ns for the release flop and the core's kit buffer, an
   estimate until the logic has been through the flow.
-- The lock detector's balance rules hold for the detector noise of the logic bench, not for the DCO's measured noise.
-  In the model with 16 ps of white frequency noise a reference cycle, the level that the model bench measures, the
-  decisions of a loop that holds its phase within 1 ns ran in one sign for whole 64-cycle blocks, which the slip rule
-  reports as a loss (scratch runs of `model.loop.run` on the three tables of `tests/cases`, 40000 cycles at 12.0,
-  15.125 and 16.0, 2026-12-24). The logic bench's plant has no DCO noise.
+- Lock is asserted on balanced blocks, which need decisions that change sign within a block. With no detector noise
+  and the DCO's phase walking 16 ps rms a reference cycle, the level that the model bench measures, the hold cases
+  asserted lock 79 to 119 µs after run and kept it with no loss of lock through 2048 cycles at eight of their nine
+  channels and corners, while the phase error reached 446 to 947 ps; at 12.0 at fast lock was not asserted within
+  8000 cycles, the loop tracking (scratch run of the nine hold cases with the walk set to 16 ps, 2026-12-25).
 
 ## Logic bench
 
@@ -369,10 +380,10 @@ counter is held in reset it sleeps until an output that it follows changes, so c
 
 | Part | Model |
 |---|---|
-| DCO | Band table at codes 0, 512 and 1023 of every band and the DAC's DNL at each carry, from the dco bench of the clean-clone CI run of commit 67d92d9 (`tests/cases/logic_dco_tt.txt`, `_slow`, `_fast`). Each band follows the quadratic through its three codes in the DAC's effective code, in which every carry steps by 1 + its DNL. A new code reaches the DCO 5 ns after the reference edge. |
+| DCO | Band table at codes 0, 512 and 1023 of every band and the DAC's DNL at each carry, from the dco bench of the clean-clone CI run of commit 67d92d9 (`tests/cases/logic_dco_tt.txt`, `_slow`, `_fast`). Each band follows the quadratic through its three codes in the DAC's effective code, in which every carry steps by 1 + its DNL. A new code reaches the DCO 5 ns after the reference edge. In the hold cases the running count also walks by 3.2 ps rms a reference cycle (white frequency noise), drawn from a second generator of the same seed |
 | Counter and interpolator | After a release the first `fdiv` edge comes where the core puts it: the release delay of the case's corner after the reference edge whose `ref_d` edge raised `div_rst_n` (`model/plant.py`: 5.0, 6.4 and 3.9 ns at tt, slow and fast, from the detector and counter benches and an estimate of 0.5 ns for the release flop and kit buffer), and a wait for the first interpolator edge drawn from zero to one DCO period by the seeded generator. Each count lasts 12 + n + delta/32 DCO periods (`model/accumulator.py`), from the `n`, `plus1` and `target` that the logic gives at the edge that starts it. `fdiv` is high for half the last count. |
 | div8 | `clk_mon` at the DCO frequency over 8 |
-| Detector | `early` is the level of `fdiv` at each reference edge moved by Gaussian noise of σ = 8 ps, seed 1 |
+| Detector | `early` is the level of `fdiv` at each reference edge moved by Gaussian noise of σ = 8 ps, seed 1, and by none in the hold cases |
 
 ### Cases
 
@@ -390,6 +401,7 @@ that stops early or leaves no result counts as a failure too.
 | gain adaptation off the grid | 15 + 17/128, started once at the nominal KP and once at four times it, 64 windows of 1024 cycles in tracking. The mean KP over the last 16 windows of the high start must lie below its start. For the nominal start the loop gain g = 0.8 δ/σ, with σ the detector noise and the rms of the channel's truncation pattern combined (14.0 ps), must end within a factor 1.5 of the goal. A perturbation of KP/2 moves the next edge by the 3/4 of the cycle that follows the DAC's move, so the goal is g = 2 × ADAPT / (1024 × 3/4) |
 | minimum overlap | A table whose adjacent bands all overlap by exactly 40%, built on the code curve of tt band 7. Three channels across bands 6 and 7 check as a start-up. A fourth, with WINDOW set so that neither band's preset meets it, must trim at most two bands, keep the band whose preset lies nearer mid code and lock |
 | band search ×0.70, ×0.75, ×0.80 and ×0.85 | The tt table scaled, every channel from 600 to 800 MHz on a 3.125 MHz grid (65 channels, 16.0 included) checked as a start-up |
+| hold at 12.0, 15.125 and 16.0 at tt, slow and fast | No detector noise and the DCO's phase walking 3.2 ps rms a reference cycle, so that the decisions come in runs of one sign while the loop holds its phase. No cal_fail, lock within 8000 cycles, a band that reaches the channel and the preset in 64 to 959, then for the 2048 cycles after lock: lock held, no loss of lock, the phase error within 100 ps. These cases run last, so that every case before them keeps the start phases of its place in the run |
 
 ### Figures
 
@@ -398,6 +410,7 @@ that stops early or leaves no result counts as a failure too.
 | `failures` | failed checks over every case |
 | `unknown_outputs` | outputs of `pll_logic` with an X or Z bit in the reset case |
 | `cold_start_misses` | start-up cases with a failed check or no result (project row cold_start_logic) |
+| `quiet_hold_misses` | hold cases with a failed check or no result (project row lock_hold_quiet) |
 | `monitor_error_ppm` | worst error of a 2048-cycle monitor count against the plant's frequency, at every start-up channel and corner and in the slip |
 | `run_seconds` | wall time of the bench |
 
@@ -409,15 +422,16 @@ edges into account. The measurement code is in `benches/logic_figures.py` and is
 
 ### Results
 
-The bench was run on 2026-12-24 on the RTL with the filter's overshoot rules and the lock detector's tracking blocks
-(the working tree that became commit ce3d878) with `.venv/bin/python benches/logic.py`, in 102 s of wall time on a shared
-machine. It made 1211 checks in 22 cases, every case ran to its end, and no check failed.
+The bench was run on 2026-12-25 on the RTL with the lock detector's drift rule with
+`signoff sim signoff/pll.toml logic`, in 110 s of wall time. It made 1274 checks in 31 cases, every case ran to its
+end, and no check failed.
 
 | Figure | Value |
 |---|---|
 | `failures` | 0 |
 | `unknown_outputs` | 0 |
 | `cold_start_misses` | 0 |
+| `quiet_hold_misses` | 0 |
 | `monitor_error_ppm` | 181.4, in the slip (+181 and −93 ppm). The sums at the locked channels read within 1 ppm, because a window there holds a whole number of edges |
 
 | Case | Result |
@@ -425,12 +439,13 @@ machine. It made 1211 checks in 22 cases, every case ran to its end, and no chec
 | start-up | lock 64.8 to 71.6 µs after run at every channel and corner, worst phase error after lock 7.3 to 11.3 ps on the grid and 23.9 ps at 12 + 1/64, the decisions correlating −0.13 to −0.18 with the DAC change of their own cycle |
 | 15.125 to 15.375 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 4.78 µs |
 | 15.125 to 14.5 | lock falls 0.12 µs after the write and returns after 8.8 µs, and the phase error stays within 100 ps from 2.96 µs |
-| slip of 0.5% | loss of lock set, lock falls 178 cycles into the slip and stays low |
+| slip of 0.5% | loss of lock set by the drift, lock falls 188 cycles into the slip and stays low |
 | no band reaches | cal_fail 52.5 µs after run, lock never asserted |
 | refused writes | every write refused with `pslverr` and the status bit, registers and loop untouched |
 | gain adaptation | from the nominal KP, g rises from 0.057 to 0.084 against a goal of 0.104, and from four times it KP falls from 3984 to 2384 and g from 0.237 to 0.142 |
 | minimum overlap | every channel locks, and with the narrowed window trim measures bands 6 and 7 and keeps band 7 |
 | band search | all 260 channels of the four scaled tables lock without cal_fail, each with a band that reaches it and its preset in 64 to 959 |
+| hold | lock 67.3 to 71.6 µs after run and held with no loss of lock through the 2048 cycles after it at every channel and corner, worst phase error 27.7 to 37.2 ps |
 
 The step to 14.5 depends on where the retarget finds the integral, which sets the preset 3 to 5 codes from the
 channel's code. Run alone or after other cases (`LOGIC_ONLY`), which changes the noise and the start phases, it
