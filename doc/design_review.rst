@@ -423,3 +423,10 @@ Sixth review
      - medium
      - Loss of lock is judged from the monitor counts summed since lock.
      - row lock_hold_quiet
+   * - W4
+     - With the extracted interpolator the divider miscounts at every corner, fast included, where the INL deck,
+       holding each code still, reads 6.16 ps; the loop does not lock.
+     - high
+     - Not made yet: larger drivers for the strobe lines and the gated clock, tried at tt and slow in copies of the
+       extracted netlist (``doc/failures/interp_drawn_engine_timing.md``); the cause at fast is not traced.
+     - ``interp_layout``: no bench of ``signoff/pll.toml`` runs the drawn block yet

@@ -21,7 +21,7 @@ of 2026-12-25 with the detector trimmed on the counter's edges, and the
 interpolator rows from runs of the same day on the working tree with the interpolator's two-stage phase drivers; the
 logic rows from the logic bench; the rows of the phase-domain model from the clean-clone CI run of 6903958 (2026-12-25), except cold_start_model; the DCO rows from the working tree that
 became commit 64fd2bc, which the drivers do not change (they present the DCO's sized load within 0.15 fF,
-doc/interp.md); the block benches (counter, div8, cml2cmos) from the clean-clone CI run of d9ebc16, and the detector's from runs of 2026-12-25 with its trim set on the counter's edges (doc/bbpd.md). The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but its engine misses its timing on the extracted netlist, so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
+doc/interp.md); the block benches (counter, div8, cml2cmos) from the clean-clone CI run of d9ebc16, and the detector's from runs of 2026-12-25 with its trim set on the counter's edges (doc/bbpd.md). The interpolator is drawn (doc/interp.md, Layout) and passes DRC and LVS, but with its extracted netlist the divider miscounts at every corner, fast included, and the loop does not lock (doc/interp.md, Extracted block), so every row below is from the schematic except the inl_nominal row of signoff/interp.toml, which is from the extracted block. Every row that is not met, and
 every part not built yet, is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench and run |
@@ -43,7 +43,7 @@ every part not built yet, is listed in `signoff/pending`.
 | detector_offset, worst of 10 mismatch samples, fdiv and fdivb from kit buf_4 cells | at most 20 ps | 11.51 | 10.18 | 14.03 | bbpd, `signoff sim signoff/pll.toml bbpd` (2026-12-25) |
 | detector_offset_core (project row), the same with the counter driving fdiv and fdivb as in the core | at most 20 ps | 5.19 | 5.84 | 4.64 | bbpd_core, `signoff sim signoff/pll.toml bbpd_core -j 6` (2026-12-25) |
 | inl, worst of 10 mismatch samples, each at its own code for 756.25 MHz | at most 8 ps | | 12.57, missed (5.25 to 12.57) | | interp on the real phase path, `signoff sim signoff/pll.toml interp --corner slow -j 2` (2026-12-23) |
-| inl_nominal (signoff/interp.toml): INL of the extracted block without mismatch, DCO searched to the channel | at most 8 ps | 292.19, missed (2.81 on the schematic) | 640.78, not judged (the engine never steps) | 6.16, not judged | interp deck on the extracted block, scratch runs of 2026-12-23 (doc/interp.md, Extracted block) |
+| inl_nominal (signoff/interp.toml): INL of the extracted block without mismatch, DCO searched to the channel | at most 8 ps | 292.19, missed (2.81 on the schematic) | 640.78, not judged (the engine never steps) | 6.16, not judged, and only with each code held still | interp deck on the extracted block, scratch runs of 2026-12-23 (doc/interp.md, Extracted block) |
 | inl_pvt (project row): INL without mismatch, worst of the corner's four supply and temperature ends | at most 8 ps | | 3.51 | 5.79 | interp_ends, `signoff sim signoff/pll.toml interp_ends -j 2` (2026-12-23) |
 | fractional_division | at most 5 ps | 0.41 | 3.04 | 1.21 | divider, clean-clone CI run of d9ebc16 (2026-12-23) |
 | fractional_division_offgrid (project row): 12 + 1/64, 15 + 63/64 and 15 + 30/32 | at most 5 ps | 5.21, missed | 6.89, missed | 7.80, missed | same run; 15 + 30/32 alone, whose moves of 2 codes see the four-code pattern: 4.68, 2.23 and 7.80 |
@@ -65,7 +65,7 @@ every part not built yet, is listed in `signoff/pending`.
 | bandwidth_low and bandwidth_high: tracking bandwidth after gain trim, least to most over 12.0, 15.125, 16.0 and two off-grid channels at a mid-segment and a boundary code | 0.7 to 1.4 MHz | 0.375 to 0.424, missed | 0.364 to 0.420, missed | 0.402 to 0.481, missed | model bench, clean-clone CI run of 6903958 (2026-12-25), the same figures as `signoff sim signoff/pll.toml model --corner C` on its working tree: the phase-domain model fed by this corner's runs on the schematic |
 | peaking | at most 1.5 dB | 2.07, missed | 2.13, missed | 1.94, missed | same run |
 | jitter, 10 kHz to 25 MHz at 756.25 MHz, an estimate from simulated sensitivities and device noise | at most 15 ps | | 169.36, missed | | same run; 166.64 ps from the DCO, 30.22 from the limit cycle |
-| spur at 6.25 MHz on 756.25 MHz, from the schematic INL on the real phase path (the extracted INL waits for the layout) | at most −35 dBc | −74.80 | −83.26 | −81.00 | same run |
+| spur at 6.25 MHz on 756.25 MHz: fails, because the specification feeds it from the extracted INL and none can be taken, the drawn block miscounting in the divider; the figures are from the schematic INL on the real phase path | at most −35 dBc | −74.80 | −83.26 | −81.00 | same run |
 | relock (stretch) | at most 10 µs | 82.66, missed | 81.68, missed | 81.50, missed | same run; at tt no change settles within the run of 82.66 µs, printed as that floor |
 | drift_room (project row): least DAC room after the supply drift, every channel on a 3.125 MHz grid | at least 0 LSB | 214.16 | 84.94 | 67.99 | same run; supply drift only, at the corners themselves |
 | cold_start_model (project row): cold starts that do not hold the phase, nine release phases at each of 12.0, 15.125 and 16.0 | at most 0 | 0 | 0 | 0 | model bench, `signoff sim signoff/pll.toml model --corner C` on the working tree that became commit ce3d878 (2026-12-24), with fdiv released where the core puts it, 3.89 to 8.02 ns after the reference edge; shifts at cycles 470 to 1102 |

@@ -236,13 +236,27 @@ configuration with the interp deck at each corner's band and a start code, one r
 | fast | band 11, 715 | 756.29 | 6.16 | within 6.2 ps |
 
 The same deck reads 2.81 ps at tt on the schematic (`signoff sim signoff/interp.toml interp --corner tt --schematic`).
-The engine does not keep its timing with the drawn wiring at slow, so the extracted block is not yet in the loop,
-divider and model benches, which still simulate the schematic. The strobe lines ldb and ldi and the gated clock
-gck and gckb cross the whole engine row, and their drivers are too small for the drawn wire (doc/failures/interp_drawn_engine_timing.md). Two more
-effects of the drawn block are measured. Each phase input carries 2.5 fF of wire, 0.67 fF of it to its complement,
-which moves the DCO at band 4, code 375 from 756.20 to 714.92 MHz at tt, so the divider bench's fixed settings move to
-codes near 620, 542 and 715 at tt, slow and fast. And the extracted netlist made the interp deck 48% slower (778
-against 524 s at tt, both runs beside the same other runs).
+The deck moves one code every four periods, so the 6.16 ps at fast holds only with each code held still. In the
+divider, where the target moves by up to 31 codes a count, the extracted block miscounts at every corner, fast
+included (scratch ngspice runs with the extracted interpolator in place of the schematic; their decks are not kept in
+the project):
+
+| Run | Corner | Counts (DCO periods) |
+|---|---|---|
+| Divider open loop at N.f 15 + 1/32 (15.03 a count), DCO held near 756 MHz | fast | 14.93 to 15.90 |
+| The same | slow | every count a whole period long |
+| The same with the schematic interpolator | | within 0.12 of a sub-step |
+| Whole core, closed loop at 15.125 | tt | 15.45 to 17.38: fdiv about 65000 ppm slow, no lock |
+
+So the loop does not lock with the drawn block, and the loop, divider, model and interp benches of signoff/pll.toml
+simulate the schematic. The spur row, which the specification feeds from the extracted INL, fails because no INL of
+the drawn block can be taken; the model's spur figure comes from the schematic INL. At tt and slow the strobe lines
+ldb and ldi and the gated clock gck and gckb cross the whole engine row, and their drivers are too small for the
+drawn wire (doc/failures/interp_drawn_engine_timing.md); the cause at fast is not traced. Two more effects of the
+drawn block are measured. Each phase input carries 2.5 fF of wire, 0.67 fF of it to its complement, which moves the
+DCO at band 4, code 375 from 756.20 to 714.92 MHz at tt, so the divider bench's fixed settings move to codes near
+620, 542 and 715 at tt, slow and fast. And the extracted netlist made the interp deck 48% slower (778 against 524 s
+at tt, both runs beside the same other runs).
 
 ## Results
 

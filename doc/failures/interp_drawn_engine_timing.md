@@ -2,7 +2,8 @@
 
 The INL deck on the extracted interpolator read a pure ramp of 41.3 ps a code at the slow corner, so the output
 never moved, and at tt it read errors of -101 to +292 ps at codes 27 to 31 and smaller ones at 7 and 15. The
-schematic reads 2.8 ps at tt on the same deck.
+schematic reads 2.8 ps at tt on the same deck. In the divider the extracted block miscounts at fast as well, which
+this note does not explain (doc/interp.md, Extracted block).
 
 A short probe deck was used to find the cause. It holds the extracted interpolator alone, with ideal phases at
 756.25 MHz (250 ps edges), 20 uA into ibias, the INL deck's strobe retiming, and targets 0, 31, 10, 30, 5 and 17
@@ -46,18 +47,6 @@ corner was not resolved.
 
 The nets cannot be made short enough in the row layout, since each one has to reach devices spread over the
 row. The gates that drive them have to be made larger.
-
-| Gate | Devices | Drawn (um) | Needed (um) |
-|---|---|---|---|
-| ldb inverter | MN5, MP6 | 0.42, 0.84 | 1.68, 3.36 |
-| ldi inverter | MN7, MP8 | 0.84, 1.68 | 2.52, 5.04 |
-| gck NOR | MN225, MN226, MP227, MP228 | 0.42, 0.42, 1.68, 1.68 | 1.26, 1.26, 5.04, 5.04 |
-| gckb NAND | MN230, MN231, MP232, MP233 | 0.84 each | 2.52 each |
-| Strobe latch input | MN214, MN215, MP212, MP213 | 0.42, 0.42, 0.84, 0.84 | 1.26, 1.26, 2.52, 2.52 |
-| ldq inverter | MN216, MP217 | 0.42, 0.84 | 0.84, 1.68 |
-
-These sizes were tried only by scaling the devices in the extracted netlist. The flag path at the slow corner
-has to be checked again once they are drawn.
 
 Fix, not yet made: larger drivers for the lines that cross the row, tried only by scaling widths in copies of the
 extracted netlist (probe deck at slow and tt, 2026-12-23). Both the strobe lines and the gated clock together give
