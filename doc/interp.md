@@ -245,7 +245,7 @@ the project):
 |---|---|---|
 | Divider open loop at N.f 15 + 1/32 (15.03 a count), DCO held near 756 MHz | fast | 14.93 to 15.90 |
 | The same | slow | every count a whole period long |
-| The same with the schematic interpolator | | within 0.12 of a sub-step |
+| The same with the schematic interpolator | not recorded | within 0.12 of a sub-step |
 | Whole core, closed loop at 15.125 | tt | 15.45 to 17.38: fdiv about 65000 ppm slow, no lock |
 
 So the loop does not lock with the drawn block, and the loop, divider, model and interp benches of signoff/pll.toml
